@@ -1,0 +1,122 @@
+cp pump current, mismatch, locked charge and power at 50 mhz
+.include header.spice
+.include cells.spice
+
+vdd vdd 0 {vdd}
+vdd_cp vdd_cp 0 {vdd}
+vdd_bench vdd_bench 0 {vdd}
+
+* reference, and fb 0, +5, -5 and 0 ns behind it in cycles 0 to 3
+.param tr=100p
+.param t0=2n t1=22n t2=42n t3=62n
+.param d1=5n d2=-5n fbhigh=3.9n
+vref_src ref_src 0 pulse(0 {vdd} {t0} {tr} {tr} 9.9n 20n)
+vfb_src fb_src 0 pwl(0 0
++ {t0} 0 {t0+tr} {vdd} {t0+tr+fbhigh} {vdd} {t0+2*tr+fbhigh} 0
++ {t1+d1} 0 {t1+d1+tr} {vdd} {t1+d1+tr+fbhigh} {vdd} {t1+d1+2*tr+fbhigh} 0
++ {t2+d2} 0 {t2+d2+tr} {vdd} {t2+d2+tr+fbhigh} {vdd} {t2+d2+2*tr+fbhigh} 0
++ {t3} 0 {t3+tr} {vdd} {t3+tr+fbhigh} {vdd} {t3+2*tr+fbhigh} 0)
+rref_src ref_src ref_in 50
+rfb_src fb_src fb_in 50
+
+* pfd inputs loaded like the pll's ref and fb nets
+xrefbuf ref_in ref vdd 0 refbuf
+xfbbuf fb_in fb vdd_bench 0 refbuf
+cbbpd_ref ref 0 30f
+cbbpd_fb fb 0 30f
+xlogic_ref ref 0 0 vdd_bench vdd_bench logic_ref sky130_fd_sc_hd__inv_1
+xlogic_fb fb 0 0 vdd_bench vdd_bench logic_fb sky130_fd_sc_hd__inv_1
+
+xpfd ref fb up upb dn dnb vdd 0 pfd
+
+* bias lines from 10 ua into the unit diodes
+inflat 0 nflat 10u
+ipflat pflat 0 10u
+xnflat nflat nflat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpflat pflat pflat vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 {vdd}
+ven en 0 {vdd}
+xcp up upb dn dnb trim0 trim1 trim2 trim3 en vp nflat pflat vdd_cp 0 cp
+
+* filter with vp held by a stiff source
+vvref vref 0 0.9
+xlpf vp vref vdd_cp 0 lpf
+vvp vp 0 0.9
+
+.control
+set num_threads=1
+let vddv = v(vdd)[0]
+op
+let vddv = v(vdd)[0]
+
+* pump current per trim code and vp
+let mismatch_max = 0
+foreach tc 0 8 15
+  let b0 = $tc - 2*floor($tc/2)
+  let b1 = floor($tc/2) - 2*floor($tc/4)
+  let b2 = floor($tc/4) - 2*floor($tc/8)
+  let b3 = floor($tc/8)
+  let v0 = b0*vddv
+  let v1 = b1*vddv
+  let v2 = b2*vddv
+  let v3 = b3*vddv
+  alter vtrim0 dc = $&v0
+  alter vtrim1 dc = $&v1
+  alter vtrim2 dc = $&v2
+  alter vtrim3 dc = $&v3
+  foreach mv 600 900 1200
+    let vpv = $mv/1000
+    alter vvp dc = $&vpv
+    tran 10p 82n
+    meas tran base_up avg i(vvp) from=18n to=21.5n
+    meas tran on_up avg i(vvp) from=24n to=26.5n
+    meas tran base_dn avg i(vvp) from=34n to=36.5n
+    meas tran on_dn avg i(vvp) from=39n to=41.5n
+    let icp_up = (on_up - base_up)*1e6
+    let icp_dn = (base_dn - on_dn)*1e6
+    let mismatch = 200*(icp_up - icp_dn)/(icp_up + icp_dn)
+    echo "icp_up_t{$tc}_vp{$mv}_ua = $&icp_up"
+    echo "icp_dn_t{$tc}_vp{$mv}_ua = $&icp_dn"
+    echo "mismatch_t{$tc}_vp{$mv}_pct = $&mismatch"
+    if abs(mismatch) > mismatch_max
+      let mismatch_max = abs(mismatch)
+    end
+
+*   charge and power over the locked cycle
+    if $tc = 8
+      if $mv = 900
+        meas tran base_locked avg i(vvp) from=74n to=81.5n
+        meas tran charge_cycle integ i(vvp) from=61.5n to=81.5n
+        meas tran supply_pfd avg i(vdd) from=61.5n to=81.5n
+        meas tran supply_cp avg i(vdd_cp) from=61.5n to=81.5n
+        let charge_locked_fc = (charge_cycle - base_locked*20n)*1e15
+        let power_pfd_mw = -supply_pfd*vddv*1e3
+        let power_cp_mw = -supply_cp*vddv*1e3
+        echo "charge_locked_fc = $&charge_locked_fc"
+        echo "power_refbuf_pfd_mw = $&power_pfd_mw"
+        echo "power_cp_mw = $&power_cp_mw"
+      end
+    end
+    destroy all
+  end
+end
+echo "mismatch_max_pct = $&mismatch_max"
+
+* pump disabled, trim 8 at vref
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+alter vtrim3 dc = $&vddv
+alter vvp dc = 0.9
+alter ven dc = 0
+tran 10p 42n
+meas tran base_off avg i(vvp) from=18n to=21.5n
+meas tran on_off avg i(vvp) from=24n to=26.5n
+let icp_off_ua = (on_off - base_off)*1e6
+echo "icp_off_ua = $&icp_off_ua"
+.endc
+.end

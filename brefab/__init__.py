@@ -1,0 +1,1 @@
+"""Brefab hybrid clock PLL: benches, measurements and loop model."""
