@@ -75,8 +75,8 @@ xmp_fb idle idle ptail ptail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.
 xmn_load pload pload vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_mirror idle pload vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* idle holds one side's full current for the length of a phase error
-xc_idle idle vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* idle takes one side's full current during a phase error, sized about 5x the steering node load so the swing does not share charge into vp
+xc_idle idle vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * unit gate lines run past 27 branches, vp runs to lpf and vtoi
 cw_nunit nunit vss 5f

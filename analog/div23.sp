@@ -1,4 +1,6 @@
 .subckt div23 ck p mi rsb o mo vdd vss
+* mi is the next cell's mo; rsb low holds o and mo low while ck is low
+
 * clock inverter
 XM1 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,7 +1,7 @@
 .subckt div23_tspc ck p mi rs o vdd vss
-* o falls on the ck edge after mo rises when p is high, so one ck period is swallowed
-* q1 is o and q2 is mo; both are high for one ck period only, so the tspc output glitch
-* of a held high level never occurs
+* mi is the next cell's mo; rs high holds o and mo low
+* q1 is o and q2 is mo, each high for one ck period at most, so the tspc output dip
+* on a high level held across a clock edge never reaches them
 
 * output flip-flop, a1 = not (q1 or p and q2)
 XM1 x1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,11 +1,11 @@
 .subckt idac code0 code1 code2 code3 code4 code5 code6 code7 idac nflat vdd vss
 
-* local line at 1/80 of the unit
+* local line at 1/64 of the unit
 xmref lref nflat vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpdiode lref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpcopy lsb lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* lsb 0.125 ua, 0.1% of I_ring
-xmlsb lsb lsb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=80 m=80
+* lsb 0.16 ua, 0.2% of I_ring, full scale 40 ua
+xmlsb lsb lsb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=64 m=64
 
 * binary branches
 xmb0 d0 lsb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

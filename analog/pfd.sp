@@ -11,7 +11,7 @@ xreset ref_q fb_q vss vss vdd vdd reset_early sky130_fd_sc_hd__nand2_1
 xreset_buffer reset_early vss vss vdd vdd reset_mid sky130_fd_sc_hd__buf_1
 xreset_delay reset_mid vss vss vdd vdd reset_b sky130_fd_sc_hd__dlygate4sd1_1
 
-* up drivers, one weak stage against two strong ones for aligned edges
+* up drivers, one weak stage against two strong ones to narrow the skew
 xupb ref_q vss vss vdd vdd upb sky130_fd_sc_hd__inv_1
 xup_first ref_q vss vss vdd vdd up_mid sky130_fd_sc_hd__inv_2
 xup up_mid vss vss vdd vdd up sky130_fd_sc_hd__inv_2

@@ -1,7 +1,8 @@
-* q goes high when inp is above inn at the rising edge of clk and holds until the next one
+* q goes high when inp is above inn at the rising edge of clk, and holds until the next rising edge
 .subckt sampler inp inn clk q vdd vss
 
 * sense amplifier
+* xa and xb have no precharge: they settle at vdd - vth through the latch nmos in the low clock phase
 XMT tail clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMA xa inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB xb inn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

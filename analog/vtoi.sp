@@ -2,10 +2,10 @@
 
 * degenerated pair
 * wide lvt pair keeps the vp side tail out of triode at vp = 0.6 v
-xmin ip vp sp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmref vdd vref sr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 40 kohm sets k_p
-xrdeg sp sr vss sky130_fd_pr__res_high_po_0p35 l=40
+xmin ip vp sp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmref vdd vref sr vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* about 33 kohm sets k_p
+xrdeg sp sr vss sky130_fd_pr__res_high_po_0p35 l=32
 
 * tails
 xmtailp sp ngm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2

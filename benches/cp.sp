@@ -6,10 +6,12 @@ vdd vdd 0 {vdd}
 vdd_cp vdd_cp 0 {vdd}
 vdd_bench vdd_bench 0 {vdd}
 
-* reference, and fb 0, +5, -5 and 0 ns behind it in cycles 0 to 3
+* reference, and fb 0, +1, -1 and 0 ns behind it in cycles 0 to 3
 .param tr=100p
 .param t0=2n t1=22n t2=42n t3=62n
-.param d1=5n d2=-5n fbhigh=3.9n
+.param d1=1n d2=-1n fbhigh=3.9n
+.csparam vdd_value={vdd}
+.csparam step_value={d1}
 vref_src ref_src 0 pulse(0 {vdd} {t0} {tr} {tr} 9.9n 20n)
 vfb_src fb_src 0 pwl(0 0
 + {t0} 0 {t0+tr} {vdd} {t0+tr+fbhigh} {vdd} {t0+2*tr+fbhigh} 0
@@ -49,35 +51,33 @@ vvp vp 0 0.9
 
 .control
 set num_threads=1
-let vddv = v(vdd)[0]
-op
-let vddv = v(vdd)[0]
+save i(vvp) i(vdd) i(vdd_cp)
 
-* pump current per trim code and vp
+* pump current per trim code and vp, from the charge of whole cycles
 let mismatch_max = 0
 foreach tc 0 8 15
   let b0 = $tc - 2*floor($tc/2)
   let b1 = floor($tc/2) - 2*floor($tc/4)
   let b2 = floor($tc/4) - 2*floor($tc/8)
   let b3 = floor($tc/8)
-  let v0 = b0*vddv
-  let v1 = b1*vddv
-  let v2 = b2*vddv
-  let v3 = b3*vddv
+  let v0 = b0*vdd_value
+  let v1 = b1*vdd_value
+  let v2 = b2*vdd_value
+  let v3 = b3*vdd_value
   alter vtrim0 dc = $&v0
   alter vtrim1 dc = $&v1
   alter vtrim2 dc = $&v2
   alter vtrim3 dc = $&v3
   foreach mv 600 900 1200
-    let vpv = $mv/1000
-    alter vvp dc = $&vpv
+    let vp_value = $mv/1000
+    alter vvp dc = $&vp_value
     tran 10p 82n
-    meas tran base_up avg i(vvp) from=18n to=21.5n
-    meas tran on_up avg i(vvp) from=24n to=26.5n
-    meas tran base_dn avg i(vvp) from=34n to=36.5n
-    meas tran on_dn avg i(vvp) from=39n to=41.5n
-    let icp_up = (on_up - base_up)*1e6
-    let icp_dn = (base_dn - on_dn)*1e6
+    meas tran base avg i(vvp) from=16n to=21.5n
+    meas tran charge_up integ i(vvp) from=21.5n to=41.5n
+    meas tran charge_dn integ i(vvp) from=41.5n to=61.5n
+    meas tran charge_zero integ i(vvp) from=61.5n to=81.5n
+    let icp_up = (charge_up - charge_zero)/step_value*1e6
+    let icp_dn = (charge_zero - charge_dn)/step_value*1e6
     let mismatch = 200*(icp_up - icp_dn)/(icp_up + icp_dn)
     echo "icp_up_t{$tc}_vp{$mv}_ua = $&icp_up"
     echo "icp_dn_t{$tc}_vp{$mv}_ua = $&icp_dn"
@@ -89,19 +89,16 @@ foreach tc 0 8 15
 *   charge and power over the locked cycle
     if $tc = 8
       if $mv = 900
-        meas tran base_locked avg i(vvp) from=74n to=81.5n
-        meas tran charge_cycle integ i(vvp) from=61.5n to=81.5n
         meas tran supply_pfd avg i(vdd) from=61.5n to=81.5n
         meas tran supply_cp avg i(vdd_cp) from=61.5n to=81.5n
-        let charge_locked_fc = (charge_cycle - base_locked*20n)*1e15
-        let power_pfd_mw = -supply_pfd*vddv*1e3
-        let power_cp_mw = -supply_cp*vddv*1e3
+        let charge_locked_fc = (charge_zero - base*20n)*1e15
+        let power_pfd_mw = -supply_pfd*vdd_value*1e3
+        let power_cp_mw = -supply_cp*vdd_value*1e3
         echo "charge_locked_fc = $&charge_locked_fc"
         echo "power_refbuf_pfd_mw = $&power_pfd_mw"
         echo "power_cp_mw = $&power_cp_mw"
       end
     end
-    destroy all
   end
 end
 echo "mismatch_max_pct = $&mismatch_max"
@@ -110,13 +107,13 @@ echo "mismatch_max_pct = $&mismatch_max"
 alter vtrim0 dc = 0
 alter vtrim1 dc = 0
 alter vtrim2 dc = 0
-alter vtrim3 dc = $&vddv
+alter vtrim3 dc = $&vdd_value
 alter vvp dc = 0.9
 alter ven dc = 0
 tran 10p 42n
-meas tran base_off avg i(vvp) from=18n to=21.5n
-meas tran on_off avg i(vvp) from=24n to=26.5n
-let icp_off_ua = (on_off - base_off)*1e6
+meas tran charge_off integ i(vvp) from=21.5n to=41.5n
+meas tran base_off avg i(vvp) from=16n to=21.5n
+let icp_off_ua = (charge_off - base_off*20n)/step_value*1e6
 echo "icp_off_ua = $&icp_off_ua"
 .endc
 .end

@@ -42,10 +42,10 @@ let vh = vs/2
 set vhalf = "$&vh"
 
 * cases: frequency, p, ext, n
-compose cf values 800e6 800e6 800e6 800e6 1265e6 1265e6 1265e6 300e6 300e6
-compose cp values 0 0 15 7 0 0 7 0 0
-compose ce values 0 1 0 1 0 1 1 0 1
-compose cn values 16 8 31 15 16 8 15 16 8
+compose cf values 800e6 800e6 800e6 800e6 1265e6 1265e6 300e6 300e6
+compose cp values 0 0 15 7 0 7 0 0
+compose ce values 0 1 0 1 0 1 0 1
+compose cn values 16 8 31 15 16 15 16 8
 let nc = length(cf)
 let i = 0
 while i < nc
@@ -65,22 +65,22 @@ while i < nc
   alter @vp2[dc] = $&b2
   alter @vp3[dc] = $&b3
   alter @vext[dc] = $&bx
-  let tr0 = 20e-9 + 0.3*per
+  let tr0 = 6.3*per
   let tr1 = tr0 + 0.1e-9
   alter @vrel[pwl] = [ 0 $&vs $&tr0 $&vs $&tr1 0 ]
-  let tstop = tr0 + (3.6*nn + 4)*per
+  let tstop = tr0 + (2.5*nn + 4)*per
   let tmax = per/50
   tran 5p $&tstop 0 $&tmax
   let trel = -1
   let t1 = -1
-  let t4 = -1
+  let t3 = -1
   let tf1 = -1
   meas tran trel when v(reload)=$vhalf fall=1
   meas tran t1 when v(fb)=$vhalf rise=1 from=$&trel
-  meas tran t4 when v(fb)=$vhalf rise=4 from=$&trel
+  meas tran t3 when v(fb)=$vhalf rise=3 from=$&trel
   meas tran tf1 when v(fb)=$vhalf fall=1 from=$&t1
   let fmhz = f/1e6
-  let ncount = (t4 - t1)/per/3
+  let ncount = (t3 - t1)/per/2
   let high = (tf1 - t1)*1e9
   let lat = (t1 - trel)*1e9
   let latc = (t1 - trel)/per
@@ -90,7 +90,7 @@ while i < nc
   echo "reload_latency_ns = $&lat"
   echo "reload_latency_cycles = $&latc"
   if i = 0
-    meas tran idiv avg i(vdiv) from=$&t1 to=$&t4
+    meas tran idiv avg i(vdiv) from=$&t1 to=$&t3
     let pmw = -idiv*vs*1e3
     echo "power_800mhz_mw = $&pmw"
   end
@@ -111,10 +111,10 @@ alter @vp3[dc] = 0
 alter @vext[dc] = 0
 let k = 0
 while k < 4
-  let tr0 = 20e-9 + 0.25*k*per
+  let tr0 = 8e-9 + 0.25*k*per
   let tr1 = tr0 + 0.1e-9
   alter @vrel[pwl] = [ 0 $&vs $&tr0 $&vs $&tr1 0 ]
-  let tstop = tr0 + 24e-9
+  let tstop = tr0 + 5e-9
   let tmax = per/50
   tran 5p $&tstop 0 $&tmax
   let trel = -1
@@ -134,5 +134,45 @@ while k < 4
   setplot const
   let k = k + 1
 end
+
+* highest count-right frequency, stepped up from 1.3 GHz until the first miscount, at n = 15
+* with ext, where cells 0 to 2 all swallow; a bisection would be fooled, because the count comes
+* right again where the modulus loop slips by a whole cycle
+setplot const
+let flast = 0
+let f = 1.3e9
+let it = 0
+while it < 18
+  let per = 1/f
+  let pw = per/2 - 20p
+  alter @vosc[pulse] = [ 0 $&vs 0 20p 20p $&pw $&per ]
+  alter @vp0[dc] = $&vs
+  alter @vp1[dc] = $&vs
+  alter @vp2[dc] = $&vs
+  alter @vp3[dc] = 0
+  alter @vext[dc] = $&vs
+  let tr0 = 5e-9
+  let tr1 = tr0 + 0.1e-9
+  alter @vrel[pwl] = [ 0 $&vs $&tr0 $&vs $&tr1 0 ]
+  let tstop = tr0 + 40*per
+  let tmax = per/40
+  tran 5p $&tstop 0 $&tmax
+  let t1 = -1
+  let t3 = -1
+  meas tran t1 when v(fb)=$vhalf rise=1 from=$&tr0
+  meas tran t3 when v(fb)=$vhalf rise=3 from=$&tr0
+  let ncount = (t3 - t1)/per/2
+  set ncs = "$&ncount"
+  setplot const
+  let ncc = $ncs
+  if abs(ncc - 15) > 0.05
+    break
+  end
+  let flast = f
+  let f = f + 0.1e9
+  let it = it + 1
+end
+let fmax = flast/1e6
+echo "fmax_count_right_mhz = $&fmax"
 .endc
 .end

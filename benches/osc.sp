@@ -49,6 +49,8 @@ set num_threads=1
 let vdd0 = @vdd[dc]
 let vmid = vdd0/2
 let target = 800
+let fres = vector(2)
+let ires = vector(2)
 
 * tuning points: bands 0, 1, 15, 31 at codes 0, 128, 255
 let blist = vector(12)
@@ -60,9 +62,9 @@ let n = 0
 while n < 12
   let band = blist[n]
   let code = clist[n]
+  let fest = 1200e6/(1+0.1*band)*(0.8+0.4*code/255)
   alter vband dc = $&band
   alter vcode dc = $&code
-  let fest = 1200e6/(1+0.1*band)*(0.8+0.4*code/255)
   let tmax = 1/(50*fest)
   let tstop = 1e-9 + 20/(0.6*fest)
   tran $&tmax $&tstop 0 $&tmax
@@ -70,8 +72,15 @@ while n < 12
   let t2 = -1
   meas tran t1 when v(osc)=$&vmid rise=5
   meas tran t2 when v(osc)=$&vmid rise=13
-  let flist[n] = 8/(t2-t1)/1e6
+  meas tran iavg avg i(vring) from=t1 to=t2
+  let fres[0] = 0
+  if t1 > 0 and t2 > t1
+    let fres[0] = 8/(t2-t1)/1e6
+    let ires[0] = 1e6*iavg
+  end
   destroy all
+  let f = fres[0]
+  let flist[n] = f
   let n = n + 1
 end
 let f_b0_c0_mhz = flist[0]
@@ -100,7 +109,8 @@ let lo = 0
 let hi = 31
 let flo = flist[1]
 let fhi = flist[10]
-while hi - lo > 1
+let k = 0
+while hi - lo > 1 and k < 6
   let band = floor((lo+hi)/2)
   let fest = 1e6*(flo+fhi)/2
   alter vband dc = $&band
@@ -112,7 +122,14 @@ while hi - lo > 1
   let t2 = -1
   meas tran t1 when v(osc)=$&vmid rise=5
   meas tran t2 when v(osc)=$&vmid rise=13
-  let f = 8/(t2-t1)/1e6
+  meas tran iavg avg i(vring) from=t1 to=t2
+  let fres[0] = 0
+  if t1 > 0 and t2 > t1
+    let fres[0] = 8/(t2-t1)/1e6
+    let ires[0] = 1e6*iavg
+  end
+  destroy all
+  let f = fres[0]
   if f >= target
     let lo = band
     let flo = f
@@ -120,24 +137,20 @@ while hi - lo > 1
     let hi = band
     let fhi = f
   end
-  destroy all
+  let k = k + 1
 end
-let band800 = hi
-let f800 = fhi
+let band_800 = hi
+let f_band_800_c128_mhz = fhi
 if flo - target < target - fhi
-  let band800 = lo
-  let f800 = flo
+  let band_800 = lo
+  let f_band_800_c128_mhz = flo
 end
-let band_800 = band800
-let f_band_800_c128_mhz = f800
 print band_800 f_band_800_c128_mhz
 
 * code for 800 mhz in that band, by bisection
-let band = band800
-let lo = 0
-let hi = 255
-let fest = 1e6*f800*0.85
+let band = band_800
 let code = 0
+let fest = 0.85e6*f_band_800_c128_mhz
   alter vband dc = $&band
   alter vcode dc = $&code
   let tmax = 1/(50*fest)
@@ -147,11 +160,18 @@ let code = 0
   let t2 = -1
   meas tran t1 when v(osc)=$&vmid rise=5
   meas tran t2 when v(osc)=$&vmid rise=13
-  let f = 8/(t2-t1)/1e6
+  meas tran iavg avg i(vring) from=t1 to=t2
+  let fres[0] = 0
+  if t1 > 0 and t2 > t1
+    let fres[0] = 8/(t2-t1)/1e6
+    let ires[0] = 1e6*iavg
+  end
+  destroy all
+  let f = fres[0]
+let lo = 0
 let flo = f
-destroy all
-let fest = 1e6*f800*1.15
 let code = 255
+let fest = 1.15e6*f_band_800_c128_mhz
   alter vband dc = $&band
   alter vcode dc = $&code
   let tmax = 1/(50*fest)
@@ -161,10 +181,18 @@ let code = 255
   let t2 = -1
   meas tran t1 when v(osc)=$&vmid rise=5
   meas tran t2 when v(osc)=$&vmid rise=13
-  let f = 8/(t2-t1)/1e6
+  meas tran iavg avg i(vring) from=t1 to=t2
+  let fres[0] = 0
+  if t1 > 0 and t2 > t1
+    let fres[0] = 8/(t2-t1)/1e6
+    let ires[0] = 1e6*iavg
+  end
+  destroy all
+  let f = fres[0]
+let hi = 255
 let fhi = f
-destroy all
-while hi - lo > 1
+let k = 0
+while hi - lo > 1 and k < 9
   let code = floor((lo+hi)/2)
   let fest = 1e6*(flo+fhi)/2
   alter vband dc = $&band
@@ -176,7 +204,14 @@ while hi - lo > 1
   let t2 = -1
   meas tran t1 when v(osc)=$&vmid rise=5
   meas tran t2 when v(osc)=$&vmid rise=13
-  let f = 8/(t2-t1)/1e6
+  meas tran iavg avg i(vring) from=t1 to=t2
+  let fres[0] = 0
+  if t1 > 0 and t2 > t1
+    let fres[0] = 8/(t2-t1)/1e6
+    let ires[0] = 1e6*iavg
+  end
+  destroy all
+  let f = fres[0]
   if f < target
     let lo = code
     let flo = f
@@ -184,7 +219,7 @@ while hi - lo > 1
     let hi = code
     let fhi = f
   end
-  destroy all
+  let k = k + 1
 end
 let code_800 = lo + (target-flo)/(fhi-flo)
 print code_800
@@ -204,14 +239,18 @@ let fest = 800e6
   let t2 = -1
   meas tran t1 when v(osc)=$&vmid rise=5
   meas tran t2 when v(osc)=$&vmid rise=13
-  let f = 8/(t2-t1)/1e6
-meas tran iring avg i(vring) from=t1 to=t2
-let f0 = f
-let ring_current_ua = -1e6*iring
+  meas tran iavg avg i(vring) from=t1 to=t2
+  let fres[0] = 0
+  if t1 > 0 and t2 > t1
+    let fres[0] = 8/(t2-t1)/1e6
+    let ires[0] = 1e6*iavg
+  end
+  destroy all
+  let f = fres[0]
+let f_800_mhz = f
+let ring_current_ua = ires[0]
 let ring_power_mw = vdd0*ring_current_ua/1000
-let f_800_mhz = f0
 print f_800_mhz ring_current_ua ring_power_mw
-destroy all
 alter vp dc = 0.6
   alter vband dc = $&band
   alter vcode dc = $&code
@@ -222,9 +261,15 @@ alter vp dc = 0.6
   let t2 = -1
   meas tran t1 when v(osc)=$&vmid rise=5
   meas tran t2 when v(osc)=$&vmid rise=13
-  let f = 8/(t2-t1)/1e6
+  meas tran iavg avg i(vring) from=t1 to=t2
+  let fres[0] = 0
+  if t1 > 0 and t2 > t1
+    let fres[0] = 8/(t2-t1)/1e6
+    let ires[0] = 1e6*iavg
+  end
+  destroy all
+  let f = fres[0]
 let flow = f
-destroy all
 alter vp dc = 1.2
   alter vband dc = $&band
   alter vcode dc = $&code
@@ -235,13 +280,19 @@ alter vp dc = 1.2
   let t2 = -1
   meas tran t1 when v(osc)=$&vmid rise=5
   meas tran t2 when v(osc)=$&vmid rise=13
-  let f = 8/(t2-t1)/1e6
+  meas tran iavg avg i(vring) from=t1 to=t2
+  let fres[0] = 0
+  if t1 > 0 and t2 > t1
+    let fres[0] = 8/(t2-t1)/1e6
+    let ires[0] = 1e6*iavg
+  end
+  destroy all
+  let f = fres[0]
 let fhigh = f
-destroy all
 alter vp dc = 0.9
-let kp_per_v = (fhigh-flow)/(0.6*f0)
-let kp_low_per_v = (f0-flow)/(0.3*f0)
-let kp_high_per_v = (fhigh-f0)/(0.3*f0)
+let kp_per_v = (fhigh-flow)/(0.6*f_800_mhz)
+let kp_low_per_v = (f_800_mhz-flow)/(0.3*f_800_mhz)
+let kp_high_per_v = (fhigh-f_800_mhz)/(0.3*f_800_mhz)
 print kp_per_v kp_low_per_v kp_high_per_v
 let vddlow = 0.95*vdd0
 alter vdd dc = $&vddlow
@@ -254,9 +305,15 @@ alter vdd dc = $&vddlow
   let t2 = -1
   meas tran t1 when v(osc)=$&vmid rise=5
   meas tran t2 when v(osc)=$&vmid rise=13
-  let f = 8/(t2-t1)/1e6
+  meas tran iavg avg i(vring) from=t1 to=t2
+  let fres[0] = 0
+  if t1 > 0 and t2 > t1
+    let fres[0] = 8/(t2-t1)/1e6
+    let ires[0] = 1e6*iavg
+  end
+  destroy all
+  let f = fres[0]
 let fvlow = f
-destroy all
 let vddhigh = 1.05*vdd0
 alter vdd dc = $&vddhigh
   alter vband dc = $&band
@@ -268,23 +325,33 @@ alter vdd dc = $&vddhigh
   let t2 = -1
   meas tran t1 when v(osc)=$&vmid rise=5
   meas tran t2 when v(osc)=$&vmid rise=13
-  let f = 8/(t2-t1)/1e6
+  meas tran iavg avg i(vring) from=t1 to=t2
+  let fres[0] = 0
+  if t1 > 0 and t2 > t1
+    let fres[0] = 8/(t2-t1)/1e6
+    let ires[0] = 1e6*iavg
+  end
+  destroy all
+  let f = fres[0]
 let fvhigh = f
-destroy all
 alter vdd dc = $&vdd0
-let supply_per_v = (fvhigh-fvlow)/(0.1*vdd0*f0)
+let supply_per_v = (fvhigh-fvlow)/(0.1*vdd0*f_800_mhz)
 print supply_per_v
 
-* en low stops the ring, en high restarts it
-let ton2 = 12e-9
+* en low from 8 ns to 12 ns stops the ring, en high restarts it
+let stop = vector(3)
 alter @ven[pwl] = [ 0 0 1e-9 0 1.05e-9 $&vdd0 8e-9 $&vdd0 8.05e-9 0 12e-9 0 12.05e-9 $&vdd0 ]
-tran 20p 20n 0 20p
-meas tran stop_max max v(osc) from=9e-9 to=12e-9
-meas tran stop_min min v(osc) from=9e-9 to=12e-9
-meas tran restart_rise when v(osc)=$&vmid rise=3 from=12e-9
-let en_stop_swing_v = stop_max - stop_min
-let en_stop_level_v = stop_min
-let en_restart_ns = 1e9*(restart_rise - ton2)
+tran 25p 20n 0 25p
+meas tran smax max v(osc) from=9e-9 to=12e-9
+meas tran smin min v(osc) from=9e-9 to=12e-9
+meas tran restart when v(osc)=$&vmid rise=3 from=12e-9
+let stop[0] = smax - smin
+let stop[1] = smin
+let stop[2] = 1e9*(restart - 12e-9)
+destroy all
+let en_stop_swing_v = stop[0]
+let en_stop_level_v = stop[1]
+let en_restart_ns = stop[2]
 print en_stop_swing_v en_stop_level_v en_restart_ns
 
 .endc

@@ -49,26 +49,32 @@ def spice(ctx, name, text):
 
 
 def find_preset(ctx, target):
-    """Band nearest target at code 128, then the code by interpolation inside it."""
+    """Band nearest target at code 128 by bisection, then the code inside it by interpolation."""
     includes = ctx.includes()
-    settings = [(band, 128) for band in range(32)]
-    log = spice(ctx, "tune_bands", tuning.deck(includes, settings, ctx.vdd))
-    found = tuning.frequencies(log, len(settings))
-    usable = [(abs(freq - target), band) for (band, _), freq in zip(settings, found) if freq]
-    if not usable:
-        raise SimulationFailed("no band oscillated in the tuning run")
-    band = min(usable)[1]
+    measured = {}
 
-    settings = [(band, code) for code in (64, 128, 192)]
-    log = spice(ctx, "tune_codes", tuning.deck(includes, settings, ctx.vdd))
-    found = tuning.frequencies(log, len(settings))
-    if None in found:
-        raise SimulationFailed(f"band {band} stopped inside the code range: {found}")
-    codes = np.array([code for _, code in settings], float)
-    code = float(np.interp(target, found, codes)) if found[0] < found[-1] else 128.0
-    if not found[0] <= target <= found[-1]:
-        slope = np.polyfit(found, codes, 1)
-        code = float(np.polyval(slope, target))
+    def frequency(band, code):
+        if (band, code) not in measured:
+            log = spice(ctx, f"tune_{band}_{code}", tuning.deck(includes, [(band, code)], ctx.vdd))
+            measured[(band, code)] = tuning.frequencies(log, 1)[0] or 0.0
+        return measured[(band, code)]
+
+    # frequency falls as the band rises; a ring too slow to count reads 0
+    low, high = 0, 31
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle, 128) >= target:
+            low = middle
+        else:
+            high = middle
+    candidates = [(abs(frequency(band, 128) - target), band) for band in (low, high)]
+    band = min(candidates)[1]
+
+    codes = np.array([64.0, 192.0])
+    found = np.array([frequency(band, int(code)) for code in codes])
+    if not np.all(found > 0) or found[1] <= found[0]:
+        raise SimulationFailed(f"band {band} does not tune with the code: {found}")
+    code = codes[0] + (target - found[0]) * (codes[1] - codes[0]) / (found[1] - found[0])
     return Preset(band, float(np.clip(code, 0, 255.99)), target)
 
 

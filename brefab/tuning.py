@@ -26,7 +26,7 @@ def base_levels(band, code, trim=8, wtrim=1, ext=0, p=0):
     return levels
 
 
-def deck(includes, settings, vdd, tstop_ns=40, tmax_ps=20):
+def deck(includes, settings, vdd, tstop_ns=26, tmax_ps=20):
     """A deck that measures the osc frequency at each (band, code) in settings.
 
     settings is a list of (band, code); the first sets the sources, later ones are
@@ -54,9 +54,9 @@ def deck(includes, settings, vdd, tstop_ns=40, tmax_ps=20):
                     lines.append(f"alter v{pin} dc={vdd if level else 0}")
         lines += [
             f"tran 2p {tstop_ns}n 0 {tmax_ps}p",
-            f"meas tran tstart when v(xpll.osc)={vdd / 2} rise=4",
-            f"meas tran tend when v(xpll.osc)={vdd / 2} rise=14",
-            f"let f_{index} = 10/(tend - tstart)",
+            f"meas tran tstart when v(xpll.osc)={vdd / 2} rise=3",
+            f"meas tran tend when v(xpll.osc)={vdd / 2} rise=11",
+            f"let f_{index} = 8/(tend - tstart)",
             f"echo f_{index} = $&f_{index}",
             "destroy all",
         ]
