@@ -36,13 +36,13 @@ class Context:
         return [self.header, stdcells, self.netlist, *parents]
 
 
-def context(mode, corner, behavioural):
+def context(mode, corner, behavioural, out=None):
     if "SIGNOFF_DIR" in os.environ:
         return Context(
             os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
             os.environ.get("SIGNOFF_CORNER", "tt"), float(os.environ["SIGNOFF_VDD"]), behavioural,
         )
-    folder = ROOT / "build" / (mode + ("_behavioural" if behavioural else "")) / corner
+    folder = Path(out).resolve() if out else ROOT / "build" / (mode + ("_behavioural" if behavioural else "")) / corner
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -59,8 +59,9 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     parser.add_argument("--behavioural", action="store_true",
                         help="use the behavioural development stand-in for the pll")
+    parser.add_argument("--out", help="run folder (default build/MODE/CORNER)")
     args = parser.parse_args(argv)
-    ctx = context(args.mode, args.corner, args.behavioural)
+    ctx = context(args.mode, args.corner, args.behavioural, args.out)
     figures = loop.run(ctx)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

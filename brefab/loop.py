@@ -13,9 +13,10 @@ from brefab.pins import CONTROL_PINS, LEAF_CELLS, PLL_PORTS
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 50e6
 DIVIDE = 16
-TSTOP_NS = 4000
+TSTOP_NS = 4200
 TMAX_PS = 25
 STEP_WINDOW_NS = 1000
+START_STEP_NS = 2.0
 SAMPLES = 40
 
 
@@ -53,11 +54,16 @@ def find_preset(ctx, target):
     includes = ctx.includes()
     measured = {}
 
-    def frequency(band, code):
-        if (band, code) not in measured:
-            log = spice(ctx, f"tune_{band}_{code}", tuning.deck(includes, [(band, code)], ctx.vdd))
-            measured[(band, code)] = tuning.frequencies(log, 1)[0] or 0.0
-        return measured[(band, code)]
+    def frequency(band, code, settled=False):
+        key = (band, code, settled)
+        if key not in measured:
+            # the bias lines and vref take tens of ns to settle once the ring starts, which moves
+            # the frequency by about 1%: the band is chosen from short runs, the code from settled ones
+            timing = dict(tstop_ns=75, settle_ns=40, count=25) if settled else {}
+            text = tuning.deck(includes, [(band, code)], ctx.vdd, **timing)
+            log = spice(ctx, f"tune_{band}_{code}{'_settled' if settled else ''}", text)
+            measured[key] = tuning.frequencies(log, 1)[0] or 0.0
+        return measured[key]
 
     # frequency falls as the band rises; a ring too slow to count reads 0
     low, high = 0, 31
@@ -70,18 +76,27 @@ def find_preset(ctx, target):
     candidates = [(abs(frequency(band, 128) - target), band) for band in (low, high)]
     band = min(candidates)[1]
 
-    codes = np.array([64.0, 192.0])
-    found = np.array([frequency(band, int(code)) for code in codes])
-    if not np.all(found > 0) or found[1] <= found[0]:
-        raise SimulationFailed(f"band {band} does not tune with the code: {found}")
-    code = codes[0] + (target - found[0]) * (codes[1] - codes[0]) / (found[1] - found[0])
-    return Preset(band, float(np.clip(code, 0, 255.99)), target)
+    # code by secant steps on settled runs, from a bracket of 96 and 160
+    points = [(code, frequency(band, code, settled=True)) for code in (96, 160)]
+    for _ in range(2):
+        (code_a, freq_a), (code_b, freq_b) = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+        if freq_a <= 0 or freq_b <= 0 or freq_a == freq_b:
+            raise SimulationFailed(f"band {band} does not tune with the code: {points}")
+        code = code_a + (target - freq_a) * (code_b - code_a) / (freq_b - freq_a)
+        code = float(np.clip(code, 0, 255))
+        if any(abs(code - known) < 0.5 for known, _ in points):
+            break
+        points.append((int(round(code)), frequency(band, int(round(code)), settled=True)))
+    return Preset(band, code, target)
 
 
 def compile_logic(ctx, preset):
     code_word = int(round(preset.code * 256))
     loop_word = 6 | (1 << 4)
-    parameters = {"BAND": preset.band, "CODE": code_word, "TRIM": 8, "DIVN": DIVIDE, "LOOP": loop_word}
+    # the divider restarts 2 to 3 ns after the reloading edge, so delaying the reference by
+    # 2 ns on the edge that enables the pump leaves about 1 ns of phase error
+    parameters = {"BAND": preset.band, "CODE": code_word, "TRIM": 8, "DIVN": DIVIDE, "LOOP": loop_word,
+                  "START_STEP": START_STEP_NS}
     command = ["iverilog", "-g2012", "-o", "loop_top.vvp", "-s", "loop_top"]
     for name, value in parameters.items():
         command += ["-P", f"loop_top.{name}={value}"]
@@ -108,7 +123,7 @@ def loop_deck(ctx):
         "cspine clk_out 0 1p",
         "",
         "* logic and reference",
-        f".model to_logic adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} rise_delay=1p fall_delay=1p)",
+        f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)",
         f".model to_pins dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15 "
         "t_rise=100p t_fall=100p)",
         '.model ctrl d_cosim simulation="ivlng" sim_args=["loop_top.vvp"]',
@@ -121,6 +136,8 @@ def loop_deck(ctx):
         ".save v(ref) v(xpll.fb) v(xpll.vp) v(xpll.osc) v(clk_out) i(vdd) i(vclk)",
         ".control",
         "set num_threads=1",
+        # the bridges and d_cosim would cut trtol to 1 for the whole circuit; tmax sets the step here
+        "set xtrtol=7",
         "rusage",
         f"tran 5p {TSTOP_NS}n 0 {TMAX_PS}p",
         "write loop.raw",
@@ -132,18 +149,22 @@ def loop_deck(ctx):
     return "\n".join(lines)
 
 
-def parse_logic_log(path):
+def parse_logic_log(text):
+    """Cycles and events of the bench logic's log; lines before reset may hold x."""
     cycles = []
     events = {}
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         parts = line.split()
         if not parts:
             continue
         if parts[0] == "cycle" and len(parts) == 13:
-            if "x" in parts or "z" in parts:
+            if not cycles and any(part in ("x", "z") for part in parts[3:]):
                 continue
-            cycle, time = int(parts[1]), float(parts[2]) * 1e-9
-            mode, locked, loss, gear, code, accumulator, late, early, lag, cp_en = map(int, parts[3:])
+            try:
+                cycle, time = int(parts[1]), float(parts[2]) * 1e-9
+                mode, locked, loss, gear, code, accumulator, late, early, lag, cp_en = map(int, parts[3:])
+            except ValueError:
+                raise SimulationFailed(f"unreadable logic log line: {line!r}") from None
             cycles.append(dict(cycle=cycle, time=time, mode=mode, locked=locked, loss=loss, gear=gear,
                                code=code, accumulator=accumulator, late=late, early=early, lag=lag,
                                cp_en=cp_en))
@@ -156,9 +177,59 @@ def parse_logic_log(path):
     return cycles, events
 
 
-def count_devices(netlist_text):
-    """Kit devices under pll, counting standard cells by their transistors."""
-    subckts = {}
+def lock_figures(cycles, events, end_time):
+    """Lock and hold cycles counted from the enabling edge, and whether the run held lock.
+
+    Lock holds when it was asserted, hold began before the reference step, the step was
+    followed by a full window, and the last cycle is still locked with no loss of lock.
+    """
+    start = events.get("start_step")
+    if start is None:
+        raise SimulationFailed("the loop was never enabled")
+    lock = next((entry for entry in cycles if entry["locked"]), None)
+    hold = next((entry for entry in cycles if entry["mode"] == 2), None)
+    step = events.get("hold_step")
+    last = cycles[-1]
+    window = (end_time - step[1]) * 1e9 if step else 0.0
+    held = bool(lock and hold and step and hold["time"] < step[1] and window >= STEP_WINDOW_NS - 1
+                and last["locked"] and not last["loss"])
+    return {
+        "lock_cycle": lock["cycle"] - start[0] if lock else -1,
+        "hold_cycle": hold["cycle"] - start[0] if hold else -1,
+        "step_window_ns": window,
+        "locked": int(held),
+    }
+
+
+def static_phase_error(cycles, ref, fb):
+    """Mean fb - ref (s) over the last 40 cycles of the 1/256 gear before hold, or None."""
+    hold = next((entry for entry in cycles if entry["mode"] == 2), None)
+    if hold is None:
+        return None
+    fine = [entry for entry in cycles if entry["gear"] == 4 and entry["mode"] == 1
+            and entry["time"] < hold["time"]]
+    if len(fine) < SAMPLES:
+        return None
+    times = np.array([entry["time"] for entry in fine[-SAMPLES:]])
+    ref = np.asarray(ref, float)
+    edges = ref[np.abs(ref[None, :] - times[:, None]).argmin(axis=1)]
+    return float(np.mean(measure.phase_error(edges, fb)))
+
+
+def high_times(rises, falls):
+    """Width of every pulse that starts at a rise in rises and ends at the next fall."""
+    falls = np.asarray(falls, float)
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    return np.array(widths)
+
+
+def count_devices(netlist_text, top="pll"):
+    """Kit device instances under top, with standard cells counted by their transistors."""
+    children = {}
     current = None
     for line in netlist_text.splitlines():
         words = line.split()
@@ -167,30 +238,25 @@ def count_devices(netlist_text):
         head = words[0].lower()
         if head == ".subckt":
             current = words[1].lower()
-            subckts[current] = []
+            children[current] = []
         elif head == ".ends":
             current = None
-        elif current and head.startswith("x"):
-            model = next((word for word in words[1:] if "=" not in word and word.lower() in subckts or
-                          word.lower().startswith("sky130_")), None)
+        elif current is not None and head.startswith("x"):
             names = [word.lower() for word in words[1:] if "=" not in word]
-            subckts[current].append(names[-1] if names else "")
+            if names:
+                children[current].append(names[-1])
+    if top not in children:
+        raise SimulationFailed(f"no subcircuit {top} in the netlist")
 
     memo = {}
 
     def count(name):
-        if name in memo:
-            return memo[name]
-        total = 0
-        for child in subckts.get(name, []):
-            if child in subckts:
-                total += count(child)
-            elif child.startswith("sky130_fd_pr__"):
-                total += 1
-        memo[name] = total
-        return total
+        if name not in memo:
+            memo[name] = sum(count(child) if child in children else int(child.startswith("sky130_fd_pr__"))
+                             for child in children[name])
+        return memo[name]
 
-    return count("pll")
+    return count(top)
 
 
 def run(ctx):
@@ -200,65 +266,48 @@ def run(ctx):
     log = spice(ctx, "loop", loop_deck(ctx))
     figures = {"preset_band": preset.band, "preset_code": round(preset.code, 3)}
     figures.update(measure_loop(ctx, log))
+    if "code_at_hold" in figures:
+        figures["code_error_at_hold"] = figures["code_at_hold"] - preset.code
+    if not ctx.behavioural:
+        text = "".join(Path(path).read_text() + "\n" for path in ctx.includes()[1:])
+        figures["devices"] = count_devices(text)
     return figures
 
 
 def measure_loop(ctx, log):
     vdd = ctx.vdd
-    cycles, events = parse_logic_log(ctx.folder / "loop_logic.log")
+    cycles, events = parse_logic_log((ctx.folder / "loop_logic.log").read_text())
     plot = raw.read_last(ctx.folder / "loop.raw")
     t = plot["time"]
     ref = measure.edges(t, plot["v(ref)"], vdd / 2)
     fb = measure.edges(t, plot["v(xpll.fb)"], vdd / 2)
-    figures = {}
+    falls = measure.edges(t, plot["v(xpll.fb)"], vdd / 2, rising=False)
 
-    start = events.get("start_step")
-    if start is None:
-        raise SimulationFailed("the loop was never enabled")
+    figures = lock_figures(cycles, events, t[-1])
+    start = events["start_step"]
     acquisition = ref[ref > start[1]]
     if acquisition.size == 0:
         raise SimulationFailed("no reference edge after the loop was enabled")
-    errors = measure.phase_error(acquisition, fb)
-    figures["initial_phase_error_ps"] = errors[0] * 1e12
+    figures["initial_phase_error_ps"] = measure.phase_error(acquisition[:1], fb)[0] * 1e12
 
-    lock = next((entry for entry in cycles if entry["locked"]), None)
+    error = static_phase_error(cycles, ref, fb)
+    if error is not None:
+        figures["static_phase_error_ps"] = error * 1e12
     hold = next((entry for entry in cycles if entry["mode"] == 2), None)
-    step = events.get("hold_step")
-    last = cycles[-1]
-    figures["lock_cycle"] = lock["cycle"] - start[0] if lock else -1
-    figures["hold_cycle"] = hold["cycle"] - start[0] if hold else -1
-
-    window = (t[-1] - step[1]) * 1e9 if step else 0.0
-    figures["step_window_ns"] = window
-    held = bool(lock and hold and step and hold["time"] < step[1] and window >= STEP_WINDOW_NS - 1
-                and last["locked"] and not last["loss"])
-    figures["locked"] = int(held)
-
-    # static error: last 40 cycles of the 1/256 gear before hold
     if hold:
-        fine = [entry for entry in cycles if entry["gear"] == 4 and entry["mode"] == 1
-                and entry["time"] < hold["time"]]
-        if len(fine) >= SAMPLES:
-            times = np.array([entry["time"] for entry in fine[-SAMPLES:]])
-            edges = np.array([ref[np.argmin(np.abs(ref - time))] for time in times])
-            figures["static_phase_error_ps"] = float(np.mean(measure.phase_error(edges, fb))) * 1e12
-            figures["code_at_hold"] = hold["code"]
-    if "static_phase_error_ps" not in figures:
-        figures["static_phase_error_ps"] = float("nan")
+        figures["code_at_hold"] = hold["code"]
 
     # power over the hold cycles before the step
-    if hold and step:
+    step = events.get("hold_step")
+    if hold and step and hold["time"] < step[1]:
         core = measure.supply_power(t, plot["i(vdd)"], vdd, hold["time"], step[1])
         spine = measure.supply_power(t, plot["i(vclk)"], vdd, hold["time"], step[1])
         figures["power_mw"] = core + spine
         figures["outbuf_power_mw"] = spine
-        figures["core_power_mw"] = core
 
-    # fb high time once the divider has restarted
-    falls = measure.edges(t, plot["v(xpll.fb)"], vdd / 2, rising=False)
-    rises = fb[fb > acquisition[0]]
-    highs = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
-    figures["fb_high_ns"] = float(np.min(highs)) * 1e9 if highs else float("nan")
+    widths = high_times(fb[fb > acquisition[0]], falls)
+    if widths.size:
+        figures["fb_high_ns"] = float(widths.min()) * 1e9
 
     # step response, sampled at each reference edge for 1 us
     if step:

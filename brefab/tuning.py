@@ -26,15 +26,17 @@ def base_levels(band, code, trim=8, wtrim=1, ext=0, p=0):
     return levels
 
 
-def deck(includes, settings, vdd, tstop_ns=26, tmax_ps=20):
+def deck(includes, settings, vdd, tstop_ns=26, settle_ns=0, count=8, tmax_ps=20):
     """A deck that measures the osc frequency at each (band, code) in settings.
 
-    settings is a list of (band, code); the first sets the sources, later ones are
-    reached by alter, so the models load once.
+    The frequency is the mean over count periods from settle_ns on. The first setting sets the
+    sources and later ones are reached by alter, so the models load once.
     """
     band, code = settings[0]
     levels = base_levels(band, code)
     ports = " ".join(PLL_PORTS)
+    delay = f" td={settle_ns}n" if settle_ns else ""
+    first = 1 if settle_ns else 3
     lines = [
         "brefab ring tuning inside the pll",
         *[f".include {path}" for path in includes],
@@ -54,15 +56,14 @@ def deck(includes, settings, vdd, tstop_ns=26, tmax_ps=20):
                     lines.append(f"alter v{pin} dc={vdd if level else 0}")
         lines += [
             f"tran 2p {tstop_ns}n 0 {tmax_ps}p",
-            f"meas tran tstart when v(xpll.osc)={vdd / 2} rise=3",
-            f"meas tran tend when v(xpll.osc)={vdd / 2} rise=11",
-            f"let f_{index} = 8/(tend - tstart)",
+            f"meas tran tstart when v(xpll.osc)={vdd / 2} rise={first}{delay}",
+            f"meas tran tend when v(xpll.osc)={vdd / 2} rise={first + count}{delay}",
+            f"let f_{index} = {count}/(tend - tstart)",
             f"echo f_{index} = $&f_{index}",
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
-    text = "\n".join(lines)
-    return text
+    return "\n".join(lines)
 
 
 def frequencies(log, count):

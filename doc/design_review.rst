@@ -94,3 +94,59 @@ First review
      - low
      - fb stays high for at least 4 ns.
      - The loop bench prints the fb pulse width.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A band hop in tracking corrects the code by a step measured from fb counts, whose error of one count
+       (about 15 LSB) puts 0.9 ns of phase on the loop and declares loss of lock.
+     - high
+     - The step is to be recorded as the difference between locked codes in adjacent bands, and tracking
+       restarts in the 1/4 gear after a hop.
+     - Not built yet (band hop, calibration and a logic case that drifts across a band edge).
+   * - 2
+     - The range rows pass on codes 0 to 255 while band search runs at code 128, so a corner can pass both
+       range rows and still fail calibration at N = 16.
+     - high
+     - The ring bench is to report coverage at code 128 with vp at vref beside the rows' own figure.
+     - Not built yet (ring bench).
+   * - 3
+     - In the finest gear the code alternates between two values and the fraction carries no information,
+       so freezing the rounded accumulator can hold 0.9 LSB (53 ps) of residual and end hold at once.
+     - high
+     - Hold freezes the rounded mean of the codes applied over the last 32 cycles of the finest gear.
+     - Logic unit bench (``hold_freeze_block_mean``), whose planted copy that freezes the integer part of the
+       accumulator is caught by tests/test_rtl_units.py. The model hold run with the exact code midway
+       between two codes is not built yet.
+   * - 4
+     - The bandwidth row can be met by a gain trim that the model picks from simulated k_p, which no chip
+       could find.
+     - medium
+     - The model bench is to use the reset trim table at every corner.
+     - Not built yet (gain trim and model bench).
+   * - 5
+     - Relock loads a TABLE entry made at another supply and temperature, up to 5.4% off, which overshoots
+       800 MHz and takes far longer than 20 µs in the fine gears.
+     - medium
+     - The loaded entry is to be shifted by the drift seen at the present N, and relock rows run with TABLE
+       filled at the opposite supply limit.
+     - Not built yet (relock and TABLE).
+   * - 6
+     - During the 90 mV supply ramp the fine gears are slower than the drift, so window flags pile up and
+       lock is lost before the ramp ends.
+     - high
+     - In tracking, three consecutive window flags return the integrator to the 1/4 gear before loss of lock
+       can be declared. The ramp row is to count re-engagement only where lock was never lost.
+     - Logic unit bench (``tracking_regear_without_loss``, which prints ``regear_loss_of_lock = 0``), with a
+       planted copy that drops the regear caught by tests/test_rtl_units.py. The model ramp run is not built
+       yet.

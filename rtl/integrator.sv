@@ -61,7 +61,10 @@ module integrator (
   assign code = (accumulator[15:8] == 8'hff) ? 8'hff : accumulator[15:8] + {7'd0, accumulator[7]};
 
   assign reversal = have_previous && (late != previous_late);
-  assign step_down = (gear < GEAR_FINE) && (decisions == 4'd15 || (reversal && reversed_once));
+  // the 1 LSB gear is left only at its second sign reversal, so that a preset code far from the
+  // lock code is walked all the way before the finer gears, which recover only about 5 LSB
+  assign step_down = (gear < GEAR_FINE)
+                     && ((gear != GEAR_COARSE && decisions == 4'd15) || (reversal && reversed_once));
 
   // block average of the applied code over 32 cycles of the finest gear
   assign averaging = run && (gear == GEAR_FINE);

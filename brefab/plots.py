@@ -1,0 +1,64 @@
+"""Plots for the datasheet, drawn from the folders that the benches leave."""
+
+import argparse
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from brefab import loop, measure, raw
+
+
+def lock_transient(folder, output, label):
+    """Phase error at each reference edge, applied code and vp of one closed-loop run."""
+    folder = Path(folder)
+    cycles, events = loop.parse_logic_log((folder / "loop_logic.log").read_text())
+    plot = raw.read_last(folder / "loop.raw")
+    t = plot["time"]
+    vdd = float(np.max(plot["v(ref)"]))
+    ref = measure.edges(t, plot["v(ref)"], vdd / 2)
+    fb = measure.edges(t, plot["v(xpll.fb)"], vdd / 2)
+    start = events["start_step"][1]
+    ref = ref[ref > start]
+    error = measure.phase_error(ref, fb)
+
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 5.5))
+    axes[0].plot(ref * 1e6, error * 1e12, ".", markersize=3)
+    axes[0].set_ylim(-400, 400)
+    axes[0].set_ylabel("fb - ref (ps)")
+    times = np.array([entry["time"] for entry in cycles]) * 1e6
+    axes[1].step(times, [entry["code"] for entry in cycles], where="post")
+    axes[1].set_ylabel("code")
+    axes[2].plot(t * 1e6, plot["v(xpll.vp)"], linewidth=0.6)
+    axes[2].set_ylabel("vp (V)")
+    axes[2].set_xlabel("time (µs)")
+    marks = {"lock": next((entry["time"] for entry in cycles if entry["locked"]), None),
+             "hold": next((entry["time"] for entry in cycles if entry["mode"] == 2), None),
+             "step": events.get("hold_step", (None, None))[1]}
+    for name, time in marks.items():
+        if time is None:
+            continue
+        for axis in axes:
+            axis.axvline(time * 1e6, color="grey", linewidth=0.6, linestyle="--")
+        axes[0].annotate(name, (time * 1e6, 330), fontsize=8)
+    axes[0].set_title(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("kind", choices=["lock"])
+    parser.add_argument("folder")
+    parser.add_argument("output")
+    parser.add_argument("--label", required=True, help="title naming the run and its source")
+    args = parser.parse_args(argv)
+    lock_transient(args.folder, args.output, args.label)
+
+
+if __name__ == "__main__":
+    main()
