@@ -12,13 +12,15 @@ module loop_top #(
   parameter real PERIOD = 20.0,
   parameter real START_STEP = -1.0,
   parameter real HOLD_STEP = 0.1,
-  parameter int  HOLD_CYCLES = 10
+  parameter int  HOLD_CYCLES = 10,
+  parameter int  AFTER_STEP = 52
 ) (
   input  logic ref_clk,
   input  logic bb_late,
   input  logic win_early,
   input  logic win_late,
   output logic ref_src,
+  output logic done,
   output logic oe_n,
   output logic cp_en_n,
   output logic reload_n,
@@ -81,10 +83,12 @@ module loop_top #(
   // reset, then the preset writes, then enable with hold
   int cycle = 0;
   int hold_cycles = 0;
+  int after_step = 0;
   bit started = 0;
   bit stepped = 0;
   int log;
   initial log = $fopen("loop_logic.log", "w");
+  initial done = 1'b0;
 
   always @(posedge ref_clk) begin
     cycle <= cycle + 1;
@@ -107,6 +111,11 @@ module loop_top #(
     end
     if (mode == 2'd2)
       hold_cycles <= hold_cycles + 1;
+    // the run ends once the step has been followed for AFTER_STEP cycles
+    if (stepped)
+      after_step <= after_step + 1;
+    if (after_step == AFTER_STEP)
+      done <= 1'b1;
     if (hold_cycles == HOLD_CYCLES && !stepped) begin
       stepped <= 1;
       shift = HOLD_STEP;

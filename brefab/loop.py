@@ -13,10 +13,10 @@ from brefab.pins import CONTROL_PINS, LEAF_CELLS, PLL_PORTS
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 50e6
 DIVIDE = 16
-TSTOP_NS = 4200
+TSTOP_NS = 5500
 TMAX_PS = 25
 STEP_WINDOW_NS = 1000
-START_STEP_NS = 2.0
+START_STEP_NS = 2.5
 SAMPLES = 40
 
 
@@ -93,8 +93,8 @@ def find_preset(ctx, target):
 def compile_logic(ctx, preset):
     code_word = int(round(preset.code * 256))
     loop_word = 6 | (1 << 4)
-    # the divider restarts 2 to 3 ns after the reloading edge, so delaying the reference by
-    # 2 ns on the edge that enables the pump leaves about 1 ns of phase error
+    # fb returns about 3.5 ns after the reloading edge (logic output path and divider restart),
+    # so delaying the reference by 2.5 ns on the edge that enables the pump leaves about 1 ns
     parameters = {"BAND": preset.band, "CODE": code_word, "TRIM": 8, "DIVN": DIVIDE, "LOOP": loop_word,
                   "START_STEP": START_STEP_NS}
     command = ["iverilog", "-g2012", "-o", "loop_top.vvp", "-s", "loop_top"]
@@ -128,17 +128,19 @@ def loop_deck(ctx):
         "t_rise=100p t_fall=100p)",
         '.model ctrl d_cosim simulation="ivlng" sim_args=["loop_top.vvp"]',
         "asense [ref bb_late win_early win_late] [ref_d late_d early_d lag_d] to_logic",
-        f"actrl [ref_d late_d early_d lag_d] [ref_src_d {inverted}] ctrl",
-        f"aout [ref_src_d {inverted}] [ref_src {analog}] to_pins",
+        f"actrl [ref_d late_d early_d lag_d] [ref_src_d done_d {inverted}] ctrl",
+        f"aout [ref_src_d done_d {inverted}] [ref_src done {analog}] to_pins",
         "rsource ref_src ref_in 50",
         inverters,
         "",
-        ".save v(ref) v(xpll.fb) v(xpll.vp) v(xpll.osc) v(clk_out) i(vdd) i(vclk)",
+        ".save v(ref) v(xpll.fb) v(xpll.vp) v(xpll.osc) v(clk_out) v(done) i(vdd) i(vclk)",
         ".control",
         "set num_threads=1",
         # the bridges and d_cosim would cut trtol to 1 for the whole circuit; tmax sets the step here
         "set xtrtol=7",
         "rusage",
+        # the bench logic raises done 52 cycles after the reference step, which ends the run
+        f"stop when v(done) > {vdd / 2}",
         f"tran 5p {TSTOP_NS}n 0 {TMAX_PS}p",
         "write loop.raw",
         "rusage",

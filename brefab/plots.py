@@ -50,14 +50,39 @@ def lock_transient(folder, output, label):
     plt.close(figure)
 
 
+def tuning_table(path, output, label):
+    """Frequency against code from a recorded osc_table run."""
+    codes, frequencies = [], []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("table_code = "):
+            codes.append(float(line.split("=")[1]))
+        elif line.startswith("table_f_mhz = "):
+            frequencies.append(float(line.split("=")[1]))
+    if not codes or len(codes) != len(frequencies):
+        raise ValueError(f"{path}: no complete code table")
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    axis.plot(codes, frequencies, "o-", markersize=3)
+    axis.axhline(800, color="grey", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("DAC code")
+    axis.set_ylabel("frequency (MHz)")
+    axis.set_title(label, fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("kind", choices=["lock"])
-    parser.add_argument("folder")
+    parser.add_argument("kind", choices=["lock", "tuning"])
+    parser.add_argument("folder", help="run folder (lock) or recorded table (tuning)")
     parser.add_argument("output")
     parser.add_argument("--label", required=True, help="title naming the run and its source")
     args = parser.parse_args(argv)
-    lock_transient(args.folder, args.output, args.label)
+    if args.kind == "lock":
+        lock_transient(args.folder, args.output, args.label)
+    else:
+        tuning_table(args.folder, args.output, args.label)
 
 
 if __name__ == "__main__":

@@ -105,6 +105,7 @@ module brefab_ctrl (
     .clk          (ref_clk),
     .rst_n        (reset_n),
     .run          (run),
+    .locked       (locked),
     .late         (bb_late),
     .start        (start),
     .start_gear   (start_gear),

@@ -4,6 +4,7 @@ module integrator (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        run,
+  input  logic        locked,
   input  logic        late,
   input  logic        start,
   input  logic [2:0]  start_gear,
@@ -66,8 +67,9 @@ module integrator (
   assign step_down = (gear < GEAR_FINE)
                      && ((gear != GEAR_COARSE && decisions == 4'd15) || (reversal && reversed_once));
 
-  // block average of the applied code over 32 cycles of the finest gear
-  assign averaging = run && (gear == GEAR_FINE);
+  // block average of the applied code over 32 locked cycles of the finest gear; the block starts
+  // with the hold count, so the block that ends on the hold request is the one frozen
+  assign averaging = run && locked && (gear == GEAR_FINE);
   assign block_done = averaging && (block_count == 5'd31);
   assign block_total = block_sum + {5'd0, code};
   assign mean_now = 8'((block_total + 13'd16) >> 5);

@@ -69,3 +69,15 @@ def test_unit_log_with_hidden_failure_fails():
 def test_unit_log_counts():
     failures, cases, messages = parse_units_log("case a\nFAIL one (t = 5)\ncases = 2\nfailures = 1\n")
     assert (failures, cases, messages) == (1, 2, ["FAIL one (t = 5)"])
+
+
+def test_freeze_on_a_block_begun_before_lock_is_caught(tmp_path):
+    # the block average runs from the start of the finest gear instead of from lock
+    sources = patched_rtl(
+        tmp_path, "integrator.sv",
+        "assign averaging = run && locked && (gear == GEAR_FINE);",
+        "assign averaging = run && (gear == GEAR_FINE);",
+    )
+    log = logic_bench.simulate(BENCH, "logic_units_tb", tmp_path / "run", sources)
+    failures, _, messages = parse_units_log(log)
+    assert any("mean of the 32 locked cycles" in message for message in messages)

@@ -42,6 +42,7 @@ module logic_units_tb;
     .clk          (ref_clk),
     .rst_n        (rst_n),
     .run          (unit_run),
+    .locked       (1'b0),
     .late         (unit_late),
     .start        (unit_start),
     .start_gear   (unit_start_gear),
@@ -50,6 +51,7 @@ module logic_units_tb;
     .preset       (unit_preset),
     .preset_value (unit_preset_value),
     .accumulator  (unit_accumulator),
+    .code         (),
     .gear         (unit_gear)
   );
 
@@ -63,6 +65,10 @@ module logic_units_tb;
   integer cp_en_cycle;
   integer phase;
   integer high_codes;
+  integer history [0:31];
+  integer history_count;
+  integer history_sum;
+  integer index;
   logic   ok;
   logic   lost;
   logic [15:0] accumulator_before;
@@ -290,6 +296,35 @@ module logic_units_tb;
     win_early = 1'b0;
     check(count == 0, "a window flag every 20 cycles prevents lock");
 
+    // the lock code moves by half an LSB when lock is declared, so a freeze that took a block
+    // begun before lock would differ from the mean of the locked cycles; the 1/64 start gear
+    // lets lock fall anywhere in a block of the finest gear
+    begin_case("hold_freeze_after_lock");
+    restart();
+    write(4'h6, 16'h00d6);
+    write(4'h4, 16'h8280);
+    write(4'h0, 16'h0003);
+    phase = 0;
+    history_count = 0;
+    cycle = 0;
+    while (mode != 2'd2 && cycle < 400) begin
+      @(negedge ref_clk);
+      if (mode == 2'd1 && cp_en)
+        phase = phase + 4 * code - (locked ? 521 : 523);
+      bb_late = phase < 0;
+      if (mode == 2'd1 && locked) begin
+        history[history_count % 32] = code;
+        history_count = history_count + 1;
+      end
+      cycle = cycle + 1;
+    end
+    check(mode == 2'd2, "hold entered after the lock code moved");
+    history_sum = 0;
+    for (index = 0; index < 32; index = index + 1)
+      history_sum = history_sum + history[index];
+    check(history_count >= 32 && code == (history_sum + 16) / 32,
+          $sformatf("frozen code %0d is the mean of the 32 locked cycles (%0d/32)", code, history_sum));
+
     // hold freeze takes the block mean of the applied code; the bench stands in for a
     // loop whose zero-error code is 130.75, so the code dwells on 131 and visits 130
     // while the accumulator hunts at the 130.5 threshold, below the integer 131
@@ -300,6 +335,7 @@ module logic_units_tb;
     write(4'h0, 16'h0003);
     phase = 0;
     high_codes = 0;
+    history_count = 0;
     cycle = 0;
     while (mode != 2'd2 && cycle < 400) begin
       accumulator_before = dut.accumulator;
@@ -308,9 +344,18 @@ module logic_units_tb;
         phase = phase + 4 * code - 523;
       bb_late = phase < 0;
       if (code == 8'd130) high_codes = high_codes + 1;
+      if (mode == 2'd1) begin
+        history[history_count % 32] = code;
+        history_count = history_count + 1;
+      end
       cycle = cycle + 1;
     end
     check(mode == 2'd2, "hold entered");
+    history_sum = 0;
+    for (index = 0; index < 32; index = index + 1)
+      history_sum = history_sum + history[index];
+    check(history_count >= 32 && code == (history_sum + 16) / 32,
+          $sformatf("frozen code is the mean of the last 32 applied codes (%0d/32)", history_sum));
     check(code == 8'd131, $sformatf("frozen code is the block mean 131 (got %0d)", code));
     check(high_codes > 0, $sformatf("the code alternated with 130 before hold (%0d cycles)", high_codes));
     previous_code = code;

@@ -1,0 +1,367 @@
+Design notes
+============
+
+Each entry is a design failure met while building Brefab, with its cause and its fix. Loop-level entries come
+first, then the blocks.
+
+Closed loop
+-----------
+
+Kit devices ignore mult
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first beta multiplier ran at 0.6 µA instead of 10 µA, the idac and cp trim branches carried one unit's
+current whatever their weight, and a cap_mim_m3_1 with mult=4 had one unit's capacitance. The subcircuits of
+sky130_fd_pr__nfet_01v8 and pfet_01v8 in the kit's combined library take mult only into their mismatch term.
+ngspice's own instance multiplier m= does multiply, at any depth of subcircuit, so every multiplied kit device
+carries m= (beside mult=, which keeps the mismatch scaling). res_high_po ignores both, so each resistor is one
+instance of the length it needs. On cap_mim_m3_1, mult stops the netlist with a parameter error and m= works.
+
+Gear ladder stalled half an LSB from the switching code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first behavioural loop the code reached the 1/256 gear at 118.49 with the exact code at 117.78, and
+every decision was early for the rest of the 4 µs run, so lock was never asserted. The DAC took the integer
+part of the accumulator, and each step down of the gear ladder set the fraction to one half, which left the
+accumulator half an LSB from the code where the DAC switches. In the 1/256 gear that is 128 decisions of one
+sign before the DAC moves. The DAC now takes the accumulator rounded to whole codes, so a fraction of one half
+sits on the threshold between two codes and the finer gear starts there. The same behavioural run then locked
+after 74 cycles and entered hold after 106.
+
+Preset code 12 LSB above the lock code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first transistor run at tt the preset code was 114 and the loop settled at 102 to 103, about 1.5% of
+frequency away. The tuning runs measured the ring over its first 10 ns, while vref (3.2 pF behind 3.75 kΩ)
+and the bias lines were still settling from the operating point, which read 0.6% low. The code was also
+interpolated linearly between codes 64 and 192, where the tuning curve bends by about 3 codes. The band is
+still chosen from short runs, but the code now comes from runs measured from 40 ns on, by secant steps from
+codes 96 and 160.
+
+1 LSB gear left 12 LSB short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the same run the 1 LSB gear stepped down after its 16th decision with fb still early by more than τw, and
+the finer gears, which can move the code by only about 5 LSB in all, took 40 more cycles to reach the lock
+code. The 1 LSB gear is now left only at its second sign reversal, so a preset error is walked off at full
+speed. The finer gears keep the rule of 16 decisions or the second reversal.
+
+Window flags at one LSB of code error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC's LSB is 0.13% of f and the loop gain Icp·R·k_p is 0.31, so one LSB of code error holds about 84 ps of
+static phase error in the proportional path, more than τw (70 ps). In the 1/4 and 1/16 gears the code steps
+through neighbouring codes and raises window flags, which restart the lock window, so lock waits for the
+finest gears. In hold the residual is at most half an LSB, 42 ps, against the 30 ps of the plan, which leaves
+about 28 ps of window margin at τw = 70 ps and less at the fast corner. This is not fixed yet and bears on the
+hold rows of the model.
+
+Hold froze a code from before lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first transistor run at tt the loop locked with the code at 102 and froze 103 when hold began, so fb
+ran early past τw and the hold monitor re-engaged tracking after six cycles. The frozen code was the mean of
+the last complete block of 32 cycles in the finest gear, and that block had ended 25 cycles before hold, when
+the code still visited 103. The block average now starts with the hold count, once the loop is locked in the
+finest gear, so the block that ends on the hold request is the one frozen. The logic unit bench has a case
+in which the lock code moves when lock is declared, and a copy of the old averaging fails it.
+
+Logic clocked twice on one reference edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first transistor run the logic log showed two clock edges 10 ps apart at 11 ns and again at 211 ns. The
+adc_bridge from the reference had its low and high thresholds at 45 and 55% of the supply, and a slow edge
+between them passes through an unknown state, which Icarus takes as a second rising edge. Both thresholds are
+now at half the supply.
+
+Initial phase error of 3 to 4 ns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider restarts on the first oscillator edge after reload falls and its first fb edge follows 2 to 3 ns
+after the reloading reference edge, with 0.4 ns more from the logic's output path. With the planned 1 ns
+reference step on the edge that enables the pump, the first comparison would have started 3 to 4 ns late,
+which rails vp through the 17 kΩ resistor. The bench now delays the reference by 2 ns on that edge, which leaves
+about 1 ns of phase error, and prints the error it measured.
+
+Transistor loop over its CPU budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan allowed 25 CPU minutes a corner for the 4 µs loop. The first runs took about 0.7 CPU seconds a
+simulated nanosecond, so 45 to 60 minutes a corner. The step is set by TMAX (25 ps), and every time step needs
+about 4.5 Newton iterations over about 700 kit devices, whose model evaluation is 80% of the time; the
+oscillator, idac, vtoi and bias alone run nine times faster than the whole pll. The XSPICE bridges and
+d_cosim also cut trtol to 1 for the whole circuit, which added 25% more time steps, 4,000 of them rejected, in a
+600 ns test. The deck now sets xtrtol to ngspice's default of 7, which saved 15% in the same test. KLU was
+slower than the sparse solver, and bypass, gear integration and looser tolerances did not cut the iterations.
+The rest is not fixed: the loop bench is given 90 minutes under signoff, and the CPU time of each run is
+recorded under runs/.
+
+Blocks went into the loop together
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop was first closed around the behavioural stand-in in dev/behavioural_pll.sp, which proved the
+sequence, the presets, the reference stimulus and the measurements. The transistor blocks then replaced it
+all at once rather than one at a time, because each transistor loop run costs close to an hour of CPU. Each
+block had first passed its own bench at tt.
+
+
+Bias
+----
+
+Start-up held on
+~~~~~~~~~~~~~~~~
+
+With a w=1 l=1 sense device against the l=8 pull-up, the start-up node stayed at 1.4 V in operation and the
+start-up device kept injecting current into the beta multiplier. The sense device is now w=4 l=0.5, which pulls
+the node to a few millivolts once ngm is up.
+
+Start-up clamped the beta multiplier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up device first ran from beta_gate to ngm. At -40 °C and 1.71 V (tt and ff) the operating point settled
+at 0.1 to 0.5 µA, with the device on and holding beta_gate at ngm, so both mirrors sat below threshold. The
+start-up device now discharges beta_gate to vss, which cannot hold the low state.
+
+Model check failure for a long narrow pfet
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A w=0.42 l=20 start-up pull-up stopped the simulation at ss with a BSIM4 fatal error (Pclm not positive). It is
+now l=8, which passes at every corner.
+
+Headroom of the flat current sum
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A pfet_01v8 diode needs 1.15 to 1.35 V of VSG at 10 µA (w=4 l=1) from 125 to -40 °C, so summing the flat current
+in a PMOS diode left no room for the CTAT branch or a supply resistor at 1.71 V. The shares are summed in the
+two-unit NMOS diode on nflat instead. The CTAT loop uses pfet_01v8_lvt, because two standard VSG in series do not
+fit under 1.71 V at -40 °C.
+
+Cascoded copies ran low
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With ncas 0.24 V above the unit VGS, a cascoded nflat copy carried 9.06 µA against 10.18 µA for a plain copy at
+0.9 V, and its mirror device had 0.22 V of VDS. ncas is now 0.30 V above the unit VGS and pcas 0.26 V below the
+unit's gate. The remaining 9 % shortfall of a cascoded copy is the output conductance of the l=1 unit between the
+reference diode's VDS and the mirror's.
+
+vref noise at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 10 kΩ a side the vref noise was 9.1 nV/√Hz at tt but 11.4 nV/√Hz at the slow corner (125 °C, high R). The
+divider is now 7.5 kΩ a side, 9.9 nV/√Hz at slow, for 54 µW more.
+
+
+Oscillator (ring, idac, vtoi)
+-----------------------------
+
+Ring not starved at first
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With six times I_ring in each starving device the frequency moved by only 10% for twice the current. The
+stage drew its charge from the capacitance of the node between the starving device and the inverter, and
+the starving devices sat in triode near the rail. The inverters at l=0.3 limited the ring at 600 MHz with
+the band bank's off-state load. The inverters now use l=0.15, so that the starving devices set the
+frequency.
+
+pfet_01v8 threshold at short length
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first control diode (pfet_01v8 w=4 l=0.5) needed 1.4 V of VSG at 60 uA and pulled ictl down to 0.04 V
+at 160 uA, so the idac and vtoi had no headroom. pfet_01v8 has a threshold near 1 V at l=0.3 to 0.5. The
+control diode and the starving PMOS are pfet_01v8_lvt, which puts ictl near 0.9 V at 70 uA.
+
+Band step too large
+~~~~~~~~~~~~~~~~~~~
+
+With a 9.2 fF unit (2 x 2 um) the band 0 step was about 13% of f and the range 6:1, because the stage's own
+capacitance is about 55 fF, not 100 fF. The unit is now 1.35 x 1.35 um (4.5 fF).
+
+vtoi steeper below vref
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With a w=40 lvt pair the k_p from vref - 0.3 V to vref was 1.6 times the k_p from vref to vref + 0.3 V. At
+vp = 0.6 V the vp side source sits near 0.12 V and its ngm tail unit leaves saturation, so that side's
+current falls faster than the resistor alone sets. A w=80 pair lowers VGS by about 30 mV and brings the ratio
+to about 1.4 in the bench (part of the rest is the ring's own gain falling with current). The pair then loads
+vp with about 75 fF, which the loop filter must count in C2.
+
+DAC span short at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With an LSB of 1/80 of the 10 uA unit the span at code 0 to 255 was 28% of f at tt but 23% in band 0 at the
+slow corner, where the ring's frequency rises more slowly with current. The local line is now 1/64 of the
+unit (full scale 40 uA), which gives 26% in band 0 at slow and 33% at tt.
+
+Bench bisection did not end
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first band search in benches/osc.sp ran without end: after each transient, destroy all removed the
+loop variables that had been set inside the transient's plot, so the old values came back every pass.
+Each run now stores its result in a vector made before the first transient and sets the loop variables only
+after destroy all.
+
+
+Reference buffer, PFD and charge pump
+-------------------------------------
+
+Reference buffer wired against the kit's port order
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first pfd bench drew 127 mA from vdd at the operating point and ref never toggled. The refbuf
+inverters had been written with the output before the supply pins, but the kit cells take
+``A VGND VNB VPB VPWR Y``. The instances were rewritten in the kit's order.
+
+Reset pulse below its lower limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the flip-flops' own reset path (nand2 into RESET_B) the reset pulse was 0.26 ns at tt and
+0.20 ns at fast, below the 0.3 ns limit, although no dead zone showed (up minus down stayed within
+5 ps of the offset at 20 and 50 ps). The reset path of the kit cells is faster than their Liberty
+tables suggest. A buf_1 and a dlygate4sd1_1 were added after the nand2, which gives 0.35 ns at
+fast, 0.46 ns at tt and 0.65 ns at slow.
+
+Idle node swing shared charge into vp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut held the idle branch with a 0.2 pF capacitor. Measured from the charge of whole
+cycles with fb 1 ns early and late, the pump gave 71 to 79 uA at trim 8 and a mismatch of up to
+16% at vp = 0.6 V and 1.2 V. During a phase error the idle branch carries the full current of the
+inactive side, so the idle node and the inactive steering and cascode nodes move by several hundred
+millivolts. When that side switches to vp, the charge on those nodes is taken from vp. The idle
+capacitor was raised to about 1 pF, five times the steering node load, which brought the current
+at trim 8 to 78 to 81 uA and the mismatch at tt to 4.1% at worst (vp = 0.6 V).
+
+The first bench also read the pump current as the mean current in the middle of 5 ns pulses. That
+reading was 2 to 3% off the direct current because the idle swing couples into vp through the
+follower's input pair and kicks the unit gate lines. The bench now takes the current from the
+charge of whole cycles, so that the coupled charge, which returns within the cycle, drops out.
+
+
+Divider
+-------
+
+Static 2/3 cells: master latch stuck at mid-rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first static cell never toggled. Its master node sat at 0.77 V with the gate output at 1.46 V. The
+ratioed keeper (an always-on inverter, w=0.42 l=1) was about as strong as the AOI pull-up in series with the
+transmission gate, so the write never completed. The keepers were replaced by clocked feedback inverters,
+which are off while the latch is open, so no write fights them. This costs four devices a cell.
+
+TSPC cell: swallow lost to charge sharing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With p = 15 the chain counted 30 instead of 31, and with ext = 1 and p = 7 it counted 14 instead of 15. The
+clock device of the first TSPC stage sat at the supply end of the pull-up stack. When mo fell just after the
+rising clock edge, the precharged internal nodes of the stack shared their charge into the floating node a1,
+which rose to 0.78 V, half discharged b1 and let o rise half a clock period late. The clock device now sits
+next to a1 (also in the reload synchroniser), so the stack is cut off from a1 while ck is high.
+
+Top frequency found by bisection was wrong
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A bisection for the highest count-right frequency gave 2850 MHz at slow, above tt. A sweep at tt showed the
+count wrong from 2200 to 2600 MHz and right again from 2700 MHz, where the modulus signal from cell 1 reaches
+the TSPC cell a whole clock period late and is still sampled inside its two-period pulse. The bench now steps
+up from 1.3 GHz in 100 MHz steps and stops at the first miscount.
+
+
+Bang-bang detector
+------------------
+
+Starving devices on the pflat unit did not starve
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first delay lines starved each stage with pflat mirror devices (w=4 l=1) placed between vdd and the switch.
+Their drain junction, charged to vdd while the stage was off, was shared onto the slow node at each edge and
+lifted it past the next inverter's threshold within about 70 ps whatever the current, and the long lines came out
+faster than the short ones. The starving bias is now made inside bbpd from one nflat unit into a small pmos diode
+(w=2 l=0.5), the starving devices use the same small unit, and τw comes from a load difference on the slow node
+at equal current rather than from a current ratio. The local diode also keeps the edge kicks of the six lines off
+the shared pflat line, which bbpd no longer uses.
+
+Center offset of 107 ps
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With matched ref and fb lines, fb had to arrive 107 ps after ref before bb_late went high. The sense amplifier
+decides about 55 to 60 ps after its clock crosses half supply, because the data swaps rail to rail inside its
+integration window and the later input wins; larger tail, input and latch devices moved this by less than 5 ps.
+The rest was the heavier clock buffer. fb now passes two slow inverters (l=0.17) before the split into its three
+lines, which moves all three samplers together and leaves the center offset at about 1 ps at tt.
+
+Window skew of 23 to 29 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With equal loads on the late ref line and the early fb line, τw late was 90 ps and τw early 65 ps. The early
+sampler reads the slower edge that the loaded fb line gives its data about 20 ps early, while a delayed clock edge
+is read as it is. Isolating the starving bias of the ref and fb lines removed only 7 ps of it. The early fb line's
+window and trim loads are now 1.3 times those of the late ref line, which brings the skew to 1 to 3 ps over the
+four trim codes at tt.
+
+Trim step of 29 ps
+~~~~~~~~~~~~~~~~~~
+
+At 40 µA a line, the smallest trim capacitor (w=0.42 l=0.15 pmos) moved τw by 29 ps. The lines now run at 80 µA
+during an edge (m=8), which brings the step to about 14 ps (57, 70, 84 and 98 ps for codes 0 to 3 at tt, default
+code 1); the window load was enlarged to keep 70 ps at the default code.
+
+Trim bit 1 worth less than bit 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bit 1 first doubled its capacitor but kept a single switch, and moved τw by 6 ps against 13 ps for bit 0, since
+the switch junction is a large part of the step. Its switch now has m=2 as well, and the fixed window loads were
+trimmed by 4 ps for the junction this adds.
+
+
+Logic
+-----
+
+Pump enabled on the reload edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``cp_en`` rising on the same edge as ``reload``, the divider is held through the next reference
+edge, which sets the phase detector's up flip-flop with no feedback edge to reset it. The first
+restarted feedback edge only arrives one cycle after ``reload`` falls, so the pump would drive up for
+about 21 ns, enough to rail vp through 17 kohm. This was found by working through the edge sequence,
+not in a transistor run. ``cp_en`` now rises two edges after ``reload`` rose, the edge just before the
+first restarted feedback edge, and the integrator takes its first decision on the edge after that.
+
+Bit selects in combinational blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Icarus reported "constant selects in always_* processes are not fully supported" for bit selects
+such as ``sum[16]`` and ``wdata[4]`` inside always_comb. The sums, saturation, block mean and
+register decodes are now continuous assignments, and the design compiles with ``-Wall`` clean.
+
+Writes lost in the reset synchroniser
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A register write placed on the first edge after ``rst_n`` rose was lost in the unit bench, because
+the internal reset is released on the second edge. This is the intended behaviour of the
+synchroniser. The register description states that writes on those two edges are lost, and the bench
+waits for them.
+
+Reset in d_cosim
+~~~~~~~~~~~~~~~~
+
+In d_cosim, ``rst_n`` held low from time zero is not seen as a falling edge, because the Icarus shim
+sets every input to 0 before the processes start. The flip-flops are then reset at the first
+reference edge, through the synchroniser's own clocked path, and the outputs show d_cosim's initial
+0 until about 0.3 ns after that edge. A bench that drives ``rst_n`` high and then low (at 2 ns) gets the
+reset values 0.35 ns after the fall, so benches/cosim_smoke.sp now starts with ``rst_n`` high.
+
+
+Open misses of the first cut
+----------------------------
+
+These budgets of the blocks are missed on their own benches and are not fixed yet.
+
+- cp: up/down mismatch is 4.1% at vp = 0.6 V at tt (3% budget), 4.9% at slow and 7.1% at fast, and the pump
+  gives 69 µA instead of 80 µA at trim 8 at the fast corner. The inactive side's steering and cascode nodes
+  still share charge into vp when that side switches on.
+- vtoi: k_p below vref is 1.4 times k_p above it, and the upper half reads 0.146 /V at slow, under the
+  0.175 /V floor of the budget.
+- bias: i_flat moves by -16% at slow and +20% at fast at each corner's own supply (±15% budget), through the
+  sheet resistance of res_high_po.
+- bbpd: τw is 83 ps at slow at the default trim, close to the 90 ps limit before mismatch.
+- divider: 213 devices against the 150 planned, which lengthens the loop run.
