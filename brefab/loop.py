@@ -50,7 +50,7 @@ def spice(ctx, name, text):
 
 
 def find_preset(ctx, target):
-    """Band nearest target at code 128 by bisection, then the code inside it by interpolation."""
+    """Band nearest target at code 128 by bisection, then the code inside it by secant steps."""
     includes = ctx.includes()
     measured = {}
 

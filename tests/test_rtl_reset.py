@@ -2,6 +2,7 @@ import pytest
 
 from brefab import logic_bench
 from brefab.logic_bench import BenchError, parse_reset_log, unknown_bits
+from tests.rtl_copy import patched_sources
 
 
 def test_no_output_unknown_after_reset(tmp_path):
@@ -18,15 +19,7 @@ def test_planted_unknown_is_counted(tmp_path):
 
 
 def test_unreset_register_is_caught(tmp_path):
-    sources = []
-    for path in logic_bench.rtl_sources():
-        text = path.read_text()
-        if path.name == "regs.sv":
-            assert "      trim <= 4'd8;\n" in text
-            text = text.replace("      trim <= 4'd8;\n", "")
-        copy = tmp_path / path.name
-        copy.write_text(text)
-        sources.append(copy)
+    sources = patched_sources(tmp_path, "trim_without_reset")
     log = logic_bench.simulate(
         logic_bench.ROOT / "benches" / "logic_reset_tb.sv", "logic_reset_tb", tmp_path / "run", sources,
     )
