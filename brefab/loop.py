@@ -13,7 +13,7 @@ from brefab.pins import CONTROL_PINS, LEAF_CELLS, PLL_PORTS
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 50e6
 DIVIDE = 16
-TSTOP_NS = 5500
+TSTOP_NS = 4600
 TMAX_PS = 25
 STEP_WINDOW_NS = 1000
 START_STEP_NS = 2.5

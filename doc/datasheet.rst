@@ -184,4 +184,39 @@ the figures are in runs/blocks-tt/).
 Closed loop
 -----------
 
-LOOP_SECTION
+The closed loop runs every analog block as transistors, with the logic in ngspice's d_cosim driving the
+control pins through kit inverters, at N = 16 (run ``loop-tt``, schematic, recorded in runs/loop-tt/). The
+bench measures the ring's tuning inside the pll first and writes BAND and CODE from it. The reference then
+enters through 50 Ω with 100 ps edges, is delayed by 2.5 ns on the edge that enables the pump, and steps by
+100 ps once hold has lasted 10 cycles; the run ends 52 cycles after that step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Closed loop at N = 16 locks, enters hold and holds through a 100 ps reference step (lock_typical)
+     - yes
+   * - Reference cycles from pump enable to lock, and to hold
+     - 80, 112
+   * - Phase error at the first comparison
+     - 1068 ps
+   * - Static phase error, mean of the last 40 cycles of the 1/256 gear
+     - 11.3 ps
+   * - Code frozen in hold, against the preset
+     - 103 (-3.4 LSB)
+   * - Power at 800 MHz in hold with the 1 pF spine, analog blocks (of which outbuf)
+     - 5.89 mW (3.56 mW)
+   * - fb high time
+     - 9.8 ns
+   * - Peak phase error after the 100 ps step
+     - -141 ps
+   * - CPU time of the loop transient, kit device instances in pll
+     - 67 min, 655
+
+.. image:: plots/lock_transient_tt.png
+
+The logic's own power is not in these figures; it comes from the flow, which is not built yet. Jitter,
+spur, relock, hold stability and the supply ramp come from the loop model, which is not built yet either.
+

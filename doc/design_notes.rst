@@ -86,15 +86,27 @@ about 1 ns of phase error, and prints the error it measured.
 Transistor loop over its CPU budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The plan allowed 25 CPU minutes a corner for the 4 µs loop. The first runs took about 0.7 CPU seconds a
-simulated nanosecond, so 45 to 60 minutes a corner. The step is set by TMAX (25 ps), and every time step needs
+The plan allowed 25 CPU minutes a corner for the 4 µs loop. The loop transient at tt took 67 CPU minutes
+under signoff (74 with the tuning runs), about 1 CPU second a simulated nanosecond. The step is set by TMAX (25 ps), and every time step needs
 about 4.5 Newton iterations over about 700 kit devices, whose model evaluation is 80% of the time; the
 oscillator, idac, vtoi and bias alone run nine times faster than the whole pll. The XSPICE bridges and
 d_cosim also cut trtol to 1 for the whole circuit, which added 25% more time steps, 4,000 of them rejected, in a
 600 ns test. The deck now sets xtrtol to ngspice's default of 7, which saved 15% in the same test. KLU was
 slower than the sparse solver, and bypass, gear integration and looser tolerances did not cut the iterations.
-The rest is not fixed: the loop bench is given 90 minutes under signoff, and the CPU time of each run is
-recorded under runs/.
+The rest is not fixed: the loop bench is given 105 minutes under signoff, the run stops at 4.6 µs whatever
+happens, and the CPU time of each run is recorded under runs/.
+
+No lock at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Under signoff at the slow corner the loop reached the 1/256 gear with the code at 100 and made only early
+decisions from then on, more than 150 cycles in a row, so the lock detector never saw its 8 to 24 late
+decisions and the run ended without lock. In the 1/16 gear the code had hunted between 100 and 101, and the
+step to each finer gear set the accumulator to 100.5, the threshold above the lock code, which lies between
+99 and 100. The 1/64 and 1/256 gears move the code by at most 0.25 and 0.06 LSB in 16 decisions, so the wrong
+threshold takes about 250 cycles to leave. Why the decisions at code 100 turned from late in the 1/16 gear to
+early afterwards is not yet known. This is not fixed: a gear that keeps one sign for many decisions should
+step back to a coarser gear, and the case belongs in the logic unit bench and the model.
 
 Blocks went into the loop together
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

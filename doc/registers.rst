@@ -81,8 +81,8 @@ Register map
      - 15:0
      - 0x8000
      - RW
-     - integral accumulator, 8 integer and 8 fraction bits; a write presets it, and the integer
-       part is the DAC code
+     - integral accumulator, 8 integer and 8 fraction bits; a write presets it, and the DAC code
+       is the accumulator rounded to whole codes
    * - 0x5
      - TRIM
      - 3:0
@@ -129,16 +129,17 @@ Loop operation
 --------------
 
 Each cycle in acquisition and tracking, a late decision (``bb_late`` = 1) adds the gear's step to
-CODE and an early decision subtracts it. CODE saturates at 0 and at 255 + 255/256. A gear is left
-for the next finer one after 16 decisions, or at the second sign reversal of its decisions, and
-the fraction is then set to one half. The 1/256 gear is kept.
+CODE and an early decision subtracts it. CODE saturates at 0 and at 255 + 255/256. The 1 LSB gear
+is left at the second sign reversal of its decisions. The 1/4, 1/16 and 1/64 gears are left after
+16 decisions or at their second sign reversal. At each step the fraction is set to one half, which
+is the threshold between two DAC codes. The 1/256 gear is kept.
 
 Lock detection runs from the 1/64 gear on. Lock is declared after 32 cycles with no window flag
 (``win_early`` or ``win_late``) that hold between 8 and 24 late decisions. With hold_enable set,
 hold is entered after 32 cycles of lock in the 1/256 gear. The code applied in hold is the
-rounded mean of the applied codes over the last complete block of 32 cycles in the 1/256 gear,
-because in that gear the code alternates between two values and the accumulator's fraction does
-not tell which one the loop needs. In hold, CODE reads that code with a fraction of one half.
+rounded mean of the codes applied over those 32 cycles, because in that gear the code alternates
+between two values and the accumulator's fraction does not tell which one the loop needs. In hold,
+CODE reads that code with a fraction of zero.
 
 In hold, window flags on ``debounce`` consecutive cycles re-engage tracking in the 1/4 gear, and
 the gear ladder then runs down again to a new hold. In tracking with lock, three consecutive window

@@ -26,7 +26,27 @@ from the schematic (transistors with junction areas and estimated wire loads), n
 an extracted layout yet. The binding rows of the specification that are not met yet are listed in
 `signoff/pending`.
 
-RESULTS_TABLE
+| Figure | Value | Limit or budget | Run |
+| --- | --- | --- | --- |
+| Closed loop at N = 16 locks, enters hold and holds through a 100 ps reference step (lock_typical) | yes | yes | loop-tt |
+| Reference cycles from pump enable to lock, and to hold | 80, 112 |  | loop-tt |
+| Phase error at the first comparison | 1068 ps | about 1 ns | loop-tt |
+| Static phase error, mean of the last 40 cycles of the 1/256 gear | 11.3 ps | ±60 ps with the detector offset | loop-tt |
+| Code frozen in hold, against the preset | 103 (-3.4 LSB) |  | loop-tt |
+| Power at 800 MHz in hold with the 1 pF spine, analog blocks (of which outbuf) | 5.89 mW (3.56 mW) | at most 14 mW | loop-tt |
+| fb high time | 9.8 ns | at least 4 ns | loop-tt |
+| Peak phase error after the 100 ps step | -141 ps |  | loop-tt |
+| CPU time of the loop transient, kit device instances in pll | 67 min, 655 | 25 min planned | loop-tt |
+| PFD reset pulse | 0.46 ns | 0.3 to 1.1 ns | blocks-tt, pfd |
+| Window τw early / late, center sampler offset | 70.3 / 69.8 ps, 1.0 ps | 55 to 90 ps | blocks-tt, bbpd |
+| k_p over vref ± 0.3 V | 0.227 /V | 0.25 /V ± 30% | blocks-tt, osc |
+| Pump current at trim 8, worst up/down mismatch | 79.0 µA, 4.1% | 80 µA, 3% | blocks-tt, cp |
+| Output edges into 1 pF at 800 MHz (20 to 80%) | 104 / 74 ps | at most 150 ps | blocks-tt, outbuf |
+
+The same signoff run locked the loop at the fast corner as well (run loop-fast, schematic: static phase
+error -5.1 ps, 6.86 mW),
+but not at the slow corner, where the gear ladder left the code one threshold above the lock code; the
+design notes give the case.
 
 ## Use
 
@@ -62,7 +82,8 @@ requirements.txt, and `signoff`, the sign-off command of this machine. `signoff 
 signoff/brefab.toml` judges every row of the specification at every corner; its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list. CI (`.ci/run`) installs the Python packages, runs the tests and then signoff on
-each configuration in signoff/.
+each configuration in signoff/. A CI run takes about 80 minutes, over the 30 minutes aimed at, because
+the transistor loop takes about 70 CPU minutes at each corner; the three corners run side by side.
 
 ## Repository
 

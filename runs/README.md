@@ -7,3 +7,5 @@ command that made it and whether the figures come from the schematic, an extract
 | --- | --- |
 | blocks-tt | each block's own bench at tt (schematic), and the ring's frequency against code in band 6 |
 | loop-tt | the closed transistor loop at tt as signoff ran it (schematic), with its CPU time and device count |
+| loop-fast | the same at the fast corner |
+| loop-slow | the same at the slow corner, where lock was not reached: the last cycles of the logic's log |
