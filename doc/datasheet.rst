@@ -188,7 +188,7 @@ The closed loop runs every analog block as transistors, with the logic in ngspic
 control pins through kit inverters, at N = 16 (run ``loop-tt``, schematic, recorded in runs/loop-tt/). The
 bench measures the ring's tuning inside the pll first and writes BAND and CODE from it. The reference then
 enters through 50 Ω with 100 ps edges, is delayed by 2.5 ns on the edge that enables the pump, and steps by
-100 ps once hold has lasted 10 cycles; the run ends 52 cycles after that step.
+100 ps once hold has lasted 10 cycles. The run ends 52 cycles after that step.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +197,7 @@ enters through 50 Ω with 100 ps edges, is delayed by 2.5 ns on the edge that en
    * - Figure
      - Value
    * - Closed loop at N = 16 locks, enters hold and holds through a 100 ps reference step (lock_typical)
-     - yes
+     - yes (also at fast, run loop-fast, not at slow, run loop-slow)
    * - Reference cycles from pump enable to lock, and to hold
      - 80, 112
    * - Phase error at the first comparison
@@ -217,6 +217,6 @@ enters through 50 Ω with 100 ps edges, is delayed by 2.5 ns on the edge that en
 
 .. image:: plots/lock_transient_tt.png
 
-The logic's own power is not in these figures; it comes from the flow, which is not built yet. Jitter,
+The logic's own power is not in these figures. It will come from the flow, which is not built yet. Jitter,
 spur, relock, hold stability and the supply ramp come from the loop model, which is not built yet either.
 

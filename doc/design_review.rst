@@ -31,8 +31,9 @@ First review
      - high
      - Gear ladder 1, 1/4, 1/16, 1/64, 1/256 with the fraction set to one half at each step. Lock
        detection starts in the 1/64 gear. Hold re-engages tracking in the 1/4 gear.
-     - Transistor loop bench (``loop``): lock is reached through the gear ladder at N = 16, and the lock
-       cycle and gear of every cycle are logged.
+     - Transistor loop bench (``loop``): lock is reached through the gear ladder at N = 16 at tt and fast
+       (runs loop-tt and loop-fast), with the gear of every cycle logged. At slow the ladder strands the
+       code one threshold off and lock is not reached (run loop-slow), which is open.
    * - 3
      - With τw at 40 ps, 20 ps of skew and 16 ps of residual, hold ended on detector jitter alone.
      - high
@@ -138,9 +139,10 @@ Second review
      - Relock loads a TABLE entry made at another supply and temperature, up to 5.4% off, which overshoots
        800 MHz and takes far longer than 20 µs in the fine gears.
      - medium
-     - The loaded entry is to be shifted by the drift seen at the present N, and relock rows run with TABLE
-       filled at the opposite supply limit.
-     - Not built yet (relock and TABLE).
+     - The 1 LSB gear is now left only at its second sign reversal, so a large code error is walked off at
+       full speed. The loaded entry is to be shifted by the drift seen at the present N, and relock rows run
+       with TABLE filled at the opposite supply limit.
+     - Logic unit bench (``gear_ladder_count``) for the gear rule. Relock and TABLE are not built yet.
    * - 6
      - During the 90 mV supply ramp the fine gears are slower than the drift, so window flags pile up and
        lock is lost before the ramp ends.
