@@ -11,7 +11,8 @@ import shutil
 import sys
 from pathlib import Path
 
-from brefab import corners, deck, loop
+from brefab import corners, loop
+from brefab.pins import LEAF_CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -47,7 +48,7 @@ def context(mode, corner, behavioural, out=None):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text(corners.header(corner))
-    leaves = [ROOT / "analog" / f"{name}.sp" for name in loop.LEAF_CELLS]
+    leaves = [ROOT / "analog" / f"{name}.sp" for name in LEAF_CELLS]
     (folder / "cells.spice").write_text("".join(path.read_text() + "\n" for path in leaves if path.exists()))
     return Context(folder, folder / "header.spice", folder / "cells.spice", corner,
                    corners.CORNERS[corner]["vdd"], behavioural)

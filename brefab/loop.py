@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from brefab import deck, measure, raw, tuning
-from brefab.pins import CONTROL_PINS, LEAF_CELLS, PLL_PORTS
+from brefab.pins import CONTROL_PINS, PLL_PORTS
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 50e6

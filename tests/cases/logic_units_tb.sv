@@ -68,10 +68,8 @@ module logic_units_tb;
   integer history [0:31];
   integer history_count;
   integer history_sum;
-  integer index;
   logic   ok;
   logic   lost;
-  logic [15:0] accumulator_before;
   logic [7:0]  previous_code;
 
   task automatic check(input logic condition, input string what);
@@ -80,6 +78,13 @@ module logic_units_tb;
       $display("FAIL %s (t = %0t)", what, $time);
     end
   endtask
+
+  // sum of the last 32 codes recorded in history
+  function automatic integer history_total();
+    history_total = 0;
+    for (int slot = 0; slot < 32; slot = slot + 1)
+      history_total = history_total + history[slot];
+  endfunction
 
   task automatic begin_case(input string name);
     cases = cases + 1;
@@ -319,9 +324,7 @@ module logic_units_tb;
       cycle = cycle + 1;
     end
     check(mode == 2'd2, "hold entered after the lock code moved");
-    history_sum = 0;
-    for (index = 0; index < 32; index = index + 1)
-      history_sum = history_sum + history[index];
+    history_sum = history_total();
     check(history_count >= 32 && code == (history_sum + 16) / 32,
           $sformatf("frozen code %0d is the mean of the 32 locked cycles (%0d/32)", code, history_sum));
 
@@ -338,7 +341,6 @@ module logic_units_tb;
     history_count = 0;
     cycle = 0;
     while (mode != 2'd2 && cycle < 400) begin
-      accumulator_before = dut.accumulator;
       @(negedge ref_clk);
       if (mode == 2'd1 && cp_en)
         phase = phase + 4 * code - 523;
@@ -351,9 +353,7 @@ module logic_units_tb;
       cycle = cycle + 1;
     end
     check(mode == 2'd2, "hold entered");
-    history_sum = 0;
-    for (index = 0; index < 32; index = index + 1)
-      history_sum = history_sum + history[index];
+    history_sum = history_total();
     check(history_count >= 32 && code == (history_sum + 16) / 32,
           $sformatf("frozen code is the mean of the last 32 applied codes (%0d/32)", history_sum));
     check(code == 8'd131, $sformatf("frozen code is the block mean 131 (got %0d)", code));
