@@ -14,7 +14,11 @@ CORNERS = {
     # crossings, run outside CI
     "ss_cold": dict(process="ss", vdd=1.71, temp=-40, res="high", cap="high"),
     "ff_hot": dict(process="ff", vdd=1.71, temp=125, res="low", cap="low"),
+    "ss_low_rc": dict(process="ss", vdd=1.71, temp=125, res="low", cap="low"),
+    "ff_high_rc": dict(process="ff", vdd=1.89, temp=-40, res="high", cap="high"),
 }
+
+CROSSINGS = ["ss_cold", "ff_hot", "ss_low_rc", "ff_high_rc"]
 
 
 def header(name, vdd=None, temp=None, seed=1):
