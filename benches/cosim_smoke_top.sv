@@ -26,10 +26,16 @@ module cosim_smoke_top (
   logic        we;
   logic [15:0] rdata;
   logic [3:0]  step;
+  logic        fb_clk;
+  logic        cal_done;
+  logic        cal_fail;
+
+  // no frequency count here, and calibration is skipped
+  assign fb_clk = 1'b0;
 
   brefab_ctrl dut (.*);
 
-  // preset writes after reset: LOOP, BAND, CODE 132.5, DIVN 12, CTRL enable and hold
+  // preset writes after reset: LOOP, BAND, CODE 132.5, DIVN 12, CTRL enable, hold and skip calibration
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       step <= 4'd0;
@@ -45,7 +51,7 @@ module cosim_smoke_top (
         4'd5: begin addr <= 4'h3; wdata <= 16'd12; we <= 1'b1; end
         4'd6: begin addr <= 4'h4; wdata <= 16'h8480; we <= 1'b1; end
         4'd7: begin addr <= 4'h1; wdata <= 16'd12; we <= 1'b1; end
-        4'd8: begin addr <= 4'h0; wdata <= 16'h0003; we <= 1'b1; end
+        4'd8: begin addr <= 4'h0; wdata <= 16'h000b; we <= 1'b1; end
         default: ;
       endcase
     end

@@ -7,6 +7,7 @@ module logic_reset_tb;
   logic        bb_late = 1'b1;
   logic        win_early = 1'b0;
   logic        win_late = 1'b1;
+  logic        fb_clk = 1'b0;
   logic [3:0]  addr = 4'h2;
   logic [15:0] wdata = 16'h00a5;
   logic        we = 1'b0;
@@ -24,6 +25,8 @@ module logic_reset_tb;
   logic        locked;
   logic [1:0]  mode;
   logic        loss_of_lock;
+  logic        cal_done;
+  logic        cal_fail;
   logic [15:0] rdata;
 
   // copy of code with bit 0 forced unknown, so the counter is seen to work
@@ -33,6 +36,7 @@ module logic_reset_tb;
   brefab_ctrl dut (.*);
 
   always #10 ref_clk = ~ref_clk;
+  always #9 fb_clk = ~fb_clk;
 
   initial begin
     repeat (4) @(posedge ref_clk);
@@ -52,6 +56,8 @@ module logic_reset_tb;
     $display("output locked %b", locked);
     $display("output mode %b", mode);
     $display("output loss_of_lock %b", loss_of_lock);
+    $display("output cal_done %b", cal_done);
+    $display("output cal_fail %b", cal_fail);
     $display("output rdata %b", rdata);
     $display("planted code %b", planted_code);
     $display("done");

@@ -19,6 +19,7 @@ module loop_top #(
   input  logic bb_late,
   input  logic win_early,
   input  logic win_late,
+  input  logic fb_clk,
   output logic ref_src,
   output logic done,
   output logic oe_n,
@@ -49,13 +50,16 @@ module loop_top #(
   logic        locked;
   logic [1:0]  mode;
   logic        loss_of_lock;
+  logic        cal_done;
+  logic        cal_fail;
   logic [15:0] rdata;
 
   brefab_ctrl dut (
     .ref_clk(ref_clk), .rst_n(rst_n), .bb_late(bb_late), .win_early(win_early),
-    .win_late(win_late), .addr(addr), .wdata(wdata), .we(we), .band(band), .code(code),
+    .win_late(win_late), .fb_clk(fb_clk), .addr(addr), .wdata(wdata), .we(we), .band(band), .code(code),
     .trim(trim), .p(p), .ext(ext), .reload(reload), .cp_en(cp_en), .wtrim(wtrim), .oe(oe),
-    .ready(ready), .locked(locked), .mode(mode), .loss_of_lock(loss_of_lock), .rdata(rdata)
+    .ready(ready), .locked(locked), .mode(mode), .loss_of_lock(loss_of_lock), .cal_done(cal_done),
+    .cal_fail(cal_fail), .rdata(rdata)
   );
 
   assign {oe_n, cp_en_n, reload_n, ext_n} = ~{oe, cp_en, reload, ext};
@@ -80,7 +84,8 @@ module loop_top #(
     end
   end
 
-  // reset, then the preset writes, then enable with hold
+  // reset, then the preset writes, then enable with hold and without calibration; the trim
+  // goes into the gain table's entry for the preset band
   int cycle = 0;
   int hold_cycles = 0;
   int after_step = 0;
@@ -96,11 +101,11 @@ module loop_top #(
     case (cycle)
       3: rst_n <= 1'b1;
       6: begin addr <= 4'h6; wdata <= 16'(LOOP); we <= 1'b1; end
-      7: begin addr <= 4'h5; wdata <= 16'(TRIM); we <= 1'b1; end
+      7: begin addr <= 4'h5; wdata <= 16'((BAND << 8) | TRIM); we <= 1'b1; end
       8: begin addr <= 4'h3; wdata <= 16'(BAND); we <= 1'b1; end
       9: begin addr <= 4'h4; wdata <= 16'(CODE); we <= 1'b1; end
       10: begin addr <= 4'h1; wdata <= 16'(DIVN); we <= 1'b1; end
-      11: begin addr <= 4'h0; wdata <= 16'h0003; we <= 1'b1; end
+      11: begin addr <= 4'h0; wdata <= 16'h000b; we <= 1'b1; end
       default: ;
     endcase
 

@@ -13,7 +13,7 @@ BUILD = ROOT / "build" / "logic"
 
 OUTPUTS = (
     "band", "code", "trim", "p", "ext", "reload", "cp_en", "wtrim", "oe",
-    "ready", "locked", "mode", "loss_of_lock", "rdata",
+    "ready", "locked", "mode", "loss_of_lock", "cal_done", "cal_fail", "rdata",
 )
 
 
@@ -99,15 +99,21 @@ def parse_units_log(log):
 
 
 def unit_failures(folder=BUILD / "units"):
-    """Run the self-checking unit bench of the integrator, lock detection, hold and registers."""
+    """Run the self-checking unit bench of the logic blocks, calibration and registers."""
     log = simulate(ROOT / "tests" / "cases" / "logic_units_tb.sv", "logic_units_tb", folder)
     return parse_units_log(log)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("mode", choices=["reset", "units"])
+    parser.add_argument("mode", choices=["reset", "units", "logic"])
     args = parser.parse_args(argv)
+
+    # the cases around the loop model, with the reset test
+    if args.mode == "logic":
+        from brefab import logic_loop
+
+        return logic_loop.main()
 
     try:
         if args.mode == "reset":

@@ -1,7 +1,7 @@
 Registers
 =========
 
-The logic (brefab_ctrl) has seven 16-bit registers on a synchronous port clocked by the reference.
+The logic (brefab_ctrl) has nine 16-bit registers on a synchronous port clocked by the reference.
 A write takes effect on the reference rising edge at which ``we`` is high, and takes ``addr`` and
 ``wdata`` from that edge. A read is registered, so ``rdata`` shows the register addressed at one
 edge from the next edge on. Unused bits and unused addresses read as 0, and writes to them are
@@ -13,7 +13,7 @@ Register map
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 10 10 12 8 52
+   :widths: 8 12 8 10 8 54
 
    * - Address
      - Name
@@ -26,26 +26,40 @@ Register map
      - 0
      - 0
      - RW
-     - enable: starts the start-up sequence when set, and returns the loop to off when cleared
+     - enable: starts the loop when set, and turns it off when cleared
    * -
      -
      - 1
      - 0
      - RW
      - hold_enable: allows hold once locked; clearing it in hold returns the loop to tracking
+   * -
+     -
+     - 2
+     - 0
+     - W
+     - calibrate: a write with this bit and enable set empties TABLE and calibrates all nine
+       ratios again; reads as 0
+   * -
+     -
+     - 3
+     - 0
+     - RW
+     - skip_calibration: the loop starts from BAND, CODE and DIVN as written, without
+       calibration, band hop or frequency check
    * - 0x1
      - DIVN
      - 4:0
      - 16
      - RW
-     - feedback ratio N from 8 to 16; a value below 8 is stored as 8 and a value above 16 as 16.
-       N = 16 gives p = 0 and ext = 0, N = 8 to 15 gives p = N - 8 and ext = 1
+     - requested feedback ratio N from 8 to 16; a value below 8 is stored as 8 and a value above
+       16 as 16. A write in tracking or hold after calibration starts a relock
    * - 0x2
      - STATUS
      - 0
      - 0
      - RO
-     - ready: set one cycle after the first lock, drives the output buffer enable (oe)
+     - ready: drives the output buffer enable (oe)
    * -
      -
      - 1
@@ -57,7 +71,7 @@ Register map
      - 3:2
      - 0
      - RO
-     - mode: 0 off, 1 acquisition or tracking, 2 hold
+     - mode: 0 off or failed, 1 acquisition or tracking, 2 hold, 3 calibration
    * -
      -
      - 4
@@ -70,25 +84,49 @@ Register map
      - 0
      - RO
      - gear: 0 to 4 for steps of 1, 1/4, 1/16, 1/64 and 1/256 LSB a decision
+   * -
+     -
+     - 8
+     - 0
+     - RO
+     - cal_done: TABLE holds all nine ratios
+   * -
+     -
+     - 9
+     - 0
+     - RO
+     - cal_fail: calibration found no band within 4% of a ratio, or no lock in its nearer band
    * - 0x3
      - BAND
      - 4:0
      - 16
      - RW
-     - oscillator band; 0 is the fastest
+     - oscillator band, 0 the fastest; writes are ignored during calibration
+   * -
+     -
+     - 11:8
+     - 8
+     - RO
+     - pump trim applied in the present band
    * - 0x4
      - CODE
      - 15:0
      - 0x8000
      - RW
      - integral accumulator, 8 integer and 8 fraction bits; a write presets it, and the DAC code
-       is the accumulator rounded to whole codes
+       is the accumulator rounded to whole codes. Writes are ignored during calibration
    * - 0x5
      - TRIM
      - 3:0
      - 8
      - RW
-     - charge pump current, 48 uA + 4 uA x TRIM
+     - pump current of the gain table entry selected by bits 12:8, 48 uA + 4 uA x TRIM
+   * -
+     -
+     - 12:8
+     - 0
+     - RW
+     - gain table entry (band) that a write sets and a read shows
    * - 0x6
      - LOOP
      - 3:0
@@ -107,47 +145,128 @@ Register map
      - 8:6
      - 0
      - RW
-     - start gear of acquisition, 0 to 4; a value above 4 is stored as 4
+     - start gear after a load by the sequencer, 0 to 4; a value above 4 is stored as 4
+   * -
+     -
+     - 12:9
+     - 4
+     - RW
+     - window jump: the code step at a hold trip, in half LSB
+   * -
+     -
+     - 14:13
+     - 0
+     - RW
+     - lock window of 32, 64, 128 or 256 cycles
+   * - 0x7
+     - TABLE_INDEX
+     - 4:0
+     - 8
+     - RW
+     - ratio N of the TABLE entry shown at 0x8, 8 to 16
+   * -
+     -
+     - 8
+     - 0
+     - RW
+     - word of that entry: 0 the nearer band, 1 the other bracketing band
+   * - 0x8
+     - TABLE
+     - 7:0
+     - 0
+     - RO
+     - code at which calibration locked in that band
+   * -
+     -
+     - 12:8
+     - 0
+     - RO
+     - band
+   * -
+     -
+     - 15
+     - 0
+     - RO
+     - valid: the word has been filled (the other band is valid only when it brackets the target)
+
+The gain table has one 4-bit pump trim for each of the 32 bands, reset to the values of the
+typical corner. The trim applied (``trim``) is the entry of the band applied on the same edge.
 
 Start-up
 --------
 
 Firmware programs the loop with enable clear, in this order:
 
-1. LOOP (start gear, debounce, wtrim) and TRIM.
-2. BAND and CODE with the band and the 8.8 code predicted for the requested frequency.
-3. DIVN with N.
+1. LOOP (start gear, debounce, wtrim, window jump, lock window).
+2. TRIM, once for each band whose gain differs from the reset table.
+3. DIVN with the requested N.
 4. CTRL with enable set, and hold_enable set when hold is wanted.
 
-After reset the logic waits 16 reference cycles for the bias. Once that wait has passed and enable
-is set, ``reload`` is high for one reference cycle, which restarts the divider on the edge where it
-falls. The pump (``cp_en``) is enabled on the next edge, that is two edges after ``reload`` rose, so
-the first restarted feedback edge has cleared the phase detector's stale state by the time the
-pump can act. The integrator takes its first decision one edge later, in the start gear.
+After reset the logic waits 16 reference cycles for the bias. Once enable is set, calibration
+fills TABLE for N = 8 to 16 in turn. For each N the divider is programmed and reloaded, the pump is
+off (vp sits at vref) and the code is 128. Band search then sets band bits 4 to 0 in turn, keeping a
+bit while fb counted over 64 reference cycles reaches 64, so that it ends on the slowest band at
+least as fast as the target. That band and the next slower one are then counted over 256 cycles
+(0.39% a count), and the nearer is kept. Calibration fails when the nearer is more than 10 counts
+(4%) off. The loop is then locked in the nearer band, and in the other band when the two bracket
+the target, each from code 128 with a divider reload and the pump enabled two edges later. Each lock
+stores the code that hold would freeze. A lock that does not reach hold within 1,023 cycles fails
+calibration in the nearer band and leaves the other band out of the entry. Calibration takes
+about 10,000 reference cycles (200 µs), with mode 3 in STATUS.
+
+Once TABLE is full (cal_done), the loop locks at the requested N from its TABLE entry, as a relock
+does, and ready and oe rise one cycle after lock is first declared. On a failure (cal_fail) the
+pump, the output buffer and ready stay off until enable is cleared or calibration is restarted.
+Clearing enable keeps TABLE, so a later enable locks from it without calibrating.
+
+For bench work without calibration, firmware writes LOOP, TRIM, BAND, CODE (the 8.8 code
+predicted for the requested frequency) and DIVN, then CTRL with enable, hold_enable and
+skip_calibration set. In that case ``reload`` is high for one reference cycle once the bias wait
+has passed, the pump (``cp_en``) is enabled two edges after ``reload`` rose, and the integrator
+takes its first decision one edge later, in the start gear. ready rises one cycle after lock. A
+write of DIVN then acts only at the next enable.
 
 Loop operation
 --------------
 
 Each cycle in acquisition and tracking, a late decision (``bb_late`` = 1) adds the gear's step to
 CODE and an early decision subtracts it. CODE saturates at 0 and at 255 + 255/256. The 1 LSB gear
-is left at the second sign reversal of its decisions. The 1/4, 1/16 and 1/64 gears are left after
-16 decisions or at their second sign reversal. At each step the fraction is set to one half, which
-is the threshold between two DAC codes. The 1/256 gear is kept.
+is left at the second sign reversal of its decisions. The 1/4, 1/16 and 1/64 gears are left at
+their second reversal, or after 16 decisions that include a reversal. Each step to a finer gear
+starts from the mean of the accumulator over the last 8 decisions since the last gear change or
+load. Every load (a CODE write, a TABLE entry at enable or relock, a band hop, the end of hold) fills
+that history with the loaded value. A gear finer than 1 LSB steps back to the next coarser gear
+after 12 consecutive decisions of one sign.
 
-Lock detection runs from the 1/64 gear on. Lock is declared after 32 cycles with no window flag
-(``win_early`` or ``win_late``) that hold between 8 and 24 late decisions. With hold_enable set,
-hold is entered after 32 cycles of lock in the 1/256 gear. The code applied in hold is the
-rounded mean of the codes applied over those 32 cycles, because in that gear the code alternates
-between two values and the accumulator's fraction does not tell which one the loop needs. In hold,
-CODE reads that code with a fraction of zero.
+Lock detection runs from the 1/64 gear on. Lock is declared after a lock window (32 cycles by
+default) with no window flag (``win_early`` or ``win_late``) and between a quarter and three
+quarters of late decisions. With hold_enable set, hold is entered after another lock window in the
+1/256 gear. The code applied in hold is the one applied most often over the last 32 cycles (the
+higher one on a tie). In hold, CODE reads that code with a fraction of zero.
 
-In hold, window flags on ``debounce`` consecutive cycles re-engage tracking in the 1/4 gear, and
-the gear ladder then runs down again to a new hold. In tracking with lock, three consecutive window
-flags return the integrator to the 1/4 gear, so that it can follow a supply ramp, and eight
-consecutive window flags clear locked and set loss_of_lock. After a loss of lock the loop keeps
-tracking from the 1/4 gear, and lock is detected again in the same way. ready stays set until
-enable is cleared.
+In hold, window flags on ``debounce`` consecutive cycles re-engage tracking. The code first moves by
+the window jump toward the flag (up for ``win_late``, down for ``win_early``), and the 1/4 gear then
+ladders down to a new hold. In tracking with lock, three consecutive window flags return the
+integrator to the 1/4 gear. Eight consecutive window flags clear locked and set loss_of_lock, but
+flags count toward this only once the decisions have reversed since the last load. After
+calibration, fb is also counted over 256 reference cycles in tracking and hold, and a count more
+than 2 away from 256 clears locked and sets loss_of_lock. After a loss of lock the loop keeps
+tracking from the 1/4 gear, and lock is detected again in the same way.
 
-Every input (``bb_late``, ``win_early``, ``win_late``) is sampled on the reference rising edge,
-and the decision made at one edge acts on the code at the next. Every output comes straight from a
-flip-flop clocked by the reference.
+Relock and band hop
+-------------------
+
+A write of DIVN in tracking or hold, after calibration, starts a relock on the next edge. The TABLE
+entry of the new N gives the band and the code. The code is shifted by the drift seen at the present
+N (the present code less its TABLE code, when locked), and the new p and ext, the band and the code
+are applied on the edge at which ``reload`` rises. The pump is off for two edges, and the loop then
+acquires from the start gear. ready stays set through a relock.
+
+In tracking after calibration, a code below 16 or above 239 moves the loop to the other band of
+the present N's entry, when that band lies in the direction the code left (a faster band for a
+code above 239, a slower one for a code below 16). The code is moved by the difference of the two
+codes that calibration locked, and tracking restarts in the 1/4 gear.
+
+Every input (``bb_late``, ``win_early``, ``win_late``) is sampled on the reference rising edge, and
+the decision made at one edge acts on the code at the next. ``fb_clk`` clocks only the frequency
+counter, whose count reaches the reference domain through a two-flop synchronised handshake.

@@ -6,6 +6,7 @@ module brefab_ctrl (
   input  logic        bb_late,
   input  logic        win_early,
   input  logic        win_late,
+  input  logic        fb_clk,
   input  logic [3:0]  addr,
   input  logic [15:0] wdata,
   input  logic        we,
@@ -22,6 +23,8 @@ module brefab_ctrl (
   output logic        locked,
   output logic [1:0]  mode,
   output logic        loss_of_lock,
+  output logic        cal_done,
+  output logic        cal_fail,
   output logic [15:0] rdata
 );
 
@@ -31,19 +34,58 @@ module brefab_ctrl (
 
   logic        enable;
   logic        hold_enable;
+  logic        calibrate;
+  logic        skip_calibration;
+  logic [4:0]  divide;
+  logic        divide_write;
+  logic        band_write;
+  logic        code_write;
+  logic        trim_write;
+  logic [4:0]  trim_entry;
+  logic [3:0]  trim_value;
+  logic        clear_loss;
   logic [3:0]  debounce;
   logic [2:0]  start_gear;
-  logic        code_write;
-  logic        clear_loss;
+  logic [3:0]  window_jump;
+  logic [1:0]  window_scale;
+  logic [3:0]  table_index;
+  logic        table_word;
+  logic [15:0] table_entry;
+
   logic [15:0] accumulator;
   logic [2:0]  gear;
+  logic [7:0]  frozen_code;
+  logic        reversed;
   logic        run;
   logic        hold;
-  logic        start;
-  logic        resume;
+  logic        calibrating;
+  logic        lock_hold_enable;
+  logic        sequence_load;
+  logic [15:0] sequence_value;
+  logic [2:0]  sequence_gear;
+  logic        load;
+  logic        freeze;
   logic        reengage;
+  logic        reengage_late;
   logic        lock_regear;
   logic        hold_request;
+  logic        count_error;
+  logic [4:0]  band_next;
+
+  logic        search_start;
+  logic        search_active;
+  logic [4:0]  search_band;
+  logic        search_count_start;
+  logic        search_long_window;
+  logic        search_done;
+  logic        search_fail;
+  logic [4:0]  near_band;
+  logic [4:0]  other_band;
+  logic        other_valid;
+  logic        monitor_start;
+  logic        count_busy;
+  logic        count_done;
+  logic [9:0]  count;
 
   // reset asserted at once, released on the second ref edge
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -57,65 +99,158 @@ module brefab_ctrl (
   assign flag = win_early | win_late;
   assign oe = ready;
 
+  // a preset write of CODE acts in any mode but calibration
+  assign load = sequence_load || (code_write && !calibrating);
+
   regs registers (
-    .clk          (ref_clk),
-    .rst_n        (reset_n),
-    .addr         (addr),
-    .wdata        (wdata),
-    .we           (we),
-    .rdata        (rdata),
-    .enable       (enable),
-    .hold_enable  (hold_enable),
-    .band         (band),
-    .trim         (trim),
-    .p            (p),
-    .ext          (ext),
-    .debounce     (debounce),
-    .wtrim        (wtrim),
-    .start_gear   (start_gear),
-    .code_write   (code_write),
-    .clear_loss   (clear_loss),
-    .accumulator  (accumulator),
-    .ready        (ready),
-    .locked       (locked),
-    .mode         (mode),
-    .loss_of_lock (loss_of_lock),
-    .gear         (gear)
+    .clk              (ref_clk),
+    .rst_n            (reset_n),
+    .addr             (addr),
+    .wdata            (wdata),
+    .we               (we),
+    .rdata            (rdata),
+    .enable           (enable),
+    .hold_enable      (hold_enable),
+    .calibrate        (calibrate),
+    .skip_calibration (skip_calibration),
+    .divide           (divide),
+    .divide_write     (divide_write),
+    .band_write       (band_write),
+    .code_write       (code_write),
+    .trim_write       (trim_write),
+    .trim_entry       (trim_entry),
+    .clear_loss       (clear_loss),
+    .debounce         (debounce),
+    .wtrim            (wtrim),
+    .start_gear       (start_gear),
+    .window_jump      (window_jump),
+    .window_scale     (window_scale),
+    .table_index      (table_index),
+    .table_word       (table_word),
+    .table_entry      (table_entry),
+    .trim_value       (trim_value),
+    .accumulator      (accumulator),
+    .band             (band),
+    .trim             (trim),
+    .ready            (ready),
+    .locked           (locked),
+    .mode             (mode),
+    .loss_of_lock     (loss_of_lock),
+    .gear             (gear),
+    .cal_done         (cal_done),
+    .cal_fail         (cal_fail)
   );
 
   sequencer control (
-    .clk          (ref_clk),
-    .rst_n        (reset_n),
-    .enable       (enable),
-    .hold_enable  (hold_enable),
-    .locked       (locked),
-    .hold_request (hold_request),
-    .reengage     (reengage),
-    .run          (run),
-    .hold         (hold),
-    .start        (start),
-    .resume       (resume),
-    .reload       (reload),
-    .cp_en        (cp_en),
-    .ready        (ready),
-    .mode         (mode)
+    .clk              (ref_clk),
+    .rst_n            (reset_n),
+    .enable           (enable),
+    .hold_enable      (hold_enable),
+    .calibrate        (calibrate),
+    .skip_calibration (skip_calibration),
+    .divide           (divide),
+    .divide_write     (divide_write),
+    .band_write       (band_write),
+    .band_value       (wdata[4:0]),
+    .start_gear       (start_gear),
+    .window_jump      (window_jump),
+    .locked           (locked),
+    .hold_request     (hold_request),
+    .reengage         (reengage),
+    .reengage_late    (reengage_late),
+    .code             (code),
+    .accumulator      (accumulator),
+    .frozen_code      (frozen_code),
+    .search_band      (search_band),
+    .search_done      (search_done),
+    .search_fail      (search_fail),
+    .near_band        (near_band),
+    .other_band       (other_band),
+    .other_valid      (other_valid),
+    .count_busy       (count_busy),
+    .count_done       (count_done),
+    .count            (count),
+    .table_index      (table_index),
+    .table_word       (table_word),
+    .table_entry      (table_entry),
+    .search_start     (search_start),
+    .monitor_start    (monitor_start),
+    .count_error      (count_error),
+    .run              (run),
+    .hold             (hold),
+    .calibrating      (calibrating),
+    .lock_hold_enable (lock_hold_enable),
+    .load             (sequence_load),
+    .load_value       (sequence_value),
+    .load_gear        (sequence_gear),
+    .freeze           (freeze),
+    .band             (band),
+    .band_next        (band_next),
+    .p                (p),
+    .ext              (ext),
+    .reload           (reload),
+    .cp_en            (cp_en),
+    .ready            (ready),
+    .mode             (mode),
+    .cal_done         (cal_done),
+    .cal_fail         (cal_fail)
+  );
+
+  band_search search (
+    .clk         (ref_clk),
+    .rst_n       (reset_n),
+    .start       (search_start),
+    .count_done  (count_done),
+    .count       (count),
+    .active      (search_active),
+    .band        (search_band),
+    .count_start (search_count_start),
+    .long_window (search_long_window),
+    .done        (search_done),
+    .fail        (search_fail),
+    .near_band   (near_band),
+    .other_band  (other_band),
+    .other_valid (other_valid)
+  );
+
+  frequency_counter counter (
+    .clk         (ref_clk),
+    .rst_n       (reset_n),
+    .fb_clk      (fb_clk),
+    .start       (search_count_start || monitor_start),
+    .long_window (search_long_window || !search_active),
+    .busy        (count_busy),
+    .done        (count_done),
+    .count       (count)
+  );
+
+  gain_trim gain (
+    .clk         (ref_clk),
+    .rst_n       (reset_n),
+    .band_next   (band_next),
+    .write       (trim_write),
+    .write_entry (wdata[12:8]),
+    .write_value (wdata[3:0]),
+    .read_entry  (trim_entry),
+    .read_value  (trim_value),
+    .trim        (trim)
   );
 
   integrator integral (
     .clk          (ref_clk),
     .rst_n        (reset_n),
     .run          (run),
-    .locked       (locked),
     .late         (bb_late),
-    .start        (start),
-    .start_gear   (start_gear),
-    .regear       (lock_regear | resume),
-    .freeze       (hold_request),
-    .preset       (code_write),
-    .preset_value (wdata),
+    .load         (load),
+    .load_value   (sequence_load ? sequence_value : wdata),
+    .load_gear    (sequence_load ? sequence_gear : gear),
+    .regear       (lock_regear),
+    .freeze       (freeze),
     .accumulator  (accumulator),
     .code         (code),
-    .gear         (gear)
+    .gear         (gear),
+    .frozen_code  (frozen_code),
+    .reversed     (reversed)
   );
 
   lock_detect lock (
@@ -123,10 +258,13 @@ module brefab_ctrl (
     .rst_n        (reset_n),
     .run          (run),
     .hold         (hold),
-    .hold_enable  (hold_enable),
+    .hold_enable  (lock_hold_enable),
+    .window_scale (window_scale),
     .gear         (gear),
     .late         (bb_late),
     .flag         (flag),
+    .reversed     (reversed),
+    .count_error  (count_error),
     .clear_loss   (clear_loss),
     .locked       (locked),
     .loss_of_lock (loss_of_lock),
@@ -135,12 +273,14 @@ module brefab_ctrl (
   );
 
   hold_monitor monitor (
-    .clk          (ref_clk),
-    .rst_n        (reset_n),
-    .hold         (hold),
-    .flag         (flag),
-    .debounce     (debounce),
-    .reengage     (reengage)
+    .clk           (ref_clk),
+    .rst_n         (reset_n),
+    .hold          (hold),
+    .win_early     (win_early),
+    .win_late      (win_late),
+    .debounce      (debounce),
+    .reengage      (reengage),
+    .reengage_late (reengage_late)
   );
 
 endmodule

@@ -4,14 +4,19 @@ module hold_monitor (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       hold,
-  input  logic       flag,
+  input  logic       win_early,
+  input  logic       win_late,
   input  logic [3:0] debounce,
-  output logic       reengage
+  output logic       reengage,
+  output logic       reengage_late
 );
 
   logic [3:0] flag_run;
+  logic       flag;
 
+  assign flag = win_early | win_late;
   assign reengage = hold && flag && (flag_run + 4'd1 >= debounce);
+  assign reengage_late = win_late && !win_early;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)

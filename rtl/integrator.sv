@@ -4,43 +4,48 @@ module integrator (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        run,
-  input  logic        locked,
   input  logic        late,
-  input  logic        start,
-  input  logic [2:0]  start_gear,
+  input  logic        load,
+  input  logic [15:0] load_value,
+  input  logic [2:0]  load_gear,
   input  logic        regear,
   input  logic        freeze,
-  input  logic        preset,
-  input  logic [15:0] preset_value,
   output logic [15:0] accumulator,
   output logic [7:0]  code,
-  output logic [2:0]  gear
+  output logic [2:0]  gear,
+  output logic [7:0]  frozen_code,
+  output logic        reversed
 );
 
   localparam logic [2:0] GEAR_COARSE = 3'd0;
   localparam logic [2:0] GEAR_QUARTER = 3'd1;
   localparam logic [2:0] GEAR_FINE = 3'd4;
-  localparam logic [7:0] HALF = 8'h80;
+  localparam logic [3:0] ONE_SIGN_LIMIT = 4'd12;
 
   logic [3:0]  decisions;
   logic        reversed_once;
   logic        previous_late;
   logic        have_previous;
-  logic [12:0] block_sum;
-  logic [4:0]  block_count;
-  logic [7:0]  block_mean;
+  logic [3:0]  one_sign;
+  logic        reversed_seen;
+  logic [15:0] history [0:7];
+  logic [30:0] parity_history;
+  logic [4:0]  parity_ones;
 
   logic [15:0] step;
   logic [16:0] sum;
   logic [16:0] difference;
   logic [15:0] stepped;
   logic        reversal;
+  logic [3:0]  one_sign_next;
   logic        step_down;
-  logic        averaging;
-  logic        block_done;
-  logic [12:0] block_total;
-  logic [7:0]  mean_now;
-  logic [7:0]  frozen_code;
+  logic        step_up;
+  logic [18:0] history_sum;
+  logic [15:0] mean;
+  logic [5:0]  odd_codes;
+  logic [5:0]  present_codes;
+  logic [7:0]  other_code;
+  logic        rounded_up;
 
   // step of 256 >> 2 * gear in 1/256 LSB
   always_comb begin
@@ -57,23 +62,27 @@ module integrator (
   assign difference = {1'b0, accumulator} - {1'b0, step};
   assign stepped = late ? (sum[16] ? 16'hffff : sum[15:0]) : (difference[16] ? 16'h0000 : difference[15:0]);
 
-  // the dac takes the accumulator rounded to whole codes, so a fraction of one half sits
-  // exactly on the threshold between two codes, where the finer gear starts
+  // the dac takes the accumulator rounded to whole codes
   assign code = (accumulator[15:8] == 8'hff) ? 8'hff : accumulator[15:8] + {7'd0, accumulator[7]};
 
+  // gear changes
   assign reversal = have_previous && (late != previous_late);
-  // the 1 LSB gear is left only at its second sign reversal, so that a preset code far from the
-  // lock code is walked all the way before the finer gears, which recover only about 5 LSB
-  assign step_down = (gear < GEAR_FINE)
-                     && ((gear != GEAR_COARSE && decisions == 4'd15) || (reversal && reversed_once));
+  assign one_sign_next = (reversal || !have_previous) ? 4'd1 : one_sign + 4'd1;
+  assign reversed = reversed_seen || (run && reversal);
+  assign step_up = (gear != GEAR_COARSE) && (one_sign_next == ONE_SIGN_LIMIT);
+  // 16 decisions alone do not step down, because a code that walks one way for 16 decisions
+  // has not reached the lock code yet
+  assign step_down = (gear < GEAR_FINE) && !step_up
+                     && ((reversal && reversed_once)
+                         || (gear != GEAR_COARSE && decisions == 4'd15 && (reversal || reversed_once)));
 
-  // block average of the applied code over 32 locked cycles of the finest gear; the block starts
-  // with the hold count, so the block that ends on the hold request is the one frozen
-  assign averaging = run && locked && (gear == GEAR_FINE);
-  assign block_done = averaging && (block_count == 5'd31);
-  assign block_total = block_sum + {5'd0, code};
-  assign mean_now = 8'((block_total + 13'd16) >> 5);
-  assign frozen_code = block_done ? mean_now : block_mean;
+  // mean of the last 8 values since the last step or load, the present decision included
+  always_comb begin
+    history_sum = {3'd0, stepped};
+    for (int slot = 0; slot < 7; slot++)
+      history_sum = history_sum + {3'd0, history[slot]};
+  end
+  assign mean = history_sum[18:3];
 
   // accumulator and gear
   always_ff @(posedge clk or negedge rst_n) begin
@@ -84,51 +93,75 @@ module integrator (
       reversed_once <= 1'b0;
       previous_late <= 1'b0;
       have_previous <= 1'b0;
-    end else if (preset) begin
-      accumulator <= preset_value;
-    end else if (freeze) begin
-      accumulator <= {frozen_code, 8'h00};
-    end else if (start || regear) begin
-      gear <= start ? (start_gear > GEAR_FINE ? GEAR_FINE : start_gear) : GEAR_QUARTER;
+      one_sign <= 4'd0;
+      reversed_seen <= 1'b0;
+      for (int slot = 0; slot < 8; slot++)
+        history[slot] <= 16'h8000;
+    end else if (load) begin
+      accumulator <= load_value;
+      gear <= load_gear > GEAR_FINE ? GEAR_FINE : load_gear;
       decisions <= 4'd0;
       reversed_once <= 1'b0;
       have_previous <= 1'b0;
+      one_sign <= 4'd0;
+      reversed_seen <= 1'b0;
+      for (int slot = 0; slot < 8; slot++)
+        history[slot] <= load_value;
+    end else if (freeze) begin
+      accumulator <= {frozen_code, 8'h00};
+    end else if (regear) begin
+      gear <= GEAR_QUARTER;
+      decisions <= 4'd0;
+      reversed_once <= 1'b0;
+      have_previous <= 1'b0;
+      one_sign <= 4'd0;
       if (run)
         accumulator <= stepped;
+      for (int slot = 0; slot < 8; slot++)
+        history[slot] <= run ? stepped : accumulator;
     end else if (run) begin
-      if (step_down) begin
-        accumulator <= {stepped[15:8], HALF};
-        gear <= gear + 3'd1;
+      reversed_seen <= reversed_seen | reversal;
+      if (step_down || step_up) begin
+        accumulator <= step_down ? mean : stepped;
+        gear <= step_down ? gear + 3'd1 : gear - 3'd1;
         decisions <= 4'd0;
         reversed_once <= 1'b0;
         have_previous <= 1'b0;
+        one_sign <= 4'd0;
+        for (int slot = 0; slot < 8; slot++)
+          history[slot] <= step_down ? mean : stepped;
       end else begin
         accumulator <= stepped;
-        decisions <= (gear == GEAR_FINE) ? 4'd0 : decisions + 4'd1;
+        decisions <= (decisions == 4'd15) ? decisions : decisions + 4'd1;
         reversed_once <= reversed_once | reversal;
         previous_late <= late;
         have_previous <= 1'b1;
+        one_sign <= one_sign_next;
+        history[0] <= stepped;
+        for (int slot = 1; slot < 8; slot++)
+          history[slot] <= history[slot - 1];
       end
     end
   end
 
-  // block average
+  // codes applied over the last 32 cycles; in the finest gear the accumulator moves at most
+  // 1/8 LSB in 32 cycles, so they take two neighbouring values, told apart by their lowest bit
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      block_sum <= 13'd0;
-      block_count <= 5'd0;
-      block_mean <= 8'd0;
-    end else if (!averaging) begin
-      block_sum <= 13'd0;
-      block_count <= 5'd0;
-    end else if (block_done) begin
-      block_sum <= 13'd0;
-      block_count <= 5'd0;
-      block_mean <= mean_now;
+      parity_history <= 31'd0;
+      parity_ones <= 5'd0;
     end else begin
-      block_sum <= block_total;
-      block_count <= block_count + 5'd1;
+      parity_history <= {parity_history[29:0], code[0]};
+      parity_ones <= parity_ones + {4'd0, code[0]} - {4'd0, parity_history[30]};
     end
   end
+
+  // code applied most often, the higher one on a tie
+  assign rounded_up = accumulator[7];
+  assign odd_codes = {1'b0, parity_ones} + {5'd0, code[0]};
+  assign present_codes = code[0] ? odd_codes : 6'd32 - odd_codes;
+  assign other_code = rounded_up ? code - 8'd1 : (code == 8'hff ? code : code + 8'd1);
+  assign frozen_code = (present_codes > 6'd16 || (present_codes == 6'd16 && code > other_code))
+                       ? code : other_code;
 
 endmodule

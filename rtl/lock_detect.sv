@@ -6,9 +6,12 @@ module lock_detect (
   input  logic       run,
   input  logic       hold,
   input  logic       hold_enable,
+  input  logic [1:0] window_scale,
   input  logic [2:0] gear,
   input  logic       late,
   input  logic       flag,
+  input  logic       reversed,
+  input  logic       count_error,
   input  logic       clear_loss,
   output logic       locked,
   output logic       loss_of_lock,
@@ -19,39 +22,49 @@ module lock_detect (
   localparam logic [2:0] GEAR_LOCK = 3'd3;
   localparam logic [2:0] GEAR_FINE = 3'd4;
 
-  logic [4:0] window_count;
-  logic [5:0] late_count;
-  logic [2:0] flag_run;
-  logic [4:0] hold_count;
+  logic [7:0] window_count;
+  logic [8:0] late_count;
+  logic [1:0] flag_run;
+  logic [2:0] loss_run;
+  logic [7:0] hold_count;
 
+  logic [7:0] window_last;
+  logic [8:0] late_low;
+  logic [8:0] late_high;
   logic       searching;
   logic       tracking;
-  logic [5:0] late_total;
+  logic [8:0] late_total;
   logic       window_done;
   logic       lose;
+
+  // lock window of 32, 64, 128 or 256 cycles, with a quarter to three quarters late
+  assign window_last = 8'((9'd32 << window_scale) - 9'd1);
+  assign late_low = 9'd8 << window_scale;
+  assign late_high = 9'd24 << window_scale;
 
   always_comb begin
     searching = run && !locked && gear >= GEAR_LOCK;
     tracking = run && locked;
-    late_total = late_count + {5'd0, late};
-    window_done = searching && !flag && window_count == 5'd31;
+    late_total = late_count + {8'd0, late};
+    window_done = searching && !flag && window_count == window_last;
 
-    // three flags in a row fall back to the 1/4 gear, eight lose lock
-    lose = tracking && flag && flag_run == 3'd7;
-    regear = tracking && flag && (flag_run == 3'd2 || flag_run == 3'd7);
-    hold_request = tracking && !regear && hold_enable && gear == GEAR_FINE && hold_count == 5'd31;
+    // flags lose lock only once the code has reversed since its last load, so that the
+    // catch-up after a load or a hold trip is not taken for a loss
+    lose = (tracking && flag && reversed && loss_run == 3'd7) || (count_error && (tracking || hold));
+    regear = tracking && ((flag && flag_run == 2'd2) || lose);
+    hold_request = tracking && !regear && hold_enable && gear == GEAR_FINE && hold_count == window_last;
   end
 
   // lock window
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      window_count <= 5'd0;
-      late_count <= 6'd0;
+      window_count <= 8'd0;
+      late_count <= 9'd0;
     end else if (!searching || flag || window_done) begin
-      window_count <= 5'd0;
-      late_count <= 6'd0;
+      window_count <= 8'd0;
+      late_count <= 9'd0;
     end else begin
-      window_count <= window_count + 5'd1;
+      window_count <= window_count + 8'd1;
       late_count <= late_total;
     end
   end
@@ -62,27 +75,33 @@ module lock_detect (
       locked <= 1'b0;
     else if (!run && !hold)
       locked <= 1'b0;
-    else if (window_done && late_total >= 6'd8 && late_total <= 6'd24)
+    else if (window_done && late_total >= late_low && late_total <= late_high)
       locked <= 1'b1;
     else if (lose)
       locked <= 1'b0;
   end
 
-  // flag run and hold count in tracking
+  // flag runs and hold count in tracking
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      flag_run <= 3'd0;
-      hold_count <= 5'd0;
+      flag_run <= 2'd0;
+      loss_run <= 3'd0;
+      hold_count <= 8'd0;
     end else begin
       if (tracking && flag && !lose)
-        flag_run <= flag_run + 3'd1;
+        flag_run <= (flag_run == 2'd3) ? flag_run : flag_run + 2'd1;
       else
-        flag_run <= 3'd0;
+        flag_run <= 2'd0;
+
+      if (tracking && flag && reversed && !lose)
+        loss_run <= loss_run + 3'd1;
+      else if (!tracking || !flag || lose)
+        loss_run <= 3'd0;
 
       if (tracking && !regear && !hold_request && hold_enable && gear == GEAR_FINE)
-        hold_count <= hold_count + 5'd1;
+        hold_count <= hold_count + 8'd1;
       else
-        hold_count <= 5'd0;
+        hold_count <= 8'd0;
     end
   end
 

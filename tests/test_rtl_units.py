@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from brefab import logic_bench
@@ -11,7 +13,7 @@ def test_unit_bench_passes(tmp_path):
     failures, cases, messages = logic_bench.unit_failures(tmp_path)
     assert messages == []
     assert failures == 0
-    assert cases >= 14
+    assert cases >= 31
 
 
 def test_regear_never_declares_loss_of_lock(tmp_path):
@@ -34,10 +36,17 @@ def test_unit_log_counts():
     assert (failures, cases, messages) == (1, 2, ["FAIL one (t = 5)"])
 
 
+def test_slow_corner_strand_locks_in_time(tmp_path):
+    log = logic_bench.simulate(BENCH, "logic_units_tb", tmp_path)
+    lock = int(re.search(r"^strand_lock_cycle = (-?\d+)$", log, re.M).group(1))
+    hold = int(re.search(r"^strand_hold_cycle = (-?\d+)$", log, re.M).group(1))
+    assert 40 <= lock < hold < 250
+
+
 @pytest.mark.parametrize("fault, message", [
-    ("freeze_integer_part", "block mean"),
-    ("freeze_stale_block", "mean of the 32 locked cycles"),
+    ("freeze_integer_part", "applied most often"),
     ("no_regear", "third flag"),
+    ("gear_first_rule", "slow-corner strand locks"),
 ])
 def test_planted_fault_is_caught(tmp_path, fault, message):
     sources = patched_sources(tmp_path, fault)

@@ -7,6 +7,7 @@ module logic_units_tb;
   logic        bb_late = 1'b0;
   logic        win_early = 1'b0;
   logic        win_late = 1'b0;
+  logic        fb_clk = 1'b0;
   logic [3:0]  addr = 4'h0;
   logic [15:0] wdata = 16'h0;
   logic        we = 1'b0;
@@ -24,6 +25,8 @@ module logic_units_tb;
   logic        locked;
   logic [1:0]  mode;
   logic        loss_of_lock;
+  logic        cal_done;
+  logic        cal_fail;
   logic [15:0] rdata;
 
   brefab_ctrl dut (.*);
@@ -31,10 +34,9 @@ module logic_units_tb;
   // integrator alone
   logic        unit_run = 1'b0;
   logic        unit_late = 1'b0;
-  logic        unit_start = 1'b0;
-  logic [2:0]  unit_start_gear = 3'd0;
-  logic        unit_preset = 1'b0;
-  logic [15:0] unit_preset_value = 16'h0;
+  logic        unit_load = 1'b0;
+  logic [15:0] unit_load_value = 16'h0;
+  logic [2:0]  unit_load_gear = 3'd0;
   logic [15:0] unit_accumulator;
   logic [2:0]  unit_gear;
 
@@ -42,17 +44,17 @@ module logic_units_tb;
     .clk          (ref_clk),
     .rst_n        (rst_n),
     .run          (unit_run),
-    .locked       (1'b0),
     .late         (unit_late),
-    .start        (unit_start),
-    .start_gear   (unit_start_gear),
+    .load         (unit_load),
+    .load_value   (unit_load_value),
+    .load_gear    (unit_load_gear),
     .regear       (1'b0),
     .freeze       (1'b0),
-    .preset       (unit_preset),
-    .preset_value (unit_preset_value),
     .accumulator  (unit_accumulator),
     .code         (),
-    .gear         (unit_gear)
+    .gear         (unit_gear),
+    .frozen_code  (),
+    .reversed     ()
   );
 
   always #10 ref_clk = ~ref_clk;
@@ -68,9 +70,72 @@ module logic_units_tb;
   integer history [0:31];
   integer history_count;
   integer history_sum;
+  integer lock_cycle;
+  integer hold_cycle;
+  integer frozen;
   logic   ok;
   logic   lost;
+  logic   was_ready;
   logic [7:0]  previous_code;
+  logic [4:0]  previous_band;
+  logic [15:0] start_value;
+
+  // plant of the slow-corner run: the phase held by the proportional path follows the code's
+  // error with a lag of three cycles and reaches the samplers one cycle late, and the lock code
+  // settles from 100.5 to 99.6 over the first 60 cycles, so the 1/16 gear hunts 100 and 101
+  // before the code at 100 turns early, as in that run
+  logic   strand_plant = 1'b0;
+  integer strand_cycles;
+  integer strand_code;
+  real    strand_error;
+  real    strand_lock;
+
+  always @(negedge ref_clk) begin
+    if (strand_plant) begin
+      if (cp_en) begin
+        strand_lock = 99.6 + 0.9 * $exp(-strand_cycles / 60.0);
+        strand_error = strand_error + (strand_lock - strand_code - strand_error) / 3.0;
+        strand_cycles = strand_cycles + 1;
+      end
+      strand_code = code;
+      bb_late = strand_error > 0.0;
+      win_late = strand_error >= 1.0;
+      win_early = strand_error <= -1.0;
+    end
+  end
+
+  // ring for calibration: frequency at code 128 falls by 5% a band from band_top, and the
+  // code moves it by 0.075% an LSB; decisions and window flags follow the frequency error,
+  // and fb runs at the ring frequency over N
+  logic   ring_plant = 1'b0;
+  logic   fb_stopped = 1'b0;
+  real    band_top = 0.82;
+  real    ring_error;
+  integer ratio;
+
+  function automatic real ring_ghz();
+    ring_ghz = band_top * (0.95 ** band) * (1.0 + 0.00075 * (code - 128.0));
+  endfunction
+
+  assign ratio = ext ? 8 + p : 16 + p;
+
+  always @(negedge ref_clk) begin
+    if (ring_plant) begin
+      ring_error = ring_ghz() / (0.05 * ratio) - 1.0;
+      bb_late = ring_error < 0.0;
+      win_late = ring_error <= -0.00075;
+      win_early = ring_error >= 0.00075;
+    end
+  end
+
+  initial begin
+    forever begin
+      if (ring_plant && !fb_stopped)
+        #(ratio / ring_ghz() / 2.0) fb_clk = ~fb_clk;
+      else
+        #10 fb_clk = 1'b0;
+    end
+  end
 
   task automatic check(input logic condition, input string what);
     if (!condition) begin
@@ -114,6 +179,8 @@ module logic_units_tb;
 
   task automatic restart();
     @(negedge ref_clk);
+    strand_plant = 1'b0;
+    ring_plant = 1'b0;
     rst_n = 1'b0;
     bb_late = 1'b0;
     win_early = 1'b0;
@@ -133,22 +200,42 @@ module logic_units_tb;
     end
   endtask
 
+  task automatic unit_load_with(input logic [15:0] load_value, input logic [2:0] load_gear);
+    unit_run = 1'b0;
+    unit_load_value = load_value;
+    unit_load_gear = load_gear;
+    unit_load = 1'b1;
+    cycles(1);
+    unit_load = 1'b0;
+  endtask
+
+  // calibration with the ring plant from enable until ready, failure or n cycles
+  task automatic calibrate_until(input integer n);
+    count = 0;
+    was_ready = 1'b0;
+    while (!cal_fail && !(ready && locked) && count < n) begin
+      @(negedge ref_clk);
+      if (ready && !cal_done) was_ready = 1'b1;
+      count = count + 1;
+    end
+  endtask
+
+  // table entry for ratio n, word 0 the nearer band and 1 the other
+  task automatic read_table(input integer n, input logic word, output logic [15:0] value);
+    write(4'h7, 16'(n) | (16'(word) << 8));
+    read(4'h8, value);
+  endtask
+
   logic [15:0] value;
+  logic [15:0] entry;
 
   initial begin
-    // integrator: 16 decisions a gear, fraction to one half at the step
-    begin_case("gear_ladder_count");
+    // 1 LSB gear left at its second reversal, from the mean of the last 8 values
+    begin_case("gear_ladder_rules");
     cycles(2);
     rst_n = 1'b1;
     cycles(3);
-    unit_preset_value = 16'h8000;
-    unit_preset = 1'b1;
-    cycles(1);
-    unit_preset = 1'b0;
-    unit_start_gear = 3'd0;
-    unit_start = 1'b1;
-    cycles(1);
-    unit_start = 1'b0;
+    unit_load_with(16'h8000, 3'd0);
     unit_late = 1'b1;
     unit_run = 1'b1;
     cycles(20);
@@ -158,22 +245,85 @@ module logic_units_tb;
     check(unit_gear == 3'd0 && unit_accumulator == 16'h9300, "first reversal keeps gear 0");
     unit_late = 1'b1;
     cycles(1);
-    check(unit_gear == 3'd1 && unit_accumulator == 16'h9480, "second reversal steps to 1/4 with fraction one half");
-    cycles(16);
-    check(unit_gear == 3'd2 && unit_accumulator == 16'h9880, "1/4 gear adds 4 LSB in 16 decisions");
-    cycles(16);
-    check(unit_gear == 3'd3 && unit_accumulator == 16'h9980, "1/16 gear carries into the integer part");
-    cycles(16);
-    check(unit_gear == 3'd4 && unit_accumulator == 16'h9980, "1/64 gear adds 0.25 LSB, then one half");
-    cycles(40);
-    check(unit_gear == 3'd4 && unit_accumulator == 16'h99a8, "1/256 gear stays, 1/256 LSB a decision");
+    check(unit_gear == 3'd1 && unit_accumulator == 16'h9200,
+          $sformatf("second reversal steps to 1/4 from the mean 146.0 (got %h)", unit_accumulator));
+    // 6 late and 10 early, one reversal: the 16th decision steps down
+    cycles(6);
+    unit_late = 1'b0;
+    cycles(9);
+    check(unit_gear == 3'd1, "15 decisions keep the 1/4 gear");
+    cycles(1);
+    check(unit_gear == 3'd2 && unit_accumulator == 16'h91e0,
+          $sformatf("16 decisions with a reversal step down from the mean 145.875 (got %h)", unit_accumulator));
+
+    begin_case("gear_step_up");
+    unit_late = 1'b1;
+    cycles(11);
+    check(unit_gear == 3'd2, "11 decisions of one sign keep the 1/16 gear");
+    cycles(1);
+    check(unit_gear == 3'd1 && unit_accumulator == 16'h92a0, "the 12th steps back up to the 1/4 gear");
+    unit_load_with(16'h6400, 3'd4);
+    unit_run = 1'b1;
+    unit_late = 1'b0;
+    cycles(12);
+    check(unit_gear == 3'd3 && unit_accumulator == 16'h63f4, "12 early decisions step the 1/256 gear up to 1/64");
+    cycles(24);
+    check(unit_gear == 3'd1, "one-sided decisions climb on to the 1/4 gear");
+    cycles(12);
+    check(unit_gear == 3'd0, "and to the 1 LSB gear");
+    cycles(4);
+    check(unit_gear == 3'd0 && unit_accumulator[15:8] < 8'd96, "the code walks on at 1 LSB a decision");
+
+    begin_case("gear_step_after_16_with_reversal");
+    unit_load_with(16'h6400, 3'd2);
+    unit_run = 1'b1;
+    for (cycle = 0; cycle < 15; cycle = cycle + 1) begin
+      unit_late = cycle < 11;
+      cycles(1);
+    end
+    check(unit_gear == 3'd2, "15 decisions with one reversal keep the 1/16 gear");
+    cycles(1);
+    check(unit_gear == 3'd3, "the 16th decision with one reversal steps down");
+
+    // a load refills the history, so the step down after it stays near the loaded code
+    begin_case("hop_load_alternating");
+    unit_load_with(16'hbf66, 3'd1);
+    unit_run = 1'b1;
+    unit_late = 1'b1;
+    cycles(7);
+    unit_load_with(16'h6f00, 3'd1);
+    unit_run = 1'b1;
+    unit_late = 1'b1;
+    count = 0;
+    while (unit_gear == 3'd1 && count < 20) begin
+      cycles(1);
+      unit_late = ~unit_late;
+      count = count + 1;
+    end
+    check(unit_gear == 3'd2, "alternating decisions step down at the second reversal");
+    check(unit_accumulator >= 16'h6e00 && unit_accumulator <= 16'h7000,
+          $sformatf("the step after a hop starts within 1 LSB of the loaded 111 (got %h)", unit_accumulator));
+
+    begin_case("relock_load_alternating");
+    unit_load_with(16'h3000, 3'd0);
+    unit_run = 1'b1;
+    unit_late = 1'b0;
+    cycles(7);
+    unit_load_with(16'hd200, 3'd0);
+    unit_run = 1'b1;
+    unit_late = 1'b1;
+    count = 0;
+    while (unit_gear == 3'd0 && count < 20) begin
+      cycles(1);
+      unit_late = ~unit_late;
+      count = count + 1;
+    end
+    check(unit_gear == 3'd1, "alternating decisions leave the 1 LSB gear at the second reversal");
+    check(unit_accumulator >= 16'hd100 && unit_accumulator <= 16'hd300,
+          $sformatf("the step after a relock load starts within 1 LSB of the loaded 210 (got %h)", unit_accumulator));
 
     begin_case("gear_ladder_reversal");
-    unit_run = 1'b0;
-    unit_start_gear = 3'd1;
-    unit_start = 1'b1;
-    cycles(1);
-    unit_start = 1'b0;
+    unit_load_with(16'h8000, 3'd1);
     unit_run = 1'b1;
     unit_late = 1'b1;
     cycles(1);
@@ -182,30 +332,16 @@ module logic_units_tb;
     check(unit_gear == 3'd1, "first reversal keeps the gear");
     unit_late = 1'b1;
     cycles(1);
-    check(unit_gear == 3'd2 && unit_accumulator[7:0] == 8'h80, "second reversal steps down");
+    check(unit_gear == 3'd2 && unit_accumulator == 16'h8010, "second reversal steps down to the mean");
     unit_run = 1'b0;
 
     begin_case("saturation");
-    unit_preset_value = 16'hff40;
-    unit_preset = 1'b1;
-    cycles(1);
-    unit_preset = 1'b0;
-    unit_start_gear = 3'd0;
-    unit_start = 1'b1;
-    cycles(1);
-    unit_start = 1'b0;
+    unit_load_with(16'hff40, 3'd0);
     unit_late = 1'b1;
     unit_run = 1'b1;
     cycles(3);
     check(unit_accumulator == 16'hffff, "saturates at 255.996");
-    unit_run = 1'b0;
-    unit_preset_value = 16'h00c0;
-    unit_preset = 1'b1;
-    cycles(1);
-    unit_preset = 1'b0;
-    unit_start = 1'b1;
-    cycles(1);
-    unit_start = 1'b0;
+    unit_load_with(16'h00c0, 3'd0);
     unit_late = 1'b0;
     unit_run = 1'b1;
     cycles(3);
@@ -218,12 +354,27 @@ module logic_units_tb;
     read(4'h0, value); check(value == 16'h0000, "CTRL reset");
     read(4'h1, value); check(value == 16'd16, "DIVN reset 16");
     read(4'h2, value); check(value == 16'h0000, "STATUS reset");
-    read(4'h3, value); check(value == 16'd16, "BAND reset 16");
+    read(4'h3, value); check(value == 16'h0810, "BAND reset 16 with trim 8");
     read(4'h4, value); check(value == 16'h8000, "CODE reset 128.0");
     read(4'h5, value); check(value == 16'd8, "TRIM reset 8");
-    read(4'h6, value); check(value == 16'h0016, "LOOP reset debounce 6, wtrim 1, gear 0");
-    read(4'h7, value); check(value == 16'h0000, "unused address reads 0");
+    read(4'h6, value); check(value == 16'h0816, "LOOP reset debounce 6, wtrim 1, gear 0, jump 2 LSB");
+    read(4'h7, value); check(value == 16'h0008, "TABLE index reset N = 8");
+    read(4'h8, value); check(value == 16'h0000, "TABLE empty after reset");
+    read(4'h9, value); check(value == 16'h0000, "unused address reads 0");
     check(band == 5'd16 && trim == 4'd8 && p == 4'd0 && ext == 1'b0 && wtrim == 2'd1, "outputs follow reset values");
+    check(!cal_done && !cal_fail && mode == 2'd0, "no calibration after reset");
+
+    begin_case("trim_table");
+    write(4'h5, 16'h1003);
+    write(4'h5, 16'h050c);
+    read(4'h5, value);
+    check(value == 16'h050c, "TRIM reads back the entry written last");
+    check(trim == 4'd3, "trim follows the entry of band 16");
+    write(4'h3, 16'd5);
+    cycles(1);
+    check(band == 5'd5 && trim == 4'd12, "trim follows the band");
+    read(4'h3, value);
+    check(value == 16'h0c05, "BAND reads the band and its trim");
 
     begin_case("divider_ratio");
     for (count = 5; count <= 20; count = count + 1) begin
@@ -248,7 +399,7 @@ module logic_units_tb;
     cycles(3);
     rst_n = 1'b1;
     cycles(1);
-    write(4'h0, 16'h0001);
+    write(4'h0, 16'h0009);
     reload_cycle = -1;
     cp_en_cycle = -1;
     count = 0;
@@ -267,7 +418,7 @@ module logic_units_tb;
     begin_case("lock_alternating");
     restart();
     write(4'h4, 16'h8000);
-    write(4'h0, 16'h0001);
+    write(4'h0, 16'h0009);
     track_until_locked(300);
     check(locked, "locks with 16 late decisions in 32");
     check(dut.gear >= 3'd3, "lock comes from the 1/64 gear on");
@@ -283,14 +434,14 @@ module logic_units_tb;
     restart();
     write(4'h6, 16'h00d6);
     write(4'h4, 16'h2000);
-    write(4'h0, 16'h0001);
+    write(4'h0, 16'h0009);
     bb_late = 1'b1;
     cycles(150);
-    check(!locked && dut.gear == 3'd4, "32 late decisions in 32 never lock");
+    check(!locked && dut.gear == 3'd0, "late decisions never lock and climb back to the 1 LSB gear");
 
     begin_case("no_lock_with_flags");
     restart();
-    write(4'h0, 16'h0001);
+    write(4'h0, 16'h0009);
     count = 0;
     for (cycle = 0; cycle < 300; cycle = cycle + 1) begin
       @(negedge ref_clk);
@@ -308,7 +459,7 @@ module logic_units_tb;
     restart();
     write(4'h6, 16'h00d6);
     write(4'h4, 16'h8280);
-    write(4'h0, 16'h0003);
+    write(4'h0, 16'h000b);
     phase = 0;
     history_count = 0;
     cycle = 0;
@@ -328,14 +479,14 @@ module logic_units_tb;
     check(history_count >= 32 && code == (history_sum + 16) / 32,
           $sformatf("frozen code %0d is the mean of the 32 locked cycles (%0d/32)", code, history_sum));
 
-    // hold freeze takes the block mean of the applied code; the bench stands in for a
-    // loop whose zero-error code is 130.75, so the code dwells on 131 and visits 130
-    // while the accumulator hunts at the 130.5 threshold, below the integer 131
+    // hold freezes the code applied most often; the bench stands in for a loop whose
+    // zero-error code is 130.75, so the code dwells on 131 and visits 130 while the
+    // accumulator hunts at the 130.5 threshold, below the integer 131
     begin_case("hold_freeze_block_mean");
     restart();
     write(4'h6, 16'h0116);
     write(4'h4, 16'h8280);
-    write(4'h0, 16'h0003);
+    write(4'h0, 16'h000b);
     phase = 0;
     high_codes = 0;
     history_count = 0;
@@ -356,7 +507,7 @@ module logic_units_tb;
     history_sum = history_total();
     check(history_count >= 32 && code == (history_sum + 16) / 32,
           $sformatf("frozen code is the mean of the last 32 applied codes (%0d/32)", history_sum));
-    check(code == 8'd131, $sformatf("frozen code is the block mean 131 (got %0d)", code));
+    check(code == 8'd131, $sformatf("frozen code is the one applied most often, 131 (got %0d)", code));
     check(high_codes > 0, $sformatf("the code alternated with 130 before hold (%0d cycles)", high_codes));
     previous_code = code;
     ok = 1'b1;
@@ -399,10 +550,10 @@ module logic_units_tb;
     win_early = 1'b0;
     check(mode == 2'd1, "3 flags re-engage with debounce 3");
 
-    // case 6: three flags in tracking fall back to the 1/4 gear, no loss of lock
+    // three flags in tracking fall back to the 1/4 gear, no loss of lock
     begin_case("tracking_regear_without_loss");
     restart();
-    write(4'h0, 16'h0001);
+    write(4'h0, 16'h0009);
     track_until_locked(300);
     cycle = 0;
     while (dut.gear != 3'd4 && cycle < 100) begin
@@ -441,6 +592,240 @@ module logic_units_tb;
     check(value[4] == 1'b0 && !loss_of_lock, "writing one clears the sticky bit");
     track_until_locked(300);
     check(locked, "relocks after loss of lock");
+
+
+    // a hold trip moves the code once by the window's worth toward the flag
+    begin_case("hold_trip_jump");
+    restart();
+    write(4'h6, 16'h0916);
+    write(4'h4, 16'h8280);
+    write(4'h0, 16'h000b);
+    phase = 0;
+    cycle = 0;
+    while (mode != 2'd2 && cycle < 400) begin
+      @(negedge ref_clk);
+      if (mode == 2'd1 && cp_en)
+        phase = phase + 4 * code - 523;
+      bb_late = phase < 0;
+      cycle = cycle + 1;
+    end
+    check(mode == 2'd2, "hold entered");
+    frozen = code;
+    win_late = 1'b1;
+    cycles(6);
+    win_late = 1'b0;
+    check(mode == 2'd1 && dut.gear == 3'd1 && dut.accumulator == 16'(frozen * 256 + 512),
+          $sformatf("late flags move the code from %0d up by 2 LSB (accumulator %h)", frozen, dut.accumulator));
+    cycle = 0;
+    while (mode != 2'd2 && cycle < 400) begin
+      @(negedge ref_clk);
+      bb_late = ~bb_late;
+      cycle = cycle + 1;
+    end
+    check(mode == 2'd2, "holds again");
+    frozen = code;
+    write(4'h6, 16'h0b16);
+    win_early = 1'b1;
+    cycles(6);
+    win_early = 1'b0;
+    check(mode == 2'd1 && dut.accumulator == 16'(frozen * 256 - 640),
+          $sformatf("early flags with a jump of 2.5 LSB move the code from %0d down (accumulator %h)",
+                    frozen, dut.accumulator));
+    check(!loss_of_lock, "no loss of lock at the trip");
+
+    // window flags after a load do not count toward loss of lock until the code reverses
+    begin_case("loss_needs_reversal");
+    restart();
+    write(4'h0, 16'h0009);
+    track_until_locked(300);
+    check(locked, "locked");
+    write(4'h4, 16'h8400);
+    bb_late = 1'b1;
+    win_late = 1'b1;
+    cycles(12);
+    check(locked && !loss_of_lock, "12 flags after a load without a reversal keep lock");
+    bb_late = 1'b0;
+    cycles(7);
+    check(locked && !loss_of_lock, "7 flags after the reversal keep lock");
+    cycles(1);
+    check(!locked && loss_of_lock, "the 8th flag after the reversal loses lock");
+    win_late = 1'b0;
+
+    // the slow-corner run: preset 108.49 in band 2, 1 LSB gear, lock code 99.6
+    begin_case("slow_corner_strand");
+    restart();
+    write(4'h6, 16'h0816);
+    write(4'h3, 16'd2);
+    write(4'h4, 16'd27774);
+    write(4'h1, 16'd16);
+    strand_cycles = 0;
+    strand_code = 108;
+    strand_error = 0.0;
+    strand_plant = 1'b1;
+    write(4'h0, 16'h000b);
+    lock_cycle = -1;
+    hold_cycle = -1;
+    for (cycle = 0; cycle < 250 && hold_cycle < 0; cycle = cycle + 1) begin
+      @(negedge ref_clk);
+      if (locked && lock_cycle < 0) lock_cycle = cycle;
+      if (mode == 2'd2) hold_cycle = cycle;
+    end
+    $display("strand_lock_cycle = %0d", lock_cycle);
+    $display("strand_hold_cycle = %0d", hold_cycle);
+    check(lock_cycle >= 0, "the slow-corner strand locks within the 250 cycles of that run");
+    check(hold_cycle >= 0, "the slow-corner strand enters hold within 250 cycles");
+    check(code == 8'd99 || code == 8'd100, $sformatf("hold code %0d next to the lock code 99.6", code));
+    strand_plant = 1'b0;
+
+    // band search from both ends of the range, lock in both bands, ready once the table is full
+    begin_case("calibration_near_band_0");
+    restart();
+    band_top = 0.82;
+    ring_plant = 1'b1;
+    write(4'h1, 16'd16);
+    write(4'h0, 16'h0003);
+    cycles(30);
+    check(mode == 2'd3 && !cp_en, "calibration runs with the pump off");
+    calibrate_until(30000);
+    check(cal_done && !cal_fail, $sformatf("calibration done after %0d cycles", count));
+    check(!was_ready, "ready stays low during calibration");
+    check(ready && oe && locked && p == 4'd0 && !ext, "ready once locked at N = 16");
+    read_table(16, 1'b0, entry);
+    check(entry[15] && entry[12:8] == 5'd0, $sformatf("N = 16 nearer band 0 (entry %h)", entry));
+    check(entry[7:0] >= 8'd94 && entry[7:0] <= 8'd96, $sformatf("band 0 locks near code 95.3 (%0d)", entry[7:0]));
+    read_table(16, 1'b1, entry);
+    check(entry[15] && entry[12:8] == 5'd1, $sformatf("N = 16 other band 1 (entry %h)", entry));
+    check(entry[7:0] >= 8'd162 && entry[7:0] <= 8'd164, $sformatf("band 1 locks near code 163 (%0d)", entry[7:0]));
+    read_table(8, 1'b0, entry);
+    check(entry[15] && entry[12:8] == 5'd14, $sformatf("N = 8 nearer band 14 (entry %h)", entry));
+    previous_band = band;
+    cycles(200);
+    check(!loss_of_lock && locked && band == previous_band, "no count error or hop while locked");
+
+    // relock from N = 8 to 16 takes the table entry with the divider reload
+    begin_case("relock_8_to_16");
+    write(4'h1, 16'd8);
+    cycles(1);
+    check(reload && band == 5'd14 && ext && p == 4'd0, "N = 8 loads band 14 with p and ext on the reload edge");
+    cycles(2);
+    count = 3;
+    while (!locked && count < 1000) begin
+      @(negedge ref_clk);
+      count = count + 1;
+    end
+    check(locked && ready, $sformatf("locked at N = 8 after %0d cycles, ready held", count));
+    cycles(100);
+    read_table(16, 1'b0, entry);
+    start_value = entry;
+    read_table(8, 1'b0, entry);
+    previous_code = code;
+    @(negedge ref_clk);
+    addr = 4'h1;
+    wdata = 16'd16;
+    we = 1'b1;
+    @(negedge ref_clk);
+    we = 1'b0;
+    @(negedge ref_clk);
+    check(reload && !ext && p == 4'd0 && band == start_value[12:8], "the write of N = 16 reloads with the new p, ext and band");
+    frozen = int'(start_value[7:0]) + int'(previous_code) - int'(entry[7:0]);
+    check(code == frozen, $sformatf("code %0d is the table's %0d shifted by the drift %0d", code, start_value[7:0],
+                                    int'(previous_code) - int'(entry[7:0])));
+    check(mode == 2'd1 && !cp_en && ready, "pump off for the reload, ready held");
+    cycles(2);
+    check(!locked, "lock cleared by the reload");
+    count = 3;
+    while (!locked && count < 1000) begin
+      @(negedge ref_clk);
+      count = count + 1;
+    end
+    $display("relock_cycles = %0d", count);
+    check(locked && count < 300, $sformatf("relocked at N = 16 after %0d cycles", count));
+
+    begin_case("calibration_near_band_31");
+    restart();
+    band_top = 2.01;
+    ring_plant = 1'b1;
+    write(4'h1, 16'd8);
+    write(4'h0, 16'h0003);
+    calibrate_until(30000);
+    check(cal_done && !cal_fail && ready && !was_ready, $sformatf("calibration done after %0d cycles", count));
+    read_table(8, 1'b0, entry);
+    check(entry[15] && entry[12:8] == 5'd31, $sformatf("N = 8 nearer band 31 (entry %h)", entry));
+    read_table(8, 1'b1, entry);
+    check(!entry[15], $sformatf("N = 8 has no other band, band 31 being faster than 400 MHz (entry %h)", entry));
+    read_table(9, 1'b1, entry);
+    check(entry[15] && entry[12:8] == 5'd30, $sformatf("N = 9 other band 30 (entry %h)", entry));
+    read_table(16, 1'b0, entry);
+    check(entry[15] && entry[12:8] == 5'd18, $sformatf("N = 16 nearer band 18 (entry %h)", entry));
+    check(band == 5'd31 && ext && p == 4'd0, "locked at N = 8 in band 31");
+
+    begin_case("recalibration");
+    write(4'h0, 16'h0007);
+    cycles(1);
+    check(mode == 2'd3 && !ready && !oe && !cal_done, "a write of calibrate turns the output off and calibrates");
+    read_table(8, 1'b0, entry);
+    check(!entry[15], "the table is emptied");
+    calibrate_until(30000);
+    check(cal_done && ready && !was_ready && band == 5'd31, $sformatf("calibrated again after %0d cycles", count));
+
+    // band 0 runs 7% below 800 MHz, so N = 16 has no band and calibration fails
+    begin_case("calibration_unreachable");
+    restart();
+    band_top = 0.8 / 1.07;
+    ring_plant = 1'b1;
+    write(4'h1, 16'd8);
+    write(4'h0, 16'h0003);
+    calibrate_until(30000);
+    check(cal_fail && !cal_done, $sformatf("calibration fails after %0d cycles", count));
+    check(!was_ready && !ready && !oe, "ready never rises");
+    cycles(300);
+    check(!ready && !oe && mode == 2'd0 && !cp_en, "the failure holds with the pump and output off");
+    read(4'h2, value);
+    check(value[9] && !value[8], "STATUS shows cal_fail");
+    ring_plant = 1'b0;
+
+    // tracking hops to the other locked band when the code leaves 16 to 239
+    begin_case("band_hop");
+    restart();
+    band_top = 0.82;
+    ring_plant = 1'b1;
+    write(4'h1, 16'd16);
+    write(4'h0, 16'h0001);
+    calibrate_until(30000);
+    check(ready && band == 5'd0, "locked at N = 16 in band 0");
+    read_table(16, 1'b0, entry);
+    start_value = entry;
+    read_table(16, 1'b1, entry);
+    band_top = 0.82 * 1.085;
+    count = 0;
+    while (band == 5'd0 && count < 400) begin
+      @(negedge ref_clk);
+      count = count + 1;
+    end
+    frozen = 15 + int'(entry[7:0]) - int'(start_value[7:0]);
+    check(band == 5'd1 && code == frozen,
+          $sformatf("a rise of 8.5%% hops to band 1 at code %0d (band %0d code %0d)", frozen, band, code));
+    check(dut.gear == 3'd1, "the hop restarts in the 1/4 gear");
+
+    // the frequency check in tracking declares loss of lock when fb stops
+    begin_case("count_error");
+    count = 0;
+    while (!locked && count < 400) begin
+      @(negedge ref_clk);
+      count = count + 1;
+    end
+    write(4'h2, 16'h0010);
+    cycles(600);
+    check(locked && !loss_of_lock, "locked in band 1 with the frequency check running");
+    fb_stopped = 1'b1;
+    count = 0;
+    while (!loss_of_lock && count < 700) begin
+      @(negedge ref_clk);
+      count = count + 1;
+    end
+    check(loss_of_lock, $sformatf("a stopped fb loses lock within 700 cycles (%0d)", count));
+    fb_stopped = 1'b0;
+    ring_plant = 1'b0;
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
