@@ -1,0 +1,683 @@
+"""Parameters of the loop model, measured at one corner by lean transistor decks.
+
+python3 -m brefab.params --corner CORNER [--json FILE] prints every figure as "name = value";
+measure(ctx) returns them as a dict in SI units. Every call simulates again.
+"""
+
+import argparse
+import copy
+import json
+import math
+import re
+import resource
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from brefab import bench, deck, measure as waves, raw
+from brefab.loop import SimulationFailed
+
+FREF = 50e6
+BANDS = 32
+RING_CODES = (0, 128, 255)
+GROUP = 8
+STEPS_PER_CYCLE = 50
+SETTLE_PERIODS = 2
+COUNT_PERIODS = 4
+SEGMENT_PERIODS = 7.5
+START_NS = 12.0
+KP_SWING = 0.3
+SUPPLY_SWING = 0.05
+TRIMS = 16
+WTRIM = 1
+PROBE_RANGE = 256e-12
+PROBE_STEPS = 10
+DONE = "params_done"
+
+PROBE = re.compile(r"^\s*probe\s+(\w+)\s+(\S+)\s+(\S+)\s*$")
+FATAL = re.compile(r"(?i)\b(fatal|aborted|singular matrix|timestep too small|no such vector|"
+                   r"unknown subckt|could not find|error)\b")
+
+# the state each sampler gives when fb is far early; it flips once as fb moves later
+SAMPLERS = {"bb_late": 0, "win_early": 1, "win_late": 0}
+
+
+class MissingFigure(SimulationFailed):
+    """A figure that a deck should have printed is missing, garbled or out of range."""
+
+
+# log and figure helpers
+
+def check_log(name, code, log):
+    """Raise unless ngspice exited cleanly, printed no fatal line and reached the end of its script."""
+    fatal = [line.strip() for line in log.splitlines() if FATAL.search(line)]
+    if code != 0 or fatal:
+        raise SimulationFailed(f"{name}: exit {code}; {' / '.join(fatal[:3])}")
+    if not any(line.strip() == DONE for line in log.splitlines()):
+        raise SimulationFailed(f"{name}: log ends before the script did")
+    return log
+
+
+def probes(log):
+    """{sampler: [(delay, state), ...]} from the "probe NAME DELAY STATE" lines of a search."""
+    found = {}
+    for line in log.splitlines():
+        match = PROBE.match(line)
+        if not match:
+            continue
+        name, delay, state = match.groups()
+        try:
+            found.setdefault(name, []).append((float(delay), int(float(state))))
+        except ValueError as error:
+            raise MissingFigure(f"garbled probe line {line.strip()!r}") from error
+    return found
+
+
+def bisect(decide, low, high, steps, low_state):
+    """Bracket of the flip of a one-step function by a fixed count of halvings.
+
+    decide(x) gives the state at x; low_state is its state below the flip. Returns (low, high).
+    A bracket that never left one end of the range means no flip inside it, which raises.
+    """
+    start, stop = low, high
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if decide(middle) == low_state:
+            low = middle
+        else:
+            high = middle
+    if low == start or high == stop:
+        raise MissingFigure(f"no flip between {start:g} and {stop:g}")
+    return low, high
+
+
+def flip(records, low, high, steps, low_state):
+    """Flip point (midpoint of the last bracket) from the probes a deck's search logged.
+
+    The probes must be exactly those that bisect would have made from the same decisions.
+    """
+    if len(records) != steps:
+        raise MissingFigure(f"{len(records)} probes, {steps} expected")
+    logged = iter(records)
+
+    def replay(delay):
+        at, state = next(logged)
+        if not math.isclose(at, delay, rel_tol=0, abs_tol=1e-15):
+            raise MissingFigure(f"probe at {at:g} s where the search goes to {delay:g} s")
+        if state not in (0, 1):
+            raise MissingFigure(f"probe state {state}")
+        return state
+
+    bracket = bisect(replay, low, high, steps, low_state)
+    return sum(bracket) / 2
+
+
+def segment_frequencies(times, edges, count=COUNT_PERIODS, settle=SETTLE_PERIODS):
+    """Frequency in each segment (start, stop) from its last count periods.
+
+    A segment needs settle periods more than count before those, so that the ring has settled.
+    """
+    edges = np.asarray(edges, dtype=float)
+    result = []
+    for start, stop in times:
+        inside = edges[(edges > start) & (edges <= stop)]
+        if inside.size < count + settle + 1:
+            raise MissingFigure(f"{inside.size} ring edges between {start:g} and {stop:g} s, "
+                                f"{count + settle + 1} needed")
+        last = inside[-(count + 1):]
+        result.append(float(count / (last[-1] - last[0])))
+    return result
+
+
+def last_before(edges, time):
+    """The last edge strictly before time."""
+    edges = np.asarray(edges, dtype=float)
+    earlier = edges[edges < time]
+    if earlier.size == 0:
+        raise MissingFigure(f"no edge before {time:g} s")
+    return float(earlier[-1])
+
+
+def chain_delay(chain, edge_index=-1):
+    """Delay from the first node's edge to the last node's, tracing each hop to the last input edge before it.
+
+    chain is a list of rising-edge arrays, input first; edge_index picks the output edge.
+    """
+    output = np.asarray(chain[-1], dtype=float)
+    if output.size == 0:
+        raise MissingFigure("no output edge")
+    time = float(output[edge_index])
+    end = time
+    for edges in reversed(chain[:-1]):
+        time = last_before(edges, time)
+    return end - time
+
+
+# decks
+
+def _includes(ctx):
+    return "\n".join(f".include {path}" for path in ctx.includes())
+
+
+def _digital(pins):
+    """Each control pin as a level (0 or 1) source times the supply, so pins follow vdd."""
+    lines = []
+    for pin in pins:
+        source = "pwl(0 0 1 0)" if pin.startswith("band") else "0"
+        lines.append(f"v{pin}_level {pin}_level 0 {source}")
+        lines.append(f"b{pin} {pin} 0 v = v(vdd)*v({pin}_level)")
+    return "\n".join(lines)
+
+
+def _pwl(points):
+    return " ".join(f"{time:.6g} {value}" for time, value in points)
+
+
+OSCILLATOR = """\
+vdd vdd 0 {{vdd}}
+xbias vdd ngm nflat pflat ncas pcas vref vdd 0 bias
+
+* vp follows vref, offset by vdvp
+evp vp_follow 0 vref 0 1
+vdvp vp vp_follow 0
+xvtoi vp vref ictl ngm vdd 0 vtoi
+{digital}
+xidac code0 code1 code2 code3 code4 code5 code6 code7 ictl nflat vdd 0 idac
+
+* the ring starts from the operating point when its enable rises
+vring_start ring_start 0 pwl(0 0 0.2n 0 0.25n 1)
+bring_en ring_en 0 v = v(vdd)*v(ring_start)
+xring ictl band0 band1 band2 band3 band4 ring_en osc vdd 0 ring
+
+* osc loads: kit inverters for the input gates of outbuf and the divider
+xoutbuf_in osc 0 0 vdd vdd osc_outbuf sky130_fd_sc_hd__inv_1
+xdivider_in osc 0 0 vdd vdd osc_divider sky130_fd_sc_hd__inv_1
+cdivider_in osc_divider 0 4f
+"""
+
+
+def oscillator_deck(ctx, title, runs):
+    """Ring, idac, vtoi and bias; runs is a list of control-line lists, one a transient."""
+    digital = _digital([f"code{index}" for index in range(8)] + [f"band{index}" for index in range(5)])
+    lines = [title, _includes(ctx), OSCILLATOR.format(digital=digital), ".control", "set num_threads=1",
+             "save v(osc)"]
+    for run in runs:
+        lines += run
+    lines += [f"echo {DONE}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def tmax_for(frequency):
+    return 1.0 / (STEPS_PER_CYCLE * frequency)
+
+
+def run(ctx, name, text):
+    (ctx.folder / f"{name}.sp").write_text(text)
+    code, log = deck.run_ngspice(f"{name}.sp", ctx.folder)
+    return check_log(name, code, log)
+
+
+def ring_edges(ctx, name):
+    try:
+        plot = raw.read_last(ctx.folder / f"{name}.raw")
+        return waves.edges(plot["time"], plot["v(osc)"], ctx.vdd / 2, hysteresis=0.1 * ctx.vdd)
+    except (raw.RawFileError, KeyError, waves.MeasureError) as error:
+        raise MissingFigure(f"{name}: {error}") from error
+
+
+def band_run(name, band, code, tstop, tmax, vdvp=0.0, vdd=None, bands=None):
+    """Control lines of one transient at a code; bands is a pwl per band bit, else band holds."""
+    lines = [f"alter vcode{index}_level dc = {(code >> index) & 1}" for index in range(8)]
+    for index in range(5):
+        level = (band >> index) & 1
+        points = bands[index] if bands else [(0.0, level), (1.0, level)]
+        lines.append(f"alter @vband{index}_level[pwl] = [ {_pwl(points)} ]")
+    lines.append(f"alter vdvp dc = {vdvp}")
+    if vdd is not None:
+        lines.append(f"alter vdd dc = {vdd}")
+    lines += [f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}", f"write {name}.raw v(osc)", "destroy all"]
+    return lines
+
+
+def estimate_ring(ctx):
+    """Rough frequencies of bands 0 and 31 at codes 0 and 255, which size the tuning runs."""
+    names = {}
+    runs = []
+    for band, stop, tmax in ((0, START_NS * 1e-9, 20e-12), (BANDS - 1, 3 * START_NS * 1e-9, 40e-12)):
+        for code in (0, 255):
+            name = f"estimate_b{band}_c{code}"
+            names[(band, code)] = (name, stop)
+            runs.append(band_run(name, band, code, stop, tmax))
+    run(ctx, "ring_estimate", oscillator_deck(ctx, "ring frequency estimate", runs))
+    found = {}
+    for key, (name, stop) in names.items():
+        edges = ring_edges(ctx, name)
+        found[key] = segment_frequencies([(5e-9, stop)], edges, count=2, settle=0)[0]
+    return found
+
+
+class RingGuess:
+    """f(band, code) ~ f(0, code)/(1 + k·band), the codes between 0 and 255 taken linearly."""
+
+    def __init__(self, estimate):
+        self.top = {code: estimate[(0, code)] for code in (0, 255)}
+        self.slope = {code: (estimate[(0, code)] / estimate[(BANDS - 1, code)] - 1) / (BANDS - 1)
+                      for code in (0, 255)}
+
+    def __call__(self, band, code):
+        share = code / 255
+        top = self.top[0] + share * (self.top[255] - self.top[0])
+        slope = self.slope[0] + share * (self.slope[255] - self.slope[0])
+        return top / (1 + slope * band)
+
+
+def tune(ctx, guess):
+    """ring_hz[band][code index], each code in groups of GROUP bands swept in one transient."""
+    runs, plans = [], []
+    for code in RING_CODES:
+        for first in range(0, BANDS, GROUP):
+            bands = list(range(first, first + GROUP))
+            name = f"tune_c{code}_b{first}"
+            segments, time = [], 0.0
+            for band in bands:
+                length = SEGMENT_PERIODS / (0.97 * guess(band, code))
+                if band == first:
+                    length += START_NS * 1e-9
+                segments.append((time, time + length))
+                time += length
+            pwl = []
+            for index in range(5):
+                points = [(0.0, (first >> index) & 1)]
+                for band, (start, _) in zip(bands[1:], segments[1:]):
+                    level = (band >> index) & 1
+                    if level != points[-1][1]:
+                        points += [(start, points[-1][1]), (start + 20e-12, level)]
+                points.append((time + 1e-9, points[-1][1]))
+                pwl.append(points)
+            runs.append(band_run(name, first, code, time, tmax_for(1.05 * guess(first, code)), bands=pwl))
+            plans.append((code, bands, name, segments))
+    run(ctx, "ring_tuning", oscillator_deck(ctx, "ring tuning, every band at codes 0, 128, 255", runs))
+
+    table = [[None] * len(RING_CODES) for _ in range(BANDS)]
+    for code, bands, name, segments in plans:
+        frequencies = segment_frequencies(segments, ring_edges(ctx, name))
+        for band, frequency in zip(bands, frequencies):
+            table[band][RING_CODES.index(code)] = frequency
+    return table
+
+
+def nearest_band(table, target):
+    column = RING_CODES.index(128)
+    return min(range(BANDS), key=lambda band: (abs(table[band][column] - target), band))
+
+
+def gains(ctx, table):
+    """k_p in the bands nearest 400 and 800 MHz at code 128, and the supply gain at the 800 MHz band.
+
+    Each run starts from its own operating point: vp at vref and vref +- KP_SWING, then vdd +- SUPPLY_SWING
+    with the bias block, vref and vp following the supply.
+    """
+    kp_bands = sorted({nearest_band(table, 400e6), nearest_band(table, 800e6)})
+    fast_band = nearest_band(table, 800e6)
+    cases = []
+    for band in kp_bands:
+        for vdvp in (-KP_SWING, 0.0, KP_SWING):
+            cases.append((f"kp_b{band}_{'m' if vdvp < 0 else 'p'}{abs(vdvp) * 1000:.0f}", band, vdvp, ctx.vdd))
+    for vdd in (ctx.vdd - SUPPLY_SWING, ctx.vdd + SUPPLY_SWING):
+        cases.append((f"supply_b{fast_band}_{vdd * 1000:.0f}mv", fast_band, 0.0, vdd))
+
+    column = RING_CODES.index(128)
+    runs, plans = [], []
+    for name, band, vdvp, vdd in cases:
+        # k_p stays under 0.4 /V, which bounds the frequency for the run's length and step
+        guess = table[band][column] * (1 - 0.4 * KP_SWING) if vdvp < 0 else table[band][column]
+        fastest = table[band][column] * (1 + 0.4 * KP_SWING)
+        tstop = START_NS * 1e-9 + (SEGMENT_PERIODS + 4) / guess
+        runs.append(band_run(name, band, 128, tstop, tmax_for(fastest), vdvp, vdd))
+        plans.append((name, tstop))
+    run(ctx, "ring_gains", oscillator_deck(ctx, "ring gains against vp and vdd", runs))
+
+    measured = {}
+    for name, tstop in plans:
+        measured[name] = segment_frequencies([(START_NS * 1e-9, tstop)], ring_edges(ctx, name))[0]
+    kp = []
+    for band in kp_bands:
+        low, middle, high = (measured[f"kp_b{band}_{tag}"] for tag in ("m300", "p0", "p300"))
+        kp.append((high - low) / (2 * KP_SWING * middle))
+    base = measured[f"kp_b{fast_band}_p0"]
+    low = measured[f"supply_b{fast_band}_{(ctx.vdd - SUPPLY_SWING) * 1000:.0f}mv"]
+    high = measured[f"supply_b{fast_band}_{(ctx.vdd + SUPPLY_SWING) * 1000:.0f}mv"]
+    return kp_bands, kp, (high - low) / (2 * SUPPLY_SWING * base), fast_band
+
+
+PUMP = """\
+vdd vdd 0 {vdd}
+xbias vdd ngm nflat pflat ncas pcas vref vdd 0 bias
+
+* pump with its switches held, vp held at vref
+* a dc sweep of state steps trim = floor(state/3) and idle, up, down = state mod 3
+evp vp_follow 0 vref 0 1
+vvp vp vp_follow 0
+vstate state 0 0
+btrim trim_value 0 v = floor(v(state)/3 + 1e-3)
+bmode mode 0 v = v(state) - 3*v(trim_value)
+bup up 0 v = {vdd}*v(mode)*(2 - v(mode))
+bupb upb 0 v = {vdd}*(1 - v(mode)*(2 - v(mode)))
+bdn dn 0 v = {vdd}*v(mode)*(v(mode) - 1)/2
+bdnb dnb 0 v = {vdd}*(1 - v(mode)*(v(mode) - 1)/2)
+btrim0 trim0 0 v = {vdd}*(floor(v(trim_value) + 1e-3) - 2*floor(v(trim_value)/2 + 1e-3))
+btrim1 trim1 0 v = {vdd}*(floor(v(trim_value)/2 + 1e-3) - 2*floor(v(trim_value)/4 + 1e-3))
+btrim2 trim2 0 v = {vdd}*(floor(v(trim_value)/4 + 1e-3) - 2*floor(v(trim_value)/8 + 1e-3))
+btrim3 trim3 0 v = {vdd}*(floor(v(trim_value)/8 + 1e-3) - 2*floor(v(trim_value)/16 + 1e-3))
+xcp up upb dn dnb trim0 trim1 trim2 trim3 vdd vp nflat pflat vdd 0 cp
+
+* lpf alone, its vref side an ac ground at the bias's vref
+elpf_ref lpf_ref 0 vref 0 1
+vlpf lpf_vp lpf_ref dc 0 ac 1
+xlpf lpf_vp lpf_ref vdd 0 lpf
+"""
+
+TIMING = """\
+vdd vdd 0 {{vdd}}
+xbias vdd ngm nflat pflat ncas pcas vref vdd 0 bias
+
+* pfd driven by coincident edges through refbufs, the pump at trim 8 as its load
+vref_src ref_src 0 pwl(0 0 1n 0 1.05n {{vdd}} 3n {{vdd}} 3.05n 0 6n 0 6.05n {{vdd}} 8n {{vdd}} 8.05n 0)
+vfb_src fb_src 0 pwl(0 0 1n 0 1.05n {{vdd}} 3n {{vdd}} 3.05n 0 6n 0 6.05n {{vdd}} 8n {{vdd}} 8.05n 0)
+rref_src ref_src ref_in 50
+rfb_src fb_src fb_in 50
+xrefbuf ref_in ref vdd 0 refbuf
+xfbbuf fb_in fb vdd 0 refbuf
+cbbpd_ref ref 0 30f
+cbbpd_fb fb 0 30f
+xpfd ref fb pfd_up pfd_upb pfd_dn pfd_dnb vdd 0 pfd
+xcp_load pfd_up pfd_upb pfd_dn pfd_dnb 0 0 0 vdd vdd load_vp nflat pflat vdd 0 cp
+evp_load load_vp 0 vref 0 1
+
+* divider at n = 16 from an 800 mhz osc through two kit inverters as from the ring, reloaded at 2 ns
+vosc_src osc_src 0 pulse(0 {{vdd}} 0 50p 50p {half_period} {period})
+rosc_src osc_src osc_in 50
+xosc_mid osc_in 0 0 vdd vdd osc_mid sky130_fd_sc_hd__inv_1
+xosc_out osc_mid 0 0 vdd vdd osc sky130_fd_sc_hd__inv_1
+xoutbuf osc 0 clk_out vdd 0 outbuf
+vreload reload 0 pwl(0 {{vdd}} 2n {{vdd}} 2.05n 0)
+xdivider osc 0 0 0 0 0 reload fb_div vdd 0 divider
+* fb loads: pfd clock, samplers, route
+xfb_pfd fb_div 0 0 vdd vdd fb_pfd sky130_fd_sc_hd__inv_1
+xfb_bbpd fb_div 0 0 vdd vdd fb_bbpd sky130_fd_sc_hd__inv_2
+cw_fb fb_div 0 10f
+"""
+
+DIVIDER_NODES = ["osc", "xdivider.ck", "xdivider.o0", "xdivider.o1", "xdivider.o2", "xdivider.o3", "fb_div"]
+DIVIDER_PERIOD = 1.25e-9
+LPF_HIGH = 10e6
+
+
+def pump_deck(ctx):
+    lines = [
+        "pump currents and lpf", _includes(ctx), PUMP,
+        ".control", "set num_threads=1",
+        f"dc vstate 0 {3 * TRIMS - 1} 1", "write pump_dc.raw i(vvp) v(vref)", "destroy all",
+        "ac lin 1 1k 1k", "write lpf_low.raw i(vlpf)", "destroy all",
+        f"ac lin 1 {LPF_HIGH:g} {LPF_HIGH:g}", "write lpf_high.raw i(vlpf)", "destroy all",
+        f"echo {DONE}", ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def timing_deck(ctx):
+    half = DIVIDER_PERIOD / 2 - 50e-12
+    nodes = " ".join(f"v({node})" for node in DIVIDER_NODES)
+    lines = [
+        "pfd reset pulse and divider delay", _includes(ctx),
+        TIMING.format(half_period=f"{half:.4g}", period=f"{DIVIDER_PERIOD:.4g}"),
+        ".control", "set num_threads=1", f"save v(pfd_up) v(pfd_dn) {nodes}",
+        "tran 10p 12n 0 25p", f"write timing.raw v(pfd_up) v(pfd_dn) {nodes}",
+        f"echo {DONE}", ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def pump(ctx):
+    run(ctx, "pump", pump_deck(ctx))
+    run(ctx, "timing", timing_deck(ctx))
+    half = ctx.vdd / 2
+    try:
+        sweep = raw.read_last(ctx.folder / "pump_dc.raw")
+        current = np.asarray(sweep["i(vvp)"], dtype=float)
+        vref = float(sweep["v(vref)"][0])
+        admittance = [complex(-raw.read_last(ctx.folder / f"lpf_{name}.raw")["i(vlpf)"][0])
+                      for name in ("low", "high")]
+        plot = raw.read_last(ctx.folder / "timing.raw")
+        time = plot["time"]
+        reset = reset_pulse(time, plot["v(pfd_up)"], plot["v(pfd_dn)"], half, after=5e-9)
+        chain = [waves.edges(time, plot[f"v({node})"], half, hysteresis=0.1 * ctx.vdd) for node in DIVIDER_NODES]
+    except (raw.RawFileError, KeyError, IndexError, waves.MeasureError) as error:
+        raise MissingFigure(f"pump: {error}") from error
+    if current.shape != (3 * TRIMS,) or not np.all(np.isfinite(current)):
+        raise MissingFigure(f"pump sweep has {current.shape} points")
+
+    # the idle current of each trim is the baseline of its up and down currents
+    idle, on_up, on_down = current[0::3], current[1::3], current[2::3]
+    return dict(vref=vref, icp_up_a=[float(value) for value in on_up - idle],
+                icp_dn_a=[float(value) for value in idle - on_down], t_reset_s=float(reset),
+                r_ohm=float(1 / admittance[0].real), c2_f=float(admittance[1].imag / (2 * math.pi * LPF_HIGH)),
+                t_div_s=float(chain_delay(chain, 0)))
+
+
+def reset_pulse(time, up, down, level, after):
+    """Time both up and down are high after coincident edges: the first fall less the last rise."""
+    rises = [waves.crossings(time, wave, level, rising=True) for wave in (up, down)]
+    falls = [waves.crossings(time, wave, level, rising=False) for wave in (up, down)]
+    starts = []
+    for edges in rises:
+        edges = edges[edges > after]
+        if edges.size == 0:
+            raise MissingFigure(f"no pfd pulse after {after:g} s")
+        starts.append(edges[0])
+    start = max(starts)
+    ends = []
+    for edges in falls:
+        edges = edges[edges > start]
+        if edges.size == 0:
+            raise MissingFigure("pfd pulse does not end")
+        ends.append(edges[0])
+    return min(ends) - start
+
+
+SAMPLER_DECK = """\
+vdd vdd 0 {{vdd}}
+xbias vdd ngm nflat pflat ncas pcas vref vdd 0 bias
+
+* ref through refbuf, fb through two kit inverters, each with a pfd flip-flop load
+vref_src ref_src 0 pwl(0 0 {edge:.4g} 0 {edge_end:.4g} {{vdd}})
+rref_src ref_src ref_in 50
+xrefbuf ref_in ref vdd 0 refbuf
+xref_load ref vdd vdd 0 0 vdd vdd ref_flop sky130_fd_sc_hd__dfrtp_1
+vfb_src fb_src 0 pwl(0 0 {edge:.4g} 0 {edge_end:.4g} {{vdd}})
+rfb_src fb_src fb_drive 50
+xfb_mid fb_drive 0 0 vdd vdd fb_mid sky130_fd_sc_hd__inv_2
+xfb_out fb_mid 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
+xfb_load fb vdd vdd 0 0 vdd vdd fb_flop sky130_fd_sc_hd__dfrtp_1
+
+vwtrim0 wtrim0 0 {wtrim0}
+vwtrim1 wtrim1 0 {wtrim1}
+xbbpd ref fb wtrim0 wtrim1 bb_late win_early win_late nflat pflat vdd 0 bbpd
+xbb_load bb_late 0 0 vdd vdd bb_late_load sky130_fd_sc_hd__inv_1
+xearly_load win_early 0 0 vdd vdd win_early_load sky130_fd_sc_hd__inv_1
+xlate_load win_late 0 0 vdd vdd win_late_load sky130_fd_sc_hd__inv_1
+"""
+SAMPLER_EDGE = 0.3e-9
+SAMPLER_STOP = 1.35e-9
+SAMPLER_TMAX = 4e-12
+
+
+def sampler_deck(ctx):
+    edge, rise = SAMPLER_EDGE, 50e-12
+    lines = [
+        "bbpd sampler flips at the default window trim", _includes(ctx),
+        SAMPLER_DECK.format(edge=edge, edge_end=edge + rise, wtrim0=ctx.vdd * (WTRIM & 1),
+                            wtrim1=ctx.vdd * (WTRIM >> 1)),
+        ".control", "set num_threads=1", "option noinit",
+        f"tran 1p {SAMPLER_STOP:.4g} 0 {SAMPLER_TMAX:.4g}", "write sampler_pins.raw v(ref) v(fb)", "destroy all",
+        "setplot const",
+    ]
+    for name, low_state in SAMPLERS.items():
+        lines += [
+            f"let low = {-PROBE_RANGE:.6g}", f"let high = {PROBE_RANGE:.6g}", "let step = 0",
+            f"while step < {PROBE_STEPS}",
+            "  let middle = (low + high)/2",
+            f"  let start = {edge:.6g} + middle",
+            f"  let stop = start + {rise:.6g}",
+            f"  alter @vfb_src[pwl] = [ 0 0 $&start 0 $&stop {ctx.vdd} ]",
+            f"  tran 1p {SAMPLER_STOP:.4g} 0 {SAMPLER_TMAX:.4g}",
+            f"  let decided = v({name})[length(time)-1] gt {ctx.vdd / 2}",
+            '  set decision = "$&decided"',
+            "  destroy all",
+            "  setplot const",
+            f'  echo "probe {name} $&middle $decision"',
+            f"  if $decision eq {low_state}",
+            "    let low = middle",
+            "  else",
+            "    let high = middle",
+            "  end",
+            "  let step = step + 1",
+            "end",
+        ]
+    lines += [f"echo {DONE}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def samplers(ctx):
+    """Sampler windows and center offset from the flips, fb minus ref at the bbpd pins.
+
+    tau_early_s and tau_late_s are the window samplers' flips measured from the center sampler's;
+    offset_s is minus the center flip, so positive means bb_late while fb still leads.
+    """
+    log = run(ctx, "sampler", sampler_deck(ctx))
+    found = probes(log)
+    flips = {}
+    for name, low_state in SAMPLERS.items():
+        flips[name] = flip(found.get(name, []), -PROBE_RANGE, PROBE_RANGE, PROBE_STEPS, low_state)
+    try:
+        plot = raw.read_last(ctx.folder / "sampler_pins.raw")
+        ref = waves.crossings(plot["time"], plot["v(ref)"], ctx.vdd / 2, rising=True)
+        fb = waves.crossings(plot["time"], plot["v(fb)"], ctx.vdd / 2, rising=True)
+    except (raw.RawFileError, KeyError, waves.MeasureError) as error:
+        raise MissingFigure(f"sampler pins: {error}") from error
+    if ref.size != 1 or fb.size != 1:
+        raise MissingFigure(f"{ref.size} ref and {fb.size} fb edges at the pins, 1 each expected")
+    # the source offset shifts the fb edge at the pins one for one
+    pins = fb[0] - ref[0]
+    center = flips["bb_late"] + pins
+    early = flips["win_early"] + pins
+    late = flips["win_late"] + pins
+    return dict(tau_early_s=float(center - early), tau_late_s=float(late - center), offset_s=float(-center))
+
+
+# the whole set
+
+KEYS = ["corner", "vdd", "fref", "vref", "ring_codes", "ring_hz", "kp_bands", "kp_per_v", "supply_per_v",
+        "icp_up_a", "icp_dn_a", "t_reset_s", "r_ohm", "c2_f", "tau_early_s", "tau_late_s", "offset_s",
+        "t_div_s"]
+
+
+def measure(ctx):
+    """Model parameters at ctx's corner, SI units; report_ keys are for printing only.
+
+    The decks run in a params folder inside ctx's, emptied first so that no earlier output is read.
+    """
+    folder = ctx.folder / "params"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    ctx = copy.copy(ctx)
+    ctx.folder = folder
+    guess = RingGuess(estimate_ring(ctx))
+    table = tune(ctx, guess)
+    kp_bands, kp, supply, fast_band = gains(ctx, table)
+    pump_figures = pump(ctx)
+    sampler_figures = samplers(ctx)
+
+    spans = []
+    for band in range(BANDS):
+        low, middle, high = (table[band][RING_CODES.index(code)] for code in (0, 128, 255))
+        spans.append((high - low) / middle)
+    worst = max(range(BANDS), key=lambda band: spans[band])
+    result = {
+        "corner": ctx.corner, "vdd": ctx.vdd, "fref": FREF, "vref": pump_figures["vref"],
+        "ring_codes": list(RING_CODES), "ring_hz": table, "kp_bands": kp_bands, "kp_per_v": kp,
+        "supply_per_v": supply, "icp_up_a": pump_figures["icp_up_a"], "icp_dn_a": pump_figures["icp_dn_a"],
+        "t_reset_s": pump_figures["t_reset_s"], "r_ohm": pump_figures["r_ohm"], "c2_f": pump_figures["c2_f"],
+        **sampler_figures, "t_div_s": pump_figures["t_div_s"],
+        "report_dac_lsb_pct": 100 * spans[worst] / 255, "report_dac_lsb_band": worst,
+        "report_dac_span_min_pct": 100 * min(spans), "report_dac_span_max_pct": 100 * max(spans),
+        "report_supply_band": fast_band,
+    }
+    check(result)
+    return result
+
+
+def check(result):
+    """Every key there, finite and of the agreed shape."""
+    missing = [key for key in KEYS if key not in result]
+    if missing:
+        raise MissingFigure(f"missing {', '.join(missing)}")
+    values = [value for key, value in result.items() if key != "corner"]
+    flat = np.hstack([np.ravel(np.asarray(value, dtype=float)) for value in values])
+    if not np.all(np.isfinite(flat)):
+        raise MissingFigure("a figure is not finite")
+    if np.shape(result["ring_hz"]) != (BANDS, len(result["ring_codes"])):
+        raise MissingFigure(f"ring_hz has shape {np.shape(result['ring_hz'])}")
+    for key in ("icp_up_a", "icp_dn_a"):
+        if len(result[key]) != TRIMS:
+            raise MissingFigure(f"{key} has {len(result[key])} entries")
+    if len(result["kp_per_v"]) != len(result["kp_bands"]):
+        raise MissingFigure("kp_per_v and kp_bands differ in length")
+
+
+def lines(result):
+    """"name = value" lines, one number a line."""
+    out = []
+    for key, value in result.items():
+        if key == "ring_hz":
+            for band, row in enumerate(value):
+                out += [f"ring_hz_b{band}_c{code} = {entry:.6g}" for code, entry in zip(result["ring_codes"], row)]
+        elif key == "kp_per_v":
+            out += [f"kp_per_v_b{band} = {entry:.6g}" for band, entry in zip(result["kp_bands"], value)]
+        elif key in ("icp_up_a", "icp_dn_a"):
+            out += [f"{key}_t{trim} = {entry:.6g}" for trim, entry in enumerate(value)]
+        elif key in ("ring_codes", "kp_bands"):
+            continue
+        elif isinstance(value, float):
+            out.append(f"{key} = {value:.6g}")
+        else:
+            out.append(f"{key} = {value}")
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt", choices=sorted(bench.corners.CORNERS))
+    parser.add_argument("--out", help="run folder (default build/params/CORNER)")
+    parser.add_argument("--json", help="also write the figures to this file")
+    args = parser.parse_args(argv)
+    ctx = bench.context("params", args.corner, False, args.out)
+    result = measure(ctx)
+    for line in lines(result):
+        print(line)
+    if args.json:
+        Path(args.json).write_text(json.dumps(result, indent=1) + "\n")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"params_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except SimulationFailed as error:
+        print(f"simulation failed: {error}", file=sys.stderr)
+        sys.exit(1)
