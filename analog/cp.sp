@@ -10,23 +10,26 @@ xinven en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1
 * 4 ua sink unit from two pflat units
 * the units run at 0.4 of the line's current density to save headroom
 xmp_line nunit pflat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_ref_cas nunit ncas nunit_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* every n cascode carries 10 ua a device (the outputs at trim 8), so the unit drains match and the steering node stays light
+xmn_ref_cas nunit ncas nunit_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_ref nunit_s nunit vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 4 ua source unit copied from the sink unit
 xmn_copy punit_d nunit vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_copy_cas punit ncas punit_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_copy_cas punit ncas punit_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_ref_cas punit pcas punit_s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_ref punit_s punit vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gate bias
+* ncas holds the unit drains at 0.22 to 0.34 v over the corners, clear of the mirrors' triode edge at trim 15
 xmp_ncas ncas pflat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_ncas ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_ncas ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_pcas pcas nflat vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_pcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output cascode gates, released by en
-xmn_ncas_pass ncas en ncas_out vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* ncas sits at 1 to 1.2 v, which an nfet with its gate at vdd barely passes
+xmp_ncas_pass ncas en_b ncas_out vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmn_ncas_off ncas_out en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmn_pcas_pass pcas en pcas_out vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmp_pcas_off pcas_out en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -53,30 +56,33 @@ xmn_trim0 dn_sum trim0 dn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1 ad=
 xmn_trim1 dn_sum trim1 dn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_trim2 dn_sum trim2 dn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_trim3 dn_sum trim3 dn3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_dn_cas dn_steer ncas_out dn_sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_dn_cas dn_steer ncas_out dn_sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * steering switches
-xmp_up_on vp upb up_steer vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_up_idle idle up up_steer vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_dn_on vp dn dn_steer vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_dn_idle idle dnb dn_steer vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide enough to leave the cascodes their headroom at vp = 1.2 v on 1.71 v, and at 0.6 v
+xmp_up_on vp upb up_steer vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmp_up_idle idle up up_steer vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn_dn_on vp dn dn_steer vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_dn_idle idle dnb dn_steer vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * idle follower, n pair for the top of the vp range
-xmn_tail ntail nunit vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 16 ua tails for a faster recovery of idle after a phase error
+xmn_tail ntail nunit vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_in nload vp ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_fb idle idle ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_load nload nload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_mirror idle nload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * idle follower, p pair for the bottom of the vp range
-xmp_tail ptail punit vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_tail ptail punit vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_in pload vp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_fb idle idle ptail ptail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_load pload pload vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_mirror idle pload vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* idle takes one side's full current during a phase error, sized about 5x the steering node load so the swing does not share charge into vp
-xc_idle idle vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* idle takes one side's full current during a phase error; at 2.9 pf it moves under 40 mv in 1 ns at 108 ua,
+* and the steering node that follows it shares that swing into vp when its side switches on
+xc_idle idle vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * unit gate lines run past 27 branches, vp runs to lpf and vtoi
 cw_nunit nunit vss 5f

@@ -7,6 +7,7 @@ vdd_cp vdd_cp 0 {vdd}
 vdd_bench vdd_bench 0 {vdd}
 
 * reference, and fb 0, +1, -1 and 0 ns behind it in cycles 0 to 3
+* each cycle's charge is taken from 5 ns before its reference edge, so an early fb pulse falls inside it
 .param tr=100p
 .param t0=2n t1=22n t2=42n t3=62n
 .param d1=1n d2=-1n fbhigh=3.9n
@@ -71,11 +72,11 @@ foreach tc 0 8 15
   foreach mv 600 900 1200
     let vp_value = $mv/1000
     alter vvp dc = $&vp_value
-    tran 10p 82n
-    meas tran base avg i(vvp) from=16n to=21.5n
-    meas tran charge_up integ i(vvp) from=21.5n to=41.5n
-    meas tran charge_dn integ i(vvp) from=41.5n to=61.5n
-    meas tran charge_zero integ i(vvp) from=61.5n to=81.5n
+    tran 10p 77n
+    meas tran base avg i(vvp) from=12n to=17n
+    meas tran charge_up integ i(vvp) from=17n to=37n
+    meas tran charge_dn integ i(vvp) from=37n to=57n
+    meas tran charge_zero integ i(vvp) from=57n to=77n
     let icp_up = (charge_up - charge_zero)/step_value*1e6
     let icp_dn = (charge_zero - charge_dn)/step_value*1e6
     let mismatch = 200*(icp_up - icp_dn)/(icp_up + icp_dn)
@@ -86,11 +87,13 @@ foreach tc 0 8 15
       let mismatch_max = abs(mismatch)
     end
 
-*   charge and power over the locked cycle
+*   current at trim 8 and vref, charge and power over the locked cycle
     if $tc = 8
       if $mv = 900
-        meas tran supply_pfd avg i(vdd) from=61.5n to=81.5n
-        meas tran supply_cp avg i(vdd_cp) from=61.5n to=81.5n
+        let icp_t8_ua = (icp_up + icp_dn)/2
+        echo "icp_t8_ua = $&icp_t8_ua"
+        meas tran supply_pfd avg i(vdd) from=57n to=77n
+        meas tran supply_cp avg i(vdd_cp) from=57n to=77n
         let charge_locked_fc = (charge_zero - base*20n)*1e15
         let power_pfd_mw = -supply_pfd*vdd_value*1e3
         let power_cp_mw = -supply_cp*vdd_value*1e3
@@ -110,9 +113,9 @@ alter vtrim2 dc = 0
 alter vtrim3 dc = $&vdd_value
 alter vvp dc = 0.9
 alter ven dc = 0
-tran 10p 42n
-meas tran charge_off integ i(vvp) from=21.5n to=41.5n
-meas tran base_off avg i(vvp) from=16n to=21.5n
+tran 10p 37n
+meas tran charge_off integ i(vvp) from=17n to=37n
+meas tran base_off avg i(vvp) from=12n to=17n
 let icp_off_ua = (charge_off - base_off*20n)/step_value*1e6
 echo "icp_off_ua = $&icp_off_ua"
 .endc
