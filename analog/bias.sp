@@ -10,7 +10,7 @@ xsupply_switch supply_top enable_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 
 * beta multiplier, k = 4
 * l=2 pmos for supply rejection of i_gm
 xmn1 ngm ngm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2 beta_gate ngm beta_source vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2 beta_gate ngm beta_source vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrb beta_source vss vss sky130_fd_pr__res_high_po_0p69 l=18
 xmp1 ngm beta_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp2 beta_gate beta_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -24,21 +24,25 @@ xms4 startup enable_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 
 * ctat share, vsg/r
 * lvt because two standard pfet vsg do not fit under 1.71 v at -40 c
-* 160 kohm sets the ctat share near 4 ua
-xrc vdd ctat_top vss sky130_fd_pr__res_high_po_0p69 l=341
-xma ctat_gate ctat_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmb nflat ctat_gate ctat_top ctat_top sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 28 kohm sets the ctat share near 21 ua
+xrc vdd ctat_top vss sky130_fd_pr__res_high_po_0p69 l=58
+xma ctat_gate ctat_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* wide, so that it stays in saturation at ss, -40 c and 1.62 v
+xmb nflat ctat_gate ctat_top ctat_top sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmsink ctat_gate ngm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ptat share from the beta multiplier
-xmptat nflat beta_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.65 l=2 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
+* ptat share from the beta multiplier, about 19 ua
+xmptat nflat beta_gate vdd vdd sky130_fd_pr__pfet_01v8 w=15.5 l=2 ad=4.495 as=4.495 pd=31.58 ps=31.58
 
-* supply share, (vdd - vgs)/r sets the supply tracking
-* 92 kohm gives about 0.55 of i_flat per volt
-xrs supply_top nflat vss sky130_fd_pr__res_high_po_0p69 l=193
+* supply share, (vdd - vgs)/r taken away from the sum
+* at a constant current the ring runs faster with vdd, so i_flat must fall with it
+* 46 kohm gives about -0.65 of i_flat per volt
+xrs supply_top supply_diode vss sky130_fd_pr__res_high_po_0p69 l=97
+xmsd supply_diode supply_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsub nflat supply_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * flat sum, two units
-xmnf nflat nflat vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnf nflat nflat vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pflat
 xmpf pflat pflat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -84,14 +84,19 @@ meas tran flat_start find flat at=3.9u
 meas tran gm_start find gm at=3.9u
 meas tran flat_time when flat={0.9 * flat_start} cross=1
 meas tran gm_time when gm={0.9 * gm_start} cross=1
-meas tran flat_step_max max flat from=4u to=6u
+meas tran flat_step_max max flat from=4.001u to=6u
+meas tran flat_step_min min flat from=4.001u to=6u
 meas tran flat_step_end find flat at=6u
 let i_flat_start_ua = flat_start * 1e6
 let i_gm_start_ua = gm_start * 1e6
 let i_flat_90pct_us = flat_time * 1e6
 let i_gm_90pct_us = gm_time * 1e6
 let step_50mv_pct = 100 * (flat_step_end / flat_start - 1)
+* overshoot beyond the settled value, on the side the step moves i_flat to
 let step_overshoot_pct = 100 * (flat_step_max / flat_step_end - 1)
+if flat_step_end < flat_start
+  let step_overshoot_pct = 100 * (1 - flat_step_min / flat_step_end)
+end
 echo "i_flat_start_ua = $&i_flat_start_ua"
 echo "i_gm_start_ua = $&i_gm_start_ua"
 echo "i_flat_90pct_us = $&i_flat_90pct_us"

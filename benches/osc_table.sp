@@ -1,4 +1,4 @@
-oscillator tuning table: frequency against code in one band
+oscillator tuning table: frequency against code in one band, from the bias
 .include header.spice
 .include cells.spice
 
@@ -6,13 +6,10 @@ vdd vdd 0 {vdd}
 * the ring alone on its own meter
 vring vdd vddring 0
 
-* bias lines from fixed references
-ibflat vdd nflat 10u
-xmflat nflat nflat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibgm vdd ngm 10u
-xmgm ngm ngm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vref vref 0 0.9
-vp vp 0 0.9
+* bias as in the pll, vp at vref
+ven_bias en_bias 0 {vdd}
+xbias en_bias ngm nflat pflat ncas pcas vref vdd 0 bias
+vp vp vref 0
 
 * band and code from two numbers
 vband band 0 0

@@ -12,10 +12,11 @@ module gain_trim (
   output logic [3:0] trim
 );
 
-  // pump trim at the typical corner, band 0 first, 4 bits a band
+  // pump trim at the typical corner, band 0 first, 4 bits a band; Icp*R*k_p near 0.34 with
+  // k_p measured in each band at tt (run osc-bands-tt), 0.215 /V in band 0 to 0.250 /V in band 31
   localparam logic [127:0] TYPICAL = {
-    4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8,
-    4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8,
+    4'd11, 4'd11, 4'd10, 4'd10, 4'd10, 4'd10, 4'd9, 4'd9,
+    4'd9, 4'd9, 4'd9, 4'd9, 4'd9, 4'd9, 4'd9, 4'd9,
     4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8,
     4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8
   };

@@ -356,7 +356,7 @@ module logic_units_tb;
     read(4'h2, value); check(value == 16'h0000, "STATUS reset");
     read(4'h3, value); check(value == 16'h0810, "BAND reset 16 with trim 8");
     read(4'h4, value); check(value == 16'h8000, "CODE reset 128.0");
-    read(4'h5, value); check(value == 16'd8, "TRIM reset 8");
+    read(4'h5, value); check(value == 16'd11, "TRIM reset shows the entry of band 0");
     read(4'h6, value); check(value == 16'h0816, "LOOP reset debounce 6, wtrim 1, gear 0, jump 2 LSB");
     read(4'h7, value); check(value == 16'h0008, "TABLE index reset N = 8");
     read(4'h8, value); check(value == 16'h0000, "TABLE empty after reset");
