@@ -1,0 +1,309 @@
+"""Model bench: parameters from the block benches at one corner, then the loop model around the RTL."""
+
+import argparse
+import math
+import os
+import resource
+import sys
+
+from brefab import bench, corners, harness, logic_cases, logic_loop, loop, model
+from brefab import params as blocks
+from brefab.harness import BAND, CODE, CTRL, ENABLE, HOLD_ENABLE
+from brefab.logic_cases import HOLD, TRACK
+
+SUPPLY_SHARE = 0.05
+RAMP_V = 0.09
+RAMP_CYCLES = 500
+AFTER_RAMP = 1500
+HOLD_SEEDS = range(1, 21)
+HOLD_CYCLES = 10000
+GUARD_CODES = (33, 223)
+DIVIDE_LOW = 8
+DIVIDE_HIGH = 16
+
+
+# scripts run in the simulator
+
+async def trim_table(bench):
+    """The gain trim entry of every band, as the RTL comes out of reset."""
+    trims = []
+    for band in range(model.BANDS):
+        bench.write(BAND, band)
+        await bench.cycles(2)
+        if bench.out["band"] != band:
+            raise harness.HarnessError(f"band {band} written, {bench.out['band']} applied")
+        trims.append(bench.out["trim"])
+    return {"trims": trims}
+
+
+async def relock_pair(bench, calibrate_v, relock_v, drift_cycles=2000):
+    """TABLE filled at one supply, then relock up and down at the other."""
+    bench.loop.set_supply(calibrate_v)
+    if await logic_cases.calibrate(bench, DIVIDE_LOW) is None or not bench.out["ready"]:
+        return {"error": "calibration did not reach ready"}
+    if await bench.until(lambda b: b.out["mode"] == HOLD, 4000) is None:
+        return {"error": "no hold after calibration"}
+    for count in range(drift_cycles):
+        bench.loop.set_supply(calibrate_v + (relock_v - calibrate_v) * (count + 1) / drift_cycles)
+        await bench.step()
+
+    # a loop that has not followed the supply relocks from wherever it is, and its time shows it
+    held = await bench.until(lambda b: b.out["mode"] == HOLD, 4000) is not None
+    up = await logic_cases.relock(bench, DIVIDE_HIGH)
+    down = await logic_cases.relock(bench, DIVIDE_LOW)
+    return {"up": up, "down": down, "held_before": held}
+
+
+async def hold_run(bench, band, code, divide=DIVIDE_HIGH, cycles=HOLD_CYCLES):
+    """Hold from a preset at the exact lock code: changes of the applied code over cycles."""
+    bench.preset(band, code, divide, hold=True)
+    if await bench.until(lambda b: b.out["mode"] == HOLD, 4000) is None:
+        return {"error": "hold never entered"}
+    applied = bench.out["code"]
+    changes = 0
+    left = 0
+    for _ in range(cycles):
+        await bench.step()
+        if bench.out["code"] != applied:
+            changes += 1
+            applied = bench.out["code"]
+        left += bench.out["mode"] != HOLD
+    return {"changes": changes, "cycles_out_of_hold": left}
+
+
+async def ramp(bench, volts, guard=None, divide=DIVIDE_HIGH, drift_per_cycle=50e-6, drift_cycles=8000):
+    """A supply ramp of volts over 10 us from hold, with the hold code mid-range or drifted near a guard."""
+    offset = 0.0
+    if guard is None:
+        if await logic_cases.settle(bench, divide) is None:
+            return {"error": "hold never entered"}
+    else:
+        if await logic_cases.calibrate(bench, divide) is None or not bench.out["ready"]:
+            return {"error": "calibration did not reach ready"}
+        if await bench.until(lambda b: b.out["mode"] == HOLD, 4000) is None:
+            return {"error": "no hold after calibration"}
+
+        # start from the locked band whose code is nearer the guard
+        near, other = (await logic_cases.read_table(bench))[divide]
+        if other["valid"] and abs(other["code"] - guard) < abs(near["code"] - guard):
+            bench.write(CTRL, ENABLE)
+            bench.write(BAND, other["band"])
+            bench.write(CODE, other["code"] << 8)
+            bench.write(CTRL, ENABLE | HOLD_ENABLE)
+            await bench.flush()
+            if await bench.until(lambda b: b.out["mode"] == HOLD, 4000) is None:
+                return {"error": "no hold in the other band"}
+
+        # a slow drift of the supply carries the code to the guard, and the loop holds there
+        falling = bench.out["code"] > guard
+        step = drift_per_cycle if falling == (bench.params.supply_per_v > 0) else -drift_per_cycle
+        for _ in range(drift_cycles):
+            offset += step
+            bench.loop.set_supply(offset)
+            await bench.step()
+            if (bench.out["code"] <= guard) if falling else (bench.out["code"] >= guard):
+                break
+        else:
+            return {"error": f"code {bench.out['code']} still short of {guard} after {offset * 1e3:.0f} mV"}
+        if await bench.until(lambda b: b.out["mode"] == HOLD, 4000) is None:
+            return {"error": "no hold near the guard"}
+
+    # only a loss of lock in the ramp counts
+    await logic_cases.clear_loss(bench)
+    start_code = bench.out["code"]
+    start_band = bench.out["band"]
+    reengaged = False
+    lost = False
+    worst = 0.0
+    for count in range(RAMP_CYCLES + AFTER_RAMP):
+        bench.loop.set_supply(offset + volts * min(1.0, (count + 1) / RAMP_CYCLES))
+        await bench.step()
+        reengaged = reengaged or bench.out["mode"] == TRACK
+        lost = lost or bool(bench.out["loss_of_lock"])
+        error = bench.cycle.phase_error_s
+        worst = max(worst, abs(error) if math.isfinite(error) else math.inf)
+    return {"reengaged": reengaged, "loss_of_lock": lost, "phase_error_s": worst, "code": start_code,
+            "band": start_band, "end_band": bench.out["band"], "end_mode": bench.out["mode"],
+            "offset_v": offset}
+
+
+# cases and figures
+
+def cases(params, corner_vdd):
+    """The simulations' cases with their expected cycles."""
+    values = params.to_dict()
+    supply = SUPPLY_SHARE * corner_vdd
+    held, band, code = model.locked_parameters(params.with_window(), DIVIDE_HIGH, fraction=0.5)
+    held = held.to_dict()
+    script = "brefab.model_bench"
+    listed = [
+        ({"name": "trim_table", "script": f"{script}:trim_table"}, 100),
+        ({"name": "relock_from_low", "script": f"{script}:relock_pair",
+          "args": {"calibrate_v": -supply, "relock_v": supply}}, 24000),
+        ({"name": "relock_from_high", "script": f"{script}:relock_pair",
+          "args": {"calibrate_v": supply, "relock_v": -supply}}, 24000),
+        ({"name": "ramp_up", "script": f"{script}:ramp", "args": {"volts": RAMP_V}}, 2500),
+        ({"name": "ramp_down", "script": f"{script}:ramp", "args": {"volts": -RAMP_V}}, 2500),
+    ]
+    for guard in GUARD_CODES:
+        # supply up speeds the ring, which walks the code down
+        toward = -1 if guard < 128 else 1
+        volts = -toward * RAMP_V if params.supply_per_v > 0 else toward * RAMP_V
+        listed.append(({"name": f"ramp_guard_{guard}", "script": f"{script}:ramp",
+                        "args": {"volts": volts, "guard": guard}}, 24000))
+    for seed in HOLD_SEEDS:
+        listed.append(({"name": f"hold_seed_{seed}", "script": f"{script}:hold_run", "params": held,
+                        "loop": {"seed": seed}, "args": {"band": band, "code": code + 0.5}}, 10500))
+    return values, listed
+
+
+def simulate(params, folder, corner_vdd, sources=None):
+    values, listed = cases(params, corner_vdd)
+    build_folder = harness.build(folder / "sim", sources)
+
+    # under signoff every corner runs beside the others on a core of its own
+    count = 1 if "SIGNOFF_DIR" in os.environ else logic_loop.SIMULATIONS
+    return harness.simulate_groups(logic_loop.share(listed, count), folder, values, build_folder)
+
+
+class BenchFailed(RuntimeError):
+    pass
+
+
+def result_of(outcomes, name):
+    result, reason = outcomes[name]
+    if result is None:
+        raise BenchFailed(reason)
+    if "error" in result:
+        raise BenchFailed(f"{name}: {result['error']}")
+    return result
+
+
+def loop_figures(params, trims):
+    """Bandwidth and phase margin at N = 8 and 16, the worse of hold and tracking, with the chip's trim."""
+    figures = {}
+    for divide in (DIVIDE_LOW, DIVIDE_HIGH):
+        bandwidths = {}
+        margins = {}
+        for mode in ("hold", "tracking"):
+            loop = model.linear_loop(params, divide, trims, mode)
+            bandwidths[mode] = loop.bandwidth()
+            margins[mode] = loop.phase_margin()
+        band = model.choose_band(params, divide)
+        figures[f"band_n{divide}"] = band
+        figures[f"trim_n{divide}"] = trims[band]
+        figures[f"bw_n{divide}_mhz"] = model.worse_bandwidth(bandwidths)[1] / 1e6
+        figures[f"pm_n{divide}_deg"] = model.worse_margin(margins)[1]
+    return figures
+
+
+def parameter_figures(params):
+    """The measured parameters that the loop figures hang on, at N = 16 in the band band search keeps."""
+    band = model.choose_band(params, DIVIDE_HIGH)
+    code = model.lock_code(params, band, DIVIDE_HIGH)
+    return {
+        "dac_lsb_n16_pct": 100 * params.lsb(band, code),
+        "kp_n16_per_v": params.kp(band),
+        "supply_per_v": params.supply_per_v,
+        "tau_w_ps": 1e12 * min(params.tau_early_s, params.tau_late_s),
+        "icp_r_kp_n16": params.icp(8) * params.r_ohm * params.kp(band),
+    }
+
+
+def relock_figures(params, outcomes):
+    """Relock times and peak, the worst of the two supply orders."""
+    ups = []
+    downs = []
+    peaks = []
+    held = []
+    window = logic_cases.RELOCK_WINDOW / params.fref
+    for name in ("relock_from_low", "relock_from_high"):
+        result = result_of(outcomes, name)
+        for run, times in ((result["up"], ups), (result["down"], downs)):
+            times.append(window if run["time_s"] is None else run["time_s"])
+            peaks.append(run["peak_pct"])
+        held.append(result["held_before"])
+    return {"relock_up_us": max(ups) * 1e6, "relock_down_us": max(downs) * 1e6, "relock_peak_pct": max(peaks),
+            "relock_hold_before": int(all(held))}
+
+
+def hold_figures(params, outcomes):
+    """Code changes in hold, the worst of the seeds."""
+    changes = [result_of(outcomes, f"hold_seed_{seed}")["changes"] for seed in HOLD_SEEDS]
+    return {"hold_code_changes": max(changes), "hold_seed_worst": HOLD_SEEDS[changes.index(max(changes))]}
+
+
+def ramp_figures(params, outcomes):
+    """Re-engagement without loss of lock in every ramp, and the largest phase error of them all."""
+    names = ("ramp_up", "ramp_down", *(f"ramp_guard_{guard}" for guard in GUARD_CODES))
+    ramps = [result_of(outcomes, name) for name in names]
+    figures = {
+        "ramp_reengaged": int(all(run["reengaged"] and not run["loss_of_lock"] for run in ramps)),
+        "ramp_loss_of_lock": int(any(run["loss_of_lock"] for run in ramps)),
+        "ramp_phase_error_ps": max(run["phase_error_s"] for run in ramps) * 1e12,
+    }
+    for guard in GUARD_CODES:
+        figures[f"ramp_guard_{guard}_code"] = result_of(outcomes, f"ramp_guard_{guard}")["code"]
+    return figures
+
+
+def figures_from(params, outcomes):
+    """(figures, failures): every figure whose cases ran, and why each missing group is missing."""
+    figures = parameter_figures(params)
+    failures = []
+    try:
+        figures.update(loop_figures(params, result_of(outcomes, "trim_table")["trims"]))
+    except BenchFailed as error:
+        failures.append(str(error))
+    for group in (relock_figures, hold_figures, ramp_figures):
+        try:
+            figures.update(group(params, outcomes))
+        except BenchFailed as error:
+            failures.append(str(error))
+    return figures, failures
+
+
+def measured(ctx):
+    """The model's parameters from the block benches at ctx's corner."""
+    values = blocks.measure(ctx)
+    return model.Parameters.from_dict({key: value for key, value in values.items()
+                                       if not key.startswith("report_")})
+
+
+def run(ctx, sources=None):
+    """(figures, failures) at ctx's corner."""
+    params = measured(ctx)
+    outcomes = simulate(params, ctx.folder / "model", ctx.vdd, sources)
+    return figures_from(params, outcomes)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    parser.add_argument("--out", help="run folder (default build/model/CORNER)")
+    args = parser.parse_args(argv)
+    ctx = bench.context("model", args.corner, False, args.out)
+    try:
+        figures, failures = run(ctx)
+    except (harness.HarnessError, ValueError, loop.SimulationFailed) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+    # a group whose cases did not run leaves its rows without a figure, and the bench fails
+    for failure in failures:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
