@@ -12,7 +12,7 @@ tables:
 # main job: the loop in its two-run form and the model bench at one corner
 loop:
 	$(PYTHON) -m brefab.bench loop --corner $(CORNER)
-	$(PYTHON) -m brefab.bench model --corner $(CORNER)
+	$(PYTHON) -m brefab.model_bench --corner $(CORNER)
 
 # the whole transistor loop, about 70 cpu minutes a corner
 loop-full:
@@ -23,10 +23,10 @@ loop-behavioural:
 	$(PYTHON) -m brefab.bench loop-full --corner $(CORNER) --behavioural
 
 model:
-	$(PYTHON) -m brefab.bench model --corner $(CORNER)
+	$(PYTHON) -m brefab.model_bench --corner $(CORNER)
 
 logic:
-	$(PYTHON) -m brefab.logic_bench all
+	$(PYTHON) -m brefab.logic_bench logic
 
 # typical parameters of the logic bench, measured at tt
 typical-params:

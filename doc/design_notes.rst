@@ -105,8 +105,57 @@ decisions and the run ended without lock. In the 1/16 gear the code had hunted b
 step to each finer gear set the accumulator to 100.5, the threshold above the lock code, which lies between
 99 and 100. The 1/64 and 1/256 gears move the code by at most 0.25 and 0.06 LSB in 16 decisions, so the wrong
 threshold takes about 250 cycles to leave. Why the decisions at code 100 turned from late in the 1/16 gear to
-early afterwards is not yet known. This is not fixed: a gear that keeps one sign for many decisions should
-step back to a coarser gear, and the case belongs in the logic unit bench and the model.
+early afterwards is not yet known.
+
+A finer gear now steps down only at its second reversal or after 16 decisions that include one, starts from
+the mean of the accumulator over the decisions since the last step or load (at most 8), and steps back up
+one gear after 12 decisions of one sign. The logic unit bench replays the strand with a plant whose lock
+code settles from 100.5 to 99.6 while the phase lags the code by three cycles (case slow_corner_strand).
+The first rule does not lock within 250 cycles there, and the new one locks at cycle 127 and holds at 159.
+The settling run of the two-run loop then locked at slow (run loop2-slow).
+
+Step-up limit against long loop delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The step back up after 12 decisions of one sign was swept in the unit bench over plants with lock codes from
+99.1 to 100.5, a decision latency of 0 to 2 cycles and a phase lag of 1 to 5 cycles. Fifteen of the 135
+plants never locked, every one with a latency of 2 and a lag of 3 or more, or a latency of 1 and a lag of 5:
+a finer gear that starts more than 12 of its steps from the switching code steps back up before it arrives.
+A limit of 16 locks all of them. The loop's own latency is one cycle and its lag two to four, where presets
+from 89.8 to 117.2 all lock, so the limit stays at 12 (``ONE_SIGN_LIMIT`` in integrator.sv).
+
+Continuous loop approximation overstated the bandwidth
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first linear analysis of the model took K/s with the pole of R and C2 and a delay of half a period plus
+the divider's delay. On typical parameters it gave 4.65 MHz and 67.6° in hold, while the edge-by-edge model's
+own step response gave 3.68 MHz. With R·C2 at 11 ns against a 20 ns period the pump's charge acts mostly
+within the cycle, which the continuous form misses. The loop is now analysed sampled at the reference edges,
+with the R and C2 response of each cycle split over the ring's windows, and agrees with the step response
+within 0.1%.
+
+Relock overshoot
+~~~~~~~~~~~~~~~~
+
+After a reload, fb follows the reloading reference edge by the divider's delay and one ring period, 2 to
+5 ns, and the phase detector reads that as fb late. In the model with the logic under cocotb the pump then
+drove vp to its rail for a few cycles, and a relock from 400 to 800 MHz peaked at 843 MHz, 5.6% above the
+higher frequency against the 2% budget (reported, not bound). Relock still settles within 2 µs.
+
+Band search kept a pair that did not bracket the target
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the logic bench a band that ran 1.1% slow read 64 counts in its 64-cycle step and was kept as fast enough,
+since a short count is good to one count (1.6%). The long counts then compared two bands on the same side of
+the target, so the other band of TABLE was left invalid and a hop had nowhere to go. At slow this railed the
+code before a relock and left the guard ramps without a hop.
+
+Band hop re-centred by a code difference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A hop re-centred the code by the difference of the two locked codes of the present N, which holds only near
+those codes. The DAC's share of the ring current per code falls as the code rises, so a hop from code 222 at
+tt landed 8 to 10 codes off, held 200 ps in the proportional path and declared loss of lock.
 
 Blocks went into the loop together
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -163,6 +212,25 @@ With 10 kΩ a side the vref noise was 9.1 nV/√Hz at tt but 11.4 nV/√Hz at th
 divider is now 7.5 kΩ a side, 9.9 nV/√Hz at slow, for 54 µW more.
 
 
+Supply tracking of the wrong sign
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first flat current added (vdd − vgs)/92 kΩ, so it rose by 0.56 of itself per volt, on the view that a
+starved stage's delay goes as C·VDD/I. At constant current the ring runs faster with vdd, 0.43 /V at tt and
+0.54 /V at slow, because its stages are partly limited by their own inverters, and with the bias the ring
+moved by 0.72 /V at tt and 0.75 /V at slow. The oscillator bench had hidden this, since it fed the ring
+from ideal bias currents. The supply share is now taken away from the sum through a diode and a sink on
+nflat, so i_flat falls by 0.67 of itself per volt. The ring now moves by 0.11 /V at tt and −0.22 /V at
+fast, but 0.38 /V at slow, where the ring runs near the top of its band and gains least from current.
+Three attempts at slow are recorded (runs osc-attempt1 to 3); a stronger share pushes fast past −0.3 /V
+before slow comes under 0.3 /V. Not fixed.
+
+CTAT device out of saturation at ss and −40 °C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 21 µA CTAT share, xmb (w=10) left saturation below 1.71 V at ss and −40 °C, so i_flat rose with vdd
+there and the ring moved by 0.91 /V. xma is now w=20 and xmb w=40, which brings the crossing to 0.54 /V.
+
 Oscillator (ring, idac, vtoi)
 -----------------------------
 
@@ -203,6 +271,56 @@ DAC span short at the slow corner
 With an LSB of 1/80 of the 10 uA unit the span at code 0 to 255 was 28% of f at tt but 23% in band 0 at the
 slow corner, where the ring's frequency rises more slowly with current. The local line is now 1/64 of the
 unit (full scale 40 uA), which gives 26% in band 0 at slow and 33% at tt.
+
+Gain spread was the bench's
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The spread of k_p over the corners (0.181, 0.227 and 0.302 /V at slow, tt and fast) came from the oscillator
+bench, which fed nflat and ngm from ideal 10 µA sources and held vref at 0.9 V. With the bias block in the
+same deck, k_p reads 0.189 to 0.290 /V in the 800 MHz band and Icp·R·k_p stays within −8% and +3% of tt at
+slow and fast, because the pump and the ring current share i_flat and the vtoi follows the beta multiplier.
+The bench now runs from the bias, and the gain trim table holds the typical per-band values only.
+
+DAC LSB steepest at low codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the ring current running from 60 to 100 µA over the codes, the LSB at code 0 was 1.5 times the LSB at
+mid-scale (0.22% against 0.15% of f at tt). The local line is now 1/192 of the unit and the floor 5 units
+plus 72 LSB, which keeps the current at code 128 and brings the worst LSB to 0.061% at tt and 0.069% at fast.
+
+DAC span and LSB cannot both hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring's d ln f/d ln I runs from about 0.5 (slow, band 0) to 0.8 (fast), so a DAC whose LSB stays under
+0.075% of f in every band has a span of only 9 to 15% of f, against the 17 to 19% budget. An LSB of 1/176
+of the unit gave 0.088% at fast, and 1/128 gave a span of 17 to 22% with an LSB of 0.08 to 0.10% (runs
+osc-attempt4 and 5). The LSB limit is kept, because the hold rows rest on it; codes 16 to 239 then reach
+±4 to 6.5% instead of ±7.9%, and the band hop covers the rest. A ring with less spread of its gain is the
+fix, with the ring's re-size for its layout. Not fixed.
+
+Oscillator bench control language
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In ngspice's control language ``vector(n)`` holds 0 to n−1 rather than zeros, so vp was first set 2 to 3 V
+above vref for the supply points; ``compose`` reads "0 -0.3" as one value, 0 − 0.3; and a vector made after an
+analysis is lost at ``destroy all``. The bench sets every value explicitly and keeps its results in vectors
+made before the first analysis.
+
+LSB read from frequencies at different time steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a time-step cap that followed the code, trap's frequency error was as large as an LSB. The cap is now
+set per band. Band 0 also reads 0.5% low at 35 steps a cycle against 65, so every tuning deck keeps 50 steps
+a cycle.
+
+DAC settling after a code step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In a parameter deck with an intermediate DAC (local line at 1/64 to 1/192 of the unit while it was being
+changed), a code step from 0 to 128 in band 16 at tt overshot by 63% of the step and was still 10% off 28 ns
+later. The likely cause is the branch drains kicking the shared lsb gate line, which a weak diode restores
+slowly. It has not been run again on the final DAC, and the tuning decks start each code from its own
+operating point, so it is open.
 
 Bench bisection did not end
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -248,6 +366,47 @@ reading was 2 to 3% off the direct current because the idle swing couples into v
 follower's input pair and kicks the unit gate lines. The bench now takes the current from the
 charge of whole cycles, so that the coupled charge, which returns within the cycle, drops out.
 
+
+Pump bench windows cut the early pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cp bench took each cycle's charge from 0.5 ns before its reference edge. With fb 1 ns early the down
+pulse starts about 0.6 ns before the reference edge at the fast corner, so part of it fell into the previous
+cycle's window, and the up current read 68 µA at trim 8. The windows now start 5 ns before each edge. The
+first-cut pump then read 77 to 80 µA at every corner, with a mismatch of 4.2% at tt, 4.9% at slow and 6.4% at
+fast.
+
+Inactive side shared the idle swing into vp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+During a 1 ns phase error the idle node carried one side's whole current, and the follower's 8 µA tails
+restored it slowly, so idle moved about 80 mV. Where a side's steering switch is in triode (the n side at
+low vp, the p side at high vp) its steering node follows idle, and that swing times the steering node's
+capacitance left vp when the side switched on. With idle held ideally at vp the fast corner read 1.9%
+instead of 5.2%. The n output cascode went from 40 to 16 µm, with the reference cascodes at the same 10 µA a
+device, the idle capacitor to 2.9 pF and the follower tails to 16 µA.
+
+Unit drains near triode at trim 15
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the cascode cut the n unit drains fell to 0.10 to 0.16 V at trim 15, and the sink gave 3.3% less than
+the source. The ncas diode went from l=1.5 to l=3, which holds the drains at 0.22 to 0.34 V; up and down now
+agree within 0.5% in DC from 0.6 to 1.2 V.
+
+p cascode in triode at vp = 1.2 V and 1.71 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 4 µm p steering switch dropped 0.17 V at 108 µA and left the cascode about 0.1 V. The switches are now
+12 µm (p) and 4 µm (n), which brought the slow corner's mismatch at vp = 1.2 V from −4.3% to about 0. The
+ncas pass device, an nfet gated at vdd that barely passed 1.0 to 1.2 V, is now a pfet gated by en_b.
+
+Pump mismatch from the PFD's edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast and trim 0 the pump reads −1.1% with ideal edges, −1.9% with the PFD's 27 to 28 ps skew between true
+and complement, and −2.7% with the PFD itself, since dnb falls before dn rises and both dn switches are
+briefly off. The worst case, 2.68% at fast, is within the 3% budget; matching the PFD's edges would take
+about 1.5 points off it.
 
 Divider
 -------
@@ -325,6 +484,32 @@ the switch junction is a large part of the step. Its switch now has m=2 as well,
 trimmed by 4 ps for the junction this adds.
 
 
+Random offset from the kit's small nmos
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Eight mismatch samples at tt gave a 3σ offset of 23, 32 and 15 ps (center, early, late) against 10 ps.
+Cutting the mismatch of groups of devices tenfold through mult showed the delay lines' nmos carrying most of
+it: the kit scales an nfet_01v8's threshold mismatch by about 4.2 at w=0.42 l=0.15. The nmos that time the
+rising edges are now w=0.84 l=0.3 or larger with their w/l kept, which brings the figures to 12, 12.5 and
+14 ps (runs bbpd-attempt1 to 3). Doubling the pmos switches and buffers did not help (bbpd-attempt4). Not met.
+
+Center offset trim jumps at the model bins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Lengthening the fb inverter's nmos from l=0.17 to 0.2, 0.23 and 0.3 moved the center offset by −1.7, −2.5 and
+−9.4 ps, and its pmos at l=0.2 by −17 ps, because the models change bin at 0.18 and 0.25 µm. The offset is
+now trimmed by the pmos width inside one bin (w=2 to 2.2 moves it by 2.5 ps). The longer buffer nmos raised
+τw from 70 to 75 ps at tt, and the window loads went from w=1.15/1.5 to 1.03/1.35.
+
+Center and late samplers do not regenerate at 1.71 V and −40 °C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, −40 °C and 1.71 V, bb_late stays between 0.15 and 1.06 V 1.3 ns after the reference edge for fb 0 to
+12 ps late, and win_late likewise near its own flip: a latch node is left at 0.71 V once its input turns off,
+and with vdd close to the sum of the thresholds the latch has little gain. The state is expected to clear when
+the clock falls about 10 ns later, before the logic's next edge, but that was not simulated. At slow the
+band is about 3 to 9 ps wide. The sampler must regenerate whichever input turned off. Open.
+
 Logic
 -----
 
@@ -362,6 +547,38 @@ reference edge, through the synchroniser's own clocked path, and the outputs sho
 0 until about 0.3 ns after that edge. A bench that drives ``rst_n`` high and then low (at 2 ns) gets the
 reset values 0.35 ns after the fall, so benches/cosim_smoke.sp now starts with ``rst_n`` high.
 
+
+Band search counted at a stale code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Calibration of N = 9 counted its bands at the code left from the lock at N = 8 (199), so it picked band 13
+instead of 12 and locked at code 220. Every calibration step now loads code 128.
+
+Relock read the old ratio
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A relock started on the edge of the DIVN write, when the stored N still held the old value, so it loaded the
+wrong TABLE entry. Relock now starts one edge after the write.
+
+Hop toward the wrong band
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first band hop went to the other bracketing band whichever way the code had left its range, so a slowing
+ring in band 0 hopped to the slower band 1 and the code saturated at 255. A hop now goes only toward the band
+that lies in the direction the code left.
+
+Loss-of-lock count one short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The window flag of the cycle on which the code reversed was not counted toward loss of lock. The reversal now
+counts on its own cycle.
+
+Icarus limits
+~~~~~~~~~~~~~
+
+Icarus 13 takes neither unpacked nor packed array parameters, so the gain trim table is one 128-bit
+localparam. In the unit bench an always_comb block that assigned reals went stale, so the plant evaluates a
+function at each use.
 
 Open misses of the first cut
 ----------------------------
