@@ -11,7 +11,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from brefab import corners, loop
+from brefab import corners, loop, measure, netlist, raw
 from brefab.pins import LEAF_CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +27,7 @@ class Context:
         self.corner = corner
         self.vdd = vdd
         self.behavioural = behavioural
+        self.cpu = {}
 
     def includes(self):
         """Files a deck includes: models, kit cells, leaf blocks and the levels above them."""
@@ -56,14 +57,22 @@ def context(mode, corner, behavioural, out=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("mode", choices=["loop"])
+    parser.add_argument("mode", choices=["loop", "loop-full"],
+                        help="loop: settling run and transistor run; loop-full: the whole transistor loop")
     parser.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     parser.add_argument("--behavioural", action="store_true",
-                        help="use the behavioural development stand-in for the pll")
+                        help="loop-full only: use the behavioural development stand-in for the pll")
     parser.add_argument("--out", help="run folder (default build/MODE/CORNER)")
     args = parser.parse_args(argv)
+    if args.behavioural and args.mode != "loop-full":
+        parser.error("--behavioural applies to loop-full only")
     ctx = context(args.mode, args.corner, args.behavioural, args.out)
-    figures = loop.run(ctx)
+    if args.mode == "loop-full":
+        figures, notes = loop.run_full(ctx), []
+    else:
+        figures, notes = loop.run(ctx)
+    for note in notes:
+        print(f"note: {note}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -74,6 +83,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except loop.SimulationFailed as error:
+    except (loop.SimulationFailed, measure.MeasureError, netlist.NetlistError, raw.RawFileError) as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         sys.exit(1)

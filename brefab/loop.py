@@ -1,13 +1,14 @@
-"""Closed loop at N = 16: every analog block as transistors, the logic in d_cosim."""
+"""Closed loop at N = 16 with the logic in d_cosim, whole on transistors or in the two-run form."""
 
 import re
+import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from brefab import deck, measure, raw, tuning
+from brefab import cycles, deck, measure, model, raw, settling, tuning
 from brefab.pins import CONTROL_PINS, PLL_PORTS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,8 +16,11 @@ FREF = 50e6
 DIVIDE = 16
 TSTOP_NS = 4600
 TMAX_PS = 25
+SETTLING_TMAX_PS = 100
+SETTLING_STOP_NS = 5500
 STEP_WINDOW_NS = 1000
 START_STEP_NS = 2.5
+STEP_PS = 100
 SAMPLES = 40
 
 
@@ -39,9 +43,14 @@ def run_checked(command, folder):
 
 
 def spice(ctx, name, text):
-    """Write and run one deck in the run folder; its log must show no error."""
+    """Write and run one deck in the run folder; its log must show no error. The CPU time of the
+    run is kept in ctx.cpu under its name."""
     (ctx.folder / f"{name}.sp").write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     code, log = deck.run_ngspice(f"{name}.sp", ctx.folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if hasattr(ctx, "cpu"):
+        ctx.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     fatal = [line for line in log.splitlines()
              if re.search(r"(?i)\b(fatal|aborted|singular matrix|timestep too small)\b", line)]
     if code != 0 or fatal:
@@ -105,21 +114,33 @@ def compile_logic(ctx, preset):
     run_checked(command, ctx.folder)
 
 
-def loop_deck(ctx):
+def logic_inputs():
+    """Analog nodes bridged into the bench logic, in its port order; fb_clk follows win_late once
+    the bench logic has it."""
+    nodes = ["ref", "bb_late", "win_early", "win_late"]
+    if re.search(r"input\s+logic\s+fb_clk\b", (ROOT / "benches" / "loop_top.sv").read_text()):
+        nodes.append("xpll.fb")
+    return nodes
+
+
+def loop_deck(ctx, top="pll", models="", tmax_ps=TMAX_PS, saves=(), trtol_seven=True, stop_ns=TSTOP_NS):
     vdd = ctx.vdd
     ports = " ".join(PLL_PORTS).replace(" vss", " 0")
     inverted = " ".join(f"{pin}_n" for pin in CONTROL_PINS)
     analog = " ".join(f"{pin}_a" for pin in CONTROL_PINS)
     inverters = "\n".join(
         f"xdrive_{pin} {pin}_a 0 0 vdd_logic vdd_logic {pin} sky130_fd_sc_hd__inv_1" for pin in CONTROL_PINS)
+    sensed = logic_inputs()
+    digital = " ".join(f"{node.split('.')[-1]}_d" for node in sensed)
     lines = [
         "brefab closed loop at n = 16",
         *[f".include {path}" for path in ctx.includes()],
+        models,
         "vdd vdd 0 {vdd}",
         "vclk vdd_clk 0 {vdd}",
         "vlogic vdd_logic 0 {vdd}",
         "ven en 0 {vdd}",
-        f"xpll {ports} pll",
+        f"xpll {ports} {top}",
         "cspine clk_out 0 1p",
         "",
         "* logic and reference",
@@ -127,21 +148,21 @@ def loop_deck(ctx):
         f".model to_pins dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15 "
         "t_rise=100p t_fall=100p)",
         '.model ctrl d_cosim simulation="ivlng" sim_args=["loop_top.vvp"]',
-        "asense [ref bb_late win_early win_late] [ref_d late_d early_d lag_d] to_logic",
-        f"actrl [ref_d late_d early_d lag_d] [ref_src_d done_d {inverted}] ctrl",
+        f"asense [{' '.join(sensed)}] [{digital}] to_logic",
+        f"actrl [{digital}] [ref_src_d done_d {inverted}] ctrl",
         f"aout [ref_src_d done_d {inverted}] [ref_src done {analog}] to_pins",
         "rsource ref_src ref_in 50",
         inverters,
         "",
-        ".save v(ref) v(xpll.fb) v(xpll.vp) v(xpll.osc) v(clk_out) v(done) i(vdd) i(vclk)",
+        f".save v(ref) v(xpll.fb) v(xpll.vp) v(xpll.osc) v(clk_out) v(done) i(vdd) i(vclk) {' '.join(saves)}",
         ".control",
         "set num_threads=1",
         # the bridges and d_cosim would cut trtol to 1 for the whole circuit; tmax sets the step here
-        "set xtrtol=7",
+        *(["set xtrtol=7"] if trtol_seven else []),
         "rusage",
         # the bench logic raises done 52 cycles after the reference step, which ends the run
         f"stop when v(done) > {vdd / 2}",
-        f"tran 5p {TSTOP_NS}n 0 {TMAX_PS}p",
+        f"tran 5p {stop_ns}n 0 {tmax_ps}p",
         "write loop.raw",
         "rusage",
         ".endc",
@@ -261,7 +282,8 @@ def count_devices(netlist_text, top="pll"):
     return count(top)
 
 
-def run(ctx):
+def run_full(ctx):
+    """The whole transistor loop in one run."""
     target = FREF * DIVIDE
     preset = find_preset(ctx, target)
     compile_logic(ctx, preset)
@@ -276,7 +298,7 @@ def run(ctx):
     return figures
 
 
-def measure_loop(ctx, log):
+def measure_loop(ctx, log, transistors=True):
     vdd = ctx.vdd
     cycles, events = parse_logic_log((ctx.folder / "loop_logic.log").read_text())
     plot = raw.read_last(ctx.folder / "loop.raw")
@@ -301,14 +323,14 @@ def measure_loop(ctx, log):
 
     # power over the hold cycles before the step
     step = events.get("hold_step")
-    if hold and step and hold["time"] < step[1]:
+    if transistors and hold and step and hold["time"] < step[1]:
         core = measure.supply_power(t, plot["i(vdd)"], vdd, hold["time"], step[1])
         spine = measure.supply_power(t, plot["i(vclk)"], vdd, hold["time"], step[1])
         figures["power_mw"] = core + spine
         figures["outbuf_power_mw"] = spine
 
     widths = high_times(fb[fb > acquisition[0]], falls)
-    if widths.size:
+    if transistors and widths.size:
         figures["fb_high_ns"] = float(widths.min()) * 1e9
 
     # step response, sampled at each reference edge for 1 us
@@ -317,7 +339,7 @@ def measure_loop(ctx, log):
         response = measure.phase_error(after, fb)
         np.savetxt(ctx.folder / "step_response.csv",
                    np.column_stack([after - after[0], response]), delimiter=",",
-                   header="time_s,phase_error_s (transistor loop, fb minus ref)")
+                   header=f"time_s,phase_error_s ({'transistor' if transistors else 'settling'} loop, fb minus ref)")
         figures["step_peak_ps"] = float(response[np.argmax(np.abs(response))]) * 1e12
 
     figures["cpu_s"] = cpu_seconds(log)
@@ -327,3 +349,190 @@ def measure_loop(ctx, log):
 def cpu_seconds(log):
     times = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", log)
     return float(times[-1]) if times else float("nan")
+
+
+def fit_behaviour(ctx, ring, frequency):
+    """Behavioural oscillator and divider for the tuned band, with the line delay set so that
+    the model's fb follows the phase by the transistor divider's delay under the same load."""
+    behaviour = settling.behaviour_from(ring)
+    cells = Path(ctx.netlist).read_text()
+    pll_text = (ROOT / "analog" / "pll.sp").read_text()
+    models = settling.settling_pll(pll_text, cells, behaviour)
+    spice(ctx, "model_delay", settling.model_delay_deck(ctx.includes(), models, behaviour, ctx.vdd, frequency))
+    own = settling.model_delay(ctx.folder / "model_delay.raw", ctx.vdd)
+    behaviour.line_delay = ring.divider_delay - own
+    if behaviour.line_delay <= 0:
+        raise SimulationFailed(f"the behavioural divider's own delay {own:g} s exceeds the divider's "
+                               f"{ring.divider_delay:g} s")
+    return behaviour
+
+
+def run_settling(ctx, ring, behaviour):
+    """Settling run: the loop deck and logic with the behavioural oscillator and divider."""
+    preset = Preset(ring.band, ring.code, FREF * DIVIDE)
+    compile_logic(ctx, preset)
+    cells = Path(ctx.netlist).read_text()
+    models = settling.settling_pll((ROOT / "analog" / "pll.sp").read_text(), cells, behaviour)
+    saves = ["v(xpll.xring.effective)", "v(xpll.xdivider.line_b)",
+             *[f"v(band{index})" for index in range(5)]]
+    # trtol stays at the bridges' 1 here, which places the behavioural fb edges within a few ps
+    # under the long step limit
+    text = loop_deck(ctx, top="pll_settling", models=models, tmax_ps=SETTLING_TMAX_PS, saves=saves,
+                     trtol_seven=False, stop_ns=SETTLING_STOP_NS)
+    log = spice(ctx, "settling", text)
+    figures = measure_loop(ctx, log, transistors=False)
+    figures["cpu_s"] = ctx.cpu["settling"]
+    if "code_at_hold" in figures:
+        figures["code_error_at_hold"] = figures["code_at_hold"] - preset.code
+
+    # from the enabling edge on, the behavioural ring holds only in the tuned band; the time it
+    # spends beyond the tuned currents by more than a quarter of their range is printed
+    plot = raw.read_last(ctx.folder / "loop.raw")
+    t = plot["time"]
+    entries, events = parse_logic_log((ctx.folder / "loop_logic.log").read_text())
+    enabled = t > events["start_step"][1]
+    band = sum((plot[f"v(band{index})"] > ctx.vdd / 2).astype(int) << index for index in range(5))
+    figures["band_changed"] = int(np.any(band[enabled] != ring.band))
+    current = plot["v(xpll.xring.effective)"] * behaviour.scale
+    low, high = ring.current_range
+    margin = 0.25 * (high - low)
+    outside = enabled & ((current < low - margin) | (current > high + margin))
+    figures["current_outside_fit_ns"] = float(np.sum(np.diff(t) * outside[1:])) * 1e9
+
+    # numerical check of the behavioural divider: the delay from phase to fb edge in hold
+    hold = next((entry["time"] for entry in entries if entry["mode"] == 2), None)
+    held = t > (hold if hold is not None else t[-1])
+    if hold is not None:
+        fb = measure.edges(t, plot["v(xpll.fb)"], ctx.vdd / 2)
+        figures["fb_timing_spread_ps"] = 1e12 * settling.fb_timing_spread(
+            t[held], plot["v(xpll.xdivider.line_b)"][held], fb[fb > hold])
+
+    # the fitted curve must hold wherever the figures are taken, from hold on
+    figures["passed"] = int(figures["locked"] == 1 and not figures["band_changed"]
+                            and not np.any(outside & held))
+    return figures
+
+
+def run_transistors(ctx, ring):
+    """Transistor run: the whole pll at the tuned band and code, ten cycles from lock."""
+    code = int(round(ring.code))
+    pll_text = (ROOT / "analog" / "pll.sp").read_text()
+    spice(ctx, "transistor", cycles.deck(ctx.includes(), pll_text, ring.band, code, ctx.vdd))
+    try:
+        checked, counts, figures = cycles.check(ctx.folder / "transistor.raw", ctx.vdd, DIVIDE)
+    except (cycles.CycleCheckError, measure.MeasureError, raw.RawFileError) as error:
+        raise SimulationFailed(f"transistor run: {error}") from None
+    with open(ctx.folder / "transistor_cycles.csv", "w") as table:
+        table.write("# transistor run, fb minus ref at the pfd inputs; pump is up minus down high time\n")
+        table.write("offset_ps,error_ps,pump_ps,bb_late,win_early,win_late\n")
+        for cycle in checked:
+            table.write(f"{cycle.offset_ps:g},{cycle.error_ps:.2f},{cycle.pump_ps:.2f},{cycle.bb_late},"
+                        f"{cycle.win_early},{cycle.win_late}\n")
+    figures.update({
+        "code": code,
+        "fb_periods_wrong": sum(count != DIVIDE for count in counts),
+        "fb_periods_counted": len(counts),
+        "cycles_wrong_sign": sum(np.sign(cycle.pump_ps) != np.sign(cycle.error_ps)
+                                 or cycle.bb_late != int(cycle.error_ps > 0) for cycle in checked),
+        "smallest_error_ps": min(abs(cycle.error_ps) for cycle in checked),
+        "passed": cycles.judge(checked, counts, DIVIDE),
+        "cpu_s": ctx.cpu["transistor"],
+    })
+    return figures
+
+
+def model_parameters(ctx):
+    """(parameters of the loop model from the block benches at this corner, None), or (None, the
+    reason they are missing)."""
+    # params imports this module, so it is loaded here
+    try:
+        from brefab import params
+    except ImportError as error:
+        return None, f"the model's block benches could not be loaded ({error})"
+    values = params.measure(ctx)
+    return model.Parameters.from_dict({key: values[key] for key in params.KEYS}), None
+
+
+def model_agreement(ctx, settled, parameters):
+    """Model step response in hold against the settling run's, as a share of the step (%).
+
+    The model's exact lock code is placed so that its level in hold equals the settling run's,
+    because that level follows from where the held code happened to fall.
+    """
+    path = ctx.folder / "step_response.csv"
+    if not path.exists() or "code_at_hold" not in settled:
+        return {}, "the settling run gave no step response in hold"
+    simulated = np.loadtxt(path, delimiter=",", ndmin=2)[:, 1]
+    step = STEP_PS * 1e-12
+
+    def response(fraction):
+        return model.step_response(parameters, DIVIDE, step=step, duration=simulated.size / FREF,
+                                   fraction=fraction)
+
+    def level(errors):
+        return float(np.mean(errors[-10:]))
+
+    low, high = level(response(0.0)[1]), level(response(0.5)[1])
+    if high == low:
+        raise SimulationFailed("the model's hold level does not move with the code fraction")
+    fraction = 0.5 * (level(simulated) - low) / (high - low)
+    times, errors = response(fraction)
+    count = min(errors.size, simulated.size)
+    np.savetxt(ctx.folder / "model_step_response.csv", np.column_stack([times, errors]), delimiter=",",
+               header="time_s,phase_error_s (model, fb minus ref)")
+    return {
+        "model_error_pct": 100 * model.agreement(errors[:count], simulated[:count], step),
+        "model_fraction": fraction,
+        "model_hold_level_ps": level(errors) * 1e12,
+        "hold_level_ps": level(simulated) * 1e12,
+    }, None
+
+
+def run(ctx):
+    """The specification's two-run form: the settling run on the behavioural oscillator and
+    divider, and ten reference cycles of the transistor pll started in lock."""
+    target = FREF * DIVIDE
+
+    # the model's block benches come first, because their ring table also picks the band to tune
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    parameters, missing = model_parameters(ctx)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    model_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    band = model.choose_band(parameters, DIVIDE) if parameters is not None else None
+    ring = tuning.tune_ring(ctx, target, lambda name, text: spice(ctx, name, text), ctx.vdd, band)
+    behaviour = fit_behaviour(ctx, ring, target)
+    figures = {
+        "tuning.band": ring.band,
+        "tuning.code": round(ring.code, 3),
+        "tuning.fit_error_pct": 100 * ring.fit_error,
+        "tuning.divider_delay_ps": ring.divider_delay * 1e12,
+        "tuning.first_fb_ns": (ring.first_fb_cycles / target + ring.divider_delay) * 1e9,
+        "tuning.line_delay_ps": behaviour.line_delay * 1e12,
+        "tuning.cpu_s": sum(value for name, value in ctx.cpu.items() if name.startswith(("tune", "model_delay"))),
+        "model_benches.cpu_s": model_cpu,
+    }
+    settled = run_settling(ctx, ring, behaviour)
+    figures.update({f"settling.{name}": value for name, value in settled.items()})
+    transistor = run_transistors(ctx, ring)
+    figures.update({f"transistor.{name}": value for name, value in transistor.items()})
+
+    notes = ["locked is 1 only when the settling run and the transistor run both pass",
+             "static_phase_error_ps comes from the settling run (behavioural oscillator and divider)",
+             "power_mw, outbuf_power_mw and fb_high_ns come from the transistor run"]
+    agreement = {}
+    if parameters is not None:
+        agreement, missing = model_agreement(ctx, settled, parameters)
+    figures.update({f"settling.{name}": value for name, value in agreement.items()})
+    if missing:
+        notes.append(f"no model agreement: {missing}")
+    else:
+        notes.append("model_error_pct compares the loop model with the settling run")
+
+    figures["locked"] = int(settled["passed"] == 1 and transistor["passed"] == 1)
+    if "static_phase_error_ps" in settled:
+        figures["static_phase_error_ps"] = settled["static_phase_error_ps"]
+    for name in ("power_mw", "outbuf_power_mw", "fb_high_ns"):
+        figures[name] = transistor[name]
+    if "model_error_pct" in agreement:
+        figures["model_error_pct"] = agreement["model_error_pct"]
+    return figures, notes

@@ -1,8 +1,15 @@
 """Free-running ring frequency inside the pll, with the pump off and vp at vref."""
 
 import re
+from dataclasses import dataclass
+from pathlib import Path
 
+import numpy as np
+
+from brefab import measure, netlist, raw, settling
 from brefab.pins import PLL_PORTS, bits
+
+ROOT = Path(__file__).resolve().parent.parent
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -74,3 +81,218 @@ def frequencies(log, count):
         if match and match.group(1).startswith("f_"):
             found[int(match.group(1)[2:])] = float(match.group(2))
     return [found.get(index) for index in range(count)]
+
+
+# reduced pll for tuning: the ring with what sets its current and what it drives
+
+DROPPED = ("refbuf", "pfd", "cp", "bbpd")
+METERS = ("i(v.xpll.xring.vsense_p)", "i(v.xpll.xring.vsense_n)")
+SETTLE_NS = 40
+RELOAD_NS = (42, 50)
+STOP_NS = 62
+
+
+@dataclass
+class RingRun:
+    band: int
+    code: int
+    offset: float
+    frequency: float
+    current: float
+    delays: list
+    first_fb: float
+
+
+@dataclass
+class RingTuning:
+    band: int
+    code: float
+    runs: list
+    fit: tuple
+    fit_error: float
+    divider_delay: float
+    first_fb_cycles: float
+    current_range: tuple
+
+
+def tuning_pll(pll_text, cells_text):
+    """The pll without its reference path, detector and pump, with the ring's diode currents on
+    meters and a source (vvp) between vref and the filter that offsets vp."""
+    top = netlist.subcircuit(pll_text, "pll")
+    ring = netlist.subcircuit(cells_text, "ring")
+    lpf = netlist.subcircuit(cells_text, "lpf")
+    drop = {index for index, _, _, cell in top.instances() if cell in DROPPED}
+    ring_line, ring_nets = netlist.instance_of(top, "ring")
+    lpf_line, lpf_nets = netlist.instance_of(top, "lpf")
+    vref = lpf_nets[lpf.ports.index("vref")]
+    lines = []
+    for index, line in enumerate(top.lines):
+        if index in drop:
+            continue
+        if index == ring_line:
+            line = f"xring {' '.join(ring_nets)} ring_metered"
+        elif index == lpf_line:
+            nets = list(lpf_nets)
+            nets[lpf.ports.index("vref")] = "vref_offset"
+            line = f"xlpf {' '.join(nets)} lpf"
+            lines.append(f"vvp vref_offset {vref} dc 0")
+        lines.append(line)
+    top.lines = lines
+    return settling.metered_ring(ring) + top.text("pll_tuning")
+
+
+def ring_deck(includes, top_text, settings, vdd, stop_ns=STOP_NS, reload=True):
+    """Tuning runs of the reduced pll, one transient a (band, code, vp offset), each written to
+    tune_INDEX.raw; the models load once and later settings are reached by alter."""
+    band, code, offset = settings[0]
+    levels = base_levels(band, code)
+    del levels["reload"]
+    ports = " ".join(PLL_PORTS).replace(" vss", " 0")
+    low, high = RELOAD_NS
+    reload_source = "vreload_a reload_a 0 {vdd}"
+    if reload:
+        corners = f"0 {{vdd}} {low}n {{vdd}} {low + 0.1}n 0 {high}n 0 {high + 0.1}n {{vdd}}"
+        reload_source = f"vreload_a reload_a 0 pwl({corners})"
+    lines = [
+        "brefab ring tuning on the reduced pll",
+        *[f".include {path}" for path in includes],
+        top_text,
+        "vdd vdd 0 {vdd}",
+        "vclk vdd_clk 0 {vdd}",
+        "vlogic vdd_logic 0 {vdd}",
+        "vref_in ref_in 0 0",
+        pin_sources(levels),
+        reload_source,
+        "xdrive_reload reload_a 0 0 vdd_logic vdd_logic reload sky130_fd_sc_hd__inv_1",
+        f"xpll {ports} pll_tuning",
+        "cspine clk_out 0 1p",
+        ".control",
+        "set num_threads=1",
+    ]
+    for index, (band, code, offset) in enumerate(settings):
+        if index:
+            for pin, level in base_levels(band, code).items():
+                if pin.startswith(("band", "code")):
+                    lines.append(f"alter v{pin} dc={vdd if level else 0}")
+        lines += [
+            f"alter @v.xpll.vvp[dc] = {offset}",
+            f"tran 2p {stop_ns}n 0 20p",
+            f"write tune_{index}.raw v(xpll.osc) v(xpll.fb) v(reload) {' '.join(METERS)}",
+            "destroy all",
+        ]
+    lines += ["rusage", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_ring_run(path, band, code, offset, vdd, settle_ns=SETTLE_NS, reload=True):
+    """Frequency, control current and divider timing of one tuning run."""
+    plot = raw.read_last(path)
+    t = plot["time"]
+    osc = measure.edges(t, plot["v(xpll.osc)"], vdd / 2)
+    start = settle_ns * 1e-9
+    counted = osc[osc >= start]
+    if counted.size < 9:
+        raise measure.MeasureError(f"{path}: {counted.size} oscillator edges after {settle_ns} ns")
+    frequency = (counted.size - 1) / (counted[-1] - counted[0])
+    currents = [measure.average(t, plot[meter], counted[0], counted[-1]) for meter in METERS if meter in plot]
+    current = settling.effective(*currents) if len(currents) == 2 else currents[0]
+
+    delays = []
+    first_fb = float("nan")
+    if reload:
+        falls = measure.edges(t, plot["v(reload)"], vdd / 2, rising=False)
+        fb = measure.edges(t, plot["v(xpll.fb)"], vdd / 2)
+        released = fb[fb > falls[-1]] if falls.size else fb[:0]
+        if released.size == 0:
+            raise measure.MeasureError(f"{path}: no fb edge after reload")
+        first_fb = float(released[0] - falls[-1])
+        for edge in fb[fb > start]:
+            before = osc[osc < edge]
+            if before.size < 4:
+                raise measure.MeasureError(f"{path}: fewer than 4 oscillator edges before fb at {edge:g} s")
+            delays.append([float(edge - before[-1 - back]) for back in range(4)])
+    return RingRun(band, code, offset, float(frequency), float(current), delays, first_fb)
+
+
+def divider_delay(runs):
+    """Delay from the oscillator edge that ends a count to the fb edge.
+
+    The edge is the one whose delay stays the same across runs at different frequencies,
+    because the divider's delay is a chain of gates and not a number of periods.
+    """
+    samples = [delay for run in runs for delay in run.delays]
+    if len(samples) < 2:
+        raise measure.MeasureError("fewer than 2 fb edges to time the divider")
+    table = np.array(samples)
+    spread = table.std(axis=0)
+    back = int(np.argmin(spread))
+    return float(table[:, back].mean()), back
+
+
+def fit_ring(runs, degree=2):
+    """Frequency against control current, least squares in the current scaled to its mean."""
+    current = np.array([run.current for run in runs])
+    frequency = np.array([run.frequency for run in runs])
+    if current.size < degree + 2:
+        raise measure.MeasureError(f"{current.size} tuning points for a degree-{degree} fit")
+    scale = current.mean()
+    coefficients = np.polyfit(current / scale, frequency, degree)
+    error = np.max(np.abs(np.polyval(coefficients, current / scale) - frequency) / frequency)
+    return tuple(float(value) for value in coefficients), float(scale), float(error)
+
+
+def tune_ring(ctx, target, run_spice, vdd, band=None):
+    """Band nearest target at code 128 by bisection unless a band is given, then the ring's
+    current-to-frequency curve and the divider's timing in that band from settled runs at two
+    codes, at the code interpolated between them and at vp = vref +- 0.3 V there. A given band
+    whose interpolated code lies beyond 16 to 239 is replaced by bisection."""
+    includes = ctx.includes()
+    top = tuning_pll((ROOT / "analog" / "pll.sp").read_text(), Path(ctx.netlist).read_text())
+    short = {}
+
+    def frequency(band):
+        if band not in short:
+            name = f"tune_band_{band}"
+            run_spice(name, ring_deck(includes, top, [(band, 128, 0.0)], vdd, stop_ns=26, reload=False))
+            try:
+                short[band] = read_ring_run(ctx.folder / "tune_0.raw", band, 128, 0.0, vdd, 5, False).frequency
+            except measure.MeasureError:
+                short[band] = 0.0
+        return short[band]
+
+    # frequency falls as the band rises; a ring too slow to count reads 0
+    given = band is not None
+    if not given:
+        low, high = 0, 31
+        while high - low > 1:
+            middle = (low + high) // 2
+            if frequency(middle) >= target:
+                low = middle
+            else:
+                high = middle
+        band = min((abs(frequency(candidate) - target), candidate) for candidate in (low, high))[1]
+
+    def settled(name, settings):
+        run_spice(name, ring_deck(includes, top, settings, vdd))
+        return [read_ring_run(ctx.folder / f"tune_{index}.raw", *setting, vdd)
+                for index, setting in enumerate(settings)]
+
+    bracket = settled("tune_codes", [(band, 96, 0.0), (band, 160, 0.0)])
+    slope = (bracket[1].frequency - bracket[0].frequency) / 64
+    if slope <= 0:
+        raise measure.MeasureError(f"band {band} does not tune with the code: {bracket}")
+    estimate = 96 + (target - bracket[0].frequency) / slope
+    if given and not 16 <= estimate <= 239:
+        return tune_ring(ctx, target, run_spice, vdd)
+    middle = int(round(np.clip(estimate, 0, 255)))
+    final = settled("tune_final", [(band, middle, 0.0), (band, middle, -0.3), (band, middle, 0.3)])
+    code = float(np.clip(middle + (target - final[0].frequency) / slope, 0, 255))
+
+    runs = bracket + final
+    fit, scale, error = fit_ring(runs)
+    delay, _ = divider_delay(runs)
+    currents = [run.current for run in runs]
+    # the divider restarts on the first oscillator edge after reload falls, so its first fb edge
+    # moves by up to a period with the ring's phase; the runs' mean in cycles stands for it
+    start = float(np.mean([run.frequency * (run.first_fb - delay) for run in runs]))
+    return RingTuning(band, code, runs, (fit, scale), error, delay, start, (min(currents), max(currents)))

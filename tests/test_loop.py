@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from brefab import loop
+from brefab import loop, raw
 from brefab.loop import SimulationFailed
 
 PERIOD = 20e-9
@@ -121,3 +121,225 @@ def test_device_count_walks_the_hierarchy():
     assert loop.count_devices(NETLIST) == 6
     with pytest.raises(SimulationFailed):
         loop.count_devices(NETLIST, top="missing")
+
+
+# transistor run
+
+from brefab import cycles, netlist, settling, tuning  # noqa: E402
+
+OSC_PERIOD = 1.25e-9
+
+
+def divided(count, edges=6, delay=0.83e-9, start=3e-9):
+    osc = start + np.arange(edges * 17 + 40) * OSC_PERIOD
+    fb = osc[5 + np.arange(edges) * count] + delay
+    return fb, osc
+
+
+@pytest.mark.parametrize("count", [15, 16, 17])
+def test_period_count_finds_the_modulus(count):
+    fb, osc = divided(count)
+    assert cycles.period_counts(fb, osc) == [count] * 5
+
+
+def test_period_count_is_not_split_by_a_delay_of_whole_periods():
+    for delay in (0.0, OSC_PERIOD, 0.5 * OSC_PERIOD, 0.99 * OSC_PERIOD):
+        fb, osc = divided(16, delay=delay)
+        assert cycles.period_counts(fb, osc) == [16] * 5
+
+
+def test_period_count_catches_one_short_period():
+    fb, osc = divided(16)
+    fb[3:] -= OSC_PERIOD
+    assert cycles.period_counts(fb, osc) == [16, 16, 15, 16, 16]
+
+
+def test_period_count_needs_edges():
+    fb, osc = divided(16)
+    with pytest.raises(cycles.CycleCheckError):
+        cycles.period_counts(fb[:1], osc)
+    with pytest.raises(cycles.CycleCheckError):
+        cycles.period_counts(fb, osc[:1])
+    with pytest.raises(cycles.CycleCheckError):
+        cycles.period_counts(fb, osc[:40])
+
+
+def good_cycles():
+    return [cycles.Cycle(offset, offset * 0.9, offset * 0.8, int(offset > 0), 0, 0)
+            for offset in cycles.OFFSETS_PS]
+
+
+def test_judge_passes_corrections_of_the_right_sign():
+    assert cycles.judge(good_cycles(), [16] * 11) == 1
+
+
+def test_judge_catches_a_wrong_count():
+    assert cycles.judge(good_cycles(), [16] * 5 + [15] + [16] * 5) == 0
+    assert cycles.judge(good_cycles(), [16] * 5 + [17] + [16] * 5) == 0
+    assert cycles.judge(good_cycles(), [16] * 11, divide=15) == 0
+
+
+def test_judge_catches_a_swapped_sign():
+    swapped_pump = good_cycles()
+    swapped_pump[2].pump_ps = -swapped_pump[2].pump_ps
+    assert cycles.judge(swapped_pump, [16] * 11) == 0
+    swapped_decision = good_cycles()
+    swapped_decision[3].bb_late = 1 - swapped_decision[3].bb_late
+    assert cycles.judge(swapped_decision, [16] * 11) == 0
+
+
+def test_judge_needs_both_signs_and_some_cycles():
+    one_sign = [cycle for cycle in good_cycles() if cycle.error_ps > 0]
+    assert cycles.judge(one_sign, [16] * 11) == 0
+    assert cycles.judge([], [16] * 11) == 0
+    assert cycles.judge(good_cycles(), []) == 0
+
+
+def test_high_time_of_a_pulse():
+    t = np.array([0, 1, 2, 3, 4, 5.0]) * 1e-9
+    v = np.array([0, 0, 1.8, 1.8, 0, 0])
+    assert cycles.high_time(t, v, 0.9, 0, 5e-9) == pytest.approx(2e-9)
+    assert cycles.high_time(t, v, 0.9, 2.5e-9, 5e-9) == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("content", [b"", b"Title: x\nDate: y\n", b"nonsense"])
+def test_transistor_check_fails_on_a_bad_raw_file(tmp_path, content):
+    path = tmp_path / "transistor.raw"
+    path.write_bytes(content)
+    with pytest.raises(Exception) as caught:
+        cycles.check(path, 1.8)
+    assert isinstance(caught.value, (raw.RawFileError, cycles.CycleCheckError))
+
+
+def test_transistor_check_fails_without_a_raw_file(tmp_path):
+    with pytest.raises(raw.RawFileError):
+        cycles.check(tmp_path / "missing.raw", 1.8)
+
+
+# tuning and the behavioural models
+
+def test_divider_delay_takes_the_edge_that_does_not_move_with_frequency():
+    runs = []
+    for period in (1.25e-9, 1.4e-9, 1.1e-9):
+        # delays to the last four oscillator edges before fb, the second of which ends the count
+        last = 1.7e-9 - period
+        delays = [[last + back * period for back in range(4)]]
+        runs.append(tuning.RingRun(5, 100, 0.0, 1 / period, 80e-6, delays, 3e-9))
+    delay, back = tuning.divider_delay(runs)
+    assert delay == pytest.approx(1.7e-9)
+    assert back == 1
+
+
+def test_divider_delay_needs_samples():
+    with pytest.raises(Exception):
+        tuning.divider_delay([tuning.RingRun(5, 100, 0.0, 8e8, 80e-6, [[1e-9, 2e-9, 3e-9, 4e-9]], 3e-9)])
+
+
+def test_ring_fit_recovers_a_curve():
+    currents = np.array([70, 75, 80, 85, 90.0]) * 1e-6
+    runs = [tuning.RingRun(5, 100, 0.0, 1e13 * current - 2e16 * current ** 2, current, [], 0.0)
+            for current in currents]
+    (coefficients, scale, error) = tuning.fit_ring(runs)
+    assert error < 1e-9
+    assert np.polyval(coefficients, 82e-6 / scale) == pytest.approx(1e13 * 82e-6 - 2e16 * 82e-6 ** 2)
+    with pytest.raises(Exception):
+        tuning.fit_ring(runs[:3])
+
+
+RING = """
+.subckt ring ictl band0 en osc vdd vss
+xmpdiode ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
+xmpcopy nbias ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
+xmndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5
+cw_ictl ictl vss 5f
+xmps1 ptop1 ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 mult=8 m=8
+xmpi1 s1 s5 ptop1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15
+xmns1 nbot1 nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=8 m=8
+.ends ring
+"""
+
+
+def test_ring_input_keeps_the_control_devices():
+    lines, both = settling.metered(netlist.subcircuit(RING, "ring"), keep_all=False)
+    text = "\n".join(lines)
+    assert both
+    assert "vsense_p vdd vdd_meter_p 0" in lines
+    assert "vsense_n vss_meter_n vss 0" in lines
+    assert "xmpdiode ictl ictl vdd_meter_p vdd" in text
+    assert "xmpcopy nbias ictl vdd vdd" in text
+    assert "xmndiode nbias nbias vss_meter_n vss" in text
+    assert "xmps1 vdd ictl vdd vdd" in text
+    assert "xmns1 vss nbias vss vss" in text
+    assert "cw_ictl" in text
+    assert "xmpi1" not in text
+
+
+def test_metered_ring_keeps_every_device():
+    text = settling.metered_ring(netlist.subcircuit(RING, "ring"))
+    assert text.startswith(".subckt ring_metered ictl band0 en osc vdd vss")
+    assert "xmpi1 s1 s5 ptop1 vdd" in text
+    assert "xmps1 ptop1 ictl vdd vdd" in text
+    assert "xmndiode nbias nbias vss_meter_n vss" in text
+
+
+def test_effective_current_is_the_harmonic_mean():
+    assert settling.effective(80e-6, 80e-6) == pytest.approx(80e-6)
+    assert settling.effective(60e-6, 120e-6) == pytest.approx(80e-6)
+
+
+def test_ring_without_a_control_diode_fails():
+    with pytest.raises(netlist.NetlistError):
+        settling.metered(netlist.subcircuit(RING.replace("xmpdiode ictl ictl", "xmpdiode ictl x"), "ring"))
+
+
+def test_missing_subcircuit_or_instance_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.subcircuit(RING, "pll")
+    with pytest.raises(netlist.NetlistError):
+        netlist.instance_of(netlist.subcircuit(RING, "ring"), "divider")
+
+
+PLL = """
+.subckt pll ref_in osc_out en band0 ictl_pin vdd vss
+xbias en nflat vref vdd vss bias
+xrefbuf ref_in ref vdd vss refbuf
+xpfd ref fb up dn vdd vss pfd
+xlpf vp vref vdd vss lpf
+xring ictl band0 en osc vdd vss ring
+xdivider osc reload fb vdd vss divider
+xoutbuf osc osc_out vdd vss outbuf
+.ends
+"""
+CELLS = RING + """
+.subckt lpf vp vref vdd vss
+r1 vp vref 17k
+.ends
+"""
+
+
+def test_tuning_pll_meters_the_ring_and_offsets_vp():
+    text = tuning.tuning_pll(PLL, CELLS)
+    assert text.startswith(".subckt ring_metered")
+    lines = text[text.index(".subckt pll_tuning"):].splitlines()
+    assert lines[0].startswith(".subckt pll_tuning ref_in")
+    assert "xring ictl band0 en osc vdd vss ring_metered" in lines
+    assert "vvp vref_offset vref dc 0" in lines
+    assert "xlpf vp vref_offset vdd vss lpf" in lines
+    assert not any(line.startswith(("xrefbuf", "xpfd")) for line in lines)
+    assert "xdivider osc reload fb vdd vss divider" in lines
+
+
+def test_settling_pll_swaps_only_the_ring_and_divider(monkeypatch):
+    behaviour = settling.Behaviour(5, (-1e8, 9e8, 8e7), 80e-6, 0.8e-9, 0.7e-9, 1.3)
+    divider = netlist.Subcircuit("divider", ["osc", "reload", "fb", "vdd", "vss"])
+    monkeypatch.setattr(netlist, "subcircuit",
+                        lambda text, name, real=netlist.subcircuit: divider if name == "divider" else real(text, name))
+    text = settling.settling_pll(PLL, CELLS, behaviour)
+    top = text[text.index(".subckt pll_settling"):]
+    assert "xring ictl band0 en osc vdd vss ring_frequency ring_behavioural" in top
+    assert "xdivider osc reload fb vdd vss ring_frequency divider_behavioural" in top
+    for line in ("xbias en nflat vref vdd vss bias", "xpfd ref fb up dn vdd vss pfd",
+                 "xoutbuf osc osc_out vdd vss outbuf"):
+        assert line in top
+    assert "vstart start vss -1.300000" in text
+    assert "td=7.000000e-10" in text
