@@ -6,7 +6,7 @@
 module loop_top #(
   parameter int  BAND = 16,
   parameter int  CODE = 32768,
-  parameter int  TRIM = 8,
+  parameter int  TRIM = -1,
   parameter int  DIVN = 16,
   parameter int  LOOP = 70,
   parameter real PERIOD = 20.0,
@@ -101,7 +101,8 @@ module loop_top #(
     case (cycle)
       3: rst_n <= 1'b1;
       6: begin addr <= 4'h6; wdata <= 16'(LOOP); we <= 1'b1; end
-      7: begin addr <= 4'h5; wdata <= 16'((BAND << 8) | TRIM); we <= 1'b1; end
+      // a negative TRIM leaves the gain trim table's own entry for the band
+      7: if (TRIM >= 0) begin addr <= 4'h5; wdata <= 16'((BAND << 8) | TRIM); we <= 1'b1; end
       8: begin addr <= 4'h3; wdata <= 16'(BAND); we <= 1'b1; end
       9: begin addr <= 4'h4; wdata <= 16'(CODE); we <= 1'b1; end
       10: begin addr <= 4'h1; wdata <= 16'(DIVN); we <= 1'b1; end

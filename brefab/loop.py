@@ -14,7 +14,7 @@ from brefab.pins import CONTROL_PINS, PLL_PORTS
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 50e6
 DIVIDE = 16
-TSTOP_NS = 4600
+TSTOP_NS = 5500
 TMAX_PS = 25
 SETTLING_TMAX_PS = 100
 SETTLING_STOP_NS = 5500
@@ -101,10 +101,10 @@ def find_preset(ctx, target):
 
 def compile_logic(ctx, preset):
     code_word = int(round(preset.code * 256))
-    loop_word = 6 | (1 << 4)
+    loop_word = 0x0816
     # fb returns about 3.5 ns after the reloading edge (logic output path and divider restart),
     # so delaying the reference by 2.5 ns on the edge that enables the pump leaves about 1 ns
-    parameters = {"BAND": preset.band, "CODE": code_word, "TRIM": 8, "DIVN": DIVIDE, "LOOP": loop_word,
+    parameters = {"BAND": preset.band, "CODE": code_word, "TRIM": -1, "DIVN": DIVIDE, "LOOP": loop_word,
                   "START_STEP": START_STEP_NS}
     command = ["iverilog", "-g2012", "-o", "loop_top.vvp", "-s", "loop_top"]
     for name, value in parameters.items():
