@@ -428,18 +428,42 @@ async def reengage(bench, divide=16, volts=0.02, ramp_cycles=100, limit=4000):
     return {"misses": misses, "reengaged_cycle": reengaged, "hold_again_cycle": back}
 
 
-async def strand(bench, band=2, code=108.49, divide=16, limit=4000):
-    """The slow corner's preset, with the table scaled so that the exact lock code is 99.5."""
+async def strand(bench, band=2, code=108.49, divide=16, start=100.5, lock=99.6, settle=60, limit=250):
+    """The slow corner's strand: a preset 9 codes high in the 1 LSB gear while the lock code settles.
+
+    The table is scaled so that the exact lock code is lock; a supply offset moves the ring so that
+    the lock code starts at start and settles to lock over settle cycles from the pump's start, as
+    in the slow corner's run. Lock and hold must come within the limit cycles of that run.
+    """
+    params = bench.params
+    if abs(params.supply_per_v) < 0.01:
+        raise ValueError(f"supply_per_v {params.supply_per_v:g} cannot move the lock code")
+    curve = params.curves[band]
     bench.preset(band, code, divide, hold=True)
-    locked = await bench.until(lambda b: b.out["locked"] == 1, limit)
-    if locked is None:
-        return {"misses": [f"no lock within {limit} cycles (code {bench.out['code']})"]}
+    pumped = 0
+    locked = None
+    held = None
+
+    # the writes and the reload come before the pump
+    for _ in range(limit + 20):
+        moving = lock + (start - lock) * math.exp(-pumped / settle)
+        bench.loop.set_supply((float(curve(lock)) / float(curve(moving)) - 1) / params.supply_per_v)
+        await bench.step()
+        pumped += bench.out["cp_en"]
+        if locked is None and bench.out["locked"]:
+            locked = pumped
+        if bench.out["mode"] == HOLD:
+            held = pumped
+        if pumped >= limit or held is not None:
+            break
     misses = []
-    if await bench.until(lambda b: b.out["mode"] == HOLD, limit) is None:
-        misses.append("locked but hold never entered")
-    if bench.out["code"] not in (99, 100):
-        misses.append(f"held code {bench.out['code']}, lock code 99.5")
-    return {"misses": misses, "lock_cycle": locked, "code": bench.out["code"]}
+    if locked is None:
+        misses.append(f"no lock within {limit} cycles (code {bench.out['code']})")
+    elif held is None:
+        misses.append(f"locked at cycle {locked} but no hold within {limit} cycles")
+    if held is not None and bench.out["code"] not in (99, 100):
+        misses.append(f"held code {bench.out['code']}, lock code {lock}")
+    return {"misses": misses, "lock_cycle": locked, "hold_cycle": held, "code": bench.out["code"]}
 
 
 async def lose_lock(bench, divide=16, step_s=5e-9, limit=200):

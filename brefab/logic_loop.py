@@ -30,8 +30,8 @@ def at_code(values, band, code=128):
     return values["ring_hz"][band][values["ring_codes"].index(code)]
 
 
-def strand_params(values, band=2, code=99.5, divide=16):
-    """The table scaled so that band's exact lock code at N is code, as at the slow corner."""
+def strand_params(values, band=2, code=99.6, divide=16):
+    """The table scaled so that band's exact lock code at N is code, where the slow corner's settled."""
     frequency = float(model.Parameters.from_dict(values).curves[band](code))
     return harness.scaled(values, divide * values["fref"] / frequency)
 
@@ -72,7 +72,7 @@ def cases(values):
         case("no_search_after_ready", "no_search", 25000),
         case("hold", "hold", 11000),
         case("reengage", "reengage", 3000),
-        case("slow_strand", "strand", 3000, strand_params(values)),
+        case("slow_strand", "strand", 400, strand_params(values)),
         case("loss_of_lock", "lose_lock", 1000),
     ]
 

@@ -36,13 +36,24 @@ async def trim_table(bench):
     return {"trims": trims}
 
 
+async def calibration_refused(bench, divide):
+    """None once calibration reached ready at N = divide, else what it did instead."""
+    took = await logic_cases.calibrate(bench, divide)
+    if took is None:
+        return f"calibration reached neither ready nor failure (mode {bench.out['mode']})"
+    if bench.out["cal_fail"]:
+        return "calibration failed (cal_fail)"
+    return None
+
+
 async def relock_pair(bench, calibrate_v, relock_v, drift_cycles=2000):
     """TABLE filled at one supply, then relock up and down at the other."""
     bench.loop.set_supply(calibrate_v)
-    if await logic_cases.calibrate(bench, DIVIDE_LOW) is None or not bench.out["ready"]:
-        return {"error": "calibration did not reach ready"}
+    refused = await calibration_refused(bench, DIVIDE_LOW)
+    if refused:
+        return {"missed": refused, "calibration_failed": True}
     if await bench.until(lambda b: b.out["mode"] == HOLD, 4000) is None:
-        return {"error": "no hold after calibration"}
+        return {"missed": "no hold after calibration"}
     for count in range(drift_cycles):
         bench.loop.set_supply(calibrate_v + (relock_v - calibrate_v) * (count + 1) / drift_cycles)
         await bench.step()
@@ -58,7 +69,7 @@ async def hold_run(bench, band, code, divide=DIVIDE_HIGH, cycles=HOLD_CYCLES):
     """Hold from a preset at the exact lock code: changes of the applied code over cycles."""
     bench.preset(band, code, divide, hold=True)
     if await bench.until(lambda b: b.out["mode"] == HOLD, 4000) is None:
-        return {"error": "hold never entered"}
+        return {"missed": "hold never entered"}
     applied = bench.out["code"]
     changes = 0
     left = 0
@@ -76,12 +87,13 @@ async def ramp(bench, volts, guard=None, divide=DIVIDE_HIGH, drift_per_cycle=50e
     offset = 0.0
     if guard is None:
         if await logic_cases.settle(bench, divide) is None:
-            return {"error": "hold never entered"}
+            return {"missed": "hold never entered"}
     else:
-        if await logic_cases.calibrate(bench, divide) is None or not bench.out["ready"]:
-            return {"error": "calibration did not reach ready"}
+        refused = await calibration_refused(bench, divide)
+        if refused:
+            return {"missed": refused, "calibration_failed": True}
         if await bench.until(lambda b: b.out["mode"] == HOLD, 4000) is None:
-            return {"error": "no hold after calibration"}
+            return {"missed": "no hold after calibration"}
 
         # start from the locked band whose code is nearer the guard
         near, other = (await logic_cases.read_table(bench))[divide]
@@ -92,7 +104,7 @@ async def ramp(bench, volts, guard=None, divide=DIVIDE_HIGH, drift_per_cycle=50e
             bench.write(CTRL, ENABLE | HOLD_ENABLE)
             await bench.flush()
             if await bench.until(lambda b: b.out["mode"] == HOLD, 4000) is None:
-                return {"error": "no hold in the other band"}
+                return {"missed": "no hold in the other band"}
 
         # a slow drift of the supply carries the code to the guard, and the loop holds there
         falling = bench.out["code"] > guard
@@ -104,9 +116,9 @@ async def ramp(bench, volts, guard=None, divide=DIVIDE_HIGH, drift_per_cycle=50e
             if (bench.out["code"] <= guard) if falling else (bench.out["code"] >= guard):
                 break
         else:
-            return {"error": f"code {bench.out['code']} still short of {guard} after {offset * 1e3:.0f} mV"}
+            return {"missed": f"code {bench.out['code']} still short of {guard} after {offset * 1e3:.0f} mV"}
         if await bench.until(lambda b: b.out["mode"] == HOLD, 4000) is None:
-            return {"error": "no hold near the guard"}
+            return {"missed": "no hold near the guard"}
 
     # only a loss of lock in the ramp counts
     await logic_cases.clear_loss(bench)
@@ -167,16 +179,34 @@ def simulate(params, folder, corner_vdd, sources=None):
 
 
 class BenchFailed(RuntimeError):
-    pass
+    """A case that did not run: the simulation or the harness broke."""
+
+
+class Missed(RuntimeError):
+    """A case that ran and could not give its figure: a result of the design."""
 
 
 def result_of(outcomes, name):
     result, reason = outcomes[name]
     if result is None:
         raise BenchFailed(reason)
-    if "error" in result:
-        raise BenchFailed(f"{name}: {result['error']}")
+    if "missed" in result:
+        raise Missed(f"{name}: {result['missed']}")
     return result
+
+
+def refusals(params):
+    """Why band search must refuse each N that no band reaches within its 4% at code 128."""
+    reasons = []
+    for divide in logic_cases.DIVIDES:
+        errors = logic_cases.search_errors(params, divide)
+        band = min(range(model.BANDS), key=lambda entry: abs(errors[entry]))
+        if abs(errors[band]) > logic_cases.SEARCH_LIMIT:
+            side = "above" if errors[band] > 0 else "below"
+            reasons.append(f"calibration of N = {divide} refused at {params.corner} because band {band} at "
+                           f"code 128 is {100 * abs(errors[band]):.1f}% {side} "
+                           f"{divide * params.fref / 1e6:.0f} MHz")
+    return reasons
 
 
 def loop_figures(params, trims):
@@ -210,57 +240,101 @@ def parameter_figures(params):
     }
 
 
-def relock_figures(params, outcomes):
-    """Relock times and peak, the worst of the two supply orders."""
+def relock_figures(params, outcomes, notes):
+    """Relock times and peak, the worst of the supply orders whose calibration reached ready."""
     ups = []
     downs = []
     peaks = []
     held = []
     window = logic_cases.RELOCK_WINDOW / params.fref
     for name in ("relock_from_low", "relock_from_high"):
-        result = result_of(outcomes, name)
-        for run, times in ((result["up"], ups), (result["down"], downs)):
+        try:
+            result = result_of(outcomes, name)
+        except Missed as missed:
+            notes.append(f"relock not measured in {missed}")
+            continue
+        for divide, run, times in ((DIVIDE_HIGH, result["up"], ups), (DIVIDE_LOW, result["down"], downs)):
+            if run["time_s"] is None:
+                notes.append(f"{name}: relock to N = {divide} did not settle within "
+                             f"{window * 1e6:.0f} us, which the figure shows")
             times.append(window if run["time_s"] is None else run["time_s"])
             peaks.append(run["peak_pct"])
         held.append(result["held_before"])
+    if not held:
+        return {}
     return {"relock_up_us": max(ups) * 1e6, "relock_down_us": max(downs) * 1e6, "relock_peak_pct": max(peaks),
             "relock_hold_before": int(all(held))}
 
 
-def hold_figures(params, outcomes):
-    """Code changes in hold, the worst of the seeds."""
-    changes = [result_of(outcomes, f"hold_seed_{seed}")["changes"] for seed in HOLD_SEEDS]
-    return {"hold_code_changes": max(changes), "hold_seed_worst": HOLD_SEEDS[changes.index(max(changes))]}
+def hold_figures(params, outcomes, notes):
+    """Code changes in hold, the worst of the seeds that reached hold."""
+    changes = {}
+    for seed in HOLD_SEEDS:
+        try:
+            changes[seed] = result_of(outcomes, f"hold_seed_{seed}")["changes"]
+        except Missed as missed:
+            notes.append(f"hold not measured in {missed}")
+    if not changes:
+        return {}
+    worst = max(changes, key=lambda seed: (changes[seed], -seed))
+    return {"hold_code_changes": changes[worst], "hold_seed_worst": worst}
 
 
-def ramp_figures(params, outcomes):
-    """Re-engagement without loss of lock in every ramp, and the largest phase error of them all."""
+def ramp_figures(params, outcomes, notes):
+    """Re-engagement without loss of lock in every ramp that ran, and the largest phase error of them."""
     names = ("ramp_up", "ramp_down", *(f"ramp_guard_{guard}" for guard in GUARD_CODES))
-    ramps = [result_of(outcomes, name) for name in names]
+    ramps = {}
+    for name in names:
+        try:
+            ramps[name] = result_of(outcomes, name)
+        except Missed as missed:
+            notes.append(f"ramp not measured in {missed}")
+    if not ramps:
+        return {}
+    runs = ramps.values()
     figures = {
-        "ramp_reengaged": int(all(run["reengaged"] and not run["loss_of_lock"] for run in ramps)),
-        "ramp_loss_of_lock": int(any(run["loss_of_lock"] for run in ramps)),
-        "ramp_phase_error_ps": max(run["phase_error_s"] for run in ramps) * 1e12,
+        "ramp_reengaged": int(all(run["reengaged"] and not run["loss_of_lock"] for run in runs)),
+        "ramp_loss_of_lock": int(any(run["loss_of_lock"] for run in runs)),
+        "ramp_phase_error_ps": max(run["phase_error_s"] for run in runs) * 1e12,
     }
-    for guard in GUARD_CODES:
-        figures[f"ramp_guard_{guard}_code"] = result_of(outcomes, f"ramp_guard_{guard}")["code"]
+    for name, run in ramps.items():
+        if run["loss_of_lock"]:
+            notes.append(f"{name}: loss of lock (band {run['band']} code {run['code']}, ended in band "
+                         f"{run['end_band']})")
+    for name, run in ramps.items():
+        if name.startswith("ramp_guard_"):
+            figures[f"{name}_code"] = run["code"]
+        figures[f"{name}_phase_error_ps"] = run["phase_error_s"] * 1e12
     return figures
 
 
 def figures_from(params, outcomes):
-    """(figures, failures): every figure whose cases ran, and why each missing group is missing."""
-    figures = parameter_figures(params)
+    """(figures, notes, failures): every figure that could be measured, why each other one could not
+    (a result of the design), and every case that did not run (the bench's own failure)."""
+    figures = {}
+    notes = []
     failures = []
+    try:
+        figures.update(parameter_figures(params))
+    except ValueError as error:
+        notes.append(f"parameter figures at N = {DIVIDE_HIGH}: {error}")
     try:
         figures.update(loop_figures(params, result_of(outcomes, "trim_table")["trims"]))
     except BenchFailed as error:
         failures.append(str(error))
+    except (Missed, ValueError) as error:
+        notes.append(f"loop figures: {error}")
     for group in (relock_figures, hold_figures, ramp_figures):
         try:
-            figures.update(group(params, outcomes))
+            figures.update(group(params, outcomes, notes))
         except BenchFailed as error:
             failures.append(str(error))
-    return figures, failures
+
+    # a calibration that failed is explained from the band table
+    if any(isinstance(result, dict) and result.get("calibration_failed") for result, _ in outcomes.values()):
+        notes.extend(refusals(params) or [f"calibration failed at {params.corner} though every N is within "
+                                          f"{100 * logic_cases.SEARCH_LIMIT:.1f}% at code 128"])
+    return figures, notes, failures
 
 
 def measured(ctx):
@@ -271,7 +345,7 @@ def measured(ctx):
 
 
 def run(ctx, sources=None):
-    """(figures, failures) at ctx's corner."""
+    """(figures, notes, failures) at ctx's corner."""
     params = measured(ctx)
     outcomes = simulate(params, ctx.folder / "model", ctx.vdd, sources)
     return figures_from(params, outcomes)
@@ -290,7 +364,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     ctx = bench.context("model", args.corner, False, args.out)
     try:
-        figures, failures = run(ctx)
+        figures, notes, failures = run(ctx)
     except (harness.HarnessError, ValueError, loop.SimulationFailed) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.1f}")
@@ -299,7 +373,9 @@ def main(argv=None):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
-    # a group whose cases did not run leaves its rows without a figure, and the bench fails
+    # a figure the design could not give is a result; a case that did not run fails the bench
+    for note in notes:
+        print(f"note: {note}")
     for failure in failures:
         print(f"model bench failed: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -151,7 +151,8 @@ Register map
      - 12:9
      - 4
      - RW
-     - window jump: the code step at a hold trip, in half LSB
+     - window jump: the code step at a hold trip, and at three window flags in tracking, in
+       half LSB
    * -
      -
      - 14:13
@@ -207,9 +208,12 @@ fills TABLE for N = 8 to 16 in turn. For each N the divider is programmed and re
 off (vp sits at vref) and the code is 128. Band search then sets band bits 4 to 0 in turn, keeping a
 bit while fb counted over 64 reference cycles reaches 64, so that it ends on the slowest band at
 least as fast as the target. That band and the next slower one are then counted over 256 cycles
-(0.39% a count), and the nearer is kept. Calibration fails when the nearer is more than 10 counts
-(4%) off. The loop is then locked in the nearer band, and in the other band when the two bracket
-the target, each from code 128 with a divider reload and the pump enabled two edges later. Each lock
+(0.39% a count). A 64-cycle count reads 1.6% a count, so the search can end one band off: when
+both long counts lie on one side of 256, the band beyond the nearer of the two is counted as well,
+until a pair brackets the target or an end band is reached. The nearer band of the last pair is
+kept. Calibration fails when it is more than 10 counts (4%) off. The loop is then locked in the
+nearer band, and in the other band when the two bracket the target, each from code 128 with a
+divider reload and the pump enabled two edges later. Each lock
 stores the code that hold would freeze. A lock that does not reach hold within 1,023 cycles fails
 calibration in the nearer band and leaves the other band out of the entry. Calibration takes
 about 10,000 reference cycles (200 µs), with mode 3 in STATUS.
@@ -246,9 +250,10 @@ higher one on a tie). In hold, CODE reads that code with a fraction of zero.
 
 In hold, window flags on ``debounce`` consecutive cycles re-engage tracking. The code first moves by
 the window jump toward the flag (up for ``win_late``, down for ``win_early``), and the 1/4 gear then
-ladders down to a new hold. In tracking with lock, three consecutive window flags return the
-integrator to the 1/4 gear. Eight consecutive window flags clear locked and set loss_of_lock, but
-flags count toward this only once the decisions have reversed since the last load. After
+ladders down to a new hold. In tracking with lock, three consecutive window flags move the code
+by the window jump toward the flag, as a hold trip does, and return the integrator to the 1/4
+gear. Eight consecutive window flags clear locked and set loss_of_lock, but flags count toward
+this only once the decisions have reversed since the last load. After
 calibration, fb is also counted over 256 reference cycles in tracking and hold, and a count more
 than 2 away from 256 clears locked and sets loss_of_lock. After a loss of lock the loop keeps
 tracking from the 1/4 gear, and lock is detected again in the same way.
@@ -264,8 +269,12 @@ acquires from the start gear. ready stays set through a relock.
 
 In tracking after calibration, a code below 16 or above 239 moves the loop to the other band of
 the present N's entry, when that band lies in the direction the code left (a faster band for a
-code above 239, a slower one for a code below 16). The code is moved by the difference of the two
-codes that calibration locked, and tracking restarts in the 1/4 gear.
+code above 239, a slower one for a code below 16). The ring current is I_lsb (1416 + code), and the
+ring frequency is the same power of it in both bands, so the new code is the one that keeps the
+frequency: c_b + (c - c_a)(1416 + c_b)/(1416 + c_a), with c the present code (8.8) and c_a, c_b the
+codes that calibration locked in the present and the new band. The division is taken at
+1416 + 128 and the last term takes the whole code, which leaves under 0.25 code of error for a
+pair that brackets the target at code 128. Tracking then restarts in the 1/4 gear.
 
 Every input (``bb_late``, ``win_early``, ``win_late``) is sampled on the reference rising edge, and
 the decision made at one edge acts on the code at the next. ``fb_clk`` clocks only the frequency

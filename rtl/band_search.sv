@@ -34,7 +34,8 @@ module band_search (
   typedef enum logic [1:0] {
     SEARCH = 2'd0,
     LOWER  = 2'd1,
-    UPPER  = 2'd2
+    UPPER  = 2'd2,
+    FASTER = 2'd3
   } phase_t;
 
   state_t     state;
@@ -42,20 +43,32 @@ module band_search (
   logic [2:0] settle;
   logic [2:0] bit_index;
   logic [4:0] found;
-  logic [9:0] lower_count;
+  logic [9:0] kept_count;
 
+  logic [9:0] lower_count;
+  logic [9:0] upper_count;
+  logic [4:0] lower_band;
   logic [9:0] lower_error;
   logic [9:0] upper_error;
   logic       upper_nearer;
   logic       bracketed;
+  logic       both_slow;
+  logic       both_fast;
 
   assign active = state != IDLE;
   assign long_window = phase != SEARCH;
 
+  // the pair counted last: the faster band (lower number) and the next slower one; FASTER counts
+  // the faster band after the slower one was kept
+  assign lower_count = phase == FASTER ? count : kept_count;
+  assign upper_count = phase == FASTER ? kept_count : count;
+  assign lower_band = phase == FASTER ? band : band - 5'd1;
   assign lower_error = lower_count > TARGET_LONG ? lower_count - TARGET_LONG : TARGET_LONG - lower_count;
-  assign upper_error = count > TARGET_LONG ? count - TARGET_LONG : TARGET_LONG - count;
+  assign upper_error = upper_count > TARGET_LONG ? upper_count - TARGET_LONG : TARGET_LONG - upper_count;
   assign upper_nearer = upper_error < lower_error;
-  assign bracketed = lower_count >= TARGET_LONG && count <= TARGET_LONG;
+  assign bracketed = lower_count >= TARGET_LONG && upper_count <= TARGET_LONG;
+  assign both_slow = lower_count < TARGET_LONG && upper_count < TARGET_LONG;
+  assign both_fast = lower_count > TARGET_LONG && upper_count > TARGET_LONG;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -64,7 +77,7 @@ module band_search (
       settle <= 3'd0;
       bit_index <= 3'd4;
       found <= 5'd0;
-      lower_count <= 10'd0;
+      kept_count <= 10'd0;
       band <= 5'd16;
       count_start <= 1'b0;
       done <= 1'b0;
@@ -117,29 +130,44 @@ module band_search (
               end
             end
 
+            // band 31 has no slower band; when it is slower than the target, the faster one brackets
             LOWER: begin
-              lower_count <= count;
-              if (band == 5'd31) begin
+              kept_count <= count;
+              if (band == 5'd31 && count < TARGET_LONG) begin
+                phase <= FASTER;
+                band <= band - 5'd1;
+              end else if (band == 5'd31) begin
                 state <= IDLE;
                 done <= 1'b1;
                 near_band <= band;
                 other_band <= band;
                 other_valid <= 1'b0;
-                fail <= (count > TARGET_LONG ? count - TARGET_LONG : TARGET_LONG - count) > LIMIT;
+                fail <= count - TARGET_LONG > LIMIT;
               end else begin
                 phase <= UPPER;
                 band <= band + 5'd1;
               end
             end
 
-            // keep the nearer of the two bands around the target
+            // a 64-cycle count is 1.6% a count, so the search can end one band off the bracket:
+            // the band beyond the nearer of the two is counted until a pair brackets the target
             default: begin
-              state <= IDLE;
-              done <= 1'b1;
-              near_band <= upper_nearer ? band : band - 5'd1;
-              other_band <= upper_nearer ? band - 5'd1 : band;
-              other_valid <= bracketed;
-              fail <= (upper_nearer ? upper_error : lower_error) > LIMIT;
+              if (both_fast && lower_band + 5'd1 != 5'd31) begin
+                phase <= UPPER;
+                kept_count <= upper_count;
+                band <= lower_band + 5'd2;
+              end else if (both_slow && lower_band != 5'd0) begin
+                phase <= FASTER;
+                kept_count <= lower_count;
+                band <= lower_band - 5'd1;
+              end else begin
+                state <= IDLE;
+                done <= 1'b1;
+                near_band <= upper_nearer ? lower_band + 5'd1 : lower_band;
+                other_band <= upper_nearer ? lower_band : lower_band + 5'd1;
+                other_valid <= bracketed;
+                fail <= (upper_nearer ? upper_error : lower_error) > LIMIT;
+              end
             end
           endcase
         end

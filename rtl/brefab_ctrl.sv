@@ -245,6 +245,8 @@ module brefab_ctrl (
     .load_value   (sequence_load ? sequence_value : wdata),
     .load_gear    (sequence_load ? sequence_gear : gear),
     .regear       (lock_regear),
+    .regear_late  (reengage_late),
+    .window_jump  (flag ? window_jump : 4'd0),
     .freeze       (freeze),
     .accumulator  (accumulator),
     .code         (code),

@@ -9,6 +9,8 @@ module integrator (
   input  logic [15:0] load_value,
   input  logic [2:0]  load_gear,
   input  logic        regear,
+  input  logic        regear_late,
+  input  logic [3:0]  window_jump,
   input  logic        freeze,
   output logic [15:0] accumulator,
   output logic [7:0]  code,
@@ -46,6 +48,10 @@ module integrator (
   logic [5:0]  present_codes;
   logic [7:0]  other_code;
   logic        rounded_up;
+  logic [15:0] regear_base;
+  logic [16:0] regear_up;
+  logic [16:0] regear_down;
+  logic [15:0] regeared;
 
   // step of 256 >> 2 * gear in 1/256 LSB
   always_comb begin
@@ -75,6 +81,14 @@ module integrator (
   assign step_down = (gear < GEAR_FINE) && !step_up
                      && ((reversal && reversed_once)
                          || (gear != GEAR_COARSE && decisions == 4'd15 && (reversal || reversed_once)));
+
+  // three flags in tracking move the code by the window's worth toward the flag, in half LSB,
+  // as a hold trip does, so that a drift the fine gears could not follow is caught at once
+  assign regear_base = run ? stepped : accumulator;
+  assign regear_up = {1'b0, regear_base} + {6'd0, window_jump, 7'd0};
+  assign regear_down = {1'b0, regear_base} - {6'd0, window_jump, 7'd0};
+  assign regeared = regear_late ? (regear_up[16] ? 16'hffff : regear_up[15:0])
+                                : (regear_down[16] ? 16'h0000 : regear_down[15:0]);
 
   // mean of the last 8 values since the last step or load, the present decision included
   always_comb begin
@@ -115,10 +129,9 @@ module integrator (
       reversed_once <= 1'b0;
       have_previous <= 1'b0;
       one_sign <= 4'd0;
-      if (run)
-        accumulator <= stepped;
+      accumulator <= regeared;
       for (int slot = 0; slot < 8; slot++)
-        history[slot] <= run ? stepped : accumulator;
+        history[slot] <= regeared;
     end else if (run) begin
       reversed_seen <= reversed_seen | reversal;
       if (step_down || step_up) begin

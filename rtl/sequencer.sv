@@ -80,6 +80,13 @@ module sequencer (
   localparam logic [9:0] COUNT_TARGET = 10'd256;
   localparam logic [9:0] COUNT_LIMIT = 10'd2;
 
+  // ring current in DAC LSB is RING_OFFSET + code: the floor's 5 x 192 + 72 and the vtoi's
+  // 20 uA at balance (about 384)
+  localparam int RING_OFFSET = 1416;
+  // 2^17 / (RING_OFFSET + 128): the divisor taken at mid-range leaves under 0.25 code of error
+  // for locked codes either side of 128
+  localparam int RECIPROCAL = ((1 << 17) + (RING_OFFSET + 128) / 2) / (RING_OFFSET + 128);
+
   state_t      state;
   state_t      next_state;
   logic [3:0]  bias_count;
@@ -105,7 +112,14 @@ module sequencer (
   logic        on_near_band;
   logic        on_other_band;
   logic [7:0]  present_code;
-  logic [7:0]  hop_code;
+  logic [7:0]  hop_locked;
+  logic signed [17:0] hop_offset;
+  logic signed [9:0]  hop_codes;
+  logic signed [9:0]  hop_spread;
+  logic signed [26:0] hop_product;
+  logic signed [17:0] hop_stretch;
+  logic signed [19:0] hop_sum;
+  logic [15:0] hop_value;
   logic [4:0]  hop_band;
   logic        hop;
   logic signed [9:0] drift;
@@ -113,7 +127,6 @@ module sequencer (
   logic [16:0] jump_up;
   logic [16:0] jump_down;
   logic [15:0] jumped_value;
-  logic [7:0]  fraction;
   logic        table_store;
   logic        cal_next_ratio;
   logic        lock_timeout;
@@ -144,13 +157,20 @@ module sequencer (
                  ? $signed({2'd0, code}) - $signed({2'd0, present_code}) : 10'sd0;
   assign relock_code = shifted(near_codes[requested_index], drift);
 
-  // band hop to the other locked band when it lies the way the code left, the code moved by
-  // the difference of the locked codes; band 0 is the fastest
+  // band hop to the other locked band when it lies the way the code left; band 0 is the fastest.
+  // the ring frequency is the same power of its current in both bands, so the code of the same
+  // frequency there is c_b + (c - c_a)(RING_OFFSET + c_b)/(RING_OFFSET + c_a), c_a and c_b the
+  // locked codes, taken in 1/256 LSB as c_b + d + d (c_b - c_a)/(RING_OFFSET + c_a), with the
+  // whole code in the last term
   assign hop_band = on_near_band ? other_bands[present_index] : near_bands[present_index];
-  assign hop_code = shifted(code, $signed({2'd0, on_near_band ? other_codes[present_index]
-                                                             : near_codes[present_index]})
-                                  - $signed({2'd0, present_code}));
-  assign fraction = accumulator[7:0];
+  assign hop_locked = on_near_band ? other_codes[present_index] : near_codes[present_index];
+  assign hop_offset = $signed({2'd0, accumulator}) - $signed({2'd0, present_code, 8'd0});
+  assign hop_codes = $signed({2'd0, code}) - $signed({2'd0, present_code});
+  assign hop_spread = $signed({2'd0, hop_locked}) - $signed({2'd0, present_code});
+  assign hop_product = hop_codes * hop_spread * $signed(27'(RECIPROCAL));
+  assign hop_stretch = 18'((hop_product + (27'sd1 <<< 8)) >>> 9);
+  assign hop_sum = $signed({4'd0, hop_locked, 8'd0}) + hop_offset + hop_stretch;
+  assign hop_value = hop_sum < 0 ? 16'h0000 : (hop_sum > 20'sh0ffff ? 16'hffff : hop_sum[15:0]);
   assign hop = cal_done && !skip_calibration && other_valids[present_index]
                && (on_near_band || on_other_band)
                && ((code < CODE_LOW && hop_band > band) || (code > CODE_HIGH && hop_band < band));
@@ -253,7 +273,7 @@ module sequencer (
           next_state = HOLD;
         end else if (hop) begin
           load = 1'b1;
-          load_value = {hop_code, fraction};
+          load_value = hop_value;
           load_gear = GEAR_QUARTER;
           band_next = hop_band;
         end

@@ -4,6 +4,7 @@ import pytest
 
 from brefab import harness, logic_cases, logic_loop, model, model_bench
 from brefab.harness import HarnessError
+from tests.rtl_copy import patched_sources
 
 
 async def locks_from_preset(bench, divide=16, offset=2.0, cycles=400):
@@ -134,6 +135,21 @@ def test_simulation_that_cannot_run_fails_every_case(tmp_path):
     assert result is None and "no result" in reason
 
 
+def test_slow_strand_catches_the_gear_first_rule(tmp_path, build_folder):
+    values = logic_loop.typical()
+    cases = [{"name": "slow_strand", "script": "brefab.logic_cases:strand",
+              "params": logic_loop.strand_params(values)}]
+    design, reason = harness.simulate(cases, tmp_path / "design", values, build_folder)["slow_strand"]
+    assert reason is None and design["misses"] == []
+    assert design["lock_cycle"] < design["hold_cycle"] < 250
+
+    sources = patched_sources(tmp_path / "fault", "gear_first_rule")
+    fault_build = harness.build(tmp_path / "fault" / "sim", sources)
+    fault, reason = harness.simulate(cases, tmp_path / "fault" / "run", values, fault_build)["slow_strand"]
+    assert reason is None and len(fault["misses"]) == 1
+    assert fault["misses"][0].startswith("no lock within 250 cycles")
+
+
 @pytest.mark.parametrize("inside, start", [
     ([False, False, True, True, False, True, True, True], 5),
     ([True, True, True], 0),
@@ -212,14 +228,15 @@ def outcomes_for(ups=(2e-6, 3e-6), downs=(4e-6, None), changes=(0, 2, 1), ramps=
         outcomes[f"hold_seed_{seed}"] = ({"changes": changes[seed % len(changes)]}, None)
     names = ["ramp_up", "ramp_down", *(f"ramp_guard_{guard}" for guard in model_bench.GUARD_CODES)]
     for name, (reengaged, lost, error) in zip(names, ramps):
-        outcomes[name] = ({"reengaged": reengaged, "loss_of_lock": lost, "phase_error_s": error, "code": 30}, None)
+        outcomes[name] = ({"reengaged": reengaged, "loss_of_lock": lost, "phase_error_s": error, "code": 30,
+                           "band": 4, "end_band": 4}, None)
     return outcomes
 
 
 def test_model_figures_take_the_worst_in_either_order():
     params = model.Parameters.from_dict(logic_loop.typical())
     for ups in ((2e-6, 3e-6), (3e-6, 2e-6)):
-        figures, failures = model_bench.figures_from(params, outcomes_for(ups=ups))
+        figures, notes, failures = model_bench.figures_from(params, outcomes_for(ups=ups))
         assert failures == []
         assert figures["relock_up_us"] == pytest.approx(3.0)
         assert figures["relock_down_us"] == pytest.approx(logic_cases.RELOCK_WINDOW / params.fref * 1e6)
@@ -227,6 +244,7 @@ def test_model_figures_take_the_worst_in_either_order():
         assert figures["hold_code_changes"] == 2
         assert figures["ramp_reengaged"] == 1
         assert figures["ramp_phase_error_ps"] == pytest.approx(80.0)
+        assert len(notes) == 1 and "did not settle" in notes[0] and "relock_from_high" in notes[0]
     assert 3 < figures["bw_n8_mhz"] < 5 and 3 < figures["bw_n16_mhz"] < 5
     assert figures["pm_n8_deg"] > 55
 
@@ -237,18 +255,41 @@ def test_model_figures_take_the_worst_in_either_order():
 ])
 def test_ramp_counts_only_reengagement_without_loss(ramps):
     params = model.Parameters.from_dict(logic_loop.typical())
-    figures, failures = model_bench.figures_from(params, outcomes_for(ramps=ramps))
+    figures, notes, failures = model_bench.figures_from(params, outcomes_for(ramps=ramps))
     assert failures == []
     assert figures["ramp_reengaged"] == 0
     assert figures["ramp_phase_error_ps"] == pytest.approx(90.0 if ramps[1][2] == 90e-12 else 80.0)
+    assert any("loss of lock" in note for note in notes) == any(lost for _, lost, _ in ramps)
 
 
-def test_model_figures_fail_on_a_missing_or_stopped_case():
+def test_model_figures_fail_only_on_a_case_that_did_not_run():
     params = model.Parameters.from_dict(logic_loop.typical())
     outcomes = outcomes_for()
     outcomes["hold_seed_7"] = (None, "no result for hold_seed_7")
-    outcomes["ramp_up"] = ({"error": "hold never entered"}, None)
-    figures, failures = model_bench.figures_from(params, outcomes)
-    assert failures == ["no result for hold_seed_7", "ramp_up: hold never entered"]
-    assert "hold_code_changes" not in figures and "ramp_phase_error_ps" not in figures
+    outcomes["ramp_up"] = ({"missed": "hold never entered"}, None)
+    figures, notes, failures = model_bench.figures_from(params, outcomes)
+    assert failures == ["no result for hold_seed_7"]
+    assert "ramp not measured in ramp_up: hold never entered" in notes
+    assert "hold_code_changes" not in figures
+    assert figures["ramp_phase_error_ps"] == pytest.approx(80.0)
     assert "relock_up_us" in figures and "bw_n16_mhz" in figures
+
+
+def test_calibration_failure_is_a_note_with_its_cause():
+    values = logic_loop.typical()
+    params = model.Parameters.from_dict(values)
+
+    # band 31 4.7% above 400 MHz at code 128, as at the fast corner
+    factor = 1.047 * 8 * params.fref / params.table[31][128]
+    fast = model.Parameters.from_dict(harness.scaled(values, factor))
+    outcomes = outcomes_for()
+    for name in ("relock_from_low", "relock_from_high", "ramp_guard_33", "ramp_guard_223"):
+        outcomes[name] = ({"missed": "calibration failed (cal_fail)", "calibration_failed": True}, None)
+    figures, notes, failures = model_bench.figures_from(fast, outcomes)
+    assert failures == []
+    assert "relock_up_us" not in figures and "ramp_guard_33_code" not in figures
+    assert figures["hold_code_changes"] == 2 and figures["ramp_reengaged"] == 1
+    assert "relock not measured in relock_from_low: calibration failed (cal_fail)" in notes
+    refused = [note for note in notes if "refused" in note]
+    assert refused == [f"calibration of N = 8 refused at {fast.corner} because band 31 at code 128 is "
+                       "4.7% above 400 MHz"]

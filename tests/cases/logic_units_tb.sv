@@ -49,6 +49,8 @@ module logic_units_tb;
     .load_value   (unit_load_value),
     .load_gear    (unit_load_gear),
     .regear       (1'b0),
+    .regear_late  (1'b0),
+    .window_jump  (4'd0),
     .freeze       (1'b0),
     .accumulator  (unit_accumulator),
     .code         (),
@@ -56,6 +58,59 @@ module logic_units_tb;
     .frozen_code  (),
     .reversed     ()
   );
+
+  // band search alone, against counts made from a table of band frequencies: band b runs at
+  // search_top * 0.95^b of the target, and a 64-cycle count reads 64 ratio + search_bias
+  // rounded down, so that a count's phase can tip a band either way
+  logic       search_unit_start = 1'b0;
+  logic       search_unit_done = 1'b0;
+  logic [9:0] search_unit_count = 10'd0;
+  logic       search_unit_count_start;
+  logic       search_unit_long;
+  logic       search_unit_finished;
+  logic       search_unit_fail;
+  logic [4:0] search_unit_band;
+  logic [4:0] search_unit_near;
+  logic [4:0] search_unit_other;
+  logic       search_unit_other_valid;
+  real        search_top = 1.0;
+  real        search_bias = 0.0;
+  integer     search_wait = 0;
+  integer     search_counts = 0;
+
+  band_search search_unit (
+    .clk         (ref_clk),
+    .rst_n       (rst_n),
+    .start       (search_unit_start),
+    .count_done  (search_unit_done),
+    .count       (search_unit_count),
+    .active      (),
+    .band        (search_unit_band),
+    .count_start (search_unit_count_start),
+    .long_window (search_unit_long),
+    .done        (search_unit_finished),
+    .fail        (search_unit_fail),
+    .near_band   (search_unit_near),
+    .other_band  (search_unit_other),
+    .other_valid (search_unit_other_valid)
+  );
+
+  always @(negedge ref_clk) begin
+    search_unit_done = 1'b0;
+    if (search_unit_count_start) begin
+      search_wait = 3;
+      search_counts = search_counts + 1;
+    end else if (search_wait == 1) begin
+      search_wait = 0;
+      search_unit_done = 1'b1;
+      if (search_unit_long)
+        search_unit_count = 10'($rtoi($floor(256.0 * search_top * (0.95 ** search_unit_band) + 0.5)));
+      else
+        search_unit_count = 10'($rtoi($floor(64.0 * search_top * (0.95 ** search_unit_band) + search_bias)));
+    end else if (search_wait > 1) begin
+      search_wait = search_wait - 1;
+    end
+  end
 
   always #10 ref_clk = ~ref_clk;
 
@@ -113,8 +168,15 @@ module logic_units_tb;
   real    ring_error;
   integer ratio;
 
+  // with power_law set, the frequency follows the ring current I_lsb (1416 + code) to the power
+  // 1.16 instead, which gives the same 0.075% an LSB at code 128
+  logic   power_law = 1'b0;
+
   function automatic real ring_ghz();
-    ring_ghz = band_top * (0.95 ** band) * (1.0 + 0.00075 * (code - 128.0));
+    if (power_law)
+      ring_ghz = band_top * (0.95 ** band) * (((1416.0 + code) / 1544.0) ** 1.16);
+    else
+      ring_ghz = band_top * (0.95 ** band) * (1.0 + 0.00075 * (code - 128.0));
   endfunction
 
   assign ratio = ext ? 8 + p : 16 + p;
@@ -226,8 +288,29 @@ module logic_units_tb;
     read(4'h8, value);
   endtask
 
+  // one band search with the counts above: cycles until done, or fails the case
+  task automatic search_with(input real top, input real bias);
+    search_top = top;
+    search_bias = bias;
+    search_counts = 0;
+    @(negedge ref_clk);
+    search_unit_start = 1'b1;
+    @(negedge ref_clk);
+    search_unit_start = 1'b0;
+    count = 0;
+    while (!search_unit_finished && count < 2000) begin
+      @(negedge ref_clk);
+      count = count + 1;
+    end
+    check(search_unit_finished, "band search ends");
+  endtask
+
   logic [15:0] value;
   logic [15:0] entry;
+  logic [15:0] hop_accumulator;
+  real         hop_before;
+  real         hop_after;
+  real         hop_expected;
 
   initial begin
     // 1 LSB gear left at its second reversal, from the mean of the last 8 values
@@ -347,6 +430,40 @@ module logic_units_tb;
     cycles(3);
     check(unit_accumulator == 16'h0000, "saturates at 0");
     unit_run = 1'b0;
+
+    // band 12 runs 1% slow and its 64-cycle count reads 64, so the search ends on it; the long
+    // counts of 12 and 13 are both slow, and band 11 is counted to complete the bracket
+    begin_case("search_ends_slow_of_target");
+    search_with(0.99 / (0.95 ** 12), 0.9);
+    check(search_unit_near == 5'd12 && search_unit_other == 5'd11 && search_unit_other_valid && !search_unit_fail,
+          $sformatf("nearer band 12, other band 11 (near %0d, other %0d, valid %0d)", search_unit_near,
+                    search_unit_other, search_unit_other_valid));
+    check(search_counts == 8, $sformatf("five short counts and three long ones (%0d)", search_counts));
+
+    // band 12 runs 1% fast and its 64-cycle count reads 63, so the search ends on band 11
+    begin_case("search_ends_fast_of_target");
+    search_with(1.01 / (0.95 ** 12), -0.9);
+    check(search_unit_near == 5'd12 && search_unit_other == 5'd13 && search_unit_other_valid && !search_unit_fail,
+          $sformatf("nearer band 12, other band 13 (near %0d, other %0d, valid %0d)", search_unit_near,
+                    search_unit_other, search_unit_other_valid));
+
+    begin_case("search_brackets_at_band_31");
+    search_with(0.99 / (0.95 ** 31), 0.9);
+    check(search_unit_near == 5'd31 && search_unit_other == 5'd30 && search_unit_other_valid && !search_unit_fail,
+          $sformatf("nearer band 31, other band 30 (near %0d, other %0d, valid %0d)", search_unit_near,
+                    search_unit_other, search_unit_other_valid));
+    search_with(1.01 / (0.95 ** 31), 0.0);
+    check(search_unit_near == 5'd31 && !search_unit_other_valid && !search_unit_fail,
+          "band 31 faster than the target has no other band");
+
+    begin_case("search_exact_bracket");
+    search_with(1.02 / (0.95 ** 7), 0.0);
+    check(search_unit_near == 5'd7 && search_unit_other == 5'd8 && search_unit_other_valid && search_counts == 7,
+          $sformatf("bracket 7 and 8 in seven counts (near %0d, other %0d, %0d counts)", search_unit_near,
+                    search_unit_other, search_counts));
+    search_with(0.9 / (0.95 ** 0), 0.0);
+    check(search_unit_fail && search_unit_near == 5'd0 && !search_unit_other_valid,
+          "band 0 10% slow fails with no other band");
 
     // registers
     begin_case("register_reset_values");
@@ -564,10 +681,18 @@ module logic_units_tb;
     check(locked && dut.gear == 3'd4, "locked in the 1/256 gear");
     lost = 1'b0;
     for (count = 0; count < 5; count = count + 1) begin
-      bb_late = 1'b1;
-      win_late = 1'b1;
+      start_value = dut.accumulator;
+      bb_late = !count[0];
+      win_late = !count[0];
+      win_early = count[0];
       cycles(3);
       check(dut.gear == 3'd1, "third flag returns to the 1/4 gear");
+
+      // the window jump of 2 LSB toward the flag, and three decisions' steps of at most 1/4 LSB
+      value = count[0] ? start_value - dut.accumulator : dut.accumulator - start_value;
+      check(value >= 16'd512 && value <= 16'd704,
+            $sformatf("third flag moves the code by 2 LSB toward the flag (%0d/256)", value));
+      win_early = 1'b0;
       win_late = 1'b0;
       for (cycle = 0; cycle < 40; cycle = cycle + 1) begin
         @(negedge ref_clk);
@@ -788,6 +913,7 @@ module logic_units_tb;
     begin_case("band_hop");
     restart();
     band_top = 0.82;
+    power_law = 1'b1;
     ring_plant = 1'b1;
     write(4'h1, 16'd16);
     write(4'h0, 16'h0001);
@@ -799,13 +925,23 @@ module logic_units_tb;
     band_top = 0.82 * 1.085;
     count = 0;
     while (band == 5'd0 && count < 400) begin
+      hop_accumulator = dut.accumulator;
+      hop_before = ring_ghz();
       @(negedge ref_clk);
       count = count + 1;
     end
-    frozen = 15 + int'(entry[7:0]) - int'(start_value[7:0]);
-    check(band == 5'd1 && code == frozen,
-          $sformatf("a rise of 8.5%% hops to band 1 at code %0d (band %0d code %0d)", frozen, band, code));
+    hop_after = ring_ghz();
+    hop_expected = int'(entry[7:0]) + (hop_accumulator / 256.0 - int'(start_value[7:0]))
+                   * (1416.0 + int'(entry[7:0])) / (1416.0 + int'(start_value[7:0]));
+    check(band == 5'd1 && code == 8'(int'(hop_expected + 0.5)) || band == 5'd1 && code == 8'(int'(hop_expected)),
+          $sformatf("a rise of 8.5%% hops to band 1 at code %0.2f (band %0d code %0d)", hop_expected, band, code));
     check(dut.gear == 3'd1, "the hop restarts in the 1/4 gear");
+
+    // the plant follows the current law, so the hop keeps the frequency within the rounding of the
+    // two locked codes; moving by their difference alone lands 3.6 codes (0.27%) off here
+    $display("hop_step_pct = %0.3f", 100.0 * (hop_after / hop_before - 1.0));
+    check(hop_after / hop_before - 1.0 < 0.0012 && hop_before / hop_after - 1.0 < 0.0012,
+          $sformatf("the hop keeps the frequency (%0.3f%% step)", 100.0 * (hop_after / hop_before - 1.0)));
 
     // the frequency check in tracking declares loss of lock when fb stops
     begin_case("count_error");
@@ -826,6 +962,7 @@ module logic_units_tb;
     check(loss_of_lock, $sformatf("a stopped fb loses lock within 700 cycles (%0d)", count));
     fb_stopped = 1'b0;
     ring_plant = 1'b0;
+    power_law = 1'b0;
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

@@ -1,11 +1,25 @@
 # Recorded runs
 
 Figures of runs that CI does not repeat, as the benches printed them. Each file's first line gives the
-command that made it and whether the figures come from the schematic, an extracted layout or the model.
+command that made it, whether the figures come from the schematic, an extracted layout or the model, and
+the date. Failed runs are kept beside the ones that passed.
 
 | Run | What it holds |
 | --- | --- |
-| blocks-tt | each block's own bench at tt (schematic), and the ring's frequency against code in band 6 |
-| loop-tt | the closed transistor loop at tt as signoff ran it (schematic), with its CPU time and device count |
-| loop-fast | the same at the fast corner |
-| loop-slow | the same at the slow corner, where lock was not reached: the last cycles of the logic's log |
+| blocks-tt | each block's own bench at tt as first built (schematic); superseded where a newer run of that block exists |
+| loop-tt, loop-fast, loop-slow | the whole transistor loop as first built, under signoff (schematic); slow did not lock |
+| loop-full-tt, loop-full-slow, loop-full-fast | the whole transistor loop with the repaired gear ladder (`make loop-full`), with its log where lock was not reached |
+| loop2-tt, loop2-slow | the two-run loop (`make loop`): settling run with the fitted oscillator and divider, ten cycles on transistors, model agreement |
+| model-tt, model-slow, model-fast | the model bench: parameters from schematic benches at the corner, then the model with the logic under cocotb |
+| logic | the logic bench around the model with typical parameters |
+| params-tt, params-slow | the model's parameter benches alone, while the bias, pump and DAC were still changing (each file names the cells it ran on) |
+| cp-tt, cp-slow, cp-fast | charge pump bench after the mismatch repair (schematic) |
+| osc-tt, osc-slow, osc-fast, osc-ss_cold, osc-ff_hot | oscillator bench from the real bias: DAC LSB and span, supply sensitivity, k_p and Icp·R·k_p (schematic) |
+| osc-bands-tt | k_p in every fourth band at tt, the source of the typical gain trim table |
+| osc-table-tt | the ring's frequency against code in one band (schematic) |
+| osc-attempt1 to osc-attempt5 | recorded attempts at the ring's supply sensitivity at slow (1 to 3) and at a DAC that meets both its LSB and span budgets (4 and 5); the exploration decks of attempts 1 to 3 and 5 were not kept, only their figures |
+| bias-tt, bias-slow, bias-fast, bias-ss_cold, bias-ff_hot | bias bench (schematic) |
+| bbpd-tt, bbpd-slow, bbpd-fast, bbpd-ss_cold, bbpd-ff_hot | bang-bang detector bench after the mismatch resize (schematic) |
+| bbpd-attempt1-tt to bbpd-attempt4-tt | eight fixed-seed mismatch samples of the samplers' flips for each attempt at the 10 ps random offset budget |
+| idac-tt, idac-slow, idac-fast | DAC bench: code-step kick, settling and the ring's phase kick (schematic) |
+| crossings | `make crossings`: every block bench at ss and −40 °C, ff and 125 °C at 1.71 V, ss with low R and C, and ff with high R and C (schematic) |
