@@ -140,22 +140,85 @@ Relock overshoot
 After a reload, fb follows the reloading reference edge by the divider's delay and one ring period, 2 to
 5 ns, and the phase detector reads that as fb late. In the model with the logic under cocotb the pump then
 drove vp to its rail for a few cycles, and a relock from 400 to 800 MHz peaked at 843 MHz, 5.6% above the
-higher frequency against the 2% budget (reported, not bound). Relock still settles within 2 µs.
+higher frequency against the 2% budget (reported, not bound). Relock still settles within 2 µs. Holding
+cp_en low for one more edge gave 5.35%, and trim 0 for the first pulses 3.3%. Running the 1 LSB gear with
+the pump off until its first reversal gave 1.05 to 1.14% in the model, but the model clears the PFD while
+cp_en is low, unlike the transistor PFD, which has no enable, so the sequence is left as it is. Not fixed.
+
+Mid-range ramp lost lock at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 90 mV ramp moves the lock code by 0.07 LSB a cycle at fast, faster than the 1/16 gear slews. After the
+three-flag return to the 1/4 gear the code needed about 9 cycles to make up 2 LSB, and loss of lock came at
+the eighth flag with only 84 ps of phase error. The three-flag return now also moves the code once by the
+window's worth toward the flag, as a hold trip does (unit case tracking_regear_without_loss).
+
+Strand case passed with the first gear rule
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench's replay of the slow corner's strand first held its lock code at 99.5 and allowed 4,000
+cycles, so a copy with the first gear rule still locked. The case now lets the lock code settle from 100.5 to
+99.6 over 60 cycles and requires lock and hold within 250 cycles, which the first rule misses.
 
 Band search kept a pair that did not bracket the target
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the logic bench a band that ran 1.1% slow read 64 counts in its 64-cycle step and was kept as fast enough,
 since a short count is good to one count (1.6%). The long counts then compared two bands on the same side of
-the target, so the other band of TABLE was left invalid and a hop had nowhere to go. At slow this railed the
-code before a relock and left the guard ramps without a hop.
+the target, so the other band of TABLE was left invalid and a hop had nowhere to go. When both long counts
+fall on one side of the target, band search now counts the band beyond the nearer one, toward the target,
+until a pair brackets it or an end band is reached (logic bench case bands_scaled_120, unit cases
+search_ends_slow_of_target, search_ends_fast_of_target and search_brackets_at_band_31).
 
 Band hop re-centred by a code difference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A hop re-centred the code by the difference of the two locked codes of the present N, which holds only near
 those codes. The DAC's share of the ring current per code falls as the code rises, so a hop from code 222 at
-tt landed 8 to 10 codes off, held 200 ps in the proportional path and declared loss of lock.
+tt landed 8 to 10 codes off, held 200 ps in the proportional path and declared loss of lock. The ring current
+is I_lsb·(K + code) with K = 1416 (the floor, its 72 LSB and the vtoi's current at balance), and adjacent
+bands follow the same power of that current, so the hop now loads c_b + (c − c_a)·(K + c_b)/(K + c_a). The
+division is a multiply by 2^17/(K + 128) and a shift, within a quarter of a code for any bracketing pair.
+The guard ramps at tt then ended at 87 and 89 ps with no loss of lock (run model-tt).
+
+Behavioural fb edges moved with the time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the settling run a tanh fb edge about 60 ps wide at a 200 ps step limit gave fb periods of 19.96 to
+20.04 ns against an exact 20 ns, because the solver stepped across the edge. The behavioural divider now
+drives a ramp about 2 ns wide behind 1 kΩ into a kit inverter that sharpens it, and the run keeps the bridges'
+trtol of 1 with a 100 ps step limit, which holds the phase-to-fb delay within 4.4 ps over hold.
+
+Timing fb stopped the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor run's fb-timing integrators had no DC path and latched with hysteresis switches, so the
+operating point failed and then the switches stopped the run with a time step too small. The integrators now
+start at time zero behind a 1 PΩ leak, and each latch is a capacitor charged by a smooth condition.
+
+First fb edge after reload moves by a ring period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider restarts on an oscillator edge, so its first fb edge came 1.9 to 3.1 ns after reload across the
+tuning runs at tt, and one run's 3.1 ns gave a 1.67 ns initial phase error instead of about 1 ns. The
+behavioural divider now starts from the mean over the tuning runs, counted in ring cycles.
+
+Reference drifted from fb over the ten transistor cycles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the reference edges placed whole timed periods after a single fb edge, the error drifted by about
+−12 ps a cycle at tt, and the +80 ps cycle read +27 ps. Each edge is now placed one timed period after the
+previous fb edge, with the period timed from 40 ns. A drift of −15 to −25 ps a cycle remains and is not
+explained; every cycle still shows the sign that was set.
+
+DAC kick at a code step
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling run at slow never declared lock: the loop sat at code 103 with fb about 20 ps late, and each step
+to 104 threw fb 72 to 126 ps early within a cycle, past the 78 ps window, so the flags kept restarting the
+lock count (run loop2-slow). On the transistor ring and DAC alone at slow, a step from 127 to 128 lifted the
+control current 49% above its new value for about 10 ns and advanced the ring by 1.1 cycles, while 116 to 117
+moved it by 0.01 cycles. One LSB should move the phase by only about 10 ps a cycle.
 
 Blocks went into the loop together
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading alone, against the specification and its
-locked rows. Each finding below was shown with a concrete failing case. The table gives the fix that the
-plan now carries and the test or run that covers it. Where that test or run is not built yet, the table
-says so, and the item is on the pending list in ``signoff/pending``.
+The plan was reviewed three times by reading alone, against the specification and its locked rows: twice
+before design work, and once after the first closed loop, when its netlists, transient and logs were read and
+the oscillator bench was run at the corners and crossings. Each finding below was shown with a concrete
+failing case. The tables give the fix that the plan now carries and the test or run that covers it. Where
+that test or run is not built yet, or does not pass, the table says so, and the item is on the pending list
+in ``signoff/pending``.
 
 First review
 ------------
@@ -22,79 +24,89 @@ First review
      - Band search accepted only 64 ± 1 counts, so a reference that a band reaches (typical N = 13 and 14)
        was reported as a calibration failure.
      - high
-     - After the binary search the other bracketing band is counted too, and the nearer one is kept.
-       Failure is reported only when the best band is more than 5 counts off.
-     - Not built yet (band search and its cocotb cases).
+     - After the binary search both bracketing bands are counted over 256 cycles and the nearer is kept.
+       Failure is reported only when the nearer is more than 4% off.
+     - Logic bench cases calibration_n8, calibration_n16, search_fast_end, search_slow_end, fast_end_3pct,
+       slow_end_3pct and bands_scaled_085 and _120 (run logic); unit cases calibration_near_band_0 and _31.
    * - 2
      - In the 1 LSB gear the code limit-cycles by several LSB, so the phase never stays inside the window
        for 32 cycles and lock is never asserted.
      - high
-     - Gear ladder 1, 1/4, 1/16, 1/64, 1/256 with the fraction set to one half at each step. Lock
-       detection starts in the 1/64 gear. Hold re-engages tracking in the 1/4 gear.
-     - Transistor loop bench (``loop``): lock is reached through the gear ladder at N = 16 at tt and fast
-       (runs loop-tt and loop-fast), with the gear of every cycle logged. At slow the ladder strands the
-       code one threshold off and lock is not reached (run loop-slow), which is open.
+     - Gear ladder 1, 1/4, 1/16, 1/64, 1/256. Lock detection starts in the 1/64 gear. Hold re-engages
+       tracking in the 1/4 gear.
+     - Settling run of the loop bench at tt (run loop2-tt), the whole transistor loop (runs ``loop-full-*``),
+       and the model with the logic under cocotb at every corner (runs ``model-*``). The settling run at slow
+       did not lock before the DAC's code-step kick was mended (design notes, DAC kick at a code step).
    * - 3
      - With τw at 40 ps, 20 ps of skew and 16 ps of residual, hold ended on detector jitter alone.
      - high
-     - τw of 55 to 90 ps from delays on the flat current, a 2-bit trim, skew of at most 10 ps, residual of
-       at most 30 ps.
-     - Not built yet (model hold run at the fast corner, offset bench on all three samplers).
+     - τw of 60 to 90 ps from delays on the flat current, a 2-bit trim, skew of at most 8 ps.
+     - Model bench hold row at every corner with the measured samplers and τw at 60 ps: no code change in
+       20 seeds (runs ``model-*``). bbpd bench at every corner (runs ``bbpd-*``). The offset bench is not built
+       yet.
    * - 4
      - A ±6% DAC could not hold the band residual and a 90 mV supply ramp.
      - high
-     - DAC span ±13%, supply-tracking ring current, band hop near either end of the code range.
-     - Not built yet (model ramp runs; ring bench prints df/f per volt).
+     - Supply-tracking ring current, band hop near either end of the code range to the other locked band.
+     - Model ramp rows in both directions with the hold code mid-range and near either guard (runs
+       ``model-*``): met at tt and fast; at slow the guard ramps lose lock, because the DAC spans only 10.7% of
+       f (pending).
    * - 5
      - The ramp budget assumed half of a starved ring's supply sensitivity.
      - medium
      - Supply-tracking flat current (at most 0.3 /V), debounce of 6 cycles as a register.
-     - Not built yet (model ramp at the slow corner).
+     - Oscillator bench prints df/f per volt at every corner (runs ``osc-*``): 0.11, 0.38 and −0.22 /V at tt,
+       slow and fast. Model ramp at slow with that figure: 87 and 105 ps mid-range (run model-slow).
    * - 6
      - A write of N left the divider phase arbitrary, so the ring could run above the divider's range.
      - medium
-     - Divider reload on the reference edge that enables the pump or applies p and ext. TABLE filled for
-       all N before ready. Divider counts to 1.15 times the top frequency.
-     - Reload at start-up is exercised by every transistor loop run. Relock and the divider at 1.15 times
-       the top frequency at every corner are not built yet.
+     - Divider reload on the reference edge that applies p and ext. TABLE filled for all N before ready.
+       Divider counts to 1.15 times the top frequency.
+     - Logic bench cases relock and no_search_after_ready (run logic); model relock rows at every corner
+       (runs ``model-*``); divider bench counts right up to 1.4 to 2.6 GHz at the crossings (runs crossings).
+       The ring bench's check at 1.15 times the top frequency is not built yet.
    * - 7
      - A beta-multiplier current alone moved the ring out of range at the crossings.
      - medium
      - Ring floor, DAC, pump and window delays on a temperature-flat current. Only the vtoi tail uses the
        beta multiplier.
-     - Bias bench at -40, 27 and 125 °C. The crossings run (``make crossings``) is not built yet.
+     - make crossings (runs crossings): i_flat holds within 5% at ss and −40 °C but not at ff and 125 °C
+       (+18.6%) nor with the passives against the transistors (+73% and −44%), which is pending.
    * - 8
      - A reset pulse of 120 to 250 ps was not reachable with kit flip-flops.
      - medium
-     - Budget of 0.3 to 1.1 ns from the flip-flops' own reset path. An extra delay only if a dead zone
-       shows.
-     - PFD bench (``benches/pfd.sp``) prints the reset pulse at tt. Other corners not run in CI yet.
+     - Budget of 0.3 to 1.1 ns from the flip-flops' own reset path.
+     - PFD bench at tt and the crossings: 0.33 to 0.62 ns (runs crossings); the model's parameter bench
+       measures it at each corner. The pump spur bench is not built yet.
    * - 9
      - The bandwidth window left no room for a 3-bit gain trim.
      - medium
-     - 4-bit trim in 4 µA steps.
-     - Not built yet (model sweeps of gain and detector jitter).
+     - 4-bit trim in 4 µA steps, gain within ±10% after trim.
+     - Model bandwidth and phase margin rows at every corner with the trim that the logic's table gives
+       (runs ``model-*``). The model's tests move the gain by ±10%.
    * - 10
      - The transistor loop did not fit its run or its CPU budget.
      - medium
-     - 3.5 µs of loop with a 1 µs step window, binary branches as kit devices with mult.
-     - The loop bench prints CPU seconds, device count and lock cycle, and reports no lock when hold was
-       not entered before the step or the step window was cut short.
+     - The specification's two-run form in CI; the whole loop as a make target.
+     - Loop bench prints the CPU time of each run (runs ``loop2-*``); the whole loop is recorded (runs loop-
+       full-*).
    * - 11
      - The static phase error budget did not close.
      - medium
      - Skew and offset of at most 10 ps each, mean over the last 40 cycles of the 1/256 gear.
-     - The loop bench prints the static phase error. The offset bench is not built yet.
+     - Loop bench prints the static phase error and the code error at hold (runs ``loop2-*``). The offset bench
+       is not built yet.
    * - 12
      - The output buffer was under-budgeted.
      - low
      - Budget of 5 mW, 9.8 mW in all.
-     - The loop bench prints the output buffer's power apart from the total.
+     - Transistor run of the loop bench prints the output buffer's power apart from the total (runs
+       ``loop2-*``).
    * - 13
      - A short divider output would let the sampler read a late edge as early.
      - low
      - fb stays high for at least 4 ns.
-     - The loop bench prints the fb pulse width.
+     - Transistor run of the loop bench prints the fb high time, 10.1 ns (runs ``loop2-*``).
 
 Second review
 -------------
@@ -109,46 +121,128 @@ Second review
      - Fix
      - Test or run
    * - 1
-     - A band hop in tracking corrects the code by a step measured from fb counts, whose error of one count
-       (about 15 LSB) puts 0.9 ns of phase on the loop and declares loss of lock.
+     - A band hop corrected the code by a step measured from fb counts, whose error of one count put 0.9 ns
+       of phase on the loop.
      - high
-     - The step is to be recorded as the difference between locked codes in adjacent bands, and tracking
-       restarts in the 1/4 gear after a hop.
-     - Not built yet (band hop, calibration and a logic case that drifts across a band edge).
+     - Calibration locks both bracketing bands; the hop loads the other band's locked code, re-centred by
+       the DAC's current law, and restarts in the 1/4 gear.
+     - Logic bench case band_hop under drift (run logic); unit case band_hop; model ramps with the hold
+       code near either guard (runs ``model-*``).
    * - 2
-     - The range rows pass on codes 0 to 255 while band search runs at code 128, so a corner can pass both
-       range rows and still fail calibration at N = 16.
+     - The range rows pass on codes 0 to 255 while band search runs at code 128.
      - high
-     - The ring bench is to report coverage at code 128 with vp at vref beside the rows' own figure.
-     - Not built yet (ring bench).
+     - Coverage is judged at code 128 with vp at vref.
+     - The oscillator bench prints band 0 and 31 at code 128 on the schematic (runs ``osc-*``). The ring bench
+       on the extracted ring is not built yet.
    * - 3
-     - In the finest gear the code alternates between two values and the fraction carries no information,
-       so freezing the rounded accumulator can hold 0.9 LSB (53 ps) of residual and end hold at once.
+     - Freezing the rounded accumulator could hold 0.9 LSB of residual and end hold at once.
      - high
-     - Hold freezes the rounded mean of the codes applied over the last 32 cycles of the finest gear.
-     - Logic unit bench (``hold_freeze_block_mean``), whose planted copy that freezes the integer part of the
-       accumulator is caught by tests/test_rtl_units.py. The model hold run with the exact code midway
-       between two codes is not built yet.
+     - Hold freezes the code applied most often over the last 32 cycles.
+     - Unit case hold_freeze_block_mean with its planted copy (tests/test_rtl_units.py); model hold row
+       with the exact code midway between two codes (runs ``model-*``).
    * - 4
-     - The bandwidth row can be met by a gain trim that the model picks from simulated k_p, which no chip
-       could find.
+     - The bandwidth row could be met by a trim picked from simulated k_p, which no chip could find.
      - medium
-     - The model bench is to use the reset trim table at every corner.
-     - Not built yet (gain trim and model bench).
+     - The loop gain tracks by design (pump and ring current on one flat current, vtoi on the beta
+       multiplier); the trim comes from the logic's reset table.
+     - Model bench reads the trim from the RTL's table for the band the logic picks (runs ``model-*``).
    * - 5
-     - Relock loads a TABLE entry made at another supply and temperature, up to 5.4% off, which overshoots
-       800 MHz and takes far longer than 20 µs in the fine gears.
+     - Relock loaded a TABLE entry made at another supply, up to 5.4% off.
      - medium
-     - The 1 LSB gear is now left only at its second sign reversal, so a large code error is walked off at
-       full speed. The loaded entry is to be shifted by the drift seen at the present N, and relock rows run
-       with TABLE filled at the opposite supply limit.
-     - Logic unit bench (``gear_ladder_count``) for the gear rule. Relock and TABLE are not built yet.
+     - The entry is shifted by the drift seen at the present N; relock rows run with TABLE filled at the
+       opposite supply limit.
+     - Unit case relock_8_to_16; model relock rows (runs ``model-*``): met at tt and fast, 50 µs at slow, which
+       is pending.
    * - 6
-     - During the 90 mV supply ramp the fine gears are slower than the drift, so window flags pile up and
-       lock is lost before the ramp ends.
+     - During the 90 mV ramp the fine gears were slower than the drift, so lock was lost before the ramp
+       ended.
      - high
-     - In tracking, three consecutive window flags return the integrator to the 1/4 gear before loss of lock
-       can be declared. The ramp row is to count re-engagement only where lock was never lost.
-     - Logic unit bench (``tracking_regear_without_loss``, which prints ``regear_loss_of_lock = 0``), with a
-       planted copy that drops the regear caught by tests/test_rtl_units.py. The model ramp run is not built
-       yet.
+     - Three consecutive window flags in tracking return to the 1/4 gear with a jump of the window's worth
+       toward the flag. The ramp row counts re-engagement only where lock was never lost.
+     - Unit case tracking_regear_without_loss with a planted copy; model ramp rows (runs ``model-*``).
+
+Review of the first closed loop
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - Slow corner: the 1/16 gear hunted 100 and 101, each step down set 100.5, the lock code lay between
+       99 and 100, and more than 150 decisions in a row were early.
+     - high
+     - A finer gear steps back up after 12 decisions of one sign; a step down starts from the mean of the
+       accumulator since the last step or load.
+     - Unit case slow_corner_strand and logic bench case slow_strand, with the planted first rule
+       (tests/faults/gear_first_rule.patch) caught by both; settling runs at every corner (runs ``loop2-*``).
+   * - 15
+     - LSB 0.13% of f at a loop gain of 0.31: half an LSB held 42 ps, leaving 3 ps of window margin.
+     - high
+     - LSB at most 0.075% of f, span 17 to 19%.
+     - Oscillator bench prints the worst LSB and the span (runs ``osc-*``): the LSB is 0.051 to 0.069%, but the
+       span only 9 to 15% (pending, dac_span). Model hold row with the exact code midway and τw at 60 ps
+       (runs ``model-*``).
+   * - 16
+     - The whole transistor loop took 67 CPU minutes a corner and could not run in CI.
+     - high
+     - The two-run form at every corner in CI; the whole loop as a make target.
+     - Loop bench at about 14 CPU minutes a corner (runs ``loop2-*``); CI's wall time in the README; the whole
+       loop recorded at three corners (runs ``loop-full-*``).
+   * - 17
+     - Ring supply sensitivity 0.43 /V at tt, 0.54 at slow and 0.80 at ss and −40 °C against 0.3 /V.
+     - medium
+     - Supply tracking of the ring current retuned.
+     - Oscillator bench (runs ``osc-*``, crossings): 0.11 /V at tt and −0.22 at fast, but 0.38 at slow and 0.54
+       at ss and −40 °C after three recorded attempts (pending, ring_supply_slow).
+   * - 18
+     - Pump mismatch 4.1% at tt, 4.3% at slow and 5.9% at fast against 3%.
+     - medium
+     - Idle follower and cascodes mended.
+     - cp bench: 1.92, 2.15 and 2.68% (runs ``cp-*``), 0.8 to 2.6% at the crossings.
+   * - 19
+     - The ring's range has no margin for extraction, and band 31 at code 128 is above 400 MHz at fast.
+     - high
+     - The ring is drawn first, the extracted-to-schematic ratio measured, and the ring re-sized from it.
+     - Not built yet (ring layout and ring bench).
+   * - 20
+     - The reset trim table could not hold the bandwidth at the slow corner.
+     - high
+     - The loop gain tracks by design; the spread came from the oscillator bench's ideal bias lines.
+     - Oscillator bench from the real bias: Icp·R·k_p within −8% and +3% of tt (runs ``osc-*``); model
+       bandwidth rows 3.34 to 3.45 MHz at every corner with the table's trim (runs ``model-*``).
+   * - 21
+     - Hold window margin set on 4 ps of jitter while the model injects the full budget.
+     - high
+     - Jitter budget 7.0 ps, τw 60 to 90 ps, skew at most 8 ps, the hold row as the worst of 20 seeds.
+     - Model hold row over 20 seeds with τw at 60 ps (runs ``model-*``); bbpd bench τw 65 to 78 ps and skew
+       within 2 ps at every corner (runs ``bbpd-*``).
+   * - 22
+     - The step-down mean averaged across a code load, 4.7% fast after a hop at slow.
+     - high
+     - Every load refills the history; the mean covers only decisions since the last step or load.
+     - Unit cases hop_load_alternating and relock_load_alternating.
+   * - 23
+     - With the finer LSB, catch-up after a hold trip was slow and every supply ramp declared loss of lock.
+     - medium
+     - The code moves once by the window's worth toward the flag; a gear steps down after 16 decisions only
+       with a reversal; loss-of-lock flags count once the code has reversed.
+     - Unit cases hold_trip_jump and loss_needs_reversal; model ramp rows at every corner print loss of
+       lock (runs ``model-*``).
+   * - 24
+     - The band hop had no data to re-centre the code, and the headroom made hops part of the ramp.
+     - high
+     - Calibration locks each N in both bracketing bands and TABLE keeps both codes.
+     - Logic bench cases calibration_n8, calibration_n16 and band_hop (run logic); model ramps near either
+       guard (runs ``model-*``).
+   * - 25
+     - At the ends of the range band search accepted bands that the DAC cannot reach.
+     - medium
+     - Coverage at code 128, both bracketing bands counted over 256 cycles, failure past 4%.
+     - Logic bench cases unreachable_fast and unreachable_slow (5 and 9% beyond the end band) and unit case
+       calibration_unreachable. The ring rows at code 128 are not built yet.
