@@ -88,8 +88,8 @@ First review
      - The transistor loop did not fit its run or its CPU budget.
      - medium
      - The specification's two-run form in CI; the whole loop as a make target.
-     - Loop bench prints the CPU time of each run (runs ``loop2-*``); the whole loop is recorded (runs loop-
-       full-*).
+     - Loop bench prints the CPU time of each run (runs ``loop2-*``); the whole loop is recorded
+       (runs ``loop-full-*``).
    * - 11
      - The static phase error budget did not close.
      - medium
