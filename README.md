@@ -21,32 +21,33 @@ by the reference.
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 °C). Each names the run that made it; every one comes
-from the schematic (transistors with junction areas and estimated wire loads), none from a model or
-an extracted layout yet. The binding rows of the specification that are not met yet are listed in
-`signoff/pending`.
+Corners: tt (1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R
+and C). Every figure names its run under runs/ and its source: schematic (transistors with junction areas and
+estimated wire loads), settling run (the loop with the ring and divider replaced by an oscillator and divider
+fitted to them at that corner, every other block transistors), or model (the edge-by-edge loop model with
+parameters from schematic benches at that corner, and the logic's RTL under cocotb). Nothing is extracted yet.
+Rows of the specification that are not met are listed with their reasons in `signoff/pending`.
 
-| Figure | Value | Limit or budget | Run |
-| --- | --- | --- | --- |
-| Closed loop at N = 16 locks, enters hold and holds through a 100 ps reference step (lock_typical) | yes | yes | loop-tt |
-| Reference cycles from pump enable to lock, and to hold | 80, 112 |  | loop-tt |
-| Phase error at the first comparison | 1068 ps | about 1 ns | loop-tt |
-| Static phase error, mean of the last 40 cycles of the 1/256 gear | 11.3 ps | ±60 ps with the detector offset | loop-tt |
-| Code frozen in hold, against the preset | 103 (-3.4 LSB) |  | loop-tt |
-| Power at 800 MHz in hold with the 1 pF spine, analog blocks (of which outbuf) | 5.89 mW (3.56 mW) | at most 14 mW | loop-tt |
-| fb high time | 9.8 ns | at least 4 ns | loop-tt |
-| Peak phase error after the 100 ps step | -141 ps |  | loop-tt |
-| CPU time of the loop transient, kit device instances in pll | 67 min, 655 | 25 min planned | loop-tt |
-| PFD reset pulse | 0.46 ns | 0.3 to 1.1 ns | blocks-tt, pfd |
-| Window τw early / late, center sampler offset | 70.3 / 69.8 ps, 1.0 ps | 55 to 90 ps | blocks-tt, bbpd |
-| k_p over vref ± 0.3 V | 0.227 /V | 0.25 /V ± 30% | blocks-tt, osc |
-| Pump current at trim 8, worst up/down mismatch | 79.0 µA, 4.1% | 80 µA, 3% | blocks-tt, cp |
-| Output edges into 1 pF at 800 MHz (20 to 80%) | 104 / 74 ps | at most 150 ps | blocks-tt, outbuf |
+| Figure | tt | slow | fast | Limit | Source, runs |
+| --- | --- | --- | --- | --- | --- |
+| Loop locks, holds and takes a 100 ps step (two-run form) | yes | LOOP_SLOW_LOCKED | LOOP_FAST_LOCKED | yes | settling and transistor runs, loop2-* |
+| Static phase error in tracking | LOOP_TT_SPE ps | LOOP_SLOW_SPE | LOOP_FAST_SPE | ±60 ps | settling run, loop2-* |
+| Model against transistors after a 100 ps step | LOOP_TT_AGREE% | LOOP_SLOW_AGREE | LOOP_FAST_AGREE | 20% | model and settling run, loop2-* |
+| Power at 800 MHz with the 1 pF spine (of which outbuf) | LOOP_TT_POWER mW | LOOP_SLOW_POWER | LOOP_FAST_POWER | 14 mW at tt | transistor run, loop2-* |
+| Bandwidth at N = 8 / 16 | 3.45 / 3.42 MHz | 3.45 / 3.43 MHz | 3.34 / 3.43 MHz | 3 to 5 MHz | model, model-* |
+| Phase margin at N = 8 / 16 | 70.9 / 71.5° | 69.2 / 69.6° | 71.5 / 72.3° | at least 55° | model, model-* |
+| Relock 400 to 800 MHz / 800 to 400 MHz | 2.04 / 1.94 µs | 4.72 / 50 µs (not settled) | 1.42 / 1.54 µs | 20 µs | model, model-* |
+| Code changes in 10,000 cycles of hold, worst of 20 seeds | 0 | 0 | 0 | 0 | model, model-* |
+| 90 mV ramp: re-engaged, largest phase error | yes, 95 ps | lost lock near a guard, 1607 ps | yes, 84 ps | yes, 150 ps | model, model-* |
+| Pump up/down mismatch, vp 0.6 to 1.2 V | 1.92% | 2.15% | 2.68% | 3% (budget) | schematic, cp-* |
+| Window τw early / late at the default trim | 70.3 / 69.3 ps | 78.1 / 78.1 ps | 67.4 / 65.4 ps | 60 to 90 ps (budget) | schematic, bbpd-* |
+| DAC LSB (worst band) and span | 0.061%, 11.5 to 13.4% | 0.051%, 9.1 to 11.4% | 0.069%, 13.9 to 15.1% | 0.075%, 17 to 19% (budget) | schematic, osc-* |
+| Ring df/f per volt of vdd at 800 MHz | 0.11 /V | 0.38 /V | −0.22 /V | 0.3 /V (budget) | schematic, osc-* |
+| Logic bench around the model: cases, failures | 17, 0 | | | 8 cases, 0 | model and RTL, logic |
 
-The same signoff run locked the loop at the fast corner as well (run loop-fast, schematic: static phase
-error -5.1 ps, 6.86 mW),
-but not at the slow corner, where the gear ladder left the code one threshold above the lock code; the
-design notes give the case.
+The whole transistor loop in one run (`make loop-full`) is recorded in runs/loop-full-tt, loop-full-slow and
+loop-full-fast. The range, jitter and spur rows wait for the drawn ring, and the detector offset and the
+logic's flow for their benches.
 
 ## Use
 
@@ -57,10 +58,10 @@ make setup      # Python packages of requirements.txt
 make tables     # gm/ID and delay tables of the kit's devices, into tables/
 ```
 
-Main job, the closed transistor loop at the typical corner:
+Main job, the closed loop in its two-run form and the model bench at the typical corner:
 
 ```
-make loop       # prints the loop's figures; its run folder is build/loop/tt
+make loop       # prints the loop's and the model's figures; run folder build/loop/tt
 ```
 
 Tests:
@@ -69,21 +70,22 @@ Tests:
 make test
 ```
 
-`make bench DECK=benches/cp.sp CORNER=slow` runs one block bench at one corner, and
-`make loop CORNER=fast` runs the loop at another corner. `make loop-behavioural` closes the same
-bench around the behavioural stand-in in dev/, which is a development aid and never part of a
-sign-off run.
+`make loop CORNER=slow` runs the same at another corner, and `make loop-full CORNER=tt` the whole transistor
+loop in one run (about 90 CPU minutes). `make model` and `make logic` run the model bench and the logic bench
+alone, `make bench DECK=benches/cp.sp CORNER=slow` one block bench, `make crossings` every block bench at the
+crossings of the corners, and `make typical-params` writes the typical parameters of the logic bench
+(tests/cases/typical_params.json) from the parameter benches at tt. `make loop-behavioural` closes the whole
+loop around the behavioural stand-in in dev/, a development aid that is never part of a sign-off run.
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim for Icarus (ivlng), Icarus Verilog 13, Yosys
 with read_slang, the SKY130A kit under `$PDK_ROOT`, Python 3.11 with the packages of
-requirements.txt, and `signoff`, the sign-off command of this machine. `signoff run
+requirements.txt (cocotb among them), and `signoff`, the sign-off command of this machine. `signoff run
 signoff/brefab.toml` judges every row of the specification at every corner; its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list. CI (`.ci/run`) installs the Python packages, runs the tests and then signoff on
-each configuration in signoff/. A CI run takes about 80 minutes, over the 30 minutes aimed at, because
-the transistor loop takes about 70 CPU minutes at each corner; the three corners run side by side.
+each configuration in signoff/, and prints its wall time. CPU_AND_CI_TIMES
 
 ## Repository
 
@@ -92,8 +94,8 @@ the transistor loop takes about 70 CPU minutes at each corner; the three corners
 | analog/ | one SPICE subcircuit a block, leaf blocks and the levels above them (divider, bbpd, pll) |
 | benches/ | ngspice benches of the blocks, and the Verilog around the logic in the loop bench |
 | rtl/ | control logic, top module brefab_ctrl |
-| brefab/ | Python: bench program, measurements, raw-file reader, device tables, plots |
-| tests/ | pytest tests, known-answer cases in tests/cases/ |
+| brefab/ | Python: benches, parameter benches, the loop model, the cocotb harness, measurements, raw-file reader, device tables, plots |
+| tests/ | pytest tests, known-answer cases and typical parameters in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | signoff configuration, the locked rows, and the pending list |
 | runs/ | recorded figures of runs that CI does not repeat |
 | doc/ | datasheet, registers, design review and design notes |
