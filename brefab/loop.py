@@ -295,7 +295,19 @@ def run_full(ctx):
     if not ctx.behavioural:
         text = "".join(Path(path).read_text() + "\n" for path in ctx.includes()[1:])
         figures["devices"] = count_devices(text)
+        figures.update(full_agreement(ctx, figures))
     return figures
+
+
+def full_agreement(ctx, figures):
+    """The model's step response against the whole transistor loop's, with parameters measured here."""
+    parameters, missing = model_parameters(ctx)
+    if parameters is None:
+        raise SimulationFailed(f"no model parameters: {missing}")
+    agreement, missing = model_agreement(ctx, figures, parameters)
+    if missing:
+        return {}
+    return agreement
 
 
 def measure_loop(ctx, log, transistors=True):

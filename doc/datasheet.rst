@@ -8,8 +8,11 @@ sampler whose decisions step an accumulator in the logic, which sets an 8-bit cu
 is locked the accumulator freezes (hold), and a phase window of ±τw around the lock point re-engages it
 when the phase held by the proportional path drifts out.
 
-All figures in this document come from schematic simulation at the typical corner (tt, 1.8 V, 27 °C)
-unless a row says otherwise, and each names its run. No model or extracted figure exists yet.
+Every figure in this document names its run under runs/ and its source: the schematic (transistors with
+junction areas and estimated wire loads), the settling run of the loop (an oscillator and divider fitted to
+the transistor ring and divider at that corner, every other block transistors), or the model (the
+edge-by-edge loop model with parameters from schematic benches at that corner, around the logic's RTL). No
+figure comes from an extracted layout yet.
 
 Pins of the analog top (pll)
 ----------------------------
@@ -66,157 +69,222 @@ Pins of the analog top (pll)
      - core supply, output buffer supply, ground
 
 The logic, brefab_ctrl, drives every control pin through a kit inverter and reads the three sampler
-outputs at the next rising edge of ref. Its register map is in the register reference (registers.rst).
+outputs at the next rising edge of ref. The divider's fb also clocks the logic's frequency counter
+(input fb_clk), which band search and the frequency check use.
+
+Operating modes
+---------------
+
+In tracking the pump corrects the phase every reference cycle and the bang-bang decisions step the DAC code
+through a gear ladder of 1, 1/4, 1/16, 1/64 and 1/256 LSB a decision. Lock is declared after 32 cycles with
+no window flag and a balanced count of late decisions, and 32 cycles later in the finest gear the code
+freezes (hold). In hold only the proportional path acts, so the bang-bang limit cycle is gone, and a phase
+beyond the window of ±τw on six consecutive cycles re-engages tracking. A write of N relocks from the
+calibration table, with a divider reload on the reference edge that applies the new ratio. When drift
+takes the code below 16 or above 239 in tracking, the loop moves to the other band that calibration locked
+at the present N.
 
 Start-up
 --------
 
-After reset the sequencer waits 16 reference cycles for the bias. Firmware writes LOOP, TRIM, BAND,
-CODE and DIVN during that time and then sets enable and hold_enable in CTRL. On the next edge the
-divider is reloaded for one cycle, the pump is enabled two edges later, and the integrator starts in
-the 1 LSB gear. It leaves that gear at its second sign reversal and then steps through 1/4, 1/16, 1/64
-and 1/256 LSB a decision. Lock is declared after 32 cycles with no window flag and 8 to 24 late
-decisions, and ready (oe) goes high. After 32 more cycles in the 1/256 gear the code freezes at the
-rounded mean of the last 32 applied codes, and the loop is in hold.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
 
-Band search, calibration of TABLE for all nine N, gain trim tables and relock are not built yet, so
-BAND and CODE are written from a measured tuning table for now.
+   * - Step
+     - Action
+     - Time
+   * - 1
+     - Supply up, rst_n low; en of the pll high, which starts the bias
+     - i_flat within 10% of its value 0.86 µs after a 1 µs supply ramp (bias-tt)
+   * - 2
+     - rst_n high; firmware writes LOOP, TRIM where a band's gain differs from the reset table, DIVN,
+       then CTRL with enable (and hold_enable)
+     - reset released on the second reference edge
+   * - 3
+     - The sequencer waits for the bias
+     - 16 cycles, 0.32 µs
+   * - 4
+     - Calibration: band search and lock in both bracketing bands for N = 8 to 16, filling TABLE
+     - about 10,000 cycles, 200 µs (logic bench, typical parameters)
+   * - 5
+     - Lock at the requested N from its TABLE entry; ready and oe rise one cycle after lock
+     - 1.4 to 2.1 µs (model, relock figures)
+   * - 6
+     - Tracking, then hold; STATUS shows locked, mode and any loss of lock
+     -
+
+The register map, with the order in which firmware sets band, gain and mode, is in the register
+reference. A calibration failure (cal_fail in STATUS) leaves the pump, the output buffer and ready off.
+
+Results by corner
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 12 16
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Source, runs
+   * - Loop locks, holds and takes a 100 ps step
+     - yes
+     - LOOP_SLOW_LOCKED
+     - LOOP_FAST_LOCKED
+     - yes
+     - settling and transistor runs, ``loop2-*``
+   * - Static phase error in tracking
+     - LOOP_TT_SPE ps
+     - LOOP_SLOW_SPE
+     - LOOP_FAST_SPE
+     - ±60 ps
+     - settling run, ``loop2-*``
+   * - Model against transistors, 100 ps step
+     - LOOP_TT_AGREE%
+     - LOOP_SLOW_AGREE
+     - LOOP_FAST_AGREE
+     - 20%
+     - model and settling run, ``loop2-*``
+   * - Power at 800 MHz, 1 pF spine
+     - LOOP_TT_POWER mW
+     - LOOP_SLOW_POWER
+     - LOOP_FAST_POWER
+     - 14 mW at tt
+     - transistor run, ``loop2-*``
+   * - Bandwidth, N = 8 / 16
+     - 3.45 / 3.42 MHz
+     - 3.45 / 3.43 MHz
+     - 3.34 / 3.43 MHz
+     - 3 to 5 MHz
+     - model, ``model-*``
+   * - Phase margin, N = 8 / 16
+     - 70.9 / 71.5°
+     - 69.2 / 69.6°
+     - 71.5 / 72.3°
+     - 55°
+     - model, ``model-*``
+   * - Relock up / down
+     - 2.04 / 1.94 µs
+     - 4.72 / 50 µs
+     - 1.42 / 1.54 µs
+     - 20 µs
+     - model, ``model-*``
+   * - Relock peak above the higher frequency
+     - 5.65%
+     - 5.06%
+     - 6.76%
+     - 2% (budget)
+     - model, ``model-*``
+   * - Code changes in 10,000 cycles of hold
+     - 0
+     - 0
+     - 0
+     - 0
+     - model, ``model-*``
+   * - 90 mV ramp, largest phase error
+     - 95 ps
+     - 1607 ps near a guard, 105 ps mid-range
+     - 84 ps
+     - 150 ps
+     - model, ``model-*``
+
+Relock at slow from 800 to 400 MHz did not settle within 50 µs and the ramps with the code near a guard
+lost lock, because the DAC spans only 10.7% of f there against a band step of 7.6% (design notes, DAC span
+and LSB cannot both hold). At fast, calibration with the supply 5% low refuses N = 8, because band 31 at
+code 128 runs 4.7% above 400 MHz; the ring's range is set again when it is drawn.
 
 Block figures
 -------------
 
-Each block's own bench at tt, with bias lines from 10 µA bench sources (run ``blocks-tt``, schematic;
-the figures are in runs/blocks-tt/).
+Each block's own bench, schematic. Bias lines come from the bias block in the oscillator bench and from
+10 µA bench sources in the pump and detector benches.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 44 14 28
+   :widths: 12 40 16 16 16
 
    * - Block
      - Figure
-     - Value
-     - Budget
+     - tt
+     - slow
+     - fast
    * - bias
-     - i_flat, -40 / 27 / 125 °C
-     - 9.94 / 10.05 / 9.92 µA
-     - ±15%
+     - i_flat (``bias-*``, ``osc-*``)
+     - 10.12 µA
+     - 9.87 µA
+     - 9.78 µA
    * - bias
-     - i_flat at 1.71 / 1.89 V
-     - 9.54 / 10.55 µA
-     - tracks the supply
-   * - bias
-     - vref, noise at 100 kHz
-     - 0.900 V, 7.9 nV/√Hz
-     - 0.9 V, 10 nV/√Hz
-   * - ring
-     - band 0 / 15 / 31 at code 128
-     - 1182 / 520 / 324 MHz
-     - 290 to 1100 MHz
-   * - ring
-     - band 6 at code 128, code for 800 MHz
-     - 786 MHz, 141
+     - i_flat change per volt of vdd, vref noise at 100 kHz (bias-tt)
+     - −67%/V, 7.9 nV/√Hz
+     -
      -
    * - ring
-     - band step at band 0
-     - 7.6%
-     - at most 9.5%
+     - band 0 / 31 at code 128 (``osc-*``)
+     - 1180 / 325 MHz
+     - 1040 / 254 MHz
+     - 1353 / 418 MHz
    * - ring
-     - DAC span, band 0 / 31
-     - 32.8 / 37.9%
-     - at least 26%
+     - df/f per volt of vdd at 800 MHz (``osc-*``)
+     - 0.11 /V
+     - 0.38 /V
+     - −0.22 /V
    * - ring
-     - power at 800 MHz
+     - power at 800 MHz (``osc-*``)
      - 1.50 mW
-     - 1.8 mW
-   * - ring
-     - df/f per volt of vdd, with fixed bias
-     - 0.43 /V
-     - 0.3 /V with the real bias
+     - 1.27 mW
+     - 1.72 mW
+   * - idac
+     - worst LSB, span over bands (``osc-*``)
+     - 0.061%, 11.5 to 13.4%
+     - 0.051%, 9.1 to 11.4%
+     - 0.069%, 13.9 to 15.1%
    * - vtoi
-     - k_p over vref ± 0.3 V (below / above vref)
-     - 0.227 /V (0.264 / 0.191)
-     - 0.25 /V ± 30%
+     - k_p at 800 MHz, Icp·R·k_p at trim 8 (``osc-*``)
+     - 0.234 /V, 0.322
+     - 0.189 /V, 0.297
+     - 0.290 /V, 0.331
+   * - cp
+     - Icp at trim 8, worst mismatch over vp 0.6 to 1.2 V (``cp-*``)
+     - 79.5 µA, 1.92%
+     - 79.5 µA, 2.15%
+     - 79.5 µA, 2.68%
    * - pfd
-     - reset pulse
+     - reset pulse (params-tt, params-slow, crossings)
      - 0.46 ns
-     - 0.3 to 1.1 ns
-   * - pfd
-     - up − down against offset at ±20 and ±50 ps
-     - within 1.1 ps
-     - no dead zone
-   * - cp
-     - Icp at trim 0 / 8 / 15 (up, vp = 0.9 V)
-     - 48.0 / 79.0 / 105.9 µA
-     - 48 / 80 / 108 µA
-   * - cp
-     - worst up/down mismatch, vp 0.6 to 1.2 V
-     - 4.1%
-     - 3% (missed, see the design notes)
+     - 0.63 ns
+     - 0.33 ns (ff, high R and C)
+   * - bbpd
+     - τw early / late at wtrim 1, center offset (``bbpd-*``)
+     - 70.3 / 69.3 ps, 0.6 ps
+     - 78.1 / 78.1 ps, 5.4 ps
+     - 67.4 / 65.4 ps, 0.0 ps
    * - divider
-     - count at 800 MHz, N = 16 and 8
-     - 16.000, 8.000
+     - fb high at 800 MHz, N = 16; power (blocks-tt)
+     - 10.1 ns, 0.16 mW
      -
-   * - divider
-     - fb high time at 800 MHz, N = 16
-     - 10.1 ns
-     - at least 4 ns
-   * - divider
-     - power at 800 MHz
-     - 0.16 mW
-     - 0.8 mW
+     -
    * - outbuf
-     - rise / fall (20 to 80%) into 1 pF at 800 MHz
+     - rise / fall into 1 pF at 800 MHz (blocks-tt, crossings)
      - 104 / 74 ps
-     - at most 150 ps
-   * - outbuf
-     - power at 800 MHz
-     - 3.55 mW
-     - 5 mW
-   * - bbpd
-     - center offset, τw early / late at wtrim 1
-     - 1.0 ps, 70.3 / 69.8 ps
-     - 70 ps, skew at most 10 ps
-   * - bbpd
-     - power at 50 MHz
-     - 0.045 mW
-     -
+     - 136 / 78 ps (ss, −40 °C)
+     - 89 / 54 ps (ff, high R and C)
 
 Closed loop
 -----------
 
-The closed loop runs every analog block as transistors, with the logic in ngspice's d_cosim driving the
-control pins through kit inverters, at N = 16 (run ``loop-tt``, schematic, recorded in runs/loop-tt/). The
-bench measures the ring's tuning inside the pll first and writes BAND and CODE from it. The reference then
-enters through 50 Ω with 100 ps edges, is delayed by 2.5 ns on the edge that enables the pump, and steps by
-100 ps once hold has lasted 10 cycles. The run ends 52 cycles after that step.
+The loop is judged in the specification's two-run form at every corner. The settling run keeps the
+logic in d_cosim and every block as transistors except the ring and divider, which are replaced by an
+oscillator and divider fitted at that corner to the transistor ring's tuning and the transistor divider's
+delay; it starts at N = 16 from preset band and code with a 1 ns phase error, goes down the gear ladder to
+lock and hold, and takes a 100 ps reference step. The transistor run starts the whole pll in lock and
+applies ten reference edges with known offsets of both signs; it must show exactly N oscillator periods
+between fb edges and a pump charge and bb_late of the correcting sign in every cycle, and it gives the power
+and the fb high time. The whole transistor loop in one run is a make target, recorded in the runs ``loop-full-*``.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 60 40
+LOOP_DETAIL
 
-   * - Figure
-     - Value
-   * - Closed loop at N = 16 locks, enters hold and holds through a 100 ps reference step (lock_typical)
-     - yes (also at fast, run loop-fast, not at slow, run loop-slow)
-   * - Reference cycles from pump enable to lock, and to hold
-     - 80, 112
-   * - Phase error at the first comparison
-     - 1068 ps
-   * - Static phase error, mean of the last 40 cycles of the 1/256 gear
-     - 11.3 ps
-   * - Code frozen in hold, against the preset
-     - 103 (-3.4 LSB)
-   * - Power at 800 MHz in hold with the 1 pF spine, analog blocks (of which outbuf)
-     - 5.89 mW (3.56 mW)
-   * - fb high time
-     - 9.8 ns
-   * - Peak phase error after the 100 ps step
-     - -141 ps
-   * - CPU time of the loop transient, kit device instances in pll
-     - 67 min, 655
-
-.. image:: plots/lock_transient_tt.png
-
-The logic's own power is not in these figures. It will come from the flow, which is not built yet. Jitter,
-spur, relock, hold stability and the supply ramp come from the loop model, which is not built yet either.
-
+The logic's own power is not in these figures; it comes from the flow, which is not built yet. Jitter and
+spur wait for the drawn ring.
