@@ -220,6 +220,17 @@ lock count (run loop2-slow). On the transistor ring and DAC alone at slow, a ste
 control current 49% above its new value for about 10 ns and advanced the ring by 1.1 cycles, while 116 to 117
 moved it by 0.01 cycles. One LSB should move the phase by only about 10 ps a cycle.
 
+A switched-off branch let its mirror drain fall to vss. When the switch closed, the branch charged that drain
+from ictl, which fell by 110 mV, and kicked the lsb line by 20 mV through the mirrors' gate-drain
+capacitance, which took 10 to 20 ns to recover. Every mirror now conducts, and a pair of equal switches steers
+its current into idac or into a dump. The dump is a copy of the ring's control diode with a standing 73 µA,
+so a drain barely moves when its current is steered; a dump sized for the full scale alone sat 175 mV from
+ictl and still gave −73 ps. Switches binary up to 128 units put their channel charge on ictl unevenly at the
+carry (−124 ps), so they are now 1 to 8 units, driven by two kit inverters with the dump side first. The
+phase kick of a one-code step is now within ±3.8 ps at every corner (runs idac-tt, idac-slow and
+idac-fast), and the DC tuning did not move (run idac-osc-tt). Settling to 1% of an LSB still takes 4 to
+15 ns, and its cause is not isolated. The dump adds about 0.13 mW.
+
 Blocks went into the loop together
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -375,15 +386,6 @@ LSB read from frequencies at different time steps
 With a time-step cap that followed the code, trap's frequency error was as large as an LSB. The cap is now
 set per band. Band 0 also reads 0.5% low at 35 steps a cycle against 65, so every tuning deck keeps 50 steps
 a cycle.
-
-DAC settling after a code step
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In a parameter deck with an intermediate DAC (local line at 1/64 to 1/192 of the unit while it was being
-changed), a code step from 0 to 128 in band 16 at tt overshot by 63% of the step and was still 10% off 28 ns
-later. The likely cause is the branch drains kicking the shared lsb gate line, which a weak diode restores
-slowly. It has not been run again on the final DAC, and the tuning decks start each code from its own
-operating point, so it is open.
 
 Bench bisection did not end
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -643,17 +645,19 @@ Icarus 13 takes neither unpacked nor packed array parameters, so the gain trim t
 localparam. In the unit bench an always_comb block that assigned reals went stale, so the plant evaluates a
 function at each use.
 
-Open misses of the first cut
-----------------------------
+Open misses
+-----------
 
-These budgets of the blocks are missed on their own benches and are not fixed yet.
+These budgets of the blocks are missed on their own benches and are not fixed yet. Each is also listed in
+``signoff/pending``.
 
-- cp: up/down mismatch is 4.1% at vp = 0.6 V at tt (3% budget), 4.9% at slow and 7.1% at fast, and the pump
-  gives 69 µA instead of 80 µA at trim 8 at the fast corner. The inactive side's steering and cascode nodes
-  still share charge into vp when that side switches on.
-- vtoi: k_p below vref is 1.4 times k_p above it, and the upper half reads 0.146 /V at slow, under the
-  0.175 /V floor of the budget.
-- bias: i_flat moves by -16% at slow and +20% at fast at each corner's own supply (±15% budget), through the
-  sheet resistance of res_high_po.
-- bbpd: τw is 83 ps at slow at the default trim, close to the 90 ps limit before mismatch.
-- divider: 213 devices against the 150 planned, which lengthens the loop run.
+- idac: the span is 9 to 15% of f against 17 to 19%, with the LSB limit kept (DAC span and LSB cannot both
+  hold). Settling to 1% of an LSB takes 4 to 15 ns.
+- ring: df/f per volt of vdd is 0.38 /V at slow and 0.54 /V at ss and −40 °C against 0.3 /V.
+- vtoi: k_p below vref is 1.38 times k_p above it at tt (0.272 and 0.196 /V at 800 MHz).
+- bias: i_flat is 18.6% high at ff, 125 °C and 1.71 V, and 73% high and 44% low with the passives against the
+  transistors (ss with low R and C, ff with high R and C), against ±15%.
+- bbpd: the random offset of each sampler is 12 to 14 ps (3σ, eight samples) against 10 ps, and the center
+  and late samplers do not regenerate near their flips at ss, −40 °C and 1.71 V.
+- relock: the frequency peaks 5 to 7% above the higher frequency against the 2% budget.
+- divider: 213 devices against the 150 planned, which lengthens the whole transistor loop.
