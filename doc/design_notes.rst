@@ -124,6 +124,18 @@ a finer gear that starts more than 12 of its steps from the switching code steps
 A limit of 16 locks all of them. The loop's own latency is one cycle and its lag two to four, where presets
 from 89.8 to 117.2 all lock, so the limit stays at 12 (``ONE_SIGN_LIMIT`` in integrator.sv).
 
+Step-up from the finest gear kept the loop out of hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the DAC repaired, the settling runs at tt and fast locked but never held: in the 1/256 gear every
+decision was early for as long as the code sat a fraction of an LSB above the lock code, the twelfth one
+stepped the gear back up to 1/64, the next reversal stepped it down again, and the 32 cycles in the finest
+gear that hold needs never came (run loop2-fast as it stood then, lock at cycle 80 and no hold in 5.5 µs).
+The finest gear moves the accumulator by 1/256 LSB a decision, so it needs up to 128 decisions to reach the
+next code threshold, and a noiseless loop gives one-sided decisions all that time. Only the 1/4, 1/16 and
+1/64 gears now step back up after 12 decisions of one sign. The strand of the slow corner still locks in the
+unit bench and the logic bench, and both still catch the first rule.
+
 Continuous loop approximation overstated the bandwidth
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

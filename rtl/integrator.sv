@@ -75,7 +75,9 @@ module integrator (
   assign reversal = have_previous && (late != previous_late);
   assign one_sign_next = (reversal || !have_previous) ? 4'd1 : one_sign + 4'd1;
   assign reversed = reversed_seen || (run && reversal);
-  assign step_up = (gear != GEAR_COARSE) && (one_sign_next == ONE_SIGN_LIMIT);
+  // the finest gear keeps its one-sided runs, because it needs up to 128 decisions to reach the
+  // next code threshold and would otherwise never stay long enough for hold
+  assign step_up = (gear != GEAR_COARSE) && (gear != GEAR_FINE) && (one_sign_next == ONE_SIGN_LIMIT);
   // 16 decisions alone do not step down, because a code that walks one way for 16 decisions
   // has not reached the lock code yet
   assign step_down = (gear < GEAR_FINE) && !step_up
