@@ -131,27 +131,27 @@ Results by corner
      - Limit
      - Source, runs
    * - Loop locks, holds and takes a 100 ps step
+     - lock at cycle 199, hold at 231, step window cut by the 5.5 µs stop
      - yes
-     - LOOP_SLOW_LOCKED
-     - LOOP_FAST_LOCKED
+     - yes
      - yes
      - settling and transistor runs, ``loop2-*``
    * - Static phase error in tracking
-     - LOOP_TT_SPE ps
-     - LOOP_SLOW_SPE
-     - LOOP_FAST_SPE
+     - −11.9 ps
+     - −7.6 ps
+     - −10.7 ps
      - ±60 ps
      - settling run, ``loop2-*``
    * - Model against transistors, 100 ps step
-     - LOOP_TT_AGREE%
-     - LOOP_SLOW_AGREE
-     - LOOP_FAST_AGREE
+     - 7.7% over the 206 ns of step window
+     - 8.2%
+     - 7.3%
      - 20%
      - model and settling run, ``loop2-*``
    * - Power at 800 MHz, 1 pF spine
-     - LOOP_TT_POWER mW
-     - LOOP_SLOW_POWER
-     - LOOP_FAST_POWER
+     - 6.23 (3.57) mW
+     - 5.57 (3.26) mW
+     - 6.91 (3.90) mW
      - 14 mW at tt
      - transistor run, ``loop2-*``
    * - Bandwidth, N = 8 / 16
@@ -167,15 +167,15 @@ Results by corner
      - 55°
      - model, ``model-*``
    * - Relock up / down
-     - 2.04 / 1.94 µs
-     - 4.72 / 50 µs
-     - 1.42 / 1.54 µs
+     - 2.72 / 1.54 µs
+     - 4.66 / 50 µs
+     - 2.14 / 1.64 µs
      - 20 µs
      - model, ``model-*``
    * - Relock peak above the higher frequency
      - 5.65%
-     - 5.06%
-     - 6.76%
+     - 5.09%
+     - 6.81%
      - 2% (budget)
      - model, ``model-*``
    * - Code changes in 10,000 cycles of hold
@@ -185,9 +185,9 @@ Results by corner
      - 0
      - model, ``model-*``
    * - 90 mV ramp, largest phase error
-     - 95 ps
-     - 1607 ps near a guard, 105 ps mid-range
-     - 84 ps
+     - 103 ps
+     - 1596 ps near a guard
+     - 99 ps
      - 150 ps
      - model, ``model-*``
 
@@ -284,7 +284,11 @@ applies ten reference edges with known offsets of both signs; it must show exact
 between fb edges and a pump charge and bb_late of the correcting sign in every cycle, and it gives the power
 and the fb high time. The whole transistor loop in one run is a make target, recorded in the runs ``loop-full-*``.
 
-LOOP_DETAIL
+The settling runs locked at cycles 199, 85 and 80 from the enabling edge at tt, slow and fast, and held
+at cycles 231, 117 and 112 (runs ``loop2-*``). At tt the gear ladder passed between the 1/16 and 1/64 gears
+for about 130 cycles before lock (design notes, Gear ladder cycling at tt), and the recorded run stopped at
+5.5 µs with only 206 ns of its step window; the settling run now stops at 7 µs. The loop bench took 1056,
+827 and 948 CPU seconds at tt, slow and fast, over the 15 CPU minutes planned at tt and fast.
 
 The logic's own power is not in these figures; it comes from the flow, which is not built yet. Jitter and
 spur wait for the drawn ring.

@@ -136,6 +136,16 @@ next code threshold, and a noiseless loop gives one-sided decisions all that tim
 1/64 gears now step back up after 12 decisions of one sign. The strand of the slow corner still locks in the
 unit bench and the logic bench, and both still catch the first rule.
 
+Gear ladder cycling at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the settling run at tt the loop passed between the 1/16 and 1/64 gears for about 130 cycles before it
+locked at cycle 199: in the 1/64 gear the code sat on 174 while the decisions stayed early, the twelfth
+stepped the gear back up, and the next reversal in the 1/16 gear stepped it down again. The 1/64 gear needs
+up to 32 decisions to reach the next code threshold, so 12 one-sided decisions there do not show a strand.
+The run stopped at 5.5 µs with only 206 ns of its step window, and the settling run's stop is now 7 µs. The
+step-up limit of the 1/64 gear is not changed yet.
+
 Continuous loop approximation overstated the bandwidth
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -30,15 +30,15 @@ Rows of the specification that are not met are listed with their reasons in `sig
 
 | Figure | tt | slow | fast | Limit | Source, runs |
 | --- | --- | --- | --- | --- | --- |
-| Loop locks, holds and takes a 100 ps step (two-run form) | yes | LOOP_SLOW_LOCKED | LOOP_FAST_LOCKED | yes | settling and transistor runs, loop2-* |
-| Static phase error in tracking | LOOP_TT_SPE ps | LOOP_SLOW_SPE | LOOP_FAST_SPE | ±60 ps | settling run, loop2-* |
-| Model against transistors after a 100 ps step | LOOP_TT_AGREE% | LOOP_SLOW_AGREE | LOOP_FAST_AGREE | 20% | model and settling run, loop2-* |
-| Power at 800 MHz with the 1 pF spine (of which outbuf) | LOOP_TT_POWER mW | LOOP_SLOW_POWER | LOOP_FAST_POWER | 14 mW at tt | transistor run, loop2-* |
+| Loop locks, holds and takes a 100 ps step (two-run form) | lock at cycle 199, hold at 231, step window cut by the 5.5 µs stop | yes | yes | yes | settling and transistor runs, loop2-* |
+| Static phase error in tracking | −11.9 ps | −7.6 ps | −10.7 ps | ±60 ps | settling run, loop2-* |
+| Model against transistors after a 100 ps step | 7.7% over the 206 ns of step window | 8.2% | 7.3% | 20% | model and settling run, loop2-* |
+| Power at 800 MHz with the 1 pF spine (of which outbuf) | 6.23 (3.57) mW | 5.57 (3.26) mW | 6.91 (3.90) mW | 14 mW at tt | transistor run, loop2-* |
 | Bandwidth at N = 8 / 16 | 3.45 / 3.42 MHz | 3.45 / 3.43 MHz | 3.34 / 3.43 MHz | 3 to 5 MHz | model, model-* |
 | Phase margin at N = 8 / 16 | 70.9 / 71.5° | 69.2 / 69.6° | 71.5 / 72.3° | at least 55° | model, model-* |
-| Relock 400 to 800 MHz / 800 to 400 MHz | 2.04 / 1.94 µs | 4.72 / 50 µs (not settled) | 1.42 / 1.54 µs | 20 µs | model, model-* |
+| Relock 400 to 800 MHz / 800 to 400 MHz | 2.72 / 1.54 µs | 4.66 / 50 µs (not settled) | 2.14 / 1.64 µs | 20 µs | model, model-* |
 | Code changes in 10,000 cycles of hold, worst of 20 seeds | 0 | 0 | 0 | 0 | model, model-* |
-| 90 mV ramp: re-engaged, largest phase error | yes, 95 ps | lost lock near a guard, 1607 ps | yes, 84 ps | yes, 150 ps | model, model-* |
+| 90 mV ramp: re-engaged, largest phase error | yes, 103 ps | lost lock near a guard, 1596 ps | yes, 99 ps | yes, 150 ps | model, model-* |
 | Pump up/down mismatch, vp 0.6 to 1.2 V | 1.92% | 2.15% | 2.68% | 3% (budget) | schematic, cp-* |
 | Window τw early / late at the default trim | 70.3 / 69.3 ps | 78.1 / 78.1 ps | 67.4 / 65.4 ps | 60 to 90 ps (budget) | schematic, bbpd-* |
 | DAC LSB (worst band) and span | 0.061%, 11.5 to 13.4% | 0.051%, 9.1 to 11.4% | 0.069%, 13.9 to 15.1% | 0.075%, 17 to 19% (budget) | schematic, osc-* |
