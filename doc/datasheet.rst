@@ -131,29 +131,29 @@ Results by corner
      - Limit
      - Source, runs
    * - Loop locks, holds and takes a 100 ps step
-     - lock at cycle 199, hold at 231, step window cut by the 5.5 µs stop
+     - yes (ci-2026-12-21)
+     - no lock in 290 cycles (ci-2026-12-21), lock at cycle 85 (loop2-slow)
+     - yes (ci-2026-12-21)
      - yes
-     - yes
-     - yes
-     - settling and transistor runs, ``loop2-*``
+     - settling and transistor runs, ci-2026-12-21 and loop2-slow
    * - Static phase error in tracking
-     - −11.9 ps
-     - −7.6 ps
-     - −10.7 ps
+     - −11.0 ps
+     - −7.6 ps (loop2-slow)
+     - −12.2 ps
      - ±60 ps
-     - settling run, ``loop2-*``
+     - settling run, ci-2026-12-21 and loop2-slow
    * - Model against transistors, 100 ps step
-     - 7.7% over the 206 ns of step window
-     - 8.2%
-     - 7.3%
+     - 12.7%
+     - 8.2% (loop2-slow)
+     - 16.0%
      - 20%
-     - model and settling run, ``loop2-*``
+     - model and settling run, ci-2026-12-21 and loop2-slow
    * - Power at 800 MHz, 1 pF spine
      - 6.23 (3.57) mW
      - 5.57 (3.26) mW
      - 6.91 (3.90) mW
      - 14 mW at tt
-     - transistor run, ``loop2-*``
+     - transistor run, ci-2026-12-21
    * - Bandwidth, N = 8 / 16
      - 3.45 / 3.42 MHz
      - 3.45 / 3.43 MHz

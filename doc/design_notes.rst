@@ -143,8 +143,11 @@ In the settling run at tt the loop passed between the 1/16 and 1/64 gears for ab
 locked at cycle 199: in the 1/64 gear the code sat on 174 while the decisions stayed early, the twelfth
 stepped the gear back up, and the next reversal in the 1/16 gear stepped it down again. The 1/64 gear needs
 up to 32 decisions to reach the next code threshold, so 12 one-sided decisions there do not show a strand.
-The run stopped at 5.5 µs with only 206 ns of its step window, and the settling run's stop is now 7 µs. The
-step-up limit of the 1/64 gear is not changed yet.
+The run stopped at 5.5 µs with only 206 ns of its step window, and the settling run's stop is now 7 µs.
+Under signoff the same corner locked at cycle 76, but the slow corner, whose tuning came out 1.4 codes lower
+than in the standalone run, passed between the 1/4, 1/16 and 1/64 gears for 290 cycles and never locked
+(run ci-2026-12-21). The step-up limit of 12 decisions suits the 1/4 gear only; the 1/16 and 1/64 gears need
+up to 8 and 32 decisions to reach the next code threshold. Not fixed.
 
 Continuous loop approximation overstated the bandwidth
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

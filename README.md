@@ -30,10 +30,10 @@ Rows of the specification that are not met are listed with their reasons in `sig
 
 | Figure | tt | slow | fast | Limit | Source, runs |
 | --- | --- | --- | --- | --- | --- |
-| Loop locks, holds and takes a 100 ps step (two-run form) | lock at cycle 199, hold at 231, step window cut by the 5.5 µs stop | yes | yes | yes | settling and transistor runs, loop2-* |
-| Static phase error in tracking | −11.9 ps | −7.6 ps | −10.7 ps | ±60 ps | settling run, loop2-* |
-| Model against transistors after a 100 ps step | 7.7% over the 206 ns of step window | 8.2% | 7.3% | 20% | model and settling run, loop2-* |
-| Power at 800 MHz with the 1 pF spine (of which outbuf) | 6.23 (3.57) mW | 5.57 (3.26) mW | 6.91 (3.90) mW | 14 mW at tt | transistor run, loop2-* |
+| Loop locks, holds and takes a 100 ps step (two-run form) | yes, lock at cycle 76 | no lock in 290 cycles (CI); lock at cycle 85 standalone (loop2-slow) | yes, lock at cycle 76 | yes | settling and transistor runs, ci-2026-12-21 |
+| Static phase error in tracking | −11.0 ps | −7.6 ps (loop2-slow) | −12.2 ps | ±60 ps | settling run, ci-2026-12-21 |
+| Model against transistors after a 100 ps step | 12.7% | 8.2% (loop2-slow) | 16.0% | 20% | model and settling run, ci-2026-12-21 |
+| Power at 800 MHz with the 1 pF spine (of which outbuf) | 6.23 (3.57) mW | 5.57 (3.26) mW | 6.91 (3.90) mW | 14 mW at tt | transistor run, ci-2026-12-21 |
 | Bandwidth at N = 8 / 16 | 3.45 / 3.42 MHz | 3.45 / 3.43 MHz | 3.34 / 3.43 MHz | 3 to 5 MHz | model, model-* |
 | Phase margin at N = 8 / 16 | 70.9 / 71.5° | 69.2 / 69.6° | 71.5 / 72.3° | at least 55° | model, model-* |
 | Relock 400 to 800 MHz / 800 to 400 MHz | 2.72 / 1.54 µs | 4.66 / 50 µs (not settled) | 2.14 / 1.64 µs | 20 µs | model, model-* |
@@ -85,7 +85,9 @@ requirements.txt (cocotb among them), and `signoff`, the sign-off command of thi
 signoff/brefab.toml` judges every row of the specification at every corner; its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list. CI (`.ci/run`) installs the Python packages, runs the tests and then signoff on
-each configuration in signoff/, and prints its wall time. CPU_AND_CI_TIMES
+each configuration in signoff/, and prints its wall time. One CI run on a clean clone took 1564 s on 8
+cores (run ci-2026-12-21), with three other simulations running beside it. The loop bench takes 900 to
+1020 CPU seconds a corner, the model bench about 210 and the logic bench about 50.
 
 ## Repository
 

@@ -9,6 +9,7 @@ the date. Failed runs are kept beside the ones that passed.
 | blocks-tt | each block's own bench at tt as first built (schematic); superseded where a newer run of that block exists |
 | loop-tt, loop-fast, loop-slow | the whole transistor loop as first built, under signoff (schematic); slow did not lock |
 | loop-full-tt, loop-full-slow, loop-full-fast | the whole transistor loop in one run (`make loop-full`): before-repairs.txt with the cells and RTL of commit c175064, which neither locked nor held, with the last cycles of the logic's log |
+| ci-2026-12-21 | the loop bench's figures at every corner and the model bench's at slow, as one run of .ci/run on a clean clone printed them, with its wall time |
 | loop2-tt, loop2-slow, loop2-fast | the two-run loop (`make loop`): settling run with the fitted oscillator and divider, ten cycles on transistors, model agreement |
 | model-tt, model-slow, model-fast | the model bench: parameters from schematic benches at the corner, then the model with the logic under cocotb |
 | logic | the logic bench around the model with typical parameters |
