@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup tables loop loop-full loop-behavioural model logic typical-params crossings bench test signoff clean
+.PHONY: setup tables layout loop loop-full loop-behavioural model logic ring ring-curves pump jitter typical-params crossings bench test signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -9,24 +9,51 @@ setup:
 tables:
 	$(PYTHON) -m brefab.tables --corner $(CORNER)
 
-# main job: the loop in its two-run form and the model bench at one corner
-loop:
-	$(PYTHON) -m brefab.bench loop --corner $(CORNER)
-	$(PYTHON) -m brefab.model_bench --corner $(CORNER)
+# the drawn ring: build/gds/ring.gds, then its extraction into build/extracted/ring.spice
+layout:
+	$(PYTHON) layout/ring.py
+	signoff extract signoff/ring.toml
 
-# the whole transistor loop, about 70 cpu minutes a corner
-loop-full:
-	$(PYTHON) -m brefab.bench loop-full --corner $(CORNER)
+# main job: the loop in its two-run form and the model bench at one corner
+loop: layout
+	$(PYTHON) -m brefab.bench loop --corner $(CORNER) --extracted
+	$(PYTHON) -m brefab.model_bench --corner $(CORNER) --extracted
+
+# the whole transistor loop with the extracted ring, about 70 cpu minutes a corner
+loop-full: layout
+	$(PYTHON) -m brefab.bench loop-full --corner $(CORNER) --extracted
 
 # the same run around the behavioural development stand-in
 loop-behavioural:
 	$(PYTHON) -m brefab.bench loop-full --corner $(CORNER) --behavioural
 
-model:
-	$(PYTHON) -m brefab.model_bench --corner $(CORNER)
+model: layout
+	$(PYTHON) -m brefab.model_bench --corner $(CORNER) --extracted
 
 logic:
 	$(PYTHON) -m brefab.logic_bench logic
+
+# ring bench on the extracted ring at one corner or crossing
+ring: layout
+	$(PYTHON) -m brefab.ring_bench ring --corner $(CORNER) --extracted
+
+# tuning curves of every band at the three corners, recorded under runs/ring-* and drawn into doc/plots
+ring-curves: layout
+	for corner in tt slow fast; do \
+	  mkdir -p runs/ring-$$corner && \
+	  $(PYTHON) -m brefab.ring_bench ring --corner $$corner --extracted --curves runs/ring-$$corner/curves.txt \
+	    > runs/ring-$$corner/figures.txt || exit 1; \
+	done
+	$(PYTHON) -m brefab.plots curves tt=runs/ring-tt/curves.txt,slow=runs/ring-slow/curves.txt,fast=runs/ring-fast/curves.txt \
+	  doc/plots/tuning_curves.png --label "extracted ring, vp at vref (runs ring-tt, ring-slow, ring-fast)"
+
+# pump spur bench at one corner
+pump: layout
+	$(PYTHON) -m brefab.pump_bench --corner $(CORNER) --extracted
+
+# jitter estimate at tt with its phase-noise plot
+jitter: layout
+	$(PYTHON) -m brefab.jitter --corner tt --extracted --plot doc/plots/phase_noise_tt.png
 
 # typical parameters of the logic bench, measured at tt
 typical-params:

@@ -92,10 +92,16 @@ def table_misses(model, params, table):
             try:
                 exact = model.lock_code(params, other["band"], divide)
             except ValueError:
-                exact = None
-            if exact is None or abs(other["code"] - exact) > 2:
+                # a band that cannot reach the target keeps the end code its lock attempt ran into
+                too_slow = float(params.curves[other["band"]](model.CODES - 1)) < divide * params.fref
+                end = model.CODES - 1 if too_slow else 0
+                if other["code"] != end:
+                    misses.append(f"N = {divide}: other band {other['band']} out of reach, code "
+                                  f"{other['code']} against its end code {end}")
+                continue
+            if abs(other["code"] - exact) > 2:
                 misses.append(f"N = {divide}: other code {other['code']} in band {other['band']} against "
-                              f"lock code {exact}")
+                              f"lock code {exact:.1f}")
     return misses
 
 
@@ -377,11 +383,8 @@ async def no_search(bench, first=16, limit=3000):
 
 # preset cases
 
-async def hold(bench, divide=16, cycles=10000):
-    """Hold from a preset: the code must not change for cycles."""
-    if await settle(bench, divide) is None:
-        return {"misses": ["hold never entered from the preset"]}
-    await clear_loss(bench)
+async def watch_hold(bench, cycles):
+    """Over cycles: changes of the applied code, cycles out of hold and the largest phase error (ps)."""
     code = bench.out["code"]
     changes = 0
     left = 0
@@ -394,6 +397,15 @@ async def hold(bench, divide=16, cycles=10000):
         if bench.out["mode"] != HOLD:
             left += 1
         worst = max(worst, abs(phase_ps(bench)))
+    return changes, left, worst
+
+
+async def hold(bench, divide=16, cycles=10000):
+    """Hold from a preset: the code must not change for cycles."""
+    if await settle(bench, divide) is None:
+        return {"misses": ["hold never entered from the preset"]}
+    await clear_loss(bench)
+    changes, left, worst = await watch_hold(bench, cycles)
     misses = []
     if changes:
         misses.append(f"code changed {changes} times in {cycles} cycles of hold")

@@ -14,10 +14,10 @@ from brefab.pins import CONTROL_PINS, PLL_PORTS
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 50e6
 DIVIDE = 16
-TSTOP_NS = 5500
+TSTOP_NS = 9000  # a cap: the run stops once the step has been followed
 TMAX_PS = 25
 SETTLING_TMAX_PS = 100
-SETTLING_STOP_NS = 7000
+SETTLING_STOP_NS = 9000
 STEP_WINDOW_NS = 1000
 START_STEP_NS = 2.5
 STEP_PS = 100

@@ -6,11 +6,12 @@ import os
 import resource
 import sys
 
-from brefab import bench, corners, harness, logic_cases, logic_loop, loop, model
+from brefab import bench, harness, jitter, logic_cases, logic_loop, loop, model
 from brefab import params as blocks
 from brefab.harness import BAND, CODE, CTRL, ENABLE, HOLD_ENABLE
 from brefab.logic_cases import HOLD, TRACK
 
+JITTER_CORNER = "tt"
 SUPPLY_SHARE = 0.05
 RAMP_V = 0.09
 RAMP_CYCLES = 500
@@ -70,15 +71,7 @@ async def hold_run(bench, band, code, divide=DIVIDE_HIGH, cycles=HOLD_CYCLES):
     bench.preset(band, code, divide, hold=True)
     if await bench.until(lambda b: b.out["mode"] == HOLD, 4000) is None:
         return {"missed": "hold never entered"}
-    applied = bench.out["code"]
-    changes = 0
-    left = 0
-    for _ in range(cycles):
-        await bench.step()
-        if bench.out["code"] != applied:
-            changes += 1
-            applied = bench.out["code"]
-        left += bench.out["mode"] != HOLD
+    changes, left, _ = await logic_cases.watch_hold(bench, cycles)
     return {"changes": changes, "cycles_out_of_hold": left}
 
 
@@ -345,10 +338,20 @@ def measured(ctx):
 
 
 def run(ctx, sources=None):
-    """(figures, notes, failures) at ctx's corner."""
+    """(figures, notes, failures) at ctx's corner; the jitter estimate at the corner that binds it."""
     params = measured(ctx)
     outcomes = simulate(params, ctx.folder / "model", ctx.vdd, sources)
-    return figures_from(params, outcomes)
+    figures, notes, failures = figures_from(params, outcomes)
+    if ctx.corner == JITTER_CORNER:
+        try:
+            trims = result_of(outcomes, "trim_table")["trims"]
+        except (BenchFailed, Missed) as error:
+            failures.append(f"jitter estimate: no trim table ({error})")
+        else:
+            jitter_figures, jitter_notes = jitter.estimate(ctx, params, trims)
+            figures.update(jitter_figures)
+            notes.extend(jitter_notes)
+    return figures, notes, failures
 
 
 def cpu_seconds():
@@ -359,10 +362,8 @@ def cpu_seconds():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
-    parser.add_argument("--out", help="run folder (default build/model/CORNER)")
-    args = parser.parse_args(argv)
-    ctx = bench.context("model", args.corner, False, args.out)
+    args = bench.add_run_options(parser).parse_args(argv)
+    ctx = bench.context("model", args.corner, False, args.out, args.extracted)
     try:
         figures, notes, failures = run(ctx)
     except (harness.HarnessError, ValueError, loop.SimulationFailed) as error:

@@ -5,13 +5,10 @@ measure(ctx) returns them as a dict in SI units. Every call simulates again.
 """
 
 import argparse
-import copy
 import json
 import math
 import re
 import resource
-import shutil
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -273,16 +270,21 @@ class RingGuess:
         return top / (1 + slope * band)
 
 
-def tune(ctx, guess):
-    """ring_hz[band][code index], each code in groups of GROUP bands swept in one transient."""
+def tune(ctx, guess, codes=RING_CODES, vdvp=0.0):
+    """ring_hz[band][code index], each code in groups of GROUP bands swept in one transient.
+
+    vdvp offsets vp from vref; k_p stays under 0.4 /V, which bounds the frequency for the guess.
+    """
+    scale = 1 + 0.4 * vdvp if vdvp < 0 else 1.0
+    tag = "" if vdvp == 0 else f"_{'m' if vdvp < 0 else 'p'}{abs(vdvp) * 1000:.0f}"
     runs, plans = [], []
-    for code in RING_CODES:
+    for code in codes:
         for first in range(0, BANDS, GROUP):
             bands = list(range(first, first + GROUP))
-            name = f"tune_c{code}_b{first}"
+            name = f"tune_c{code}_b{first}{tag}"
             segments, time = [], 0.0
             for band in bands:
-                length = SEGMENT_PERIODS / (0.97 * guess(band, code))
+                length = SEGMENT_PERIODS / (0.97 * scale * guess(band, code))
                 if band == first:
                     length += START_NS * 1e-9
                 segments.append((time, time + length))
@@ -296,15 +298,17 @@ def tune(ctx, guess):
                         points += [(start, points[-1][1]), (start + 20e-12, level)]
                 points.append((time + 1e-9, points[-1][1]))
                 pwl.append(points)
-            runs.append(band_run(name, first, code, time, tmax_for(1.05 * guess(first, code)), bands=pwl))
+            fastest = 1.05 * guess(first, code) * (1 + 0.4 * max(vdvp, 0.0))
+            runs.append(band_run(name, first, code, time, tmax_for(fastest), vdvp=vdvp, bands=pwl))
             plans.append((code, bands, name, segments))
-    run(ctx, "ring_tuning", oscillator_deck(ctx, "ring tuning, every band at codes 0, 128, 255", runs))
+    codes_text = ", ".join(str(code) for code in codes)
+    run(ctx, f"ring_tuning{tag}", oscillator_deck(ctx, f"ring tuning, every band at codes {codes_text}", runs))
 
-    table = [[None] * len(RING_CODES) for _ in range(BANDS)]
+    table = [[None] * len(codes) for _ in range(BANDS)]
     for code, bands, name, segments in plans:
         frequencies = segment_frequencies(segments, ring_edges(ctx, name))
         for band, frequency in zip(bands, frequencies):
-            table[band][RING_CODES.index(code)] = frequency
+            table[band][list(codes).index(code)] = frequency
     return table
 
 
@@ -589,12 +593,7 @@ def measure(ctx):
 
     The decks run in a params folder inside ctx's, emptied first so that no earlier output is read.
     """
-    folder = ctx.folder / "params"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    ctx = copy.copy(ctx)
-    ctx.folder = folder
+    ctx = bench.subfolder(ctx, "params")
     guess = RingGuess(estimate_ring(ctx))
     table = tune(ctx, guess)
     kp_bands, kp, supply, fast_band = gains(ctx, table)
@@ -660,11 +659,9 @@ def lines(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt", choices=sorted(bench.corners.CORNERS))
-    parser.add_argument("--out", help="run folder (default build/params/CORNER)")
     parser.add_argument("--json", help="also write the figures to this file")
-    args = parser.parse_args(argv)
-    ctx = bench.context("params", args.corner, False, args.out)
+    args = bench.add_run_options(parser).parse_args(argv)
+    ctx = bench.context("params", args.corner, False, args.out, args.extracted)
     result = measure(ctx)
     for line in lines(result):
         print(line)
@@ -676,8 +673,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SimulationFailed as error:
-        print(f"simulation failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.exit_with(main, SimulationFailed, "simulation failed")

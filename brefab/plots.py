@@ -72,17 +72,56 @@ def tuning_table(path, output, label):
     plt.close(figure)
 
 
+def read_curves(path):
+    """{band: {code: Hz}} from a curves file that the ring bench writes."""
+    table = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0] in ("#", "vp"):
+            continue
+        if len(words) != 3:
+            raise ValueError(f"{path}: garbled line {line!r}")
+        band, code, value = int(words[0]), int(words[1]), float(words[2])
+        table.setdefault(band, {})[code] = value
+    if len(table) != 32 or any(len(row) < 3 for row in table.values()):
+        raise ValueError(f"{path}: {len(table)} bands, 32 with three codes expected")
+    return table
+
+
+def tuning_curves(paths, output, label):
+    """Every band's frequency at codes 0, 128 and 255, one panel a corner."""
+    figure, axes = plt.subplots(1, len(paths), sharey=True, figsize=(3.2 * len(paths), 3.6))
+    for axis, (corner, path) in zip(np.atleast_1d(axes), paths.items()):
+        table = read_curves(path)
+        for band, row in sorted(table.items()):
+            codes = sorted(row)
+            axis.plot(codes, [row[code] / 1e6 for code in codes], color=plt.cm.viridis(band / 31), linewidth=0.8)
+        for level in (400, 800):
+            axis.axhline(level, color="grey", linewidth=0.6, linestyle="--")
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("DAC code")
+        axis.grid(alpha=0.3)
+    np.atleast_1d(axes)[0].set_ylabel("frequency (MHz), band 0 top")
+    figure.suptitle(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("kind", choices=["lock", "tuning"])
-    parser.add_argument("folder", help="run folder (lock) or recorded table (tuning)")
+    parser.add_argument("kind", choices=["lock", "tuning", "curves"])
+    parser.add_argument("folder", help="run folder (lock), recorded table (tuning) or CORNER=FILE,... (curves)")
     parser.add_argument("output")
     parser.add_argument("--label", required=True, help="title naming the run and its source")
     args = parser.parse_args(argv)
     if args.kind == "lock":
         lock_transient(args.folder, args.output, args.label)
-    else:
+    elif args.kind == "tuning":
         tuning_table(args.folder, args.output, args.label)
+    else:
+        paths = dict(item.split("=", 1) for item in args.folder.split(","))
+        tuning_curves(paths, args.output, args.label)
 
 
 if __name__ == "__main__":

@@ -199,8 +199,8 @@ code 128 runs 4.7% above 400 MHz; the ring's range is set again when it is drawn
 Block figures
 -------------
 
-Each block's own bench, schematic. Bias lines come from the bias block in the oscillator bench and from
-10 µA bench sources in the pump and detector benches.
+Each block's own bench, schematic unless the row says extracted. Bias lines come from the bias block in the
+oscillator, ring and model benches and from 10 µA bench sources in the pump and detector benches.
 
 .. list-table::
    :header-rows: 1
@@ -222,30 +222,30 @@ Each block's own bench, schematic. Bias lines come from the bias block in the os
      -
      -
    * - ring
-     - band 0 / 31 at code 128 (``osc-*``)
-     - 1180 / 325 MHz
-     - 1040 / 254 MHz
-     - 1353 / 418 MHz
+     - band 0 / 31 at code 128, extracted (``ring-*``)
+     - 951 / 296 MHz
+     - 838 / 232 MHz
+     - 1074 / 376 MHz
    * - ring
-     - df/f per volt of vdd at 800 MHz (``osc-*``)
-     - 0.11 /V
-     - 0.38 /V
-     - −0.22 /V
+     - least band overlap, largest band step, extracted (``ring-*``)
+     - 43.7%, 6.8%
+     - 20.1%, 7.6%
+     - 58.4%, 6.3%
    * - ring
-     - power at 800 MHz (``osc-*``)
-     - 1.50 mW
-     - 1.27 mW
-     - 1.72 mW
+     - df/f per volt of vdd at 800 MHz, extracted (``ring-*``)
+     - 0.17 /V
+     - 0.44 /V
+     - −0.14 /V
    * - idac
-     - worst LSB, span over bands (``osc-*``)
-     - 0.061%, 11.5 to 13.4%
-     - 0.051%, 9.1 to 11.4%
-     - 0.069%, 13.9 to 15.1%
+     - LSB at 800 MHz, extracted ring (``model-extracted-*``)
+     - 0.045%
+     - 0.033%
+     - 0.055%
    * - vtoi
-     - k_p at 800 MHz, Icp·R·k_p at trim 8 (``osc-*``)
-     - 0.234 /V, 0.322
-     - 0.189 /V, 0.297
-     - 0.290 /V, 0.331
+     - k_p at 800 MHz, Icp·R·k_p at the band's trim, extracted ring (``model-extracted-*``)
+     - 0.220 /V, 0.292
+     - 0.172 /V, 0.259
+     - 0.277 /V, 0.305
    * - cp
      - Icp at trim 8, worst mismatch over vp 0.6 to 1.2 V (``cp-*``)
      - 79.5 µA, 1.92%
@@ -292,3 +292,33 @@ for about 130 cycles before lock (design notes, Gear ladder cycling at tt), and 
 
 The logic's own power is not in these figures; it comes from the flow, which is not built yet. Jitter and
 spur wait for the drawn ring.
+
+Drawn ring
+----------
+
+The ring and its band bank are drawn by layout/ring.py (gdstk) into one cell of 55.6 × 55.3 µm
+(3,076 µm² by its bounding box): five current-starved stages of 16/8 µm inverters at l = 0.15 µm, each
+starved by nine 5 µm fingers at l = 0.5 µm from each rail, over their banks of 31 cap_mim_m3_1 units of
+1.45 µm each, switched to vss by their own nfets, and the five stage buffers. signoff/ring.toml signs it
+off on the kit's DRC decks, LVS and a capacitance-only extraction, and its bench prints band 0 at code 128
+on the extracted ring alone. The extracted ring runs at 0.67 to 0.72 of its bare schematic (runs ``ring-*``).
+
+.. image:: plots/ring_layout.png
+   :width: 60%
+
+.. image:: plots/tuning_curves.png
+   :width: 100%
+
+Jitter and spur
+---------------
+
+The jitter in hold at 800 MHz is an estimate: the impulse sensitivity function of the extracted ring from
+charge kicks, .noise of each source at its bias points, and the model's loop in hold, integrated from
+10 kHz to 25 MHz. It gives 75 ps rms at tt (run ``model-extracted-tt``), almost all of it flicker of the
+devices that set the ring's current, against the 12 ps limit; the ring's own devices give 2.5 ps, the pump,
+resistor and vref 1.3 ps. The reference spur at 800 MHz is −43.2, −45.1 and −41.0 dBc in hold with the phase
+at the window edge and −55.9, −56.9 and −54.1 dBc in tracking at tt, slow and fast (runs ``pump-*``,
+schematic ring), against −32 dBc.
+
+.. image:: plots/phase_noise_tt.png
+   :width: 80%

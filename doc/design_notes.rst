@@ -147,7 +147,15 @@ The run stopped at 5.5 µs with only 206 ns of its step window, and the settling
 Under signoff the same corner locked at cycle 76, but the slow corner, whose tuning came out 1.4 codes lower
 than in the standalone run, passed between the 1/4, 1/16 and 1/64 gears for 290 cycles and never locked
 (run ci-2026-12-21). The step-up limit of 12 decisions suits the 1/4 gear only; the 1/16 and 1/64 gears need
-up to 8 and 32 decisions to reach the next code threshold. Not fixed.
+up to 8 and 32 decisions to reach the next code threshold.
+
+A fine gear now counts its one-sided decisions from the first code change of the run, so only decisions past
+a code threshold step it back up; the finest gear follows the same rule again, since it no longer climbs
+while it walks to the next threshold. Unit cases gear_step_up and gear_step_up_dither cover the count and
+a dither at lock that never climbs; the slow-corner strand locks at cycle 144 and holds at 176. Under signoff
+the settling run at slow then locked at cycle 204 and held (run loop2-gear); the 100 cycles in the
+1/256 gear before lock are the one-sided walk to the next threshold, which the lock detector's 8 to 24 late
+decisions wait for.
 
 Continuous loop approximation overstated the bandwidth
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -599,6 +607,98 @@ At ss, −40 °C and 1.71 V, bb_late stays between 0.15 and 1.06 V 1.3 ns after 
 and with vdd close to the sum of the thresholds the latch has little gain. The state is expected to clear when
 the clock falls about 10 ns later, before the logic's next edge, but that was not simulated. At slow the
 band is about 3 to 9 ps wide. The sampler must regenerate whichever input turned off. Open.
+
+Drawn ring
+----------
+
+Extracted ring below 800 MHz at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first draw of the ring ran at 0.70 of its bare schematic at slow and tt and 0.68 at fast, so band 0 at
+code 128 reached 769 MHz at slow against 800 MHz, while band 31 at fast was 370 MHz, only 8% under 400 MHz.
+Each stage node carries about 24 fF of wiring: 10 fF to its own bottom plates, which sits in parallel with the
+bank and costs nothing in band 0, and 14 fF of bottom plates to everything else, in series with the bank in
+band 0, besides about 3 fF between each inverter's drain and source stripes and 1.9 fF of met4 down to the
+bank. A current step alone could not open the range at both ends, since band 31 at fast would rise with it.
+The starving devices went from 8 to 9 fingers and the MIM unit from 1.35 to 1.45 um, which widened the band
+ratio: band 0 at slow is now 838 MHz and band 31 at fast 376 MHz on the extracted ring (runs ring-slow and
+ring-fast).
+
+Bank wiring under the bottom plates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Band lines and vss bars run under the bottom plates put 16.8 fF on each stage's plates. The switch rows moved
+into the gaps between plates (14.4 fF), and four met4 straps across the plate gaps became one spine; band 0 at
+slow rose from 750 to 769 MHz on the first draw.
+
+Drawing slips found by DRC and LVS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each gate finger first came out as its own net, because the gate poly bar ran only from the contact to the
+first finger; the bar now spans every finger. LVS refused the ideal wire capacitors of the schematic, which
+left it once the layout existed. DRC found 0.5 um via pads on a 0.6 um met3 pitch (now 0.8 um), a met2 pad
+0.08 um from the ictl line, an n-tap row past its n-well, tap contacts 0.02 um from the tap ends (licon.7),
+an n-diffusion 15.5 um from a substrate tie (Magic's LU.2, now a tie beside each stage), met1 notches of
+0.01 um where 0.32 um pads sat on 0.3 um bars, and, in a trial re-size, the enable pfet's gate contact on the
+vdd strap. Magic writes CELL.ext in its working folder, so extractions of one cell run side by side must each
+have their own folder.
+
+Relock at slow with the extracted ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the extracted ring the model's relocks at slow stopped settling (50 µs), though they had settled in
+4.7 µs on the schematic ring. The extracted ring moves 0.44 /V with the supply at slow, 7.5% between the
+supply limits, while the DAC spans 8.3% of f and adjacent bands share only 20% of a span. With TABLE filled
+at −5% supply, band 1 could not reach 800 MHz, its lock attempt timed out at code 255 and the entry was
+dropped, so at +5% the code ran out of band 0 with no band to hop to. Calibration now keeps such a band
+with the end code its lock attempt ran into, and the logic bench checks that end code; the relocks from
+−5% then settle. From +5% they still did not: 800 MHz lies only in band 0 at −5% supply, and calibration at
++5% kept bands 1 and 2. When the code now leaves its range toward a band that calibration did not lock, the
+loop moves to that neighbour at code 128 in the 1 LSB gear, where the proportional path holds the frequency
+while the code walks (unit case neighbour_hop). Both relocks at slow then settle in 5.2 and 5.5 µs, with a
+peak 19.6% above the higher frequency from the move (run model-extracted-slow). The 90 mV ramps at slow
+still lose lock for the same narrow DAC span.
+
+Spur bench
+----------
+
+Pump charge at zero phase
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At zero phase the pump puts a net −2.2 fC a cycle into vp at tt, worth about 27 ps of down current, though its
+up and down currents differ by 0.14%. At turn-on the down steering pair breaks before it makes: dnb, one
+inverter from the pfd's state, turns the idle nmos off 20 ps before dn, two inverters, turns the output nmos
+on, and in those 20 ps the sink pulls dn_steer from 0.80 to 0.52 V and then draws that charge out of vp. The
+up pair makes before it breaks. This sets the tracking ripple (0.85 to 0.93 mV) and makes the fb-early hold
+case 5.6 to 6.5 dB worse than fb late; the hold spur at fast is −41.0 dBc against the −43 dBc budget (the
+−32 dBc limit holds). Not fixed: the down output switch must close before the idle switch opens.
+
+Reference and fb reach the pfd apart
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Through refbuf and through two inverters, ref and fb reach the pfd 45 to 54 ps apart, so a phase set at the
+sources put the hold case about 47 ps off the window edge. The spur bench now measures that skew first and
+places the phase at the pfd pins within 2 ps.
+
+Jitter estimate
+---------------
+
+Flicker of the ring's current sources sets the jitter in hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first estimate gave 84.9 ps rms at tt in hold against 12 ps, 84.8 ps of it from flicker in the devices that
+set I_ring (run jitter-tt): the beta multiplier and i_flat devices, with W·L of 2 to 16 µm², reach I_ring
+about tenfold (xbias.xmn1 64 ps, xmn2 28, xmp2 21, xmnf 19, xmsub 18, the resistor 16), then the idac floor
+(10 ps), the ring's own control mirror (13 ps) and the vtoi tails (6 ps). Hold is a type-1 loop, so frequency
+flicker from 10 kHz up to the 3.4 MHz bandwidth is held down only by the proportional gain. The bias lines
+that set I_ring need filtering far below 10 kHz and the output mirrors more gate area. Open.
+
+Ring gain read low from short current steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The estimate's df/dI first read 17% low: about 1 pF of starving gates on ictl and nbias settles with a time
+constant near 3 ns, and spans of 10 ring periods did not wait it out. The spans are now 20 periods, read over
+their last 6.
 
 Logic
 -----

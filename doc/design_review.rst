@@ -77,7 +77,9 @@ First review
      - medium
      - Budget of 0.3 to 1.1 ns from the flip-flops' own reset path.
      - PFD bench at tt and the crossings: 0.33 to 0.62 ns (runs crossings); the model's parameter bench
-       measures it at each corner. The pump spur bench is not built yet.
+       measures it at each corner. Spur bench at every corner (runs ``pump-*``): hold −43.2, −45.1 and
+       −41.0 dBc and tracking −55.9, −56.9 and −54.1 dBc at tt, slow and fast against −32 dBc; the hold budget
+       of −43 dBc is missed at fast (design notes, Pump charge at zero phase).
    * - 9
      - The bandwidth window left no room for a 3-bit gain trim.
      - medium
@@ -177,8 +179,8 @@ Review of the first closed loop
      - Slow corner: the 1/16 gear hunted 100 and 101, each step down set 100.5, the lock code lay between
        99 and 100, and more than 150 decisions in a row were early.
      - high
-     - A finer gear steps back up after 12 decisions of one sign; a step down starts from the mean of the
-       accumulator since the last step or load.
+     - A finer gear steps back up after 12 decisions of one sign counted from the first code change of the
+       run; a step down starts from the mean of the accumulator since the last step or load.
      - Unit case slow_corner_strand and logic bench case slow_strand, with the planted first rule
        (tests/faults/gear_first_rule.patch) caught by both; settling runs at every corner (runs ``loop2-*``).
    * - 15
@@ -192,8 +194,8 @@ Review of the first closed loop
      - The whole transistor loop took 67 CPU minutes a corner and could not run in CI.
      - high
      - The two-run form at every corner in CI; the whole loop as a make target.
-     - Loop bench at about 14 CPU minutes a corner (runs ``loop2-*``); CI's wall time in the README; the whole
-       loop recorded at three corners (runs ``loop-full-*``).
+     - Loop bench at 15 to 21 CPU minutes a corner (runs ``loop2-*``, ``loop2-gear``); CI's wall time in
+       the README; the whole loop recorded at three corners (runs ``loop-full-*``).
    * - 17
      - Ring supply sensitivity 0.43 /V at tt, 0.54 at slow and 0.80 at ss and −40 °C against 0.3 /V.
      - medium
@@ -209,7 +211,11 @@ Review of the first closed loop
      - The ring's range has no margin for extraction, and band 31 at code 128 is above 400 MHz at fast.
      - high
      - The ring is drawn first, the extracted-to-schematic ratio measured, and the ring re-sized from it.
-     - Not built yet (ring layout and ring bench).
+     - Ring drawn (layout/ring.py) and signed off on DRC, LVS and a C-only extraction (signoff/ring.toml);
+       the first draw ran at 0.70 of its schematic and reached 769 MHz at slow, so the starving devices went
+       from 8 to 9 fingers and the MIM unit from 1.35 to 1.45 um. Ring bench on the extracted ring (runs
+       ``ring-*``): band 0 at code 128 is 838, 951 and 1074 MHz and band 31 232, 296 and 376 MHz at slow,
+       tt and fast.
    * - 20
      - The reset trim table could not hold the bandwidth at the slow corner.
      - high
@@ -221,7 +227,9 @@ Review of the first closed loop
      - high
      - Jitter budget 7.0 ps, τw 60 to 90 ps, skew at most 8 ps, the hold row as the worst of 20 seeds.
      - Model hold row over 20 seeds with τw at 60 ps (runs ``model-*``); bbpd bench τw 65 to 78 ps and skew
-       within 2 ps at every corner (runs ``bbpd-*``).
+       within 2 ps at every corner (runs ``bbpd-*``). The jitter estimate (runs ``jitter-tt``,
+       ``model-extracted-tt``) finds 75 to 85 ps in hold from the ring's current sources against the 7 ps
+       budget, so the hold row keeps the budget's noise until they are quieter (pending).
    * - 22
      - The step-down mean averaged across a code load, 4.7% fast after a hop at slow.
      - high
@@ -245,4 +253,5 @@ Review of the first closed loop
      - medium
      - Coverage at code 128, both bracketing bands counted over 256 cycles, failure past 4%.
      - Logic bench cases unreachable_fast and unreachable_slow (5 and 9% beyond the end band) and unit case
-       calibration_unreachable. The ring rows at code 128 are not built yet.
+       calibration_unreachable. The ring bench reports coverage at code 128 on the extracted ring (runs
+       ``ring-*``).

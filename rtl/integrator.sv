@@ -40,6 +40,8 @@ module integrator (
   logic [15:0] stepped;
   logic        reversal;
   logic [3:0]  one_sign_next;
+  logic [7:0]  stepped_code;
+  logic        crossing;
   logic        step_down;
   logic        step_up;
   logic [18:0] history_sum;
@@ -73,11 +75,16 @@ module integrator (
 
   // gear changes
   assign reversal = have_previous && (late != previous_late);
-  assign one_sign_next = (reversal || !have_previous) ? 4'd1 : one_sign + 4'd1;
   assign reversed = reversed_seen || (run && reversal);
-  // the finest gear keeps its one-sided runs, because it needs up to 128 decisions to reach the
-  // next code threshold and would otherwise never stay long enough for hold
-  assign step_up = (gear != GEAR_COARSE) && (gear != GEAR_FINE) && (one_sign_next == ONE_SIGN_LIMIT);
+  // one-sided decisions are counted from the first code change of the present run: a fine gear
+  // needs up to 8, 32 or 128 decisions to reach the next code threshold, and a noiseless loop
+  // decides one way all that time, so only decisions past a threshold show that the lock code
+  // lies further on
+  assign stepped_code = (stepped[15:8] == 8'hff) ? 8'hff : stepped[15:8] + {7'd0, stepped[7]};
+  assign crossing = stepped_code != code;
+  assign one_sign_next = (reversal || !have_previous || one_sign == 4'd0) ? {3'd0, crossing}
+                         : (one_sign == 4'hf ? one_sign : one_sign + 4'd1);
+  assign step_up = (gear != GEAR_COARSE) && (one_sign_next == ONE_SIGN_LIMIT);
   // 16 decisions alone do not step down, because a code that walks one way for 16 decisions
   // has not reached the lock code yet
   assign step_down = (gear < GEAR_FINE) && !step_up

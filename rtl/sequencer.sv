@@ -74,6 +74,7 @@ module sequencer (
   localparam logic [1:0] MODE_TRACK = 2'd1;
   localparam logic [1:0] MODE_HOLD = 2'd2;
   localparam logic [1:0] MODE_CALIBRATE = 2'd3;
+  localparam logic [2:0] GEAR_COARSE = 3'd0;
   localparam logic [2:0] GEAR_QUARTER = 3'd1;
   localparam logic [7:0] CODE_LOW = 8'd16;
   localparam logic [7:0] CODE_HIGH = 8'd239;
@@ -122,6 +123,8 @@ module sequencer (
   logic [15:0] hop_value;
   logic [4:0]  hop_band;
   logic        hop;
+  logic [4:0]  neighbour_band;
+  logic        neighbour_hop;
   logic signed [9:0] drift;
   logic [7:0]  relock_code;
   logic [16:0] jump_up;
@@ -174,6 +177,13 @@ module sequencer (
   assign hop = cal_done && !skip_calibration && other_valids[present_index]
                && (on_near_band || on_other_band)
                && ((code < CODE_LOW && hop_band > band) || (code > CODE_HIGH && hop_band < band));
+
+  // when the supply has moved the ring past both locked bands, the code leaves its range toward a band
+  // that calibration did not lock: the loop moves there at code 128 and the 1 LSB gear, which the
+  // proportional path holds within its range while the code walks
+  assign neighbour_band = code > CODE_HIGH ? band - 5'd1 : band + 5'd1;
+  assign neighbour_hop = cal_done && !skip_calibration && !hop && (on_near_band || on_other_band)
+                         && ((code < CODE_LOW && band != 5'd31) || (code > CODE_HIGH && band != 5'd0));
 
   // a hold trip moves the code by the window's worth toward the flag, in half LSB
   assign jump_up = {1'b0, code, 8'h00} + {6'd0, window_jump, 7'd0};
@@ -276,6 +286,11 @@ module sequencer (
           load_value = hop_value;
           load_gear = GEAR_QUARTER;
           band_next = hop_band;
+        end else if (neighbour_hop) begin
+          load = 1'b1;
+          load_value = 16'h8000;
+          load_gear = GEAR_COARSE;
+          band_next = neighbour_band;
         end
 
       HOLD:
@@ -376,7 +391,9 @@ module sequencer (
     end else if (table_store) begin
       other_codes[cal_index] <= frozen_code;
     end else if (state == CAL_LOCK && lock_timeout && cal_other) begin
-      other_valids[cal_index] <= 1'b0;
+      // the other band cannot reach the target at this supply: its end code is kept, so that a hop
+      // still finds it once the supply moves the ring its way
+      other_codes[cal_index] <= code;
     end
   end
 

@@ -14,11 +14,13 @@ async def locks_from_preset(bench, divide=16, offset=2.0, cycles=400):
     bench.preset(band, exact + offset, divide, hold=False)
     locked = await bench.until(lambda b: b.out["locked"] == 1, cycles)
     errors = []
+    edges = 0
     for _ in range(40):
         await bench.step()
         errors.append(bench.cycle.phase_error_s)
+        edges += len(bench.cycle.fb_edges)
     return {"locked": locked, "exact": exact, "code": bench.out["code"], "band": bench.out["band"],
-            "band_chosen": band, "errors": errors, "fb_edges": len(bench.cycle.fb_edges)}
+            "band_chosen": band, "errors": errors, "fb_edges": edges}
 
 
 async def raises(bench):
@@ -113,7 +115,8 @@ def test_preset_locks_around_the_model(tmp_path, build_folder):
         assert result["band"] == result["band_chosen"]
         assert abs(result["code"] - result["exact"]) <= 1
         assert max(abs(error) for error in result["errors"]) < 100e-12
-        assert result["fb_edges"] == 1
+        # an fb edge at the reference edge may fall in either cycle, so the count is taken over 40
+        assert abs(result["fb_edges"] - 40) <= 1
 
     for name in ("raises", "unknown"):
         result, reason = outcomes[name]

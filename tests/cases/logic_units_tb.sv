@@ -282,6 +282,17 @@ module logic_units_tb;
     end
   endtask
 
+  // calibration at N = 16 with the ring plant, then tracking without hold
+  task automatic calibrate_tracking(input real top, input logic law);
+    restart();
+    band_top = top;
+    power_law = law;
+    ring_plant = 1'b1;
+    write(4'h1, 16'd16);
+    write(4'h0, 16'h0001);
+    calibrate_until(30000);
+  endtask
+
   // table entry for ratio n, word 0 the nearer band and 1 the other
   task automatic read_table(input integer n, input logic word, output logic [15:0] value);
     write(4'h7, 16'(n) | (16'(word) << 8));
@@ -340,26 +351,48 @@ module logic_units_tb;
           $sformatf("16 decisions with a reversal step down from the mean 145.875 (got %h)", unit_accumulator));
 
     begin_case("gear_step_up");
+    // from 145.875 in the 1/16 gear the tenth late decision reaches code 147, and one-sided
+    // decisions count from there
     unit_late = 1'b1;
-    cycles(11);
-    check(unit_gear == 3'd2, "11 decisions of one sign keep the 1/16 gear");
+    cycles(20);
+    check(unit_gear == 3'd2, "20 decisions of one sign, 11 past the first code change, keep the 1/16 gear");
     cycles(1);
-    check(unit_gear == 3'd1 && unit_accumulator == 16'h92a0, "the 12th steps back up to the 1/4 gear");
+    check(unit_gear == 3'd1 && unit_accumulator == 16'h9330,
+          $sformatf("the 12th past the code change steps back up to the 1/4 gear (got %h)", unit_accumulator));
     unit_load_with(16'h6400, 3'd4);
     unit_run = 1'b1;
     unit_late = 1'b0;
     cycles(40);
-    check(unit_gear == 3'd4 && unit_accumulator == 16'h63d8, "the 1/256 gear keeps 40 early decisions");
+    check(unit_gear == 3'd4 && unit_accumulator == 16'h63d8, "the 1/256 gear keeps 40 early decisions short of a threshold");
+    cycles(99);
+    check(unit_gear == 3'd4, "the 1/256 gear keeps 11 early decisions past code 99");
+    cycles(1);
+    check(unit_gear == 3'd3 && unit_accumulator == 16'h6374,
+          $sformatf("the 12th past code 99 steps the 1/256 gear up to 1/64 (got %h)", unit_accumulator));
     unit_load_with(16'h6400, 3'd3);
     unit_run = 1'b1;
-    cycles(12);
-    check(unit_gear == 3'd2 && unit_accumulator == 16'h63d0, "12 early decisions step the 1/64 gear up to 1/16");
-    cycles(12);
-    check(unit_gear == 3'd1, "one-sided decisions climb on to the 1/4 gear");
-    cycles(12);
-    check(unit_gear == 3'd0, "and to the 1 LSB gear");
+    cycles(43);
+    check(unit_gear == 3'd3, "the 1/64 gear walks 32 decisions to code 99 and 11 past it");
+    cycles(1);
+    check(unit_gear == 3'd2 && unit_accumulator == 16'h6350,
+          $sformatf("the 12th past code 99 steps the 1/64 gear up to 1/16 (got %h)", unit_accumulator));
+    cycles(25);
+    check(unit_gear == 3'd1 && unit_accumulator == 16'h61c0, "one-sided decisions climb on to the 1/4 gear");
+    cycles(13);
+    check(unit_gear == 3'd0 && unit_accumulator == 16'h5e80, "and to the 1 LSB gear");
     cycles(4);
     check(unit_gear == 3'd0 && unit_accumulator[15:8] < 8'd96, "the code walks on at 1 LSB a decision");
+
+    begin_case("gear_step_up_dither");
+    // decisions that reverse at each code change, as at lock, never step a gear up
+    unit_load_with(16'h6400, 3'd3);
+    unit_run = 1'b1;
+    unit_late = 1'b0;
+    for (cycle = 0; cycle < 200; cycle = cycle + 1) begin
+      unit_late = unit_accumulator < 16'h6380;
+      cycles(1);
+    end
+    check(unit_gear == 3'd4, $sformatf("decisions dithering about 99.5 reach the 1/256 gear (gear %0d)", unit_gear));
 
     begin_case("gear_step_after_16_with_reversal");
     unit_load_with(16'h6400, 3'd2);
@@ -915,13 +948,7 @@ module logic_units_tb;
 
     // tracking hops to the other locked band when the code leaves 16 to 239
     begin_case("band_hop");
-    restart();
-    band_top = 0.82;
-    power_law = 1'b1;
-    ring_plant = 1'b1;
-    write(4'h1, 16'd16);
-    write(4'h0, 16'h0001);
-    calibrate_until(30000);
+    calibrate_tracking(0.82, 1'b1);
     check(ready && band == 5'd0, "locked at N = 16 in band 0");
     read_table(16, 1'b0, entry);
     start_value = entry;
@@ -946,6 +973,29 @@ module logic_units_tb;
     $display("hop_step_pct = %0.3f", 100.0 * (hop_after / hop_before - 1.0));
     check(hop_after / hop_before - 1.0 < 0.0012 && hop_before / hop_after - 1.0 < 0.0012,
           $sformatf("the hop keeps the frequency (%0.3f%% step)", 100.0 * (hop_after / hop_before - 1.0)));
+
+    // locked in band 1 with band 2 as the other band; a slower ring takes the code past 239, and the
+    // loop moves to band 0, which calibration did not lock
+    begin_case("neighbour_hop");
+    calibrate_tracking(0.86, 1'b0);
+    read_table(16, 1'b1, entry);
+    check(ready && band == 5'd1 && entry[12:8] == 5'd2, $sformatf("locked at N = 16 in band %0d, other band %0d",
+                                                                  band, entry[12:8]));
+    band_top = 0.86 * 0.85;
+    count = 0;
+    while (band == 5'd1 && count < 600) begin
+      @(negedge ref_clk);
+      count = count + 1;
+    end
+    check(band == 5'd0 && code >= 8'd127 && code <= 8'd129 && dut.gear == 3'd0,
+          $sformatf("a fall of 15%% moves to band 0 at code 128 in the 1 LSB gear (band %0d code %0d gear %0d)",
+                    band, code, dut.gear));
+    count = 0;
+    while (!(locked && code > 8'd240) && count < 1500) begin
+      @(negedge ref_clk);
+      count = count + 1;
+    end
+    check(band == 5'd0 && locked, $sformatf("and locks there (band %0d code %0d)", band, code));
 
     // the frequency check in tracking declares loss of lock when fb stops
     begin_case("count_error");

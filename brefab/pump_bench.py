@@ -1,0 +1,309 @@
+"""Pump bench: the reference spur at 800 MHz from the detector, pump and filter on transistors.
+
+python3 -m brefab.pump_bench [--corner CORNER]; under signoff the corner comes from $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST and $SIGNOFF_DIR. Prints spur_hold_dbc and spur_tracking_dbc.
+"""
+
+import argparse
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from brefab import bench, measure as waves, params, raw
+from brefab.loop import SimulationFailed
+
+ROOT = Path(__file__).resolve().parent.parent
+GAIN_TRIM = ROOT / "rtl" / "gain_trim.sv"
+
+FREF = params.FREF
+DIVIDE = 16
+GRID = 1 / (DIVIDE * FREF)
+CODE = 128
+WINDOW_LARGEST = 90e-12
+START = 2e-9
+EDGE = 50e-12
+SETTLE_CYCLES = 8
+COUNT_CYCLES = 8
+SKEW_CYCLES = 2
+TMAX = 5e-12
+POINTS_PER_CYCLE = 4000
+HARMONICS = 3
+SETTLED = 0.03
+PHASE_TOLERANCE = 2e-12
+
+TYPICAL = re.compile(r"localparam\s+logic\s*\[127:0\]\s*TYPICAL\s*=\s*\{([^}]*)\}\s*;")
+ENTRY = re.compile(r"^4'd(\d+)$")
+
+
+class BenchError(SimulationFailed):
+    """A figure of the pump bench that can't be made from what the runs left."""
+
+
+# gain trim of the band
+
+def typical_trims(path=GAIN_TRIM):
+    """The pump trim of each band as the logic comes out of reset, band 0 first."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"gain trim table unreadable: {error}") from error
+    match = TYPICAL.search(text)
+    if not match:
+        raise BenchError(f"{path}: no TYPICAL table")
+    trims = []
+    for entry in match.group(1).split(","):
+        found = ENTRY.match(entry.strip())
+        if not found or int(found.group(1)) >= params.TRIMS:
+            raise BenchError(f"{path}: garbled trim entry {entry.strip()!r}")
+        trims.append(int(found.group(1)))
+    if len(trims) != params.BANDS:
+        raise BenchError(f"{path}: {len(trims)} trim entries, {params.BANDS} expected")
+    return trims
+
+
+# spur from a waveform
+
+def amplitudes(time, wave, fref, start, cycles, harmonics=HARMONICS, points=POINTS_PER_CYCLE):
+    """Amplitude of wave at fref, 2 fref, ... over a whole number of reference cycles from start.
+
+    The wave is taken linearly onto an even grid first, since the simulator's steps are not even, and a
+    straight drift is taken out.
+    """
+    try:
+        time, wave = waves.waveform(time, wave)
+    except waves.MeasureError as error:
+        raise BenchError(str(error)) from error
+    if cycles < 1 or int(cycles) != cycles:
+        raise BenchError(f"{cycles} cycles, a whole number expected")
+    stop = start + cycles / fref
+    if time[0] > start or time[-1] < stop:
+        raise BenchError(f"wave covers {time[0]:g} to {time[-1]:g} s, {start:g} to {stop:g} s needed")
+    count = int(cycles) * points
+    grid = start + np.arange(count) / (points * fref)
+    even = np.interp(grid, time, wave)
+
+    # a drift still left in vp would leak into every bin; the mean of each whole cycle holds no periodic part
+    if cycles >= 2:
+        means = even.reshape(int(cycles), points).mean(axis=1)
+        centers = grid.reshape(int(cycles), points).mean(axis=1)
+        slope = np.polyfit(centers, means, 1)[0]
+        even = even - slope * (grid - grid.mean())
+    spectrum = np.fft.rfft(even) / count
+    return [float(2 * abs(spectrum[int(cycles) * harmonic])) for harmonic in range(1, harmonics + 1)]
+
+
+def sideband_dbc(kvco, amplitude, offset):
+    """Narrow-band FM: each sideband of a tone of amplitude A at offset is Kvco A/(2 offset) of the carrier."""
+    if not (kvco > 0 and amplitude > 0 and offset > 0):
+        raise BenchError(f"sideband of gain {kvco:g} Hz/V, amplitude {amplitude:g} V at {offset:g} Hz")
+    return 20 * math.log10(kvco * amplitude / (2 * offset))
+
+
+def spur(kvco, time, wave, fref, start, cycles, harmonics=HARMONICS):
+    """(dBc of the worse sideband, its harmonic, amplitudes) over the first harmonics of fref.
+
+    The two halves of the window must give the same fundamental within SETTLED, else vp has not settled.
+    """
+    found = amplitudes(time, wave, fref, start, cycles, harmonics)
+    if cycles >= 2:
+        half = cycles // 2
+        first = amplitudes(time, wave, fref, start, half, 1)[0]
+        second = amplitudes(time, wave, fref, start + half / fref, half, 1)[0]
+        if abs(first - second) > SETTLED * max(first, second):
+            raise BenchError(f"vp not settled: {1e3 * first:.3f} mV then {1e3 * second:.3f} mV at fref")
+    levels = [sideband_dbc(kvco, amplitude, harmonic * fref) for harmonic, amplitude in enumerate(found, 1)]
+    worst = max(range(len(levels)), key=lambda index: levels[index])
+    return levels[worst], worst + 1, found
+
+
+# oscillator gain at 800 MHz
+
+def oscillator_gain(ctx):
+    """The band nearest N fref at code 128, its k_p (1/V) and k_p N fref (Hz/V), from the ring in ctx's netlist."""
+    ctx = bench.subfolder(ctx, "ring")
+    guess = params.RingGuess(params.estimate_ring(ctx))
+    table = params.tune(ctx, guess)
+    kp_bands, kp, _, band = params.gains(ctx, table)
+    if band not in kp_bands:
+        raise BenchError(f"no k_p measured in band {band}")
+    gain = kp[kp_bands.index(band)]
+    if not gain > 0:
+        raise BenchError(f"k_p of band {band} is {gain:g} /V")
+    column = params.RING_CODES.index(CODE)
+    return dict(band=band, band_hz=table[band][column], kp_per_v=gain, kvco_hz_per_v=gain * DIVIDE * FREF)
+
+
+# detector, pump and filter at 800 MHz timing
+
+PUMP = """\
+vdd vdd 0 {vdd}
+xbias vdd ngm nflat pflat ncas pcas vref vdd 0 bias
+
+* ref through refbuf; fb through two kit inverters, its edges on the ring's grid
+vref_src ref_src 0 pulse(0 {vdd} {start:.6g} {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})
+rref_src ref_src ref_in 50
+xrefbuf ref_in ref vdd 0 refbuf
+vfb_src fb_src 0 pulse(0 {vdd} {fb_start:.6g} {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})
+rfb_src fb_src fb_drive 50
+xfb_mid fb_drive 0 0 vdd vdd fb_mid sky130_fd_sc_hd__inv_2
+xfb_out fb_mid 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
+* bbpd samplers and route
+cbbpd_ref ref 0 30f
+cbbpd_fb fb 0 30f
+
+* detector, pump at the band's trim, filter to vref
+xpfd ref fb up upb dn dnb vdd 0 pfd
+{trim}
+xcp up upb dn dnb trim0 trim1 trim2 trim3 vdd vp nflat pflat vdd 0 cp
+xlpf vp vref vdd 0 lpf
+
+* vtoi loads vp; idac at code 128 and the held ring load ictl as in the pll
+xvtoi vp vref ictl ngm vdd 0 vtoi
+{code}
+xidac code0 code1 code2 code3 code4 code5 code6 code7 ictl nflat vdd 0 idac
+{band}
+xring ictl band0 band1 band2 band3 band4 0 osc vdd 0 ring
+"""
+
+SAVED = ("vp", "vref", "ref", "fb")
+
+
+def _levels(name, value, width, vdd):
+    return "\n".join(f"v{name}{index} {name}{index} 0 {vdd * ((value >> index) & 1):g}" for index in range(width))
+
+
+def pump_deck(ctx, title, offset, trim, band, cycles, raw_name):
+    """fb offset from ref at the sources by offset; runs cycles reference periods after START."""
+    period = 1 / FREF
+    text = PUMP.format(
+        vdd=ctx.vdd, start=START, fb_start=START + offset, edge=EDGE, width=DIVIDE / 2 * GRID - EDGE,
+        period=period, trim=_levels("trim", trim, 4, ctx.vdd), code=_levels("code", CODE, 8, ctx.vdd),
+        band=_levels("band", band, 5, ctx.vdd))
+    stop = START + cycles * period + 2 * EDGE
+    vectors = " ".join(f"v({node})" for node in SAVED)
+    includes = "\n".join(f".include {path}" for path in ctx.includes())
+    lines = [title, includes, text, ".control", "set num_threads=1", f"save {vectors}",
+             f"tran {TMAX:.4g} {stop:.6g} 0 {TMAX:.4g}", f"write {raw_name}.raw {vectors}",
+             f"echo {params.DONE}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(ctx, name, text):
+    """Run a deck and read its record; a record left from an earlier run is removed first."""
+    (ctx.folder / f"{name}.raw").unlink(missing_ok=True)
+    params.run(ctx, name, text)
+    return read_run(ctx, name)
+
+
+def read_run(ctx, name):
+    try:
+        plot = raw.read_last(ctx.folder / f"{name}.raw")
+        return {"time": np.asarray(plot["time"], dtype=float),
+                **{node: np.asarray(plot[f"v({node})"], dtype=float) for node in SAVED}}
+    except (raw.RawFileError, KeyError) as error:
+        raise BenchError(f"{name}: {error}") from error
+
+
+def pin_offset(run, vdd, after):
+    """Mean fb less ref rising edge at the pfd's pins, edges after the given time."""
+    try:
+        ref = waves.edges(run["time"], run["ref"], vdd / 2, hysteresis=0.1 * vdd)
+        fb = waves.edges(run["time"], run["fb"], vdd / 2, hysteresis=0.1 * vdd)
+    except waves.MeasureError as error:
+        raise BenchError(str(error)) from error
+    ref, fb = ref[ref > after], fb[fb > after - 1 / (2 * FREF)]
+    if ref.size == 0 or fb.size < ref.size:
+        raise BenchError(f"{ref.size} ref and {fb.size} fb edges after {after:g} s")
+    offsets = np.array([fb[np.argmin(abs(fb - edge))] - edge for edge in ref])
+    return float(offsets.mean())
+
+
+def pump_case(ctx, name, offset, trim, band, kvco):
+    """Spur of one case, with fb offset from ref by offset at the pfd's pins."""
+    cycles = SETTLE_CYCLES + COUNT_CYCLES
+    run_name = f"pump_{name}"
+    run = simulate(ctx, run_name, pump_deck(ctx, f"pump spur, {name}", offset, trim, band, cycles, run_name))
+    start = START + SETTLE_CYCLES / FREF - GRID
+    pins = pin_offset(run, ctx.vdd, start)
+    level, harmonic, found = spur(kvco, run["time"], run["vp"] - run["vref"], FREF, start, COUNT_CYCLES)
+    vp_only = amplitudes(run["time"], run["vp"], FREF, start, COUNT_CYCLES, 1)[0]
+    mean = waves.average(run["time"], run["vp"] - run["vref"], start, start + COUNT_CYCLES / FREF)
+    return dict(dbc=level, harmonic=harmonic, ripple_v=found[0], ripple_harmonics_v=found, vp_ripple_v=vp_only,
+                pins_s=pins, vp_offset_v=float(mean))
+
+
+def skew(ctx, trim, band):
+    """fb less ref at the pfd's pins when the sources' edges coincide."""
+    name = "pump_skew"
+    run = simulate(ctx, name, pump_deck(ctx, "pump, skew of the ref and fb paths", 0.0, trim, band, SKEW_CYCLES, name))
+    return pin_offset(run, ctx.vdd, START + (SKEW_CYCLES - 1) / FREF - GRID)
+
+
+def measure(ctx, window=None):
+    """Every figure of the bench at ctx's corner.
+
+    The hold cases sit at the window's edges either side of the detector's center, the window being the
+    larger of the measured one and the largest the architecture allows; tracking sits at the center,
+    where the integral path holds the phase.
+    """
+    gain = oscillator_gain(ctx)
+    trim = typical_trims()[gain["band"]]
+    if window is None:
+        window = params.samplers(bench.subfolder(ctx, "samplers"))
+    center = -window["offset_s"]
+    early = max(WINDOW_LARGEST, window["tau_early_s"])
+    late = max(WINDOW_LARGEST, window["tau_late_s"])
+
+    paths = skew(ctx, trim, gain["band"])
+    cases = {"hold_early": center - early, "hold_late": center + late, "tracking": center}
+    results = {}
+    for name, target in cases.items():
+        result = pump_case(ctx, name, target - paths, trim, gain["band"], gain["kvco_hz_per_v"])
+        if abs(result["pins_s"] - target) > PHASE_TOLERANCE:
+            raise BenchError(f"{name}: fb at {1e12 * result['pins_s']:.1f} ps from ref at the pins, "
+                             f"{1e12 * target:.1f} ps set")
+        results[name] = result
+
+    hold = max(("hold_early", "hold_late"), key=lambda name: results[name]["dbc"])
+    figures = {
+        "spur_hold_dbc": results[hold]["dbc"],
+        "spur_tracking_dbc": results["tracking"]["dbc"],
+        "spur_hold_harmonic": results[hold]["harmonic"],
+        "spur_tracking_harmonic": results["tracking"]["harmonic"],
+        "band": gain["band"],
+        "band_mhz": gain["band_hz"] / 1e6,
+        "trim": trim,
+        "kp_per_v": gain["kp_per_v"],
+        "kvco_hz_per_v": gain["kvco_hz_per_v"],
+        "hold_window_ps": 1e12 * (early if hold == "hold_early" else late),
+        "window_early_ps": 1e12 * window["tau_early_s"],
+        "window_late_ps": 1e12 * window["tau_late_s"],
+        "center_ps": 1e12 * center,
+        "path_skew_ps": 1e12 * paths,
+    }
+    for name, result in results.items():
+        figures[f"{name}_phase_ps"] = 1e12 * result["pins_s"]
+        for harmonic, amplitude in enumerate(result["ripple_harmonics_v"], 1):
+            figures[f"{name}_ripple_h{harmonic}_mv"] = 1e3 * amplitude
+        figures[f"{name}_vp_ripple_mv"] = 1e3 * result["vp_ripple_v"]
+        figures[f"{name}_vp_offset_mv"] = 1e3 * result["vp_offset_v"]
+        figures[f"{name}_dbc"] = result["dbc"]
+    notes = [f"spur_hold is the fb-{hold.split('_')[1]} case, sideband at {results[hold]['harmonic']} fref",
+             f"spur_tracking is the sideband at {results['tracking']['harmonic']} fref",
+             "ripple is that of vp less vref, which vtoi turns into ring current"]
+    return figures, notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    args = bench.add_run_options(parser).parse_args(argv)
+    ctx = bench.context("pump", args.corner, False, args.out, args.extracted)
+    figures, notes = measure(ctx)
+    bench.print_figures(figures, notes)
+    return 0
+
+
+if __name__ == "__main__":
+    bench.exit_with(main, (SimulationFailed, waves.MeasureError, raw.RawFileError), "simulation failed")

@@ -8,7 +8,12 @@ the date. Failed runs are kept beside the ones that passed.
 | --- | --- |
 | blocks-tt | each block's own bench at tt as first built (schematic); superseded where a newer run of that block exists |
 | loop-tt, loop-fast, loop-slow | the whole transistor loop as first built, under signoff (schematic); slow did not lock |
-| loop-full-tt, loop-full-slow, loop-full-fast | the whole transistor loop in one run (`make loop-full`): before-repairs.txt with the cells and RTL of commit c175064, which neither locked nor held, with the last cycles of the logic's log |
+| loop-full-tt, loop-full-slow, loop-full-fast | the whole transistor loop in one run (`make loop-full`): before-repairs.txt with the cells and RTL of commit c175064, which neither locked nor held, with the last cycles of the logic's log; gear-rule.txt with the schematic cells of commit 6d01ded and the integrator of today, stopped at the 5.5 µs cap of then; extracted.txt with the extracted ring |
+| loop2-gear | the two-run loop at the three corners once the integrator counted one-sided decisions from the first code change (the first line names the cells of each run) |
+| ring-tt, ring-slow, ring-fast, ring-ss_cold, ring-ff_hot | the ring bench on the extracted ring at the corners and the two crossings: coverage at code 128, overlap, band step, supply gain, k_p, the divider at 1.15 times the top frequency, and every band's tuning (curves.txt) |
+| model-extracted-tt, model-extracted-slow, model-extracted-fast | the model bench with parameters from the extracted ring and the blocks of commit 6d01ded; tt also holds the jitter estimate |
+| pump-tt, pump-slow, pump-fast | the spur bench: pfd, cp and lpf at 800 MHz timing with the ring's gain (schematic); pump-tt also holds the zero-phase residual diagnostic |
+| jitter-tt | the jitter estimate at tt on the schematic ring: impulse sensitivity, .noise by source, phase noise in hold through the loop |
 | ci-2026-12-21 | the loop bench's figures at every corner and the model bench's at slow, as one run of .ci/run on a clean clone printed them, with its wall time |
 | loop2-tt, loop2-slow, loop2-fast | the two-run loop (`make loop`): settling run with the fitted oscillator and divider, ten cycles on transistors, model agreement |
 | model-tt, model-slow, model-fast | the model bench: parameters from schematic benches at the corner, then the model with the logic under cocotb |
