@@ -65,8 +65,15 @@ def metered(ring, keep_all=True):
                     words[1] = source
                 else:
                     continue
-        elif not keep_all and not (words[0].lower().startswith("c") and len(words) >= 4 and words[1] in control):
-            continue
+        elif not keep_all:
+            capacitor = words[0].lower().startswith("c") and len(words) >= 4
+            if not (capacitor and (words[1] in control or words[2] in control)):
+                continue
+            # an extracted coupling to a stage node loads the control net; the stage node is gone, so
+            # its side goes to vss
+            for position in (1, 2):
+                if words[position] not in control and words[position] not in ring.ports:
+                    words[position] = "vss"
         lines.append(" ".join(words))
     return lines, bool(others)
 

@@ -659,6 +659,15 @@ while the code walks (unit case neighbour_hop). Both relocks at slow then settle
 peak 19.6% above the higher frequency from the move (run model-extracted-slow). The 90 mV ramps at slow
 still lose lock for the same narrow DAC span.
 
+Stage nodes left floating in the settling run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling run keeps of the ring only its control input: the diodes, the gate loads of the starving
+devices and the wire capacitors on the control nets. On the extracted ring some of those capacitors couple
+ictl and nbias to a stage node (0.4 fF from ictl to s5), which then hung on capacitors alone, and ngspice
+reported a singular matrix at s5 on every step; the bench takes that as a failed run. The stage side of such
+a capacitor now goes to vss, which keeps the load on the control net (test_extracted_coupling_to_a_stage_node_ends_on_vss).
+
 Spur bench
 ----------
 
@@ -690,8 +699,22 @@ The first estimate gave 84.9 ps rms at tt in hold against 12 ps, 84.8 ps of it f
 set I_ring (run jitter-tt): the beta multiplier and i_flat devices, with W·L of 2 to 16 µm², reach I_ring
 about tenfold (xbias.xmn1 64 ps, xmn2 28, xmp2 21, xmnf 19, xmsub 18, the resistor 16), then the idac floor
 (10 ps), the ring's own control mirror (13 ps) and the vtoi tails (6 ps). Hold is a type-1 loop, so frequency
-flicker from 10 kHz up to the 3.4 MHz bandwidth is held down only by the proportional gain. The bias lines
-that set I_ring need filtering far below 10 kHz and the output mirrors more gate area. Open.
+flicker from 10 kHz up to the 3.4 MHz bandwidth is held down only by the proportional gain. On the extracted
+ring the estimate is 75 ps (run model-extracted-tt). Open; the attempts are in the next entry.
+
+Flicker filters held the supply compensation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Holding ngm and nflat on 2 pF through lvt pmos devices at zero vsg (about 2.5 GΩ, a pole of some 30 Hz),
+with switches across them that en keeps closed for 0.6 to 1 µs, took the bias core's share of the jitter
+estimate from 82.7 to 0.5 ps, and with l=3 vtoi tails the total from 84.9 to 18.3 ps (runs noise-attempt1
+to 3). On the way, a standard pfet switch passed only 2 µA at its vsg, a switch without a dummy left 1 to
+2 mV on the held line, and an opening before the end of a 1 µs supply ramp held a part-ramped value. The
+filters also hold the bias's supply compensation, which subtracts a supply share from i_flat: after a
+50 mV supply step the ring moved 0.455 /V against 0.137 /V unheld, while the dc figure that the model reads
+barely moved. That breaks the ring's supply budget for every supply change faster than the filter, so the
+filters were not kept. A supply share added after the filter, and a longer nflat unit across bias, idac,
+cp and bbpd for the idac floor's 11 ps, are what remain to try.
 
 Ring gain read low from short current steps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -274,6 +274,14 @@ def test_ring_input_keeps_the_control_devices():
     assert "xmpi1" not in text
 
 
+def test_extracted_coupling_to_a_stage_node_ends_on_vss():
+    extracted = RING.replace("cw_ictl ictl vss 5f", "cw_ictl ictl vss 5f\ncw1 ictl s5 0.4f\ncw2 s1 nbias 0.2f\ncw3 s1 s2 1f")
+    lines, _ = settling.metered(netlist.subcircuit(extracted, "ring"), keep_all=False)
+    assert "cw1 ictl vss 0.4f" in lines
+    assert "cw2 vss nbias 0.2f" in lines
+    assert not any(line.startswith("cw3") for line in lines)
+
+
 def test_metered_ring_keeps_every_device():
     text = settling.metered_ring(netlist.subcircuit(RING, "ring"))
     assert text.startswith(".subckt ring_metered ictl band0 en osc vdd vss")

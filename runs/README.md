@@ -13,6 +13,7 @@ the date. Failed runs are kept beside the ones that passed.
 | ring-tt, ring-slow, ring-fast, ring-ss_cold, ring-ff_hot | the ring bench on the extracted ring at the corners and the two crossings: coverage at code 128, overlap, band step, supply gain, k_p, the divider at 1.15 times the top frequency, and every band's tuning (curves.txt) |
 | model-extracted-tt, model-extracted-slow, model-extracted-fast | the model bench with parameters from the extracted ring and the blocks of commit 6d01ded; tt also holds the jitter estimate |
 | pump-tt, pump-slow, pump-fast | the spur bench: pfd, cp and lpf at 800 MHz timing with the ring's gain (schematic); pump-tt also holds the zero-phase residual diagnostic |
+| noise-attempt1 to noise-attempt3 | recorded attempts at the jitter of the ring's current sources: the jitter estimate after each change to bias and vtoi (schematic); attempt 3 holds the attempted design and why it was not kept |
 | jitter-tt | the jitter estimate at tt on the schematic ring: impulse sensitivity, .noise by source, phase noise in hold through the loop |
 | ci-2026-12-21 | the loop bench's figures at every corner and the model bench's at slow, as one run of .ci/run on a clean clone printed them, with its wall time |
 | loop2-tt, loop2-slow, loop2-fast | the two-run loop (`make loop`): settling run with the fitted oscillator and divider, ten cycles on transistors, model agreement |
