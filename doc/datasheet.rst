@@ -284,14 +284,14 @@ applies ten reference edges with known offsets of both signs; it must show exact
 between fb edges and a pump charge and bb_late of the correcting sign in every cycle, and it gives the power
 and the fb high time. The whole transistor loop in one run is a make target, recorded in the runs ``loop-full-*``.
 
-The settling runs locked at cycles 199, 85 and 80 from the enabling edge at tt, slow and fast, and held
-at cycles 231, 117 and 112 (runs ``loop2-*``). At tt the gear ladder passed between the 1/16 and 1/64 gears
-for about 130 cycles before lock (design notes, Gear ladder cycling at tt), and the recorded run stopped at
-5.5 µs with only 206 ns of its step window; the settling run now stops at 7 µs. The loop bench took 1056,
-827 and 948 CPU seconds at tt, slow and fast, over the 15 CPU minutes planned at tt and fast.
+With the drawn ring in every bench, the whole transistor loop at tt locked at cycle 87 and held at cycle
+119 of its run, with a static phase error of −26.8 ps, 6.34 mW and a model agreement of 10.6% after the
+100 ps step (run ``loop-full-tt``, extracted.txt; 83 CPU minutes). The settling runs of CI's loop bench
+are in the results above. In a noiseless loop the 1/256 gear walks one way for up to 128 decisions to the
+next code threshold, and the lock detector's 8 to 24 late decisions in 32 cycles wait for that walk, which
+takes most of the settling run's CPU time (design notes, Gear ladder cycling at tt).
 
-The logic's own power is not in these figures; it comes from the flow, which is not built yet. Jitter and
-spur wait for the drawn ring.
+The logic's own power is not in these figures; it comes from the flow, which is not built yet.
 
 Drawn ring
 ----------

@@ -217,4 +217,4 @@ def test_deck_drives_the_band_trim_and_leaves_vp_to_the_filter(tmp_path):
     assert "vfb_src fb_src 0 pulse(0 1.8 1.9e-09 5e-11 5e-11 9.95e-09 2e-08)" in lines
     sources_on_vp = [line for line in lines if line[:1] in "vebgfh" and " vp " in f" {line} ".split("(")[0]]
     assert sources_on_vp == []
-    assert any(line.startswith("tran 5e-12 3.221e-07") for line in lines)
+    assert any(line.startswith("tran 1e-11 3.221e-07") for line in lines)

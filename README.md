@@ -79,13 +79,12 @@ loop around the behavioural stand-in in dev/, a development aid that is never pa
 
 The project needs ngspice 45 with XSPICE and d_cosim for Icarus (ivlng), Icarus Verilog 13, Yosys
 with read_slang, the SKY130A kit under `$PDK_ROOT`, Python 3.11 with the packages of
-requirements.txt (cocotb among them), and `signoff`, the sign-off command of this machine. `signoff run
+requirements.txt (cocotb and gdstk among them), and `signoff`, the sign-off command of this machine. `signoff run
 signoff/brefab.toml` judges every row of the specification at every corner; its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
-on the pending list. CI (`.ci/run`) installs the Python packages, runs the tests and then signoff on
-each configuration in signoff/, and prints its wall time. The last CI run on a clean clone (commit c15682e) ended
-SIGNOFF OPEN with both planted faults caught and took 1339 s on 8 cores (run ci-2026-12-21). The loop bench takes 900 to
-1020 CPU seconds a corner, the model bench about 210 and the logic bench about 50.
+on the pending list. `signoff run signoff/ring.toml` signs off the drawn ring on DRC, LVS and extraction.
+CI (`.ci/run`) installs the Python packages, runs the tests, draws the ring, then runs signoff on each
+configuration in signoff/, and prints its wall time. CI_SENTENCE
 
 ## Repository
 
