@@ -120,6 +120,10 @@ reference. A calibration failure (cal_fail in STATUS) leaves the pump, the outpu
 Results by corner
 -----------------
 
+Every figure comes from CI's run of signoff/brefab.toml on a clean clone (run ci-2026-12-21b): extracted (the
+ring from its layout, the other blocks schematic), settling and transistor runs of the two-run loop, and the
+model with its parameters measured at the corner and the logic's RTL under cocotb.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 14 14 14 12 16
@@ -130,71 +134,108 @@ Results by corner
      - fast
      - Limit
      - Source, runs
-   * - Loop locks, holds and takes a 100 ps step
-     - yes (ci-2026-12-21)
-     - no lock in 290 cycles (ci-2026-12-21), lock at cycle 85 (loop2-slow)
-     - yes (ci-2026-12-21)
+   * - Loop locks, holds and takes a 100 ps step (two-run form)
+     - yes, lock at cycle 147
+     - yes, lock at cycle 176
+     - yes, lock at cycle 73
      - yes
-     - settling and transistor runs, ci-2026-12-21 and loop2-slow
+     - settling and transistor runs, ci-2026-12-21b
    * - Static phase error in tracking
-     - −11.0 ps
-     - −7.6 ps (loop2-slow)
-     - −12.2 ps
+     - −15.5 ps
+     - −10.6 ps
+     - −11.4 ps
      - ±60 ps
-     - settling run, ci-2026-12-21 and loop2-slow
-   * - Model against transistors, 100 ps step
-     - 12.7%
-     - 8.2% (loop2-slow)
-     - 16.0%
+     - settling run, ci-2026-12-21b
+   * - Model against transistors after a 100 ps step
+     - 5.8%
+     - 11.1%
+     - 6.8%
      - 20%
-     - model and settling run, ci-2026-12-21 and loop2-slow
-   * - Power at 800 MHz, 1 pF spine
-     - 6.23 (3.57) mW
-     - 5.57 (3.26) mW
-     - 6.91 (3.90) mW
+     - model and settling run, ci-2026-12-21b
+   * - Power at 800 MHz with the 1 pF spine (of which outbuf)
+     - 6.35 (3.57) mW
+     - 5.70 (3.26) mW
+     - 7.07 (3.90) mW
      - 14 mW at tt
-     - transistor run, ci-2026-12-21
-   * - Bandwidth, N = 8 / 16
-     - 3.45 / 3.42 MHz
-     - 3.45 / 3.43 MHz
-     - 3.34 / 3.43 MHz
+     - transistor run, ci-2026-12-21b
+   * - Ring band 31 / band 0 at code 128
+     - 295 / 948 MHz
+     - 231 / 836 MHz
+     - 374 / 1068 MHz
+     - ≤ 400 / ≥ 800 MHz
+     - extracted, ci-2026-12-21b
+   * - Least band overlap, largest band step
+     - 44.0%, 6.8%
+     - 21.0%, 7.6%
+     - 58.8%, 6.3%
+     - ≥ 10%; step 7.7% (budget)
+     - extracted, ci-2026-12-21b
+   * - Bandwidth at N = 8 / 16
+     - 3.30 / 3.35 MHz
+     - 3.36 / 3.18 MHz
+     - 3.24 / 3.24 MHz
      - 3 to 5 MHz
-     - model, ``model-*``
-   * - Phase margin, N = 8 / 16
-     - 70.9 / 71.5°
-     - 69.2 / 69.6°
-     - 71.5 / 72.3°
-     - 55°
-     - model, ``model-*``
-   * - Relock up / down
-     - 2.72 / 1.54 µs
-     - 4.66 / 50 µs
-     - 2.14 / 1.64 µs
+     - model, ci-2026-12-21b
+   * - Phase margin at N = 8 / 16
+     - 71.2 / 71.8°
+     - 69.6 / 71.1°
+     - 72.2 / 72.5°
+     - at least 55°
+     - model, ci-2026-12-21b
+   * - Relock 400 to 800 MHz / 800 to 400 MHz
+     - 1.56 / 2.06 µs
+     - 5.08 / 5.80 µs
+     - 2.18 / 1.74 µs
      - 20 µs
-     - model, ``model-*``
-   * - Relock peak above the higher frequency
-     - 5.65%
-     - 5.09%
-     - 6.81%
-     - 2% (budget)
-     - model, ``model-*``
-   * - Code changes in 10,000 cycles of hold
+     - model, ci-2026-12-21b
+   * - Code changes in 10,000 cycles of hold, worst of 20 seeds
      - 0
      - 0
      - 0
      - 0
-     - model, ``model-*``
-   * - 90 mV ramp, largest phase error
-     - 103 ps
-     - 1596 ps near a guard
-     - 99 ps
-     - 150 ps
-     - model, ``model-*``
+     - model, ci-2026-12-21b
+   * - 90 mV ramp: re-engaged, largest phase error
+     - yes, 98 ps
+     - lost lock, 1994 ps
+     - yes, 106 ps
+     - yes, 150 ps
+     - model, ci-2026-12-21b
+   * - Jitter in hold, 10 kHz to 25 MHz (an estimate)
+     - 75 ps
+     -
+     -
+     - 12 ps at tt
+     - model, ci-2026-12-21b
+   * - Reference spur in hold / tracking
+     - −43.3 / −56.3 dBc
+     - −45.8 / −57.6 dBc
+     - −41.2 / −53.5 dBc
+     - −32 dBc
+     - pump, detector and filter on transistors, ci-2026-12-21b
+   * - Ring df/f per volt of vdd at 800 MHz
+     - 0.18 /V
+     - 0.43 /V
+     - −0.14 /V
+     - 0.3 /V (budget)
+     - extracted, ci-2026-12-21b
+   * - DAC LSB at 800 MHz; Icp·R·k_p
+     - 0.045%, 0.292
+     - 0.033%, 0.259
+     - 0.055%, 0.306
+     - 0.075% (budget)
+     - model, ci-2026-12-21b
+   * - Logic bench around the model: cases, failures
+     - 17, 0
+     -
+     -
+     - 8 cases, 0
+     - model and RTL, ci-2026-12-21b
 
-Relock at slow from 800 to 400 MHz did not settle within 50 µs and the ramps with the code near a guard
-lost lock, because the DAC spans only 10.7% of f there against a band step of 7.6% (design notes, DAC span
-and LSB cannot both hold). At fast, calibration with the supply 5% low refuses N = 8, because band 31 at
-code 128 runs 4.7% above 400 MHz; the ring's range is set again when it is drawn.
+At slow the extracted ring moves 0.43 /V with the supply and the DAC spans 8.3% of f, so the 90 mV ramps that
+take the code toward an end of its range lose lock there; relocks at slow move to a band that calibration did
+not lock when the supply has moved the ring past both locked bands (design notes, Relock at slow with the
+extracted ring). The jitter is an estimate, far over its limit from the flicker of the devices that set the
+ring's current (design notes, Jitter estimate).
 
 Block figures
 -------------
@@ -286,7 +327,10 @@ and the fb high time. The whole transistor loop in one run is a make target, rec
 
 With the drawn ring in every bench, the whole transistor loop at tt locked at cycle 87 and held at cycle
 119 of its run, with a static phase error of −26.8 ps, 6.34 mW and a model agreement of 10.6% after the
-100 ps step (run ``loop-full-tt``, extracted.txt; 83 CPU minutes). The settling runs of CI's loop bench
+100 ps step (run ``loop-full-tt``, extracted.txt; 83 CPU minutes); at fast it locked at cycle 148 and held
+at 180, with −4.0 ps, 7.05 mW and 7.5% (run ``loop-full-fast``, extracted.txt). At slow it locked at cycle 309
+and held at 403 with −7.5 ps in hold, and its 9 µs cap came 266 ns into the step window (run
+``loop-full-slow``, extracted.txt). The settling runs of CI's loop bench
 are in the results above. In a noiseless loop the 1/256 gear walks one way for up to 128 decisions to the
 next code threshold, and the lock detector's 8 to 24 late decisions in 32 cycles wait for that walk, which
 takes most of the settling run's CPU time (design notes, Gear ladder cycling at tt).
@@ -314,11 +358,12 @@ Jitter and spur
 
 The jitter in hold at 800 MHz is an estimate: the impulse sensitivity function of the extracted ring from
 charge kicks, .noise of each source at its bias points, and the model's loop in hold, integrated from
-10 kHz to 25 MHz. It gives 75 ps rms at tt (run ``model-extracted-tt``), almost all of it flicker of the
-devices that set the ring's current, against the 12 ps limit; the ring's own devices give 2.5 ps, the pump,
-resistor and vref 1.3 ps. The reference spur at 800 MHz is −43.2, −45.1 and −41.0 dBc in hold with the phase
-at the window edge and −55.9, −56.9 and −54.1 dBc in tracking at tt, slow and fast (runs ``pump-*``,
-schematic ring), against −32 dBc.
+10 kHz to 25 MHz. It gives 75 ps rms at tt with the band's own pump trim (run ci-2026-12-21b) and 81 ps
+at the nominal trim (run ``jitter-tt``, extracted.txt, which drew the plot below), almost all of it flicker of
+the devices that set the ring's current, against the 12 ps limit; the ring's own devices give 2.6 ps, the
+pump, resistor and vref 1.3 ps. The reference spur at 800 MHz is −43.3, −45.8 and −41.2 dBc in hold with the phase
+at the window edge and −56.3, −57.6 and −53.5 dBc in tracking at tt, slow and fast with the extracted ring's
+gain (run ci-2026-12-21b), against −32 dBc.
 
 .. image:: plots/phase_noise_tt.png
    :width: 80%

@@ -679,7 +679,7 @@ up and down currents differ by 0.14%. At turn-on the down steering pair breaks b
 inverter from the pfd's state, turns the idle nmos off 20 ps before dn, two inverters, turns the output nmos
 on, and in those 20 ps the sink pulls dn_steer from 0.80 to 0.52 V and then draws that charge out of vp. The
 up pair makes before it breaks. This sets the tracking ripple (0.85 to 0.93 mV) and makes the fb-early hold
-case 5.6 to 6.5 dB worse than fb late; the hold spur at fast is −41.0 dBc against the −43 dBc budget (the
+case 5.6 to 6.5 dB worse than fb late; the hold spur at fast is −41.0 dBc (−41.2 dBc in CI) against the −43 dBc budget (the
 −32 dBc limit holds). Not fixed: the down output switch must close before the idle switch opens.
 
 Reference and fb reach the pfd apart

@@ -77,9 +77,9 @@ First review
      - medium
      - Budget of 0.3 to 1.1 ns from the flip-flops' own reset path.
      - PFD bench at tt and the crossings: 0.33 to 0.62 ns (runs crossings); the model's parameter bench
-       measures it at each corner. Spur bench at every corner (runs ``pump-*``): hold −43.2, −45.1 and
-       −41.0 dBc and tracking −55.9, −56.9 and −54.1 dBc at tt, slow and fast against −32 dBc; the hold budget
-       of −43 dBc is missed at fast (design notes, Pump charge at zero phase).
+       measures it at each corner. Spur bench at every corner with the extracted ring's gain (run ci-2026-12-21b): hold −43.3,
+       −45.8 and −41.2 dBc and tracking −56.3, −57.6 and −53.5 dBc at tt, slow and fast against −32 dBc; the
+       hold budget of −43 dBc is missed at fast (design notes, Pump charge at zero phase).
    * - 9
      - The bandwidth window left no room for a 3-bit gain trim.
      - medium
@@ -194,8 +194,9 @@ Review of the first closed loop
      - The whole transistor loop took 67 CPU minutes a corner and could not run in CI.
      - high
      - The two-run form at every corner in CI; the whole loop as a make target.
-     - Loop bench at 15 to 21 CPU minutes a corner (runs ``loop2-*``, ``loop2-gear``); CI's wall time in
-       the README; the whole loop recorded at three corners (runs ``loop-full-*``).
+     - Loop bench at 33 to 39 CPU minutes a corner under CI's full load (run ci-2026-12-21b; pending,
+       loop_bench_cpu); CI's wall time in the README; the whole loop recorded at three corners (runs
+       ``loop-full-*``).
    * - 17
      - Ring supply sensitivity 0.43 /V at tt, 0.54 at slow and 0.80 at ss and −40 °C against 0.3 /V.
      - medium

@@ -29,7 +29,24 @@ them at that corner, every other block transistors), or model (the edge-by-edge 
 from the benches at that corner, and the logic's RTL under cocotb). Rows of the specification that are not met
 are listed with their reasons in `signoff/pending`.
 
-RESULTS_TABLE
+| Figure | tt | slow | fast | Limit | Source, runs |
+| --- | --- | --- | --- | --- | --- |
+| Loop locks, holds and takes a 100 ps step (two-run form) | yes, lock at cycle 147 | yes, lock at cycle 176 | yes, lock at cycle 73 | yes | settling and transistor runs, ci-2026-12-21b |
+| Static phase error in tracking | −15.5 ps | −10.6 ps | −11.4 ps | ±60 ps | settling run, ci-2026-12-21b |
+| Model against transistors after a 100 ps step | 5.8% | 11.1% | 6.8% | 20% | model and settling run, ci-2026-12-21b |
+| Power at 800 MHz with the 1 pF spine (of which outbuf) | 6.35 (3.57) mW | 5.70 (3.26) mW | 7.07 (3.90) mW | 14 mW at tt | transistor run, ci-2026-12-21b |
+| Ring band 31 / band 0 at code 128 | 295 / 948 MHz | 231 / 836 MHz | 374 / 1068 MHz | ≤ 400 / ≥ 800 MHz | extracted, ci-2026-12-21b |
+| Least band overlap, largest band step | 44.0%, 6.8% | 21.0%, 7.6% | 58.8%, 6.3% | ≥ 10%; step 7.7% (budget) | extracted, ci-2026-12-21b |
+| Bandwidth at N = 8 / 16 | 3.30 / 3.35 MHz | 3.36 / 3.18 MHz | 3.24 / 3.24 MHz | 3 to 5 MHz | model, ci-2026-12-21b |
+| Phase margin at N = 8 / 16 | 71.2 / 71.8° | 69.6 / 71.1° | 72.2 / 72.5° | at least 55° | model, ci-2026-12-21b |
+| Relock 400 to 800 MHz / 800 to 400 MHz | 1.56 / 2.06 µs | 5.08 / 5.80 µs | 2.18 / 1.74 µs | 20 µs | model, ci-2026-12-21b |
+| Code changes in 10,000 cycles of hold, worst of 20 seeds | 0 | 0 | 0 | 0 | model, ci-2026-12-21b |
+| 90 mV ramp: re-engaged, largest phase error | yes, 98 ps | lost lock, 1994 ps | yes, 106 ps | yes, 150 ps | model, ci-2026-12-21b |
+| Jitter in hold, 10 kHz to 25 MHz (an estimate) | 75 ps | | | 12 ps at tt | model, ci-2026-12-21b |
+| Reference spur in hold / tracking | −43.3 / −56.3 dBc | −45.8 / −57.6 dBc | −41.2 / −53.5 dBc | −32 dBc | pump, detector and filter on transistors, ci-2026-12-21b |
+| Ring df/f per volt of vdd at 800 MHz | 0.18 /V | 0.43 /V | −0.14 /V | 0.3 /V (budget) | extracted, ci-2026-12-21b |
+| DAC LSB at 800 MHz; Icp·R·k_p | 0.045%, 0.292 | 0.033%, 0.259 | 0.055%, 0.306 | 0.075% (budget) | model, ci-2026-12-21b |
+| Logic bench around the model: cases, failures | 17, 0 | | | 8 cases, 0 | model and RTL, ci-2026-12-21b |
 
 The whole transistor loop in one run (`make loop-full`) is recorded in runs/loop-full-tt, loop-full-slow and
 loop-full-fast. The jitter in hold is an estimate: impulse sensitivity and .noise of each source through the
@@ -84,7 +101,12 @@ signoff/brefab.toml` judges every row of the specification at every corner; its 
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list. `signoff run signoff/ring.toml` signs off the drawn ring on DRC, LVS and extraction.
 CI (`.ci/run`) installs the Python packages, runs the tests, draws the ring, then runs signoff on each
-configuration in signoff/, and prints its wall time. CI_SENTENCE
+configuration in signoff/, and prints its wall time. The last CI run on a clean clone (commit e27b323) passed 359 tests,
+ended SIGNOFF OPEN for signoff/brefab.toml with both planted faults caught and SIGNOFF PASS for
+signoff/ring.toml with its layout fault caught, and took 3832 s on 8 cores (run ci-2026-12-21b), over the 30
+minutes aimed at. Under that run's load the loop bench took 1962 to 2325 CPU seconds a corner, the spur bench
+1149 to 1227, the ring bench 582 to 626, the model bench 461 to 706 (tt with the jitter estimate) and the
+logic bench 48.
 
 ## Repository
 

@@ -14,7 +14,7 @@ the date. Failed runs are kept beside the ones that passed.
 | model-extracted-tt, model-extracted-slow, model-extracted-fast | the model bench with parameters from the extracted ring and the blocks of commit 6d01ded; tt also holds the jitter estimate |
 | pump-tt, pump-slow, pump-fast | the spur bench: pfd, cp and lpf at 800 MHz timing with the ring's gain (schematic); pump-tt also holds the zero-phase residual diagnostic |
 | noise-attempt1 to noise-attempt3 | recorded attempts at the jitter of the ring's current sources: the jitter estimate after each change to bias and vtoi (schematic); attempt 3 holds the attempted design and why it was not kept |
-| jitter-tt | the jitter estimate at tt on the schematic ring: impulse sensitivity, .noise by source, phase noise in hold through the loop |
+| jitter-tt | the jitter estimate at tt: impulse sensitivity, .noise by source, phase noise in hold through the loop; figures.txt on the schematic ring, extracted.txt on the extracted ring |
 | ci-2026-12-21 | the loop bench's figures at every corner and the model bench's at slow, as one run of .ci/run on a clean clone printed them, with its wall time |
 | loop2-tt, loop2-slow, loop2-fast | the two-run loop (`make loop`): settling run with the fitted oscillator and divider, ten cycles on transistors, model agreement |
 | model-tt, model-slow, model-fast | the model bench: parameters from schematic benches at the corner, then the model with the logic under cocotb |
