@@ -40,7 +40,6 @@ module integrator (
   logic [15:0] stepped;
   logic        reversal;
   logic [3:0]  one_sign_next;
-  logic [7:0]  stepped_code;
   logic        crossing;
   logic        step_down;
   logic        step_up;
@@ -71,7 +70,11 @@ module integrator (
   assign stepped = late ? (sum[16] ? 16'hffff : sum[15:0]) : (difference[16] ? 16'h0000 : difference[15:0]);
 
   // the dac takes the accumulator rounded to whole codes
-  assign code = (accumulator[15:8] == 8'hff) ? 8'hff : accumulator[15:8] + {7'd0, accumulator[7]};
+  function automatic logic [7:0] rounded(input logic [15:0] value);
+    rounded = (value[15:8] == 8'hff) ? 8'hff : value[15:8] + {7'd0, value[7]};
+  endfunction
+
+  assign code = rounded(accumulator);
 
   // gear changes
   assign reversal = have_previous && (late != previous_late);
@@ -80,8 +83,7 @@ module integrator (
   // needs up to 8, 32 or 128 decisions to reach the next code threshold, and a noiseless loop
   // decides one way all that time, so only decisions past a threshold show that the lock code
   // lies further on
-  assign stepped_code = (stepped[15:8] == 8'hff) ? 8'hff : stepped[15:8] + {7'd0, stepped[7]};
-  assign crossing = stepped_code != code;
+  assign crossing = rounded(stepped) != code;
   assign one_sign_next = (reversal || !have_previous || one_sign == 4'd0) ? {3'd0, crossing}
                          : (one_sign == 4'hf ? one_sign : one_sign + 4'd1);
   assign step_up = (gear != GEAR_COARSE) && (one_sign_next == ONE_SIGN_LIMIT);
