@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CORNER ?= tt
+SEED ?= 1
 
-.PHONY: setup tables layout loop loop-full loop-behavioural model logic ring ring-curves pump jitter typical-params crossings bench test signoff clean
+.PHONY: setup tables layout loop loop-full loop-behavioural model logic ring ring-curves pump jitter offset relock-steps modes typical-params crossings bench test signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -51,13 +52,28 @@ ring-curves: layout
 pump: layout
 	$(PYTHON) -m brefab.pump_bench --corner $(CORNER) --extracted
 
+# detector offset of one mismatch sample at tt: make offset SEED=7 (signoff draws samples 1 to 30)
+offset:
+	$(PYTHON) -m brefab.offset_bench --corner tt --seed $(SEED)
+
 # jitter estimate at tt with its phase-noise plot
 jitter: layout
 	$(PYTHON) -m brefab.jitter --corner tt --extracted --plot doc/plots/phase_noise_tt.png
 
-# typical parameters of the logic bench, measured at tt
-typical-params:
-	$(PYTHON) -m brefab.params --corner tt --json tests/cases/typical_params.json
+# relock time against step size at tt, parameters measured on the extracted ring
+relock-steps: layout
+	mkdir -p build/modes
+	$(PYTHON) -m brefab.params --corner tt --extracted --out build/modes/params-tt --json build/modes/params-tt.json
+	$(PYTHON) -m brefab.relock_steps --params build/modes/params-tt.json \
+	  --source "parameters measured on the extracted ring at tt" --out runs/relock-steps-tt --plot doc/plots/relock_steps.png
+
+# jitter and spur in tracking against hold, from the recorded runs
+modes:
+	$(PYTHON) -m brefab.mode_tables --out runs/modes --plot doc/plots/modes.png
+
+# typical parameters of the logic bench, measured at tt on the extracted ring
+typical-params: layout
+	$(PYTHON) -m brefab.params --corner tt --extracted --json tests/cases/typical_params.json
 
 # each block's shortest bench at the crossings, recorded under runs/crossings
 crossings:

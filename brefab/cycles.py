@@ -1,5 +1,6 @@
 """Transistor run: every block as transistors, started in lock, ten reference cycles with known offsets."""
 
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -16,6 +17,8 @@ ENABLE_NS = 8
 EDGE_NS = 0.1
 TMAX_PS = 25
 PROBES = ("fb", "osc", "up", "dn")
+SUPPLIES = ("vdd", "vdd_clk")
+BLOCK_SUPPLY = re.compile(r"i\(v\.xpll\.v(vdd|vdd_clk)_x(\w+)\)")
 
 
 class CycleCheckError(ValueError):
@@ -80,10 +83,24 @@ def capture(name, node, armed_by, vdd):
 
 
 def probed_pll(pll_text):
-    """The pll unchanged, with its internal nets fb, osc, up and dn brought out as ports."""
+    """The pll unchanged, with its internal nets fb, osc, up and dn brought out as ports, and a
+    zero-volt ammeter in each block's supply."""
     top = netlist.subcircuit(pll_text, "pll")
     top.ports = [*top.ports, *PROBES]
+    for index, name, nets, _ in top.instances():
+        for supply in SUPPLIES:
+            if supply in nets:
+                words = top.lines[index].split()
+                top.lines[index] = " ".join(f"{word}_{name}" if word == supply else word for word in words)
+                top.lines.append(f"v{supply}_{name} {supply}_{name} {supply} 0")
     return top.text("pll_probed")
+
+
+def block_supplies(pll_text):
+    """Vectors of the ammeters that probed_pll puts in each block's supply, by block."""
+    top = netlist.subcircuit(pll_text, "pll")
+    return {name[1:]: [f"i(v.xpll.v{supply}_{name})" for supply in SUPPLIES if supply in nets]
+            for _, name, nets, _ in top.instances()}
 
 
 def deck(includes, pll_text, band, code, vdd, offsets_ps=OFFSETS_PS):
@@ -143,6 +160,7 @@ def deck(includes, pll_text, band, code, vdd, offsets_ps=OFFSETS_PS):
         "",
         ".save v(ref) v(fb) v(osc) v(up) v(dn) v(xpll.vp) v(bb_late) v(win_early) "
         "v(win_late) v(cp_en) v(end_b) v(t_a) v(t_b) v(period) v(lag) v(done) i(vdd) i(vclk)",
+        ".save " + " ".join(vector for vectors in block_supplies(pll_text).values() for vector in vectors),
         ".control",
         "set num_threads=1",
         "rusage",
@@ -233,9 +251,18 @@ def check(path, vdd, divide=16, offsets_ps=OFFSETS_PS):
     window = (ref[1] - period / 2, ref[-1] + period / 4)
     core = measure.supply_power(t, plot["i(vdd)"], vdd, *window)
     spine = measure.supply_power(t, plot["i(vclk)"], vdd, *window)
+    blocks = {}
+    for name in plot.variables:
+        found = BLOCK_SUPPLY.fullmatch(name)
+        if found:
+            block = found.group(2)
+            blocks[block] = blocks.get(block, 0.0) + measure.supply_power(t, plot[name], vdd, *window)
+    if not blocks:
+        raise CycleCheckError("the run holds no block supply currents")
     return cycles, counts, {
         "power_mw": core + spine,
         "outbuf_power_mw": spine,
+        **{f"power_{block}_mw": value for block, value in sorted(blocks.items())},
         "fb_high_ns": float(min(highs)) * 1e9 if highs else float("nan"),
         "timed_period_ns": float(plot["v(period)"][-1]),
     }

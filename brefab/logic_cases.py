@@ -440,12 +440,14 @@ async def reengage(bench, divide=16, volts=0.02, ramp_cycles=100, limit=4000):
     return {"misses": misses, "reengaged_cycle": reengaged, "hold_again_cycle": back}
 
 
-async def strand(bench, band=2, code=108.49, divide=16, start=100.5, lock=99.6, settle=60, limit=250):
+async def strand(bench, band=2, code=108.82, divide=16, start=100.53, lock=99.6, settle=60, limit=250):
     """The slow corner's strand: a preset 9 codes high in the 1 LSB gear while the lock code settles.
 
     The table is scaled so that the exact lock code is lock; a supply offset moves the ring so that
     the lock code starts at start and settles to lock over settle cycles from the pump's start, as
-    in the slow corner's run. Lock and hold must come within the limit cycles of that run.
+    in the slow corner's run. The preset and the start lie 0.431% and 0.044% above the lock code in
+    frequency, as 108.49 and 100.5 did on the schematic ring's typical table. Lock and hold must come
+    within the limit cycles of that run.
     """
     params = bench.params
     if abs(params.supply_per_v) < 0.01:
@@ -473,7 +475,7 @@ async def strand(bench, band=2, code=108.49, divide=16, start=100.5, lock=99.6, 
         misses.append(f"no lock within {limit} cycles (code {bench.out['code']})")
     elif held is None:
         misses.append(f"locked at cycle {locked} but no hold within {limit} cycles")
-    if held is not None and bench.out["code"] not in (99, 100):
+    if held is not None and bench.out["code"] not in (math.floor(lock), math.ceil(lock)):
         misses.append(f"held code {bench.out['code']}, lock code {lock}")
     return {"misses": misses, "lock_cycle": locked, "hold_cycle": held, "code": bench.out["code"]}
 

@@ -11,7 +11,6 @@ from brefab import params as blocks
 from brefab.harness import BAND, CODE, CTRL, ENABLE, HOLD_ENABLE
 from brefab.logic_cases import HOLD, TRACK
 
-JITTER_CORNER = "tt"
 SUPPLY_SHARE = 0.05
 RAMP_V = 0.09
 RAMP_CYCLES = 500
@@ -138,8 +137,6 @@ def cases(params, corner_vdd):
     """The simulations' cases with their expected cycles."""
     values = params.to_dict()
     supply = SUPPLY_SHARE * corner_vdd
-    held, band, code = model.locked_parameters(params.with_window(), DIVIDE_HIGH, fraction=0.5)
-    held = held.to_dict()
     script = "brefab.model_bench"
     listed = [
         ({"name": "trim_table", "script": f"{script}:trim_table"}, 100),
@@ -156,14 +153,30 @@ def cases(params, corner_vdd):
         volts = -toward * RAMP_V if params.supply_per_v > 0 else toward * RAMP_V
         listed.append(({"name": f"ramp_guard_{guard}", "script": f"{script}:ramp",
                         "args": {"volts": volts, "guard": guard}}, 24000))
-    for seed in HOLD_SEEDS:
-        listed.append(({"name": f"hold_seed_{seed}", "script": f"{script}:hold_run", "params": held,
-                        "loop": {"seed": seed}, "args": {"band": band, "code": code + 0.5}}, 10500))
     return values, listed
 
 
-def simulate(params, folder, corner_vdd, sources=None):
-    values, listed = cases(params, corner_vdd)
+def hold_noise(jitter_figures):
+    """Jitter that the hold cases inject (s rms): each source's estimate, or its budget where that is larger."""
+    noise = {}
+    for source, budget in model.BUDGET.items():
+        estimate = jitter_figures.get(f"jitter_{source}_ps")
+        if estimate is None or not math.isfinite(estimate):
+            raise ValueError(f"the jitter estimate gave no figure for {source}")
+        noise[source] = max(budget, estimate * 1e-12)
+    return noise
+
+
+def hold_cases(params, noise):
+    """Hold from the exact lock code at N = 16, one case a seed, with the given jitter of each source."""
+    held, band, code = model.locked_parameters(params.with_window(), DIVIDE_HIGH, fraction=0.5)
+    held = held.to_dict()
+    return [({"name": f"hold_seed_{seed}", "script": "brefab.model_bench:hold_run", "params": held,
+              "loop": {"seed": seed, **noise}, "args": {"band": band, "code": code + 0.5}}, 10500)
+            for seed in HOLD_SEEDS]
+
+
+def simulate(values, listed, folder, sources=None):
     build_folder = harness.build(folder / "sim", sources)
 
     # under signoff every corner runs beside the others on a core of its own
@@ -262,11 +275,15 @@ def relock_figures(params, outcomes, notes):
 def hold_figures(params, outcomes, notes):
     """Code changes in hold, the worst of the seeds that reached hold."""
     changes = {}
+    missed = {}
     for seed in HOLD_SEEDS:
         try:
             changes[seed] = result_of(outcomes, f"hold_seed_{seed}")["changes"]
-        except Missed as missed:
-            notes.append(f"hold not measured in {missed}")
+        except Missed as error:
+            missed.setdefault(str(error).split(": ", 1)[-1], []).append(seed)
+    for reason, seeds in missed.items():
+        notes.append(f"hold not measured in {len(seeds)} of {len(HOLD_SEEDS)} seeds "
+                     f"({', '.join(map(str, seeds))}): {reason}")
     if not changes:
         return {}
     worst = max(changes, key=lambda seed: (changes[seed], -seed))
@@ -338,19 +355,30 @@ def measured(ctx):
 
 
 def run(ctx, sources=None):
-    """(figures, notes, failures) at ctx's corner; the jitter estimate at the corner that binds it."""
+    """(figures, notes, failures) at ctx's corner; the hold cases inject the jitter estimated at the corner."""
     params = measured(ctx)
-    outcomes = simulate(params, ctx.folder / "model", ctx.vdd, sources)
+    values, listed = cases(params, ctx.vdd)
+    outcomes = simulate(values, listed, ctx.folder / "model", sources)
+    noise = None
+    jitter_figures = {}
+    jitter_notes = []
+    try:
+        trims = result_of(outcomes, "trim_table")["trims"]
+    except (BenchFailed, Missed) as error:
+        jitter_notes.append(f"jitter estimate: no trim table ({error})")
+    else:
+        jitter_figures, jitter_notes = jitter.estimate(ctx, params, trims)
+        noise = hold_noise(jitter_figures)
+    if noise is not None:
+        outcomes.update(simulate(values, hold_cases(params, noise), ctx.folder / "hold", sources))
     figures, notes, failures = figures_from(params, outcomes)
-    if ctx.corner == JITTER_CORNER:
-        try:
-            trims = result_of(outcomes, "trim_table")["trims"]
-        except (BenchFailed, Missed) as error:
-            failures.append(f"jitter estimate: no trim table ({error})")
-        else:
-            jitter_figures, jitter_notes = jitter.estimate(ctx, params, trims)
-            figures.update(jitter_figures)
-            notes.extend(jitter_notes)
+    figures.update(jitter_figures)
+    notes.extend(jitter_notes)
+    if noise is None:
+        failures.append("hold not run: it needs the jitter estimate")
+    else:
+        notes.append("hold injects " + ", ".join(f"{source} {value * 1e12:.1f} ps" for source, value in noise.items())
+                     + ", the larger of the estimate and the budget of each source")
     return figures, notes, failures
 
 

@@ -8,11 +8,12 @@ sampler whose decisions step an accumulator in the logic, which sets an 8-bit cu
 is locked the accumulator freezes (hold), and a phase window of ±τw around the lock point re-engages it
 when the phase held by the proportional path drifts out.
 
-Every figure in this document names its run under runs/ and its source: the schematic (transistors with
-junction areas and estimated wire loads), the settling run of the loop (an oscillator and divider fitted to
-the transistor ring and divider at that corner, every other block transistors), or the model (the
-edge-by-edge loop model with parameters from schematic benches at that corner, around the logic's RTL). No
-figure comes from an extracted layout yet.
+Every figure in this document names its run under runs/ and its source: extracted (the ring from its
+layout with its capacitance, every other block schematic), the schematic (transistors with junction areas and
+estimated wire loads), the settling run of the loop (an oscillator and divider fitted to the transistor ring
+and divider at that corner, every other block transistors), the model (the edge-by-edge loop model with
+parameters from the benches at that corner, around the logic's RTL), or the routed logic (the stock OpenROAD
+flow on sky130hd).
 
 Pins of the analog top (pll)
 ----------------------------
@@ -84,6 +85,124 @@ calibration table, with a divider reload on the reference edge that applies the 
 takes the code below 16 or above 239 in tracking, the loop moves to the other band that calibration locked
 at the present N.
 
+Relock against step size
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A relock to any N takes 1.3 to 6.0 µs at tt, against the 20 µs limit, and no relock lost lock (model
+with the RTL, parameters measured on the extracted ring, run ``relock-steps-tt``). The time does not grow
+with the step: after the write the phase settles within about 25 cycles, and lock is then declared once the
+bang-bang decisions balance inside a 32-cycle lock window, which the random jitter of the model delays by
+up to 4 µs. Without random jitter every relock to one N takes the same time, 1.5 to 2.3 µs. Up steps
+overshoot by 5.5 to 7.6% of the new frequency while vp rises, down steps not at all.
+
+.. list-table:: Relock time (µs) at tt, from the N of the row to the N of the column
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - from
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+     - 16
+   * - 8
+     -
+     - 1.64
+     - 1.46
+     - 1.66
+     - 2.82
+     - 1.66
+     - 1.42
+     - 1.58
+     - 1.42
+   * - 9
+     - 1.52
+     -
+     - 1.46
+     - 1.72
+     - 1.74
+     - 3.48
+     - 1.50
+     - 1.54
+     - 1.40
+   * - 10
+     - 2.26
+     - 3.96
+     -
+     - 1.38
+     - 1.68
+     - 2.16
+     - 1.38
+     - 1.44
+     - 1.58
+   * - 11
+     - 1.72
+     - 2.16
+     - 1.46
+     -
+     - 1.74
+     - 1.66
+     - 1.56
+     - 1.44
+     - 1.54
+   * - 12
+     - 1.38
+     - 1.68
+     - 1.70
+     - 1.48
+     -
+     - 1.58
+     - 1.48
+     - 1.50
+     - 2.24
+   * - 13
+     - 1.42
+     - 1.74
+     - 1.56
+     - 2.18
+     - 1.74
+     -
+     - 1.54
+     - 1.68
+     - 4.54
+   * - 14
+     - 1.48
+     - 1.50
+     - 1.50
+     - 1.28
+     - 1.40
+     - 1.50
+     -
+     - 1.54
+     - 1.72
+   * - 15
+     - 1.58
+     - 2.34
+     - 1.66
+     - 1.38
+     - 6.02
+     - 2.68
+     - 1.64
+     -
+     - 1.72
+   * - 16
+     - 1.54
+     - 1.48
+     - 1.60
+     - 1.66
+     - 1.42
+     - 2.90
+     - 1.68
+     - 3.58
+     -
+
+.. image:: plots/relock_steps.png
+   :width: 70%
+
 Start-up
 --------
 
@@ -114,8 +233,8 @@ Start-up
      - Tracking, then hold; STATUS shows locked, mode and any loss of lock
      -
 
-The register map, with the order in which firmware sets band, gain and mode, is in the register
-reference. A calibration failure (cal_fail in STATUS) leaves the pump, the output buffer and ready off.
+The register map and the order in which firmware sets band, gain and mode follow at the end of this
+document. A calibration failure (cal_fail in STATUS) leaves the pump, the output buffer and ready off.
 
 Results by corner
 -----------------
@@ -237,6 +356,44 @@ not lock when the supply has moved the ring past both locked bands (design notes
 extracted ring). The jitter is an estimate, far over its limit from the flicker of the devices that set the
 ring's current (design notes, Jitter estimate).
 
+Power by block
+--------------
+
+Power at tt and 800 MHz (N = 16) with the 1 pF spine, over the ten cycles from lock of the loop bench's
+transistor run with an ammeter in each block's supply (extracted ring, run ``power-tt``). The output buffer
+runs from vdd_clk, every other block from vdd. The lpf draws nothing from the supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20
+
+   * - Block
+     - Power (mW)
+   * - outbuf, into 1 pF
+     - 3.56
+   * - ring
+     - 1.60
+   * - bias
+     - 0.43
+   * - cp
+     - 0.31
+   * - idac
+     - 0.17
+   * - divider
+     - 0.16
+   * - bbpd
+     - 0.05
+   * - vtoi
+     - 0.03
+   * - pfd
+     - 0.02
+   * - refbuf
+     - 0.01
+   * - analog total
+     - 6.34
+   * - logic (brefab_ctrl) at 50 MHz
+     - LOGIC
+
 Block figures
 -------------
 
@@ -335,7 +492,7 @@ are in the results above. In a noiseless loop the 1/256 gear walks one way for u
 next code threshold, and the lock detector's 8 to 24 late decisions in 32 cycles wait for that walk, which
 takes most of the settling run's CPU time (design notes, Gear ladder cycling at tt).
 
-The logic's own power is not in these figures; it comes from the flow, which is not built yet.
+The logic's own power is not in these figures; the flow gives it (Power by block).
 
 Drawn ring
 ----------
@@ -356,14 +513,54 @@ on the extracted ring alone. The extracted ring runs at 0.67 to 0.72 of its bare
 Jitter and spur
 ---------------
 
-The jitter in hold at 800 MHz is an estimate: the impulse sensitivity function of the extracted ring from
-charge kicks, .noise of each source at its bias points, and the model's loop in hold, integrated from
-10 kHz to 25 MHz. It gives 75 ps rms at tt with the band's own pump trim (run ci-2026-12-21b) and 81 ps
-at the nominal trim (run ``jitter-tt``, extracted.txt, which drew the plot below), almost all of it flicker of
-the devices that set the ring's current, against the 12 ps limit; the ring's own devices give 2.6 ps, the
-pump, resistor and vref 1.3 ps. The reference spur at 800 MHz is −43.3, −45.8 and −41.2 dBc in hold with the phase
-at the window edge and −56.3, −57.6 and −53.5 dBc in tracking at tt, slow and fast with the extracted ring's
-gain (run ci-2026-12-21b), against −32 dBc.
+The jitter at 800 MHz is an estimate: the impulse sensitivity function of the extracted ring from charge
+kicks, .noise of each source at its bias points, and the model's loop, integrated from 10 kHz to 25 MHz. In
+hold only the proportional path acts; in tracking the integral path is added, linearised at 3 ps of detector
+jitter. Almost all of the jitter is flicker of the devices that set the ring's current (the bias core first,
+then the idac floor and the ring's control mirror), far over the 12 ps limit at tt. The ring's own devices give
+2.4 to 3.0 ps, the pump, resistor and vref 1.2 to 1.6 ps. The reference spur at 800 MHz comes from the spur
+bench, with the pfd, pump and lpf on transistors and the ring's measured gain, in hold with the phase at the
+window's edge and in tracking at the residual phase.
+
+.. list-table:: Tracking against hold at 800 MHz
+   :header-rows: 1
+   :widths: 22 13 13 13 39
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Source, runs
+   * - Jitter in hold, 10 kHz to 25 MHz (estimate)
+     - 75.3 ps
+     - 56.3 ps
+     - 96.6 ps
+     - model, extracted ring, ``model-extracted-*`` (hold-estimate.txt)
+   * - Jitter in tracking (estimate)
+     - 64.5 ps
+     - 49.6 ps
+     - 80.6 ps
+     - model, extracted ring, ``model-extracted-*`` (hold-estimate.txt)
+   * - Reference spur in hold
+     - −43.3 dBc
+     - −45.8 dBc
+     - −41.2 dBc
+     - spur bench, extracted ring's gain, ci-2026-12-21b
+   * - Reference spur in tracking
+     - −56.3 dBc
+     - −57.6 dBc
+     - −53.5 dBc
+     - spur bench, extracted ring's gain, ci-2026-12-21b
+
+Tracking has the lower jitter, because the integral path also holds down the ring's flicker inside the loop
+bandwidth. Hold has the larger spur, because its phase may sit at the window's edge, where the pump conducts
+for about 70 ps every reference cycle. The run ``modes`` gathers both from the
+recorded runs, with the schematic ring's spur beside them (``make modes``).
+
+.. image:: plots/modes.png
+   :width: 80%
 
 .. image:: plots/phase_noise_tt.png
    :width: 80%
+
+.. include:: registers.rst

@@ -589,7 +589,19 @@ Eight mismatch samples at tt gave a 3σ offset of 23, 32 and 15 ps (center, earl
 Cutting the mismatch of groups of devices tenfold through mult showed the delay lines' nmos carrying most of
 it: the kit scales an nfet_01v8's threshold mismatch by about 4.2 at w=0.42 l=0.15. The nmos that time the
 rising edges are now w=0.84 l=0.3 or larger with their w/l kept, which brings the figures to 12, 12.5 and
-14 ps (runs bbpd-attempt1 to 3). Doubling the pmos switches and buffers did not help (bbpd-attempt4). Not met.
+14 ps (runs bbpd-attempt1 to 3). Doubling the pmos switches and buffers did not help (bbpd-attempt4). On the
+offset bench, with the real bias, refbuf and pfd loads, thirty samples give σ of 3.6, 3.2 and 4.8 ps (center,
+early, late), a 3σ of 10.8, 9.5 and 14.4 ps against the 10 ps budget (run offset-tt). The specification's
+±60 ps row holds at −9.5 to 12.1 ps. Over the same samples the early window runs 63.5 to 78.5 ps and the late
+one 59.5 to 81.0 ps, so one sample (seed 25) has its late window under the 60 ps floor. Not met.
+
+Mismatch samples of plain ngspice runs differ from signoff's
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff starts ngspice with ``ngbehavior=hsa``, and the kit then draws other mismatch from the same ``.option
+seed``, while the nominal circuit is unchanged. Sample 1's center flip read −0.16 ps in a plain run and 2.87 ps
+under signoff. The offset bench writes the same setting into its run folder's start-up file when it runs alone,
+so its seed N is signoff's sample N (all 30 agree; the plain draw is kept in run offset-tt).
 
 Center offset trim jumps at the model bins
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -716,6 +728,15 @@ barely moved. That breaks the ring's supply budget for every supply change faste
 filters were not kept. A supply share added after the filter, and a longer nflat unit across bias, idac,
 cp and bbpd for the idac floor's 11 ps, are what remain to try.
 
+Hold with the estimated jitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's hold cases now inject, for each source, the larger of its jitter estimate and its budget. With the
+ring's current sources at 75 ps at tt (63 ps at slow, 100 ps at fast), the phase wanders across the 70 ps window
+so often that no seed of 20 reached hold from its preset within 4,000 cycles (run model-extracted-tt,
+hold-estimate.txt), where the budget's 4 ps had given no code change in 10,000 cycles. The hold row stays unmet
+until the flicker of the ring's current sources is mended.
+
 Ring gain read low from short current steps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -786,6 +807,17 @@ Loss-of-lock count one short
 The window flag of the cycle on which the code reversed was not counted toward loss of lock. The reversal now
 counts on its own cycle.
 
+Strand case passed the first gear rule on the extracted ring's parameters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On typical parameters measured at tt on the extracted ring, the logic bench's strand (preset 108.49, lock code
+settling from 100.5 to 99.6 over 60 cycles) locked under the first gear rule at cycle 80 and held at 112. The
+DAC's step near code 99.6 in band 2 is 0.0469% there against 0.0487% on the schematic ring, so the same codes
+lie nearer the lock code in frequency, and the 1/4 gear's step down came at 99.25 and set 99.5, below the lock
+code, instead of 100.5 above it. The preset and start now keep the slow corner's offsets in frequency, 0.431%
+and 0.044% above the lock code (codes 108.82 and 100.53). The design locks at cycle 76 and holds at 108, and the
+first rule locks only at cycle 366, against the limit of 250 cycles (run logic, extracted-params.txt).
+
 Icarus limits
 ~~~~~~~~~~~~~
 
@@ -805,7 +837,8 @@ These budgets of the blocks are missed on their own benches and are not fixed ye
 - vtoi: k_p below vref is 1.38 times k_p above it at tt (0.272 and 0.196 /V at 800 MHz).
 - bias: i_flat is 18.6% high at ff, 125 °C and 1.71 V, and 73% high and 44% low with the passives against the
   transistors (ss with low R and C, ff with high R and C), against ±15%.
-- bbpd: the random offset of each sampler is 12 to 14 ps (3σ, eight samples) against 10 ps, and the center
-  and late samplers do not regenerate near their flips at ss, −40 °C and 1.71 V.
+- bbpd: the random offset of the center and late samplers is 10.8 and 14.4 ps (3σ, thirty samples) against
+  10 ps, one sample's late window is 59.5 ps, and the center and late samplers do not regenerate near their
+  flips at ss, −40 °C and 1.71 V.
 - relock: the frequency peaks 5 to 7% above the higher frequency against the 2% budget.
 - divider: 213 devices against the 150 planned, which lengthens the whole transistor loop.

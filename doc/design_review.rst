@@ -42,8 +42,10 @@ First review
      - high
      - τw of 60 to 90 ps from delays on the flat current, a 2-bit trim, skew of at most 8 ps.
      - Model bench hold row at every corner with the measured samplers and τw at 60 ps: no code change in
-       20 seeds (runs ``model-*``). bbpd bench at every corner (runs ``bbpd-*``). The offset bench is not built
-       yet.
+       20 seeds (runs ``model-*``). bbpd bench at every corner (runs ``bbpd-*``). Offset bench over 30
+       mismatch samples at tt: windows −77.6 to −58.6 ps and 56.2 to 85.0 ps (3σ) about a center of 1.3 ps,
+       one sample's late window at 59.5 ps (run offset-tt); its planted fault
+       (tests/faults/bbpd_fb_inverters_dropped.patch) is caught on detector_offset.
    * - 4
      - A ±6% DAC could not hold the band residual and a 90 mV supply ramp.
      - high
@@ -64,7 +66,8 @@ First review
        Divider counts to 1.15 times the top frequency.
      - Logic bench cases relock and no_search_after_ready (run logic); model relock rows at every corner
        (runs ``model-*``); divider bench counts right up to 1.4 to 2.6 GHz at the crossings (runs crossings).
-       The ring bench's check at 1.15 times the top frequency is not built yet.
+       The ring bench clocks the divider at 1.15 times the extracted ring's top frequency at N = 8, 15 and 16
+       and counts every ratio right, with fb high for 3.1 to 4.1 ns there (runs ``ring-*``).
    * - 7
      - A beta-multiplier current alone moved the ring out of range at the crossings.
      - medium
@@ -96,8 +99,9 @@ First review
      - The static phase error budget did not close.
      - medium
      - Skew and offset of at most 10 ps each, mean over the last 40 cycles of the 1/256 gear.
-     - Loop bench prints the static phase error and the code error at hold (runs ``loop2-*``). The offset bench
-       is not built yet.
+     - Loop bench prints the static phase error and the code error at hold (runs ``loop2-*``). Offset bench:
+       center offset −9.5 to 12.1 ps (3σ over 30 samples, run offset-tt), which with the loop's −15.5 ps at
+       tt adds to 27.6 ps against the 60 ps of the goal static_phase_error_ps.
    * - 12
      - The output buffer was under-budgeted.
      - low
@@ -134,8 +138,8 @@ Second review
      - The range rows pass on codes 0 to 255 while band search runs at code 128.
      - high
      - Coverage is judged at code 128 with vp at vref.
-     - The oscillator bench prints band 0 and 31 at code 128 on the schematic (runs ``osc-*``). The ring bench
-       on the extracted ring is not built yet.
+     - The oscillator bench prints band 0 and 31 at code 128 on the schematic (runs ``osc-*``), and the ring
+       bench on the extracted ring at every corner in CI (runs ``ring-*``, ci-2026-12-21b).
    * - 3
      - Freezing the rounded accumulator could hold 0.9 LSB of residual and end hold at once.
      - high
@@ -229,8 +233,9 @@ Review of the first closed loop
      - Jitter budget 7.0 ps, τw 60 to 90 ps, skew at most 8 ps, the hold row as the worst of 20 seeds.
      - Model hold row over 20 seeds with τw at 60 ps (runs ``model-*``); bbpd bench τw 65 to 78 ps and skew
        within 2 ps at every corner (runs ``bbpd-*``). The jitter estimate (runs ``jitter-tt``,
-       ``model-extracted-tt``) finds 75 to 85 ps in hold from the ring's current sources against the 7 ps
-       budget, so the hold row keeps the budget's noise until they are quieter (pending).
+       ``model-extracted-*``) finds 63 to 100 ps in hold from the ring's current sources against the 7 ps
+       budget. The hold row now injects the larger of the estimate and the budget of each source, and with it
+       no seed reaches hold (pending, hold_code_stable).
    * - 22
      - The step-down mean averaged across a code load, 4.7% fast after a hop at slow.
      - high

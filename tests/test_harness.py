@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from brefab import harness, logic_cases, logic_loop, model, model_bench
+from brefab import harness, logic_cases, logic_loop, model, model_bench, pump_bench
 from brefab.harness import HarnessError
 from tests.rtl_copy import patched_sources
 
@@ -204,10 +204,16 @@ def test_table_misses_catch_a_wrong_entry(word, change, message):
 def test_other_band_outside_the_bracket_is_a_miss():
     params = model.Parameters.from_dict(logic_loop.typical())
     table = model_table(params)
-    near, other = table[16]
-    table[16][1] = {"valid": 0, "band": 2 * near["band"] - other["band"], "code": 0}
+
+    # an N whose bracketing bands both lie more than two counts off, so neither may read on the far side
+    divide = next(divide for divide in logic_cases.DIVIDES
+                  if logic_cases.bracket(params, divide) is not None
+                  and all(abs(logic_cases.search_errors(params, divide)[band]) > 2 * logic_cases.COUNT_SHARE
+                          for band in logic_cases.bracket(params, divide)))
+    near, other = table[divide]
+    table[divide][1] = {"valid": 0, "band": 2 * near["band"] - other["band"], "code": 0}
     misses = logic_cases.table_misses(model, params, table)
-    assert misses == [f"N = 16: other band {table[16][1]['band']}, the bracket is "
+    assert misses == [f"N = {divide}: other band {table[divide][1]['band']}, the bracket is "
                       f"{min(near['band'], other['band'])} and {max(near['band'], other['band'])}"]
 
 
@@ -239,7 +245,9 @@ def outcomes_for(ups=(2e-6, 3e-6), downs=(4e-6, None), changes=(0, 2, 1), ramps=
 def test_model_figures_take_the_worst_in_either_order():
     params = model.Parameters.from_dict(logic_loop.typical())
     for ups in ((2e-6, 3e-6), (3e-6, 2e-6)):
-        figures, notes, failures = model_bench.figures_from(params, outcomes_for(ups=ups))
+        outcomes = outcomes_for(ups=ups)
+        outcomes["trim_table"] = ({"trims": pump_bench.typical_trims()}, None)
+        figures, notes, failures = model_bench.figures_from(params, outcomes)
         assert failures == []
         assert figures["relock_up_us"] == pytest.approx(3.0)
         assert figures["relock_down_us"] == pytest.approx(logic_cases.RELOCK_WINDOW / params.fref * 1e6)
@@ -296,3 +304,41 @@ def test_calibration_failure_is_a_note_with_its_cause():
     refused = [note for note in notes if "refused" in note]
     assert refused == [f"calibration of N = 8 refused at {fast.corner} because band 31 at code 128 is "
                        "4.7% above 400 MHz"]
+
+
+def test_hold_noise_takes_the_larger_of_estimate_and_budget():
+    estimate = {f"jitter_{source}_ps": 1e12 * budget / 2 for source, budget in model.BUDGET.items()}
+    estimate["jitter_ring_sources_ps"] = 75.0
+    estimate["jitter_pump_ps"] = 1e12 * model.BUDGET["pump"] * 1.5
+    noise = model_bench.hold_noise(estimate)
+    assert noise["ring_sources"] == pytest.approx(75e-12)
+    assert noise["pump"] == pytest.approx(1.5 * model.BUDGET["pump"])
+    assert noise["ring_devices"] == model.BUDGET["ring_devices"]
+    assert noise["reference"] == model.BUDGET["reference"]
+
+    cases = model_bench.hold_cases(model.Parameters.from_dict(logic_loop.typical()), noise)
+    assert len(cases) == len(model_bench.HOLD_SEEDS)
+    assert all(case["loop"]["ring_sources"] == pytest.approx(75e-12) for case, _ in cases)
+    assert {case["loop"]["seed"] for case, _ in cases} == set(model_bench.HOLD_SEEDS)
+
+
+@pytest.mark.parametrize("garbled", [None, float("nan")])
+def test_hold_noise_needs_every_source(garbled):
+    estimate = {f"jitter_{source}_ps": 1.0 for source in model.BUDGET}
+    if garbled is None:
+        del estimate["jitter_detector_ps"]
+    else:
+        estimate["jitter_detector_ps"] = garbled
+    with pytest.raises(ValueError, match="detector"):
+        model_bench.hold_noise(estimate)
+
+
+def test_hold_seeds_that_never_held_give_one_note():
+    params = model.Parameters.from_dict(logic_loop.typical())
+    outcomes = outcomes_for(changes=(0, 1))
+    for seed in (5, 3):
+        outcomes[f"hold_seed_{seed}"] = ({"missed": "hold never entered"}, None)
+    figures, notes, failures = model_bench.figures_from(params, outcomes)
+    assert failures == []
+    assert f"hold not measured in 2 of {len(model_bench.HOLD_SEEDS)} seeds (3, 5): hold never entered" in notes
+    assert figures["hold_code_changes"] == 1

@@ -351,3 +351,22 @@ def test_settling_pll_swaps_only_the_ring_and_divider(monkeypatch):
         assert line in top
     assert "vstart start vss -1.300000" in text
     assert "td=7.000000e-10" in text
+
+
+def test_probed_pll_meters_each_block_supply():
+    pll = (".subckt pll a vdd vdd_clk vss\n"
+           "xone a b vdd vss one\n"
+           "xtwo b c vdd_clk vss two\n"
+           "xquiet c vss quiet\n"
+           ".ends\n")
+    top = netlist.subcircuit(cycles.probed_pll(pll), "pll_probed")
+    assert top.ports == ["a", "vdd", "vdd_clk", "vss", *cycles.PROBES]
+    assert "xone a b vdd_xone vss one" in top.lines
+    assert "xtwo b c vdd_clk_xtwo vss two" in top.lines
+    assert "xquiet c vss quiet" in top.lines
+    # the block side is the ammeter's positive node, so a drawing block reads positive power
+    assert "vvdd_xone vdd_xone vdd 0" in top.lines
+    assert "vvdd_clk_xtwo vdd_clk_xtwo vdd_clk 0" in top.lines
+    assert cycles.block_supplies(pll) == {"one": ["i(v.xpll.vvdd_xone)"], "two": ["i(v.xpll.vvdd_clk_xtwo)"],
+                                          "quiet": []}
+    assert cycles.BLOCK_SUPPLY.fullmatch("i(v.xpll.vvdd_clk_xtwo)").group(2) == "two"

@@ -89,7 +89,7 @@ records it at the three corners and draws the tuning curves, `make pump CORNER=.
 `make jitter` the jitter estimate at tt with its plot. `make model` and `make logic` run the model bench and the
 logic bench alone, `make bench DECK=benches/cp.sp CORNER=slow` one block bench, `make crossings` every block bench at the
 crossings of the corners, and `make typical-params` writes the typical parameters of the logic bench
-(tests/cases/typical_params.json) from the parameter benches at tt. `make loop-behavioural` closes the whole
+(tests/cases/typical_params.json) from the parameter benches at tt on the extracted ring. `make loop-behavioural` closes the whole
 loop around the behavioural stand-in in dev/, a development aid that is never part of a sign-off run.
 
 ## Tools

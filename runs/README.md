@@ -15,10 +15,14 @@ the date. Failed runs are kept beside the ones that passed.
 | pump-tt, pump-slow, pump-fast | the spur bench: pfd, cp and lpf at 800 MHz timing with the ring's gain (schematic); pump-tt also holds the zero-phase residual diagnostic |
 | noise-attempt1 to noise-attempt3 | recorded attempts at the jitter of the ring's current sources: the jitter estimate after each change to bias and vtoi (schematic); attempt 3 holds the attempted design and why it was not kept |
 | jitter-tt | the jitter estimate at tt: impulse sensitivity, .noise by source, phase noise in hold through the loop; figures.txt on the schematic ring, extracted.txt on the extracted ring |
+| relock-steps-tt | relock time and peak from every N to every other N at tt (`make relock-steps`): the model with the RTL under cocotb, parameters measured on the extracted ring (params.txt), with the model's random jitter and without it |
+| modes | jitter (model estimate) and reference spur (spur bench) in tracking against hold, gathered from the recorded runs that table.txt names (`make modes`) |
+| power-tt | the loop bench's transistor run alone at tt with an ammeter in each block's supply: power by block (extracted ring) |
+| offset-tt | the offset bench's 30 mismatch samples at tt (schematic); plain-ngspice.txt the same seeds drawn without signoff's ngbehavior=hsa; fault-fb-inverters-dropped.txt the planted fault's 30 samples |
 | ci-2026-12-21 | the loop bench's figures at every corner and the model bench's at slow, as one run of .ci/run on a clean clone printed them, with its wall time |
 | loop2-tt, loop2-slow, loop2-fast | the two-run loop (`make loop`): settling run with the fitted oscillator and divider, ten cycles on transistors, model agreement |
 | model-tt, model-slow, model-fast | the model bench: parameters from schematic benches at the corner, then the model with the logic under cocotb |
-| logic | the logic bench around the model with typical parameters |
+| logic | the logic bench around the model with typical parameters: figures.txt on parameters from the schematic ring, extracted-params.txt on those measured on the extracted ring at tt, with and without the first gear rule planted |
 | params-tt, params-slow | the model's parameter benches alone, while the bias, pump and DAC were still changing (each file names the cells it ran on) |
 | cp-tt, cp-slow, cp-fast | charge pump bench after the mismatch repair (schematic) |
 | osc-tt, osc-slow, osc-fast, osc-ss_cold, osc-ff_hot | oscillator bench from the real bias: DAC LSB and span, supply sensitivity, k_p and Icp·R·k_p (schematic) |
