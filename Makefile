@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SEED ?= 1
 
-.PHONY: setup tables layout loop loop-full loop-behavioural model logic ring ring-curves pump jitter offset relock-steps modes typical-params crossings bench test signoff clean
+.PHONY: setup tables layout loop loop-full loop-behavioural model logic ring ring-curves pump jitter offset relock-steps modes flow typical-params crossings bench test signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -70,6 +70,10 @@ relock-steps: layout
 # jitter and spur in tracking against hold, from the recorded runs
 modes:
 	$(PYTHON) -m brefab.mode_tables --out runs/modes --plot doc/plots/modes.png
+
+# the logic through the stock OpenROAD flow on sky130hd, in build/flow
+flow:
+	$(PYTHON) -m brefab.flow_bench
 
 # typical parameters of the logic bench, measured at tt on the extracted ring
 typical-params: layout

@@ -361,7 +361,9 @@ Power by block
 
 Power at tt and 800 MHz (N = 16) with the 1 pF spine, over the ten cycles from lock of the loop bench's
 transistor run with an ammeter in each block's supply (extracted ring, run ``power-tt``). The output buffer
-runs from vdd_clk, every other block from vdd. The lpf draws nothing from the supply.
+runs from vdd_clk, every other block from vdd. The lpf draws nothing from the supply. The logic's figure comes
+from the stock OpenROAD flow's power report at tt with OpenSTA's default activity (run ``flow``), an upper
+estimate far over the 0.6 mW budget: its flip-flops and clock tree alone take about 3.8 mW.
 
 .. list-table::
    :header-rows: 1
@@ -391,8 +393,8 @@ runs from vdd_clk, every other block from vdd. The lpf draws nothing from the su
      - 0.01
    * - analog total
      - 6.34
-   * - logic (brefab_ctrl) at 50 MHz
-     - LOGIC
+   * - logic (brefab_ctrl) at 50 MHz, routed
+     - 16.4
 
 Block figures
 -------------
@@ -493,6 +495,11 @@ next code threshold, and the lock detector's 8 to 24 late decisions in 32 cycles
 takes most of the settling run's CPU time (design notes, Gear ladder cycling at tt).
 
 The logic's own power is not in these figures; the flow gives it (Power by block).
+
+Routed by the stock OpenROAD flow on sky130hd (flow/config.mk, ref_clk at 20 ns and fb_clk at 5 ns), the
+logic has 8,812 cells on 80,565 µm² and no route violation, a worst hold slack of 0.093 ns and a worst setup
+slack of −4.67 ns at ss_100C_1v60 with the 5% derate (run ``flow``), so the band-hop value and the
+integrator's mean must be registered (design notes, Logic misses the reference period at the slow corner).
 
 Drawn ring
 ----------

@@ -728,6 +728,30 @@ barely moved. That breaks the ring's supply budget for every supply change faste
 filters were not kept. A supply share added after the filter, and a longer nflat unit across bias, idac,
 cp and bbpd for the idac floor's 11 ps, are what remain to try.
 
+Supply share after the hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Holding the bias core and taking the supply share away after the hold keeps the supply compensation that the
+third attempt lost, and took the jitter estimate at tt from 81.2 to 17.3 ps in a copy of the design (run
+noise-attempt4: bias 7.4, idac 8.3, vtoi 3.1 and the ring's own control mirror 12.4 ps, which alone is above
+the 12 ps limit). The core's sum drives a copy into an lvt pmos diode, the hold sits on the pmos gates, and the
+held output pmos feeds nflat, where the (vdd − vgs)/R share and the flat diode take their parts. Past the hold,
+flicker fell less with length than 1/L predicts, so degeneration did most: 8 kΩ under the share's diode and
+mirror and 4.5 kΩ over the output pair took them from 6.4, 5.2 and 4.7 ps to 2.9, 1.5 and 2.9 ps. One l=6 flat
+diode drifted 13% over temperature against the l=1 units it sets, while stacked rows of l=1 units drift under
+4%, and as the idac floor they took it from 9.7 to about 3.3 ps. With the hold capacitor all on vdd, a supply
+step moved the ring 0.12 to 0.23 /V less than the dc figure (−0.37 /V at fast); a tenth of it on vss passes
+the core's own supply gain on at once, and a 50 mV step then moves the ring 0.14, 0.42 and −0.21 /V at tt,
+slow and fast, as the dc figure does. With the ring's current sources at 17.3 ps, the model's hold cases at tt
+held with no code change (five seeds), and at 25 ps they did not.
+
+The design is not adopted yet. Charging the held pmos gates at start-up takes i_flat 0.45 to 0.75 µs to settle
+and the switches open at 0.8 to 1.2 µs, past the sequencer's bias wait of 16 cycles (0.32 µs), so the wait
+must grow to about 65 cycles. i_flat then spans −9.2 to +9.4% over temperature at ff (−6.4 to +4.5% before)
+and the bias draws 0.66 mW (0.43 mW before). Every bench of the IP moves with the bias, so the design goes in
+with a whole run at every corner. Even then jitter_hold stays out of reach with the drawn ring, whose control
+mirror needs several times its gate area.
+
 Hold with the estimated jitter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -817,6 +841,37 @@ lie nearer the lock code in frequency, and the 1/4 gear's step down came at 99.2
 code, instead of 100.5 above it. The preset and start now keep the slow corner's offsets in frequency, 0.431%
 and 0.044% above the lock code (codes 108.82 and 100.53). The design locks at cycle 76 and holds at 108, and the
 first rule locks only at cycle 366, against the limit of 250 cycles (run logic, extracted-params.txt).
+
+Logic misses the reference period at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Routed by the stock flow, the logic's worst setup slack was −4.7 ns at ss_100C_1v60 with the 5% derate (run
+flow). The band-hop value (a TABLE lookup, two subtractions, a 10 × 10 × 27-bit product and a saturating sum)
+and the integrator's mean (the stepped value and seven history words) each take 24 to 26 ns before placement,
+and timing repair recovered about 1.5 ns. A trial copy of the RTL that registered the hop operands and value,
+and took the mean from registered history, routed with +0.81 ns setup and +0.08 ns hold slack. That copy makes
+the hop value two cycles stale and adds registers without reset, so the fix still has to be made in a form that
+the logic bench and the reset test accept. Open.
+
+Full-adder mapping made ripple carries
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the platform's ADDER_MAP_FILE, sums were mapped onto sky130_fd_sc_hd__fa ripple chains, and the slow
+corner's path was 7 ns longer than with abc's own mapping. flow/config.mk empties ADDER_MAP_FILE.
+
+Floorplan timing repair ran for minutes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+repair_timing ran more than 1,300 iterations against −9.7 ns of unbuffered fanout (the reset synchroniser's
+second stage drives 777 pins). REMOVE_ABC_BUFFERS = 1 skips that step, and repair_design buffers the fanout
+after placement.
+
+met1 crowding slowed detailed routing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the platform's layer adjustment of 0.2, global routing loaded met1 to 44% and met3 and met4 to 8%, and
+detailed routing started with about 4,000 met1 shorts and took 23 CPU minutes. A met1 adjustment of 0.6 (met2
+0.35), 30% utilisation and a place density of 0.45 brought it to about 10 CPU minutes.
 
 Icarus limits
 ~~~~~~~~~~~~~

@@ -235,7 +235,9 @@ Review of the first closed loop
        within 2 ps at every corner (runs ``bbpd-*``). The jitter estimate (runs ``jitter-tt``,
        ``model-extracted-*``) finds 63 to 100 ps in hold from the ring's current sources against the 7 ps
        budget. The hold row now injects the larger of the estimate and the budget of each source, and with it
-       no seed reaches hold (pending, hold_code_stable).
+       no seed reaches hold (pending, hold_code_stable). A fourth attempt in a copy of the design reached 17.3 ps,
+       at which the hold cases held (run noise-attempt4), and is not adopted yet (design notes, Supply share
+       after the hold).
    * - 22
      - The step-down mean averaged across a code load, 4.7% fast after a hop at slow.
      - high

@@ -86,7 +86,7 @@ make test
 loop in one run (one to two CPU hours). `make layout` draws the ring into build/gds and extracts it,
 `make ring CORNER=...` runs the ring bench on the extracted ring at a corner or crossing, `make ring-curves`
 records it at the three corners and draws the tuning curves, `make pump CORNER=...` runs the spur bench and
-`make jitter` the jitter estimate at tt with its plot. `make model` and `make logic` run the model bench and the
+`make jitter` the jitter estimate at tt with its plot, `make offset SEED=N` the detector's offset bench on one mismatch sample, `make relock-steps` the relock time between every pair of N at tt, `make modes` the tables of tracking against hold, and `make flow` the logic through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc). `make model` and `make logic` run the model bench and the
 logic bench alone, `make bench DECK=benches/cp.sp CORNER=slow` one block bench, `make crossings` every block bench at the
 crossings of the corners, and `make typical-params` writes the typical parameters of the logic bench
 (tests/cases/typical_params.json) from the parameter benches at tt on the extracted ring. `make loop-behavioural` closes the whole
@@ -95,7 +95,7 @@ loop around the behavioural stand-in in dev/, a development aid that is never pa
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim for Icarus (ivlng), Icarus Verilog 13, Yosys
-with read_slang, the SKY130A kit under `$PDK_ROOT`, Python 3.11 with the packages of
+with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130A kit under `$PDK_ROOT`, Python 3.11 with the packages of
 requirements.txt (cocotb and gdstk among them), and `signoff`, the sign-off command of this machine. `signoff run
 signoff/brefab.toml` judges every row of the specification at every corner; its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
@@ -115,6 +115,7 @@ logic bench 48.
 | analog/ | one SPICE subcircuit a block, leaf blocks and the levels above them (divider, bbpd, pll) |
 | benches/ | ngspice benches of the blocks, and the Verilog around the logic in the loop bench |
 | layout/ | the gdstk script that draws the ring and its band bank |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the logic, and its figures script |
 | rtl/ | control logic, top module brefab_ctrl |
 | brefab/ | Python: benches, parameter benches, the loop model, the cocotb harness, measurements, raw-file reader, device tables, plots |
 | tests/ | pytest tests, known-answer cases and typical parameters in tests/cases/, planted faults in tests/faults/ |

@@ -13,12 +13,14 @@ the date. Failed runs are kept beside the ones that passed.
 | ring-tt, ring-slow, ring-fast, ring-ss_cold, ring-ff_hot | the ring bench on the extracted ring at the corners and the two crossings: coverage at code 128, overlap, band step, supply gain, k_p, the divider at 1.15 times the top frequency, and every band's tuning (curves.txt) |
 | model-extracted-tt, model-extracted-slow, model-extracted-fast | the model bench with parameters from the extracted ring and the blocks of commit 6d01ded; tt also holds the jitter estimate |
 | pump-tt, pump-slow, pump-fast | the spur bench: pfd, cp and lpf at 800 MHz timing with the ring's gain (schematic); pump-tt also holds the zero-phase residual diagnostic |
-| noise-attempt1 to noise-attempt3 | recorded attempts at the jitter of the ring's current sources: the jitter estimate after each change to bias and vtoi (schematic); attempt 3 holds the attempted design and why it was not kept |
+| noise-attempt1 to noise-attempt4 | recorded attempts at the jitter of the ring's current sources: the jitter estimate after each change to bias, vtoi and idac (attempts 1 to 3 on the schematic ring, 4 on the extracted ring); attempts 3 and 4 hold the attempted design (design.diff) and why it was not kept, 4 also the supply step, bias settling and the model's hold at the estimate |
 | jitter-tt | the jitter estimate at tt: impulse sensitivity, .noise by source, phase noise in hold through the loop; figures.txt on the schematic ring, extracted.txt on the extracted ring |
 | relock-steps-tt | relock time and peak from every N to every other N at tt (`make relock-steps`): the model with the RTL under cocotb, parameters measured on the extracted ring (params.txt), with the model's random jitter and without it |
 | modes | jitter (model estimate) and reference spur (spur bench) in tracking against hold, gathered from the recorded runs that table.txt names (`make modes`) |
 | power-tt | the loop bench's transistor run alone at tt with an ammeter in each block's supply: power by block (extracted ring) |
 | offset-tt | the offset bench's 30 mismatch samples at tt (schematic); plain-ngspice.txt the same seeds drawn without signoff's ngbehavior=hsa; fault-fb-inverters-dropped.txt the planted fault's 30 samples |
+| flow | the logic through the stock OpenROAD flow on sky130hd (`make flow`): slack at slow and fast with the 5% derate, route violations, power at tt, cells, CPU time |
+| release-2026-12-21 | `signoff run ... --release` of each configuration, with what stood open |
 | ci-2026-12-21 | the loop bench's figures at every corner and the model bench's at slow, as one run of .ci/run on a clean clone printed them, with its wall time |
 | loop2-tt, loop2-slow, loop2-fast | the two-run loop (`make loop`): settling run with the fitted oscillator and divider, ten cycles on transistors, model agreement |
 | model-tt, model-slow, model-fast | the model bench: parameters from schematic benches at the corner, then the model with the logic under cocotb |
