@@ -17,7 +17,8 @@ RESULTS = WORK / "results" / "sky130hd" / "brefab_ctrl" / "base"
 REPORTS = WORK / "reports" / "sky130hd" / "brefab_ctrl" / "base"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
 CORNERS = ("slow", "fast")
-MOST_CORES = 4
+# signoff runs the other benches beside this one, a core each
+MOST_CORES = 2
 
 
 class FlowError(RuntimeError):

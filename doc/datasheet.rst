@@ -363,7 +363,7 @@ Power at tt and 800 MHz (N = 16) with the 1 pF spine, over the ten cycles from l
 transistor run with an ammeter in each block's supply (extracted ring, run ``power-tt``). The output buffer
 runs from vdd_clk, every other block from vdd. The lpf draws nothing from the supply. The logic's figure comes
 from the stock OpenROAD flow's power report at tt with OpenSTA's default activity (run ``flow``), an upper
-estimate far over the 0.6 mW budget: its flip-flops and clock tree alone take about 3.8 mW.
+estimate far over the 0.6 mW budget.
 
 .. list-table::
    :header-rows: 1
@@ -394,7 +394,7 @@ estimate far over the 0.6 mW budget: its flip-flops and clock tree alone take ab
    * - analog total
      - 6.34
    * - logic (brefab_ctrl) at 50 MHz, routed
-     - 16.4
+     - 8.0
 
 Block figures
 -------------
@@ -457,6 +457,11 @@ oscillator, ring and model benches and from 10 µA bench sources in the pump and
      - 0.63 ns
      - 0.33 ns (ff, high R and C)
    * - bbpd
+     - center offset, early and late window, mean ± 3σ of 30 mismatch samples at wtrim 1 (offset-tt)
+     - 1.3 ± 10.8, −68.1 ± 9.5, 70.6 ± 14.4 ps
+     -
+     -
+   * - bbpd
      - τw early / late at wtrim 1, center offset (``bbpd-*``)
      - 70.3 / 69.3 ps, 0.6 ps
      - 78.1 / 78.1 ps, 5.4 ps
@@ -497,9 +502,8 @@ takes most of the settling run's CPU time (design notes, Gear ladder cycling at 
 The logic's own power is not in these figures; the flow gives it (Power by block).
 
 Routed by the stock OpenROAD flow on sky130hd (flow/config.mk, ref_clk at 20 ns and fb_clk at 5 ns), the
-logic has 8,812 cells on 80,565 µm² and no route violation, a worst hold slack of 0.093 ns and a worst setup
-slack of −4.67 ns at ss_100C_1v60 with the 5% derate (run ``flow``), so the band-hop value and the
-integrator's mean must be registered (design notes, Logic misses the reference period at the slow corner).
+logic has 6,727 cells on 66,152 µm² and no route violation, and its worst slack with the 5% derate is +1.20 ns
+for setup and +0.071 ns for hold over ss_100C_1v60 and ff_n40C_1v95 (run ``flow``).
 
 Drawn ring
 ----------

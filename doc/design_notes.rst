@@ -845,13 +845,19 @@ first rule locks only at cycle 366, against the limit of 250 cycles (run logic, 
 Logic misses the reference period at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Routed by the stock flow, the logic's worst setup slack was −4.7 ns at ss_100C_1v60 with the 5% derate (run
-flow). The band-hop value (a TABLE lookup, two subtractions, a 10 × 10 × 27-bit product and a saturating sum)
-and the integrator's mean (the stepped value and seven history words) each take 24 to 26 ns before placement,
-and timing repair recovered about 1.5 ns. A trial copy of the RTL that registered the hop operands and value,
-and took the mean from registered history, routed with +0.81 ns setup and +0.08 ns hold slack. That copy makes
-the hop value two cycles stale and adds registers without reset, so the fix still has to be made in a form that
-the logic bench and the reset test accept. Open.
+Routed by the stock flow, the logic's worst setup slack was −4.7 ns at ss_100C_1v60 with the 5% derate. The
+band-hop value (a TABLE lookup, two subtractions, a 10 × 10 × 27-bit product and a saturating sum) and the
+integrator's mean (the stepped value and seven history words) each took 24 to 26 ns before placement, and
+timing repair recovered about 1.5 ns. The integrator now keeps the sum of its eight history words in a
+register, set to eight times the value at every load, regear and gear step and moved by one add and one
+subtract at each decision, so the mean takes the stepped value, that sum and the oldest word. The mean is the
+same bit for bit (the unit bench's log and the 17 cases of the logic bench are unchanged). The band hop now
+takes three cycles: its operands are held at the edge where the hop is seen, the product at the next, and the
+hop is applied at the third. The integrator takes no decision and no regear in between, so the code stays
+where the value was computed from, and the hop loads the same value, band and gear as before, two cycles later
+(the band_hop case hops 0.2 mV further into its drift, with 24 ps of phase error after the hop against 27 ps).
+Routed again, the setup slack is +1.20 ns (the frequency counter's fb_clk count; +1.89 ns on ref_clk) and the
+hold slack +0.07 ns, with no route violations (run flow).
 
 Full-adder mapping made ripple carries
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -65,6 +65,7 @@ module brefab_ctrl (
   logic [2:0]  sequence_gear;
   logic        load;
   logic        freeze;
+  logic        hop_pending;
   logic        reengage;
   logic        reengage_late;
   logic        lock_regear;
@@ -184,6 +185,7 @@ module brefab_ctrl (
     .load_value       (sequence_value),
     .load_gear        (sequence_gear),
     .freeze           (freeze),
+    .hop_pending      (hop_pending),
     .band             (band),
     .band_next        (band_next),
     .p                (p),
@@ -239,12 +241,12 @@ module brefab_ctrl (
   integrator integral (
     .clk          (ref_clk),
     .rst_n        (reset_n),
-    .run          (run),
+    .run          (run && !hop_pending),
     .late         (bb_late),
     .load         (load),
     .load_value   (sequence_load ? sequence_value : wdata),
     .load_gear    (sequence_load ? sequence_gear : gear),
-    .regear       (lock_regear),
+    .regear       (lock_regear && !hop_pending),
     .regear_late  (reengage_late),
     .window_jump  (flag ? window_jump : 4'd0),
     .freeze       (freeze),

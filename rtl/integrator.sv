@@ -31,6 +31,7 @@ module integrator (
   logic [3:0]  one_sign;
   logic        reversed_seen;
   logic [15:0] history [0:7];
+  logic [18:0] history_total;
   logic [30:0] parity_history;
   logic [4:0]  parity_ones;
 
@@ -101,12 +102,10 @@ module integrator (
   assign regeared = regear_late ? (regear_up[16] ? 16'hffff : regear_up[15:0])
                                 : (regear_down[16] ? 16'h0000 : regear_down[15:0]);
 
-  // mean of the last 8 values since the last step or load, the present decision included
-  always_comb begin
-    history_sum = {3'd0, stepped};
-    for (int slot = 0; slot < 7; slot++)
-      history_sum = history_sum + {3'd0, history[slot]};
-  end
+  // mean of the last 8 values since the last step or load, the present decision included;
+  // history_total holds the sum of the 8 history words, so that the mean takes one add and one
+  // subtract in the cycle and not a sum of eight words
+  assign history_sum = history_total + {3'd0, stepped} - {3'd0, history[7]};
   assign mean = history_sum[18:3];
 
   // accumulator and gear
@@ -122,6 +121,7 @@ module integrator (
       reversed_seen <= 1'b0;
       for (int slot = 0; slot < 8; slot++)
         history[slot] <= 16'h8000;
+      history_total <= {16'h8000, 3'd0};
     end else if (load) begin
       accumulator <= load_value;
       gear <= load_gear > GEAR_FINE ? GEAR_FINE : load_gear;
@@ -132,6 +132,7 @@ module integrator (
       reversed_seen <= 1'b0;
       for (int slot = 0; slot < 8; slot++)
         history[slot] <= load_value;
+      history_total <= {load_value, 3'd0};
     end else if (freeze) begin
       accumulator <= {frozen_code, 8'h00};
     end else if (regear) begin
@@ -143,6 +144,7 @@ module integrator (
       accumulator <= regeared;
       for (int slot = 0; slot < 8; slot++)
         history[slot] <= regeared;
+      history_total <= {regeared, 3'd0};
     end else if (run) begin
       reversed_seen <= reversed_seen | reversal;
       if (step_down || step_up) begin
@@ -154,6 +156,7 @@ module integrator (
         one_sign <= 4'd0;
         for (int slot = 0; slot < 8; slot++)
           history[slot] <= step_down ? mean : stepped;
+        history_total <= step_down ? {mean, 3'd0} : {stepped, 3'd0};
       end else begin
         accumulator <= stepped;
         decisions <= (decisions == 4'd15) ? decisions : decisions + 4'd1;
@@ -164,6 +167,7 @@ module integrator (
         history[0] <= stepped;
         for (int slot = 1; slot < 8; slot++)
           history[slot] <= history[slot - 1];
+        history_total <= history_sum;
       end
     end
   end

@@ -43,6 +43,7 @@ module sequencer (
   output logic [15:0] load_value,
   output logic [2:0]  load_gear,
   output logic        freeze,
+  output logic        hop_pending,
   output logic [4:0]  band,
   output logic [4:0]  band_next,
   output logic [3:0]  p,
@@ -123,6 +124,14 @@ module sequencer (
   logic [15:0] hop_value;
   logic [4:0]  hop_band;
   logic        hop;
+  logic [1:0]  hop_stage;
+  logic [1:0]  hop_stage_next;
+  logic        hop_start;
+  logic [4:0]  hop_band_held;
+  logic signed [19:0] hop_base_held;
+  logic signed [9:0]  hop_codes_held;
+  logic signed [9:0]  hop_spread_held;
+  logic signed [17:0] hop_stretch_held;
   logic [4:0]  neighbour_band;
   logic        neighbour_hop;
   logic signed [9:0] drift;
@@ -164,15 +173,17 @@ module sequencer (
   // the ring frequency is the same power of its current in both bands, so the code of the same
   // frequency there is c_b + (c - c_a)(RING_OFFSET + c_b)/(RING_OFFSET + c_a), c_a and c_b the
   // locked codes, taken in 1/256 LSB as c_b + d + d (c_b - c_a)/(RING_OFFSET + c_a), with the
-  // whole code in the last term
+  // whole code in the last term. the sum does not fit one reference period at the slow corner, so
+  // it takes three: the operands are held from the cycle the hop is seen, the product is taken in
+  // the next, and the hop is applied in the third, with the integrator held meanwhile
   assign hop_band = on_near_band ? other_bands[present_index] : near_bands[present_index];
   assign hop_locked = on_near_band ? other_codes[present_index] : near_codes[present_index];
   assign hop_offset = $signed({2'd0, accumulator}) - $signed({2'd0, present_code, 8'd0});
   assign hop_codes = $signed({2'd0, code}) - $signed({2'd0, present_code});
   assign hop_spread = $signed({2'd0, hop_locked}) - $signed({2'd0, present_code});
-  assign hop_product = hop_codes * hop_spread * $signed(27'(RECIPROCAL));
+  assign hop_product = hop_codes_held * hop_spread_held * $signed(27'(RECIPROCAL));
   assign hop_stretch = 18'((hop_product + (27'sd1 <<< 8)) >>> 9);
-  assign hop_sum = $signed({4'd0, hop_locked, 8'd0}) + hop_offset + hop_stretch;
+  assign hop_sum = hop_base_held + hop_stretch_held;
   assign hop_value = hop_sum < 0 ? 16'h0000 : (hop_sum > 20'sh0ffff ? 16'hffff : hop_sum[15:0]);
   assign hop = cal_done && !skip_calibration && other_valids[present_index]
                && (on_near_band || on_other_band)
@@ -214,6 +225,8 @@ module sequencer (
     load_gear = start_gear;
     band_next = band;
     ratio_next = ratio;
+    hop_start = 1'b0;
+    hop_stage_next = 2'd0;
 
     case (state)
       BIAS:
@@ -281,11 +294,16 @@ module sequencer (
           ratio_next = divide;
         end else if (freeze) begin
           next_state = HOLD;
-        end else if (hop) begin
+        end else if (hop_stage == 2'd2) begin
           load = 1'b1;
           load_value = hop_value;
           load_gear = GEAR_QUARTER;
-          band_next = hop_band;
+          band_next = hop_band_held;
+        end else if (hop_stage == 2'd1) begin
+          hop_stage_next = 2'd2;
+        end else if (hop) begin
+          hop_start = 1'b1;
+          hop_stage_next = 2'd1;
         end else if (neighbour_hop) begin
           load = 1'b1;
           load_value = 16'h8000;
@@ -314,10 +332,14 @@ module sequencer (
       next_state = OFF;
       load = 1'b0;
       band_next = band;
+      hop_start = 1'b0;
+      hop_stage_next = 2'd0;
     end
     if (calibrate && state != BIAS) begin
       next_state = CAL_START;
       band_next = band;
+      hop_start = 1'b0;
+      hop_stage_next = 2'd0;
     end
     cal_entry = next_state == CAL_START && (state != CAL_START || calibrate);
 
@@ -333,8 +355,36 @@ module sequencer (
     end
     if (state == CAL_SEARCH && !search_done)
       band_next = search_band;
-    if (band_write && (state == BIAS || state == OFF || state == FAIL || state == TRACK || state == HOLD))
+    if (band_write && (state == BIAS || state == OFF || state == FAIL || state == TRACK || state == HOLD)) begin
       band_next = band_value;
+      hop_start = 1'b0;
+      hop_stage_next = 2'd0;
+    end
+  end
+
+  // the integrator takes no decision from the cycle a hop is seen to the one it is applied in
+  assign hop_pending = hop_start || hop_stage != 2'd0;
+
+  // band hop operands and product
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      hop_stage <= 2'd0;
+      hop_band_held <= 5'd0;
+      hop_base_held <= 20'sd0;
+      hop_codes_held <= 10'sd0;
+      hop_spread_held <= 10'sd0;
+      hop_stretch_held <= 18'sd0;
+    end else begin
+      hop_stage <= hop_stage_next;
+      if (hop_start) begin
+        hop_band_held <= hop_band;
+        hop_base_held <= $signed({4'd0, hop_locked, 8'd0}) + hop_offset;
+        hop_codes_held <= hop_codes;
+        hop_spread_held <= hop_spread;
+      end
+      if (hop_stage == 2'd1)
+        hop_stretch_held <= hop_stretch;
+    end
   end
 
   // state and calibration progress
