@@ -239,9 +239,10 @@ document. A calibration failure (cal_fail in STATUS) leaves the pump, the output
 Results by corner
 -----------------
 
-Every figure comes from CI's run of signoff/brefab.toml on a clean clone (run ci-2026-12-21b): extracted (the
+Every figure comes from CI's run of signoff/brefab.toml on a clean clone (run ci-2026-12-21c): extracted (the
 ring from its layout, the other blocks schematic), settling and transistor runs of the two-run loop, and the
-model with its parameters measured at the corner and the logic's RTL under cocotb.
+model with its parameters measured at the corner and the logic's RTL under cocotb, the detector's offset bench
+over 30 mismatch samples, and the logic routed by the stock OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
@@ -254,113 +255,127 @@ model with its parameters measured at the corner and the logic's RTL under cocot
      - Limit
      - Source, runs
    * - Loop locks, holds and takes a 100 ps step (two-run form)
-     - yes, lock at cycle 147
+     - yes, lock at cycle 115
      - yes, lock at cycle 176
      - yes, lock at cycle 73
      - yes
-     - settling and transistor runs, ci-2026-12-21b
+     - settling and transistor runs, ci-2026-12-21c
    * - Static phase error in tracking
-     - −15.5 ps
-     - −10.6 ps
-     - −11.4 ps
+     - −14.7 ps
+     - −11.9 ps
+     - −12.2 ps
      - ±60 ps
-     - settling run, ci-2026-12-21b
+     - settling run, ci-2026-12-21c
+   * - Detector offset, 3σ of 30 mismatch samples
+     - −9.5 to 12.1 ps
+     -
+     -
+     - ±60 ps at tt
+     - schematic, ci-2026-12-21c
    * - Model against transistors after a 100 ps step
-     - 5.8%
-     - 11.1%
-     - 6.8%
+     - 7.2%
+     - 9.2%
+     - 13.8%
      - 20%
-     - model and settling run, ci-2026-12-21b
+     - model and settling run, ci-2026-12-21c
    * - Power at 800 MHz with the 1 pF spine (of which outbuf)
      - 6.35 (3.57) mW
      - 5.70 (3.26) mW
      - 7.07 (3.90) mW
      - 14 mW at tt
-     - transistor run, ci-2026-12-21b
+     - transistor run, ci-2026-12-21c
    * - Ring band 31 / band 0 at code 128
      - 295 / 948 MHz
      - 231 / 836 MHz
      - 374 / 1068 MHz
      - ≤ 400 / ≥ 800 MHz
-     - extracted, ci-2026-12-21b
+     - extracted, ci-2026-12-21c
    * - Least band overlap, largest band step
      - 44.0%, 6.8%
      - 21.0%, 7.6%
      - 58.8%, 6.3%
      - ≥ 10%; step 7.7% (budget)
-     - extracted, ci-2026-12-21b
+     - extracted, ci-2026-12-21c
    * - Bandwidth at N = 8 / 16
      - 3.30 / 3.35 MHz
      - 3.36 / 3.18 MHz
      - 3.24 / 3.24 MHz
      - 3 to 5 MHz
-     - model, ci-2026-12-21b
+     - model, ci-2026-12-21c
    * - Phase margin at N = 8 / 16
      - 71.2 / 71.8°
      - 69.6 / 71.1°
      - 72.2 / 72.5°
      - at least 55°
-     - model, ci-2026-12-21b
+     - model, ci-2026-12-21c
    * - Relock 400 to 800 MHz / 800 to 400 MHz
      - 1.56 / 2.06 µs
-     - 5.08 / 5.80 µs
+     - 5.68 / 5.80 µs
      - 2.18 / 1.74 µs
      - 20 µs
-     - model, ci-2026-12-21b
-   * - Code changes in 10,000 cycles of hold, worst of 20 seeds
+     - model, ci-2026-12-21c
+   * - Code changes in 10,000 cycles of hold with the estimated jitter, worst of 20 seeds
+     - no seed reached hold
+     - 637 (7 seeds never held)
+     - no seed reached hold
      - 0
-     - 0
-     - 0
-     - 0
-     - model, ci-2026-12-21b
+     - model, ci-2026-12-21c
    * - 90 mV ramp: re-engaged, largest phase error
      - yes, 98 ps
-     - lost lock, 1994 ps
+     - lost lock, 1987 ps
      - yes, 106 ps
      - yes, 150 ps
-     - model, ci-2026-12-21b
-   * - Jitter in hold, 10 kHz to 25 MHz (an estimate)
-     - 75 ps
-     -
-     -
-     - 12 ps at tt
-     - model, ci-2026-12-21b
+     - model, ci-2026-12-21c
+   * - Jitter in hold / tracking, 10 kHz to 25 MHz (an estimate)
+     - 75.3 / 64.5 ps
+     - 56.6 / 49.8 ps
+     - 97.7 / 81.5 ps
+     - 12 ps in hold at tt
+     - model, ci-2026-12-21c
    * - Reference spur in hold / tracking
      - −43.3 / −56.3 dBc
      - −45.8 / −57.6 dBc
      - −41.2 / −53.5 dBc
      - −32 dBc
-     - pump, detector and filter on transistors, ci-2026-12-21b
+     - pump, detector and filter on transistors, ci-2026-12-21c
    * - Ring df/f per volt of vdd at 800 MHz
      - 0.18 /V
      - 0.43 /V
      - −0.14 /V
      - 0.3 /V (budget)
-     - extracted, ci-2026-12-21b
+     - extracted, ci-2026-12-21c
    * - DAC LSB at 800 MHz; Icp·R·k_p
      - 0.045%, 0.292
      - 0.033%, 0.259
      - 0.055%, 0.306
      - 0.075% (budget)
-     - model, ci-2026-12-21b
+     - model, ci-2026-12-21c
    * - Logic bench around the model: cases, failures
      - 17, 0
      -
      -
      - 8 cases, 0
-     - model and RTL, ci-2026-12-21b
+     - model and RTL, ci-2026-12-21c
+   * - Routed logic: worst setup / hold slack over ss and ff with a 5% derate, route violations
+     - +1.20 / +0.071 ns, 0
+     -
+     -
+     - ≥ 0, 0
+     - stock OpenROAD flow, ci-2026-12-21c
 
 At slow the extracted ring moves 0.43 /V with the supply and the DAC spans 8.3% of f, so the 90 mV ramps that
 take the code toward an end of its range lose lock there; relocks at slow move to a band that calibration did
 not lock when the supply has moved the ring past both locked bands (design notes, Relock at slow with the
 extracted ring). The jitter is an estimate, far over its limit from the flicker of the devices that set the
-ring's current (design notes, Jitter estimate).
+ring's current (design notes, Jitter estimate), and with it injected the model's hold cases do not reach hold
+at tt and fast (design notes, Hold with the estimated jitter).
 
 Power by block
 --------------
 
 Power at tt and 800 MHz (N = 16) with the 1 pF spine, over the ten cycles from lock of the loop bench's
-transistor run with an ammeter in each block's supply (extracted ring, run ``power-tt``). The output buffer
+transistor run with an ammeter in each block's supply (extracted ring, run ci-2026-12-21c; run ``power-tt``
+gave the same to within 0.01 mW). The output buffer
 runs from vdd_clk, every other block from vdd. The lpf draws nothing from the supply. The logic's figure comes
 from the stock OpenROAD flow's power report at tt with OpenSTA's default activity (run ``flow``), an upper
 estimate far over the 0.6 mW budget.
@@ -372,9 +387,9 @@ estimate far over the 0.6 mW budget.
    * - Block
      - Power (mW)
    * - outbuf, into 1 pF
-     - 3.56
+     - 3.57
    * - ring
-     - 1.60
+     - 1.61
    * - bias
      - 0.43
    * - cp
@@ -392,7 +407,7 @@ estimate far over the 0.6 mW budget.
    * - refbuf
      - 0.01
    * - analog total
-     - 6.34
+     - 6.35
    * - logic (brefab_ctrl) at 50 MHz, routed
      - 8.0
 
@@ -544,29 +559,30 @@ window's edge and in tracking at the residual phase.
      - Source, runs
    * - Jitter in hold, 10 kHz to 25 MHz (estimate)
      - 75.3 ps
-     - 56.3 ps
-     - 96.6 ps
-     - model, extracted ring, ``model-extracted-*`` (hold-estimate.txt)
+     - 56.6 ps
+     - 97.7 ps
+     - model, extracted ring, ci-2026-12-21c
    * - Jitter in tracking (estimate)
      - 64.5 ps
-     - 49.6 ps
-     - 80.6 ps
-     - model, extracted ring, ``model-extracted-*`` (hold-estimate.txt)
+     - 49.8 ps
+     - 81.5 ps
+     - model, extracted ring, ci-2026-12-21c
    * - Reference spur in hold
      - −43.3 dBc
      - −45.8 dBc
      - −41.2 dBc
-     - spur bench, extracted ring's gain, ci-2026-12-21b
+     - spur bench, extracted ring's gain, ci-2026-12-21c
    * - Reference spur in tracking
      - −56.3 dBc
      - −57.6 dBc
      - −53.5 dBc
-     - spur bench, extracted ring's gain, ci-2026-12-21b
+     - spur bench, extracted ring's gain, ci-2026-12-21c
 
 Tracking has the lower jitter, because the integral path also holds down the ring's flicker inside the loop
 bandwidth. Hold has the larger spur, because its phase may sit at the window's edge, where the pump conducts
 for about 70 ps every reference cycle. The run ``modes`` gathers both from the
-recorded runs, with the schematic ring's spur beside them (``make modes``).
+recorded runs ``model-extracted-*`` (hold-estimate.txt, within 1.1 ps of CI's) and ``pump-*`` (the
+schematic ring's gain, within 0.8 dB), and draws the plot below (``make modes``).
 
 .. image:: plots/modes.png
    :width: 80%

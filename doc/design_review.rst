@@ -51,8 +51,9 @@ First review
      - high
      - Supply-tracking ring current, band hop near either end of the code range to the other locked band.
      - Model ramp rows in both directions with the hold code mid-range and near either guard (runs
-       ``model-*``): met at tt and fast; at slow the guard ramps lose lock, because the DAC spans only 10.7% of
-       f (pending).
+       ``model-*``, ``model-extracted-*``): met at tt and fast; at slow the 90 mV ramp down and the guard ramp
+       near code 33 lose lock, because the extracted ring moves 0.44 /V with the supply there and the DAC spans
+       only 8.3% of f (pending, ramp_reengage and ramp_phase_error).
    * - 5
      - The ramp budget assumed half of a starved ring's supply sensitivity.
      - medium
@@ -80,7 +81,7 @@ First review
      - medium
      - Budget of 0.3 to 1.1 ns from the flip-flops' own reset path.
      - PFD bench at tt and the crossings: 0.33 to 0.62 ns (runs crossings); the model's parameter bench
-       measures it at each corner. Spur bench at every corner with the extracted ring's gain (run ci-2026-12-21b): hold −43.3,
+       measures it at each corner. Spur bench at every corner with the extracted ring's gain (run ci-2026-12-21c): hold −43.3,
        −45.8 and −41.2 dBc and tracking −56.3, −57.6 and −53.5 dBc at tt, slow and fast against −32 dBc; the
        hold budget of −43 dBc is missed at fast (design notes, Pump charge at zero phase).
    * - 9
@@ -139,7 +140,7 @@ Second review
      - high
      - Coverage is judged at code 128 with vp at vref.
      - The oscillator bench prints band 0 and 31 at code 128 on the schematic (runs ``osc-*``), and the ring
-       bench on the extracted ring at every corner in CI (runs ``ring-*``, ci-2026-12-21b).
+       bench on the extracted ring at every corner in CI (runs ``ring-*``, ci-2026-12-21c).
    * - 3
      - Freezing the rounded accumulator could hold 0.9 LSB of residual and end hold at once.
      - high
@@ -157,8 +158,8 @@ Second review
      - medium
      - The entry is shifted by the drift seen at the present N; relock rows run with TABLE filled at the
        opposite supply limit.
-     - Unit case relock_8_to_16; model relock rows (runs ``model-*``): met at tt and fast, 50 µs at slow, which
-       is pending.
+     - Unit case relock_8_to_16; model relock rows at every corner, 1.56 to 5.80 µs on the extracted ring
+       (run ci-2026-12-21c), and relock between every pair of N at tt, 1.3 to 6.0 µs (run relock-steps-tt).
    * - 6
      - During the 90 mV ramp the fine gears were slower than the drift, so lock was lost before the ramp
        ended.
@@ -198,7 +199,7 @@ Review of the first closed loop
      - The whole transistor loop took 67 CPU minutes a corner and could not run in CI.
      - high
      - The two-run form at every corner in CI; the whole loop as a make target.
-     - Loop bench at 33 to 39 CPU minutes a corner under CI's full load (run ci-2026-12-21b; pending,
+     - Loop bench at 29 to 32 CPU minutes a corner under CI's full load (run ci-2026-12-21c; pending,
        loop_bench_cpu); CI's wall time in the README; the whole loop recorded at three corners (runs
        ``loop-full-*``).
    * - 17

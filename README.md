@@ -31,27 +31,30 @@ are listed with their reasons in `signoff/pending`.
 
 | Figure | tt | slow | fast | Limit | Source, runs |
 | --- | --- | --- | --- | --- | --- |
-| Loop locks, holds and takes a 100 ps step (two-run form) | yes, lock at cycle 147 | yes, lock at cycle 176 | yes, lock at cycle 73 | yes | settling and transistor runs, ci-2026-12-21b |
-| Static phase error in tracking | −15.5 ps | −10.6 ps | −11.4 ps | ±60 ps | settling run, ci-2026-12-21b |
-| Model against transistors after a 100 ps step | 5.8% | 11.1% | 6.8% | 20% | model and settling run, ci-2026-12-21b |
-| Power at 800 MHz with the 1 pF spine (of which outbuf) | 6.35 (3.57) mW | 5.70 (3.26) mW | 7.07 (3.90) mW | 14 mW at tt | transistor run, ci-2026-12-21b |
-| Ring band 31 / band 0 at code 128 | 295 / 948 MHz | 231 / 836 MHz | 374 / 1068 MHz | ≤ 400 / ≥ 800 MHz | extracted, ci-2026-12-21b |
-| Least band overlap, largest band step | 44.0%, 6.8% | 21.0%, 7.6% | 58.8%, 6.3% | ≥ 10%; step 7.7% (budget) | extracted, ci-2026-12-21b |
-| Bandwidth at N = 8 / 16 | 3.30 / 3.35 MHz | 3.36 / 3.18 MHz | 3.24 / 3.24 MHz | 3 to 5 MHz | model, ci-2026-12-21b |
-| Phase margin at N = 8 / 16 | 71.2 / 71.8° | 69.6 / 71.1° | 72.2 / 72.5° | at least 55° | model, ci-2026-12-21b |
-| Relock 400 to 800 MHz / 800 to 400 MHz | 1.56 / 2.06 µs | 5.08 / 5.80 µs | 2.18 / 1.74 µs | 20 µs | model, ci-2026-12-21b |
-| Code changes in 10,000 cycles of hold, worst of 20 seeds | 0 | 0 | 0 | 0 | model, ci-2026-12-21b |
-| 90 mV ramp: re-engaged, largest phase error | yes, 98 ps | lost lock, 1994 ps | yes, 106 ps | yes, 150 ps | model, ci-2026-12-21b |
-| Jitter in hold, 10 kHz to 25 MHz (an estimate) | 75 ps | | | 12 ps at tt | model, ci-2026-12-21b |
-| Reference spur in hold / tracking | −43.3 / −56.3 dBc | −45.8 / −57.6 dBc | −41.2 / −53.5 dBc | −32 dBc | pump, detector and filter on transistors, ci-2026-12-21b |
-| Ring df/f per volt of vdd at 800 MHz | 0.18 /V | 0.43 /V | −0.14 /V | 0.3 /V (budget) | extracted, ci-2026-12-21b |
-| DAC LSB at 800 MHz; Icp·R·k_p | 0.045%, 0.292 | 0.033%, 0.259 | 0.055%, 0.306 | 0.075% (budget) | model, ci-2026-12-21b |
-| Logic bench around the model: cases, failures | 17, 0 | | | 8 cases, 0 | model and RTL, ci-2026-12-21b |
+| Loop locks, holds and takes a 100 ps step (two-run form) | yes, lock at cycle 115 | yes, lock at cycle 176 | yes, lock at cycle 73 | yes | settling and transistor runs, ci-2026-12-21c |
+| Static phase error in tracking | −14.7 ps | −11.9 ps | −12.2 ps | ±60 ps | settling run, ci-2026-12-21c |
+| Detector offset, 3σ of 30 mismatch samples | −9.5 to 12.1 ps | | | ±60 ps at tt | schematic, ci-2026-12-21c |
+| Model against transistors after a 100 ps step | 7.2% | 9.2% | 13.8% | 20% | model and settling run, ci-2026-12-21c |
+| Power at 800 MHz with the 1 pF spine (of which outbuf) | 6.35 (3.57) mW | 5.70 (3.26) mW | 7.07 (3.90) mW | 14 mW at tt | transistor run, ci-2026-12-21c |
+| Ring band 31 / band 0 at code 128 | 295 / 948 MHz | 231 / 836 MHz | 374 / 1068 MHz | ≤ 400 / ≥ 800 MHz | extracted, ci-2026-12-21c |
+| Least band overlap, largest band step | 44.0%, 6.8% | 21.0%, 7.6% | 58.8%, 6.3% | ≥ 10%; step 7.7% (budget) | extracted, ci-2026-12-21c |
+| Bandwidth at N = 8 / 16 | 3.30 / 3.35 MHz | 3.36 / 3.18 MHz | 3.24 / 3.24 MHz | 3 to 5 MHz | model, ci-2026-12-21c |
+| Phase margin at N = 8 / 16 | 71.2 / 71.8° | 69.6 / 71.1° | 72.2 / 72.5° | at least 55° | model, ci-2026-12-21c |
+| Relock 400 to 800 MHz / 800 to 400 MHz | 1.56 / 2.06 µs | 5.68 / 5.80 µs | 2.18 / 1.74 µs | 20 µs | model, ci-2026-12-21c |
+| Code changes in 10,000 cycles of hold with the estimated jitter, worst of 20 seeds | no seed reached hold | 637 (7 seeds never held) | no seed reached hold | 0 | model, ci-2026-12-21c |
+| 90 mV ramp: re-engaged, largest phase error | yes, 98 ps | lost lock, 1987 ps | yes, 106 ps | yes, 150 ps | model, ci-2026-12-21c |
+| Jitter in hold / tracking, 10 kHz to 25 MHz (an estimate) | 75.3 / 64.5 ps | 56.6 / 49.8 ps | 97.7 / 81.5 ps | 12 ps in hold at tt | model, ci-2026-12-21c |
+| Reference spur in hold / tracking | −43.3 / −56.3 dBc | −45.8 / −57.6 dBc | −41.2 / −53.5 dBc | −32 dBc | pump, detector and filter on transistors, ci-2026-12-21c |
+| Ring df/f per volt of vdd at 800 MHz | 0.18 /V | 0.43 /V | −0.14 /V | 0.3 /V (budget) | extracted, ci-2026-12-21c |
+| DAC LSB at 800 MHz; Icp·R·k_p | 0.045%, 0.292 | 0.033%, 0.259 | 0.055%, 0.306 | 0.075% (budget) | model, ci-2026-12-21c |
+| Logic bench around the model: cases, failures | 17, 0 | | | 8 cases, 0 | model and RTL, ci-2026-12-21c |
+| Routed logic: worst setup / hold slack over ss and ff with a 5% derate, route violations | +1.20 / +0.071 ns, 0 | | | ≥ 0, 0 | stock OpenROAD flow, ci-2026-12-21c |
 
 The whole transistor loop in one run (`make loop-full`) is recorded in runs/loop-full-tt, loop-full-slow and
-loop-full-fast. The jitter in hold is an estimate: impulse sensitivity and .noise of each source through the
-model's loop, with the ring's current sources far over their budget (design notes, Jitter estimate). The
-detector offset and the logic's flow wait for their benches.
+loop-full-fast. The jitter is an estimate: impulse sensitivity and .noise of each source through the model's
+loop, with the ring's current sources far over their budget (design notes, Jitter estimate). The model's hold
+cases inject that estimate, and with it the loop does not reach hold at tt and fast. A fourth attempt at the
+bias reached 17.3 ps in a copy of the design and is recorded in runs/noise-attempt4.
 
 The ring and its band bank are the one drawn block (layout/ring.py, signed off on DRC, LVS and a C-only
 extraction by signoff/ring.toml); every bench of signoff/brefab.toml simulates its extraction.
@@ -101,12 +104,13 @@ signoff/brefab.toml` judges every row of the specification at every corner; its 
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list. `signoff run signoff/ring.toml` signs off the drawn ring on DRC, LVS and extraction.
 CI (`.ci/run`) installs the Python packages, runs the tests, draws the ring, then runs signoff on each
-configuration in signoff/, and prints its wall time. The last CI run on a clean clone (commit e27b323) passed 359 tests,
-ended SIGNOFF OPEN for signoff/brefab.toml with both planted faults caught and SIGNOFF PASS for
-signoff/ring.toml with its layout fault caught, and took 3832 s on 8 cores (run ci-2026-12-21b), over the 30
-minutes aimed at. Under that run's load the loop bench took 1962 to 2325 CPU seconds a corner, the spur bench
-1149 to 1227, the ring bench 582 to 626, the model bench 461 to 706 (tt with the jitter estimate) and the
-logic bench 48.
+configuration in signoff/, and prints its wall time. The last CI run on a clean clone (commit 7380650) passed 418
+tests, ended SIGNOFF OPEN for signoff/brefab.toml with its three planted faults caught and SIGNOFF PASS for
+signoff/ring.toml with its layout fault caught, and took 4308 s on 8 cores with a release run at low priority
+beside it (run ci-2026-12-21c), over the 30 minutes aimed at. Under that run's load the loop bench took 1734 to
+1883 CPU seconds a corner, the spur bench 1216 to 1411, the model bench 903 to 935 (with the jitter estimate at
+every corner), the ring bench 721 to 807, the flow bench 1831, the offset bench 1171 over its 30 samples (51 at
+most a sample) and the logic bench 53.
 
 ## Repository
 
