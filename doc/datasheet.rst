@@ -375,10 +375,9 @@ Power by block
 
 Power at tt and 800 MHz (N = 16) with the 1 pF spine, over the ten cycles from lock of the loop bench's
 transistor run with an ammeter in each block's supply (extracted ring, run ci-2026-12-21c; run ``power-tt``
-gave the same to within 0.01 mW). The output buffer
-runs from vdd_clk, every other block from vdd. The lpf draws nothing from the supply. The logic's figure comes
-from the stock OpenROAD flow's power report at tt with OpenSTA's default activity (run ``flow``), an upper
-estimate far over the 0.6 mW budget.
+gave the same to within 0.01 mW). The output buffer runs from vdd_clk, every other block from vdd. The lpf
+draws nothing from the supply. The logic's figure comes from the stock OpenROAD flow's power report at tt with
+OpenSTA's default activity (run ``flow``), an upper estimate far over the 0.6 mW budget.
 
 .. list-table::
    :header-rows: 1

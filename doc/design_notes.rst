@@ -157,6 +157,16 @@ the settling run at slow then locked at cycle 204 and held (run loop2-gear); the
 1/256 gear before lock are the one-sided walk to the next threshold, which the lock detector's 8 to 24 late
 decisions wait for.
 
+Held code one LSB apart between settling runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast the settling run held a code 0.87 LSB from its exact lock code in run ci-2026-12-21b, 1.87 LSB in
+ci-2026-12-21c and 1.32 LSB in a standalone run with the RTL between them (run loop2-fast, rtl-e27a031.txt),
+with initial phase errors of 903, 921 and 902 ps. The model agreement after the 100 ps step moved with it (6.8,
+13.8 and 12.1% against the 20% limit), and between the two CI runs the lock cycle at tt moved from 147 to 115. The runs differ in the
+RTL (the integrator's rounding function and history sum, the three-cycle band hop) and in how ngspice is
+started; which of them moves the held code has not been isolated.
+
 Continuous loop approximation overstated the bandwidth
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

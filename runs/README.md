@@ -20,7 +20,7 @@ the date. Failed runs are kept beside the ones that passed.
 | power-tt | the loop bench's transistor run alone at tt with an ammeter in each block's supply: power by block (extracted ring) |
 | offset-tt | the offset bench's 30 mismatch samples at tt (schematic); plain-ngspice.txt the same seeds drawn without signoff's ngbehavior=hsa; fault-fb-inverters-dropped.txt the planted fault's 30 samples |
 | flow | the logic through the stock OpenROAD flow on sky130hd (`make flow`): slack at slow and fast with the 5% derate, route violations, power at tt, cells, CPU time |
-| release-2026-12-21 | `signoff run ... --release` of each configuration, with what stood open |
+| release-2026-12-21 | `signoff run ... --release`: ring.txt for signoff/ring.toml (SIGNOFF PASS); brefab-stopped.txt, a release run of signoff/brefab.toml at low priority beside CI whose benches hit their wall-clock time-outs, stopped by hand and not a valid record |
 | ci-2026-12-21c | every bench's figures at every corner, the planted faults and the verdicts of one run of .ci/run on a clean clone of commit 7380650, with its wall time |
 | ci-2026-12-21 | the loop bench's figures at every corner and the model bench's at slow, as one run of .ci/run on a clean clone printed them, with its wall time |
 | loop2-tt, loop2-slow, loop2-fast | the two-run loop (`make loop`): settling run with the fitted oscillator and divider, ten cycles on transistors, model agreement |
