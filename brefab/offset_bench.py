@@ -3,11 +3,11 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 
 from brefab import bench, corners, deck, measure as waves, raw
 from brefab.loop import SimulationFailed
+from brefab.params import FATAL, PROBE, SAMPLERS
 
 SPAN = 256e-12
 STEPS = 10
@@ -18,13 +18,6 @@ TMAX = 4e-12
 WTRIM = 1
 TIMEOUT = 600
 DONE = "offset_done"
-
-# the state each sampler gives with fb far early; it flips once as fb moves later
-SAMPLERS = {"bb_late": 0, "win_early": 1, "win_late": 0}
-
-PROBE = re.compile(r"^\s*probe\s+(\w+)\s+(\S+)\s+(\S+)\s*$")
-FATAL = re.compile(r"(?i)\b(fatal|aborted|singular matrix|timestep too small|no such vector|"
-                   r"unknown subckt|could not find|error)\b")
 
 
 class OffsetError(SimulationFailed):
