@@ -4,20 +4,33 @@ import argparse
 import math
 import os
 import subprocess
+import threading
 
-from brefab import bench, corners, deck, measure as waves, raw
+from brefab import bench, corners, measure as waves, raw
 from brefab.loop import SimulationFailed
 from brefab.params import FATAL, PROBE, SAMPLERS
 
 SPAN = 256e-12
-STEPS = 10
-EDGE = 0.3e-9
+STEP = 0.5e-12
+LEAD = 20e-12
 RISE = 50e-12
-STOP = 1.35e-9
+READ = 1.05e-9
 TMAX = 4e-12
 WTRIM = 1
 TIMEOUT = 600
+READY = "offset_ready"
 DONE = "offset_done"
+PINS = "offset_pins.raw"
+FIRST_JUMP = 6
+LIMIT = 40
+ANALOG = 0.05
+
+# each search starts at the flip of the nominal circuit at tt and window trim 1, as fb less ref at the
+# sources (runs/offset-tt/figures.txt); over the mismatch samples there the window flips follow the
+# center's only weakly, so they move with it only when it lies further than MOVED from its start
+CENTER = "bb_late"
+START = {"bb_late": 33.75e-12, "win_early": -36.25e-12, "win_late": 103.25e-12}
+MOVED = 15e-12
 
 
 class OffsetError(SimulationFailed):
@@ -26,58 +39,117 @@ class OffsetError(SimulationFailed):
 
 # search
 
-def bisect(decide, low, high, steps, low_state):
-    """Flip of a one-step function between low and high, by a fixed count of halvings.
+def flip(decide, start, low_state, level, known=(), span=SPAN, step=STEP):
+    """Flip of a sampler's output on the grid of step between -span and span.
 
-    decide(x) gives 0 or 1; low_state is the state below the flip. Both ends are decided first, and ends
-    that agree (no flip in the span, or the state reversed) raise. Returns the midpoint of the last bracket.
+    decide(delay) gives the output (V), which is read against level; low_state is the state below the
+    flip, and known holds (delay, output) pairs already simulated. From start the search steps outward,
+    doubling, until the state changes, then narrows the bracket to one step at the grid point nearest to
+    where the outputs interpolate to level, or by halving after two interpolations that together gained
+    less than half. Returns the middle of the last bracket: for an output that flips once, the flip that
+    a bisection of the same grid finds.
     """
-    if not (steps >= 1 and high > low):
-        raise OffsetError(f"search from {low:g} to {high:g} in {steps} steps")
-    if decide(low) != low_state:
-        raise OffsetError(f"state {1 - low_state} at the early end {low:g}, {low_state} expected")
-    if decide(high) == low_state:
-        raise OffsetError(f"no flip between {low:g} and {high:g}")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if decide(middle) == low_state:
-            low = middle
+    ends = round(span / step)
+    if not (ends >= 1 and level > 0):
+        raise OffsetError(f"search from {-span:g} to {span:g} in steps of {step:g}")
+    outputs = {}
+    for delay, value in known:
+        index = round(delay / step)
+        if abs(index * step - delay) < 1e-3 * step and abs(index) <= ends:
+            outputs[index] = value
+    count = 0
+
+    def below(index):
+        return (outputs[index] > level) == bool(low_state)
+
+    def visit(index):
+        nonlocal count, low, high
+        if index not in outputs:
+            count += 1
+            if count > LIMIT:
+                raise OffsetError(f"no flip found in {LIMIT} runs")
+            value = decide(index * step)
+            if not math.isfinite(value):
+                raise OffsetError(f"output {value} at {index * step:g}")
+            outputs[index] = value
+        if below(index):
+            low = index
         else:
-            high = middle
-    return (low + high) / 2
+            high = index
+
+    def rising(index):
+        return outputs[index] if low_state == 0 else 2 * level - outputs[index]
+
+    def analog(index):
+        return ANALOG * 2 * level < outputs[index] < (1 - ANALOG) * 2 * level
+
+    def toward(runs, jump):
+        """Steps to the next run: to where the last two outputs extrapolate to level, at most jump."""
+        if len(runs) < 2 or not analog(runs[-1]):
+            return jump
+        (before, last), change = runs[-2:], rising(runs[-1]) - rising(runs[-2])
+        if change == 0 or (last - before) * change <= 0:
+            return jump
+        at = last + (last - before) * (level - rising(last)) / change
+        return min(max(abs(round(at) - last), 1), jump)
+
+    # bracket from the known outputs, then the start
+    high = min((index for index in outputs if not below(index)), default=None)
+    low = max((index for index in outputs if below(index) and (high is None or index < high)), default=None)
+    first = min(max(round(start / step), -ends), ends)
+    if (low is None or first > low) and (high is None or first < high):
+        visit(first)
+        later = below(first)
+    else:
+        later = high is None or (low is not None and first <= low)
+
+    # outward from there, doubling, until the state changes; an analog output points the step
+    jump = FIRST_JUMP
+    runs = [first] if first in outputs else []
+    while later and not (high is not None and high - low <= jump):
+        if low == ends:
+            raise OffsetError(f"no flip between {-span:g} and {span:g}")
+        runs.append(min(low + toward(runs, jump), ends))
+        visit(runs[-1])
+        jump *= 2
+    while not later and not (low is not None and high - low <= jump):
+        if high == -ends:
+            raise OffsetError(f"state {1 - low_state} at the early end {-span:g}, {low_state} expected")
+        runs.append(max(high - toward(runs, jump), -ends))
+        visit(runs[-1])
+        jump *= 2
+
+    # narrow to one step
+    widths = [high - low]
+    used = [False, False]
+    while high - low > 1:
+        index = (low + high) // 2
+        stalled = used[-1] and used[-2] and 2 * widths[-1] > widths[-3]
+        interpolate = not stalled and rising(high) > rising(low) and (analog(low) or analog(high))
+        if interpolate:
+            at = low + (high - low) * (level - rising(low)) / (rising(high) - rising(low))
+            index = min(max(round(at), low + 1), high - 1)
+        visit(index)
+        widths.append(high - low)
+        used.append(interpolate)
+    return (low + 0.5) * step
 
 
-def probes(log):
-    """{sampler: [(delay, state), ...]} from the "probe NAME DELAY STATE" lines of a deck's search."""
-    found = {}
-    for line in log.splitlines():
-        match = PROBE.match(line)
-        if not match:
-            continue
-        name, delay, state = match.groups()
-        try:
-            delay, state = float(delay), float(state)
-        except ValueError as error:
-            raise OffsetError(f"garbled probe line {line.strip()!r}") from error
-        if state not in (0.0, 1.0) or not math.isfinite(delay):
-            raise OffsetError(f"garbled probe line {line.strip()!r}")
-        found.setdefault(name, []).append((delay, int(state)))
-    return found
+def search(probe, level, outputs):
+    """Every sampler's flip, the center's first; outputs maps delay to {sampler: output} and gains each run."""
+    flips = {}
+    shift = 0.0
+    for name in sorted(SAMPLERS, key=lambda name: name != CENTER):
+        def decide(delay, name=name):
+            if delay not in outputs:
+                outputs[delay] = probe(delay)
+            return outputs[delay][name]
 
-
-def replay(records, low, high, steps, low_state):
-    """The flip from the probes that a deck logged, which must be exactly those bisect would make."""
-    if len(records) != steps + 2:
-        raise OffsetError(f"{len(records)} probes, {steps + 2} expected")
-    logged = iter(records)
-
-    def decide(delay):
-        at, state = next(logged)
-        if not math.isclose(at, delay, rel_tol=0, abs_tol=1e-15):
-            raise OffsetError(f"probe at {at:g} s where the search goes to {delay:g} s")
-        return state
-
-    return bisect(decide, low, high, steps, low_state)
+        known = [(delay, values[name]) for delay, values in outputs.items()]
+        flips[name] = flip(decide, START[name] + shift, SAMPLERS[name], level, known)
+        if name == CENTER and abs(flips[name] - START[name]) > MOVED:
+            shift = flips[name] - START[name]
+    return flips
 
 
 # deck
@@ -87,10 +159,10 @@ vdd vdd 0 {vdd}
 xbias vdd ngm nflat pflat ncas pcas vref vdd 0 bias
 
 * ref through refbuf, fb through two kit inverters, both also into the pfd
-vref_source ref_source 0 pwl(0 0 {edge:.6g} 0 {edge_end:.6g} {vdd})
+vref_source ref_source 0 pwl(0 0 {lead:.6g} 0 {lead_end:.6g} {vdd})
 rref_source ref_source ref_in 50
 xrefbuf ref_in ref vdd 0 refbuf
-vfb_source fb_source 0 pwl(0 0 {edge:.6g} 0 {edge_end:.6g} {vdd})
+vfb_source fb_source 0 pwl(0 0 {lead:.6g} 0 {lead_end:.6g} {vdd})
 rfb_source fb_source fb_drive 50
 xfb_mid fb_drive 0 0 vdd vdd fb_mid sky130_fd_sc_hd__inv_2
 xfb_out fb_mid 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
@@ -109,33 +181,124 @@ xwin_late_load win_late 0 0 vdd vdd win_late_load sky130_fd_sc_hd__inv_1
 """
 
 
-def search_lines(name, low_state, vdd, span=SPAN, steps=STEPS):
-    """Control lines of one sampler's search: both ends, then the halvings, each a probe line."""
-    lines = [f"let low = {-span:.6g}", f"let high = {span:.6g}", "let step = -2", f"while step < {steps}",
-             "  if step eq -2", "    let delay = low", "  else", "    if step eq -1", "      let delay = high",
-             "    else", "      let delay = (low + high)/2", "    end", "  end",
-             f"  let start = {EDGE:.6g} + delay", f"  let stop = start + {RISE:.6g}",
-             f"  alter @vfb_source[pwl] = [ 0 0 $&start 0 $&stop {vdd:g} ]",
-             f"  tran 1p {STOP:.6g} 0 {TMAX:.6g}",
-             f"  let decided = v({name})[length(time)-1] gt {vdd / 2:g}",
-             '  set decision = "$&decided"', '  set probed = "$&delay"', "  destroy all", "  setplot const",
-             f'  echo "probe {name} $probed $decision"',
-             "  if step ge 0", f"    if $decision eq {low_state}", "      let low = delay", "    else",
-             "      let high = delay", "    end", "  end", "  let step = step + 1", "end"]
-    return lines
+CONTROL = """\
+.control
+set num_threads=1
+set numdgt=12
+option noinit
+.endc
+.end
+"""
 
 
-def offset_deck(ctx, span=SPAN, steps=STEPS):
+def offset_deck(ctx):
     includes = "\n".join(f".include {path}" for path in ctx.includes())
-    circuit = CIRCUIT.format(vdd=ctx.vdd, edge=EDGE, edge_end=EDGE + RISE,
+    circuit = CIRCUIT.format(vdd=ctx.vdd, lead=LEAD, lead_end=LEAD + RISE,
                              trim0_source=0 if WTRIM & 1 else ctx.vdd, trim1_source=0 if WTRIM & 2 else ctx.vdd)
-    lines = ["bbpd sampler flips", includes, circuit, ".control", "set num_threads=1", "set numdgt=12",
-             "option noinit", f"tran 1p {STOP:.6g} 0 {TMAX:.6g}", "write offset_pins.raw v(ref) v(fb)",
-             "destroy all", "setplot const"]
-    for name, low_state in SAMPLERS.items():
-        lines += search_lines(name, low_state, ctx.vdd, span, steps)
-    lines += [f"echo {DONE}", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(["bbpd sampler flips", includes, circuit, CONTROL])
+
+
+def probe_lines(delay, vdd, pins=None):
+    """One transient: the earlier edge LEAD after the start, the outputs read READ after the ref edge."""
+    ref_edge = LEAD + max(0.0, -delay)
+    fb_edge = ref_edge + delay
+    lines = [f"alter @vref_source[pwl] = [ 0 0 {ref_edge:.6g} 0 {ref_edge + RISE:.6g} {vdd:g} ]",
+             f"alter @vfb_source[pwl] = [ 0 0 {fb_edge:.6g} 0 {fb_edge + RISE:.6g} {vdd:g} ]",
+             f"tran 1p {ref_edge + READ:.6g} 0 {TMAX:.6g}"]
+    if pins:
+        lines.append(f"write {pins} v(ref) v(fb)")
+    for name in SAMPLERS:
+        lines += [f"let {name}_out = v({name})[length(time)-1]", f'echo "probe {name} {delay:.6g} $&{name}_out"']
+    return lines + ["destroy all", "setplot const"]
+
+
+def probe_outputs(text, delay):
+    """{sampler: output} from the "probe NAME DELAY OUTPUT" lines of one transient; any fatal line raises."""
+    fatal = [line.strip() for line in text.splitlines() if FATAL.search(line)]
+    if fatal:
+        raise OffsetError(f"at {delay:g}: {' / '.join(fatal[:3])}")
+    found = {}
+    for line in text.splitlines():
+        match = PROBE.match(line)
+        if not match:
+            continue
+        name, at, value = match.groups()
+        try:
+            at, value = float(at), float(value)
+        except ValueError as error:
+            raise OffsetError(f"garbled probe line {line.strip()!r}") from error
+        if name not in SAMPLERS or name in found or not math.isfinite(value) or not math.isclose(
+                at, delay, rel_tol=0, abs_tol=1e-15):
+            raise OffsetError(f"garbled probe line {line.strip()!r} at {delay:g}")
+        found[name] = value
+    missing = sorted(set(SAMPLERS) - set(found))
+    if missing:
+        raise OffsetError(f"no output of {', '.join(missing)} at {delay:g}")
+    return found
+
+
+class Session:
+    """ngspice in pipe mode on one deck; each probe is a transient with its own fb delay."""
+
+    def __init__(self, folder, deck, vdd):
+        self.folder = folder
+        self.vdd = vdd
+        self.log = []
+        self.runs = 0
+        (folder / "offset.sp").write_text(deck)
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", "offset.sp"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, errors="replace", env=dict(os.environ, OMP_NUM_THREADS="1"))
+        # a hung run is killed, which ends its output
+        self.guard = threading.Timer(TIMEOUT, self.process.kill)
+        self.guard.start()
+        try:
+            fatal = [line.strip() for line in self.send([], READY).splitlines() if FATAL.search(line)]
+            if fatal:
+                raise OffsetError(f"deck: {' / '.join(fatal[:3])}")
+        except BaseException:
+            self.__exit__(None, None, None)
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+        self.guard.cancel()
+        for stream in (self.process.stdin, self.process.stdout):
+            if not stream.closed:
+                stream.close()
+        (self.folder / "offset.log").write_text("".join(self.log))
+
+    def read_until(self, marker):
+        text = []
+        for line in self.process.stdout:
+            self.log.append(line)
+            if line.strip() == marker:
+                return "".join(text)
+            text.append(line)
+        raise OffsetError(f"ngspice ended before {marker}: {''.join(text[-3:]).strip()}")
+
+    def send(self, lines, marker):
+        self.process.stdin.write("\n".join([*lines, f"echo {marker}", ""]))
+        self.process.stdin.flush()
+        return self.read_until(marker)
+
+    def probe(self, delay, pins=None):
+        self.runs += 1
+        return probe_outputs(self.send(probe_lines(delay, self.vdd, pins), f"probed_{self.runs}"), delay)
+
+    def close(self):
+        """End ngspice and check its whole log."""
+        self.send([], DONE)
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.log.extend(self.process.stdout)
+        code = self.process.wait()
+        check_log(code, "".join(self.log))
 
 
 def check_log(code, log):
@@ -174,21 +337,20 @@ def figures(flips, pins):
     }
 
 
-def measure(ctx, span=SPAN, steps=STEPS):
-    name = "offset"
-    (ctx.folder / f"{name}.sp").write_text(offset_deck(ctx, span, steps))
-    (ctx.folder / "offset_pins.raw").unlink(missing_ok=True)
-    code, log = deck.run_ngspice(f"{name}.sp", ctx.folder, timeout=TIMEOUT)
-    check_log(code, log)
-    found = probes(log)
-    flips = {sampler: replay(found.get(sampler, []), -span, span, steps, low_state)
-             for sampler, low_state in SAMPLERS.items()}
+def measure(ctx):
+    """The figures, and how many transients the search took."""
+    (ctx.folder / PINS).unlink(missing_ok=True)
+    with Session(ctx.folder, offset_deck(ctx), ctx.vdd) as session:
+        # equal edges first: the pins' skew, and a first state of every sampler
+        outputs = {0.0: session.probe(0.0, PINS)}
+        flips = search(session.probe, ctx.vdd / 2, outputs)
+        session.close()
     try:
-        plot = raw.read_last(ctx.folder / "offset_pins.raw")
+        plot = raw.read_last(ctx.folder / PINS)
         pins = pin_skew(plot["time"], plot["v(ref)"], plot["v(fb)"], ctx.vdd)
     except (raw.RawFileError, KeyError) as error:
         raise OffsetError(f"pins: {error}") from error
-    return figures(flips, pins)
+    return figures(flips, pins), len(outputs)
 
 
 # run folder
@@ -218,7 +380,8 @@ def main(argv=None):
     if "SIGNOFF_DIR" not in os.environ:
         (ctx.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
         os.environ["SPICE_USERINIT_DIR"] = str(ctx.folder)
-    bench.print_figures(measure(ctx))
+    found, runs = measure(ctx)
+    bench.print_figures(found, [f"{runs} transients"])
     return 0
 
 

@@ -1,90 +1,226 @@
+import math
+
 import numpy as np
 import pytest
 
-from brefab import deck, offset_bench
+from brefab import offset_bench
 from brefab.offset_bench import OffsetError
 
 SPAN = 256e-12
 STEPS = 10
+LEVEL = 0.9
 
 
-def step_at(flip, low_state=0):
-    return lambda delay: low_state if delay < flip else 1 - low_state
-
-
-def logged_search(name, flip, low_state=0):
-    """The probe lines that a deck's search prints for a sampler flipping at flip, in ngspice's number format."""
-    lines = []
+def step_at(flip, low_state=0, calls=None):
+    """A sampler's output (V) that flips once at flip, from low_state below it."""
 
     def decide(delay):
-        state = step_at(flip, low_state)(delay)
-        lines.append(f"probe {name} {delay:.6G} {state}")
-        return state
+        if calls is not None:
+            calls.append(delay)
+        state = low_state if delay < flip else 1 - low_state
+        return 1.8 * state
 
-    offset_bench.bisect(decide, -SPAN, SPAN, STEPS, low_state)
-    return lines
+    return decide
+
+
+def slope_at(flip, width, low_state=0, calls=None):
+    """An output that passes level at flip over about width either side, as a sampler still resolving."""
+
+    def decide(delay):
+        if calls is not None:
+            calls.append(delay)
+        rising = 1.8 / (1 + math.exp(-max(min((delay - flip) / width, 50), -50)))
+        return rising if low_state == 0 else 1.8 - rising
+
+    return decide
+
+
+def bisection(decide, low_state):
+    """The flip as a bisection of +-256 ps in 10 halvings finds it, both ends decided first."""
+    low, high = -SPAN, SPAN
+    assert (decide(low) > LEVEL) == bool(low_state) and (decide(high) > LEVEL) != bool(low_state)
+    for _ in range(STEPS):
+        middle = (low + high) / 2
+        if (decide(middle) > LEVEL) == bool(low_state):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 # search
 
 def test_known_flip_found_within_half_a_step():
-    found = offset_bench.bisect(step_at(37.3e-12), -SPAN, SPAN, STEPS, 0)
+    found = offset_bench.flip(step_at(37.3e-12), 33.75e-12, 0, LEVEL)
     assert found == pytest.approx(37.3e-12, abs=0.26e-12)
 
 
 def test_falling_sampler_found_at_negative_delay():
-    found = offset_bench.bisect(step_at(-71.9e-12, low_state=1), -SPAN, SPAN, STEPS, 1)
+    found = offset_bench.flip(step_at(-71.9e-12, low_state=1), -36.25e-12, 1, LEVEL)
     assert found == pytest.approx(-71.9e-12, abs=0.26e-12)
 
 
+@pytest.mark.parametrize("flip, start", [(97.6e-12, 33.75e-12), (-201.2e-12, 103.25e-12), (250.1e-12, -250e-12)])
+def test_flip_far_from_the_start_found(flip, start):
+    assert offset_bench.flip(step_at(flip), start, 0, LEVEL) == pytest.approx(flip, abs=0.26e-12)
+
+
+@pytest.mark.parametrize("low_state", [0, 1])
+def test_same_flip_as_a_bisection_of_the_grid(low_state):
+    for flip in np.linspace(-97.3e-12, 131.9e-12, 23):
+        for width in (0.2e-12, 0.7e-12, 2.5e-12):
+            decide = slope_at(flip, width, low_state)
+            found = offset_bench.flip(decide, 33.75e-12, low_state, LEVEL)
+            assert found == pytest.approx(bisection(decide, low_state), rel=0, abs=1e-18)
+
+
+def test_interpolation_takes_fewer_runs_than_a_bisection():
+    calls = []
+    found = offset_bench.flip(slope_at(36.1e-12, 0.8e-12, calls=calls), 33.75e-12, 0, LEVEL)
+    assert found == pytest.approx(36.25e-12)
+    assert len(calls) <= 5
+
+
+def test_analog_output_points_the_outward_step():
+    calls = []
+    found = offset_bench.flip(slope_at(29.6e-12, 1.5e-12, calls=calls), 33.75e-12, 0, LEVEL)
+    assert found == pytest.approx(29.75e-12)
+    assert len(calls) <= 5
+    calls = []
+    found = offset_bench.flip(slope_at(-44.3e-12, 1.5e-12, low_state=1, calls=calls), -40.0e-12, 1, LEVEL)
+    assert found == pytest.approx(-44.25e-12)
+    assert len(calls) <= 5
+
+
 def test_swapped_sign_raises():
+    with pytest.raises(OffsetError, match="no flip"):
+        offset_bench.flip(step_at(10e-12, low_state=1), 33.75e-12, 0, LEVEL)
     with pytest.raises(OffsetError, match="early end"):
-        offset_bench.bisect(step_at(10e-12, low_state=1), -SPAN, SPAN, STEPS, 0)
+        offset_bench.flip(step_at(10e-12, low_state=1), -20e-12, 0, LEVEL)
 
 
 def test_flip_outside_the_span_raises():
     with pytest.raises(OffsetError, match="no flip"):
-        offset_bench.bisect(step_at(300e-12), -SPAN, SPAN, STEPS, 0)
-    with pytest.raises(OffsetError):
-        offset_bench.bisect(step_at(-300e-12), -SPAN, SPAN, STEPS, 0)
+        offset_bench.flip(step_at(300e-12), 33.75e-12, 0, LEVEL)
+    with pytest.raises(OffsetError, match="early end"):
+        offset_bench.flip(step_at(-300e-12), 33.75e-12, 0, LEVEL)
 
 
 def test_search_is_limited_by_count():
     calls = []
-    offset_bench.bisect(lambda delay: calls.append(delay) or int(delay > 5e-12), -SPAN, SPAN, STEPS, 0)
-    assert len(calls) == STEPS + 2
+    offset_bench.flip(step_at(-255.8e-12, calls=calls), 255e-12, 0, LEVEL)
+    assert len(calls) <= offset_bench.LIMIT
+    for seed in range(20):
+        noise = iter(np.random.default_rng(seed).uniform(0, 1.8, 1000))
+        calls = []
+
+        def decide(delay):
+            calls.append(delay)
+            return next(noise)
+
+        try:
+            offset_bench.flip(decide, 0.0, 0, LEVEL)
+        except OffsetError:
+            pass
+        assert len(calls) <= offset_bench.LIMIT
 
 
-# probes from the log
-
-def test_logged_search_replays_to_its_flip():
-    log = "\n".join(["Circuit: bbpd sampler flips", *logged_search("bb_late", 12.4e-12),
-                     *logged_search("win_early", -65.2e-12, low_state=1), "offset_done"])
-    found = offset_bench.probes(log)
-    assert offset_bench.replay(found["bb_late"], -SPAN, SPAN, STEPS, 0) == pytest.approx(12.4e-12, abs=0.26e-12)
-    assert offset_bench.replay(found["win_early"], -SPAN, SPAN, STEPS, 1) == pytest.approx(-65.2e-12, abs=0.26e-12)
+def test_output_not_a_number_raises():
+    with pytest.raises(OffsetError, match="output nan"):
+        offset_bench.flip(lambda delay: math.nan, 0.0, 0, LEVEL)
 
 
-def test_missing_probes_raise():
-    records = offset_bench.probes("\n".join(logged_search("bb_late", 12.4e-12)[:-1]))["bb_late"]
-    with pytest.raises(OffsetError, match="probes"):
-        offset_bench.replay(records, -SPAN, SPAN, STEPS, 0)
-    with pytest.raises(OffsetError, match="probes"):
-        offset_bench.replay([], -SPAN, SPAN, STEPS, 0)
+def test_known_outputs_are_not_simulated_again():
+    decide = step_at(40.2e-12)
+    known = [(delay, decide(delay)) for delay in (0.0, 34e-12, 40e-12, 40.5e-12)]
+    calls = []
+    found = offset_bench.flip(step_at(40.2e-12, calls=calls), 33.75e-12, 0, LEVEL, known)
+    assert found == pytest.approx(40.25e-12)
+    assert calls == []
 
 
-def test_probe_off_the_search_path_raises():
-    lines = logged_search("bb_late", 12.4e-12)
-    lines[4] = "probe bb_late 1.0E-11 1"
-    with pytest.raises(OffsetError, match="where the search goes"):
-        offset_bench.replay(offset_bench.probes("\n".join(lines))["bb_late"], -SPAN, SPAN, STEPS, 0)
+def test_all_samplers_found_with_the_windows_from_the_center():
+    # every flip 65 ps later than in the nominal circuit, as with the fb inverters dropped
+    flips = {"bb_late": 98.6e-12, "win_early": 30.1e-12, "win_late": 171.3e-12}
+    runs = []
+
+    def probe(delay):
+        runs.append(delay)
+        return {name: slope_at(flips[name], 0.6e-12, low_state)(delay)
+                for name, low_state in offset_bench.SAMPLERS.items()}
+
+    outputs = {0.0: probe(0.0)}
+    found = offset_bench.search(probe, LEVEL, outputs)
+    for name in flips:
+        assert found[name] == pytest.approx(flips[name], abs=0.26e-12)
+    assert runs.count(0.0) == 1
+    assert len(runs) <= 22
 
 
-@pytest.mark.parametrize("line", ["probe bb_late 3.2E-11 0.5", "probe bb_late nan 1", "probe bb_late 3.2E-1x 1",
-                                  "probe bb_late 3.2E-11 2"])
-def test_garbled_probe_raises(line):
+@pytest.mark.parametrize("center, moved", [(40.1e-12, 0.0), (27.3e-12, 0.0), (98.6e-12, 65e-12), (-1.2e-12, -35e-12)])
+def test_windows_start_at_their_nominal_flips_unless_the_center_moved_far(monkeypatch, center, moved):
+    starts = {}
+    search_flip = offset_bench.flip
+
+    def flip(decide, start, low_state, level, known=()):
+        found = search_flip(decide, start, low_state, level, known)
+        starts[found] = start
+        return found
+
+    monkeypatch.setattr(offset_bench, "flip", flip)
+    flips = {"bb_late": center, "win_early": center - 70.3e-12, "win_late": center + 69.1e-12}
+
+    def probe(delay):
+        return {name: step_at(flips[name], low_state)(delay) for name, low_state in offset_bench.SAMPLERS.items()}
+
+    found = offset_bench.search(probe, LEVEL, {0.0: probe(0.0)})
+    assert starts[found["bb_late"]] == offset_bench.START["bb_late"]
+    for name in ("win_early", "win_late"):
+        assert found[name] == pytest.approx(flips[name], abs=0.26e-12)
+        assert starts[found[name]] == pytest.approx(offset_bench.START[name] + moved, abs=0.26e-12)
+
+
+# probe output
+
+def probe_text(delay, values):
+    return "\n".join(["ngspice 5 -> tran 1p 1.07e-09 0 4e-12", "No. of Data Rows : 290",
+                      *(f"probe {name} {delay:.6g} {value}" for name, value in values.items())])
+
+
+def test_probe_outputs_read():
+    values = {"bb_late": "0.872482", "win_early": "1.94758E-06", "win_late": "1.8"}
+    found = offset_bench.probe_outputs(probe_text(31.5e-12, values), 31.5e-12)
+    assert found == {"bb_late": pytest.approx(0.872482), "win_early": pytest.approx(1.94758e-6),
+                     "win_late": pytest.approx(1.8)}
+
+
+@pytest.mark.parametrize("values, match", [
+    ({"bb_late": "0.87", "win_early": "0"}, "no output of win_late"),
+    ({"bb_late": "0.87", "win_early": "0", "win_late": "nan"}, "garbled"),
+    ({"bb_late": "0.8x7", "win_early": "0", "win_late": "0"}, "garbled"),
+])
+def test_probe_outputs_missing_or_garbled_raise(values, match):
+    with pytest.raises(OffsetError, match=match):
+        offset_bench.probe_outputs(probe_text(31.5e-12, values), 31.5e-12)
+
+
+def test_probe_outputs_of_another_delay_or_after_an_error_raise():
+    values = {"bb_late": "0.87", "win_early": "0", "win_late": "0"}
     with pytest.raises(OffsetError, match="garbled"):
-        offset_bench.probes(line)
+        offset_bench.probe_outputs(probe_text(32e-12, values), 31.5e-12)
+    with pytest.raises(OffsetError, match="timestep too small"):
+        offset_bench.probe_outputs("doAnalyses: timestep too small\n" + probe_text(31.5e-12, values), 31.5e-12)
+
+
+def test_probe_lines_keep_the_edges_apart_by_the_delay():
+    late = " ".join(offset_bench.probe_lines(34e-12, 1.8))
+    assert "@vref_source[pwl] = [ 0 0 2e-11 0 7e-11 1.8 ]" in late
+    assert "@vfb_source[pwl] = [ 0 0 5.4e-11 0 1.04e-10 1.8 ]" in late
+    assert "tran 1p 1.07e-09 0 4e-12" in late
+    early = " ".join(offset_bench.probe_lines(-41e-12, 1.8))
+    assert "@vref_source[pwl] = [ 0 0 6.1e-11 0 1.11e-10 1.8 ]" in early
+    assert "@vfb_source[pwl] = [ 0 0 2e-11 0 7e-11 1.8 ]" in early
+    assert "tran 1p 1.111e-09 0 4e-12" in early
 
 
 def test_log_without_its_end_or_with_an_error_raises():
@@ -141,31 +277,45 @@ def test_mismatch_header_draws_the_seed():
     assert ".option seed=17" in text
 
 
-# the deck's search in ngspice
+# the session in ngspice
 
 STAND_IN = """\
 search stand-in
-vfb_source fb_source 0 pwl(0 0 0.3n 0 0.35n 1.8)
-* fb's area up to the end of the run, 1 V per 1 V ns, falls as fb comes later
-bintegral 0 integral i = 1e-3*v(fb_source)
+vref_source ref_source 0 pwl(0 0 20p 0 70p 1.8)
+vfb_source fb_source 0 pwl(0 0 20p 0 70p 1.8)
+rref ref_source ref 50
+rfb fb_source fb 50
+cref ref 0 1f
+cfb fb 0 1f
+* area of ref less fb up to the end of the run, 1.8 mV a ps of fb delay
+bintegral 0 integral i = 1e-3*(v(ref_source)-v(fb_source))
 cintegral integral 0 1p
 rintegral integral 0 1e12
-blate late 0 v = v(integral) < {level} ? 1.8 : 0
-bearly early 0 v = v(integral) > {level} ? 1.8 : 0
+bbb bb_late 0 v = 0.9*(1+tanh((v(integral)-{late_level})/{width}))
+bwe win_early 0 v = 0.9*(1-tanh((v(integral)-{early_level})/{width}))
+bwl win_late 0 v = 0.9*(1+tanh((v(integral)-{window_level})/{width}))
 """
 
 
-def test_deck_search_finds_a_known_flip_in_ngspice(tmp_path):
-    # fb from 0.3 ns plus the delay, rising in 50 ps, integrated to 1.35 ns
-    flip = 37.3e-12
-    level = 1.8 * 1e9 * (offset_bench.STOP - offset_bench.EDGE - flip - offset_bench.RISE / 2)
-    lines = [STAND_IN.format(level=level), ".control", "set num_threads=1", "set numdgt=12"]
-    lines += offset_bench.search_lines("late", 0, 1.8) + offset_bench.search_lines("early", 1, 1.8)
-    lines += [f"echo {offset_bench.DONE}", ".endc", ".end", ""]
-    (tmp_path / "search.sp").write_text("\n".join(lines))
-    code, log = deck.run_ngspice("search.sp", tmp_path, timeout=120)
-    found = offset_bench.probes(offset_bench.check_log(code, log))
-    late = offset_bench.replay(found["late"], -SPAN, SPAN, STEPS, 0)
-    early = offset_bench.replay(found["early"], -SPAN, SPAN, STEPS, 1)
-    assert late == pytest.approx(flip, abs=0.5e-12)
-    assert early == pytest.approx(flip, abs=0.5e-12)
+def test_session_finds_known_flips_in_ngspice(tmp_path):
+    flips = {"bb_late": 36.3e-12, "win_early": -40.7e-12, "win_late": 171.1e-12}
+    levels = {name: 1.8e9 * value for name, value in flips.items()}
+    deck = STAND_IN.format(late_level=levels["bb_late"], early_level=levels["win_early"],
+                           window_level=levels["win_late"], width=1.8e-3) + offset_bench.CONTROL
+    with offset_bench.Session(tmp_path, deck, 1.8) as session:
+        outputs = {0.0: session.probe(0.0, "pins.raw")}
+        found = offset_bench.search(session.probe, 0.9, outputs)
+        session.close()
+    for name, flip in flips.items():
+        assert found[name] == pytest.approx(flip, abs=0.26e-12)
+    assert (tmp_path / "pins.raw").exists()
+    log = (tmp_path / "offset.log").read_text()
+    assert sum(line.startswith("probe bb_late ") for line in log.splitlines()) == len(outputs)
+
+
+def test_session_with_a_broken_deck_raises(tmp_path):
+    deck = STAND_IN.replace("bwl win_late", "xmissing win_late nosuchcell\n* bwl").format(
+        late_level=0, early_level=0, window_level=0, width=1e-3) + offset_bench.CONTROL
+    with pytest.raises(OffsetError):
+        with offset_bench.Session(tmp_path, deck, 1.8) as session:
+            session.probe(0.0)
