@@ -56,9 +56,9 @@ pump: layout
 offset:
 	$(PYTHON) -m brefab.offset_bench --corner tt --seed $(SEED)
 
-# jitter estimate at tt with its phase-noise plot
+# jitter bench at one corner: the estimate with the RTL's trim, the hold cases and the phase-noise plot
 jitter: layout
-	$(PYTHON) -m brefab.jitter --corner tt --extracted --plot doc/plots/phase_noise_tt.png
+	$(PYTHON) -m brefab.jitter_bench --corner $(CORNER) --extracted --plot doc/plots/phase_noise_$(CORNER).png
 
 # relock time against step size at tt, parameters measured on the extracted ring
 relock-steps: layout

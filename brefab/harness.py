@@ -98,7 +98,8 @@ def simulate(cases, folder, params, build_folder):
         runner.test(
             test_module="brefab.harness", hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
             build_dir=str(Path(build_folder).resolve()), test_dir=str(folder), results_xml=str(folder / "results.xml"),
-            extra_env={CONFIG: str(folder / "cases.json"), "PYTHONPATH": path},
+            # cocotb's assertion rewriting would recompile every module that the model imports, scipy's too
+            extra_env={CONFIG: str(folder / "cases.json"), "PYTHONPATH": path, "COCOTB_REWRITE_ASSERTION_FILES": ""},
             log_file=str(folder / "sim.log"),
         )
     except (SystemExit, Exception) as error:
@@ -166,6 +167,11 @@ class Bench:
         self.divide = 16
         self.trace = None
         self.wake = Event()
+        # the simulator's bit strings, read without building cocotb's logic values
+        self.outputs = [(name, getattr(dut, name)._handle.get_signal_val_binstr) for name in OUTPUTS]
+        self.decisions = [getattr(dut, name) for name in ("bb_late", "win_early", "win_late")]
+        self.driven = [0, 0, 0, 0]
+        self.after_edge = None
 
     async def reset(self, params=None, seed=1, noise=True, **overrides):
         """Fresh model, reset applied for three reference cycles, then released."""
@@ -180,6 +186,8 @@ class Bench:
         dut.rst_n.value = 0
         for name in ("bb_late", "win_early", "win_late", "we", "addr", "wdata", "fb_clk"):
             getattr(dut, name).value = 0
+        self.driven = [0, 0, 0, 0]
+        self.after_edge = None
         for _ in range(3):
             await RisingEdge(dut.ref_clk)
         await Timer(1, "ps")
@@ -234,15 +242,21 @@ class Bench:
     async def step(self):
         """Advance one reference cycle: read the controls after the edge, step the model, drive its answers."""
         dut = self.dut
-        await RisingEdge(dut.ref_clk)
-        await Timer(1, "ps")
+
+        # a step that starts just after an edge waits one whole period for the next
+        if self.after_edge is not None and get_sim_time("ps") == self.after_edge:
+            await Timer(PERIOD_PS, "ps")
+        else:
+            await RisingEdge(dut.ref_clk)
+            await Timer(1, "ps")
         now = get_sim_time("ps")
+        self.after_edge = now
         edge = now - 1
         self.index += 1
 
         out = self.out
-        for name in OUTPUTS:
-            out[name] = int(getattr(dut, name).value)
+        for name, read in self.outputs:
+            out[name] = int(read(), 2)
         self.divide = divide_ratio(out["p"], out["ext"])
 
         cycle = self.loop.step(out["band"], out["code"], out["trim"], self.divide, bool(out["cp_en"]),
@@ -251,22 +265,27 @@ class Bench:
         if self.trace is not None:
             self.trace.append((self.index, out["mode"], out["locked"], out["loss_of_lock"], out["band"], out["code"],
                                self.divide, cycle.phase_error_s, cycle.frequency_hz))
-        dut.bb_late.value = int(bool(cycle.bb_late))
-        dut.win_early.value = int(bool(cycle.win_early))
-        dut.win_late.value = int(bool(cycle.win_late))
+
+        # an input is written only when its value changes
+        driven = self.driven
+        for index, value in enumerate((cycle.bb_late, cycle.win_early, cycle.win_late)):
+            value = 1 if value else 0
+            if value != driven[index]:
+                self.decisions[index].value = value
+                driven[index] = value
 
         # writes are registered on the next edge
+        enable = 0
         if self.writes:
             address, value = self.writes.popleft()
             dut.addr.value = address
-            if value is None:
-                dut.we.value = 0
-            else:
+            if value is not None:
                 dut.wdata.value = value
-                dut.we.value = 1
+                enable = 1
                 self.written[address] = self.index + 1
-        else:
-            dut.we.value = 0
+        if enable != driven[3]:
+            dut.we.value = enable
+            driven[3] = enable
 
         # fb pulses, high for about 40% of the divided period
         width = max(1000, int(0.4 * self.divide / cycle.frequency_hz * 1e12)) if cycle.frequency_hz > 0 else 1000
@@ -315,7 +334,7 @@ async def run_cases(dut):
     path = Path(os.environ[CONFIG])
     config = json.loads(path.read_text())
     bench = Bench(dut, config["params"])
-    Clock(dut.ref_clk, PERIOD_PS, unit="ps").start(start_high=False)
+    Clock(dut.ref_clk, PERIOD_PS, unit="ps", impl="gpi").start(start_high=False)
     cocotb.start_soon(bench.drive_fb())
     for case in config["cases"]:
         name = case["name"]

@@ -1,15 +1,14 @@
 """Random jitter at 800 MHz in hold, an estimate from the ring's impulse sensitivity function and .noise.
 
-python3 -m brefab.jitter --corner CORNER prints the figures; estimate(ctx, params) returns them.
+python3 -m brefab.jitter --corner CORNER prints the figures with the pump trim that the RTL chooses;
+estimate(ctx, params, trims, source) returns them.
 ngspice's devices are silent in transient, so no figure here comes from the jitter of a noiseless run:
 the transients give sensitivities, .noise gives the sources, and the loop model shapes them.
 """
 
 import argparse
-import concurrent.futures
 import dataclasses
 import math
-import os
 import re
 import resource
 from datetime import date
@@ -43,6 +42,7 @@ SETTLE = 10e-9
 STEP_CURRENT = 1e-6
 STEP_PERIODS = 20
 COUNT_PERIODS = 6
+GAIN_STEPS_PER_CYCLE = 100
 
 BIAS_POINTS = 24
 NOISE_SWEEP = (1e3, 1e10, 10)
@@ -341,7 +341,7 @@ def gain_deck(ctx, band, code, period):
                      (end + 20e-12, 0), (stop + 1e-9, 0)])
 
     elements = [f"istep_ictl ictl 0 pwl({step(1)})", f"istep_mirror 0 xring.{MIRROR_NODE} pwl({step(3)})"]
-    run = _settings(band, code) + [f"save v(xring.{KICKED_NODE})", _tran(period, stop, 100),
+    run = _settings(band, code) + [f"save v(xring.{KICKED_NODE})", _tran(period, stop, GAIN_STEPS_PER_CYCLE),
                                    f"write ring_gain.raw v(osc) v(xring.{KICKED_NODE})", "destroy all"]
     return _oscillator(ctx, "ring gain against its control currents", elements, [run]), spans
 
@@ -452,12 +452,8 @@ def _vector(plot, name):
 
 
 def _run_all(ctx, decks):
-    """Run (name, text) decks, two at a time except under signoff, where every corner has one core."""
-    if "SIGNOFF_DIR" in os.environ or len(decks) == 1:
-        return [blocks.run(ctx, name, text) for name, text in decks]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(blocks.run, ctx, name, text) for name, text in decks]
-        return [future.result() for future in futures]
+    """Run (name, text) decks one after the other, as under signoff, where every corner has one core."""
+    return [blocks.run(ctx, name, text) for name, text in decks]
 
 
 def _check_ring_nets(ctx):
@@ -690,24 +686,28 @@ def combine(params, trim, ring, notes):
     return Estimate(figures, notes, OFFSETS, spectra, output)
 
 
-def run(ctx, values, trims=None):
-    """The estimate at ctx's corner, with its spectra; trims is one pump trim or a table by band."""
+def run(ctx, values, trims, source):
+    """The estimate at ctx's corner, with its spectra; trims is the gain trim table by band (or one trim), which
+    source names."""
     params = _parameters(values)
     _check_ring_nets(ctx)
-    notes = []
     band = model.choose_band(params, DIVIDE)
     try:
         code = round(model.lock_code(params, band, DIVIDE))
     except ValueError as error:
         raise JitterError(f"no lock code at N = {DIVIDE}: {error}") from error
-    if trims is None:
-        trims = model.NOMINAL_TRIM
-        notes.append(f"pump trim {trims} (nominal), as no trim table was given")
-    trim = trims[band] if isinstance(trims, (list, tuple)) else trims
+    if isinstance(trims, (list, tuple)):
+        if len(trims) != model.BANDS:
+            raise JitterError(f"trim table of {len(trims)} entries, {model.BANDS} expected")
+        trim = trims[band]
+    else:
+        trim = trims
     if isinstance(trim, bool) or trim not in range(model.TRIMS):
         raise JitterError(f"pump trim {trim!r}")
+    notes = [f"pump trim {trim}, band {band}'s entry at N = {DIVIDE} in {source}"]
 
-    ctx = bench.subfolder(ctx, "jitter")
+    # parallel copies of a kit transistor run as one instance of that many
+    ctx = blocks.lean(bench.subfolder(ctx, "jitter"))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     ring = measure_ring(ctx, params, band, code, trim)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -716,9 +716,9 @@ def run(ctx, values, trims=None):
     return result
 
 
-def estimate(ctx, params, trims=None):
+def estimate(ctx, params, trims, source):
     """(figures, notes) of the jitter estimate at ctx's corner from the measured parameters."""
-    result = run(ctx, params, trims)
+    result = run(ctx, params, trims, source)
     return result.figures, result.notes
 
 
@@ -755,15 +755,27 @@ def main(argv=None):
     parser.add_argument("--plot", help="write the phase noise by source to this PNG")
     args = bench.add_run_options(parser).parse_args(argv)
     ctx = bench.context("jitter", args.corner, False, args.out, args.extracted)
-    values = blocks.measure(ctx)
-    result = run(ctx, values)
+    params = _parameters(blocks.measure(ctx))
+
+    # the pump trim that the chip chooses, from the RTL itself
+    from brefab import jitter_bench
+
+    result = run(ctx, params, jitter_bench.chip_trims(ctx, params), jitter_bench.TRIM_SOURCE)
     if args.plot:
         ring = "extracted ring" if args.extracted else "schematic ring"
         plot_phase_noise(result, args.plot, f"phase noise at 800 MHz in hold, an estimate "
                                              f"({args.corner}, {ring}, {date.today()})")
-    bench.print_figures(result.figures, result.notes)
+    for note in result.notes:
+        print(f"note: {note}")
+    for name, value in result.figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     return 0
 
 
 if __name__ == "__main__":
-    bench.exit_with(main, SimulationFailed, "jitter estimate failed")
+    from brefab.harness import HarnessError
+
+    bench.exit_with(main, (SimulationFailed, HarnessError), "jitter estimate failed")

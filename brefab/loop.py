@@ -1,5 +1,6 @@
 """Closed loop at N = 16 with the logic in d_cosim, whole on transistors or in the two-run form."""
 
+import json
 import re
 import resource
 import subprocess
@@ -22,6 +23,8 @@ STEP_WINDOW_NS = 1000
 START_STEP_NS = 2.5
 STEP_PS = 100
 SAMPLES = 40
+# band step of the bands the model's step response does not run in
+MODEL_BAND_STEP = 0.25
 
 
 class SimulationFailed(RuntimeError):
@@ -465,6 +468,59 @@ def model_parameters(ctx):
     return model.Parameters.from_dict({key: values[key] for key in params.KEYS}), None
 
 
+def step_parameters(ctx, ring):
+    """Parameters of the loop model for its step response in hold in the tuned band: the ring's
+    curve and gain from the tuning runs, the pump, filter, reset pulse, divider delay and samplers
+    from their block benches at this corner.
+
+    Band search in the model must keep the tuned band, the only one the step response runs in, so
+    the other bands carry the tuned band's curve MODEL_BAND_STEP apart. The step response runs at
+    the corner's vdd, where the supply gain does not enter.
+    """
+    # bench and params import this module, so they are loaded here
+    from brefab import bench, params
+    folder = bench.subfolder(ctx, "params")
+    pump = params.pump(folder)
+    samplers = params.samplers(folder)
+    row = tuning.band_row(ring, params.RING_CODES)
+    table = [[value * (1 + MODEL_BAND_STEP) ** (ring.band - band) for value in row] for band in range(model.BANDS)]
+    values = {
+        "corner": ctx.corner, "vdd": ctx.vdd, "fref": FREF, "vref": pump["vref"],
+        "ring_codes": list(params.RING_CODES), "ring_hz": table, "kp_bands": [ring.band],
+        "kp_per_v": [tuning.ring_gain(ring.runs)], "supply_per_v": 0.0,
+        "icp_up_a": pump["icp_up_a"], "icp_dn_a": pump["icp_dn_a"], "t_reset_s": pump["t_reset_s"],
+        "r_ohm": pump["r_ohm"], "c2_f": pump["c2_f"], **samplers, "t_div_s": pump["t_div_s"],
+    }
+    try:
+        parameters = model.Parameters.from_dict(values)
+    except ValueError as error:
+        raise SimulationFailed(f"model parameters: {error}") from None
+    kept = model.choose_band(parameters, DIVIDE)
+    if kept != ring.band:
+        raise SimulationFailed(f"band search in the model keeps band {kept}, not the tuned band {ring.band}")
+    return parameters
+
+
+def parameter_figures(parameters, band):
+    """The parameters the step response takes, as printed figures."""
+    code = model.lock_code(parameters, band, DIVIDE)
+    trim = model.NOMINAL_TRIM
+    return {
+        "kp_per_v": parameters.kp(band),
+        "lsb_pct": 100 * parameters.lsb(band, code),
+        "lock_code": code,
+        "icp_up_ua": parameters.icp_up_a[trim] * 1e6,
+        "icp_dn_ua": parameters.icp_dn_a[trim] * 1e6,
+        "r_kohm": parameters.r_ohm * 1e-3,
+        "c2_pf": parameters.c2_f * 1e12,
+        "t_reset_ps": parameters.t_reset_s * 1e12,
+        "t_div_ps": parameters.t_div_s * 1e12,
+        "tau_early_ps": parameters.tau_early_s * 1e12,
+        "tau_late_ps": parameters.tau_late_s * 1e12,
+        "offset_ps": parameters.offset_s * 1e12,
+    }
+
+
 def model_agreement(ctx, settled, parameters):
     """Model step response in hold against the settling run's, as a share of the step (%).
 
@@ -505,24 +561,37 @@ def run(ctx):
     divider, and ten reference cycles of the transistor pll started in lock."""
     target = FREF * DIVIDE
 
-    # the model's block benches come first, because their ring table also picks the band to tune
+    # the band nearest the target at code 128, as band search keeps it
+    from brefab import bench
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    parameters, missing = model_parameters(ctx)
+    column, band = tuning.band_column(bench.subfolder(ctx, "bands"), target)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    model_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    band = model.choose_band(parameters, DIVIDE) if parameters is not None else None
+    search_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
     ring = tuning.tune_ring(ctx, target, lambda name, text: spice(ctx, name, text), ctx.vdd, band)
     behaviour = fit_behaviour(ctx, ring, target)
     figures = {
+        "tuning.band_searched": band,
+        **{f"tuning.band{index}_mhz": column[index] * 1e-6 for index in sorted(column) if abs(index - band) <= 1},
         "tuning.band": ring.band,
         "tuning.code": round(ring.code, 3),
         "tuning.fit_error_pct": 100 * ring.fit_error,
         "tuning.divider_delay_ps": ring.divider_delay * 1e12,
         "tuning.first_fb_ns": (ring.first_fb_cycles / target + ring.divider_delay) * 1e9,
         "tuning.line_delay_ps": behaviour.line_delay * 1e12,
-        "tuning.cpu_s": sum(value for name, value in ctx.cpu.items() if name.startswith(("tune", "model_delay"))),
-        "model_benches.cpu_s": model_cpu,
+        "tuning.band_search_cpu_s": search_cpu,
+        "tuning.cpu_s": search_cpu + sum(value for name, value in ctx.cpu.items()
+                                         if name.startswith(("tune", "model_delay"))),
     }
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    parameters = step_parameters(ctx, ring)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (ctx.folder / "model_parameters.json").write_text(json.dumps(parameters.to_dict(), indent=1) + "\n")
+    for name, value in parameter_figures(parameters, ring.band).items():
+        figures[f"model_parameters.{name}"] = value
+    figures["model_parameters.cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
     settled = run_settling(ctx, ring, behaviour)
     figures.update({f"settling.{name}": value for name, value in settled.items()})
     transistor = run_transistors(ctx, ring)
@@ -531,9 +600,7 @@ def run(ctx):
     notes = ["locked is 1 only when the settling run and the transistor run both pass",
              "static_phase_error_ps comes from the settling run (behavioural oscillator and divider)",
              "power_mw, outbuf_power_mw and fb_high_ns come from the transistor run"]
-    agreement = {}
-    if parameters is not None:
-        agreement, missing = model_agreement(ctx, settled, parameters)
+    agreement, missing = model_agreement(ctx, settled, parameters)
     figures.update({f"settling.{name}": value for name, value in agreement.items()})
     if missing:
         notes.append(f"no model agreement: {missing}")

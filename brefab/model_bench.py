@@ -1,4 +1,5 @@
-"""Model bench: parameters from the block benches at one corner, then the loop model around the RTL."""
+"""Model bench: parameters from the block benches at one corner, then the loop model around the RTL: loop gain,
+relock with its peak, and the supply ramps."""
 
 import argparse
 import math
@@ -6,7 +7,7 @@ import os
 import resource
 import sys
 
-from brefab import bench, harness, jitter, logic_cases, logic_loop, loop, model
+from brefab import bench, harness, logic_cases, logic_loop, loop, model
 from brefab import params as blocks
 from brefab.harness import BAND, CODE, CTRL, ENABLE, HOLD_ENABLE
 from brefab.logic_cases import HOLD, TRACK
@@ -15,8 +16,6 @@ SUPPLY_SHARE = 0.05
 RAMP_V = 0.09
 RAMP_CYCLES = 500
 AFTER_RAMP = 1500
-HOLD_SEEDS = range(1, 21)
-HOLD_CYCLES = 10000
 GUARD_CODES = (33, 223)
 DIVIDE_LOW = 8
 DIVIDE_HIGH = 16
@@ -63,15 +62,6 @@ async def relock_pair(bench, calibrate_v, relock_v, drift_cycles=2000):
     up = await logic_cases.relock(bench, DIVIDE_HIGH)
     down = await logic_cases.relock(bench, DIVIDE_LOW)
     return {"up": up, "down": down, "held_before": held}
-
-
-async def hold_run(bench, band, code, divide=DIVIDE_HIGH, cycles=HOLD_CYCLES):
-    """Hold from a preset at the exact lock code: changes of the applied code over cycles."""
-    bench.preset(band, code, divide, hold=True)
-    if await bench.until(lambda b: b.out["mode"] == HOLD, 4000) is None:
-        return {"missed": "hold never entered"}
-    changes, left, _ = await logic_cases.watch_hold(bench, cycles)
-    return {"changes": changes, "cycles_out_of_hold": left}
 
 
 async def ramp(bench, volts, guard=None, divide=DIVIDE_HIGH, drift_per_cycle=50e-6, drift_cycles=8000):
@@ -154,26 +144,6 @@ def cases(params, corner_vdd):
         listed.append(({"name": f"ramp_guard_{guard}", "script": f"{script}:ramp",
                         "args": {"volts": volts, "guard": guard}}, 24000))
     return values, listed
-
-
-def hold_noise(jitter_figures):
-    """Jitter that the hold cases inject (s rms): each source's estimate, or its budget where that is larger."""
-    noise = {}
-    for source, budget in model.BUDGET.items():
-        estimate = jitter_figures.get(f"jitter_{source}_ps")
-        if estimate is None or not math.isfinite(estimate):
-            raise ValueError(f"the jitter estimate gave no figure for {source}")
-        noise[source] = max(budget, estimate * 1e-12)
-    return noise
-
-
-def hold_cases(params, noise):
-    """Hold from the exact lock code at N = 16, one case a seed, with the given jitter of each source."""
-    held, band, code = model.locked_parameters(params.with_window(), DIVIDE_HIGH, fraction=0.5)
-    held = held.to_dict()
-    return [({"name": f"hold_seed_{seed}", "script": "brefab.model_bench:hold_run", "params": held,
-              "loop": {"seed": seed, **noise}, "args": {"band": band, "code": code + 0.5}}, 10500)
-            for seed in HOLD_SEEDS]
 
 
 def simulate(values, listed, folder, sources=None):
@@ -272,24 +242,6 @@ def relock_figures(params, outcomes, notes):
             "relock_hold_before": int(all(held))}
 
 
-def hold_figures(params, outcomes, notes):
-    """Code changes in hold, the worst of the seeds that reached hold."""
-    changes = {}
-    missed = {}
-    for seed in HOLD_SEEDS:
-        try:
-            changes[seed] = result_of(outcomes, f"hold_seed_{seed}")["changes"]
-        except Missed as error:
-            missed.setdefault(str(error).split(": ", 1)[-1], []).append(seed)
-    for reason, seeds in missed.items():
-        notes.append(f"hold not measured in {len(seeds)} of {len(HOLD_SEEDS)} seeds "
-                     f"({', '.join(map(str, seeds))}): {reason}")
-    if not changes:
-        return {}
-    worst = max(changes, key=lambda seed: (changes[seed], -seed))
-    return {"hold_code_changes": changes[worst], "hold_seed_worst": worst}
-
-
 def ramp_figures(params, outcomes, notes):
     """Re-engagement without loss of lock in every ramp that ran, and the largest phase error of them."""
     names = ("ramp_up", "ramp_down", *(f"ramp_guard_{guard}" for guard in GUARD_CODES))
@@ -334,7 +286,7 @@ def figures_from(params, outcomes):
         failures.append(str(error))
     except (Missed, ValueError) as error:
         notes.append(f"loop figures: {error}")
-    for group in (relock_figures, hold_figures, ramp_figures):
+    for group in (relock_figures, ramp_figures):
         try:
             figures.update(group(params, outcomes, notes))
         except BenchFailed as error:
@@ -355,30 +307,15 @@ def measured(ctx):
 
 
 def run(ctx, sources=None):
-    """(figures, notes, failures) at ctx's corner; the hold cases inject the jitter estimated at the corner."""
+    """(figures, notes, failures) at ctx's corner, with the CPU seconds of each part."""
+    start = cpu_seconds()
     params = measured(ctx)
+    measured_at = cpu_seconds()
     values, listed = cases(params, ctx.vdd)
     outcomes = simulate(values, listed, ctx.folder / "model", sources)
-    noise = None
-    jitter_figures = {}
-    jitter_notes = []
-    try:
-        trims = result_of(outcomes, "trim_table")["trims"]
-    except (BenchFailed, Missed) as error:
-        jitter_notes.append(f"jitter estimate: no trim table ({error})")
-    else:
-        jitter_figures, jitter_notes = jitter.estimate(ctx, params, trims)
-        noise = hold_noise(jitter_figures)
-    if noise is not None:
-        outcomes.update(simulate(values, hold_cases(params, noise), ctx.folder / "hold", sources))
     figures, notes, failures = figures_from(params, outcomes)
-    figures.update(jitter_figures)
-    notes.extend(jitter_notes)
-    if noise is None:
-        failures.append("hold not run: it needs the jitter estimate")
-    else:
-        notes.append("hold injects " + ", ".join(f"{source} {value * 1e12:.1f} ps" for source, value in noise.items())
-                     + ", the larger of the estimate and the budget of each source")
+    figures["params_cpu_s"] = measured_at - start
+    figures["cases_cpu_s"] = cpu_seconds() - measured_at
     return figures, notes, failures
 
 

@@ -5,6 +5,7 @@ measure(ctx) returns them as a dict in SI units. Every call simulates again.
 """
 
 import argparse
+import copy
 import json
 import math
 import re
@@ -33,6 +34,7 @@ PROBE_RANGE = 256e-12
 PROBE_STEPS = 10
 DONE = "params_done"
 
+FET = re.compile(r"^sky130_fd_pr__[np]fet")
 PROBE = re.compile(r"^\s*probe\s+(\w+)\s+(\S+)\s+(\S+)\s*$")
 FATAL = re.compile(r"(?i)\b(fatal|aborted|singular matrix|timestep too small|no such vector|"
                    r"unknown subckt|could not find|error)\b")
@@ -172,6 +174,50 @@ def _pwl(points):
     return " ".join(f"{time:.6g} {value}" for time, value in points)
 
 
+def merge_parallel(text):
+    """The netlist with identical kit transistors on the same nets of one subcircuit as one instance.
+
+    Copies that agree in every net and parameter become the first of them with mult and m set to
+    their count, which ngspice evaluates once; a device that already has m or mult stays as it is.
+    """
+    logical = []
+    for line in text.splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:]
+        else:
+            logical.append(line)
+    out, counts = [], {}
+    for line in logical:
+        words = line.split("$")[0].split()
+        if words and words[0].lower() in (".subckt", ".ends"):
+            counts = {}
+        elif (len(words) > 6 and words[0][0] in "xX" and FET.match(words[5])
+              and not any(word.lower().startswith(("m=", "mult=")) for word in words[6:])):
+            key = " ".join(words[1:])
+            if key in counts:
+                counts[key][0] += 1
+            else:
+                counts[key] = [1]
+                out.append((line, words[0], key, counts[key]))
+            continue
+        out.append(line)
+    lines = []
+    for entry in out:
+        if isinstance(entry, tuple):
+            line, name, rest, (count,) = entry
+            entry = f"{name} {rest} mult={count} m={count}" if count > 1 else line
+        lines.append(entry)
+    return "\n".join(lines) + "\n"
+
+
+def lean(ctx):
+    """ctx with its netlist's parallel transistor copies merged, written into ctx's folder."""
+    child = copy.copy(ctx)
+    child.netlist = Path(ctx.folder) / "cells_merged.spice"
+    child.netlist.write_text(merge_parallel(Path(ctx.netlist).read_text()))
+    return child
+
+
 OSCILLATOR = """\
 vdd vdd 0 {{vdd}}
 xbias vdd ngm nflat pflat ncas pcas vref vdd 0 bias
@@ -195,15 +241,19 @@ cdivider_in osc_divider 0 4f
 """
 
 
-def oscillator_deck(ctx, title, runs):
+def oscillator_deck(ctx, title, runs, options=()):
     """Ring, idac, vtoi and bias; runs is a list of control-line lists, one a transient."""
     digital = _digital([f"code{index}" for index in range(8)] + [f"band{index}" for index in range(5)])
     lines = [title, _includes(ctx), OSCILLATOR.format(digital=digital), ".control", "set num_threads=1",
-             "save v(osc)"]
+             *options, "save v(osc)"]
     for run in runs:
         lines += run
     lines += [f"echo {DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# klu gives the same waves as the default solver on these decks, in less time
+SOLVER = ("option klu",)
 
 
 def tmax_for(frequency):
@@ -240,6 +290,7 @@ def band_run(name, band, code, tstop, tmax, vdvp=0.0, vdd=None, bands=None):
 
 def estimate_ring(ctx):
     """Rough frequencies of bands 0 and 31 at codes 0 and 255, which size the tuning runs."""
+    ctx = lean(ctx)
     names = {}
     runs = []
     for band, stop, tmax in ((0, START_NS * 1e-9, 20e-12), (BANDS - 1, 3 * START_NS * 1e-9, 40e-12)):
@@ -247,7 +298,7 @@ def estimate_ring(ctx):
             name = f"estimate_b{band}_c{code}"
             names[(band, code)] = (name, stop)
             runs.append(band_run(name, band, code, stop, tmax))
-    run(ctx, "ring_estimate", oscillator_deck(ctx, "ring frequency estimate", runs))
+    run(ctx, "ring_estimate", oscillator_deck(ctx, "ring frequency estimate", runs, SOLVER))
     found = {}
     for key, (name, stop) in names.items():
         edges = ring_edges(ctx, name)
@@ -275,6 +326,7 @@ def tune(ctx, guess, codes=RING_CODES, vdvp=0.0):
 
     vdvp offsets vp from vref; k_p stays under 0.4 /V, which bounds the frequency for the guess.
     """
+    ctx = lean(ctx)
     scale = 1 + 0.4 * vdvp if vdvp < 0 else 1.0
     tag = "" if vdvp == 0 else f"_{'m' if vdvp < 0 else 'p'}{abs(vdvp) * 1000:.0f}"
     runs, plans = [], []
@@ -302,7 +354,8 @@ def tune(ctx, guess, codes=RING_CODES, vdvp=0.0):
             runs.append(band_run(name, first, code, time, tmax_for(fastest), vdvp=vdvp, bands=pwl))
             plans.append((code, bands, name, segments))
     codes_text = ", ".join(str(code) for code in codes)
-    run(ctx, f"ring_tuning{tag}", oscillator_deck(ctx, f"ring tuning, every band at codes {codes_text}", runs))
+    run(ctx, f"ring_tuning{tag}", oscillator_deck(ctx, f"ring tuning, every band at codes {codes_text}", runs,
+                                                  SOLVER))
 
     table = [[None] * len(codes) for _ in range(BANDS)]
     for code, bands, name, segments in plans:
@@ -320,14 +373,16 @@ def nearest_band(table, target):
 def gains(ctx, table):
     """k_p in the bands nearest 400 and 800 MHz at code 128, and the supply gain at the 800 MHz band.
 
-    Each run starts from its own operating point: vp at vref and vref +- KP_SWING, then vdd +- SUPPLY_SWING
-    with the bias block, vref and vp following the supply.
+    Each run starts from its own operating point: vp at vref +- KP_SWING, then vdd +- SUPPLY_SWING with the
+    bias block, vref and vp following the supply. The frequency with vp at vref, which only scales both
+    gains, is the table's at code 128.
     """
+    ctx = lean(ctx)
     kp_bands = sorted({nearest_band(table, 400e6), nearest_band(table, 800e6)})
     fast_band = nearest_band(table, 800e6)
     cases = []
     for band in kp_bands:
-        for vdvp in (-KP_SWING, 0.0, KP_SWING):
+        for vdvp in (-KP_SWING, KP_SWING):
             cases.append((f"kp_b{band}_{'m' if vdvp < 0 else 'p'}{abs(vdvp) * 1000:.0f}", band, vdvp, ctx.vdd))
     for vdd in (ctx.vdd - SUPPLY_SWING, ctx.vdd + SUPPLY_SWING):
         cases.append((f"supply_b{fast_band}_{vdd * 1000:.0f}mv", fast_band, 0.0, vdd))
@@ -341,16 +396,16 @@ def gains(ctx, table):
         tstop = START_NS * 1e-9 + (SEGMENT_PERIODS + 4) / guess
         runs.append(band_run(name, band, 128, tstop, tmax_for(fastest), vdvp, vdd))
         plans.append((name, tstop))
-    run(ctx, "ring_gains", oscillator_deck(ctx, "ring gains against vp and vdd", runs))
+    run(ctx, "ring_gains", oscillator_deck(ctx, "ring gains against vp and vdd", runs, SOLVER))
 
     measured = {}
     for name, tstop in plans:
         measured[name] = segment_frequencies([(START_NS * 1e-9, tstop)], ring_edges(ctx, name))[0]
     kp = []
     for band in kp_bands:
-        low, middle, high = (measured[f"kp_b{band}_{tag}"] for tag in ("m300", "p0", "p300"))
-        kp.append((high - low) / (2 * KP_SWING * middle))
-    base = measured[f"kp_b{fast_band}_p0"]
+        low, high = (measured[f"kp_b{band}_{tag}"] for tag in ("m300", "p300"))
+        kp.append((high - low) / (2 * KP_SWING * table[band][column]))
+    base = table[fast_band][column]
     low = measured[f"supply_b{fast_band}_{(ctx.vdd - SUPPLY_SWING) * 1000:.0f}mv"]
     high = measured[f"supply_b{fast_band}_{(ctx.vdd + SUPPLY_SWING) * 1000:.0f}mv"]
     return kp_bands, kp, (high - low) / (2 * SUPPLY_SWING * base), fast_band
@@ -417,6 +472,8 @@ cw_fb fb_div 0 10f
 DIVIDER_NODES = ["osc", "xdivider.ck", "xdivider.o0", "xdivider.o1", "xdivider.o2", "xdivider.o3", "fb_div"]
 DIVIDER_PERIOD = 1.25e-9
 LPF_HIGH = 10e6
+# the reset pulse after 6 ns and the first fb edge are over by 8 ns at every corner
+TIMING_STOP = 8e-9
 
 
 def pump_deck(ctx):
@@ -438,7 +495,7 @@ def timing_deck(ctx):
         "pfd reset pulse and divider delay", _includes(ctx),
         TIMING.format(half_period=f"{half:.4g}", period=f"{DIVIDER_PERIOD:.4g}"),
         ".control", "set num_threads=1", f"save v(pfd_up) v(pfd_dn) {nodes}",
-        "tran 10p 12n 0 25p", f"write timing.raw v(pfd_up) v(pfd_dn) {nodes}",
+        *SOLVER, f"tran 10p {TIMING_STOP:.4g} 0 25p", f"write timing.raw v(pfd_up) v(pfd_dn) {nodes}",
         f"echo {DONE}", ".endc", ".end", "",
     ]
     return "\n".join(lines)

@@ -24,14 +24,25 @@ CODE = 128
 WINDOW_LARGEST = 90e-12
 START = 2e-9
 EDGE = 50e-12
-SETTLE_CYCLES = 8
-COUNT_CYCLES = 8
-SKEW_CYCLES = 2
-TMAX = 10e-12  # 5 ps moved the ripple by 0.6% (0.05 dB)
+# vp settles with about 20 ns; 5 cycles then 2 gave the spur of 8 then 8 within 0.001 dB, its mean within 0.2%
+SETTLE_CYCLES = 5
+COUNT_CYCLES = 2
+# the first edges reach the pfd's pins within 0.3 ns, skewed as in the next cycle within 0.03 ps
+SKEW_STOP = START + 1e-9
+# 10 ps steps throughout left the spur 0.10 dB (hold, fb late) and 0.18 dB (tracking) from 5 ps at tt;
+# trtol 0.1 with steps up to 200 ps lands within 0.08 dB of 5 ps in a quarter of the steps
+TSTEP = 10e-12
+TMAX = 200e-12
+STEPPING = ("option trtol=0.1",)
 POINTS_PER_CYCLE = 4000
 HARMONICS = 3
 SETTLED = 0.03
 PHASE_TOLERANCE = 2e-12
+SEARCH_BANDS = (0, 8)
+SEARCH_FROM = 4e-9
+SEARCH_STOP = 10e-9
+SEARCH_COUNT = 2
+SEARCH_FASTEST = 1.25e9
 
 TYPICAL = re.compile(r"localparam\s+logic\s*\[127:0\]\s*TYPICAL\s*=\s*\{([^}]*)\}\s*;")
 ENTRY = re.compile(r"^4'd(\d+)$")
@@ -120,19 +131,127 @@ def spur(kvco, time, wave, fref, start, cycles, harmonics=HARMONICS):
 
 # oscillator gain at 800 MHz
 
-def oscillator_gain(ctx):
-    """The band nearest N fref at code 128, its k_p (1/V) and k_p N fref (Hz/V), from the ring in ctx's netlist."""
-    ctx = bench.subfolder(ctx, "ring")
-    guess = params.RingGuess(params.estimate_ring(ctx))
-    table = params.tune(ctx, guess)
-    kp_bands, kp, _, band = params.gains(ctx, table)
-    if band not in kp_bands:
-        raise BenchError(f"no k_p measured in band {band}")
-    gain = kp[kp_bands.index(band)]
+def search_pair(found, target):
+    """The measured bands next to target, (faster, slower), -1 or BANDS where none is measured on a side.
+
+    found maps band to frequency, which falls as the band rises.
+    """
+    faster = [band for band, frequency in found.items() if frequency >= target]
+    slower = [band for band, frequency in found.items() if frequency < target]
+    if faster and slower and max(faster) > min(slower):
+        raise BenchError(f"ring frequency rises with band between {min(slower)} and {max(faster)}")
+    return (max(faster) if faster else -1), (min(slower) if slower else params.BANDS)
+
+
+def search_next(found, target):
+    """Bands to run next in the search for the band nearest target, none once it is bracketed.
+
+    The next bands are the two either side of target on a line through the periods of the measured bands
+    nearest it, inside the gap left between the measured bands.
+    """
+    low, high = search_pair(found, target)
+    if high == low + 1:
+        return []
+    if len(found) < 2:
+        raise BenchError(f"{len(found)} band measured, 2 needed to search")
+    near = [band for band in (low, high) if 0 <= band < params.BANDS]
+    near += sorted((band for band in found if band not in near), key=lambda band: abs(found[band] - target))
+    first, second = near[:2]
+    slope = (1 / found[second] - 1 / found[first]) / (second - first)
+    wanted = []
+    if slope > 0:
+        crossing = math.floor(first + (1 / target - 1 / found[first]) / slope)
+        wanted = [band for band in (crossing, crossing + 1) if low < band < high]
+    return wanted or [low + 1]
+
+
+def nearest(found, target):
+    """The band of found nearest target in frequency; ties go to the lower band."""
+    if not found:
+        raise BenchError("no band measured")
+    return min(found, key=lambda band: (abs(found[band] - target), band))
+
+
+def ring_frequencies(ctx, name, runs, windows):
+    """Frequency of each run, {run name: Hz}, from one oscillator deck.
+
+    windows gives each run's (start, stop, counted periods, settling periods before those).
+    """
+    lines = [line for run in runs.values() for line in run]
+    params.run(ctx, name, params.oscillator_deck(ctx, name.replace("_", " "), [lines]))
+    found = {}
+    for run_name in runs:
+        start, stop, count, settle = windows[run_name]
+        edges = params.ring_edges(ctx, run_name)
+        found[run_name] = params.segment_frequencies([(start, stop)], edges, count, settle)[0]
+    return found
+
+
+def search_bands(ctx, bands):
+    """Short runs at code 128 with vp at vref, {band: Hz}; they rank bands but settle only to about 2%."""
+    runs, windows = {}, {}
+    for band in bands:
+        name = f"search_b{band}"
+        runs[name] = params.band_run(name, band, CODE, SEARCH_STOP, params.tmax_for(SEARCH_FASTEST))
+        windows[name] = (SEARCH_FROM, SEARCH_STOP, SEARCH_COUNT, 0)
+    tag = "_".join(str(band) for band in bands)
+    found = ring_frequencies(ctx, f"ring_search_b{tag}", runs, windows)
+    return {band: found[f"search_b{band}"] for band in bands}
+
+
+def gain_runs(ctx, band, guess):
+    """k_p of band at code 128 from runs at vp = vref and vref +- KP_SWING, each from its own operating point.
+
+    Each run lasts START_NS, then SEGMENT_PERIODS and 4 periods more, of which the last 4 are counted.
+    """
+    swing = params.KP_SWING
+    runs, windows = {}, {}
+    for vdvp in (-swing, 0.0, swing):
+        name = f"kp_b{band}_{'m' if vdvp < 0 else 'p'}{abs(vdvp) * 1000:.0f}"
+        slowest = guess * (1 - 0.4 * swing) if vdvp < 0 else guess
+        stop = params.START_NS * 1e-9 + (params.SEGMENT_PERIODS + 4) / slowest
+        runs[name] = params.band_run(name, band, CODE, stop, params.tmax_for(guess * (1 + 0.4 * swing)), vdvp)
+        windows[name] = (params.START_NS * 1e-9, stop, params.COUNT_PERIODS, params.SETTLE_PERIODS)
+    found = ring_frequencies(ctx, f"ring_gain_b{band}", runs, windows)
+    low, middle, high = (found[f"kp_b{band}_{tag}"] for tag in ("m300", "p0", "p300"))
+    return dict(band=band, band_hz=middle, kp_per_v=kp(low, middle, high))
+
+
+def kp(low, middle, high, swing=None):
+    """df/f per volt of vp from the frequencies at vref - swing, vref and vref + swing."""
+    swing = params.KP_SWING if swing is None else swing
+    if not (low > 0 and middle > 0 and high > 0):
+        raise BenchError(f"ring frequencies {low:g}, {middle:g}, {high:g} Hz")
+    gain = (high - low) / (2 * swing * middle)
     if not gain > 0:
-        raise BenchError(f"k_p of band {band} is {gain:g} /V")
-    column = params.RING_CODES.index(CODE)
-    return dict(band=band, band_hz=table[band][column], kp_per_v=gain, kvco_hz_per_v=gain * DIVIDE * FREF)
+        raise BenchError(f"k_p is {gain:g} /V")
+    return gain
+
+
+def oscillator_gain(ctx):
+    """The band nearest N fref at code 128, its frequency, k_p (1/V) and k_p N fref (Hz/V).
+
+    Short runs find the band; its k_p runs give the settled frequency, which rescales the short runs' ranking
+    once, and the neighbour's k_p runs follow if that moves the nearest band.
+    """
+    ctx = bench.subfolder(ctx, "ring")
+    target = DIVIDE * FREF
+    found = search_bands(ctx, SEARCH_BANDS)
+    for _ in range(params.BANDS):
+        wanted = search_next(found, target)
+        if not wanted:
+            break
+        found.update(search_bands(ctx, wanted))
+    pair = {band: found[band] for band in search_pair(found, target) if band in found}
+    band = nearest(pair, target)
+    gain = gain_runs(ctx, band, found[band])
+    scale = gain["band_hz"] / found[band]
+    other = nearest({key: scale * value for key, value in pair.items()}, target)
+    if other != band:
+        second = gain_runs(ctx, other, scale * found[other])
+        if nearest({band: gain["band_hz"], other: second["band_hz"]}, target) == other:
+            gain = second
+    return dict(gain, kvco_hz_per_v=gain["kp_per_v"] * target)
 
 
 # detector, pump and filter at 800 MHz timing
@@ -174,27 +293,31 @@ def _levels(name, value, width, vdd):
     return "\n".join(f"v{name}{index} {name}{index} 0 {vdd * ((value >> index) & 1):g}" for index in range(width))
 
 
-def pump_deck(ctx, title, offset, trim, band, cycles, raw_name):
-    """fb offset from ref at the sources by offset; runs cycles reference periods after START."""
+def pump_deck(ctx, title, trim, band, runs):
+    """One transient a run, each (raw name, fb less ref at the sources, stop), fb moved by alter between them."""
     period = 1 / FREF
+    width = DIVIDE / 2 * GRID - EDGE
     text = PUMP.format(
-        vdd=ctx.vdd, start=START, fb_start=START + offset, edge=EDGE, width=DIVIDE / 2 * GRID - EDGE,
-        period=period, trim=_levels("trim", trim, 4, ctx.vdd), code=_levels("code", CODE, 8, ctx.vdd),
+        vdd=ctx.vdd, start=START, fb_start=START + runs[0][1], edge=EDGE, width=width, period=period,
+        trim=_levels("trim", trim, 4, ctx.vdd), code=_levels("code", CODE, 8, ctx.vdd),
         band=_levels("band", band, 5, ctx.vdd))
-    stop = START + cycles * period + 2 * EDGE
     vectors = " ".join(f"v({node})" for node in SAVED)
     includes = "\n".join(f".include {path}" for path in ctx.includes())
-    lines = [title, includes, text, ".control", "set num_threads=1", f"save {vectors}",
-             f"tran {TMAX:.4g} {stop:.6g} 0 {TMAX:.4g}", f"write {raw_name}.raw {vectors}",
-             f"echo {params.DONE}", ".endc", ".end", ""]
+    lines = [title, includes, text, ".control", "set num_threads=1", *STEPPING, f"save {vectors}"]
+    for raw_name, offset, stop in runs:
+        source = f"0 {ctx.vdd:g} {START + offset:.6g} {EDGE:.4g} {EDGE:.4g} {width:.6g} {period:.6g}"
+        lines += [f"alter @vfb_src[pulse] = [ {source} ]", f"tran {TSTEP:.4g} {stop:.6g} 0 {TMAX:.4g}",
+                  f"write {raw_name}.raw {vectors}", "destroy all"]
+    lines += [f"echo {params.DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(ctx, name, text):
-    """Run a deck and read its record; a record left from an earlier run is removed first."""
-    (ctx.folder / f"{name}.raw").unlink(missing_ok=True)
+def simulate(ctx, name, text, records):
+    """Run a deck and read the records it writes; records left from an earlier run are removed first."""
+    for record in records:
+        (ctx.folder / f"{record}.raw").unlink(missing_ok=True)
     params.run(ctx, name, text)
-    return read_run(ctx, name)
+    return {record: read_run(ctx, record) for record in records}
 
 
 def read_run(ctx, name):
@@ -220,13 +343,10 @@ def pin_offset(run, vdd, after):
     return float(offsets.mean())
 
 
-def pump_case(ctx, name, offset, trim, band, kvco):
-    """Spur of one case, with fb offset from ref by offset at the pfd's pins."""
-    cycles = SETTLE_CYCLES + COUNT_CYCLES
-    run_name = f"pump_{name}"
-    run = simulate(ctx, run_name, pump_deck(ctx, f"pump spur, {name}", offset, trim, band, cycles, run_name))
+def case_figures(run, vdd, kvco):
+    """Spur, ripple, phase at the pins and mean of vp less vref of one case's run."""
     start = START + SETTLE_CYCLES / FREF - GRID
-    pins = pin_offset(run, ctx.vdd, start)
+    pins = pin_offset(run, vdd, start)
     level, harmonic, found = spur(kvco, run["time"], run["vp"] - run["vref"], FREF, start, COUNT_CYCLES)
     vp_only = amplitudes(run["time"], run["vp"], FREF, start, COUNT_CYCLES, 1)[0]
     mean = waves.average(run["time"], run["vp"] - run["vref"], start, start + COUNT_CYCLES / FREF)
@@ -234,11 +354,20 @@ def pump_case(ctx, name, offset, trim, band, kvco):
                 pins_s=pins, vp_offset_v=float(mean))
 
 
+def pump_cases(ctx, offsets, trim, band, kvco):
+    """Figures of each case, {name: ...}, from one deck; offsets gives fb less ref at the sources by case."""
+    stop = START + (SETTLE_CYCLES + COUNT_CYCLES) / FREF + 2 * EDGE
+    runs = [(f"pump_{name}", offset, stop) for name, offset in offsets.items()]
+    found = simulate(ctx, "pump_cases", pump_deck(ctx, "pump spur, hold and tracking", trim, band, runs),
+                     [run[0] for run in runs])
+    return {name: case_figures(found[f"pump_{name}"], ctx.vdd, kvco) for name in offsets}
+
+
 def skew(ctx, trim, band):
     """fb less ref at the pfd's pins when the sources' edges coincide."""
     name = "pump_skew"
-    run = simulate(ctx, name, pump_deck(ctx, "pump, skew of the ref and fb paths", 0.0, trim, band, SKEW_CYCLES, name))
-    return pin_offset(run, ctx.vdd, START + (SKEW_CYCLES - 1) / FREF - GRID)
+    deck = pump_deck(ctx, "pump, skew of the ref and fb paths", trim, band, [(name, 0.0, SKEW_STOP)])
+    return pin_offset(simulate(ctx, name, deck, [name])[name], ctx.vdd, START - GRID)
 
 
 def measure(ctx, window=None):
@@ -248,6 +377,7 @@ def measure(ctx, window=None):
     larger of the measured one and the largest the architecture allows; tracking sits at the center,
     where the integral path holds the phase.
     """
+    ctx = params.lean(ctx)
     gain = oscillator_gain(ctx)
     trim = typical_trims()[gain["band"]]
     if window is None:
@@ -258,13 +388,12 @@ def measure(ctx, window=None):
 
     paths = skew(ctx, trim, gain["band"])
     cases = {"hold_early": center - early, "hold_late": center + late, "tracking": center}
-    results = {}
+    offsets = {name: target - paths for name, target in cases.items()}
+    results = pump_cases(ctx, offsets, trim, gain["band"], gain["kvco_hz_per_v"])
     for name, target in cases.items():
-        result = pump_case(ctx, name, target - paths, trim, gain["band"], gain["kvco_hz_per_v"])
-        if abs(result["pins_s"] - target) > PHASE_TOLERANCE:
-            raise BenchError(f"{name}: fb at {1e12 * result['pins_s']:.1f} ps from ref at the pins, "
+        if abs(results[name]["pins_s"] - target) > PHASE_TOLERANCE:
+            raise BenchError(f"{name}: fb at {1e12 * results[name]['pins_s']:.1f} ps from ref at the pins, "
                              f"{1e12 * target:.1f} ps set")
-        results[name] = result
 
     hold = max(("hold_early", "hold_late"), key=lambda name: results[name]["dbc"])
     figures = {

@@ -1,18 +1,10 @@
-"""Ring bench: the oscillator's range, bands and supply gain, and the divider at the top frequency.
-
-python3 -m brefab.ring_bench ring   every band at codes 0, 128, 255 and vp at vref +- 0.3 V (models configuration)
-python3 -m brefab.ring_bench fmax   band 0 at code 128 on the ring alone (ring configuration)
-
-The ring comes from the context's netlist, so under signoff it is the extracted ring once drawn.
-"""
-
 import argparse
 import re
 from pathlib import Path
 
 import numpy as np
 
-from brefab import bench, measure as waves, params, raw
+from brefab import bench, corners, measure as waves, params, raw
 from brefab.loop import SimulationFailed
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,10 +14,31 @@ LOW, HIGH = 400e6, 800e6
 VP_SWING = 0.3
 DIVIDER_MARGIN = 1.15
 DIVIDES = ((8, 1, 0), (15, 1, 7), (16, 0, 0))
-DIVIDER_PERIODS = 3
+DIVIDER_PERIODS = 2
 CONTROL_CELLS = ("bias", "vtoi", "idac")
+PARENT_CELLS = ("divider", "bbpd", "pll")
+
+# tuning sweeps: bands in groups of GROUP, one transient a group from the operating point
+GROUP = 8
+START = 12e-9
+STEPS_PER_CYCLE = 50
+FIRST_PERIODS = 7.5
+FIRST_SETTLE, FIRST_COUNT = 2, 4
+SETTLE, COUNT = 1, 2
+SLACK = 0.5
+GUESS_MARGIN = 0.97
+KP_BOUND = 0.4
+
+# supply gain
+SUPPLY_SWING = 0.05
+GAIN_PERIODS = 11.5
+
+# band 31 in the fmax mode
+FMIN_WINDOW = 45e-9
+FMIN_TMAX = 25e-12
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
+STDCELL = re.compile(r"\bsky130_fd_sc_hd__\w+", re.I)
 
 
 class RingFigureMissing(SimulationFailed):
@@ -87,22 +100,63 @@ def area_um2(path=GDS):
 
 # decks
 
+def kit_cells(texts, library=corners.STDCELLS):
+    """The kit's standard-cell subcircuits that texts name, as one netlist.
+
+    The whole library takes about 5 s of every ngspice start to parse; the cells are the kit's own.
+    """
+    names = {name.lower() for text in texts for name in STDCELL.findall(text)}
+    if not Path(library).exists():
+        raise RingFigureMissing(f"no standard-cell library at {library}")
+    kept, found, keep = [], set(), False
+    for line in Path(library).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            keep = words[1].lower() in names
+            if keep:
+                found.add(words[1].lower())
+        if keep:
+            kept.append(line)
+            if words and words[0].lower() == ".ends":
+                keep = False
+    if keep:
+        raise RingFigureMissing(f"{library}: subcircuit without .ends")
+    missing = names - found
+    if missing:
+        raise RingFigureMissing(f"{library} lacks {', '.join(sorted(missing))}")
+    return "\n".join(kept) + "\n"
+
+
+def lean_context(ctx, folder_name, netlist_text=None):
+    """A context in its own folder whose decks include only the kit cells that they use, with the
+    netlist's parallel copies of a transistor merged into one instance."""
+    child = bench.subfolder(ctx, folder_name)
+    text = Path(ctx.netlist).read_text() if netlist_text is None else netlist_text
+    netlist = child.folder / "cells.spice"
+    netlist.write_text(params.merge_parallel(text))
+    parents = [ROOT / "analog" / f"{name}.sp" for name in PARENT_CELLS]
+    used = [text, params.OSCILLATOR, DIVIDER, *(path.read_text() for path in parents)]
+    stdcells = child.folder / "stdcells.spice"
+    stdcells.write_text(kit_cells(used))
+    child.netlist = netlist
+    child.includes = lambda: [ctx.header, stdcells, netlist, *parents]
+    return child
+
+
 def control_context(ctx, folder_name):
     """A context whose netlist adds the schematic bias, vtoi and idac where ctx's netlist lacks them.
 
     The ring configuration's netlist holds the ring alone; the control current of code 128 comes from
     the same blocks as in the pll.
     """
-    child = bench.subfolder(ctx, folder_name)
     text = Path(ctx.netlist).read_text()
     present = {name.lower() for name in SUBCKT.findall(text)}
     if "ring" not in present:
         raise RingFigureMissing(f"{ctx.netlist} has no ring")
     extra = [(ROOT / "analog" / f"{name}.sp").read_text() for name in CONTROL_CELLS if name not in present]
-    netlist = child.folder / "cells.spice"
-    netlist.write_text(text + "\n" + "\n".join(extra))
-    child.netlist = netlist
-    child.includes = lambda: [ctx.header, bench.corners.STDCELLS, netlist]
+    child = lean_context(ctx, folder_name, text + "\n" + "\n".join(extra))
+    includes = [ctx.header, child.folder / "stdcells.spice", child.netlist]
+    child.includes = lambda: includes
     return child
 
 
@@ -133,12 +187,124 @@ def remove_subckt(text, name):
     return "\n".join(out)
 
 
-def top_frequency(ctx, name):
-    """Band 0 at code 128 with vp at vref, from a run long enough for 6 periods after 12 ns."""
-    stop = params.START_NS * 1e-9 + 10e-9
-    params.run(ctx, name, params.oscillator_deck(ctx, "band 0 at code 128", [
-        params.band_run(name, 0, 128, stop, 10e-12)]))
-    return params.segment_frequencies([(params.START_NS * 1e-9, stop)], params.ring_edges(ctx, name))[0]
+def range_frequencies(ctx, name, slowest=False):
+    """Band 0 at code 128 with vp at vref, 6 periods after 12 ns; with slowest, band 31 as well.
+
+    Band 31 gets 45 ns after the start, 7 periods down to 156 MHz.
+    """
+    top_stop = START + 10e-9
+    runs = [params.band_run(name, 0, 128, top_stop, 10e-12)]
+    if slowest:
+        runs.append(params.band_run(f"{name}_b31", params.BANDS - 1, 128, START + FMIN_WINDOW, FMIN_TMAX))
+    params.run(ctx, name, params.oscillator_deck(ctx, "bands 0 and 31 at code 128" if slowest else
+                                                  "band 0 at code 128", runs))
+    found = params.segment_frequencies([(START, top_stop)], params.ring_edges(ctx, name))
+    if slowest:
+        found += params.segment_frequencies([(START, START + FMIN_WINDOW)], params.ring_edges(ctx, f"{name}_b31"))
+    return found
+
+
+def sweep_plan(guess, code, vdvp=0.0, tag=""):
+    """Transients of one sweep: [(name, first band, tmax, segments)], one a group of bands.
+
+    Each group starts from the operating point with START before its first band, which keeps the long
+    window of FIRST_PERIODS; every later band gets SETTLE + COUNT periods and SLACK, at the guess less
+    the guess margin. The step is STEPS_PER_CYCLE a cycle of the group's first band, the fastest.
+    k_p stays under KP_BOUND /V, which bounds the frequency at vdvp for the guess.
+    """
+    scale = 1 + KP_BOUND * vdvp if vdvp < 0 else 1.0
+    plan = []
+    for first in range(0, params.BANDS, GROUP):
+        segments, time = [], 0.0
+        for band in range(first, first + GROUP):
+            periods = FIRST_PERIODS if band == first else SETTLE + COUNT + 1 + SLACK
+            length = periods / (GUESS_MARGIN * scale * guess(band, code))
+            if band == first:
+                length += START
+            segments.append((time, time + length))
+            time += length
+        fastest = 1.05 * guess(first, code) * (1 + KP_BOUND * max(vdvp, 0.0))
+        plan.append((f"tune_c{code}_b{first}{tag}", first, 1 / (STEPS_PER_CYCLE * fastest), segments))
+    return plan
+
+
+def band_levels(first, segments):
+    """pwl points of each band bit: first band from 0, the next at each segment start with a 20 ps edge."""
+    end = segments[-1][1]
+    levels = []
+    for index in range(5):
+        points = [(0.0, (first >> index) & 1)]
+        for band, (start, _) in enumerate(segments[1:], first + 1):
+            level = (band >> index) & 1
+            if level != points[-1][1]:
+                points += [(start, points[-1][1]), (start + 20e-12, level)]
+        points.append((end + 1e-9, points[-1][1]))
+        levels.append(points)
+    return levels
+
+
+def segment_table(segments, edges):
+    """Frequency of each band of a group: the first from its long window, the others from short ones."""
+    first = params.segment_frequencies(segments[:1], edges, count=FIRST_COUNT, settle=FIRST_SETTLE)
+    return first + params.segment_frequencies(segments[1:], edges, count=COUNT, settle=SETTLE)
+
+
+SWEEPS = ((0, 0.0), (128, 0.0), (255, 0.0), (128, -VP_SWING), (128, VP_SWING))
+
+
+def sweeps(ctx, guess):
+    """Every band at codes 0, 128 and 255 with vp at vref, and at code 128 with vp at vref -+ VP_SWING.
+
+    One deck; returns {(code, vdvp): [frequency of band 0, 1, ...]}.
+    """
+    runs, plans = [], []
+    for code, vdvp in SWEEPS:
+        tag = "" if vdvp == 0 else f"_{'m' if vdvp < 0 else 'p'}{abs(vdvp) * 1000:.0f}"
+        for name, first, tmax, segments in sweep_plan(guess, code, vdvp, tag):
+            runs.append(params.band_run(name, first, code, segments[-1][1], tmax, vdvp=vdvp,
+                                        bands=band_levels(first, segments)))
+            plans.append(((code, vdvp), first, name, segments))
+    params.run(ctx, "ring_tuning", params.oscillator_deck(
+        ctx, "ring tuning, every band at codes 0, 128, 255 and at vp = vref -+ 0.3 V", runs))
+    found = {key: [None] * params.BANDS for key in SWEEPS}
+    for key, first, name, segments in plans:
+        found[key][first:first + GROUP] = segment_table(segments, params.ring_edges(ctx, name))
+    return found
+
+
+def supply_gain(ctx, table, codes):
+    """df/f per volt of vdd in the band nearest 800 MHz at code 128, and that band.
+
+    Three runs from their own operating points, vdd at nominal and -+ SUPPLY_SWING, with the bias
+    block, vref and vp following the supply.
+    """
+    column = list(codes).index(128)
+    band = min(range(params.BANDS), key=lambda index: (abs(table[index][column] - HIGH), index))
+    middle = table[band][column]
+    stop = START + GAIN_PERIODS / middle
+    tmax = 1 / (STEPS_PER_CYCLE * middle * (1 + KP_BOUND * VP_SWING))
+    cases = {"base": ctx.vdd, "low": ctx.vdd - SUPPLY_SWING, "high": ctx.vdd + SUPPLY_SWING}
+    runs = [params.band_run(f"supply_{key}", band, 128, stop, tmax, 0.0, vdd) for key, vdd in cases.items()]
+    params.run(ctx, "ring_supply", params.oscillator_deck(ctx, "ring frequency against vdd", runs))
+    found = {key: params.segment_frequencies([(START, stop)], params.ring_edges(ctx, f"supply_{key}"))[0]
+             for key in cases}
+    return supply_per_volt(found["low"], found["base"], found["high"]), band
+
+
+def supply_per_volt(low, base, high, swing=SUPPLY_SWING):
+    """df/f per volt from the frequencies at vdd - swing, vdd and vdd + swing."""
+    if min(low, base, high) <= 0:
+        raise RingFigureMissing("a supply run has no frequency")
+    return (high - low) / (2 * swing * base)
+
+
+def kp_per_volt(low, middle, high, swing=VP_SWING):
+    """k_p of each band from its frequencies at vp = vref - swing, vref and vref + swing."""
+    if not len(low) == len(middle) == len(high) or not len(middle):
+        raise RingFigureMissing("the vp sweeps and the table differ in length")
+    if min(middle) <= 0:
+        raise RingFigureMissing("a band has no frequency")
+    return [(up - down) / (2 * swing * centre) for down, centre, up in zip(low, middle, high)]
 
 
 DIVIDER = """\
@@ -171,7 +337,8 @@ def divider_deck(ctx, frequency):
              DIVIDER.format(edge=f"{edge:.4g}", half=f"{period / 2 - edge:.4g}", period=f"{period:.4g}"),
              ".control", "set num_threads=1", "save v(fb)"]
     for divide, ext, p in DIVIDES:
-        stop = 2.5e-9 + (DIVIDER_PERIODS + 1.5) * divide * period
+        # the first fb edge comes about a third of an fb period after the reload
+        stop = 2.5e-9 + (DIVIDER_PERIODS + 1) * divide * period
         lines += [f"alter vext dc = {ctx.vdd * ext}"]
         lines += [f"alter vp{bit} dc = {ctx.vdd * ((p >> bit) & 1)}" for bit in range(4)]
         lines += [f"tran {period / 40:.4g} {stop:.4g} 0 {period / 40:.4g}", f"write divider_n{divide}.raw v(fb)",
@@ -209,21 +376,21 @@ def divider_check(ctx, frequency):
 
 def run_ring(ctx):
     """Figures of the ring mode."""
-    local = bench.subfolder(ctx, "ring")
+    local = lean_context(ctx, "ring")
 
     guess = params.RingGuess(params.estimate_ring(local))
-    codes = params.RING_CODES
-    table = params.tune(local, guess)
-    low_vp = params.tune(local, guess, codes=(128,), vdvp=-VP_SWING)
-    high_vp = params.tune(local, guess, codes=(128,), vdvp=VP_SWING)
-    _, _, supply, supply_band = params.gains(local, table)
+    codes = (0, 128, 255)
+    found = sweeps(local, guess)
+    table = [list(row) for row in zip(*(found[(code, 0.0)] for code in codes))]
+    low_vp, high_vp = found[(128, -VP_SWING)], found[(128, VP_SWING)]
+    supply, supply_band = supply_gain(local, table, codes)
 
     fmin, fmax = coverage(table, codes)
     overlaps = band_overlaps(table, codes)
     steps = band_steps(table, codes)
-    top = max(max(row) for row in table + high_vp)
+    top = max(max(max(row) for row in table), max(high_vp))
     counts, fb_high = divider_check(local, DIVIDER_MARGIN * top)
-    bare = top_frequency(schematic_context(local), "fmax_schematic")
+    bare = range_frequencies(schematic_context(local), "fmax_schematic")[0]
 
     figures = {
         "fmin_mhz": fmin / 1e6,
@@ -239,23 +406,21 @@ def run_ring(ctx):
     }
     for divide, count in counts.items():
         figures[f"divider_n{divide}_periods"] = count
-    column = list(codes).index(128)
-    kp = [(high_vp[band][0] - low_vp[band][0]) / (2 * VP_SWING * table[band][column]) for band in range(params.BANDS)]
+    kp = kp_per_volt(low_vp, [row[codes.index(128)] for row in table], high_vp)
     figures["kp_min_per_v"] = min(kp)
     figures["kp_max_per_v"] = max(kp)
     figures["area_um2"] = area_um2()
-    curves = {"codes": list(codes), "ring_hz": table, "vp_low_hz": [row[0] for row in low_vp],
-              "vp_high_hz": [row[0] for row in high_vp]}
+    curves = {"codes": list(codes), "ring_hz": table, "vp_low_hz": low_vp, "vp_high_hz": high_vp}
     return figures, curves
 
 
 def run_fmax(ctx):
-    """Band 0 at code 128 on the netlist's ring and on the schematic, and their ratio."""
+    """Bands 0 and 31 at code 128 on the netlist's ring, band 0 on the schematic, and their ratio."""
     drawn = control_context(ctx, "fmax")
     schematic = schematic_context(ctx)
-    fmax = top_frequency(drawn, "fmax")
-    bare = top_frequency(schematic, "fmax_schematic")
-    return {"fmax_mhz": fmax / 1e6, "schematic_fmax_mhz": bare / 1e6,
+    fmax, fmin = range_frequencies(drawn, "fmax", slowest=True)
+    bare = range_frequencies(schematic, "fmax_schematic")[0]
+    return {"fmax_mhz": fmax / 1e6, "fmin_mhz": fmin / 1e6, "schematic_fmax_mhz": bare / 1e6,
             "extracted_ratio": fmax / bare}
 
 
@@ -269,7 +434,8 @@ def write_curves(curves, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="ring bench: range, bands, gains and the divider at the top "
+                                                 "frequency (ring), or the range of the ring alone (fmax)")
     parser.add_argument("mode", choices=["ring", "fmax"])
     parser.add_argument("--curves", help="write the tuning table to this file")
     args = bench.add_run_options(parser).parse_args(argv)

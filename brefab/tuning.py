@@ -296,3 +296,99 @@ def tune_ring(ctx, target, run_spice, vdd, band=None):
     # moves by up to a period with the ring's phase; the runs' mean in cycles stands for it
     start = float(np.mean([run.frequency * (run.first_fb - delay) for run in runs]))
     return RingTuning(band, code, runs, (fit, scale), error, delay, start, (min(currents), max(currents)))
+
+
+def code_line(runs):
+    """(slope, intercept) of the control current against the code, a line through the runs at vp = vref."""
+    points = [(run.code, run.current) for run in runs if run.offset == 0.0]
+    codes = np.array([code for code, _ in points], float)
+    currents = np.array([current for _, current in points], float)
+    if np.unique(codes).size < 2:
+        raise measure.MeasureError(f"{np.unique(codes).size} codes at vp = vref, 2 needed for the current line")
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise measure.MeasureError(f"control currents {currents.tolist()} are not all positive")
+    slope, intercept = np.polyfit(codes, currents, 1)
+    if slope <= 0:
+        raise measure.MeasureError(f"the control current does not rise with the code: {points}")
+    return float(slope), float(intercept)
+
+
+def band_row(tuning, codes):
+    """Frequencies (Hz) of the tuned band at codes, vp = vref: the fitted curve of the control
+    current, the current taken on its line against the code."""
+    slope, intercept = code_line(tuning.runs)
+    coefficients, scale = tuning.fit
+    row = [float(np.polyval(coefficients, (intercept + slope * code) / scale)) for code in codes]
+    if any(value <= 0 for value in row) or any(second <= first for first, second in zip(row, row[1:])):
+        raise measure.MeasureError(f"the fitted ring does not rise with the code: {row}")
+    return row
+
+
+def ring_gain(runs):
+    """k_p (1/V): the frequency's change with vp as a share of it, from the runs at one code with vp
+    at vref and at vref +- the same offset."""
+    swung = [run for run in runs if run.offset != 0.0]
+    if not swung:
+        raise measure.MeasureError("no run with vp away from vref")
+    at_code = {run.offset: run for run in runs if run.code == swung[0].code}
+    swing = max(at_code)
+    if swing <= 0 or -swing not in at_code or 0.0 not in at_code:
+        raise measure.MeasureError(f"runs at offsets {sorted(at_code)} give no pair about vref at one code")
+    high, middle, low = at_code[swing], at_code[0.0], at_code[-swing]
+    gain = (high.frequency - low.frequency) / (2 * swing * middle.frequency)
+    if not np.isfinite(gain) or gain <= 0:
+        raise measure.MeasureError(f"the ring's frequency does not rise with vp: k_p {gain:g} /V")
+    return float(gain)
+
+
+def band_sweep(guess, bands, code, name):
+    """Control lines of one transient of the model's ring bench that steps through bands at code,
+    each for its share of periods as the guess sizes it, and the segment of each band."""
+    from brefab import params
+    segments, time = [], 0.0
+    for band in bands:
+        length = params.SEGMENT_PERIODS / (0.97 * guess(band, code))
+        if band == bands[0]:
+            length += params.START_NS * 1e-9
+        segments.append((time, time + length))
+        time += length
+    pwl = []
+    for index in range(5):
+        points = [(0.0, (bands[0] >> index) & 1)]
+        for band, (start, _) in zip(bands[1:], segments[1:]):
+            level = (band >> index) & 1
+            if level != points[-1][1]:
+                points += [(start, points[-1][1]), (start + 20e-12, level)]
+        points.append((time + 1e-9, points[-1][1]))
+        pwl.append(points)
+    tmax = params.tmax_for(1.05 * guess(bands[0], code))
+    return params.band_run(name, bands[0], code, time, tmax, bands=pwl), segments
+
+
+def nearest_band(column, target):
+    """Band search at one code: the last band at or above target (band 0 if none), then the
+    nearer of it and the band after it; column maps band to frequency, bands from 0 on."""
+    if not column or min(column) != 0 or sorted(column) != list(range(len(column))):
+        raise measure.MeasureError(f"bands {sorted(column)} do not run from 0 without a gap")
+    faster = [band for band, frequency in column.items() if frequency >= target]
+    low = max(faster) if faster else 0
+    candidates = [band for band in (low, low + 1) if band in column]
+    return min(candidates, key=lambda band: (abs(column[band] - target), band))
+
+
+def band_column(ctx, target, code=128):
+    """Frequencies at code of the bands from 0 on, a group of bands a transient on the model's
+    ring bench, until a band runs below target; and the band nearest target."""
+    from brefab import params
+    guess = params.RingGuess(params.estimate_ring(ctx))
+    column = {}
+    for first in range(0, params.BANDS, params.GROUP):
+        bands = list(range(first, min(first + params.GROUP, params.BANDS)))
+        name = f"tune_c{code}_b{first}"
+        lines, segments = band_sweep(guess, bands, code, name)
+        title = f"ring bands {bands[0]} to {bands[-1]} at code {code}"
+        params.run(ctx, f"band_column_b{first}", params.oscillator_deck(ctx, title, [lines]))
+        column.update(zip(bands, params.segment_frequencies(segments, params.ring_edges(ctx, name))))
+        if column[bands[-1]] < target:
+            break
+    return column, nearest_band(column, target)

@@ -163,9 +163,20 @@ Held code one LSB apart between settling runs
 At fast the settling run held a code 0.87 LSB from its exact lock code in run ci-2026-12-21b, 1.87 LSB in
 ci-2026-12-21c and 1.32 LSB in a standalone run with the RTL between them (run loop2-fast, rtl-e27a031.txt),
 with initial phase errors of 903, 921 and 902 ps. The model agreement after the 100 ps step moved with it (6.8,
-13.8 and 12.1% against the 20% limit), and between the two CI runs the lock cycle at tt moved from 147 to 115. The runs differ in the
-RTL (the integrator's rounding function and history sum, the three-cycle band hop) and in how ngspice is
-started; which of them moves the held code has not been isolated.
+13.8 and 12.1% against the 20% limit), and between the two CI runs the lock cycle at tt moved from 147 to 115.
+
+Driven with the same decisions, the integrator and brefab_ctrl of e27b323, cfc4ca4 and 7380650 give the same
+code on every cycle: the settling run's own decisions at fast, 24 seeded locks through the gear ladder with
+loads, three-flag returns, hold and re-engagement, and a calibrated band hop. Only the hop differs, applied two
+cycles later since 7380650, and no settling run hops. The runs were moved by cfc4ca4, which put the applied
+code's rounding in a function. Icarus announces a function's unknown result at time 0, so d_cosim held the
+loop bench's eight code pins at half the supply until the logic's first reset edge at 10 ns, where e27b323 left
+them low. The reference edges then reached the logic a few picoseconds apart, and a decision taken with the
+phase at its threshold (cycle 82 at fast) went the other way, which moved the held code by one LSB, the model
+agreement fitted to its hold level and the lock cycle at tt. The code is again written out without the
+function, which returns the pins and the run to those of e27b323 cycle for cycle
+(tests/test_integrator_sequences.py, run rtl-behaviour). Because a few picoseconds at the first edge move
+the held code by one LSB, the held code and the model agreement carry a run-to-run spread of one LSB.
 
 Continuous loop approximation overstated the bandwidth
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -75,7 +75,9 @@ module integrator (
     rounded = (value[15:8] == 8'hff) ? 8'hff : value[15:8] + {7'd0, value[7]};
   endfunction
 
-  assign code = rounded(accumulator);
+  // the same rounding written out: Icarus announces a function's unknown result at time 0, and
+  // d_cosim then drives the code pins at the unknown level until the first reference edge
+  assign code = (accumulator[15:8] == 8'hff) ? 8'hff : accumulator[15:8] + {7'd0, accumulator[7]};
 
   // gear changes
   assign reversal = have_previous && (late != previous_late);

@@ -227,14 +227,12 @@ def test_expected_calibration_follows_the_band_table():
     assert logic_cases.expected_calibration(model.Parameters.from_dict(harness.scaled(values, factor)))[0] is False
 
 
-def outcomes_for(ups=(2e-6, 3e-6), downs=(4e-6, None), changes=(0, 2, 1), ramps=None):
+def outcomes_for(ups=(2e-6, 3e-6), downs=(4e-6, None), ramps=None):
     ramps = ramps or [(True, False, 80e-12)] * 4
     outcomes = {"trim_table": ({"trims": [8] * 32}, None)}
     for name, up, down in zip(("relock_from_low", "relock_from_high"), ups, downs):
         outcomes[name] = ({"up": {"time_s": up, "peak_pct": 1.0}, "down": {"time_s": down, "peak_pct": 3.0},
                            "held_before": True}, None)
-    for seed in model_bench.HOLD_SEEDS:
-        outcomes[f"hold_seed_{seed}"] = ({"changes": changes[seed % len(changes)]}, None)
     names = ["ramp_up", "ramp_down", *(f"ramp_guard_{guard}" for guard in model_bench.GUARD_CODES)]
     for name, (reengaged, lost, error) in zip(names, ramps):
         outcomes[name] = ({"reengaged": reengaged, "loss_of_lock": lost, "phase_error_s": error, "code": 30,
@@ -252,7 +250,7 @@ def test_model_figures_take_the_worst_in_either_order():
         assert figures["relock_up_us"] == pytest.approx(3.0)
         assert figures["relock_down_us"] == pytest.approx(logic_cases.RELOCK_WINDOW / params.fref * 1e6)
         assert figures["relock_peak_pct"] == pytest.approx(3.0)
-        assert figures["hold_code_changes"] == 2
+        assert "hold_code_changes" not in figures
         assert figures["ramp_reengaged"] == 1
         assert figures["ramp_phase_error_ps"] == pytest.approx(80.0)
         assert len(notes) == 1 and "did not settle" in notes[0] and "relock_from_high" in notes[0]
@@ -276,14 +274,14 @@ def test_ramp_counts_only_reengagement_without_loss(ramps):
 def test_model_figures_fail_only_on_a_case_that_did_not_run():
     params = model.Parameters.from_dict(logic_loop.typical())
     outcomes = outcomes_for()
-    outcomes["hold_seed_7"] = (None, "no result for hold_seed_7")
+    outcomes["relock_from_high"] = (None, "no result for relock_from_high")
     outcomes["ramp_up"] = ({"missed": "hold never entered"}, None)
     figures, notes, failures = model_bench.figures_from(params, outcomes)
-    assert failures == ["no result for hold_seed_7"]
+    assert failures == ["no result for relock_from_high"]
     assert "ramp not measured in ramp_up: hold never entered" in notes
-    assert "hold_code_changes" not in figures
+    assert "relock_up_us" not in figures
     assert figures["ramp_phase_error_ps"] == pytest.approx(80.0)
-    assert "relock_up_us" in figures and "bw_n16_mhz" in figures
+    assert "bw_n16_mhz" in figures
 
 
 def test_calibration_failure_is_a_note_with_its_cause():
@@ -299,46 +297,8 @@ def test_calibration_failure_is_a_note_with_its_cause():
     figures, notes, failures = model_bench.figures_from(fast, outcomes)
     assert failures == []
     assert "relock_up_us" not in figures and "ramp_guard_33_code" not in figures
-    assert figures["hold_code_changes"] == 2 and figures["ramp_reengaged"] == 1
+    assert figures["ramp_reengaged"] == 1
     assert "relock not measured in relock_from_low: calibration failed (cal_fail)" in notes
     refused = [note for note in notes if "refused" in note]
     assert refused == [f"calibration of N = 8 refused at {fast.corner} because band 31 at code 128 is "
                        "4.7% above 400 MHz"]
-
-
-def test_hold_noise_takes_the_larger_of_estimate_and_budget():
-    estimate = {f"jitter_{source}_ps": 1e12 * budget / 2 for source, budget in model.BUDGET.items()}
-    estimate["jitter_ring_sources_ps"] = 75.0
-    estimate["jitter_pump_ps"] = 1e12 * model.BUDGET["pump"] * 1.5
-    noise = model_bench.hold_noise(estimate)
-    assert noise["ring_sources"] == pytest.approx(75e-12)
-    assert noise["pump"] == pytest.approx(1.5 * model.BUDGET["pump"])
-    assert noise["ring_devices"] == model.BUDGET["ring_devices"]
-    assert noise["reference"] == model.BUDGET["reference"]
-
-    cases = model_bench.hold_cases(model.Parameters.from_dict(logic_loop.typical()), noise)
-    assert len(cases) == len(model_bench.HOLD_SEEDS)
-    assert all(case["loop"]["ring_sources"] == pytest.approx(75e-12) for case, _ in cases)
-    assert {case["loop"]["seed"] for case, _ in cases} == set(model_bench.HOLD_SEEDS)
-
-
-@pytest.mark.parametrize("garbled", [None, float("nan")])
-def test_hold_noise_needs_every_source(garbled):
-    estimate = {f"jitter_{source}_ps": 1.0 for source in model.BUDGET}
-    if garbled is None:
-        del estimate["jitter_detector_ps"]
-    else:
-        estimate["jitter_detector_ps"] = garbled
-    with pytest.raises(ValueError, match="detector"):
-        model_bench.hold_noise(estimate)
-
-
-def test_hold_seeds_that_never_held_give_one_note():
-    params = model.Parameters.from_dict(logic_loop.typical())
-    outcomes = outcomes_for(changes=(0, 1))
-    for seed in (5, 3):
-        outcomes[f"hold_seed_{seed}"] = ({"missed": "hold never entered"}, None)
-    figures, notes, failures = model_bench.figures_from(params, outcomes)
-    assert failures == []
-    assert f"hold not measured in 2 of {len(model_bench.HOLD_SEEDS)} seeds (3, 5): hold never entered" in notes
-    assert figures["hold_code_changes"] == 1

@@ -370,3 +370,163 @@ def test_probed_pll_meters_each_block_supply():
     assert cycles.block_supplies(pll) == {"one": ["i(v.xpll.vvdd_xone)"], "two": ["i(v.xpll.vvdd_clk_xtwo)"],
                                           "quiet": []}
     assert cycles.BLOCK_SUPPLY.fullmatch("i(v.xpll.vvdd_clk_xtwo)").group(2) == "two"
+
+
+# model parameters from the tuning runs
+
+LSB_CURRENT = 50e-9
+FLOOR_CODES = 1416
+
+
+def tuned(codes_and_offsets, gain=0.3, band=4, fit=((-2e16, 1e13, 0.0), 1.0), code=150.0):
+    """Tuning of a ring whose control current is LSB_CURRENT (FLOOR_CODES + code) and whose
+    frequency follows fit in the current, k_p gain at every code."""
+    coefficients, scale = fit
+    runs = []
+    for code_value, offset in codes_and_offsets:
+        current = LSB_CURRENT * (FLOOR_CODES + code_value)
+        frequency = np.polyval(coefficients, current / scale) * (1 + gain * offset)
+        runs.append(tuning.RingRun(band, code_value, offset, frequency, current, [], 3e-9))
+    return tuning.RingTuning(band, code, runs, (coefficients, scale), 1e-5, 0.8e-9, 1.3, (0, 1))
+
+
+STANDARD = [(96, 0.0), (160, 0.0), (150, 0.0), (150, -0.3), (150, 0.3)]
+
+
+def test_code_line_recovers_the_current_in_either_order():
+    for runs in (tuned(STANDARD).runs, tuned(STANDARD[::-1]).runs):
+        slope, intercept = tuning.code_line(runs)
+        assert slope == pytest.approx(LSB_CURRENT, rel=1e-9)
+        assert intercept == pytest.approx(LSB_CURRENT * FLOOR_CODES, rel=1e-9)
+
+
+def test_code_line_needs_two_codes_and_a_rising_current():
+    with pytest.raises(Exception):
+        tuning.code_line(tuned([(150, 0.0), (150, 0.3), (150, -0.3)]).runs)
+    falling = tuned(STANDARD).runs
+    for run in falling:
+        run.current = 2e-4 - run.current
+    with pytest.raises(Exception):
+        tuning.code_line(falling)
+
+
+def test_band_row_follows_the_fit_through_the_current_line():
+    ring = tuned(STANDARD)
+    row = tuning.band_row(ring, (0, 128, 255))
+    expected = [np.polyval((-2e16, 1e13, 0.0), LSB_CURRENT * (FLOOR_CODES + code)) for code in (0, 128, 255)]
+    assert row == pytest.approx(expected, rel=1e-9)
+    assert row[2] / row[0] == pytest.approx(expected[2] / expected[0], rel=1e-9)
+
+
+def test_band_row_fails_where_the_fit_falls():
+    with pytest.raises(Exception):
+        tuning.band_row(tuned(STANDARD, fit=((-2e16, 1e13, 0.0), -1.0)), (0, 128, 255))
+
+
+def test_ring_gain_recovers_kp_in_either_order():
+    assert tuning.ring_gain(tuned(STANDARD, gain=0.25).runs) == pytest.approx(0.25, rel=1e-9)
+    assert tuning.ring_gain(tuned(STANDARD[::-1], gain=0.5).runs) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_ring_gain_catches_a_swapped_offset_or_a_missing_run():
+    runs = tuned(STANDARD).runs
+    runs[3].offset, runs[4].offset = 0.3, -0.3
+    with pytest.raises(Exception):
+        tuning.ring_gain(runs)
+    with pytest.raises(Exception):
+        tuning.ring_gain(tuned(STANDARD[:4]).runs)
+    with pytest.raises(Exception):
+        tuning.ring_gain(tuned(STANDARD[:3]).runs)
+
+
+PUMP = {"vref": 0.9, "icp_up_a": [20e-6 + 2e-6 * trim for trim in range(16)],
+        "icp_dn_a": [21e-6 + 2e-6 * trim for trim in range(16)], "t_reset_s": 150e-12, "r_ohm": 17e3,
+        "c2_f": 0.65e-12, "t_div_s": 850e-12}
+SAMPLERS = {"tau_early_s": 70e-12, "tau_late_s": 72e-12, "offset_s": 2e-12}
+
+
+class Context:
+    corner = "tt"
+    vdd = 1.8
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def step_ring(band=4):
+    # a ring near 800 MHz at code 150: f = a I - b I^2 with I at 78.3 uA
+    current = LSB_CURRENT * (FLOOR_CODES + 150)
+    scale = 8e8 / (current - 1e3 * current ** 2)
+    return tuned(STANDARD, band=band, fit=((-1e3 * scale, scale, 0.0), 1.0))
+
+
+def test_step_parameters_keep_the_tuned_band_and_its_gain(monkeypatch, tmp_path):
+    from brefab import model, params
+    monkeypatch.setattr(params, "pump", lambda ctx: dict(PUMP))
+    monkeypatch.setattr(params, "samplers", lambda ctx: dict(SAMPLERS))
+    for band in (0, 4, 31):
+        parameters = loop.step_parameters(Context(tmp_path), step_ring(band))
+        assert model.choose_band(parameters, 16) == band
+        assert parameters.kp(band) == pytest.approx(0.3, rel=1e-9)
+        assert model.lock_code(parameters, band, 16) == pytest.approx(150, abs=1.5)
+        assert parameters.icp(8) == pytest.approx(36.5e-6)
+        figures = loop.parameter_figures(parameters, band)
+        assert figures["r_kohm"] == pytest.approx(17.0)
+        assert figures["t_reset_ps"] == pytest.approx(150.0)
+
+
+def test_step_parameters_fail_on_a_garbled_pump(monkeypatch, tmp_path):
+    from brefab import params
+    monkeypatch.setattr(params, "pump", lambda ctx: {**PUMP, "icp_up_a": PUMP["icp_up_a"][:15]})
+    monkeypatch.setattr(params, "samplers", lambda ctx: dict(SAMPLERS))
+    with pytest.raises(SimulationFailed):
+        loop.step_parameters(Context(tmp_path), step_ring())
+    monkeypatch.setattr(params, "pump", lambda ctx: {**PUMP, "r_ohm": float("nan")})
+    with pytest.raises(SimulationFailed):
+        loop.step_parameters(Context(tmp_path), step_ring())
+
+
+# band search at code 128
+
+COLUMN = {0: 948e6, 1: 894e6, 2: 837e6, 3: 794e6, 4: 745e6}
+
+
+def test_nearest_band_takes_the_nearer_of_the_bracketing_pair():
+    assert tuning.nearest_band(COLUMN, 800e6) == 3
+    assert tuning.nearest_band(COLUMN, 830e6) == 2
+    assert tuning.nearest_band(dict(reversed(list(COLUMN.items()))), 800e6) == 3
+    # a tie keeps the lower band, as the model's band search does
+    assert tuning.nearest_band({0: 820e6, 1: 780e6}, 800e6) == 0
+
+
+def test_nearest_band_at_the_ends_of_the_column():
+    assert tuning.nearest_band({0: 790e6, 1: 740e6}, 800e6) == 0
+    assert tuning.nearest_band({0: 950e6, 1: 900e6}, 800e6) == 1
+
+
+def test_nearest_band_needs_the_bands_from_zero():
+    with pytest.raises(Exception):
+        tuning.nearest_band({}, 800e6)
+    with pytest.raises(Exception):
+        tuning.nearest_band({1: 900e6, 2: 850e6}, 800e6)
+    with pytest.raises(Exception):
+        tuning.nearest_band({0: 950e6, 2: 850e6}, 800e6)
+
+
+def test_band_sweep_steps_the_band_pins_at_each_segment():
+    from brefab import params
+    def guess(band, code):
+        return 1e9 / (1 + 0.05 * band)
+
+    lines, segments = tuning.band_sweep(guess, [0, 1, 2, 3], 128, "sweep")
+    assert len(segments) == 4
+    first = params.START_NS * 1e-9 + params.SEGMENT_PERIODS / 0.97e9
+    assert segments[0][1] - segments[0][0] == pytest.approx(first)
+    assert segments[3][1] - segments[3][0] == pytest.approx(params.SEGMENT_PERIODS * 1.15 / 0.97e9)
+    assert all(first[1] == second[0] for first, second in zip(segments, segments[1:]))
+    band0 = next(line for line in lines if line.startswith("alter @vband0_level[pwl]"))
+    band1 = next(line for line in lines if line.startswith("alter @vband1_level[pwl]"))
+    # band bit 0 rises at the second segment and falls at the third; bit 1 rises at the third
+    assert f"{segments[1][0] + 20e-12:.6g} 1" in band0 and f"{segments[2][0] + 20e-12:.6g} 0" in band0
+    assert f"{segments[2][0] + 20e-12:.6g} 1" in band1
+    assert any(line.startswith("tran ") for line in lines)

@@ -140,3 +140,102 @@ def test_check_rejects_missing_or_misshapen_entries(change):
     change(result)
     with pytest.raises(MissingFigure):
         params.check(result)
+
+
+NETLIST = """\
+.subckt ring a b vdd vss
+X0 vdd a p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=0.5
+X1 vdd a p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=0.5
+X2 vdd a p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28 as=1.45 ps=10.58 w=5 l=0.5
+X3 vss b c1 vss sky130_fd_pr__nfet_01v8 ad=0.0588 pd=0.7 as=0.0588 ps=0.7 w=0.42 l=0.15
+X4 s1 c1 sky130_fd_pr__cap_mim_m3_1 l=1.45 w=1.45
+X5 vss b c1 vss sky130_fd_pr__nfet_01v8 ad=0.0588 pd=0.7 as=0.0588 ps=0.7 w=0.42 l=0.15
+X6 s1 c1 sky130_fd_pr__cap_mim_m3_1 l=1.45 w=1.45
+X7 vdd a p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=0.5
+xm8 vss b c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2
+xm9 vss b c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2
+.ends ring
+.subckt other b c1 vss
+X0 vss b c1 vss sky130_fd_pr__nfet_01v8 ad=0.0588 pd=0.7 as=0.0588 ps=0.7 w=0.42 l=0.15  $ one load
+.ends other
+"""
+
+
+def test_merge_parallel_counts_exact_copies_within_a_subcircuit():
+    merged = params.merge_parallel(NETLIST).splitlines()
+    assert merged[1] == ("X0 vdd a p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=0.5 "
+                         "mult=3 m=3")
+    # another source area is another device
+    assert merged[2].startswith("X2 ") and "m=" not in merged[2]
+    assert merged[3].endswith("w=0.42 l=0.15 mult=2 m=2") and merged[3].startswith("X3 ")
+    # capacitors and devices that already carry m stay as they are
+    assert [line.split()[0] for line in merged[4:8]] == ["X4", "X6", "xm8", "xm9"]
+    # a copy in another subcircuit is not a copy, and its comment is kept
+    assert merged[10].endswith("$ one load")
+    assert len(merged) == len(NETLIST.splitlines()) - 3
+
+
+def test_lean_context_needs_its_netlist(tmp_path):
+    ctx = params.bench.Context(tmp_path, tmp_path / "header.spice", tmp_path / "missing.spice", "tt", 1.8)
+    with pytest.raises(FileNotFoundError):
+        params.lean(ctx)
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    ctx.netlist = tmp_path / "cells.spice"
+    child = params.lean(ctx)
+    assert child.netlist != ctx.netlist and "mult=3 m=3" in child.netlist.read_text()
+
+
+def test_merge_parallel_reads_continued_lines_whole():
+    text = (".subckt ring a vdd\n"
+            "X0 vdd a p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28\n+ as=0.7 ps=5.28 w=5 l=0.5\n"
+            "X1 vdd a p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28\n+ as=1.45 ps=10.58 w=5 l=0.5\n"
+            "X2 vdd a p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28\n+ as=0.7 ps=5.28 w=5 l=0.5\n"
+            ".ends ring\n")
+    merged = params.merge_parallel(text).splitlines()
+    assert merged == [".subckt ring a vdd",
+                      "X0 vdd a p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=0.5 mult=2 m=2",
+                      "X1 vdd a p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28  as=1.45 ps=10.58 w=5 l=0.5",
+                      ".ends ring"]
+
+
+def fake_gains(monkeypatch, tmp_path, table, kp, supply, missing=None):
+    """gains with each run's ring edges made at the frequency the given k_p and supply gain set."""
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    ctx = params.bench.Context(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.8)
+    monkeypatch.setattr(params, "run", lambda ctx, name, text: params.DONE)
+
+    def edges(ctx, name):
+        if name == missing:
+            raise MissingFigure(f"{name}: no such raw file")
+        band = int(name.split("_b")[1].split("_")[0])
+        base = table[band][1]
+        if name.startswith("kp"):
+            frequency = base * (1 + (-1 if "_m" in name else 1) * params.KP_SWING * kp[band])
+        else:
+            frequency = base * (1 + (-1 if name.endswith("1750mv") else 1) * params.SUPPLY_SWING * supply)
+        return np.arange(1, 200) / frequency
+
+    monkeypatch.setattr(params, "ring_edges", edges)
+    return params.gains(ctx, table)
+
+
+def gains_table():
+    return [[f * 0.8, f, f * 1.2] for f in 1.2e9 / (1 + 0.1 * np.arange(32))]
+
+
+def test_gains_from_the_swung_runs_and_the_table(monkeypatch, tmp_path):
+    table = gains_table()
+    kp = {band: 0.2 + 0.002 * band for band in range(32)}
+    bands, found, supply, fast = fake_gains(monkeypatch, tmp_path, table, kp, 0.18)
+    # 800 MHz is nearest band 5 (800 MHz) and 400 MHz band 20 (400 MHz)
+    assert bands == [5, 20] and fast == 5
+    assert found == pytest.approx([kp[5], kp[20]], rel=1e-6)
+    assert supply == pytest.approx(0.18, rel=1e-6)
+    _, _, falling, _ = fake_gains(monkeypatch, tmp_path, table, kp, -0.14)
+    assert falling == pytest.approx(-0.14, rel=1e-6)
+
+
+def test_gains_without_a_run_raise(monkeypatch, tmp_path):
+    with pytest.raises(MissingFigure, match="kp_b20_p300"):
+        fake_gains(monkeypatch, tmp_path, gains_table(), {band: 0.2 for band in range(32)}, 0.18,
+                   missing="kp_b20_p300")

@@ -157,24 +157,27 @@ def test_a_run_that_leaves_no_record_raises(tmp_path, monkeypatch):
     (tmp_path / "pump_tracking.raw").write_text("Title: left from an earlier run\n")
     monkeypatch.setattr(pump_bench.params, "run", lambda ctx, name, text: "")
     with pytest.raises(BenchError):
-        pump_bench.simulate(ctx, "pump_tracking", "deck")
+        pump_bench.simulate(ctx, "pump_cases", "deck", ["pump_hold_early", "pump_tracking"])
     assert not (tmp_path / "pump_tracking.raw").exists()
 
 
 CASES = {"hold_early": -40.0, "hold_late": -41.0, "tracking": -55.0}
 
 
-def fake_case(ctx, name, offset, trim, band, kvco):
-    return dict(dbc=CASES[name] + 20 * math.log10(kvco / KVCO), harmonic=1, ripple_v=1e-3,
-                ripple_harmonics_v=[1e-3, 1e-4, 1e-5], vp_ripple_v=1e-3, pins_s=offset + 12e-12, vp_offset_v=0.0)
+def fake_cases(ctx, offsets, trim, band, kvco):
+    return {name: dict(dbc=CASES[name] + 20 * math.log10(kvco / KVCO), harmonic=1, ripple_v=1e-3,
+                       ripple_harmonics_v=[1e-3, 1e-4, 1e-5], vp_ripple_v=1e-3, pins_s=offset + 12e-12,
+                       vp_offset_v=0.0)
+            for name, offset in offsets.items()}
 
 
 @pytest.fixture
 def fakes(monkeypatch):
+    monkeypatch.setattr(pump_bench.params, "lean", lambda ctx: ctx)
     monkeypatch.setattr(pump_bench, "oscillator_gain", lambda ctx: dict(
         band=6, band_hz=784e6, kp_per_v=0.25, kvco_hz_per_v=KVCO))
     monkeypatch.setattr(pump_bench, "skew", lambda ctx, trim, band: 12e-12)
-    monkeypatch.setattr(pump_bench, "pump_case", fake_case)
+    monkeypatch.setattr(pump_bench, "pump_cases", fake_cases)
     return dict(tau_early_s=70e-12, tau_late_s=100e-12, offset_s=-4e-12)
 
 
@@ -209,7 +212,8 @@ def test_a_phase_off_its_target_raises(tmp_path, fakes, monkeypatch):
 
 def test_deck_drives_the_band_trim_and_leaves_vp_to_the_filter(tmp_path):
     ctx = bench.Context(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.8)
-    text = pump_bench.pump_deck(ctx, "pump", -100e-12, 9, 6, 16, "pump_hold_early")
+    runs = [("pump_hold_early", -100e-12, 142.1e-9), ("pump_tracking", 30e-12, 142.1e-9)]
+    text = pump_bench.pump_deck(ctx, "pump", 9, 6, runs)
     lines = text.splitlines()
     assert "set num_threads=1" in lines
     assert {"vtrim0 trim0 0 1.8", "vtrim1 trim1 0 0", "vtrim2 trim2 0 0", "vtrim3 trim3 0 1.8"} <= set(lines)
@@ -217,4 +221,163 @@ def test_deck_drives_the_band_trim_and_leaves_vp_to_the_filter(tmp_path):
     assert "vfb_src fb_src 0 pulse(0 1.8 1.9e-09 5e-11 5e-11 9.95e-09 2e-08)" in lines
     sources_on_vp = [line for line in lines if line[:1] in "vebgfh" and " vp " in f" {line} ".split("(")[0]]
     assert sources_on_vp == []
-    assert any(line.startswith("tran 1e-11 3.221e-07") for line in lines)
+    # each run moves fb, runs and writes its own record, in order
+    control = lines[lines.index(".control"):]
+    alters = [index for index, line in enumerate(control) if line.startswith("alter @vfb_src[pulse]")]
+    assert [control[index] for index in alters] == [
+        "alter @vfb_src[pulse] = [ 0 1.8 1.9e-09 5e-11 5e-11 9.95e-09 2e-08 ]",
+        "alter @vfb_src[pulse] = [ 0 1.8 2.03e-09 5e-11 5e-11 9.95e-09 2e-08 ]"]
+    for index, name in zip(alters, ("pump_hold_early", "pump_tracking")):
+        assert control[index + 1].startswith("tran 1e-11 1.421e-07 0 2e-10")
+        assert control[index + 2].startswith(f"write {name}.raw v(vp)")
+    assert control.index("option trtol=0.1") < alters[0]
+
+
+def ripple_run(delay, fundamental, offset=-8e-3, cycles=7):
+    time = uneven_time(cycles + 1)
+    return {"time": time, "vp": 0.9 + ripple(time, fundamental, offset=offset), "vref": np.full(time.size, 0.9),
+            "ref": square(time, 2e-9), "fb": square(time, 2e-9 + delay)}
+
+
+def test_case_figures_of_a_known_ripple_and_phase():
+    found = pump_bench.case_figures(ripple_run(-88e-12, 3e-3), 1.8, KVCO)
+    assert found["ripple_v"] == pytest.approx(3e-3, rel=2e-3)
+    assert found["vp_ripple_v"] == pytest.approx(3e-3, rel=2e-3)
+    assert found["vp_offset_v"] == pytest.approx(-8e-3, abs=2e-5)
+    assert found["pins_s"] == pytest.approx(-88e-12, abs=2e-12)
+    # 200 MHz/V times 3 mV over 2 fref is 6e-3
+    assert found["dbc"] == pytest.approx(20 * math.log10(6e-3), abs=0.1)
+    late = pump_bench.case_figures(ripple_run(91e-12, 1.5e-3, offset=4e-3), 1.8, KVCO)
+    assert late["pins_s"] == pytest.approx(91e-12, abs=2e-12)
+    assert late["dbc"] == pytest.approx(found["dbc"] - 6.02, abs=0.05)
+
+
+def test_case_figures_of_a_run_too_short_raise():
+    with pytest.raises(BenchError):
+        pump_bench.case_figures(ripple_run(-88e-12, 3e-3, cycles=5), 1.8, KVCO)
+
+
+def ring(band, top=948e6, slope=0.0714):
+    return top / (1 + slope * band)
+
+
+def search(ring_of_band, target=800e6, first=(0, 8)):
+    found = {band: ring_of_band(band) for band in first}
+    runs = len(found)
+    for _ in range(32):
+        wanted = pump_bench.search_next(found, target)
+        if not wanted:
+            break
+        assert not set(wanted) & set(found)
+        found.update({band: ring_of_band(band) for band in wanted})
+        runs += len(wanted)
+    pair = {band: found[band] for band in pump_bench.search_pair(found, target) if band in found}
+    return pump_bench.nearest(pair, target), runs
+
+
+def test_search_finds_the_band_nearest_800_mhz_in_few_runs():
+    # 948/(1 + 0.0714 b): band 3 is 780.8 MHz, band 2 829.5 MHz
+    assert search(ring) == (3, 4)
+    assert search(lambda band: ring(band, top=1068e6, slope=0.059)) == (6, 4)
+    assert search(lambda band: ring(band, top=836e6, slope=0.085)) == (1, 3)
+
+
+def test_search_matches_a_sweep_of_every_band():
+    for top in np.linspace(700e6, 1400e6, 29):
+        for slope in (0.04, 0.07, 0.1):
+            table = {band: ring(band, top, slope) for band in range(32)}
+            expected = min(range(32), key=lambda band: (abs(table[band] - 800e6), band))
+            band, runs = search(table.get)
+            assert band == expected
+            assert runs <= 8
+
+
+def test_search_stops_at_either_end_of_the_bank():
+    assert search(lambda band: ring(band, top=700e6)) == (0, 2)
+    assert search(lambda band: ring(band, top=3e9, slope=0.02))[0] == 31
+
+
+def test_search_picks_the_nearer_side_and_the_lower_band_on_a_tie():
+    assert pump_bench.nearest({3: 790e6, 2: 830e6}, 800e6) == 3
+    assert pump_bench.nearest({2: 830e6, 3: 790e6}, 800e6) == 3
+    assert pump_bench.nearest({3: 770e6, 2: 820e6}, 800e6) == 2
+    assert pump_bench.nearest({3: 790e6, 2: 810e6}, 800e6) == 2
+    with pytest.raises(BenchError):
+        pump_bench.nearest({}, 800e6)
+
+
+def test_search_of_a_ring_whose_frequency_rises_with_band_raises():
+    with pytest.raises(BenchError, match="rises"):
+        pump_bench.search_next({0: 700e6, 8: 900e6}, 800e6)
+    with pytest.raises(BenchError):
+        pump_bench.search_next({4: 900e6}, 800e6)
+
+
+def test_kp_of_known_frequencies():
+    # 700 and 860 MHz at vref -+ 0.3 V around 800 MHz: 160/800/0.6 = 0.3333 /V
+    assert pump_bench.kp(700e6, 800e6, 860e6) == pytest.approx(1 / 3, rel=1e-9)
+    assert pump_bench.kp(700e6, 800e6, 860e6, swing=0.15) == pytest.approx(2 / 3, rel=1e-9)
+    with pytest.raises(BenchError):
+        pump_bench.kp(860e6, 800e6, 700e6)
+    with pytest.raises(BenchError):
+        pump_bench.kp(700e6, float("nan"), 860e6)
+
+
+def fake_ring(runs_made, tables):
+    """params.run and params.ring_edges stand-ins: each run's edges at the frequency of tables[kind](band, vdvp)."""
+    def run(ctx, name, text):
+        runs_made.append(name)
+        plans = {}
+        for line in text.splitlines():
+            words = line.split()
+            if line.startswith("alter vcode0_level"):
+                current = {}
+            if line.startswith("alter @vband"):
+                current[int(words[1][6])] = int(float(words[-2]))
+            if line.startswith("alter vdvp"):
+                current["vdvp"] = float(words[-1])
+            if line.startswith("tran"):
+                current["stop"] = float(words[2])
+            if line.startswith("write"):
+                band = sum(current[index] << index for index in range(5))
+                plans[words[1][:-4]] = (band, current["vdvp"], current["stop"])
+        tables["plans"].update(plans)
+        return "params_done"
+
+    def edges(ctx, name):
+        band, vdvp, stop = tables["plans"][name]
+        frequency = tables["ring"](band) * (1 + 0.25 * vdvp) * (tables["settle"] if stop < 11e-9 else 1.0)
+        return np.arange(0.3e-9, stop, 1 / frequency)
+
+    return run, edges
+
+
+@pytest.mark.parametrize("settle, second", [(1.0, "ring_search_b2_3"), (1.03, "ring_search_b3_4")])
+def test_oscillator_gain_runs_the_search_then_k_p_in_one_band(tmp_path, monkeypatch, settle, second):
+    ctx = bench.Context(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.8)
+    made = []
+    tables = {"plans": {}, "ring": ring, "settle": settle}
+    run, edges = fake_ring(made, tables)
+    monkeypatch.setattr(pump_bench.params, "run", run)
+    monkeypatch.setattr(pump_bench.params, "ring_edges", edges)
+    gain = pump_bench.oscillator_gain(ctx)
+    # short runs 3% fast put band 3 above 800 MHz and bracket it with band 4
+    assert made == ["ring_search_b0_8", second, "ring_gain_b3"]
+    assert gain["band"] == 3
+    assert gain["band_hz"] == pytest.approx(ring(3), rel=1e-3)
+    assert gain["kp_per_v"] == pytest.approx(0.25, rel=1e-3)
+    assert gain["kvco_hz_per_v"] == pytest.approx(0.25 * 800e6, rel=1e-3)
+
+
+def test_a_settled_frequency_across_the_midpoint_runs_the_neighbour(tmp_path, monkeypatch):
+    # short runs give band 2 and 3 at 860 and 790 MHz; settled, 5% slower, they are 817 and 750.5 MHz
+    ctx = bench.Context(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.8)
+    made = []
+    tables = {"plans": {}, "ring": lambda band: 0.95 * ring(band, 1045.2e6, 0.1077), "settle": 1 / 0.95}
+    run, edges = fake_ring(made, tables)
+    monkeypatch.setattr(pump_bench.params, "run", run)
+    monkeypatch.setattr(pump_bench.params, "ring_edges", edges)
+    gain = pump_bench.oscillator_gain(ctx)
+    assert made[-2:] == ["ring_gain_b3", "ring_gain_b2"]
+    assert gain["band"] == 2
+    assert gain["band_hz"] == pytest.approx(817e6, rel=1e-3)

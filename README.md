@@ -89,7 +89,7 @@ make test
 loop in one run (one to two CPU hours). `make layout` draws the ring into build/gds and extracts it,
 `make ring CORNER=...` runs the ring bench on the extracted ring at a corner or crossing, `make ring-curves`
 records it at the three corners and draws the tuning curves, `make pump CORNER=...` runs the spur bench and
-`make jitter` the jitter estimate at tt with its plot, `make offset SEED=N` the detector's offset bench on one mismatch sample, `make relock-steps` the relock time between every pair of N at tt, `make modes` the tables of tracking against hold, and `make flow` the logic through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc). `make model` and `make logic` run the model bench and the
+`make jitter CORNER=...` the jitter bench (the estimate with the gain trim the logic chooses, then the model's hold cases injecting it) with its phase-noise plot, `make offset SEED=N` the detector's offset bench on one mismatch sample, `make relock-steps` the relock time between every pair of N at tt, `make modes` the tables of tracking against hold, and `make flow` the logic through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc). `make model` and `make logic` run the model bench and the
 logic bench alone, `make bench DECK=benches/cp.sp CORNER=slow` one block bench, `make crossings` every block bench at the
 crossings of the corners, and `make typical-params` writes the typical parameters of the logic bench
 (tests/cases/typical_params.json) from the parameter benches at tt on the extracted ring. `make loop-behavioural` closes the whole

@@ -21,6 +21,13 @@ the date. Failed runs are kept beside the ones that passed.
 | offset-tt | the offset bench's 30 mismatch samples at tt (schematic); plain-ngspice.txt the same seeds drawn without signoff's ngbehavior=hsa; fault-fb-inverters-dropped.txt the planted fault's 30 samples |
 | flow | the logic through the stock OpenROAD flow on sky130hd (`make flow`): slack at slow and fast with the 5% derate, route violations, power at tt, cells, CPU time |
 | release-2026-12-21 | `signoff run ... --release`: ring.txt for signoff/ring.toml (SIGNOFF PASS); brefab-stopped.txt, a release run of signoff/brefab.toml at low priority beside CI whose benches hit their wall-clock time-outs, stopped by hand and not a valid record |
+| params-cpu | the model's parameter benches before and after the change that made them cheaper (merged parallel devices, KLU, no runs with vp at vref in the gain decks, a shorter timing deck): every figure side by side at tt, slow and fast, CPU by deck, and the attempts not kept |
+| pump-cpu | the spur bench before and after its CPU cut (band search and k_p in one band, cases in one deck, a shorter window): figures and CPU at tt, slow and fast, the 5 ps step references, and the attempts not kept |
+| ring-cpu | the ring bench's two modes before and after the change that made them cheaper: figures and CPU seconds at tt, slow and fast (ring) and at the five corners of signoff/ring.toml (fmax), the step, option and window studies, and every band's tuning at tt |
+| offset-cpu | the offset bench before and after its search ran in one ngspice session: seeds 1, 2, 3, 25 and 30 and the planted fault, figures and CPU, and the attempts not kept |
+| loop-cpu | the loop bench before and after its model parameters came from a band search and the tuned band alone: CPU by part at tt, the band search at slow and fast, and the model's step response on both parameter sets |
+| model-cpu, jitter-cpu | the model bench and the jitter bench after the jitter estimate and the hold cases moved into a bench of their own: CPU by part at tt, the harness's cost per cycle before and after, and the estimate's cheaper forms tried and not kept |
+| rtl-behaviour | which change to rtl/ moved the settling runs: the integrator's code sequences of e27b323, cfc4ca4, 7380650 and today on the same decisions, the code pins at time 0 under d_cosim, and the settling run's logic logs at fast |
 | ci-2026-12-21c | every bench's figures at every corner, the planted faults and the verdicts of one run of .ci/run on a clean clone of commit 7380650, with its wall time |
 | ci-2026-12-21 | the loop bench's figures at every corner and the model bench's at slow, as one run of .ci/run on a clean clone printed them, with its wall time |
 | loop2-tt, loop2-slow, loop2-fast | the two-run loop (`make loop`): settling run with the fitted oscillator and divider, ten cycles on transistors, model agreement |
