@@ -907,6 +907,40 @@ Icarus 13 takes neither unpacked nor packed array parameters, so the gain trim t
 localparam. In the unit bench an always_comb block that assigned reals went stale, so the plant evaluates a
 function at each use.
 
+Verification
+------------
+
+Benches over their CPU budgets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI took 64 to 72 minutes on 8 cores, and 132 on a slower machine of the same kind, against 30. Every bench
+that needed the ring's tuning ran the parameter benches' sweep of all 32 bands at three codes, the spur bench
+only to find the gain of the 800 MHz band and the loop bench only for a comparison that reads one band. The
+offset bench bisected each sampler from ±256 ps in 37 transients, the harness spent most of a reference cycle
+in cocotb's own overhead (it rewrote every imported module for its assertions, scipy included), and the
+jitter estimate shared the model bench. The fixes keep every figure, corner, case and sample. The parameter
+benches merge identical parallel kit devices of the extracted ring into one with mult and m, use KLU, and drop
+the gain runs with vp at vref, whose frequency the table already holds. The spur bench finds its band in a few
+short runs and runs its three cases in one deck with a shorter window. The ring bench counts shorter windows
+after each band switch. The offset bench searches all three samplers in one ngspice session from their
+nominal flips. The loop bench measures only the tuned band's parameters for the model. The jitter estimate
+and the hold cases became a bench of their own. Each change is shown with its figures before and after (runs
+params-cpu, pump-cpu, ring-cpu, offset-cpu, loop-cpu, model-cpu, jitter-cpu). The ring's tuning at 50 steps a
+cycle, the jitter estimate's two kick transients and the settling run's walk in the 1/256 gear remain, and
+the benches that carry them are still over their budgets (pending, bench_cpu).
+
+Gain runs depend on the run before them
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the parameter benches dropped the gain runs with vp at vref, the run at vref + 0.3 V followed the run at
+vref − 0.3 V directly. Under signoff, which runs ngspice with ngbehavior=hsa, that run then read 842.95 MHz
+in band 3 at tt, where the same deck run alone reads 837.65 MHz with or without KLU, so k_p at N = 16 moved from
+0.220 to 0.231 /V and the bandwidth at N = 16 from 3.35 to 3.57 MHz (runs ci-2026-12-21c and -d,
+gain-deck-hsa.txt). Each run starts from an operating point found from the previous run's solution, and with
+the vp swing the bias or the ring's control path can settle in another state. Which reading is the circuit's
+own is not settled yet, so the gain runs must be made independent of their order, for example with an
+operating point of their own from a fixed start (pending, gain_run_order).
+
 Open misses
 -----------
 

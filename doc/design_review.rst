@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed three times by reading alone, against the specification and its locked rows: twice
-before design work, and once after the first closed loop, when its netlists, transient and logs were read and
-the oscillator bench was run at the corners and crossings. Each finding below was shown with a concrete
+The plan was reviewed four times by reading alone, against the specification and its locked rows: twice
+before design work, once after the first closed loop, when its netlists, transient and logs were read and
+the oscillator bench was run at the corners and crossings, and once after the whole specification was built. Each finding below was shown with a concrete
 failing case. The tables give the fix that the plan now carries and the test or run that covers it. Where
 that test or run is not built yet, or does not pass, the table says so, and the item is on the pending list
 in ``signoff/pending``.
@@ -199,8 +199,8 @@ Review of the first closed loop
      - The whole transistor loop took 67 CPU minutes a corner and could not run in CI.
      - high
      - The two-run form at every corner in CI; the whole loop as a make target.
-     - Loop bench at 29 to 32 CPU minutes a corner under CI's full load (run ci-2026-12-21c; pending,
-       loop_bench_cpu); CI's wall time in the README; the whole loop recorded at three corners (runs
+     - Loop bench at 41 to 46 CPU minutes a corner under CI's full load (run ci-2026-12-21d; pending,
+       bench_cpu); CI's wall time in the README; the whole loop recorded at three corners (runs
        ``loop-full-*``).
    * - 17
      - Ring supply sensitivity 0.43 /V at tt, 0.54 at slow and 0.80 at ss and −40 °C against 0.3 /V.
@@ -264,3 +264,148 @@ Review of the first closed loop
      - Logic bench cases unreachable_fast and unreachable_slow (5 and 9% beyond the end band) and unit case
        calibration_unreachable. The ring bench reports coverage at code 128 on the extracted ring (runs
        ``ring-*``).
+
+Review of the built specification
+----------------------------------
+
+Once every part of the specification had been built and measured on the extracted ring, the netlists of the
+blocks that set the ring's current, the jitter estimate and its attempts, the RTL, the flow's report, the
+pending list and the CI record were read, and CI was run on a clean clone. Three rows were added to the lock
+(relock_overshoot, logic_power with the goal ip_power_mw, ring_fmin with the two crossings as corners of the
+ring configuration), and the jitter rows moved to a bench of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - Jitter in hold of 75, 57 and 98 ps at tt, slow and fast, almost all flicker of the devices that set
+       the ring's current.
+     - high
+     - Every current source of the ring's current sized by its flicker share (bias, DAC and ring mirror at
+       most 4 ps each, vtoi 3 ps), the held bias with its supply share after the hold, the mirror re-drawn
+       as stacks of the starving unit.
+     - Not built yet (pending, jitter_hold). The jitter bench prints the estimate and each group's share at
+       every corner.
+   * - 27
+     - The hold cases inject ring-source noise as a white-frequency walk, kinder than the flicker that makes
+       up the estimate.
+     - high
+     - Each source injected with its estimate's spectrum.
+     - Not built yet (pending, hold_code_stable).
+   * - 28
+     - The hold margin follows the budget's jitter, not the estimate's.
+     - medium
+     - τw,min less the residual and the skew at least 5σ of the estimated hold jitter at each corner.
+     - Not built yet (pending, hold_code_stable).
+   * - 29
+     - The jitter estimate's own command line used the nominal trim 8, the model bench the band's trim from
+       the RTL: 81.15 against 75.3 ps for the same cells.
+     - low
+     - Every estimate takes the trim table that the RTL comes out of reset with, and its notes name the
+       trim and its source.
+     - Jitter bench and ``python3 -m brefab.jitter`` read the RTL's table under cocotb
+       (tests/test_jitter_bench.py; runs ``jitter-cpu``, ``ci-2026-12-21d``).
+   * - 30
+     - Bandwidth 3.18 MHz at slow and N = 16, 6% from its floor.
+     - medium
+     - Icp·R·k_p about 0.345, so the worse of hold and tracking sits near 3.7 to 4.0 MHz.
+     - Not built yet; the model rows at three corners print it.
+   * - 31
+     - A DIVN write one or two cycles after another, or on the cycle after enable, is lost.
+     - high
+     - Relock whenever the requested N differs from the applied one in tracking or hold.
+     - Not built yet.
+   * - 32
+     - A calibration restart during band search corrupts TABLE.
+     - medium
+     - Band search and the counter cleared on entering calibration.
+     - Not built yet.
+   * - 33
+     - A combinational loop through hold, freeze and the band hop on the flattened design.
+     - medium
+     - The integrator stalls from registered hop state.
+     - Not built yet.
+   * - 34
+     - A stale fb count can be handed over after fb stalls with the gate open.
+     - low
+     - The gate opens only once the acknowledge is low.
+     - Not built yet.
+   * - 35
+     - Relock peaks 5.5 to 7.6% above the new frequency at tt and fast and 19.6% at slow.
+     - high
+     - Locked row relock_overshoot; no relock into a band that calibration did not lock.
+     - Model relock rows print the peak at every corner; not met yet (pending, relock_overshoot).
+   * - 36
+     - The three corners are not the ring's worst: 730 MHz at ss_cold and 439 MHz at ff_hot at code 128.
+     - high
+     - The ring configuration judges both range rows at five corners; the ring current follows the ring's
+       speed.
+     - Ring configuration at five corners, both rows printed (run ``ring-cpu``, fmax.txt); not met at the
+       crossings yet (pending, ring_fmax and ring_fmin).
+   * - 37
+     - With a fixed full scale the DAC can't hold both its span and its LSB.
+     - high
+     - A DAC range per band, chosen at calibration.
+     - Not built yet (pending, dac_span).
+   * - 38
+     - The logic puts the IP over its power limit (14.35 mW by default activity).
+     - high
+     - Clock gating, power from simulated activity; locked goal ip_power_mw.
+     - The goal is judged in CI; not met yet (pending, ip_power_mw).
+   * - 39
+     - The logic is three times the size of its function.
+     - medium
+     - TABLE with one read port, the hop as one clamped add, about 2,000 cells.
+     - Not built yet; the flow bench prints the cell count.
+   * - 40
+     - CI took 64 to 72 minutes on 8 cores, and 132 on a slower machine of the same kind.
+     - high
+     - CPU budgets a bench; no figure, corner or case lost; the model-moving fault on the shortest bench
+       that carries its row.
+     - Each bench prints cpu_s; before-and-after figures of each change (runs ``params-cpu``, ``pump-cpu``,
+       ``ring-cpu``, ``offset-cpu``, ``loop-cpu``, ``model-cpu``, ``jitter-cpu``); CI's wall time and every
+       bench's CPU time in the README (run ``ci-2026-12-21d``). Benches still over their budgets are listed
+       (pending, bench_cpu).
+   * - 41
+     - A logic change said to keep behaviour moved the held code at fast by one LSB and the model agreement
+       between 6.8 and 13.8%.
+     - medium
+     - The applied code's rounding function made Icarus announce unknown code pins at time 0, which d_cosim
+       held at half the supply for 10 ns; the code is written out again.
+     - tests/test_integrator_sequences.py compares the code sequences of four versions of the RTL on the
+       same decisions, and the pins at time 0 (run ``rtl-behaviour``; design notes, Held code one LSB apart
+       between settling runs).
+   * - 42
+     - Bandwidth aimed off centre: the sampled pump and the integral path put it at 1.39 and 1.49 fc.
+     - high
+     - Icp·R·k_p about 0.345.
+     - Not built yet; as finding 30.
+   * - 43
+     - The divider's first fb edge after a restart is late by a ring period plus its delay, which the pump
+       turns into the relock overshoot.
+     - high
+     - A reload count preset so that the first fb edge leads the next reference edge, with the reload's own
+       reference edge masked at the PFD.
+     - Not built yet (pending, relock_overshoot).
+   * - 44
+     - A band hop without the DAC's current ratio misses by 5 to 9 codes.
+     - high
+     - c_other + (c − c_near)·s with s stored per N, by shift-and-add.
+     - The present hop keeps the current ratio with a multiplier; the lean form is not built yet.
+   * - 45
+     - A 4σ hold margin trips under flicker in 2.5 to 18% of seeds.
+     - high
+     - Margin at least 5σ of the estimate after the residual at the largest LSB where hold can land.
+     - Not built yet (pending, hold_code_stable).
+   * - 46
+     - A wider bank alone can't cover both crossings: band 31 runs 2.21 times faster at ff_hot than at
+       ss_cold.
+     - medium
+     - The ring current follows the ring's speed, bringing that ratio to about 1.7.
+     - Not built yet (pending, ring_fmax and ring_fmin).
