@@ -321,37 +321,44 @@ class RingGuess:
         return top / (1 + slope * band)
 
 
+def band_sweep(guess, bands, code, name, vdvp=0.0):
+    """(control lines of one transient that steps through bands at code, the segment of each band), each band
+    for its share of periods as the guess sizes it; k_p stays under 0.4 /V, which bounds the frequency."""
+    scale = 1 + 0.4 * vdvp if vdvp < 0 else 1.0
+    segments, time = [], 0.0
+    for band in bands:
+        length = SEGMENT_PERIODS / (0.97 * scale * guess(band, code))
+        if band == bands[0]:
+            length += START_NS * 1e-9
+        segments.append((time, time + length))
+        time += length
+    pwl = []
+    for index in range(5):
+        points = [(0.0, (bands[0] >> index) & 1)]
+        for band, (start, _) in zip(bands[1:], segments[1:]):
+            level = (band >> index) & 1
+            if level != points[-1][1]:
+                points += [(start, points[-1][1]), (start + 20e-12, level)]
+        points.append((time + 1e-9, points[-1][1]))
+        pwl.append(points)
+    fastest = 1.05 * guess(bands[0], code) * (1 + 0.4 * max(vdvp, 0.0))
+    return band_run(name, bands[0], code, time, tmax_for(fastest), vdvp=vdvp, bands=pwl), segments
+
+
 def tune(ctx, guess, codes=RING_CODES, vdvp=0.0):
     """ring_hz[band][code index], each code in groups of GROUP bands swept in one transient.
 
     vdvp offsets vp from vref; k_p stays under 0.4 /V, which bounds the frequency for the guess.
     """
     ctx = lean(ctx)
-    scale = 1 + 0.4 * vdvp if vdvp < 0 else 1.0
     tag = "" if vdvp == 0 else f"_{'m' if vdvp < 0 else 'p'}{abs(vdvp) * 1000:.0f}"
     runs, plans = [], []
     for code in codes:
         for first in range(0, BANDS, GROUP):
             bands = list(range(first, first + GROUP))
             name = f"tune_c{code}_b{first}{tag}"
-            segments, time = [], 0.0
-            for band in bands:
-                length = SEGMENT_PERIODS / (0.97 * scale * guess(band, code))
-                if band == first:
-                    length += START_NS * 1e-9
-                segments.append((time, time + length))
-                time += length
-            pwl = []
-            for index in range(5):
-                points = [(0.0, (first >> index) & 1)]
-                for band, (start, _) in zip(bands[1:], segments[1:]):
-                    level = (band >> index) & 1
-                    if level != points[-1][1]:
-                        points += [(start, points[-1][1]), (start + 20e-12, level)]
-                points.append((time + 1e-9, points[-1][1]))
-                pwl.append(points)
-            fastest = 1.05 * guess(first, code) * (1 + 0.4 * max(vdvp, 0.0))
-            runs.append(band_run(name, first, code, time, tmax_for(fastest), vdvp=vdvp, bands=pwl))
+            lines, segments = band_sweep(guess, bands, code, name, vdvp)
+            runs.append(lines)
             plans.append((code, bands, name, segments))
     codes_text = ", ".join(str(code) for code in codes)
     run(ctx, f"ring_tuning{tag}", oscillator_deck(ctx, f"ring tuning, every band at codes {codes_text}", runs,

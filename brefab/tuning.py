@@ -341,30 +341,6 @@ def ring_gain(runs):
     return float(gain)
 
 
-def band_sweep(guess, bands, code, name):
-    """Control lines of one transient of the model's ring bench that steps through bands at code,
-    each for its share of periods as the guess sizes it, and the segment of each band."""
-    from brefab import params
-    segments, time = [], 0.0
-    for band in bands:
-        length = params.SEGMENT_PERIODS / (0.97 * guess(band, code))
-        if band == bands[0]:
-            length += params.START_NS * 1e-9
-        segments.append((time, time + length))
-        time += length
-    pwl = []
-    for index in range(5):
-        points = [(0.0, (bands[0] >> index) & 1)]
-        for band, (start, _) in zip(bands[1:], segments[1:]):
-            level = (band >> index) & 1
-            if level != points[-1][1]:
-                points += [(start, points[-1][1]), (start + 20e-12, level)]
-        points.append((time + 1e-9, points[-1][1]))
-        pwl.append(points)
-    tmax = params.tmax_for(1.05 * guess(bands[0], code))
-    return params.band_run(name, bands[0], code, time, tmax, bands=pwl), segments
-
-
 def nearest_band(column, target):
     """Band search at one code: the last band at or above target (band 0 if none), then the
     nearer of it and the band after it; column maps band to frequency, bands from 0 on."""
@@ -385,7 +361,7 @@ def band_column(ctx, target, code=128):
     for first in range(0, params.BANDS, params.GROUP):
         bands = list(range(first, min(first + params.GROUP, params.BANDS)))
         name = f"tune_c{code}_b{first}"
-        lines, segments = band_sweep(guess, bands, code, name)
+        lines, segments = params.band_sweep(guess, bands, code, name)
         title = f"ring bands {bands[0]} to {bands[-1]} at code {code}"
         params.run(ctx, f"band_column_b{first}", params.oscillator_deck(ctx, title, [lines]))
         column.update(zip(bands, params.segment_frequencies(segments, params.ring_edges(ctx, name))))

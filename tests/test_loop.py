@@ -518,7 +518,7 @@ def test_band_sweep_steps_the_band_pins_at_each_segment():
     def guess(band, code):
         return 1e9 / (1 + 0.05 * band)
 
-    lines, segments = tuning.band_sweep(guess, [0, 1, 2, 3], 128, "sweep")
+    lines, segments = params.band_sweep(guess, [0, 1, 2, 3], 128, "sweep")
     assert len(segments) == 4
     first = params.START_NS * 1e-9 + params.SEGMENT_PERIODS / 0.97e9
     assert segments[0][1] - segments[0][0] == pytest.approx(first)
