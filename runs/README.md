@@ -28,6 +28,7 @@ the date. Failed runs are kept beside the ones that passed.
 | loop-cpu | the loop bench before and after its model parameters came from a band search and the tuned band alone: CPU by part at tt, the band search at slow and fast, and the model's step response on both parameter sets |
 | model-cpu, jitter-cpu | the model bench and the jitter bench after the jitter estimate and the hold cases moved into a bench of their own: CPU by part at tt, the harness's cost per cycle before and after, and the estimate's cheaper forms tried and not kept |
 | rtl-behaviour | which change to rtl/ moved the settling runs: the integrator's code sequences of e27b323, cfc4ca4, 7380650 and today on the same decisions, the code pins at time 0 under d_cosim, and the settling run's logic logs at fast |
+| ci-2026-12-21d | every bench's figures at every corner, the planted faults and the verdicts of one run of .ci/run on a clean clone of commit a485b12, with its wall time; gain-deck-hsa.txt, the model bench's gain deck from that run rerun alone, without KLU and under ngbehavior=hsa |
 | ci-2026-12-21c | every bench's figures at every corner, the planted faults and the verdicts of one run of .ci/run on a clean clone of commit 7380650, with its wall time |
 | ci-2026-12-21 | the loop bench's figures at every corner and the model bench's at slow, as one run of .ci/run on a clean clone printed them, with its wall time |
 | loop2-tt, loop2-slow, loop2-fast | the two-run loop (`make loop`): settling run with the fitted oscillator and divider, ten cycles on transistors, model agreement |
