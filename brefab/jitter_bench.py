@@ -130,16 +130,7 @@ def main(argv=None):
         ring = "extracted ring" if args.extracted else "schematic ring"
         jitter.plot_phase_noise(estimate, args.plot, f"phase noise at 800 MHz in hold, an estimate "
                                                      f"({ctx.corner}, {ring}, {date.today()})")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_s = {model_bench.cpu_seconds():.1f}")
-
-    # a figure the design could not give is a result; a case that did not run fails the bench
-    for note in notes:
-        print(f"note: {note}")
-    for failure in failures:
-        print(f"jitter bench failed: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return model_bench.report(figures, notes, failures, "jitter bench")
 
 
 if __name__ == "__main__":

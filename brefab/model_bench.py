@@ -335,6 +335,11 @@ def main(argv=None):
         print(f"model bench failed: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.1f}")
         return 1
+    return report(figures, notes, failures, "model bench")
+
+
+def report(figures, notes, failures, label):
+    """Print the figures, the CPU time and the notes; the exit status is 1 when a case did not run."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {cpu_seconds():.1f}")
@@ -343,7 +348,7 @@ def main(argv=None):
     for note in notes:
         print(f"note: {note}")
     for failure in failures:
-        print(f"model bench failed: {failure}", file=sys.stderr)
+        print(f"{label} failed: {failure}", file=sys.stderr)
     return 1 if failures else 0
 
 
