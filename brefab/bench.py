@@ -100,13 +100,15 @@ def exit_with(main, errors, label):
 
 
 def print_figures(figures, notes=(), cpu_name="cpu_s"):
-    """Notes, then "name = value" lines, then the CPU time of every simulation this process ran."""
+    """Notes, then "name = value" lines, then the CPU time of this process and every simulation it ran."""
     for note in notes:
         print(f"note: {note}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{cpu_name} = {used.ru_utime + used.ru_stime:.1f}")
+    # the bench's own python and the simulators it ran
+    used = sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for field in ("ru_utime", "ru_stime"))
+    print(f"{cpu_name} = {used:.1f}")
 
 
 def main(argv=None):

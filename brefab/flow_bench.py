@@ -1,5 +1,6 @@
 """The logic through the stock OpenROAD flow on sky130hd, with its figures."""
 
+import argparse
 import math
 import os
 import re
@@ -13,12 +14,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 WORK = ROOT / "build" / "flow"
-RESULTS = WORK / "results" / "sky130hd" / "brefab_ctrl" / "base"
-REPORTS = WORK / "reports" / "sky130hd" / "brefab_ctrl" / "base"
+STAGES = Path("sky130hd") / "brefab_ctrl" / "base"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
 CORNERS = ("slow", "fast")
-# signoff runs the other benches beside this one, a core each
-MOST_CORES = 2
+# signoff starts the flow late, beside the other benches: on 4 threads it took 752 s of wall time
+# against 1109 s on 2 under that load, for about 11% more CPU (run flow-cpu2)
+MOST_CORES = 4
+# the router's pin access spends about 40% of its time in glibc's malloc and free
+ALLOCATOR = Path("/usr/lib/x86_64-linux-gnu/libjemalloc.so.2")
 
 
 class FlowError(RuntimeError):
@@ -73,39 +76,39 @@ def route_violations(text):
     return count
 
 
-def run_flow():
-    """Run the whole flow afresh in build/flow; return its CPU and wall seconds."""
+def run_flow(work):
+    """Run the flow afresh in the folder work up to its final report, without the GDS merge."""
     for tool in ("make", "yosys", "openroad"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} not found")
     if not os.environ.get("FLOW_HOME"):
         raise FlowError("FLOW_HOME is not set")
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
     cores = min(len(os.sched_getaffinity(0)), MOST_CORES)
-    # yosys-abc hangs where TMPDIR is long
-    environment = dict(os.environ, TMPDIR="/tmp")
+    # yosys-abc hangs where TMPDIR is long; idle OpenMP threads spin by default, which took
+    # global placement on 2 threads from 52 to 84 CPU s
+    environment = dict(os.environ, TMPDIR="/tmp", OMP_WAIT_POLICY="PASSIVE")
+    if ALLOCATOR.exists():
+        environment["LD_PRELOAD"] = str(ALLOCATOR)
+    # the figures read the final report's database and extraction; no figure reads the GDS
     command = [
         "make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
-        f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={WORK}", f"NUM_CORES={cores}",
+        f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", f"NUM_CORES={cores}",
+        str(work / "logs" / STAGES / "6_report.log"),
     ]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.monotonic()
-    with open(WORK / "flow.log", "w") as log:
-        finished = subprocess.run(command, cwd=WORK, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(work / "flow.log", "w") as log:
+        finished = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT)
     if finished.returncode != 0:
-        raise FlowError(f"flow failed with exit code {finished.returncode}, see {WORK / 'flow.log'}")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return cpu, time.monotonic() - start
+        raise FlowError(f"flow failed with exit code {finished.returncode}, see {work / 'flow.log'}")
 
 
-def read_figures():
+def read_figures(work):
     """Time, count and power the routed design in one openroad session."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     environment = dict(
         os.environ,
-        FLOW_RESULTS=str(RESULTS),
+        FLOW_RESULTS=str(work / "results" / STAGES),
         FLOW_SDC=str(FLOW / "constraint.sdc"),
         SLOW_LIB=str(kit / LIBERTY.format("ss_100C_1v60")),
         FAST_LIB=str(kit / LIBERTY.format("ff_n40C_1v95")),
@@ -115,18 +118,23 @@ def read_figures():
         ["openroad", "-no_init", "-exit", str(FLOW / "figures.tcl")],
         env=environment, capture_output=True, text=True,
     )
-    (WORK / "figures.log").write_text(finished.stdout + finished.stderr)
+    (work / "figures.log").write_text(finished.stdout + finished.stderr)
     if finished.returncode != 0 or re.search(r"^\[ERROR|^Error:", finished.stdout + finished.stderr, re.M):
-        raise FlowError(f"figures script failed, see {WORK / 'figures.log'}")
+        raise FlowError(f"figures script failed, see {work / 'figures.log'}")
     return finished.stdout
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", type=Path, default=WORK, help="run folder (default build/flow)")
+    work = parser.parse_args().out.resolve()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
     try:
-        cpu, wall = run_flow()
-        text = read_figures()
+        run_flow(work)
+        text = read_figures(work)
         setup, hold = worst_slacks(text)
-        violations = route_violations((REPORTS / "5_route_drc.rpt").read_text())
+        violations = route_violations((work / "reports" / STAGES / "5_route_drc.rpt").read_text())
         unrouted = number(text, "unrouted")
         power = total_power_mw(text)
         cells = number(text, "cells")
@@ -137,6 +145,9 @@ def main():
     except (FlowError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    wall = time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
     print(f"route_violations = {violations + int(unrouted)}")

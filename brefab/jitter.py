@@ -29,12 +29,13 @@ MIRROR_NODE = "nbias"
 
 # charge kicks, all in one transient
 KICKS = 32
-KICK_SPACING = 3
+# a kick's phase has settled 0.9 periods after it, and its window up to the next kick holds two crossings
+KICK_SPACING = 2
 KICK_START = 15e-9
 KICK_CURRENT = 100e-6
 KICK_EDGE = 5e-12
 KICK_WIDTH = 15e-12
-KICK_SETTLE = 1.2
+KICK_SETTLE = 0.9
 STEPS_PER_CYCLE = 200
 
 # ring gain against its control currents
@@ -352,13 +353,18 @@ def kick_times(rising, period, start=KICK_START, count=KICKS, spacing=KICK_SPACI
     return [rising + (first + index * spacing + (index + 0.5) / count) * period for index in range(count)]
 
 
+def kick_stop(kicks, period, settle=KICK_SETTLE):
+    """End of the kick runs: the last kick's window reaches a period past its settle, and a crossing past that."""
+    return max(kicks) + (settle + 2) * period
+
+
 def kick_deck(ctx, band, code, period, kicks, amplitude, name):
     """The ring with a current pulse of amplitude into the kicked node at each kick (0 for the kick-free run)."""
     points = [(0.0, 0.0)]
     for kick in kicks:
         points += [(kick, 0.0), (kick + KICK_EDGE, amplitude), (kick + KICK_EDGE + KICK_WIDTH, amplitude),
                    (kick + 2 * KICK_EDGE + KICK_WIDTH, 0.0)]
-    stop = kicks[-1] + KICK_SPACING * period
+    stop = kick_stop(kicks, period)
     nodes = [f"v(xring.{node})" for node in STAGE_NODES] + ["v(ictl)", f"v(xring.{MIRROR_NODE})"]
     saved = " ".join(nodes)
     run = _settings(band, code) + [f"save {saved}", _tran(period, stop, STEPS_PER_CYCLE),

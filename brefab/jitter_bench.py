@@ -92,7 +92,7 @@ def run(ctx, sources=None):
         spent[f"{name}_cpu_s"] = now - mark
         mark = now
 
-    params = model_bench.measured(ctx)
+    params = model_bench.measured(ctx, divides=(DIVIDE,), margin=0)
     part("params")
     trims = chip_trims(ctx, params, sources)
     part("trim")
@@ -121,7 +121,7 @@ def main(argv=None):
     ctx = bench.context("jitter", args.corner, False, args.out, args.extracted)
     try:
         estimate, notes, failures = run(ctx)
-    except (harness.HarnessError, ValueError, loop.SimulationFailed) as error:
+    except (harness.HarnessError, ValueError, loop.SimulationFailed, model.Unmeasured) as error:
         print(f"jitter bench failed: {error}", file=sys.stderr)
         print(f"cpu_s = {model_bench.cpu_seconds():.1f}")
         return 1

@@ -562,7 +562,7 @@ def run(ctx):
     target = FREF * DIVIDE
 
     # the band nearest the target at code 128, as band search keeps it
-    from brefab import bench
+    from brefab import bench, params
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     column, band = tuning.band_column(bench.subfolder(ctx, "bands"), target)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -594,7 +594,8 @@ def run(ctx):
 
     settled = run_settling(ctx, ring, behaviour)
     figures.update({f"settling.{name}": value for name, value in settled.items()})
-    transistor = run_transistors(ctx, ring)
+    # the transistor run takes the drawn ring's parallel copies of a transistor as one instance
+    transistor = run_transistors(params.lean(ctx), ring)
     figures.update({f"transistor.{name}": value for name, value in transistor.items()})
 
     notes = ["locked is 1 only when the settling run and the transistor run both pass",

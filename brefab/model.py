@@ -73,6 +73,39 @@ def _numbers(value, name, length=None, **bounds):
                  for index, entry in enumerate(_sequence(value, name, length)))
 
 
+class Unmeasured(LookupError):
+    """A ring table entry that the bench did not measure was read."""
+
+
+class PartialRow:
+    """One band's frequencies by code where only some codes were measured: reading any other code raises."""
+
+    def __init__(self, band, measured):
+        self.band = band
+        self.measured = dict(measured)
+
+    def __len__(self):
+        return CODES
+
+    def __getitem__(self, code):
+        if isinstance(code, slice) or code not in self.measured:
+            raise Unmeasured(f"ring_hz of band {self.band} at code {code} was not measured; measured codes "
+                             f"{sorted(self.measured) or 'none'}")
+        return self.measured[code]
+
+
+class PartialCurve:
+    """The curve of a band not measured at every table code: any use raises."""
+
+    def __init__(self, band):
+        self.band = band
+
+    def _fail(self, *args, **kwargs):
+        raise Unmeasured(f"the curve of band {self.band} was not measured at every table code")
+
+    __call__ = derivative = _fail
+
+
 @dataclasses.dataclass(frozen=True)
 class Parameters:
     corner: str
@@ -116,10 +149,13 @@ class Parameters:
             raise ValueError(f"ring_codes {codes} are not ascending")
         if not {0, 128, CODES - 1} <= set(codes):
             raise ValueError(f"ring_codes {codes} lack 0, 128 or 255")
+        # an entry the bench did not measure is None, and reading it raises Unmeasured
         table = []
         for band, row in enumerate(_sequence(values["ring_hz"], "ring_hz", BANDS)):
-            row = _numbers(row, f"ring_hz[{band}]", len(codes), low=0.0, above=True)
-            if any(second <= first for first, second in zip(row, row[1:])):
+            row = tuple(None if entry is None else _number(entry, f"ring_hz[{band}][{index}]", 0.0, above=True)
+                        for index, entry in enumerate(_sequence(row, f"ring_hz[{band}]", len(codes))))
+            measured = [entry for entry in row if entry is not None]
+            if any(second <= first for first, second in zip(measured, measured[1:])):
                 raise ValueError(f"ring_hz[{band}] does not rise with the code")
             table.append(row)
 
@@ -175,13 +211,28 @@ class Parameters:
     @functools.cached_property
     def curves(self):
         # monotone cubic through the measured codes, so the DAC never reverses between them
-        return [interpolate.PchipInterpolator(self.ring_codes, row) for row in self.ring_hz]
+        return [PartialCurve(band) if None in row else interpolate.PchipInterpolator(self.ring_codes, row)
+                for band, row in enumerate(self.ring_hz)]
 
     @functools.cached_property
     def table(self):
-        """Ring frequency (Hz) at vp = vref and nominal vdd, [band][code] as Python floats."""
+        """Ring frequency (Hz) at vp = vref and nominal vdd, [band][code] as Python floats.
+
+        A band not measured at every table code gives only its measured codes.
+        """
         codes = np.arange(CODES)
-        return [curve(codes).tolist() for curve in self.curves]
+        rows = []
+        for band, (row, curve) in enumerate(zip(self.ring_hz, self.curves)):
+            if None in row:
+                rows.append(PartialRow(band, {code: entry for code, entry in zip(self.ring_codes, row)
+                                              if entry is not None}))
+            else:
+                rows.append(curve(codes).tolist())
+        return rows
+
+    def whole_bands(self):
+        """Bands measured at every table code."""
+        return [band for band, row in enumerate(self.ring_hz) if None not in row]
 
     def kp(self, band):
         """k_p (1/V) of the nearest band in which it was measured."""

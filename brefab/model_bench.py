@@ -299,9 +299,10 @@ def figures_from(params, outcomes):
     return figures, notes, failures
 
 
-def measured(ctx):
-    """The model's parameters from the block benches at ctx's corner."""
-    values = blocks.measure(ctx)
+def measured(ctx, divides=logic_cases.DIVIDES, margin=blocks.BAND_MARGIN):
+    """The model's parameters from the block benches at ctx's corner, the ring's whole curves in the bands
+    that the loop can lock in at the given N (blocks.curve_bands) and code 128 in the others."""
+    values = blocks.measure(ctx, divides, margin)
     return model.Parameters.from_dict({key: value for key, value in values.items()
                                        if not key.startswith("report_")})
 
@@ -331,7 +332,7 @@ def main(argv=None):
     ctx = bench.context("model", args.corner, False, args.out, args.extracted)
     try:
         figures, notes, failures = run(ctx)
-    except (harness.HarnessError, ValueError, loop.SimulationFailed) as error:
+    except (harness.HarnessError, ValueError, loop.SimulationFailed, model.Unmeasured) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.1f}")
         return 1

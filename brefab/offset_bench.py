@@ -21,16 +21,22 @@ TIMEOUT = 600
 READY = "offset_ready"
 DONE = "offset_done"
 PINS = "offset_pins.raw"
-FIRST_JUMP = 6
+FIRST_JUMP = 4
+CLOSE_JUMP = 2
 LIMIT = 40
 ANALOG = 0.05
 
-# each search starts at the flip of the nominal circuit at tt and window trim 1, as fb less ref at the
-# sources (runs/offset-tt/figures.txt); over the mismatch samples there the window flips follow the
-# center's only weakly, so they move with it only when it lies further than MOVED from its start
-CENTER = "bb_late"
-START = {"bb_late": 33.75e-12, "win_early": -36.25e-12, "win_late": 103.25e-12}
-MOVED = 15e-12
+# each sampler's data and clock pins inside the detector: the data edge is where inp less inn changes sign
+SAMPLER_PINS = {"bb_late": ("fb_center_n", "fb_center", "clock_center"),
+                "win_early": ("fb_early", "fb_early_n", "clock_early"),
+                "win_late": ("fb_late_n", "fb_late", "clock_late")}
+# the equal-edge run lasts until every sampler's data and clock edges have passed
+PINS_END = 0.6e-9
+
+# each search starts where the sampler's data less clock at its pins equals APERTURE, the mean of the 30
+# mismatch samples at tt and window trim 1 (runs/offset-cpu2); the samplers' own mismatch leaves 1.3 to
+# 2.3 ps rms about it, against 3.8 to 5 ps rms of the flips themselves
+APERTURE = {"bb_late": 70.87e-12, "win_early": 82.45e-12, "win_late": 74.33e-12}
 
 
 class OffsetError(SimulationFailed):
@@ -84,14 +90,17 @@ def flip(decide, start, low_state, level, known=(), span=SPAN, step=STEP):
         return ANALOG * 2 * level < outputs[index] < (1 - ANALOG) * 2 * level
 
     def toward(runs, jump):
-        """Steps to the next run: to where the last two outputs extrapolate to level, at most jump."""
+        """Steps to the next run: to the grid point past where the last two outputs extrapolate to level, at
+        most jump; a short step after a saturated output, whose level says nothing of the slope."""
         if len(runs) < 2 or not analog(runs[-1]):
             return jump
+        if not analog(runs[-2]):
+            return min(CLOSE_JUMP, jump)
         (before, last), change = runs[-2:], rising(runs[-1]) - rising(runs[-2])
         if change == 0 or (last - before) * change <= 0:
             return jump
         at = last + (last - before) * (level - rising(last)) / change
-        return min(max(abs(round(at) - last), 1), jump)
+        return min(max(math.ceil(abs(at - last) - 1e-9), 1), jump)
 
     # bracket from the known outputs, then the start
     high = min((index for index in outputs if not below(index)), default=None)
@@ -104,8 +113,8 @@ def flip(decide, start, low_state, level, known=(), span=SPAN, step=STEP):
         later = high is None or (low is not None and first <= low)
 
     # outward from there, doubling, until the state changes; an analog output points the step
-    jump = FIRST_JUMP
     runs = [first] if first in outputs else []
+    jump = CLOSE_JUMP if runs and analog(first) else FIRST_JUMP
     while later and not (high is not None and high - low <= jump):
         if low == ends:
             raise OffsetError(f"no flip between {-span:g} and {span:g}")
@@ -135,21 +144,39 @@ def flip(decide, start, low_state, level, known=(), span=SPAN, step=STEP):
     return (low + 0.5) * step
 
 
-def search(probe, level, outputs):
-    """Every sampler's flip, the center's first; outputs maps delay to {sampler: output} and gains each run."""
+def search(probe, level, outputs, starts):
+    """Every sampler's flip, each from its start; outputs maps delay to {sampler: output} and gains each run."""
     flips = {}
-    shift = 0.0
-    for name in sorted(SAMPLERS, key=lambda name: name != CENTER):
+    for name in SAMPLERS:
         def decide(delay, name=name):
             if delay not in outputs:
                 outputs[delay] = probe(delay)
             return outputs[delay][name]
 
         known = [(delay, values[name]) for delay, values in outputs.items()]
-        flips[name] = flip(decide, START[name] + shift, SAMPLERS[name], level, known)
-        if name == CENTER and abs(flips[name] - START[name]) > MOVED:
-            shift = flips[name] - START[name]
+        flips[name] = flip(decide, starts[name], SAMPLERS[name], level, known)
     return flips
+
+
+def sampler_skews(plot, vdd):
+    """Data less clock edge (s) at each sampler's pins, for equal edges at the sources."""
+    skews = {}
+    for name, (inp, inn, clock) in SAMPLER_PINS.items():
+        try:
+            time = plot["time"]
+            data = waves.crossings(time, plot[f"v(xbbpd.{inp})"] - plot[f"v(xbbpd.{inn})"], 0.0, rising=None)
+            clocks = waves.crossings(time, plot[f"v(xbbpd.{clock})"], vdd / 2, rising=True)
+        except (KeyError, waves.MeasureError) as error:
+            raise OffsetError(f"{name} pins: {error}") from error
+        if data.size != 1 or clocks.size != 1:
+            raise OffsetError(f"{data.size} data and {clocks.size} clock edges at {name}'s pins, 1 each expected")
+        skews[name] = float(data[0] - clocks[0])
+    return skews
+
+
+def starts(skews):
+    """Each search's start: the delay at which the sampler's data less clock would equal its aperture."""
+    return {name: APERTURE[name] - skews[name] for name in SAMPLERS}
 
 
 # deck
@@ -198,18 +225,29 @@ def offset_deck(ctx):
     return "\n".join(["bbpd sampler flips", includes, circuit, CONTROL])
 
 
-def probe_lines(delay, vdd, pins=None):
-    """One transient: the earlier edge LEAD after the start, the outputs read READ after the ref edge."""
+def edge_lines(delay, vdd):
+    """The sources' edges apart by delay, the earlier LEAD after the start; returns them and the ref edge."""
     ref_edge = LEAD + max(0.0, -delay)
     fb_edge = ref_edge + delay
-    lines = [f"alter @vref_source[pwl] = [ 0 0 {ref_edge:.6g} 0 {ref_edge + RISE:.6g} {vdd:g} ]",
-             f"alter @vfb_source[pwl] = [ 0 0 {fb_edge:.6g} 0 {fb_edge + RISE:.6g} {vdd:g} ]",
-             f"tran 1p {ref_edge + READ:.6g} 0 {TMAX:.6g}"]
-    if pins:
-        lines.append(f"write {pins} v(ref) v(fb)")
+    return [f"alter @vref_source[pwl] = [ 0 0 {ref_edge:.6g} 0 {ref_edge + RISE:.6g} {vdd:g} ]",
+            f"alter @vfb_source[pwl] = [ 0 0 {fb_edge:.6g} 0 {fb_edge + RISE:.6g} {vdd:g} ]"], ref_edge
+
+
+def probe_lines(delay, vdd):
+    """One transient: the outputs read READ after the ref edge."""
+    lines, ref_edge = edge_lines(delay, vdd)
+    lines.append(f"tran 1p {ref_edge + READ:.6g} 0 {TMAX:.6g}")
     for name in SAMPLERS:
         lines += [f"let {name}_out = v({name})[length(time)-1]", f'echo "probe {name} {delay:.6g} $&{name}_out"']
     return lines + ["destroy all", "setplot const"]
+
+
+def pins_lines(vdd, path):
+    """Equal edges, up to PINS_END after them: the detector's pins and every sampler's data and clock."""
+    lines, ref_edge = edge_lines(0.0, vdd)
+    nodes = " ".join(f"v(xbbpd.{node})" for pins in SAMPLER_PINS.values() for node in pins)
+    return lines + [f"tran 1p {ref_edge + PINS_END:.6g} 0 {TMAX:.6g}", f"write {path} v(ref) v(fb) {nodes}",
+                    "destroy all", "setplot const"]
 
 
 def probe_outputs(text, delay):
@@ -287,9 +325,17 @@ class Session:
         self.process.stdin.flush()
         return self.read_until(marker)
 
-    def probe(self, delay, pins=None):
+    def probe(self, delay):
         self.runs += 1
-        return probe_outputs(self.send(probe_lines(delay, self.vdd, pins), f"probed_{self.runs}"), delay)
+        return probe_outputs(self.send(probe_lines(delay, self.vdd), f"probed_{self.runs}"), delay)
+
+    def pins(self, path):
+        """The equal-edge run, written to path; any fatal line raises."""
+        self.runs += 1
+        text = self.send(pins_lines(self.vdd, path), f"probed_{self.runs}")
+        fatal = [line.strip() for line in text.splitlines() if FATAL.search(line)]
+        if fatal:
+            raise OffsetError(f"pins: {' / '.join(fatal[:3])}")
 
     def close(self):
         """End ngspice and check its whole log."""
@@ -338,18 +384,19 @@ def figures(flips, pins):
 
 
 def measure(ctx):
-    """The figures, and how many transients the search took."""
+    """The figures, and how many transients the search took besides the equal-edge run."""
     (ctx.folder / PINS).unlink(missing_ok=True)
     with Session(ctx.folder, offset_deck(ctx), ctx.vdd) as session:
-        # equal edges first: the pins' skew, and a first state of every sampler
-        outputs = {0.0: session.probe(0.0, PINS)}
-        flips = search(session.probe, ctx.vdd / 2, outputs)
+        # equal edges first: the pins' skew, and each sampler's data less clock, which sets its start
+        session.pins(PINS)
+        try:
+            plot = raw.read_last(ctx.folder / PINS)
+            pins = pin_skew(plot["time"], plot["v(ref)"], plot["v(fb)"], ctx.vdd)
+        except (raw.RawFileError, KeyError) as error:
+            raise OffsetError(f"pins: {error}") from error
+        outputs = {}
+        flips = search(session.probe, ctx.vdd / 2, outputs, starts(sampler_skews(plot, ctx.vdd)))
         session.close()
-    try:
-        plot = raw.read_last(ctx.folder / PINS)
-        pins = pin_skew(plot["time"], plot["v(ref)"], plot["v(fb)"], ctx.vdd)
-    except (raw.RawFileError, KeyError) as error:
-        raise OffsetError(f"pins: {error}") from error
     return figures(flips, pins), len(outputs)
 
 
@@ -381,7 +428,7 @@ def main(argv=None):
         (ctx.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
         os.environ["SPICE_USERINIT_DIR"] = str(ctx.folder)
     found, runs = measure(ctx)
-    bench.print_figures(found, [f"{runs} transients"])
+    bench.print_figures(found, [f"{runs} transients and the equal-edge run"])
     return 0
 
 

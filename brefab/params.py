@@ -33,8 +33,12 @@ WTRIM = 1
 PROBE_RANGE = 256e-12
 PROBE_STEPS = 10
 DONE = "params_done"
+# bands beyond those nearest the outer ratios whose whole curves a partial table keeps
+BAND_MARGIN = 3
 
-FET = re.compile(r"^sky130_fd_pr__[np]fet")
+KIT_DEVICE = re.compile(r"^sky130_fd_pr__([np]fet|cap_mim)", re.I)
+FET_MODEL = re.compile(r"^sky130_fd_pr__[np]fet", re.I)
+JUNCTION = ("ad", "as", "pd", "ps")
 PROBE = re.compile(r"^\s*probe\s+(\w+)\s+(\S+)\s+(\S+)\s*$")
 FATAL = re.compile(r"(?i)\b(fatal|aborted|singular matrix|timestep too small|no such vector|"
                    r"unknown subckt|could not find|error)\b")
@@ -174,47 +178,100 @@ def _pwl(points):
     return " ".join(f"{time:.6g} {value}" for time, value in points)
 
 
-def merge_parallel(text):
-    """The netlist with identical kit transistors on the same nets of one subcircuit as one instance.
-
-    Copies that agree in every net and parameter become the first of them with mult and m set to
-    their count, which ngspice evaluates once; a device that already has m or mult stays as it is.
-    """
-    logical = []
+def _logical_lines(text):
+    lines = []
     for line in text.splitlines():
-        if line.startswith("+") and logical:
-            logical[-1] += " " + line[1:]
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
         else:
-            logical.append(line)
-    out, counts = [], {}
-    for line in logical:
+            lines.append(line)
+    return lines
+
+
+def _instance(words):
+    """(name, nets, model, {parameter: text}) of a kit transistor or MIM capacitor line, else None."""
+    if not words or words[0][0] not in "xX":
+        return None
+    for index, word in enumerate(words[1:], 1):
+        if "=" in word:
+            return None
+        if KIT_DEVICE.match(word):
+            values = dict(pair.split("=", 1) for pair in words[index + 1:] if "=" in pair)
+            if len(values) != len(words) - index - 1:
+                return None
+            return words[0], words[1:index], word, {key.lower(): value for key, value in values.items()}
+    return None
+
+
+def merge_mirrored(text):
+    """The netlist with the parallel copies of a kit transistor or MIM capacitor in one subcircuit as one
+    instance with mult and m set to their count.
+
+    Transistor copies may have drain and source swapped and junctions of their own size: the extracted
+    ring shares diffusion between neighbours. The junction charge and current of a copy are linear in its
+    areas and perimeters, so the instance takes their mean, oriented to its own drain and source. Copies
+    with a perimeter under the width, where the kit's junction model bends, and lone devices stay as written.
+    """
+    groups, out = {}, []
+    for line in _logical_lines(text):
         words = line.split("$")[0].split()
         if words and words[0].lower() in (".subckt", ".ends"):
-            counts = {}
-        elif (len(words) > 6 and words[0][0] in "xX" and FET.match(words[5])
-              and not any(word.lower().startswith(("m=", "mult=")) for word in words[6:])):
-            key = " ".join(words[1:])
-            if key in counts:
-                counts[key][0] += 1
-            else:
-                counts[key] = [1]
-                out.append((line, words[0], key, counts[key]))
+            groups = {}
+        found = _instance(words)
+        if found is None:
+            out.append(line)
             continue
-        out.append(line)
+        name, nets, model, values = found
+        try:
+            count = float(values.pop("m", values.pop("mult", "1")))
+            junction = {key: float(values.pop(key, "0")) for key in JUNCTION}
+            width = float(values.get("w", "nan"))
+        except ValueError:
+            out.append(line)
+            continue
+        transistor = FET_MODEL.match(model) is not None
+        if transistor and len(nets) == 4:
+            drain, gate, source, body = nets
+            if source < drain:
+                drain, source = source, drain
+                junction = {"ad": junction["as"], "as": junction["ad"], "pd": junction["ps"], "ps": junction["pd"]}
+            nets = [drain, gate, source, body]
+            if not min(junction["pd"], junction["ps"]) > width:
+                out.append(line)
+                continue
+        elif any(junction.values()):
+            out.append(line)
+            continue
+        key = (" ".join(nets), model, tuple(sorted(values.items())))
+        if key not in groups:
+            groups[key] = {"line": line, "copies": 0, "count": 0.0, "junction": dict.fromkeys(JUNCTION, 0.0),
+                           "words": [name, *nets, model, *(f"{k}={v}" for k, v in values.items())],
+                           "transistor": transistor}
+            out.append(groups[key])
+        group = groups[key]
+        group["copies"] += 1
+        group["count"] += count
+        for k, v in junction.items():
+            group["junction"][k] += v * count
     lines = []
     for entry in out:
-        if isinstance(entry, tuple):
-            line, name, rest, (count,) = entry
-            entry = f"{name} {rest} mult={count} m={count}" if count > 1 else line
+        if isinstance(entry, dict) and entry["copies"] == 1:
+            entry = entry["line"]
+        elif isinstance(entry, dict):
+            count, words = entry["count"], list(entry["words"])
+            if entry["transistor"]:
+                words += [f"{k}={entry['junction'][k] / count:.12g}" for k in JUNCTION]
+            words += [f"mult={count:g}", f"m={count:g}"]
+            entry = " ".join(words)
         lines.append(entry)
     return "\n".join(lines) + "\n"
 
 
 def lean(ctx):
-    """ctx with its netlist's parallel transistor copies merged, written into ctx's folder."""
+    """ctx with its netlist's parallel device copies merged, written into ctx's folder."""
     child = copy.copy(ctx)
     child.netlist = Path(ctx.folder) / "cells_merged.spice"
-    child.netlist.write_text(merge_parallel(Path(ctx.netlist).read_text()))
+    child.netlist.write_text(merge_mirrored(Path(ctx.netlist).read_text()))
     return child
 
 
@@ -370,6 +427,59 @@ def tune(ctx, guess, codes=RING_CODES, vdvp=0.0):
         for band, frequency in zip(bands, frequencies):
             table[band][list(codes).index(code)] = frequency
     return table
+
+
+def sweep(ctx, guess, plan, name, title):
+    """{(band, code): Hz} from one deck of band sweeps; plan lists (code, bands), bands the first of a group.
+
+    A sweep that stops early keeps the segments of the whole group's sweep.
+    """
+    ctx = lean(ctx)
+    runs, plans = [], []
+    for code, bands in plan:
+        if bands[0] % GROUP or any(second != first + 1 for first, second in zip(bands, bands[1:])):
+            raise ValueError(f"bands {bands} do not start a group of {GROUP}")
+        sweep_name = f"tune_c{code}_b{bands[0]}"
+        lines, segments = band_sweep(guess, bands, code, sweep_name)
+        runs.append(lines)
+        plans.append((code, bands, sweep_name, segments))
+    run(ctx, name, oscillator_deck(ctx, title, runs, SOLVER))
+    found = {}
+    for code, bands, sweep_name, segments in plans:
+        for band, frequency in zip(bands, segment_frequencies(segments, ring_edges(ctx, sweep_name))):
+            found[(band, code)] = frequency
+    return found
+
+
+def curve_bands(column, divides, margin=BAND_MARGIN):
+    """Bands from the one nearest the highest N fref to the one nearest the lowest, margin more each side;
+    column is every band's frequency at code 128."""
+    if len(column) != BANDS:
+        raise MissingFigure(f"{len(column)} bands at code 128, {BANDS} expected")
+    ends = [min(range(BANDS), key=lambda band: (abs(column[band] - divide * FREF), band))
+            for divide in (max(divides), min(divides))]
+    return list(range(max(min(ends) - margin, 0), min(max(ends) + margin, BANDS - 1) + 1))
+
+
+def tune_bands(ctx, guess, divides, margin=BAND_MARGIN):
+    """ring_hz[band][code index] with code 128 in every band, codes 0 and 255 in the bands of curve_bands and
+    the bands before them in their groups, None elsewhere.
+
+    Each group runs the segments it has in tune, stopping after its last band that is needed.
+    """
+    groups = [list(range(first, first + GROUP)) for first in range(0, BANDS, GROUP)]
+    column = sweep(ctx, guess, [(128, bands) for bands in groups], "ring_tuning_c128",
+                   "ring tuning, every band at code 128")
+    whole = curve_bands([column[(band, 128)] for band in range(BANDS)], divides, margin)
+    plan = []
+    for code in (0, 255):
+        for bands in groups:
+            if bands[0] <= whole[-1] and bands[-1] >= whole[0]:
+                plan.append((code, [band for band in bands if band <= whole[-1]]))
+    ends = sweep(ctx, guess, plan, "ring_tuning_ends",
+                 f"ring tuning, bands {plan[0][1][0]} to {whole[-1]} at codes 0 and 255")
+    found = {**column, **ends}
+    return [[found.get((band, code)) for code in RING_CODES] for band in range(BANDS)]
 
 
 def nearest_band(table, target):
@@ -652,23 +762,26 @@ KEYS = ["corner", "vdd", "fref", "vref", "ring_codes", "ring_hz", "kp_bands", "k
         "t_div_s"]
 
 
-def measure(ctx):
+def measure(ctx, divides=None, margin=BAND_MARGIN):
     """Model parameters at ctx's corner, SI units; report_ keys are for printing only.
 
+    With divides, ring_hz holds code 128 in every band and the whole curve only in the bands of curve_bands
+    (and those before them in their sweep groups), None elsewhere; the DAC's report_ keys then cover those bands.
     The decks run in a params folder inside ctx's, emptied first so that no earlier output is read.
     """
     ctx = bench.subfolder(ctx, "params")
     guess = RingGuess(estimate_ring(ctx))
-    table = tune(ctx, guess)
+    table = tune(ctx, guess) if divides is None else tune_bands(ctx, guess, divides, margin)
     kp_bands, kp, supply, fast_band = gains(ctx, table)
     pump_figures = pump(ctx)
     sampler_figures = samplers(ctx)
 
-    spans = []
+    spans = {}
     for band in range(BANDS):
         low, middle, high = (table[band][RING_CODES.index(code)] for code in (0, 128, 255))
-        spans.append((high - low) / middle)
-    worst = max(range(BANDS), key=lambda band: spans[band])
+        if low is not None and high is not None:
+            spans[band] = (high - low) / middle
+    worst = max(spans, key=lambda band: spans[band])
     result = {
         "corner": ctx.corner, "vdd": ctx.vdd, "fref": FREF, "vref": pump_figures["vref"],
         "ring_codes": list(RING_CODES), "ring_hz": table, "kp_bands": kp_bands, "kp_per_v": kp,
@@ -676,7 +789,7 @@ def measure(ctx):
         "t_reset_s": pump_figures["t_reset_s"], "r_ohm": pump_figures["r_ohm"], "c2_f": pump_figures["c2_f"],
         **sampler_figures, "t_div_s": pump_figures["t_div_s"],
         "report_dac_lsb_pct": 100 * spans[worst] / 255, "report_dac_lsb_band": worst,
-        "report_dac_span_min_pct": 100 * min(spans), "report_dac_span_max_pct": 100 * max(spans),
+        "report_dac_span_min_pct": 100 * min(spans.values()), "report_dac_span_max_pct": 100 * max(spans.values()),
         "report_supply_band": fast_band,
     }
     check(result)
@@ -684,16 +797,21 @@ def measure(ctx):
 
 
 def check(result):
-    """Every key there, finite and of the agreed shape."""
+    """Every key there, finite and of the agreed shape; ring_hz may lack entries (None) away from code 128."""
     missing = [key for key in KEYS if key not in result]
     if missing:
         raise MissingFigure(f"missing {', '.join(missing)}")
-    values = [value for key, value in result.items() if key != "corner"]
+    table = result["ring_hz"]
+    if np.shape(table) != (BANDS, len(result["ring_codes"])):
+        raise MissingFigure(f"ring_hz has shape {np.shape(table)}")
+    column = list(result["ring_codes"]).index(128)
+    if any(row[column] is None for row in table):
+        raise MissingFigure("ring_hz lacks a band at code 128")
+    values = [value for key, value in result.items() if key not in ("corner", "ring_hz")]
+    values.append([entry for row in table for entry in row if entry is not None])
     flat = np.hstack([np.ravel(np.asarray(value, dtype=float)) for value in values])
     if not np.all(np.isfinite(flat)):
         raise MissingFigure("a figure is not finite")
-    if np.shape(result["ring_hz"]) != (BANDS, len(result["ring_codes"])):
-        raise MissingFigure(f"ring_hz has shape {np.shape(result['ring_hz'])}")
     for key in ("icp_up_a", "icp_dn_a"):
         if len(result[key]) != TRIMS:
             raise MissingFigure(f"{key} has {len(result[key])} entries")
@@ -707,7 +825,8 @@ def lines(result):
     for key, value in result.items():
         if key == "ring_hz":
             for band, row in enumerate(value):
-                out += [f"ring_hz_b{band}_c{code} = {entry:.6g}" for code, entry in zip(result["ring_codes"], row)]
+                out += [f"ring_hz_b{band}_c{code} = {entry:.6g}" for code, entry in zip(result["ring_codes"], row)
+                        if entry is not None]
         elif key == "kp_per_v":
             out += [f"kp_per_v_b{band} = {entry:.6g}" for band, entry in zip(result["kp_bands"], value)]
         elif key in ("icp_up_a", "icp_dn_a"):

@@ -6,7 +6,9 @@ $SIGNOFF_NETLIST and $SIGNOFF_DIR. Prints spur_hold_dbc and spur_tracking_dbc.
 
 import argparse
 import math
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +26,7 @@ CODE = 128
 WINDOW_LARGEST = 90e-12
 START = 2e-9
 EDGE = 50e-12
+WIDTH = DIVIDE / 2 * GRID - EDGE
 # vp settles with about 20 ns; 5 cycles then 2 gave the spur of 8 then 8 within 0.001 dB, its mean within 0.2%
 SETTLE_CYCLES = 5
 COUNT_CYCLES = 2
@@ -33,6 +36,9 @@ SKEW_STOP = START + 1e-9
 # trtol 0.1 with steps up to 200 ps lands within 0.08 dB of 5 ps in a quarter of the steps
 TSTEP = 10e-12
 TMAX = 200e-12
+# between the edges vp only decays through the filter; steps up to 1 ns there take 13% off a case's
+# iterations and moved no spur by more than 0.03 dB, no ripple or mean by more than 0.5% at any corner
+CASE_TMAX = 1e-9
 STEPPING = ("option trtol=0.1",)
 POINTS_PER_CYCLE = 4000
 HARMONICS = 3
@@ -50,6 +56,92 @@ ENTRY = re.compile(r"^4'd(\d+)$")
 
 class BenchError(SimulationFailed):
     """A figure of the pump bench that can't be made from what the runs left."""
+
+
+# one ngspice process a circuit
+
+MARKER = "pump_block_"
+
+
+class Session:
+    """ngspice in pipe mode: the circuit is read and expanded once, then takes runs one block at a time.
+
+    Expanding the kit's subcircuits costs 3 to 7 CPU s a deck, as much as a short run. Each block of
+    control lines ends with an echoed marker, so its output is read whole before the next is sent.
+    """
+
+    def __init__(self, ctx, name, text):
+        self.ctx = ctx
+        self.name = name
+        self.blocks = 0
+        (ctx.folder / f"{name}.sp").write_text(text)
+        self.log = open(ctx.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p"], cwd=ctx.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, errors="replace", env=dict(os.environ, OMP_NUM_THREADS="1"))
+        try:
+            loaded = self.send(["set noaskquit", f"source {name}.sp"])
+            if not any(line.strip() == params.DONE for line in loaded.splitlines()):
+                raise BenchError(f"{name}: the circuit's control lines did not run")
+        except BenchError:
+            self.close()
+            raise
+
+    def send(self, lines):
+        """Output of a block of control lines; a fatal line or an ngspice that ended raises."""
+        self.blocks += 1
+        marker = f"{MARKER}{self.blocks}"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError) as error:
+            raise BenchError(f"{self.name}: ngspice no longer reads its input") from error
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            raise BenchError(f"{self.name}: ngspice ended during {lines[0]!r}, exit {self.process.wait()}")
+        fatal = [line.strip() for line in output if params.FATAL.search(line)]
+        if fatal:
+            raise BenchError(f"{self.name}: {' / '.join(fatal[:3])}")
+        return "".join(output)
+
+    def values(self, names):
+        """{name: value} of scalar vectors, from one echoed line."""
+        text = self.send([f"echo {MARKER}values " + " ".join(f"$&{name}" for name in names)])
+        lines = [line.split()[1:] for line in text.splitlines() if line.startswith(f"{MARKER}values ")]
+        if len(lines) != 1 or len(lines[0]) != len(names):
+            raise BenchError(f"{self.name}: no values of {', '.join(names)}")
+        try:
+            return {name: float(word) for name, word in zip(names, lines[0])}
+        except ValueError as error:
+            raise BenchError(f"{self.name}: garbled values {' '.join(lines[0])!r}") from error
+
+    def close(self):
+        """End ngspice and wait for it, so that its CPU time is counted; its exit status."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, ValueError):
+                pass
+            for line in self.process.stdout:
+                self.log.write(line)
+        code = self.process.wait()
+        self.log.close()
+        return code
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        code = self.close()
+        if kind is None and code != 0:
+            raise BenchError(f"{self.name}: ngspice exit {code}")
+        return False
 
 
 # gain trim of the band
@@ -172,34 +264,33 @@ def nearest(found, target):
     return min(found, key=lambda band: (abs(found[band] - target), band))
 
 
-def ring_frequencies(ctx, name, runs, windows):
-    """Frequency of each run, {run name: Hz}, from one oscillator deck.
+def ring_frequencies(session, runs, windows):
+    """Frequency of each run, {run name: Hz}, the runs sent to the oscillator's session in order.
 
     windows gives each run's (start, stop, counted periods, settling periods before those).
     """
-    lines = [line for run in runs.values() for line in run]
-    params.run(ctx, name, params.oscillator_deck(ctx, name.replace("_", " "), [lines]))
+    for run in runs.values():
+        session.send(run)
     found = {}
     for run_name in runs:
         start, stop, count, settle = windows[run_name]
-        edges = params.ring_edges(ctx, run_name)
+        edges = params.ring_edges(session.ctx, run_name)
         found[run_name] = params.segment_frequencies([(start, stop)], edges, count, settle)[0]
     return found
 
 
-def search_bands(ctx, bands):
+def search_bands(session, bands):
     """Short runs at code 128 with vp at vref, {band: Hz}; they rank bands but settle only to about 2%."""
     runs, windows = {}, {}
     for band in bands:
         name = f"search_b{band}"
         runs[name] = params.band_run(name, band, CODE, SEARCH_STOP, params.tmax_for(SEARCH_FASTEST))
         windows[name] = (SEARCH_FROM, SEARCH_STOP, SEARCH_COUNT, 0)
-    tag = "_".join(str(band) for band in bands)
-    found = ring_frequencies(ctx, f"ring_search_b{tag}", runs, windows)
+    found = ring_frequencies(session, runs, windows)
     return {band: found[f"search_b{band}"] for band in bands}
 
 
-def gain_runs(ctx, band, guess):
+def gain_runs(session, band, guess):
     """k_p of band at code 128 from runs at vp = vref and vref +- KP_SWING, each from its own operating point.
 
     Each run lasts START_NS, then SEGMENT_PERIODS and 4 periods more, of which the last 4 are counted.
@@ -212,7 +303,7 @@ def gain_runs(ctx, band, guess):
         stop = params.START_NS * 1e-9 + (params.SEGMENT_PERIODS + 4) / slowest
         runs[name] = params.band_run(name, band, CODE, stop, params.tmax_for(guess * (1 + 0.4 * swing)), vdvp)
         windows[name] = (params.START_NS * 1e-9, stop, params.COUNT_PERIODS, params.SETTLE_PERIODS)
-    found = ring_frequencies(ctx, f"ring_gain_b{band}", runs, windows)
+    found = ring_frequencies(session, runs, windows)
     low, middle, high = (found[f"kp_b{band}_{tag}"] for tag in ("m300", "p0", "p300"))
     return dict(band=band, band_hz=middle, kp_per_v=kp(low, middle, high))
 
@@ -236,21 +327,22 @@ def oscillator_gain(ctx):
     """
     ctx = bench.subfolder(ctx, "ring")
     target = DIVIDE * FREF
-    found = search_bands(ctx, SEARCH_BANDS)
-    for _ in range(params.BANDS):
-        wanted = search_next(found, target)
-        if not wanted:
-            break
-        found.update(search_bands(ctx, wanted))
-    pair = {band: found[band] for band in search_pair(found, target) if band in found}
-    band = nearest(pair, target)
-    gain = gain_runs(ctx, band, found[band])
-    scale = gain["band_hz"] / found[band]
-    other = nearest({key: scale * value for key, value in pair.items()}, target)
-    if other != band:
-        second = gain_runs(ctx, other, scale * found[other])
-        if nearest({band: gain["band_hz"], other: second["band_hz"]}, target) == other:
-            gain = second
+    with Session(ctx, "ring", params.oscillator_deck(ctx, "ring search and gain", [])) as session:
+        found = search_bands(session, SEARCH_BANDS)
+        for _ in range(params.BANDS):
+            wanted = search_next(found, target)
+            if not wanted:
+                break
+            found.update(search_bands(session, wanted))
+        pair = {band: found[band] for band in search_pair(found, target) if band in found}
+        band = nearest(pair, target)
+        gain = gain_runs(session, band, found[band])
+        scale = gain["band_hz"] / found[band]
+        other = nearest({key: scale * value for key, value in pair.items()}, target)
+        if other != band:
+            second = gain_runs(session, other, scale * found[other])
+            if nearest({band: gain["band_hz"], other: second["band_hz"]}, target) == other:
+                gain = second
     return dict(gain, kvco_hz_per_v=gain["kp_per_v"] * target)
 
 
@@ -293,31 +385,34 @@ def _levels(name, value, width, vdd):
     return "\n".join(f"v{name}{index} {name}{index} 0 {vdd * ((value >> index) & 1):g}" for index in range(width))
 
 
-def pump_deck(ctx, title, trim, band, runs):
-    """One transient a run, each (raw name, fb less ref at the sources, stop), fb moved by alter between them."""
-    period = 1 / FREF
-    width = DIVIDE / 2 * GRID - EDGE
+def pump_deck(ctx, title, trim, band):
+    """The detector, pump and filter with the band's trim and the ring's load; runs come as pump_run lines."""
     text = PUMP.format(
-        vdd=ctx.vdd, start=START, fb_start=START + runs[0][1], edge=EDGE, width=width, period=period,
+        vdd=ctx.vdd, start=START, fb_start=START, edge=EDGE, width=WIDTH, period=1 / FREF,
         trim=_levels("trim", trim, 4, ctx.vdd), code=_levels("code", CODE, 8, ctx.vdd),
         band=_levels("band", band, 5, ctx.vdd))
     vectors = " ".join(f"v({node})" for node in SAVED)
     includes = "\n".join(f".include {path}" for path in ctx.includes())
-    lines = [title, includes, text, ".control", "set num_threads=1", *STEPPING, f"save {vectors}"]
-    for raw_name, offset, stop in runs:
-        source = f"0 {ctx.vdd:g} {START + offset:.6g} {EDGE:.4g} {EDGE:.4g} {width:.6g} {period:.6g}"
-        lines += [f"alter @vfb_src[pulse] = [ {source} ]", f"tran {TSTEP:.4g} {stop:.6g} 0 {TMAX:.4g}",
-                  f"write {raw_name}.raw {vectors}", "destroy all"]
-    lines += [f"echo {params.DONE}", ".endc", ".end", ""]
+    lines = [title, includes, text, ".control", "set num_threads=1", *STEPPING, f"save {vectors}",
+             f"echo {params.DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(ctx, name, text, records):
-    """Run a deck and read the records it writes; records left from an earlier run are removed first."""
-    for record in records:
-        (ctx.folder / f"{record}.raw").unlink(missing_ok=True)
-    params.run(ctx, name, text)
-    return {record: read_run(ctx, record) for record in records}
+def pump_run(vdd, raw_name, offset, stop, tmax=TMAX):
+    """Control lines of one transient with fb moved offset from ref at the sources, written to raw_name."""
+    vectors = " ".join(f"v({node})" for node in SAVED)
+    source = f"0 {vdd:g} {START + offset:.6g} {EDGE:.4g} {EDGE:.4g} {WIDTH:.6g} {1 / FREF:.6g}"
+    return [f"alter @vfb_src[pulse] = [ {source} ]", f"tran {TSTEP:.4g} {stop:.6g} 0 {tmax:.4g}",
+            f"write {raw_name}.raw {vectors}", "destroy all"]
+
+
+def simulate(session, runs, tmax=TMAX):
+    """Send runs, each (raw name, offset, stop), and read their records; records left from before go first."""
+    for raw_name, _, _ in runs:
+        (session.ctx.folder / f"{raw_name}.raw").unlink(missing_ok=True)
+    for raw_name, offset, stop in runs:
+        session.send(pump_run(session.ctx.vdd, raw_name, offset, stop, tmax))
+    return {raw_name: read_run(session.ctx, raw_name) for raw_name, _, _ in runs}
 
 
 def read_run(ctx, name):
@@ -354,20 +449,115 @@ def case_figures(run, vdd, kvco):
                 pins_s=pins, vp_offset_v=float(mean))
 
 
-def pump_cases(ctx, offsets, trim, band, kvco):
-    """Figures of each case, {name: ...}, from one deck; offsets gives fb less ref at the sources by case."""
+def pump_session(ctx, trim, band):
+    return Session(ctx, "pump", pump_deck(ctx, "pump spur: path skew, then hold and tracking", trim, band))
+
+
+def pump_cases(session, offsets, kvco):
+    """Figures of each case, {name: ...}; offsets gives fb less ref at the sources by case."""
     stop = START + (SETTLE_CYCLES + COUNT_CYCLES) / FREF + 2 * EDGE
-    runs = [(f"pump_{name}", offset, stop) for name, offset in offsets.items()]
-    found = simulate(ctx, "pump_cases", pump_deck(ctx, "pump spur, hold and tracking", trim, band, runs),
-                     [run[0] for run in runs])
-    return {name: case_figures(found[f"pump_{name}"], ctx.vdd, kvco) for name in offsets}
+    found = simulate(session, [(f"pump_{name}", offset, stop) for name, offset in offsets.items()], CASE_TMAX)
+    return {name: case_figures(found[f"pump_{name}"], session.ctx.vdd, kvco) for name in offsets}
 
 
-def skew(ctx, trim, band):
+def skew(session):
     """fb less ref at the pfd's pins when the sources' edges coincide."""
     name = "pump_skew"
-    deck = pump_deck(ctx, "pump, skew of the ref and fb paths", trim, band, [(name, 0.0, SKEW_STOP)])
-    return pin_offset(simulate(ctx, name, deck, [name])[name], ctx.vdd, START - GRID)
+    return pin_offset(simulate(session, [(name, 0.0, SKEW_STOP)])[name], session.ctx.vdd, START - GRID)
+
+
+# detector's samplers
+
+SAMPLER_RISE = 50e-12
+PINS = "sampler_pins"
+
+
+def sampler_deck(ctx):
+    """params.samplers' circuit; the probes come as runs."""
+    edge = params.SAMPLER_EDGE
+    circuit = params.SAMPLER_DECK.format(edge=edge, edge_end=edge + SAMPLER_RISE, wtrim0=ctx.vdd * (params.WTRIM & 1),
+                                         wtrim1=ctx.vdd * (params.WTRIM >> 1))
+    includes = "\n".join(f".include {path}" for path in ctx.includes())
+    lines = ["bbpd sampler flips at the default window trim", includes, circuit, ".control", "set num_threads=1",
+             "option noinit", f"echo {params.DONE}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sampler_probe(session, delay, names, record=None):
+    """State of each named sampler at the end of a run with fb delay later than ref at the sources."""
+    vdd = session.ctx.vdd
+    start = params.SAMPLER_EDGE + delay
+    stop = start + SAMPLER_RISE
+    # the alter of params.sampler_deck, whose $& substitutions print %G
+    lines = [f"alter @vfb_src[pwl] = [ 0 0 {start:G} 0 {stop:G} {vdd} ]",
+             f"tran 1p {params.SAMPLER_STOP:.4g} 0 {params.SAMPLER_TMAX:.4g}"]
+    if record:
+        lines.append(f"write {record}.raw v(ref) v(fb)")
+    lines += [f"let state_{name} = v({name})[length(time)-1] gt {vdd / 2}" for name in names]
+    session.send(lines)
+    found = session.values([f"state_{name}" for name in names])
+    session.send(["destroy all"])
+    states = {}
+    for name in names:
+        if found[f"state_{name}"] not in (0, 1):
+            raise BenchError(f"{name}: state {found[f'state_{name}']:g}")
+        states[name] = int(found[f"state_{name}"])
+    return states
+
+
+def search_in_step(probe, low, high, steps, low_states=None):
+    """Flip of each sampler as params.bisect finds it, the searches halving in step.
+
+    probe(delay, names) gives {name: state} at delay; a delay that several searches reach at the same step
+    is probed once for all of them. low_states gives each sampler's state below its flip (params.SAMPLERS).
+    Returns ({name: flip}, {name: [(delay, state), ...]}).
+    """
+    low_states = params.SAMPLERS if low_states is None else low_states
+    brackets = {name: [low, high] for name in low_states}
+    records = {name: [] for name in low_states}
+    for _ in range(steps):
+        wanted = {}
+        for name, (below, above) in brackets.items():
+            wanted.setdefault((below + above) / 2, []).append(name)
+        for delay, names in wanted.items():
+            states = probe(delay, names)
+            for name in names:
+                if name not in states:
+                    raise BenchError(f"no state of {name} at {delay:g} s")
+                records[name].append((delay, states[name]))
+                brackets[name][0 if states[name] == low_states[name] else 1] = delay
+    flips = {name: params.flip(records[name], low, high, steps, state) for name, state in low_states.items()}
+    return flips, records
+
+
+def samplers(ctx):
+    """Sampler windows and center offset as params.samplers measures them, in one ngspice session.
+
+    Its three searches halve in step here, so that a delay two of them probe is run once, and the first
+    probe, at 0, is the run at the pins.
+    """
+    (ctx.folder / f"{PINS}.raw").unlink(missing_ok=True)
+    with Session(ctx, "sampler", sampler_deck(ctx)) as session:
+        def probe(delay, names):
+            states = sampler_probe(session, delay, names, PINS if delay == 0 else None)
+            session.send([f"echo probe {name} {delay:G} {states[name]}" for name in names])
+            return states
+
+        flips, _ = search_in_step(probe, -params.PROBE_RANGE, params.PROBE_RANGE, params.PROBE_STEPS)
+    try:
+        plot = raw.read_last(ctx.folder / f"{PINS}.raw")
+        ref = waves.crossings(plot["time"], plot["v(ref)"], ctx.vdd / 2, rising=True)
+        fb = waves.crossings(plot["time"], plot["v(fb)"], ctx.vdd / 2, rising=True)
+    except (raw.RawFileError, KeyError, waves.MeasureError) as error:
+        raise BenchError(f"sampler pins: {error}") from error
+    if ref.size != 1 or fb.size != 1:
+        raise BenchError(f"{ref.size} ref and {fb.size} fb edges at the pins, 1 each expected")
+    # the source offset shifts the fb edge at the pins one for one
+    pins = fb[0] - ref[0]
+    center = flips["bb_late"] + pins
+    early = flips["win_early"] + pins
+    late = flips["win_late"] + pins
+    return dict(tau_early_s=float(center - early), tau_late_s=float(late - center), offset_s=float(-center))
 
 
 def measure(ctx, window=None):
@@ -381,15 +571,16 @@ def measure(ctx, window=None):
     gain = oscillator_gain(ctx)
     trim = typical_trims()[gain["band"]]
     if window is None:
-        window = params.samplers(bench.subfolder(ctx, "samplers"))
+        window = samplers(bench.subfolder(ctx, "samplers"))
     center = -window["offset_s"]
     early = max(WINDOW_LARGEST, window["tau_early_s"])
     late = max(WINDOW_LARGEST, window["tau_late_s"])
 
-    paths = skew(ctx, trim, gain["band"])
     cases = {"hold_early": center - early, "hold_late": center + late, "tracking": center}
-    offsets = {name: target - paths for name, target in cases.items()}
-    results = pump_cases(ctx, offsets, trim, gain["band"], gain["kvco_hz_per_v"])
+    with pump_session(ctx, trim, gain["band"]) as session:
+        paths = skew(session)
+        offsets = {name: target - paths for name, target in cases.items()}
+        results = pump_cases(session, offsets, gain["kvco_hz_per_v"])
     for name, target in cases.items():
         if abs(results[name]["pins_s"] - target) > PHASE_TOLERANCE:
             raise BenchError(f"{name}: fb at {1e12 * results[name]['pins_s']:.1f} ps from ref at the pins, "

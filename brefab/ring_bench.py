@@ -15,6 +15,7 @@ VP_SWING = 0.3
 DIVIDER_MARGIN = 1.15
 DIVIDES = ((8, 1, 0), (15, 1, 7), (16, 0, 0))
 DIVIDER_PERIODS = 2
+FIRST_FB_PERIODS = 4
 CONTROL_CELLS = ("bias", "vtoi", "idac")
 PARENT_CELLS = ("divider", "bbpd", "pll")
 
@@ -25,9 +26,14 @@ STEPS_PER_CYCLE = 50
 FIRST_PERIODS = 7.5
 FIRST_SETTLE, FIRST_COUNT = 2, 4
 SETTLE, COUNT = 1, 2
-SLACK = 0.5
+SLACK = 0.2
 GUESS_MARGIN = 0.97
 KP_BOUND = 0.4
+
+# estimate of bands 0 and 31, from its last 2 periods
+ESTIMATE_FROM = 5e-9
+ESTIMATE_FAST_STOP, ESTIMATE_FAST_TMAX = 12e-9, 20e-12
+ESTIMATE_SLOW_STOP, ESTIMATE_SLOW_TMAX = 24e-9, 80e-12
 
 # supply gain
 SUPPLY_SWING = 0.05
@@ -56,14 +62,15 @@ def coverage(table, codes):
 def band_overlaps(table, codes, low=LOW, high=HIGH):
     """{band: overlap of band and band + 1 as a share of the smaller span} over bands touching low..high.
 
-    A band's span runs from its frequency at code 0 to that at code 255.
+    A band's span runs from its frequency at code 0 to that at code 255; a pair with a band not measured at
+    both codes is left out (unmeasured_near shows that no such pair touches the range).
     """
     first, last = list(codes).index(0), list(codes).index(255)
     spans = [(row[first], row[last]) for row in table]
     result = {}
     for band in range(len(spans) - 1):
         pair = (spans[band], spans[band + 1])
-        if all(top < low or bottom > high for bottom, top in pair):
+        if None in pair[0] + pair[1] or all(top < low or bottom > high for bottom, top in pair):
             continue
         shared = min(pair[0][1], pair[1][1]) - max(pair[0][0], pair[1][0])
         smaller = min(top - bottom for bottom, top in pair)
@@ -129,11 +136,11 @@ def kit_cells(texts, library=corners.STDCELLS):
 
 def lean_context(ctx, folder_name, netlist_text=None):
     """A context in its own folder whose decks include only the kit cells that they use, with the
-    netlist's parallel copies of a transistor merged into one instance."""
+    netlist's parallel copies of a device merged into one instance."""
     child = bench.subfolder(ctx, folder_name)
     text = Path(ctx.netlist).read_text() if netlist_text is None else netlist_text
     netlist = child.folder / "cells.spice"
-    netlist.write_text(params.merge_parallel(text))
+    netlist.write_text(params.merge_mirrored(text))
     parents = [ROOT / "analog" / f"{name}.sp" for name in PARENT_CELLS]
     used = [text, params.OSCILLATOR, DIVIDER, *(path.read_text() for path in parents)]
     stdcells = child.folder / "stdcells.spice"
@@ -204,37 +211,61 @@ def range_frequencies(ctx, name, slowest=False):
     return found
 
 
-def sweep_plan(guess, code, vdvp=0.0, tag=""):
-    """Transients of one sweep: [(name, first band, tmax, segments)], one a group of bands.
+def estimate(ctx):
+    """Rough frequencies {(band, code): Hz} of bands 0 and 31 at codes 0 and 255, which size the tuning runs.
 
-    Each group starts from the operating point with START before its first band, which keeps the long
-    window of FIRST_PERIODS; every later band gets SETTLE + COUNT periods and SLACK, at the guess less
-    the guess margin. The step is STEPS_PER_CYCLE a cycle of the group's first band, the fastest.
+    Band 31 runs on a step of ESTIMATE_SLOW_TMAX, about 40 a cycle at 300 MHz, whose error of about 0.3%
+    the guess margin covers.
+    """
+    runs, names = [], {}
+    for band, stop, tmax in ((0, ESTIMATE_FAST_STOP, ESTIMATE_FAST_TMAX),
+                             (params.BANDS - 1, ESTIMATE_SLOW_STOP, ESTIMATE_SLOW_TMAX)):
+        for code in (0, 255):
+            name = f"estimate_b{band}_c{code}"
+            names[(band, code)] = (name, stop)
+            runs.append(params.band_run(name, band, code, stop, tmax))
+    params.run(ctx, "ring_estimate", params.oscillator_deck(ctx, "ring frequency estimate", runs))
+    return {key: params.segment_frequencies([(ESTIMATE_FROM, stop)], params.ring_edges(ctx, name), count=2,
+                                            settle=0)[0]
+            for key, (name, stop) in names.items()}
+
+
+def sweep_plan(guess, code, vdvp=0.0, tag="", bands=range(params.BANDS)):
+    """Transients of one sweep over bands: [(name, bands run, tmax, segments)], one a group of GROUP bands.
+
+    Each group starts from the operating point with START before the first band it runs, which keeps the
+    long window of FIRST_PERIODS; every later band gets SETTLE + COUNT periods and SLACK, at the guess less
+    the guess margin. The step is STEPS_PER_CYCLE a cycle of the group's first band, the fastest, whether
+    that band runs or not, since trap's error follows the step.
     k_p stays under KP_BOUND /V, which bounds the frequency at vdvp for the guess.
     """
     scale = 1 + KP_BOUND * vdvp if vdvp < 0 else 1.0
+    wanted = sorted(set(bands))
     plan = []
     for first in range(0, params.BANDS, GROUP):
+        chain = [band for band in wanted if first <= band < first + GROUP]
+        if not chain:
+            continue
         segments, time = [], 0.0
-        for band in range(first, first + GROUP):
-            periods = FIRST_PERIODS if band == first else SETTLE + COUNT + 1 + SLACK
+        for index, band in enumerate(chain):
+            periods = FIRST_PERIODS if index == 0 else SETTLE + COUNT + 1 + SLACK
             length = periods / (GUESS_MARGIN * scale * guess(band, code))
-            if band == first:
+            if index == 0:
                 length += START
             segments.append((time, time + length))
             time += length
         fastest = 1.05 * guess(first, code) * (1 + KP_BOUND * max(vdvp, 0.0))
-        plan.append((f"tune_c{code}_b{first}{tag}", first, 1 / (STEPS_PER_CYCLE * fastest), segments))
+        plan.append((f"tune_c{code}_b{chain[0]}{tag}", chain, 1 / (STEPS_PER_CYCLE * fastest), segments))
     return plan
 
 
-def band_levels(first, segments):
-    """pwl points of each band bit: first band from 0, the next at each segment start with a 20 ps edge."""
+def band_levels(chain, segments):
+    """pwl points of each band bit: the first band from 0, each next one at its segment start with a 20 ps edge."""
     end = segments[-1][1]
     levels = []
     for index in range(5):
-        points = [(0.0, (first >> index) & 1)]
-        for band, (start, _) in enumerate(segments[1:], first + 1):
+        points = [(0.0, (chain[0] >> index) & 1)]
+        for band, (start, _) in zip(chain[1:], segments[1:]):
             level = (band >> index) & 1
             if level != points[-1][1]:
                 points += [(start, points[-1][1]), (start + 20e-12, level)]
@@ -250,45 +281,107 @@ def segment_table(segments, edges):
 
 
 SWEEPS = ((0, 0.0), (128, 0.0), (255, 0.0), (128, -VP_SWING), (128, VP_SWING))
+# bands near the range whose curves at codes 0 and 255 run, as the guess places them
+RANGE_MARGIN = 0.03
 
 
-def sweeps(ctx, guess):
-    """Every band at codes 0, 128 and 255 with vp at vref, and at code 128 with vp at vref -+ VP_SWING.
+def sweep_bands(guess, curves=False):
+    """{(code, vdvp): bands} that the figures need, or every band of every sweep with curves.
 
-    One deck; returns {(code, vdvp): [frequency of band 0, 1, ...]}.
+    Code 128 runs in every band (coverage, band steps). Codes 0 and 255 run in the bands whose span the guess
+    puts within RANGE_MARGIN of 400 to 800 MHz and one band either side (overlap), from the first band of
+    their group, and band 0 at code 255 (top frequency). vp = vref -+ VP_SWING runs in bands 0 and 31, where
+    k_p is least and most: it rises with the band at every corner, in the curves of runs ring-tt, ring-slow
+    and ring-fast. Band 31 runs alone there, on its group's step.
     """
+    every = list(range(params.BANDS))
+    if curves:
+        return {key: every for key in SWEEPS}
+    near = [band for band in every if guess(band, 255) * (1 + RANGE_MARGIN) >= LOW
+            and guess(band, 0) * (1 - RANGE_MARGIN) <= HIGH]
+    if not near:
+        raise RingFigureMissing("the guess puts no band near 400 to 800 MHz")
+    # each group's sweep starts at its first band, as in the whole sweep, and may stop early
+    first = max(near[0] - 1, 0) // GROUP * GROUP
+    span = list(range(first, min(near[-1] + 1, params.BANDS - 1) + 1))
+    ends = [0, params.BANDS - 1]
+    return {(0, 0.0): span, (128, 0.0): every, (255, 0.0): sorted({0, *span}),
+            (128, -VP_SWING): ends, (128, VP_SWING): ends}
+
+
+def sweep_tag(vdvp):
+    return "" if vdvp == 0 else f"_{'m' if vdvp < 0 else 'p'}{abs(vdvp) * 1000:.0f}"
+
+
+def sweeps(ctx, guess, wanted, name="ring_tuning"):
+    """The bands of wanted {(code, vdvp): bands} in one deck; returns {(code, vdvp): {band: frequency}}."""
     runs, plans = [], []
-    for code, vdvp in SWEEPS:
-        tag = "" if vdvp == 0 else f"_{'m' if vdvp < 0 else 'p'}{abs(vdvp) * 1000:.0f}"
-        for name, first, tmax, segments in sweep_plan(guess, code, vdvp, tag):
-            runs.append(params.band_run(name, first, code, segments[-1][1], tmax, vdvp=vdvp,
-                                        bands=band_levels(first, segments)))
-            plans.append(((code, vdvp), first, name, segments))
-    params.run(ctx, "ring_tuning", params.oscillator_deck(
-        ctx, "ring tuning, every band at codes 0, 128, 255 and at vp = vref -+ 0.3 V", runs))
-    found = {key: [None] * params.BANDS for key in SWEEPS}
-    for key, first, name, segments in plans:
-        found[key][first:first + GROUP] = segment_table(segments, params.ring_edges(ctx, name))
+    for (code, vdvp), bands in wanted.items():
+        for run_name, chain, tmax, segments in sweep_plan(guess, code, vdvp, sweep_tag(vdvp), bands):
+            runs.append(params.band_run(run_name, chain[0], code, segments[-1][1], tmax, vdvp=vdvp,
+                                        bands=band_levels(chain, segments)))
+            plans.append(((code, vdvp), chain, run_name, segments))
+    params.run(ctx, name, params.oscillator_deck(
+        ctx, "ring tuning at codes 0, 128, 255 and at vp = vref -+ 0.3 V", runs))
+    found = {key: {} for key in wanted}
+    for key, chain, run_name, segments in plans:
+        found[key].update(zip(chain, segment_table(segments, params.ring_edges(ctx, run_name))))
     return found
 
 
-def supply_gain(ctx, table, codes):
+def unmeasured_near(found):
+    """Bands without both codes 0 and 255 that may touch 400 to 800 MHz beside the measured ones, as whole
+    groups; none when the table is whole.
+
+    The measured bands must run without a gap; a band is faster than every band after it, so bands before
+    the first measured one lie above 800 MHz if that one does at code 0, and bands after the last below
+    400 MHz if that one does at code 255.
+    """
+    measured = sorted(set(found[(0, 0.0)]) & set(found[(255, 0.0)]))
+    if not measured:
+        raise RingFigureMissing("no band with both codes 0 and 255")
+    if measured != list(range(measured[0], measured[-1] + 1)):
+        raise RingFigureMissing(f"bands {measured} at codes 0 and 255 have a gap")
+    first, last = measured[0], measured[-1]
+    more = []
+    if first > 0 and found[(0, 0.0)][first] <= HIGH:
+        start = (first - 1) // GROUP * GROUP
+        more += list(range(start, first))
+    if last < params.BANDS - 1 and found[(255, 0.0)][last] >= LOW:
+        start = (last + 1) // GROUP * GROUP
+        more += list(range(start, start + GROUP))
+    return more
+
+
+def tuning(ctx, guess, curves=False):
+    """Every sweep the figures need, in one deck, and the bands beside them when the guess fell short."""
+    found = sweeps(ctx, guess, sweep_bands(guess, curves))
+    for attempt in range(params.BANDS // GROUP):
+        more = unmeasured_near(found)
+        if not more:
+            return found
+        extra = sweeps(ctx, guess, {(0, 0.0): more, (255, 0.0): more}, f"ring_tuning_more{attempt}")
+        for key, values in extra.items():
+            found[key].update(values)
+    raise RingFigureMissing("bands near 400 to 800 MHz still unmeasured")
+
+
+def supply_gain(ctx, column):
     """df/f per volt of vdd in the band nearest 800 MHz at code 128, and that band.
 
-    Three runs from their own operating points, vdd at nominal and -+ SUPPLY_SWING, with the bias
-    block, vref and vp following the supply.
+    Two runs from their own operating points, vdd -+ SUPPLY_SWING, with the bias block, vref and vp
+    following the supply; the frequency at nominal vdd, which only scales the gain, is the table's.
     """
-    column = list(codes).index(128)
-    band = min(range(params.BANDS), key=lambda index: (abs(table[index][column] - HIGH), index))
-    middle = table[band][column]
+    band = min(range(params.BANDS), key=lambda index: (abs(column[index] - HIGH), index))
+    middle = column[band]
     stop = START + GAIN_PERIODS / middle
     tmax = 1 / (STEPS_PER_CYCLE * middle * (1 + KP_BOUND * VP_SWING))
-    cases = {"base": ctx.vdd, "low": ctx.vdd - SUPPLY_SWING, "high": ctx.vdd + SUPPLY_SWING}
+    cases = {"low": ctx.vdd - SUPPLY_SWING, "high": ctx.vdd + SUPPLY_SWING}
     runs = [params.band_run(f"supply_{key}", band, 128, stop, tmax, 0.0, vdd) for key, vdd in cases.items()]
     params.run(ctx, "ring_supply", params.oscillator_deck(ctx, "ring frequency against vdd", runs))
     found = {key: params.segment_frequencies([(START, stop)], params.ring_edges(ctx, f"supply_{key}"))[0]
              for key in cases}
-    return supply_per_volt(found["low"], found["base"], found["high"]), band
+    return supply_per_volt(found["low"], middle, found["high"]), band
 
 
 def supply_per_volt(low, base, high, swing=SUPPLY_SWING):
@@ -337,8 +430,8 @@ def divider_deck(ctx, frequency):
              DIVIDER.format(edge=f"{edge:.4g}", half=f"{period / 2 - edge:.4g}", period=f"{period:.4g}"),
              ".control", "set num_threads=1", "save v(fb)"]
     for divide, ext, p in DIVIDES:
-        # the first fb edge comes about a third of an fb period after the reload
-        stop = 2.5e-9 + (DIVIDER_PERIODS + 1) * divide * period
+        # the first fb edge comes 2.2 to 2.7 source periods after the reload at tt, slow and fast
+        stop = 2.5e-9 + (DIVIDER_PERIODS * divide + FIRST_FB_PERIODS) * period
         lines += [f"alter vext dc = {ctx.vdd * ext}"]
         lines += [f"alter vp{bit} dc = {ctx.vdd * ((p >> bit) & 1)}" for bit in range(4)]
         lines += [f"tran {period / 40:.4g} {stop:.4g} 0 {period / 40:.4g}", f"write divider_n{divide}.raw v(fb)",
@@ -360,8 +453,9 @@ def divider_check(ctx, frequency):
         except (raw.RawFileError, KeyError, waves.MeasureError) as error:
             raise RingFigureMissing(f"divider n = {divide}: {error}") from error
         rising = rising[rising > 2.5e-9]
-        if rising.size < DIVIDER_PERIODS:
-            raise RingFigureMissing(f"divider n = {divide}: {rising.size} fb edges")
+        if rising.size < DIVIDER_PERIODS + 1:
+            raise RingFigureMissing(f"divider n = {divide}: {rising.size} fb edges, "
+                                    f"{DIVIDER_PERIODS + 1} expected")
         counts[divide] = float(np.mean(np.diff(rising[-DIVIDER_PERIODS:])) * frequency)
         for edge in rising[:-1]:
             after = falling[falling > edge]
@@ -374,21 +468,26 @@ def divider_check(ctx, frequency):
 
 # benches
 
-def run_ring(ctx):
-    """Figures of the ring mode."""
+def run_ring(ctx, curves=False):
+    """Figures of the ring mode, and the tuning table (None where a band did not run); with curves every band
+    of every sweep runs."""
     local = lean_context(ctx, "ring")
 
-    guess = params.RingGuess(params.estimate_ring(local))
+    guess = params.RingGuess(estimate(local))
     codes = (0, 128, 255)
-    found = sweeps(local, guess)
-    table = [list(row) for row in zip(*(found[(code, 0.0)] for code in codes))]
+    found = tuning(local, guess, curves)
+    table = [[found[(code, 0.0)].get(band) for code in codes] for band in range(params.BANDS)]
+    column = [row[codes.index(128)] for row in table]
+    if None in column:
+        raise RingFigureMissing("a band did not run at code 128")
     low_vp, high_vp = found[(128, -VP_SWING)], found[(128, VP_SWING)]
-    supply, supply_band = supply_gain(local, table, codes)
+    kp_bands = sorted(set(low_vp) & set(high_vp))
+    supply, supply_band = supply_gain(local, column)
 
     fmin, fmax = coverage(table, codes)
     overlaps = band_overlaps(table, codes)
     steps = band_steps(table, codes)
-    top = max(max(max(row) for row in table), max(high_vp))
+    top = max(max(value for row in table for value in row if value is not None), max(high_vp.values()))
     counts, fb_high = divider_check(local, DIVIDER_MARGIN * top)
     bare = range_frequencies(schematic_context(local), "fmax_schematic")[0]
 
@@ -406,12 +505,13 @@ def run_ring(ctx):
     }
     for divide, count in counts.items():
         figures[f"divider_n{divide}_periods"] = count
-    kp = kp_per_volt(low_vp, [row[codes.index(128)] for row in table], high_vp)
+    kp = kp_per_volt([low_vp[band] for band in kp_bands], [column[band] for band in kp_bands],
+                     [high_vp[band] for band in kp_bands])
     figures["kp_min_per_v"] = min(kp)
     figures["kp_max_per_v"] = max(kp)
     figures["area_um2"] = area_um2()
-    curves = {"codes": list(codes), "ring_hz": table, "vp_low_hz": low_vp, "vp_high_hz": high_vp}
-    return figures, curves
+    vp = [[found[(128, swing)].get(band) for swing in (-VP_SWING, VP_SWING)] for band in range(params.BANDS)]
+    return figures, {"codes": list(codes), "ring_hz": table, "vp_hz": vp}
 
 
 def run_fmax(ctx):
@@ -425,11 +525,13 @@ def run_fmax(ctx):
 
 
 def write_curves(curves, path):
+    """Every band's tuning; a band that did not run is left out."""
     lines = ["# ring tuning: band, code, frequency (Hz) at vp = vref; then band, vp low and high at code 128"]
     for band, row in enumerate(curves["ring_hz"]):
-        lines += [f"{band} {code} {value:.6g}" for code, value in zip(curves["codes"], row)]
-    for band, (low, high) in enumerate(zip(curves["vp_low_hz"], curves["vp_high_hz"])):
-        lines.append(f"vp {band} {low:.6g} {high:.6g}")
+        lines += [f"{band} {code} {value:.6g}" for code, value in zip(curves["codes"], row) if value is not None]
+    for band, pair in enumerate(curves["vp_hz"]):
+        if None not in pair:
+            lines.append(f"vp {band} {pair[0]:.6g} {pair[1]:.6g}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -437,16 +539,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="ring bench: range, bands, gains and the divider at the top "
                                                  "frequency (ring), or the range of the ring alone (fmax)")
     parser.add_argument("mode", choices=["ring", "fmax"])
-    parser.add_argument("--curves", help="write the tuning table to this file")
+    parser.add_argument("--curves", help="run every band of every sweep and write the tuning table to this file")
     args = bench.add_run_options(parser).parse_args(argv)
     ctx = bench.context(f"ring_{args.mode}", args.corner, False, args.out, args.extracted)
+    notes = []
     if args.mode == "ring":
-        figures, curves = run_ring(ctx)
+        figures, curves = run_ring(ctx, curves=bool(args.curves))
         if args.curves:
             write_curves(curves, args.curves)
+        else:
+            notes.append("codes 0 and 255 ran in the bands near 400 to 800 MHz and vp = vref +- 0.3 V in bands 0 and "
+                         "31 only, where k_p is lowest and highest in every whole set recorded (run ring-cpu2); "
+                         "--curves runs every band")
     else:
         figures = run_fmax(ctx)
-    bench.print_figures(figures)
+    bench.print_figures(figures, notes)
     return 0
 
 

@@ -357,14 +357,15 @@ def band_column(ctx, target, code=128):
     ring bench, until a band runs below target; and the band nearest target."""
     from brefab import params
     guess = params.RingGuess(params.estimate_ring(ctx))
+    lean = params.lean(ctx)
     column = {}
     for first in range(0, params.BANDS, params.GROUP):
         bands = list(range(first, min(first + params.GROUP, params.BANDS)))
         name = f"tune_c{code}_b{first}"
         lines, segments = params.band_sweep(guess, bands, code, name)
         title = f"ring bands {bands[0]} to {bands[-1]} at code {code}"
-        params.run(ctx, f"band_column_b{first}", params.oscillator_deck(ctx, title, [lines]))
-        column.update(zip(bands, params.segment_frequencies(segments, params.ring_edges(ctx, name))))
+        params.run(lean, f"band_column_b{first}", params.oscillator_deck(lean, title, [lines], params.SOLVER))
+        column.update(zip(bands, params.segment_frequencies(segments, params.ring_edges(lean, name))))
         if column[bands[-1]] < target:
             break
     return column, nearest_band(column, target)

@@ -929,6 +929,22 @@ params-cpu, pump-cpu, ring-cpu, offset-cpu, loop-cpu, model-cpu, jitter-cpu). Th
 cycle, the jitter estimate's two kick transients and the settling run's walk in the 1/256 gear remain, and
 the benches that carry them are still over their budgets (pending, bench_cpu).
 
+A second pass (runs params-cpu2, jitter-cpu2, ring-cpu2, pump-cpu2, offset-cpu2, flow-cpu2, lean-cpu2,
+loop-cpu2) found most of the remaining time in work that no printed figure reads and in the drawn ring's
+netlist. The extraction writes every finger of the ring as its own device, about half of them with drain and
+source swapped; merged into one instance per node pair with the mean junction of each side (which keeps every
+node's junction area and perimeter), the ring has 85 devices in place of 448, and every oscillator deck costs
+30 to 47% less at the same time points. The model bench measures codes 0 and 255 only in the bands the loop
+can lock in, three either side, and the jitter bench only in the band it holds in; an entry not measured
+raises when the model reads it. The ring bench runs codes 0 and 255 near 400 to 800 MHz and vp = vref ± 0.3 V
+in bands 0 and 31, where k_p is lowest and highest in every whole set recorded, so CI no longer draws every
+curve; ``make ring-curves`` still runs every band of every sweep. The jitter estimate's kicks run two periods
+apart, the spur bench and the offset bench start their searches nearer the flips, and the flow's detailed
+router reuses the pin access of global routing. The settling run is unchanged: three quarters of its time is
+the transistor blocks' device loading at about 325 points a cycle, and every cheaper step tried (a 200 or
+400 ps limit, the bridges' trtol at 7, KLU) spread the fb edges by 23 to 48 ps in hold, where the model
+comparison needs a few ps.
+
 Gain runs depend on the run before them
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

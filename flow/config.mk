@@ -33,3 +33,14 @@ export PLACE_DENSITY = 0.45
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 export OR_SEED = 7
+
+# the detailed router takes the access points that global routing stored; antenna.tcl
+# runs the stock antenna repair after it with the router's own pin access
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(FLOW_DIR)/antenna.tcl
+
+# no figure reads the metrics reports or the IR drop analysis
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

@@ -54,6 +54,23 @@ def test_kicks_step_across_one_period():
     assert np.allclose(np.diff(kicks), (3 + 1 / 8) * PERIOD)
 
 
+def test_kick_runs_with_the_default_schedule_read_every_kick():
+    kicks = jitter.kick_times(0.0, PERIOD, start=5e-9)
+    assert len(kicks) == jitter.KICKS
+    assert np.allclose(np.diff(kicks), (jitter.KICK_SPACING + 1 / jitter.KICKS) * PERIOD)
+    stop = jitter.kick_stop(kicks, PERIOD)
+    assert stop == pytest.approx(kicks[-1] + (jitter.KICK_SETTLE + 2) * PERIOD)
+    assert jitter.kick_stop([3e-9, 5e-9, 1e-9], PERIOD, settle=1.0) == pytest.approx(8e-9)
+    free, kicked = kicked_sine(sine_sensitivity, kicks, stop)
+    found = jitter.kick_response(free, kicked, kicks, CHARGE, LEVEL)
+    assert found.rms() == pytest.approx(math.sqrt(5e12 ** 2 / 2 + 1e12 ** 2), rel=0.03)
+    assert found.mean() == pytest.approx(1e12, rel=0.05)
+    # runs that end one settle short of that leave the last kick's window without two crossings
+    free, kicked = kicked_sine(sine_sensitivity, kicks, stop - jitter.KICK_SETTLE * PERIOD)
+    with pytest.raises(JitterError, match="reach"):
+        jitter.kick_response(free, kicked, kicks, CHARGE, LEVEL)
+
+
 def test_garbled_kick_runs_raise():
     kicks = jitter.kick_times(0.0, PERIOD, start=5e-9, count=16, spacing=3)
     free, kicked = kicked_sine(sine_sensitivity, kicks, kicks[-1] + 4 * PERIOD)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -530,3 +532,55 @@ def test_band_sweep_steps_the_band_pins_at_each_segment():
     assert f"{segments[1][0] + 20e-12:.6g} 1" in band0 and f"{segments[2][0] + 20e-12:.6g} 0" in band0
     assert f"{segments[2][0] + 20e-12:.6g} 1" in band1
     assert any(line.startswith("tran ") for line in lines)
+
+
+def column_context(monkeypatch, tmp_path, groups, decks):
+    from brefab import params
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt ring a vss\n"
+                     + "".join(f"xm{index} a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3\n"
+                               for index in range(4))
+                     + ".ends\n")
+    context = Context(tmp_path)
+    context.netlist = cells
+    frequencies = iter(groups)
+    monkeypatch.setattr(params, "estimate_ring", lambda ctx: {(0, 0): 9e8, (0, 255): 1.1e9, (31, 0): 3e8,
+                                                              (31, 255): 3.6e8})
+    monkeypatch.setattr(params, "run", lambda ctx, name, text: decks.append((Path(ctx.netlist).read_text(), text)))
+    monkeypatch.setattr(params, "oscillator_deck", lambda ctx, title, runs, options=(): " ".join(options))
+    monkeypatch.setattr(params, "ring_edges", lambda ctx, name: None)
+    monkeypatch.setattr(params, "segment_frequencies", lambda segments, edges: next(frequencies))
+    return context
+
+
+def test_band_column_runs_the_merged_ring_with_klu(monkeypatch, tmp_path):
+    decks = []
+    groups = [[950e6, 900e6, 850e6, 810e6, 795e6, 760e6, 730e6, 700e6]]
+    column, band = tuning.band_column(column_context(monkeypatch, tmp_path, groups, decks), 800e6)
+    assert band == 4
+    assert column[3] == 810e6 and len(column) == 8
+    (netlist_text, deck_text), = decks
+    assert "mult=4 m=4" in netlist_text and "xm1 " not in netlist_text
+    assert "option klu" in deck_text
+
+
+def test_band_column_runs_a_second_group_while_the_last_band_is_fast(monkeypatch, tmp_path):
+    decks = []
+    first = [1.4e9 - 50e6 * band for band in range(8)]
+    second = [1.0e9 - 30e6 * band for band in range(8)]
+    column, band = tuning.band_column(column_context(monkeypatch, tmp_path, [first, second], decks), 800e6)
+    assert len(decks) == 2 and len(column) == 16
+    # bands 14 and 15 run at 820 and 790 MHz: the nearer is 15
+    assert band == 15
+
+
+def test_band_column_without_ring_edges_fails(monkeypatch, tmp_path):
+    from brefab import params
+    context = column_context(monkeypatch, tmp_path, [], [])
+
+    def missing(ctx, name):
+        raise params.MissingFigure(f"{name}: no raw file")
+
+    monkeypatch.setattr(params, "ring_edges", missing)
+    with pytest.raises(params.MissingFigure):
+        tuning.band_column(context, 800e6)

@@ -102,6 +102,56 @@ def test_missing_or_garbled_parameters_fail(values):
         Parameters.from_dict(values)
 
 
+def partial(*whole):
+    """TYPICAL with every band at code 128 and only the given bands at codes 0 and 255."""
+    table = [row if band in whole else [None, row[1], None] for band, row in enumerate(TYPICAL["ring_hz"])]
+    return typical(ring_hz=table)
+
+
+def test_partial_table_reads_its_measured_entries():
+    params = partial(10, 26)
+    assert Parameters.from_dict(params.to_dict()) == params
+    assert params.whole_bands() == [10, 26]
+    assert params.table[10] == typical().table[10]
+    assert params.table[3][128] == TYPICAL["ring_hz"][3][1]
+    assert model.choose_band(params, 16) == 10 and model.choose_band(params, 8) == 26
+    assert model.lock_code(params, 10, 16) == pytest.approx(model.lock_code(typical(), 10, 16), abs=1e-9)
+    assert params.lsb(26, 100) == typical().lsb(26, 100)
+
+
+@pytest.mark.parametrize("read", [
+    lambda params: params.table[11][127],
+    lambda params: params.table[11][0],
+    lambda params: params.table[11][120:130],
+    lambda params: params.curves[11](128),
+    lambda params: params.lsb(11, 128),
+    lambda params: model.lock_code(params, 11, 16),
+    lambda params: model.linear_loop(params, 16, mode="tracking"),
+])
+def test_partial_table_fails_on_an_entry_it_lacks(read):
+    # band 11 has only code 128; band search at N = 16 keeps band 10, whose curve is missing here
+    params = partial(26)
+    with pytest.raises(model.Unmeasured):
+        read(params)
+
+
+def test_loop_fails_where_the_table_lacks_the_code():
+    loop = Loop(partial(10), noise=False)
+    run(loop, 11, 128, 3, divide=13)
+    run(loop, 10, 200, 3, divide=13)
+    with pytest.raises(model.Unmeasured, match="band 11 at code 129"):
+        loop.step(11, 129, 8, 13, False, False)
+
+
+@pytest.mark.parametrize("row", [[2.0e9, None, 1.0e9], [None, 1.0e9, 0.9e9], [None, -1.0e9, None],
+                                 [None, "1e9", None], [None, 1e9]])
+def test_partial_row_must_rise_and_be_numbers(row):
+    table = copy.deepcopy(TYPICAL["ring_hz"])
+    table[5] = row
+    with pytest.raises(ValueError):
+        typical(ring_hz=table)
+
+
 def test_unreachable_lock_code_fails():
     with pytest.raises(ValueError):
         model.lock_code(typical(), 0, 16)

@@ -82,14 +82,13 @@ def test_interpolation_takes_fewer_runs_than_a_bisection():
 
 
 def test_analog_output_points_the_outward_step():
-    calls = []
-    found = offset_bench.flip(slope_at(29.6e-12, 1.5e-12, calls=calls), 33.75e-12, 0, LEVEL)
-    assert found == pytest.approx(29.75e-12)
-    assert len(calls) <= 5
-    calls = []
-    found = offset_bench.flip(slope_at(-44.3e-12, 1.5e-12, low_state=1, calls=calls), -40.0e-12, 1, LEVEL)
-    assert found == pytest.approx(-44.25e-12)
-    assert len(calls) <= 5
+    # starts about 2 ps off, as the equal-edge run's skews place them
+    for flip, start, low_state in ((29.6e-12, 31.75e-12, 0), (-44.3e-12, -42e-12, 1)):
+        analog, stepped = [], []
+        found = offset_bench.flip(slope_at(flip, 1.5e-12, low_state, calls=analog), start, low_state, LEVEL)
+        assert found == pytest.approx(round(flip / 0.5e-12 - 0.5) * 0.5e-12 + 0.25e-12)
+        offset_bench.flip(slope_at(flip, 1e-15, low_state, calls=stepped), start, low_state, LEVEL)
+        assert len(analog) <= 5 and len(analog) < len(stepped)
 
 
 def test_swapped_sign_raises():
@@ -139,9 +138,10 @@ def test_known_outputs_are_not_simulated_again():
     assert calls == []
 
 
-def test_all_samplers_found_with_the_windows_from_the_center():
-    # every flip 65 ps later than in the nominal circuit, as with the fb inverters dropped
+def test_all_samplers_found_from_their_starts():
+    # every flip 65 ps later than in the nominal circuit, as with the fb inverters dropped, the starts 2 ps off
     flips = {"bb_late": 98.6e-12, "win_early": 30.1e-12, "win_late": 171.3e-12}
+    starts = {"bb_late": 100.6e-12, "win_early": 28.1e-12, "win_late": 173.3e-12}
     runs = []
 
     def probe(delay):
@@ -149,35 +149,79 @@ def test_all_samplers_found_with_the_windows_from_the_center():
         return {name: slope_at(flips[name], 0.6e-12, low_state)(delay)
                 for name, low_state in offset_bench.SAMPLERS.items()}
 
-    outputs = {0.0: probe(0.0)}
-    found = offset_bench.search(probe, LEVEL, outputs)
+    found = offset_bench.search(probe, LEVEL, {}, starts)
     for name in flips:
         assert found[name] == pytest.approx(flips[name], abs=0.26e-12)
-    assert runs.count(0.0) == 1
-    assert len(runs) <= 22
+    assert len(runs) == len(set(runs)) <= 15
 
 
-@pytest.mark.parametrize("center, moved", [(40.1e-12, 0.0), (27.3e-12, 0.0), (98.6e-12, 65e-12), (-1.2e-12, -35e-12)])
-def test_windows_start_at_their_nominal_flips_unless_the_center_moved_far(monkeypatch, center, moved):
-    starts = {}
+def test_each_search_begins_at_its_start(monkeypatch):
+    begun = {}
     search_flip = offset_bench.flip
 
     def flip(decide, start, low_state, level, known=()):
         found = search_flip(decide, start, low_state, level, known)
-        starts[found] = start
+        begun[found] = start
         return found
 
     monkeypatch.setattr(offset_bench, "flip", flip)
-    flips = {"bb_late": center, "win_early": center - 70.3e-12, "win_late": center + 69.1e-12}
+    flips = {"bb_late": 40.1e-12, "win_early": -27.3e-12, "win_late": 101.2e-12}
+    starts = {"bb_late": 37.2e-12, "win_early": -30.9e-12, "win_late": 104.4e-12}
 
     def probe(delay):
         return {name: step_at(flips[name], low_state)(delay) for name, low_state in offset_bench.SAMPLERS.items()}
 
-    found = offset_bench.search(probe, LEVEL, {0.0: probe(0.0)})
-    assert starts[found["bb_late"]] == offset_bench.START["bb_late"]
-    for name in ("win_early", "win_late"):
+    found = offset_bench.search(probe, LEVEL, {}, starts)
+    for name in flips:
         assert found[name] == pytest.approx(flips[name], abs=0.26e-12)
-        assert starts[found[name]] == pytest.approx(offset_bench.START[name] + moved, abs=0.26e-12)
+        assert begun[found[name]] == starts[name]
+
+
+def test_starts_from_known_skews():
+    skews = {"bb_late": 37.65e-12, "win_early": 122.14e-12, "win_late": -22.67e-12}
+    found = offset_bench.starts(skews)
+    # data that reaches a sampler later needs an earlier fb edge at the sources
+    assert found["bb_late"] == pytest.approx(70.87e-12 - 37.65e-12)
+    assert found["win_early"] == pytest.approx(82.45e-12 - 122.14e-12)
+    assert found["win_late"] == pytest.approx(74.33e-12 + 22.67e-12)
+
+
+def sampler_plot(edges, vdd=1.8):
+    """Waveforms at every sampler's pins: inp and inn swap at the data edge, the clock rises at its edge."""
+    time = np.linspace(0, 0.6e-9, 1201)
+    plot = {"time": time}
+    for name, (inp, inn, clock) in offset_bench.SAMPLER_PINS.items():
+        data, clock_edge = edges[name]
+        rising = ramp(time, data - 30e-12, vdd, 60e-12)
+        high_first = name != "win_early"
+        plot[f"v(xbbpd.{inp})"] = vdd - rising if high_first else rising
+        plot[f"v(xbbpd.{inn})"] = rising if high_first else vdd - rising
+        plot[f"v(xbbpd.{clock})"] = ramp(time, clock_edge - 30e-12, vdd, 60e-12)
+    return plot
+
+
+def test_sampler_skews_of_known_edges():
+    edges = {"bb_late": (0.32e-9, 0.28e-9), "win_early": (0.41e-9, 0.29e-9), "win_late": (0.25e-9, 0.275e-9)}
+    found = offset_bench.sampler_skews(sampler_plot(edges), 1.8)
+    assert found["bb_late"] == pytest.approx(40e-12, abs=0.2e-12)
+    assert found["win_early"] == pytest.approx(120e-12, abs=0.2e-12)
+    assert found["win_late"] == pytest.approx(-25e-12, abs=0.2e-12)
+
+
+def test_sampler_skews_without_their_edges_raise():
+    edges = {"bb_late": (0.32e-9, 0.28e-9), "win_early": (0.41e-9, 0.29e-9), "win_late": (0.25e-9, 0.275e-9)}
+    plot = sampler_plot(edges)
+    del plot["v(xbbpd.clock_late)"]
+    with pytest.raises(OffsetError, match="win_late"):
+        offset_bench.sampler_skews(plot, 1.8)
+    plot = sampler_plot(edges)
+    plot["v(xbbpd.clock_center)"] = np.zeros_like(plot["time"])
+    with pytest.raises(OffsetError, match="bb_late"):
+        offset_bench.sampler_skews(plot, 1.8)
+    plot = sampler_plot(edges)
+    plot["v(xbbpd.fb_early)"] = plot["v(xbbpd.fb_early_n)"]
+    with pytest.raises(OffsetError, match="win_early"):
+        offset_bench.sampler_skews(plot, 1.8)
 
 
 # probe output
@@ -210,6 +254,15 @@ def test_probe_outputs_of_another_delay_or_after_an_error_raise():
         offset_bench.probe_outputs(probe_text(32e-12, values), 31.5e-12)
     with pytest.raises(OffsetError, match="timestep too small"):
         offset_bench.probe_outputs("doAnalyses: timestep too small\n" + probe_text(31.5e-12, values), 31.5e-12)
+
+
+def test_pins_lines_write_equal_edges_and_every_sampler():
+    lines = " ".join(offset_bench.pins_lines(1.8, "pins.raw"))
+    assert "@vref_source[pwl] = [ 0 0 2e-11 0 7e-11 1.8 ]" in lines
+    assert "@vfb_source[pwl] = [ 0 0 2e-11 0 7e-11 1.8 ]" in lines
+    assert "tran 1p 6.2e-10 0 4e-12" in lines
+    assert "write pins.raw v(ref) v(fb) v(xbbpd.fb_center_n) v(xbbpd.fb_center) v(xbbpd.clock_center)" in lines
+    assert "v(xbbpd.clock_early)" in lines and "v(xbbpd.clock_late)" in lines
 
 
 def test_probe_lines_keep_the_edges_apart_by_the_delay():
@@ -299,18 +352,25 @@ bwl win_late 0 v = 0.9*(1+tanh((v(integral)-{window_level})/{width}))
 
 def test_session_finds_known_flips_in_ngspice(tmp_path):
     flips = {"bb_late": 36.3e-12, "win_early": -40.7e-12, "win_late": 171.1e-12}
+    starts = {"bb_late": 33.2e-12, "win_early": -38.1e-12, "win_late": 168.9e-12}
     levels = {name: 1.8e9 * value for name, value in flips.items()}
     deck = STAND_IN.format(late_level=levels["bb_late"], early_level=levels["win_early"],
                            window_level=levels["win_late"], width=1.8e-3) + offset_bench.CONTROL
     with offset_bench.Session(tmp_path, deck, 1.8) as session:
-        outputs = {0.0: session.probe(0.0, "pins.raw")}
-        found = offset_bench.search(session.probe, 0.9, outputs)
+        outputs = {}
+        found = offset_bench.search(session.probe, 0.9, outputs, starts)
         session.close()
     for name, flip in flips.items():
         assert found[name] == pytest.approx(flip, abs=0.26e-12)
-    assert (tmp_path / "pins.raw").exists()
     log = (tmp_path / "offset.log").read_text()
     assert sum(line.startswith("probe bb_late ") for line in log.splitlines()) == len(outputs)
+
+
+def test_session_pins_without_the_detector_raise(tmp_path):
+    deck = STAND_IN.format(late_level=0, early_level=0, window_level=0, width=1e-3) + offset_bench.CONTROL
+    with pytest.raises(OffsetError, match="pins"):
+        with offset_bench.Session(tmp_path, deck, 1.8) as session:
+            session.pins("pins.raw")
 
 
 def test_session_with_a_broken_deck_raises(tmp_path):

@@ -161,18 +161,24 @@ X0 vss b c1 vss sky130_fd_pr__nfet_01v8 ad=0.0588 pd=0.7 as=0.0588 ps=0.7 w=0.42
 """
 
 
-def test_merge_parallel_counts_exact_copies_within_a_subcircuit():
-    merged = params.merge_parallel(NETLIST).splitlines()
-    assert merged[1] == ("X0 vdd a p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=0.5 "
-                         "mult=3 m=3")
-    # another source area is another device
-    assert merged[2].startswith("X2 ") and "m=" not in merged[2]
-    assert merged[3].endswith("w=0.42 l=0.15 mult=2 m=2") and merged[3].startswith("X3 ")
-    # capacitors and devices that already carry m stay as they are
-    assert [line.split()[0] for line in merged[4:8]] == ["X4", "X6", "xm8", "xm9"]
+def test_merge_mirrored_counts_copies_within_a_subcircuit():
+    merged = params.merge_mirrored(NETLIST).splitlines()
+    # four copies, one with a source area of its own: the mean junction keeps each node's total, and the
+    # merged device takes drain and source in name order
+    words = merged[1].split()
+    assert words[:6] == ["X0", "p1", "a", "vdd", "vdd", "sky130_fd_pr__pfet_01v8_lvt"]
+    values = dict(word.split("=") for word in words[6:])
+    assert float(values["m"]) == float(values["mult"]) == 4
+    assert float(values["as"]) == pytest.approx(0.7) and float(values["ps"]) == pytest.approx(5.28)
+    assert float(values["ad"]) == pytest.approx((3 * 0.7 + 1.45) / 4)
+    assert float(values["pd"]) == pytest.approx((3 * 5.28 + 10.58) / 4)
+    assert merged[2].startswith("X3 ") and merged[2].endswith("mult=2 m=2")
+    assert merged[3] == "X4 s1 c1 sky130_fd_pr__cap_mim_m3_1 l=1.45 w=1.45 mult=2 m=2"
+    # no junctions given: the kit's defaults are not linear in the count, so these stay as written
+    assert merged[4:6] == NETLIST.splitlines()[9:11]
     # a copy in another subcircuit is not a copy, and its comment is kept
-    assert merged[10].endswith("$ one load")
-    assert len(merged) == len(NETLIST.splitlines()) - 3
+    assert merged[8].endswith("$ one load")
+    assert len(merged) == len(NETLIST.splitlines()) - 5
 
 
 def test_lean_context_needs_its_netlist(tmp_path):
@@ -182,20 +188,133 @@ def test_lean_context_needs_its_netlist(tmp_path):
     (tmp_path / "cells.spice").write_text(NETLIST)
     ctx.netlist = tmp_path / "cells.spice"
     child = params.lean(ctx)
-    assert child.netlist != ctx.netlist and "mult=3 m=3" in child.netlist.read_text()
+    assert child.netlist != ctx.netlist and child.netlist.read_text() == params.merge_mirrored(NETLIST)
 
 
-def test_merge_parallel_reads_continued_lines_whole():
+def test_merge_mirrored_reads_continued_lines_whole():
     text = (".subckt ring a vdd\n"
             "X0 vdd a p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28\n+ as=0.7 ps=5.28 w=5 l=0.5\n"
             "X1 vdd a p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28\n+ as=1.45 ps=10.58 w=5 l=0.5\n"
-            "X2 vdd a p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28\n+ as=0.7 ps=5.28 w=5 l=0.5\n"
+            "X2 vdd a p2 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28\n+ as=0.7 ps=5.28 w=5 l=0.5\n"
             ".ends ring\n")
-    merged = params.merge_parallel(text).splitlines()
+    merged = params.merge_mirrored(text).splitlines()
     assert merged == [".subckt ring a vdd",
-                      "X0 vdd a p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=0.5 mult=2 m=2",
-                      "X1 vdd a p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28  as=1.45 ps=10.58 w=5 l=0.5",
+                      "X0 p1 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.075 as=0.7 pd=7.93 ps=5.28 "
+                      "mult=2 m=2",
+                      "X2 vdd a p2 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.7 pd=5.28  as=0.7 ps=5.28 w=5 l=0.5",
                       ".ends ring"]
+
+
+MIRRORED = """\
+.subckt cell a b g vss
+X1 a g b vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.0 as=0.3 ps=2.0 w=0.42 l=0.15
+X2 b g a vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3.0 as=0.1 ps=1.0 w=0.42 l=0.15
+X3 a g b vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.0 as=0.1 ps=1.0 w=0.42 l=0.15 mult=2 m=2
+X4 a g vss vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=0.3 as=0.1 ps=1.0 w=0.42 l=0.15
+X5 a g vss vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=0.3 as=0.1 ps=1.0 w=0.42 l=0.15
+X6 a b sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+X7 a b sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+X8 b a sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends
+.subckt other a b g vss
+X9 a g b vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.0 as=0.3 ps=2.0 w=0.42 l=0.15
+.ends
+"""
+
+
+def merged_lines():
+    return {line.split()[0]: line for line in params.merge_mirrored(MIRRORED).splitlines() if line.strip()}
+
+
+def test_merge_mirrored_sums_swapped_copies_and_their_junctions():
+    lines = merged_lines()
+    assert "X2" not in lines and "X3" not in lines
+    words = dict(word.split("=") for word in lines["X1"].split()[6:])
+    # four devices: drain a, source b; the drain areas 0.1, 0.1 (X2's source), 0.1, 0.1 and sources 0.3, 0.5,
+    # 0.1, 0.1, with X3 counted twice
+    assert lines["X1"].split()[1:5] == ["a", "g", "b", "vss"]
+    assert float(words["m"]) == 4 and float(words["mult"]) == 4
+    assert float(words["ad"]) == pytest.approx(0.1)
+    assert float(words["as"]) == pytest.approx((0.3 + 0.5 + 2 * 0.1) / 4)
+    assert float(words["ps"]) == pytest.approx((2.0 + 3.0 + 2 * 1.0) / 4)
+    assert float(words["pd"]) == pytest.approx(1.0)
+
+
+def test_merge_mirrored_keeps_copies_with_a_short_perimeter_and_lone_devices_verbatim():
+    lines = merged_lines()
+    assert "X4" in lines and "X5" in lines
+    assert lines["X9"] == MIRRORED.splitlines()[11]
+    assert lines["X4"] == MIRRORED.splitlines()[4]
+
+
+def test_merge_mirrored_merges_capacitors_only_on_the_same_plates():
+    lines = merged_lines()
+    assert "X7" not in lines and "m=2" in lines["X6"]
+    assert lines["X8"] == "X8 b a sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
+
+
+def test_merge_mirrored_leaves_a_garbled_device_alone():
+    device = "a g a a sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=x"
+    text = f".subckt c a g\nX1 {device}\nX2 {device}\n.ends\n"
+    assert params.merge_mirrored(text).splitlines()[1:3] == text.splitlines()[1:3]
+
+
+def device_totals(text):
+    """Kit device totals of a netlist: W·m of each transistor kind between each pair of nets, its junction
+    areas and perimeters on each net, and MIM area·m between each pair of plates, by subcircuit."""
+    totals, cell = {}, None
+
+    def add(key, value):
+        totals[key] = totals.get(key, 0.0) + value
+
+    for line in params._logical_lines(text):
+        words = line.split("$")[0].split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1]
+        found = params._instance(words)
+        if found is None:
+            continue
+        _, nets, model, values = found
+        values = {key: float(value) for key, value in values.items()}
+        count = values.get("m", values.get("mult", 1.0))
+        if params.FET_MODEL.match(model):
+            drain, gate, source, body = nets
+            kind = (cell, model, values["l"], gate, body)
+            add(("w", *kind, frozenset((drain, source))), values["w"] * count)
+            for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+                add(("area", cell, model, net), values.get(area, 0.0) * count)
+                add(("perimeter", cell, model, net), values.get(perimeter, 0.0) * count)
+        else:
+            add(("mim", cell, model, *nets), values["w"] * values["l"] * count)
+    return totals
+
+
+def test_device_totals_of_a_known_netlist():
+    totals = device_totals(MIRRORED)
+    assert totals[("w", "cell", "sky130_fd_pr__nfet_01v8", 0.15, "g", "vss", frozenset("ab"))] == pytest.approx(4 * 0.42)
+    assert totals[("area", "cell", "sky130_fd_pr__nfet_01v8", "b")] == pytest.approx(0.3 + 0.5 + 2 * 0.1)
+    assert totals[("perimeter", "cell", "sky130_fd_pr__nfet_01v8", "vss")] == pytest.approx(2.0)
+    assert totals[("mim", "cell", "sky130_fd_pr__cap_mim_m3_1", "a", "b")] == pytest.approx(8)
+    assert totals[("mim", "cell", "sky130_fd_pr__cap_mim_m3_1", "b", "a")] == pytest.approx(4)
+
+
+@pytest.mark.parametrize("source", ["extracted", "leaf"])
+def test_merge_mirrored_keeps_every_device_total(source):
+    path = params.bench.EXTRACTED / "ring.spice"
+    if not path.exists():
+        pytest.skip("no extracted ring")
+    text = path.read_text() if source == "extracted" else params.bench.leaf_netlist(extracted=True)
+    merged = params.merge_mirrored(text)
+    before, after = device_totals(text), device_totals(merged)
+    assert after.keys() == before.keys()
+    for key, value in before.items():
+        assert after[key] == pytest.approx(value, rel=1e-9, abs=1e-12), key
+    instances = [sum(1 for line in netlist.splitlines() if line[:1] in "xX") for netlist in (text, merged)]
+    if source == "extracted":
+        assert instances[1] < instances[0] / 4
+    # a merged device that lost a net or gained a count would change the totals
+    garbled = merged.replace("mult=", "mult=1", 1).replace(" m=", " m=1", 1)
+    assert device_totals(garbled) != before
 
 
 def fake_gains(monkeypatch, tmp_path, table, kp, supply, missing=None):
@@ -239,3 +358,126 @@ def test_gains_without_a_run_raise(monkeypatch, tmp_path):
     with pytest.raises(MissingFigure, match="kp_b20_p300"):
         fake_gains(monkeypatch, tmp_path, gains_table(), {band: 0.2 for band in range(32)}, 0.18,
                    missing="kp_b20_p300")
+
+
+def test_check_accepts_entries_missing_away_from_code_128():
+    result = complete()
+    result["ring_hz"] = [[None, 1.1e9, None]] * 30 + [[1e9, 1.1e9, 1.2e9]] * 2
+    params.check(result)
+    result["ring_hz"] = [[1e9, None, 1.2e9]] + [[1e9, 1.1e9, 1.2e9]] * 31
+    with pytest.raises(MissingFigure, match="code 128"):
+        params.check(result)
+
+
+# bands 6.5% apart, band 0 at 1.1 GHz: 800 MHz is nearest band 5 (802.9 MHz), 400 MHz band 16 (410.0 MHz)
+COLUMN = [1.1e9 / 1.065 ** band for band in range(32)]
+
+
+def test_curve_bands_span_the_outer_ratios_and_the_margin():
+    assert params.curve_bands(COLUMN, range(8, 17), 3) == list(range(2, 20))
+    assert params.curve_bands(COLUMN, [16, 8], 0) == list(range(5, 17))
+    assert params.curve_bands(COLUMN, (16,), 0) == [5]
+    assert params.curve_bands(COLUMN, (16,), 1) == [4, 5, 6]
+    # the margin stops at the end bands
+    assert params.curve_bands(COLUMN, range(8, 17), 10) == list(range(0, 27))
+    assert params.curve_bands([2 * value for value in COLUMN], (16,), 2) == list(range(14, 19))
+    assert params.curve_bands([value / 2 for value in COLUMN], (8,), 3) == list(range(2, 9))
+    assert params.curve_bands([value / 3 for value in COLUMN], (8, 9), 3) == list(range(0, 4))
+    with pytest.raises(MissingFigure, match="31 bands"):
+        params.curve_bands(COLUMN[:31], (16,), 0)
+
+
+def fake_sweeps(monkeypatch, tmp_path, missing=None):
+    """Every deck the tuning writes, and each sweep's ring edges at the frequency of its segments."""
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    ctx = params.bench.Context(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.8)
+    decks = {}
+    monkeypatch.setattr(params, "run", lambda ctx, name, text: decks.setdefault(name, text) and params.DONE)
+
+    def frequency(band, code):
+        return COLUMN[band] * (1 + 0.1 * (code - 128) / 128)
+
+    guess = params.RingGuess({(band, code): frequency(band, code) for band in (0, 31) for code in (0, 255)})
+
+    def edges(ctx, name):
+        if name == missing:
+            raise MissingFigure(f"{name}: no such raw file")
+        code, first = (int(part[1:]) for part in name.split("_")[1:3])
+        found = []
+        for band, (start, stop) in zip(range(first, first + params.GROUP),
+                                       params.band_sweep(guess, list(range(first, first + 8)), code, name)[1]):
+            periods = np.arange(1, 200) / frequency(band, code)
+            found += list(start + periods[start + periods <= stop])
+        return np.array(found)
+
+    monkeypatch.setattr(params, "ring_edges", edges)
+    return ctx, guess, decks, frequency
+
+
+def test_tune_bands_measures_code_128_everywhere_and_the_curves_it_needs(monkeypatch, tmp_path):
+    ctx, guess, decks, frequency = fake_sweeps(monkeypatch, tmp_path)
+    table = params.tune_bands(ctx, guess, range(8, 17), margin=3)
+    # bands 2 to 19 whole; band 0, 1 come with their group, bands 20 to 31 at code 128 only
+    for band, row in enumerate(table):
+        assert row[1] == pytest.approx(frequency(band, 128), rel=1e-9)
+        if band <= 19:
+            assert row[0] == pytest.approx(frequency(band, 0), rel=1e-9)
+            assert row[2] == pytest.approx(frequency(band, 255), rel=1e-9)
+        else:
+            assert row[0] is None and row[2] is None
+    assert sorted(decks) == ["ring_tuning_c128", "ring_tuning_ends"]
+    written = {name: [line.split()[1] for line in text.splitlines() if line.startswith("write")]
+               for name, text in decks.items()}
+    assert written == {"ring_tuning_c128": ["tune_c128_b0.raw", "tune_c128_b8.raw", "tune_c128_b16.raw",
+                                            "tune_c128_b24.raw"],
+                       "ring_tuning_ends": ["tune_c0_b0.raw", "tune_c0_b8.raw", "tune_c0_b16.raw",
+                                            "tune_c255_b0.raw", "tune_c255_b8.raw", "tune_c255_b16.raw"]}
+
+
+def test_a_sweep_that_stops_early_keeps_the_whole_group_segments():
+    guess = params.RingGuess({(0, 0): 1.0e9, (0, 255): 1.2e9, (31, 0): 0.3e9, (31, 255): 0.36e9})
+    whole, segments = params.band_sweep(guess, list(range(16, 24)), 255, "tune_c255_b16")
+    short, kept = params.band_sweep(guess, list(range(16, 20)), 255, "tune_c255_b16")
+    assert kept == segments[:4]
+    tran = [line for line in whole if line.startswith("tran")][0].split()
+    stopped = [line for line in short if line.startswith("tran")][0].split()
+    assert stopped[1] == tran[1] and float(stopped[2]) == pytest.approx(kept[-1][1], rel=1e-3)
+    assert float(stopped[2]) < float(tran[2])
+
+
+def test_sweep_rejects_bands_that_do_not_start_a_group(monkeypatch, tmp_path):
+    ctx, guess, _, _ = fake_sweeps(monkeypatch, tmp_path)
+    with pytest.raises(ValueError, match="do not start a group"):
+        params.sweep(ctx, guess, [(0, [1, 2, 3])], "ring_tuning_ends", "test")
+    with pytest.raises(ValueError, match="do not start a group"):
+        params.sweep(ctx, guess, [(0, [8, 10])], "ring_tuning_ends", "test")
+
+
+def test_tune_bands_without_a_sweep_raise(monkeypatch, tmp_path):
+    ctx, guess, _, _ = fake_sweeps(monkeypatch, tmp_path, missing="tune_c255_b8")
+    with pytest.raises(MissingFigure, match="tune_c255_b8"):
+        params.tune_bands(ctx, guess, range(8, 17), margin=3)
+
+
+def test_tune_bands_writes_the_sweeps_of_tune(monkeypatch, tmp_path):
+    ctx, guess, decks, _ = fake_sweeps(monkeypatch, tmp_path)
+    params.tune(ctx, guess)
+    params.tune_bands(ctx, guess, range(8, 17), margin=3)
+
+    def sweeps(text):
+        lines = text.split(".control")[1].splitlines()
+        starts = [index for index, line in enumerate(lines) if line.startswith("alter vcode0_level")]
+        return {lines[index + 15]: lines[index:index + 17] for index in starts}
+
+    whole = sweeps(decks["ring_tuning"])
+    found = {**sweeps(decks["ring_tuning_c128"]), **sweeps(decks["ring_tuning_ends"])}
+    assert len(whole) == 12 and len(found) == 10
+    for key, lines in found.items():
+        if key.startswith(("write tune_c0_b16", "write tune_c255_b16")):
+            # stopped after band 19: the same codes, vp and step, the band levels the same up to there
+            assert lines[:8] == whole[key][:8] and lines[13] == whole[key][13]
+            assert lines[-3].split()[1] == whole[key][-3].split()[1]
+            for index in range(8, 13):
+                assert whole[key][index].startswith(lines[index].rsplit(" ", 3)[0] + " ")
+        else:
+            assert lines == whole[key]

@@ -27,6 +27,13 @@ the date. Failed runs are kept beside the ones that passed.
 | offset-cpu | the offset bench before and after its search ran in one ngspice session: seeds 1, 2, 3, 25 and 30 and the planted fault, figures and CPU, and the attempts not kept |
 | loop-cpu | the loop bench before and after its model parameters came from a band search and the tuned band alone: CPU by part at tt, the band search at slow and fast, and the model's step response on both parameter sets |
 | model-cpu, jitter-cpu | the model bench and the jitter bench after the jitter estimate and the hold cases moved into a bench of their own: CPU by part at tt, the harness's cost per cycle before and after, and the estimate's cheaper forms tried and not kept |
+| params-cpu2 | the model's parameter benches measuring only the ring entries each bench reads: the model bench before and after at tt, slow and fast (figures, CPU by deck, time points by sweep), the jitter bench at tt with its table for N = 16 alone, the band-margin checks, and the attempts not kept |
+| jitter-cpu2 | the jitter estimate before and after its kicks ran two periods apart: figures and time points at tt, slow and fast, the spread of the impulse sensitivity over kick placements, the bench at tt, the attempts not kept, and why df/dI moves with its span (gain-span.txt) |
+| offset-cpu2 | the offset bench before and after its searches started from each sampler's skew in a shorter equal-edge run: all 30 samples and the planted fault, figures, transients, time points and CPU; the samplers' apertures; step-size and read-time studies and the probe-order check |
+| ring-cpu2 | the ring bench's two modes before and after it ran only the runs its figures read, on the extracted ring with its parallel devices merged: figures, CPU and time points at tt, slow, fast and the five fmax corners, the whole curves at tt, the profiles and the attempts not kept |
+| pump-cpu2 | the spur bench after its decks ran in one ngspice session per circuit, the sampler search halving in step and the cases' 1 ns step cap: figures and ngspice's counts before and after at tt, fast and slow; studies.txt with the cycles before the FFT window, the step cap and the attempts not kept |
+| flow-cpu2 | the flow bench before and after its CPU cut (detailed router on global routing's access points, antenna repair from flow/antenna.tcl, no metrics, IR drop or GDS merge, jemalloc and passive OpenMP waits): figures, CPU by step, the 4-thread run and the attempts not kept |
+| lean-cpu2 | the model, jitter and spur benches at tt before and after the parameter decks took the extracted ring with every parallel device merged (merge_mirrored): figures, CPU and time points by deck, and the model's cases on parameters moved within their resolution |
 | rtl-behaviour | which change to rtl/ moved the settling runs: the integrator's code sequences of e27b323, cfc4ca4, 7380650 and today on the same decisions, the code pins at time 0 under d_cosim, and the settling run's logic logs at fast |
 | ci-2026-12-21d | every bench's figures at every corner, the planted faults and the verdicts of one run of .ci/run on a clean clone of commit a485b12, with its wall time; gain-deck-hsa.txt, the model bench's gain deck from that run rerun alone, without KLU and under ngbehavior=hsa |
 | ci-2026-12-21c | every bench's figures at every corner, the planted faults and the verdicts of one run of .ci/run on a clean clone of commit 7380650, with its wall time |
