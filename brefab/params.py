@@ -267,11 +267,51 @@ def merge_mirrored(text):
     return "\n".join(lines) + "\n"
 
 
+def device_totals(text):
+    """Kit device totals of a netlist: W·m of each transistor kind between each pair of nets, its junction
+    areas and perimeters on each net, and MIM area·m between each pair of plates, by subcircuit."""
+    totals, cell = {}, None
+
+    def add(key, value):
+        totals[key] = totals.get(key, 0.0) + value
+
+    for line in _logical_lines(text):
+        words = line.split("$")[0].split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1]
+        found = _instance(words)
+        if found is None:
+            continue
+        _, nets, model, values = found
+        values = {key: float(value) for key, value in values.items()}
+        count = values.get("m", values.get("mult", 1.0))
+        if FET_MODEL.match(model):
+            drain, gate, source, body = nets
+            kind = (cell, model, values["l"], gate, body)
+            add(("w", *kind, frozenset((drain, source))), values["w"] * count)
+            for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+                add(("area", cell, model, net), values.get(area, 0.0) * count)
+                add(("perimeter", cell, model, net), values.get(perimeter, 0.0) * count)
+        else:
+            add(("mim", cell, model, *nets), values["w"] * values["l"] * count)
+    return totals
+
+
+def merged(text):
+    """merge_mirrored's netlist, which must keep every device total of text."""
+    before, after = device_totals(text), device_totals(merge_mirrored(text))
+    changed = [key for key in before.keys() | after.keys()
+               if not math.isclose(before.get(key, 0.0), after.get(key, 0.0), rel_tol=1e-9, abs_tol=1e-12)]
+    if changed:
+        raise SimulationFailed(f"merging parallel devices changes a device total: {sorted(map(str, changed))[:3]}")
+    return merge_mirrored(text)
+
+
 def lean(ctx):
     """ctx with its netlist's parallel device copies merged, written into ctx's folder."""
     child = copy.copy(ctx)
     child.netlist = Path(ctx.folder) / "cells_merged.spice"
-    child.netlist.write_text(merge_mirrored(Path(ctx.netlist).read_text()))
+    child.netlist.write_text(merged(Path(ctx.netlist).read_text()))
     return child
 
 

@@ -140,7 +140,7 @@ def lean_context(ctx, folder_name, netlist_text=None):
     child = bench.subfolder(ctx, folder_name)
     text = Path(ctx.netlist).read_text() if netlist_text is None else netlist_text
     netlist = child.folder / "cells.spice"
-    netlist.write_text(params.merge_mirrored(text))
+    netlist.write_text(params.merged(text))
     parents = [ROOT / "analog" / f"{name}.sp" for name in PARENT_CELLS]
     used = [text, params.OSCILLATOR, DIVIDER, *(path.read_text() for path in parents)]
     stdcells = child.folder / "stdcells.spice"

@@ -259,38 +259,8 @@ def test_merge_mirrored_leaves_a_garbled_device_alone():
     assert params.merge_mirrored(text).splitlines()[1:3] == text.splitlines()[1:3]
 
 
-def device_totals(text):
-    """Kit device totals of a netlist: W·m of each transistor kind between each pair of nets, its junction
-    areas and perimeters on each net, and MIM area·m between each pair of plates, by subcircuit."""
-    totals, cell = {}, None
-
-    def add(key, value):
-        totals[key] = totals.get(key, 0.0) + value
-
-    for line in params._logical_lines(text):
-        words = line.split("$")[0].split()
-        if words and words[0].lower() == ".subckt":
-            cell = words[1]
-        found = params._instance(words)
-        if found is None:
-            continue
-        _, nets, model, values = found
-        values = {key: float(value) for key, value in values.items()}
-        count = values.get("m", values.get("mult", 1.0))
-        if params.FET_MODEL.match(model):
-            drain, gate, source, body = nets
-            kind = (cell, model, values["l"], gate, body)
-            add(("w", *kind, frozenset((drain, source))), values["w"] * count)
-            for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-                add(("area", cell, model, net), values.get(area, 0.0) * count)
-                add(("perimeter", cell, model, net), values.get(perimeter, 0.0) * count)
-        else:
-            add(("mim", cell, model, *nets), values["w"] * values["l"] * count)
-    return totals
-
-
 def test_device_totals_of_a_known_netlist():
-    totals = device_totals(MIRRORED)
+    totals = params.device_totals(MIRRORED)
     assert totals[("w", "cell", "sky130_fd_pr__nfet_01v8", 0.15, "g", "vss", frozenset("ab"))] == pytest.approx(4 * 0.42)
     assert totals[("area", "cell", "sky130_fd_pr__nfet_01v8", "b")] == pytest.approx(0.3 + 0.5 + 2 * 0.1)
     assert totals[("perimeter", "cell", "sky130_fd_pr__nfet_01v8", "vss")] == pytest.approx(2.0)
@@ -298,23 +268,23 @@ def test_device_totals_of_a_known_netlist():
     assert totals[("mim", "cell", "sky130_fd_pr__cap_mim_m3_1", "b", "a")] == pytest.approx(4)
 
 
-@pytest.mark.parametrize("source", ["extracted", "leaf"])
-def test_merge_mirrored_keeps_every_device_total(source):
-    path = params.bench.EXTRACTED / "ring.spice"
-    if not path.exists():
-        pytest.skip("no extracted ring")
-    text = path.read_text() if source == "extracted" else params.bench.leaf_netlist(extracted=True)
-    merged = params.merge_mirrored(text)
-    before, after = device_totals(text), device_totals(merged)
-    assert after.keys() == before.keys()
-    for key, value in before.items():
-        assert after[key] == pytest.approx(value, rel=1e-9, abs=1e-12), key
-    instances = [sum(1 for line in netlist.splitlines() if line[:1] in "xX") for netlist in (text, merged)]
-    if source == "extracted":
-        assert instances[1] < instances[0] / 4
-    # a merged device that lost a net or gained a count would change the totals
-    garbled = merged.replace("mult=", "mult=1", 1).replace(" m=", " m=1", 1)
-    assert device_totals(garbled) != before
+def test_merged_keeps_every_device_total_of_a_known_netlist():
+    merged = params.merged(MIRRORED)
+    assert merged == params.merge_mirrored(MIRRORED)
+    assert params.device_totals(merged) == pytest.approx(params.device_totals(MIRRORED))
+
+
+def test_merged_fails_where_a_merge_would_change_a_total(monkeypatch):
+    garbled = params.merge_mirrored(MIRRORED).replace(" m=", " m=1", 1)
+    monkeypatch.setattr(params, "merge_mirrored", lambda text: garbled)
+    with pytest.raises(params.SimulationFailed, match="device total"):
+        params.merged(MIRRORED)
+
+
+def test_lean_writes_the_checked_merge(tmp_path):
+    (tmp_path / "cells.spice").write_text(MIRRORED)
+    ctx = params.bench.Context(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.8)
+    assert params.lean(ctx).netlist.read_text() == params.merge_mirrored(MIRRORED)
 
 
 def fake_gains(monkeypatch, tmp_path, table, kp, supply, missing=None):
