@@ -267,6 +267,19 @@ def merge_mirrored(text):
     return "\n".join(lines) + "\n"
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?$", re.I)
+
+
+def spice_number(text):
+    """A SPICE number with its scale letter: 650000u is 0.65."""
+    found = NUMBER.match(text)
+    if not found:
+        raise ValueError(f"not a number: {text!r}")
+    return float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1.0)
+
+
 def device_totals(text):
     """Kit device totals of a netlist: W·m of each transistor kind between each pair of nets, its junction
     areas and perimeters on each net, and MIM area·m between each pair of plates, by subcircuit."""
@@ -283,7 +296,7 @@ def device_totals(text):
         if found is None:
             continue
         _, nets, model, values = found
-        values = {key: float(value) for key, value in values.items()}
+        values = {key: spice_number(value) for key, value in values.items()}
         count = values.get("m", values.get("mult", 1.0))
         if FET_MODEL.match(model):
             drain, gate, source, body = nets

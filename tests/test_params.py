@@ -268,6 +268,29 @@ def test_device_totals_of_a_known_netlist():
     assert totals[("mim", "cell", "sky130_fd_pr__cap_mim_m3_1", "b", "a")] == pytest.approx(4)
 
 
+@pytest.mark.parametrize("text, value", [("650000u", 0.65), ("1e+06u", 1.0), ("0.42", 0.42), ("2MEG", 2e6),
+                                         ("-3.5p", -3.5e-12), ("10f", 1e-14), (".5", 0.5), ("7k", 7e3)])
+def test_spice_number_reads_the_scale_letter(text, value):
+    assert params.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "u", "1x", "0.5um", "w=1", "1e"])
+def test_spice_number_fails_on_garbled_text(text):
+    with pytest.raises(ValueError):
+        params.spice_number(text)
+
+
+def test_merged_reads_kit_cells_written_with_scale_letters():
+    cell = (".subckt inv A VGND VNB VPB VPWR Y\n"
+            "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+            "X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
+            "X2 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends inv\n")
+    assert params.merged(MIRRORED + cell).endswith(cell)
+    totals = params.device_totals(cell)
+    assert totals[("w", "inv", "sky130_fd_pr__nfet_01v8", 0.15, "A", "VNB", frozenset(("Y", "VGND")))] == \
+        pytest.approx(1.3)
+
+
 def test_merged_keeps_every_device_total_of_a_known_netlist():
     merged = params.merged(MIRRORED)
     assert merged == params.merge_mirrored(MIRRORED)
