@@ -943,7 +943,9 @@ apart, the spur bench and the offset bench start their searches nearer the flips
 router reuses the pin access of global routing. The settling run is unchanged: three quarters of its time is
 the transistor blocks' device loading at about 325 points a cycle, and every cheaper step tried (a 200 or
 400 ps limit, the bridges' trtol at 7, KLU) spread the fb edges by 23 to 48 ps in hold, where the model
-comparison needs a few ps.
+comparison needs a few ps. CI then took 3038 s in place of 4450 s with every loop figure the same to the
+printed digit (run ci-2026-12-22), and the loop bench alone kept it over 30 minutes: it ran from 213 to 2572 s
+of the 2573 s of the spec checks, while every other bench had ended by 1313 s.
 
 Gain runs depend on the run before them
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -955,7 +957,9 @@ in band 3 at tt, where the same deck run alone reads 837.65 MHz with or without 
 gain-deck-hsa.txt). Each run starts from an operating point found from the previous run's solution, and with
 the vp swing the bias or the ring's control path can settle in another state. Which reading is the circuit's
 own is not settled yet, so the gain runs must be made independent of their order, for example with an
-operating point of their own from a fixed start (pending, gain_run_order).
+operating point of their own from a fixed start (pending, gain_run_order). With the ring's parallel devices
+merged, CI read 0.220 /V at N = 16 as standalone runs do (run ci-2026-12-22), which shows the reading moving
+with the deck's numerics rather than settling the order dependence.
 
 Open misses
 -----------

@@ -31,30 +31,30 @@ are listed with their reasons in `signoff/pending`.
 
 | Figure | tt | slow | fast | Limit | Source, runs |
 | --- | --- | --- | --- | --- | --- |
-| Loop locks, holds and takes a 100 ps step (two-run form) | yes, lock at cycle 147 | yes, lock at cycle 176 | yes, lock at cycle 73 | yes | settling and transistor runs, ci-2026-12-21d |
-| Static phase error in tracking | −15.5 ps | −10.6 ps | −11.4 ps | ±60 ps | settling run, ci-2026-12-21d |
-| Detector offset, 3σ of 30 mismatch samples | −9.5 to 12.1 ps | | | ±60 ps at tt | schematic, ci-2026-12-21d |
-| Model against transistors after a 100 ps step | 5.2% | 7.1% | 6.3% | 20% | model and settling run, ci-2026-12-21d |
-| Power at 800 MHz with the 1 pF spine (of which outbuf) | 6.35 (3.57) mW | 5.70 (3.26) mW | 7.07 (3.90) mW | 14 mW at tt | transistor run, ci-2026-12-21d |
-| Ring band 31 / band 0 at code 128 | 295 / 948 MHz | 231 / 836 MHz | 374 / 1068 MHz | ≤ 400 / ≥ 800 MHz | extracted, ci-2026-12-21d |
-| Least band overlap, largest band step | 44.0%, 6.8% | 20.9%, 7.6% | 59.1%, 6.3% | ≥ 10%; step 7.7% (budget) | extracted, ci-2026-12-21d |
-| Bandwidth at N = 8 / 16 | 3.33 / 3.57 MHz | 3.35 / 3.18 MHz | 3.24 / 3.23 MHz | 3 to 5 MHz | model, ci-2026-12-21d |
-| Phase margin at N = 8 / 16 | 71.2 / 71.3° | 69.6 / 71.1° | 72.2 / 72.4° | at least 55° | model, ci-2026-12-21d |
-| Relock 400 to 800 MHz / 800 to 400 MHz | 1.74 / 1.58 µs | 5.68 / 5.80 µs | 1.52 / 3.38 µs | 20 µs | model, ci-2026-12-21d |
-| Relock peak above the higher frequency | 5.8% | 19.5% | 6.6% | 2% | model, ci-2026-12-21d |
-| Code changes in 10,000 cycles of hold with the estimated jitter, worst of 20 seeds | no seed reached hold | 637 (7 seeds never held) | no seed reached hold | 0 | model (jitter bench), ci-2026-12-21d |
-| 90 mV ramp: re-engaged, largest phase error | yes, 123 ps | lost lock, 1987 ps | yes, 96 ps | yes, 150 ps | model, ci-2026-12-21d |
-| Jitter in hold / tracking, 10 kHz to 25 MHz (an estimate) | 72.7 / 62.4 ps | 56.6 / 49.8 ps | 97.4 / 81.2 ps | 12 ps in hold at tt | model (jitter bench), ci-2026-12-21d |
-| Reference spur in hold / tracking | −43.3 / −56.0 dBc | −45.7 / −57.4 dBc | −41.2 / −53.6 dBc | −32 dBc | pump, detector and filter on transistors, ci-2026-12-21d |
-| Ring df/f per volt of vdd at 800 MHz | 0.17 /V | 0.43 /V | −0.14 /V | 0.3 /V (budget) | extracted, ci-2026-12-21d |
-| DAC LSB at 800 MHz; Icp·R·k_p | 0.048%, 0.306 | 0.033%, 0.259 | 0.056%, 0.305 | 0.075% (budget) | model, ci-2026-12-21d |
-| Logic bench around the model: cases, failures | 17, 0 | | | 8 cases, 0 | model and RTL, ci-2026-12-21d |
-| Routed logic: worst setup / hold slack over ss and ff with a 5% derate, route violations | +1.20 / +0.071 ns, 0 | | | ≥ 0, 0 | stock OpenROAD flow, ci-2026-12-21d |
-| Analog top and logic at tt (logic by default activity) | 14.4 mW | | | 14 mW | transistor run and flow, ci-2026-12-21d |
+| Loop locks, holds and takes a 100 ps step (two-run form) | yes, lock at cycle 147 | yes, lock at cycle 176 | yes, lock at cycle 73 | yes | settling and transistor runs, ci-2026-12-22 |
+| Static phase error in tracking | −15.5 ps | −10.6 ps | −11.4 ps | ±60 ps | settling run, ci-2026-12-22 |
+| Detector offset, 3σ of 30 mismatch samples | −9.5 to 12.1 ps | | | ±60 ps at tt | schematic, ci-2026-12-22 |
+| Model against transistors after a 100 ps step | 5.2% | 7.1% | 6.3% | 20% | model and settling run, ci-2026-12-22 |
+| Power at 800 MHz with the 1 pF spine (of which outbuf) | 6.35 (3.57) mW | 5.70 (3.26) mW | 7.07 (3.90) mW | 14 mW at tt | transistor run, ci-2026-12-22 |
+| Ring band 31 / band 0 at code 128 | 295 / 948 MHz | 231 / 836 MHz | 374 / 1068 MHz | ≤ 400 / ≥ 800 MHz | extracted, ci-2026-12-22 |
+| Least band overlap, largest band step | 43.9%, 6.8% | 20.9%, 7.6% | 59.0%, 6.3% | ≥ 10%; step 7.7% (budget) | extracted, ci-2026-12-22 |
+| Bandwidth at N = 8 / 16 | 3.30 / 3.35 MHz | 3.35 / 3.18 MHz | 3.24 / 3.24 MHz | 3 to 5 MHz | model, ci-2026-12-22 |
+| Phase margin at N = 8 / 16 | 71.2 / 71.8° | 69.6 / 71.1° | 72.2 / 72.5° | at least 55° | model, ci-2026-12-22 |
+| Relock 400 to 800 MHz / 800 to 400 MHz | 1.54 / 1.52 µs | 5.68 / 5.30 µs | 1.56 / 1.60 µs | 20 µs | model, ci-2026-12-22 |
+| Relock peak above the higher frequency | 5.6% | 19.5% | 6.5% | 2% | model, ci-2026-12-22 |
+| Code changes in 10,000 cycles of hold with the estimated jitter, worst of 20 seeds | no seed reached hold | 637 (7 seeds never held) | no seed reached hold | 0 | model (jitter bench), ci-2026-12-22 |
+| 90 mV ramp: re-engaged, largest phase error | yes, 103 ps | lost lock, 1906 ps | yes, 97 ps | yes, 150 ps | model, ci-2026-12-22 |
+| Jitter in hold / tracking, 10 kHz to 25 MHz (an estimate) | 75.3 / 64.5 ps | 56.6 / 49.8 ps | 97.8 / 81.6 ps | 12 ps in hold at tt | model (jitter bench), ci-2026-12-22 |
+| Reference spur in hold / tracking | −43.3 / −56.1 dBc | −45.7 / −57.5 dBc | −41.2 / −53.6 dBc | −32 dBc | pump, detector and filter on transistors, ci-2026-12-22 |
+| Ring df/f per volt of vdd at 800 MHz | 0.17 /V | 0.43 /V | −0.14 /V | 0.3 /V (budget) | extracted, ci-2026-12-22 |
+| DAC LSB at 800 MHz; Icp·R·k_p | 0.045%, 0.292 | 0.033%, 0.259 | 0.055%, 0.305 | 0.075% (budget) | model, ci-2026-12-22 |
+| Logic bench around the model: cases, failures | 17, 0 | | | 8 cases, 0 | model and RTL, ci-2026-12-22 |
+| Routed logic: worst setup / hold slack over ss and ff with a 5% derate, route violations | +1.20 / +0.072 ns, 0 | | | ≥ 0, 0 | stock OpenROAD flow, ci-2026-12-22 |
+| Analog top and logic at tt (logic by default activity) | 14.4 mW | | | 14 mW | transistor run and flow, ci-2026-12-22 |
 
 The ring configuration also judges the extracted ring alone at the two crossings where it is slowest and
 fastest: band 31 / band 0 at code 128 are 199 / 732 MHz at ss, −40 °C and 1.71 V, and 439 / 1187 MHz at ff,
-125 °C and 1.71 V, so neither crossing covers 400 to 800 MHz yet (run ci-2026-12-21d).
+125 °C and 1.71 V, so neither crossing covers 400 to 800 MHz yet (run ci-2026-12-22).
 
 The whole transistor loop in one run (`make loop-full`) is recorded in runs/loop-full-tt, loop-full-slow and
 loop-full-fast. The jitter is an estimate: impulse sensitivity and .noise of each source through the model's
@@ -110,25 +110,25 @@ signoff/brefab.toml` judges every row of the specification at every corner; its 
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list. `signoff run signoff/ring.toml` signs off the drawn ring on DRC, LVS and extraction.
 CI (`.ci/run`) installs the Python packages, runs the tests, draws the ring, then runs signoff on each
-configuration in signoff/, and prints its wall time. The last CI run on a clean clone (commit a485b12, run
-ci-2026-12-21d) passed 502 tests, ended SIGNOFF OPEN for signoff/brefab.toml with its three planted faults
+configuration in signoff/, and prints its wall time. The last CI run on a clean clone (commit 00ad1b4, run
+ci-2026-12-22) passed 578 tests, ended SIGNOFF OPEN for signoff/brefab.toml with its three planted faults
 caught and SIGNOFF OPEN for signoff/ring.toml (the range rows at the two crossings) with its layout fault caught,
-and took 4450 s on 8 cores with nothing else running, over the 30 minutes aimed at. CPU seconds of each bench
-in that run, per corner (tt, slow, fast) against its budget:
+and took 3038 s on 8 cores with nothing else running, over the 30 minutes aimed at: the loop benches ran from
+213 s to 2572 s of the 2573 s that signoff's spec checks took (runs/ci-2026-12-22/schedule.txt), and the planted
+faults took 389 s more. CPU seconds of each bench in that run, per corner (tt, slow, fast) against its budget:
 
 | Bench | CPU seconds a corner | Budget |
 | --- | --- | --- |
-| loop | 2739, 2729, 2443 (of them the settling run 1629, 1683, 1184) | 600 |
-| model | 767, 784, 903 (of them the parameter benches 742, 755, 877) | 360 |
-| jitter | 1362, 1009, 1145 (parameter benches 752, 578, 723; estimate 574, 377, 396; hold cases 32, 51, 23) | 480 |
-| ring | 827, 799, 892 | 300 |
-| pump | 349, 311, 380 | 180 |
-| offset | 1261 over its 30 samples, 66 at most a sample | 600 over 30 |
-| flow | 3049, once, beside the rest | what the stock flow takes |
-| logic | 52, once | |
+| loop | 2336, 2297, 2002 (of them the settling run 1591, 1559, 1060) | 600 |
+| model | 221, 256, 384 (of them the parameter benches 206, 229, 366) | 360 |
+| jitter | 424, 357, 404 (parameter benches 193, 160, 226; estimate 197, 138, 148; hold cases 31, 56, 25) | 480 |
+| ring | 212, 161, 211 | 300 |
+| pump | 165, 178, 193 | 180 |
+| offset | 836 over its 30 samples, 42 at most a sample | 600 over 30 |
+| flow | 2191 on 4 threads, 786 s of wall time, once, beside the rest | what the stock flow takes |
+| logic | 49, once | |
 
-The planted faults took 802 s more. The benches that are over their budgets are listed in signoff/pending
-(bench_cpu).
+The benches that are over their budgets are listed in signoff/pending (bench_cpu).
 
 ## Repository
 

@@ -35,7 +35,8 @@ the date. Failed runs are kept beside the ones that passed.
 | flow-cpu2 | the flow bench before and after its CPU cut (detailed router on global routing's access points, antenna repair from flow/antenna.tcl, no metrics, IR drop or GDS merge, jemalloc and passive OpenMP waits): figures, CPU by step, the 4-thread run and the attempts not kept |
 | lean-cpu2 | the model, jitter and spur benches at tt before and after the parameter decks took the extracted ring with every parallel device merged (merge_mirrored): figures, CPU and time points by deck, and the model's cases on parameters moved within their resolution |
 | rtl-behaviour | which change to rtl/ moved the settling runs: the integrator's code sequences of e27b323, cfc4ca4, 7380650 and today on the same decisions, the code pins at time 0 under d_cosim, and the settling run's logic logs at fast |
-| ci-2026-12-21d | every bench's figures at every corner, the planted faults and the verdicts of one run of .ci/run on a clean clone of commit a485b12, with its wall time; gain-deck-hsa.txt, the model bench's gain deck from that run rerun alone, without KLU and under ngbehavior=hsa |
+| ci-2026-12-22 | every bench's figures at every corner, the planted faults and the verdicts of one run of .ci/run on a clean clone of commit 00ad1b4, with its wall time; schedule.txt, when each bench run started and ended |
+| ci-2026-12-21d | every bench's figures at every corner, the planted faults and the verdicts of one run of .ci/run on a clean clone of commit a485b12, with its wall time; gain-deck-hsa.txt, the model bench's gain deck from that run rerun alone, without KLU and under ngbehavior=hsa; schedule.txt, when each bench run started and ended |
 | ci-2026-12-21c | every bench's figures at every corner, the planted faults and the verdicts of one run of .ci/run on a clean clone of commit 7380650, with its wall time |
 | ci-2026-12-21 | the loop bench's figures at every corner and the model bench's at slow, as one run of .ci/run on a clean clone printed them, with its wall time |
 | loop2-tt, loop2-slow, loop2-fast | the two-run loop (`make loop`): settling run with the fitted oscillator and divider, ten cycles on transistors, model agreement |
