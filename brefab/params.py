@@ -792,10 +792,16 @@ def samplers(ctx):
     flips = {}
     for name, low_state in SAMPLERS.items():
         flips[name] = flip(found.get(name, []), -PROBE_RANGE, PROBE_RANGE, PROBE_STEPS, low_state)
+    return windows(flips, ctx.folder / "sampler_pins.raw", ctx.vdd)
+
+
+def windows(flips, pins_raw, vdd):
+    """tau_early_s, tau_late_s and offset_s from the flips of the sources' delay and the run at zero delay,
+    whose ref and fb edges at the bbpd pins are in pins_raw."""
     try:
-        plot = raw.read_last(ctx.folder / "sampler_pins.raw")
-        ref = waves.crossings(plot["time"], plot["v(ref)"], ctx.vdd / 2, rising=True)
-        fb = waves.crossings(plot["time"], plot["v(fb)"], ctx.vdd / 2, rising=True)
+        plot = raw.read_last(pins_raw)
+        ref = waves.crossings(plot["time"], plot["v(ref)"], vdd / 2, rising=True)
+        fb = waves.crossings(plot["time"], plot["v(fb)"], vdd / 2, rising=True)
     except (raw.RawFileError, KeyError, waves.MeasureError) as error:
         raise MissingFigure(f"sampler pins: {error}") from error
     if ref.size != 1 or fb.size != 1:

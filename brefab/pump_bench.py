@@ -545,19 +545,9 @@ def samplers(ctx):
 
         flips, _ = search_in_step(probe, -params.PROBE_RANGE, params.PROBE_RANGE, params.PROBE_STEPS)
     try:
-        plot = raw.read_last(ctx.folder / f"{PINS}.raw")
-        ref = waves.crossings(plot["time"], plot["v(ref)"], ctx.vdd / 2, rising=True)
-        fb = waves.crossings(plot["time"], plot["v(fb)"], ctx.vdd / 2, rising=True)
-    except (raw.RawFileError, KeyError, waves.MeasureError) as error:
-        raise BenchError(f"sampler pins: {error}") from error
-    if ref.size != 1 or fb.size != 1:
-        raise BenchError(f"{ref.size} ref and {fb.size} fb edges at the pins, 1 each expected")
-    # the source offset shifts the fb edge at the pins one for one
-    pins = fb[0] - ref[0]
-    center = flips["bb_late"] + pins
-    early = flips["win_early"] + pins
-    late = flips["win_late"] + pins
-    return dict(tau_early_s=float(center - early), tau_late_s=float(late - center), offset_s=float(-center))
+        return params.windows(flips, ctx.folder / f"{PINS}.raw", ctx.vdd)
+    except params.MissingFigure as error:
+        raise BenchError(str(error)) from error
 
 
 def measure(ctx, window=None):
