@@ -115,7 +115,8 @@ ci-2026-12-22) passed 578 tests, ended SIGNOFF OPEN for signoff/brefab.toml with
 caught and SIGNOFF OPEN for signoff/ring.toml (the range rows at the two crossings) with its layout fault caught,
 and took 3038 s on 8 cores with nothing else running, over the 30 minutes aimed at: the loop benches ran from
 213 s to 2572 s of the 2573 s that signoff's spec checks took (runs/ci-2026-12-22/schedule.txt), and the planted
-faults took 389 s more. CPU seconds of each bench in that run, per corner (tt, slow, fast) against its budget:
+faults took 389 s more. CI on a clean clone of f18c051, which changed no figure, took 2715 s with the same figures
+(run ci-2026-12-22b). CPU seconds of each bench in run ci-2026-12-22, per corner (tt, slow, fast) against its budget:
 
 | Bench | CPU seconds a corner | Budget |
 | --- | --- | --- |

@@ -35,6 +35,7 @@ the date. Failed runs are kept beside the ones that passed.
 | flow-cpu2 | the flow bench before and after its CPU cut (detailed router on global routing's access points, antenna repair from flow/antenna.tcl, no metrics, IR drop or GDS merge, jemalloc and passive OpenMP waits): figures, CPU by step, the 4-thread run and the attempts not kept |
 | lean-cpu2 | the model, jitter and spur benches at tt before and after the parameter decks took the extracted ring with every parallel device merged (merge_mirrored): figures, CPU and time points by deck, and the model's cases on parameters moved within their resolution |
 | rtl-behaviour | which change to rtl/ moved the settling runs: the integrator's code sequences of e27b323, cfc4ca4, 7380650 and today on the same decisions, the code pins at time 0 under d_cosim, and the settling run's logic logs at fast |
+| ci-2026-12-22b | the same for commit f18c051 (a shared sampler-window function, no figure changed): every bench's figures, the planted faults, the verdicts and schedule.txt |
 | ci-2026-12-22 | every bench's figures at every corner, the planted faults and the verdicts of one run of .ci/run on a clean clone of commit 00ad1b4, with its wall time; schedule.txt, when each bench run started and ended |
 | ci-2026-12-21d | every bench's figures at every corner, the planted faults and the verdicts of one run of .ci/run on a clean clone of commit a485b12, with its wall time; gain-deck-hsa.txt, the model bench's gain deck from that run rerun alone, without KLU and under ngbehavior=hsa; schedule.txt, when each bench run started and ended |
 | ci-2026-12-21c | every bench's figures at every corner, the planted faults and the verdicts of one run of .ci/run on a clean clone of commit 7380650, with its wall time |
