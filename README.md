@@ -110,7 +110,7 @@ signoff/brefab.toml` judges every row of the specification at every corner; its 
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list. `signoff run signoff/ring.toml` signs off the drawn ring on DRC, LVS and extraction.
 CI (`.ci/run`) installs the Python packages, runs the tests, draws the ring, then runs signoff on each
-configuration in signoff/, and prints its wall time. The last CI run on a clean clone (commit 00ad1b4, run
+configuration in signoff/, and prints its wall time. CI on a clean clone of commit 00ad1b4 (run
 ci-2026-12-22) passed 578 tests, ended SIGNOFF OPEN for signoff/brefab.toml with its three planted faults
 caught and SIGNOFF OPEN for signoff/ring.toml (the range rows at the two crossings) with its layout fault caught,
 and took 3038 s on 8 cores with nothing else running, over the 30 minutes aimed at: the loop benches ran from
