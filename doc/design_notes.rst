@@ -947,6 +947,15 @@ comparison needs a few ps. CI then took 3038 s in place of 4450 s with every loo
 printed digit (run ci-2026-12-22), and the loop bench alone kept it over 30 minutes: it ran from 213 to 2572 s
 of the 2573 s of the spec checks, while every other bench had ended by 1313 s.
 
+Netlists that standalone runs never see
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The check that the merge of parallel devices keeps every device total was first a test on build/extracted,
+which a clean clone does not have when the tests run, so it skipped; as a check inside the merge it then
+failed every bench under signoff at its first deck, because signoff's netlist carries the kit's standard
+cells with their widths written as 650000u, which standalone netlists never hold. The check now reads SPICE
+numbers with their scale letters, and runs on every netlist the benches merge (tests on both forms).
+
 Gain runs depend on the run before them
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
