@@ -312,12 +312,13 @@ def device_totals(text):
 
 def merged(text):
     """merge_mirrored's netlist, which must keep every device total of text."""
-    before, after = device_totals(text), device_totals(merge_mirrored(text))
+    result = merge_mirrored(text)
+    before, after = device_totals(text), device_totals(result)
     changed = [key for key in before.keys() | after.keys()
                if not math.isclose(before.get(key, 0.0), after.get(key, 0.0), rel_tol=1e-9, abs_tol=1e-12)]
     if changed:
         raise SimulationFailed(f"merging parallel devices changes a device total: {sorted(map(str, changed))[:3]}")
-    return merge_mirrored(text)
+    return result
 
 
 def lean(ctx):
