@@ -1,4 +1,7 @@
 import math
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -474,3 +477,174 @@ def test_tune_bands_writes_the_sweeps_of_tune(monkeypatch, tmp_path):
                 assert whole[key][index].startswith(lines[index].rsplit(" ", 3)[0] + " ")
         else:
             assert lines == whole[key]
+
+
+def test_side_by_side_keeps_each_result_apart():
+    def slow(value, seconds):
+        time.sleep(seconds)
+        return value
+
+    steps = {
+        "first": (lambda: slow(1.5, 0.2), ()),
+        "second": (lambda: slow(-7.0, 0.0), ()),
+        "third": (lambda: slow("third", 0.1), ()),
+        # arguments in the order of the needs, not of the steps
+        "after": (lambda second, first: (second, first), ("second", "first")),
+        "reversed": (lambda first, second: first - second, ("first", "second")),
+    }
+    assert params.side_by_side(steps) == {"first": 1.5, "second": -7.0, "third": "third",
+                                          "after": (-7.0, 1.5), "reversed": 8.5}
+
+
+def test_side_by_side_holds_a_step_until_its_needs_end_and_runs_at_most_workers():
+    lock = threading.Lock()
+    now, most, order = [0], [0], []
+
+    def step(name, seconds):
+        def body(*needs):
+            with lock:
+                now[0] += 1
+                most[0] = max(most[0], now[0])
+                order.append(("start", name))
+            time.sleep(seconds)
+            with lock:
+                now[0] -= 1
+                order.append(("end", name))
+            return name
+        return body
+
+    steps = {name: (step(name, 0.05), ()) for name in "abcdef"}
+    steps["g"] = (step("g", 0.0), ("f", "a"))
+    found = params.side_by_side(steps, workers=3)
+    assert found == {name: name for name in "abcdefg"}
+    assert most[0] == 3
+    assert order.index(("start", "g")) > max(order.index(("end", "a")), order.index(("end", "f")))
+
+
+@pytest.mark.parametrize("listed, expected", [("abc", "abc"), ("acb", "acb"), ("cab", "cab")])
+def test_side_by_side_starts_the_first_listed_of_the_ready_steps(listed, expected):
+    order = []
+    steps = {"a": (lambda: order.append("a"), ()), "b": (lambda a: order.append("b"), ("a",)),
+             "c": (lambda: order.append("c"), ())}
+    params.side_by_side({name: steps[name] for name in listed}, workers=1)
+    assert "".join(order) == expected
+
+
+def test_side_by_side_raises_the_failure_once_the_others_end():
+    ended, started = [], []
+
+    def fails():
+        time.sleep(0.05)
+        raise SimulationFailed("timing: exit 1")
+
+    def long():
+        time.sleep(0.3)
+        ended.append("long")
+        return 1
+
+    steps = {"timing": (fails, ()), "long": (long, ()),
+             "after": (lambda value: started.append("after"), ("timing",)),
+             "later": (lambda value: started.append("later"), ("long",))}
+    with pytest.raises(SimulationFailed, match="timing: exit 1"):
+        params.side_by_side(steps)
+    # the running deck ends before the failure raises; nothing starts once a step failed
+    assert ended == ["long"] and started == []
+
+
+def test_side_by_side_rejects_missing_or_circular_needs():
+    with pytest.raises(ValueError, match="ring"):
+        params.side_by_side({"gains": (lambda table: table, ("ring",))})
+    with pytest.raises(ValueError, match="need each other"):
+        params.side_by_side({"a": (lambda b: b, ("b",)), "b": (lambda a: a, ("a",)), "c": (lambda: 1, ())})
+
+
+PUMP_VALUES = dict(vref=0.9, icp_up_a=[78e-6] * 16, icp_dn_a=[79e-6] * 16, t_reset_s=447e-12, r_ohm=17e3,
+                   c2_f=0.65e-12, t_div_s=875e-12)
+SAMPLER_VALUES = dict(tau_early_s=70e-12, tau_late_s=69.5e-12, offset_s=-1.9e-12)
+
+
+def fake_blocks(monkeypatch, tmp_path, failing=None):
+    """measure with every deck faked: the ring's estimate and the samplers, and the ends of the curves and
+    the gains, meet at barriers, so that measure fails unless each pair runs side by side."""
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    ctx = params.bench.Context(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.8)
+    start = threading.Barrier(2, timeout=5)
+    tail = threading.Barrier(2, timeout=5)
+    calls = {}
+
+    def estimate(ctx):
+        start.wait()
+        return {(band, code): COLUMN[band] * (1.1 if code else 0.9) for band in (0, 31) for code in (0, 255)}
+
+    def column(ctx, guess):
+        return {(band, 128): COLUMN[band] for band in range(32)}
+
+    def ends(ctx, guess, found, divides, margin):
+        calls["ends"] = (sorted(found) == [(band, 128) for band in range(32)], list(divides), margin)
+        tail.wait()
+        return {(band, code): COLUMN[band] * (0.9 if code == 0 else 1.1) for band in range(2, 20) for code in (0, 255)}
+
+    def gains(ctx, table):
+        calls["gains"] = table
+        if table[0][0] is None:
+            tail.wait()
+        return [5, 16], [0.21, 0.24], 0.17, 5
+
+    def run(ctx, name, text):
+        if name == failing:
+            raise SimulationFailed(f"{name}: exit 1")
+        calls[name] = text.splitlines()[0]
+        return params.DONE
+
+    def samplers(ctx):
+        start.wait()
+        return dict(SAMPLER_VALUES)
+
+    for name, fake in (("estimate_ring", estimate), ("tune_column", column), ("tune_ends", ends),
+                       ("gains", gains), ("run", run), ("samplers", samplers),
+                       ("pump_figures", lambda ctx: dict(PUMP_VALUES)),
+                       ("tune", lambda ctx, guess: [[f * 0.9, f, f * 1.1] for f in COLUMN])):
+        monkeypatch.setattr(params, name, fake)
+    return ctx, calls
+
+
+def test_measure_runs_the_decks_that_need_no_other_side_by_side(monkeypatch, tmp_path):
+    ctx, calls = fake_blocks(monkeypatch, tmp_path)
+    result = params.measure(ctx, range(8, 17), 3)
+    assert calls["ends"] == (True, list(range(8, 17)), 3)
+    # gains beside the ends: code 128 alone
+    assert all(row[0] is None and row[2] is None for row in calls["gains"])
+    assert [row[1] for row in calls["gains"]] == COLUMN
+    assert calls["pump"] == "pump currents and lpf" and calls["timing"] == "pfd reset pulse and divider delay"
+    table = result["ring_hz"]
+    assert [row[1] for row in table] == COLUMN
+    assert table[2][0] == pytest.approx(0.9 * COLUMN[2]) and table[19][2] == pytest.approx(1.1 * COLUMN[19])
+    assert table[1][0] is None and table[20][2] is None
+    assert result["kp_bands"] == [5, 16] and result["kp_per_v"] == [0.21, 0.24]
+    assert result["supply_per_v"] == 0.17 and result["report_supply_band"] == 5
+    assert result["icp_dn_a"] == PUMP_VALUES["icp_dn_a"] and result["t_div_s"] == PUMP_VALUES["t_div_s"]
+    assert result["offset_s"] == SAMPLER_VALUES["offset_s"] and result["vref"] == 0.9
+
+
+def test_measure_of_the_whole_table_takes_gains_after_it(monkeypatch, tmp_path):
+    ctx, calls = fake_blocks(monkeypatch, tmp_path)
+    result = params.measure(ctx)
+    assert calls["gains"] == result["ring_hz"] and calls["gains"][31][0] == pytest.approx(0.9 * COLUMN[31])
+    assert "ends" not in calls
+
+
+@pytest.mark.parametrize("failing", ["timing", "pump"])
+def test_measure_fails_when_a_deck_beside_the_ring_fails(monkeypatch, tmp_path, failing):
+    ctx, _ = fake_blocks(monkeypatch, tmp_path, failing)
+    with pytest.raises(SimulationFailed, match=f"{failing}: exit 1"):
+        params.measure(ctx, range(8, 17), 3)
+
+
+def test_lean_replaces_the_merged_netlist_whole(tmp_path):
+    (tmp_path / "cells.spice").write_text(MIRRORED)
+    ctx = params.bench.Context(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.8)
+    (tmp_path / "cells_merged.spice").write_text("stale\n")
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        children = list(pool.map(lambda _: params.lean(ctx), range(8)))
+    assert all(child.netlist.read_text() == params.merge_mirrored(MIRRORED) for child in children)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["cells.spice", "cells_merged.spice"]
