@@ -907,6 +907,53 @@ Icarus 13 takes neither unpacked nor packed array parameters, so the gain trim t
 localparam. In the unit bench an always_comb block that assigned reals went stale, so the plant evaluates a
 function at each use.
 
+DIVN writes lost in a relock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A relock started only on the one-cycle pulse of a DIVN write, which tracking and hold acted on. A second write
+one or two cycles after the first, as a frequency governor makes, or a write on the edge after enable, landed
+in reload or settle and was dropped: the loop locked at the old N while DIVN read the new one, and STATUS
+showed nothing. With skip_calibration set, every write in tracking was ignored. Tracking and hold now relock
+whenever DIVN differs from the applied N, from TABLE after calibration and at the present band and code
+without it. A single write relocks on the same edge as before. Unit cases divide_write_during_relock,
+divide_write_after_enable and divide_write_skip_calibration.
+
+Calibration restart stored the old search's bands
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Neither band search nor the frequency counter could be stopped, and a new search started once the counter
+was idle. A calibrate write or an enable toggle near the end of N = 11's upper bracket count let that search
+finish, and its bands were stored for N = 8; the lock at N = 8 then started 37% fast, timed out and failed
+calibration. Entering calibration now clears both, and the frequency check's pending flag with them, and a
+search starts only when none is active. A restart from tracking no longer waits for a frequency check to end.
+Unit cases calibrate_write_in_band_search and enable_toggle_in_band_search.
+
+Combinational loop through hold and the band hop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flattened design had a combinational loop: hold_request, freeze, the hop's start, the integrator's stall,
+its reversal flag, loss of lock, the three-flag return and back to hold_request. It could not be triggered, but
+OpenSTA breaks a loop at an arc of its own choosing, so the flow's slack could leave real paths out. The
+integrator now stalls from the registered hop stage only. It takes the decision of the cycle in which the hop
+is seen, the operands are held from the code that decision leaves, and the hop is applied three cycles later,
+one cycle later than before. In the sequence bench's hop section (tests/cases/integrator_sequences_tb.sv) the
+hop seen at cycle 94 now steps the code from 15 to 14 at cycle 95, holds it through 97 and applies band 1 at
+code 78 (accumulator 19998) at cycle 98, where the logic before applied band 1 at code 79 (20266) at cycle
+97; the value keeps the frequency of the stepped code. The logic bench's band_hop case hops one cycle later,
+0.1 mV further into its drift, with 24.1 ps of phase error after the hop against 24.5 ps. Unit and replay
+sequences are unchanged, as no settling run hops. tests/test_rtl_units.py runs yosys's check on the
+flattened design and fails on any loop.
+
+Stale fb count after a stalled gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+If fb stalled with the counter's gate open, the drain timed out with the fb side still counting and reported
+0. The next gate then opened while that side still saw the old gate high, so a count during which fb resumed
+read the old count plus the new one (336 for 256 in the unit bench). The gate now opens only once the
+acknowledge is low; a start with the acknowledge still high waits for it up to 32 cycles and otherwise
+reports 0, as a dead fb. A start with the acknowledge low opens the gate on the same edge as before. Unit case
+stale_fb_count.
+
 Verification
 ------------
 

@@ -320,22 +320,24 @@ ring configuration), and the jitter rows moved to a bench of their own.
      - A DIVN write one or two cycles after another, or on the cycle after enable, is lost.
      - high
      - Relock whenever the requested N differs from the applied one in tracking or hold.
-     - Not built yet.
+     - Unit cases divide_write_during_relock, divide_write_after_enable and divide_write_skip_calibration
+       (run logic-repairs).
    * - 32
      - A calibration restart during band search corrupts TABLE.
      - medium
      - Band search and the counter cleared on entering calibration.
-     - Not built yet.
+     - Unit cases calibrate_write_in_band_search and enable_toggle_in_band_search (run logic-repairs).
    * - 33
      - A combinational loop through hold, freeze and the band hop on the flattened design.
      - medium
      - The integrator stalls from registered hop state.
-     - Not built yet.
+     - yosys check on the flattened design (tests/test_rtl_units.py); the hop's new sequence in
+       tests/test_integrator_sequences.py (run logic-repairs).
    * - 34
      - A stale fb count can be handed over after fb stalls with the gate open.
      - low
      - The gate opens only once the acknowledge is low.
-     - Not built yet.
+     - Unit case stale_fb_count (run logic-repairs).
    * - 35
      - Relock peaks 5.5 to 7.6% above the new frequency at tt and fast and 19.6% at slow.
      - high

@@ -53,7 +53,7 @@ Register map
      - 16
      - RW
      - requested feedback ratio N from 8 to 16; a value below 8 is stored as 8 and a value above
-       16 as 16. A write in tracking or hold after calibration starts a relock
+       16 as 16. Tracking and hold relock whenever it differs from the applied N
    * - 0x2
      - STATUS
      - 0
@@ -228,7 +228,8 @@ predicted for the requested frequency) and DIVN, then CTRL with enable, hold_ena
 skip_calibration set. In that case ``reload`` is high for one reference cycle once the bias wait
 has passed, the pump (``cp_en``) is enabled two edges after ``reload`` rose, and the integrator
 takes its first decision one edge later, in the start gear. ready rises one cycle after lock. A
-write of DIVN then acts only at the next enable.
+write of DIVN in tracking or hold then reloads the divider with the new N at the present band and
+code, as enable does.
 
 Loop operation
 --------------
@@ -261,10 +262,11 @@ tracking from the 1/4 gear, and lock is detected again in the same way.
 Relock and band hop
 -------------------
 
-A write of DIVN in tracking or hold, after calibration, starts a relock on the next edge. The TABLE
-entry of the new N gives the band and the code. The code is shifted by the drift seen at the present
-N (the present code less its TABLE code, when locked), and the new p and ext, the band and the code
-are applied on the edge at which ``reload`` rises. The pump is off for two edges, and the loop then
+Tracking and hold start a relock on the edge after DIVN comes to differ from the applied N, so a
+write made during a relock, or on the edge after enable, is taken once tracking starts. After
+calibration the TABLE entry of the new N gives the band and the code. The code is shifted by the
+drift seen at the present N (the present code less its TABLE code, when locked), and the new p and
+ext, the band and the code are applied on the edge at which ``reload`` rises. The pump is off for two edges, and the loop then
 acquires from the start gear. ready stays set through a relock.
 
 In tracking after calibration, a code below 16 or above 239 moves the loop to the other band of

@@ -3,6 +3,7 @@
 module band_search (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       clear,
   input  logic       start,
   input  logic       count_done,
   input  logic [9:0] count,
@@ -88,7 +89,9 @@ module band_search (
     end else begin
       count_start <= 1'b0;
       done <= 1'b0;
-      case (state)
+      if (clear)
+        state <= IDLE;
+      else case (state)
         IDLE:
           if (start) begin
             state <= SETTLE;

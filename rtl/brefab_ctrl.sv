@@ -37,7 +37,6 @@ module brefab_ctrl (
   logic        calibrate;
   logic        skip_calibration;
   logic [4:0]  divide;
-  logic        divide_write;
   logic        band_write;
   logic        code_write;
   logic        trim_write;
@@ -74,6 +73,7 @@ module brefab_ctrl (
   logic [4:0]  band_next;
 
   logic        search_start;
+  logic        search_clear;
   logic        search_active;
   logic [4:0]  search_band;
   logic        search_count_start;
@@ -115,7 +115,6 @@ module brefab_ctrl (
     .calibrate        (calibrate),
     .skip_calibration (skip_calibration),
     .divide           (divide),
-    .divide_write     (divide_write),
     .band_write       (band_write),
     .code_write       (code_write),
     .trim_write       (trim_write),
@@ -150,7 +149,6 @@ module brefab_ctrl (
     .calibrate        (calibrate),
     .skip_calibration (skip_calibration),
     .divide           (divide),
-    .divide_write     (divide_write),
     .band_write       (band_write),
     .band_value       (wdata[4:0]),
     .start_gear       (start_gear),
@@ -168,6 +166,7 @@ module brefab_ctrl (
     .near_band        (near_band),
     .other_band       (other_band),
     .other_valid      (other_valid),
+    .search_active    (search_active),
     .count_busy       (count_busy),
     .count_done       (count_done),
     .count            (count),
@@ -175,6 +174,7 @@ module brefab_ctrl (
     .table_word       (table_word),
     .table_entry      (table_entry),
     .search_start     (search_start),
+    .search_clear     (search_clear),
     .monitor_start    (monitor_start),
     .count_error      (count_error),
     .run              (run),
@@ -201,6 +201,7 @@ module brefab_ctrl (
   band_search search (
     .clk         (ref_clk),
     .rst_n       (reset_n),
+    .clear       (search_clear),
     .start       (search_start),
     .count_done  (count_done),
     .count       (count),
@@ -219,6 +220,7 @@ module brefab_ctrl (
     .clk         (ref_clk),
     .rst_n       (reset_n),
     .fb_clk      (fb_clk),
+    .clear       (search_clear),
     .start       (search_count_start || monitor_start),
     .long_window (search_long_window || !search_active),
     .busy        (count_busy),

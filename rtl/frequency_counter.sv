@@ -4,6 +4,7 @@ module frequency_counter (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       fb_clk,
+  input  logic       clear,
   input  logic       start,
   input  logic       long_window,
   output logic       busy,
@@ -14,7 +15,8 @@ module frequency_counter (
   typedef enum logic [1:0] {
     IDLE  = 2'd0,
     GATE  = 2'd1,
-    DRAIN = 2'd2
+    DRAIN = 2'd2,
+    ARM   = 2'd3
   } state_t;
 
   state_t     state;
@@ -29,7 +31,9 @@ module frequency_counter (
 
   assign busy = state != IDLE;
 
-  // reference side: open the gate for 64 or 256 cycles, then wait until the fb side has stopped
+  // reference side: open the gate for 64 or 256 cycles, then wait until the fb side has stopped.
+  // a drain that timed out on a stalled fb leaves the fb side counting, so the gate opens only once
+  // the acknowledge is low; otherwise the old count runs on into the new one
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= IDLE;
@@ -42,13 +46,33 @@ module frequency_counter (
     end else begin
       acknowledge_sync <= {acknowledge_sync[0], counting};
       done <= 1'b0;
-      case (state)
+      if (clear) begin
+        state <= IDLE;
+        gate <= 1'b0;
+      end else case (state)
         IDLE:
-          if (start) begin
+          if (start && !acknowledge_sync[1]) begin
             state <= GATE;
             gate <= 1'b1;
             timer <= long_window ? 8'd255 : 8'd63;
             acknowledged <= 1'b0;
+          end else if (start) begin
+            state <= ARM;
+            timer <= 8'd31;
+          end
+        // a count still held on the fb side reads as a dead fb
+        ARM:
+          if (!acknowledge_sync[1]) begin
+            state <= GATE;
+            gate <= 1'b1;
+            timer <= long_window ? 8'd255 : 8'd63;
+            acknowledged <= 1'b0;
+          end else if (timer == 8'd0) begin
+            state <= IDLE;
+            done <= 1'b1;
+            count <= 10'd0;
+          end else begin
+            timer <= timer - 8'd1;
           end
         GATE: begin
           acknowledged <= acknowledged | acknowledge_sync[1];
@@ -69,7 +93,6 @@ module frequency_counter (
           end else begin
             timer <= timer - 8'd1;
           end
-        default: state <= IDLE;
       endcase
     end
   end

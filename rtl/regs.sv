@@ -12,7 +12,6 @@ module regs (
   output logic        calibrate,
   output logic        skip_calibration,
   output logic [4:0]  divide,
-  output logic        divide_write,
   output logic        band_write,
   output logic        code_write,
   output logic        trim_write,
@@ -92,15 +91,12 @@ module regs (
       start_gear <= 3'd0;
       window_jump <= 4'd4;
       window_scale <= 2'd0;
-      divide_write <= 1'b0;
       table_index <= 4'd0;
       table_word <= 1'b0;
       rdata <= 16'd0;
     end else begin
       rdata <= read_value;
 
-      // relock starts on the edge after the write, once N is stored
-      divide_write <= we && addr == ADDR_DIVN;
       if (we) begin
         case (addr)
           ADDR_CTRL: begin

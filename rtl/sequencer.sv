@@ -8,7 +8,6 @@ module sequencer (
   input  logic        calibrate,
   input  logic        skip_calibration,
   input  logic [4:0]  divide,
-  input  logic        divide_write,
   input  logic        band_write,
   input  logic [4:0]  band_value,
   input  logic [2:0]  start_gear,
@@ -26,6 +25,7 @@ module sequencer (
   input  logic [4:0]  near_band,
   input  logic [4:0]  other_band,
   input  logic        other_valid,
+  input  logic        search_active,
   input  logic        count_busy,
   input  logic        count_done,
   input  logic [9:0]  count,
@@ -33,6 +33,7 @@ module sequencer (
   input  logic        table_word,
   output logic [15:0] table_entry,
   output logic        search_start,
+  output logic        search_clear,
   output logic        monitor_start,
   output logic        count_error,
   output logic        run,
@@ -126,7 +127,6 @@ module sequencer (
   logic        hop;
   logic [1:0]  hop_stage;
   logic [1:0]  hop_stage_next;
-  logic        hop_start;
   logic [4:0]  hop_band_held;
   logic signed [19:0] hop_base_held;
   logic signed [9:0]  hop_codes_held;
@@ -143,6 +143,8 @@ module sequencer (
   logic        cal_next_ratio;
   logic        lock_timeout;
   logic        cal_entry;
+  logic        relock;
+  logic        from_table;
 
   function automatic logic [7:0] shifted(input logic [7:0] base, input logic signed [9:0] offset);
     logic signed [10:0] value;
@@ -174,8 +176,9 @@ module sequencer (
   // frequency there is c_b + (c - c_a)(RING_OFFSET + c_b)/(RING_OFFSET + c_a), c_a and c_b the
   // locked codes, taken in 1/256 LSB as c_b + d + d (c_b - c_a)/(RING_OFFSET + c_a), with the
   // whole code in the last term. the sum does not fit one reference period at the slow corner, so
-  // it takes three: the operands are held from the cycle the hop is seen, the product is taken in
-  // the next, and the hop is applied in the third, with the integrator held meanwhile
+  // it takes three cycles after the one the hop is seen in: the operands are held in the first, the
+  // product is taken in the second, and the hop is applied in the third, with the integrator held
+  // meanwhile
   assign hop_band = on_near_band ? other_bands[present_index] : near_bands[present_index];
   assign hop_locked = on_near_band ? other_codes[present_index] : near_codes[present_index];
   assign hop_offset = $signed({2'd0, accumulator}) - $signed({2'd0, present_code, 8'd0});
@@ -203,6 +206,11 @@ module sequencer (
                       : reengage_late ? (jump_up[16] ? 16'hffff : jump_up[15:0])
                       : (jump_down[16] ? 16'h0000 : jump_down[15:0]);
 
+  // a DIVN write in reload or settle acts once tracking starts; without TABLE the relock keeps the
+  // present band and code
+  assign relock = divide != ratio;
+  assign from_table = cal_done && !skip_calibration;
+
   assign lock_timeout = lock_timer == 10'h3ff;
   assign table_store = state == CAL_LOCK && hold_request;
   assign cal_next_ratio = state == CAL_LOCK && ((hold_request && (cal_other || !other_valid))
@@ -215,7 +223,7 @@ module sequencer (
                   || state == CAL_SETTLE || state == CAL_LOCK;
     lock_hold_enable = hold_enable || state == CAL_LOCK;
     freeze = state == TRACK && hold_request && hold_enable;
-    search_start = state == CAL_START && !count_busy;
+    search_start = state == CAL_START && !count_busy && !search_active;
     monitor_start = (state == TRACK || state == HOLD) && locked && cal_done && !skip_calibration
                     && !count_busy && !monitor_pending;
 
@@ -225,7 +233,6 @@ module sequencer (
     load_gear = start_gear;
     band_next = band;
     ratio_next = ratio;
-    hop_start = 1'b0;
     hop_stage_next = 2'd0;
 
     case (state)
@@ -286,23 +293,24 @@ module sequencer (
       SETTLE: next_state = TRACK;
 
       TRACK:
-        if (divide_write && cal_done && !skip_calibration) begin
+        if (relock) begin
           next_state = RELOAD;
           load = 1'b1;
-          load_value = {relock_code, 8'h00};
-          band_next = near_bands[requested_index];
+          if (from_table) begin
+            load_value = {relock_code, 8'h00};
+            band_next = near_bands[requested_index];
+          end
           ratio_next = divide;
         end else if (freeze) begin
           next_state = HOLD;
-        end else if (hop_stage == 2'd2) begin
+        end else if (hop_stage == 2'd3) begin
           load = 1'b1;
           load_value = hop_value;
           load_gear = GEAR_QUARTER;
           band_next = hop_band_held;
-        end else if (hop_stage == 2'd1) begin
-          hop_stage_next = 2'd2;
+        end else if (hop_stage != 2'd0) begin
+          hop_stage_next = hop_stage + 2'd1;
         end else if (hop) begin
-          hop_start = 1'b1;
           hop_stage_next = 2'd1;
         end else if (neighbour_hop) begin
           load = 1'b1;
@@ -312,11 +320,13 @@ module sequencer (
         end
 
       HOLD:
-        if (divide_write && cal_done && !skip_calibration) begin
+        if (relock) begin
           next_state = RELOAD;
           load = 1'b1;
-          load_value = {relock_code, 8'h00};
-          band_next = near_bands[requested_index];
+          if (from_table) begin
+            load_value = {relock_code, 8'h00};
+            band_next = near_bands[requested_index];
+          end
           ratio_next = divide;
         end else if (reengage || !hold_enable || !locked) begin
           next_state = TRACK;
@@ -332,16 +342,15 @@ module sequencer (
       next_state = OFF;
       load = 1'b0;
       band_next = band;
-      hop_start = 1'b0;
       hop_stage_next = 2'd0;
     end
     if (calibrate && state != BIAS) begin
       next_state = CAL_START;
       band_next = band;
-      hop_start = 1'b0;
       hop_stage_next = 2'd0;
     end
     cal_entry = next_state == CAL_START && (state != CAL_START || calibrate);
+    search_clear = cal_entry;
 
     if (state == BIAS || state == OFF || state == FAIL)
       ratio_next = divide;
@@ -357,13 +366,14 @@ module sequencer (
       band_next = search_band;
     if (band_write && (state == BIAS || state == OFF || state == FAIL || state == TRACK || state == HOLD)) begin
       band_next = band_value;
-      hop_start = 1'b0;
       hop_stage_next = 2'd0;
     end
   end
 
-  // the integrator takes no decision from the cycle a hop is seen to the one it is applied in
-  assign hop_pending = hop_start || hop_stage != 2'd0;
+  // the integrator takes no decision from the cycle after a hop is seen to the one it is applied
+  // in. a stall taken from the hop itself would close a combinational loop through freeze, the
+  // integrator's reversal and the lock detector's hold request
+  assign hop_pending = hop_stage != 2'd0;
 
   // band hop operands and product
   always_ff @(posedge clk or negedge rst_n) begin
@@ -376,13 +386,13 @@ module sequencer (
       hop_stretch_held <= 18'sd0;
     end else begin
       hop_stage <= hop_stage_next;
-      if (hop_start) begin
+      if (hop_stage == 2'd1) begin
         hop_band_held <= hop_band;
         hop_base_held <= $signed({4'd0, hop_locked, 8'd0}) + hop_offset;
         hop_codes_held <= hop_codes;
         hop_spread_held <= hop_spread;
       end
-      if (hop_stage == 2'd1)
+      if (hop_stage == 2'd2)
         hop_stretch_held <= hop_stretch;
     end
   end
@@ -458,7 +468,9 @@ module sequencer (
       count_error <= 1'b0;
     end else begin
       count_error <= 1'b0;
-      if (monitor_start) begin
+      if (cal_entry) begin
+        monitor_pending <= 1'b0;
+      end else if (monitor_start) begin
         monitor_pending <= 1'b1;
         monitor_valid <= 1'b1;
       end else if (monitor_pending && count_done) begin

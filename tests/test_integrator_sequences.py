@@ -177,18 +177,23 @@ def test_integrator_sequences_equal_before(sequences, revision, section):
 
 
 @pytest.mark.parametrize("revision", BEFORE)
-def test_band_hop_departs_by_two_held_cycles(sequences, revision):
-    # the band hop of 7380650 takes three cycles: the present logic holds the accumulator for
-    # two cycles where the older one has applied the hop, then applies the same hop
+def test_band_hop_departs_by_a_decision_and_two_held_cycles(sequences, revision):
+    # the older logic applies the hop on the cycle after it is seen. The present logic stalls the
+    # integrator only from the registered hop stage, so it takes that cycle's decision, holds the
+    # accumulator for two cycles, and applies the hop at the third with the same band and gear and
+    # the value that keeps the frequency of the stepped code
     before, after = sequences[revision]["hop"], sequences["present"]["hop"]
     index = first_difference(before, after)
     assert index is not None and index > 0
     band, code, gear, accumulator = 1, 2, 3, 4
     assert before[index][band] != before[index - 1][band]
-    assert after[index][band] == after[index + 1][band] == after[index - 1][band]
-    assert after[index][accumulator] == after[index + 1][accumulator] == after[index - 1][accumulator]
-    assert after[index + 2][band:accumulator + 1] == before[index][band:accumulator + 1]
-    assert before[index][gear] == 1
+    assert after[index][band] == after[index + 2][band] == after[index - 1][band]
+    step = after[index][accumulator] - after[index - 1][accumulator]
+    assert abs(step) == 256 >> 2 * after[index - 1][gear]
+    assert after[index][accumulator] == after[index + 1][accumulator] == after[index + 2][accumulator]
+    hopped = after[index + 3]
+    assert hopped[band] == before[index][band] and hopped[gear] == before[index][gear] == 1
+    assert abs(hopped[accumulator] - before[index][accumulator] - step) <= 0.2 * abs(step) + 1
 
 
 def pins_deck():

@@ -1,4 +1,6 @@
 import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -13,7 +15,7 @@ def test_unit_bench_passes(tmp_path):
     failures, cases, messages = logic_bench.unit_failures(tmp_path)
     assert messages == []
     assert failures == 0
-    assert cases >= 31
+    assert cases >= 43
 
 
 def test_regear_never_declares_loss_of_lock(tmp_path):
@@ -54,3 +56,15 @@ def test_planted_fault_is_caught(tmp_path, fault, message):
     failures, _, messages = parse_units_log(log)
     assert failures > 0
     assert any(message in line for line in messages)
+
+
+def test_flattened_logic_has_no_combinational_loop(tmp_path):
+    # OpenSTA breaks a loop at an arc of its own choosing, so the flow's slack would leave paths out
+    assert shutil.which("yosys"), "yosys not found"
+    sources = " ".join(str(path) for path in logic_bench.rtl_sources())
+    script = f"read_slang --top brefab_ctrl {sources}; hierarchy -top brefab_ctrl; proc; flatten; opt_clean; check -assert"
+    ran = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path, capture_output=True, text=True)
+    log = ran.stdout + ran.stderr
+    (tmp_path / "check.log").write_text(log)
+    assert "logic loop" not in log, log[:3000]
+    assert ran.returncode == 0, log[-3000:]

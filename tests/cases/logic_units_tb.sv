@@ -322,6 +322,9 @@ module logic_units_tb;
   real         hop_before;
   real         hop_after;
   real         hop_expected;
+  integer      variant;
+  integer      resume;
+  logic [4:0]  expected_band;
 
   initial begin
     // 1 LSB gear left at its second reversal, from the mean of the last 8 values
@@ -903,6 +906,68 @@ module logic_units_tb;
     $display("relock_cycles = %0d", count);
     check(locked && count < 300, $sformatf("relocked at N = 16 after %0d cycles", count));
 
+    // a second DIVN write lands in the reload of the first, and the loop must end at the second N
+    begin_case("divide_write_during_relock");
+    read_table(12, 1'b0, entry);
+    expected_band = entry[12:8];
+    write(4'h1, 16'd8);
+    write(4'h1, 16'd12);
+    count = 0;
+    while (!(locked && ratio == 12) && count < 1000) begin
+      @(negedge ref_clk);
+      count = count + 1;
+    end
+    check(ratio == 12 && band == expected_band, $sformatf("N = 12 in its band %0d after two writes (N = %0d, band %0d)",
+                                                           expected_band, ratio, band));
+    check(locked && ready && !loss_of_lock, $sformatf("locked at N = 12 after %0d cycles", count));
+
+    // a DIVN write on the edge after enable lands in the reload from TABLE
+    begin_case("divide_write_after_enable");
+    write(4'h0, 16'h0000);
+    cycles(4);
+    read_table(10, 1'b0, entry);
+    expected_band = entry[12:8];
+    @(negedge ref_clk);
+    addr = 4'h0;
+    wdata = 16'h0001;
+    we = 1'b1;
+    @(negedge ref_clk);
+    addr = 4'h1;
+    wdata = 16'd10;
+    @(negedge ref_clk);
+    we = 1'b0;
+    count = 0;
+    while (!(locked && ratio == 10) && count < 1000) begin
+      @(negedge ref_clk);
+      count = count + 1;
+    end
+    check(ratio == 10 && band == expected_band, $sformatf("N = 10 in its band %0d (N = %0d, band %0d)",
+                                                           expected_band, ratio, band));
+    cycles(1);
+    check(locked && ready, $sformatf("locked and ready at N = 10 after %0d cycles", count));
+
+    // without calibration a DIVN write reloads the divider at the present band and code
+    begin_case("divide_write_skip_calibration");
+    restart();
+    write(4'h3, 16'd9);
+    write(4'h4, 16'h8000);
+    write(4'h1, 16'd16);
+    write(4'h0, 16'h0009);
+    cycles(10);
+    check(mode == 2'd1 && ratio == 16, "tracking at N = 16 without calibration");
+    write(4'h1, 16'd12);
+    count = 0;
+    reload_cycle = -1;
+    while (count < 10) begin
+      @(negedge ref_clk);
+      if (reload && reload_cycle < 0) reload_cycle = count;
+      count = count + 1;
+    end
+    check(reload_cycle >= 0 && ratio == 12 && band == 5'd9 && mode == 2'd1,
+          $sformatf("the write reloads N = 12 in band 9 (reload at %0d, N = %0d, band %0d)", reload_cycle, ratio, band));
+    read(4'h1, value);
+    check(value == 16'd12, "DIVN reads the applied N");
+
     begin_case("calibration_near_band_31");
     restart();
     band_top = 2.01;
@@ -929,6 +994,44 @@ module logic_units_tb;
     check(!entry[15], "the table is emptied");
     calibrate_until(30000);
     check(cal_done && ready && !was_ready && band == 5'd31, $sformatf("calibrated again after %0d cycles", count));
+
+    // a restart of calibration during a bracket count of N = 11, by a calibrate write and by an
+    // enable toggle, must not hand N = 11's bands to N = 8
+    for (variant = 0; variant < 2; variant = variant + 1) begin
+      begin_case(variant == 0 ? "calibrate_write_in_band_search" : "enable_toggle_in_band_search");
+      restart();
+      band_top = 0.82;
+      ring_plant = 1'b1;
+      write(4'h1, 16'd16);
+      write(4'h0, 16'h0001);
+      count = 0;
+      while (!(dut.control.cal_ratio == 5'd11 && dut.search.state == 3'd2 && dut.search.phase == 2'd2
+               && dut.counter.gate && dut.counter.timer == (variant == 0 ? 4 : 12)) && count < 30000) begin
+        @(negedge ref_clk);
+        count = count + 1;
+      end
+      check(count < 30000, "band search of N = 11 reaches the end of its upper bracket count");
+      if (variant == 0) begin
+        write(4'h0, 16'h0005);
+      end else begin
+        write(4'h0, 16'h0000);
+        write(4'h0, 16'h0001);
+      end
+      calibrate_until(30000);
+      check(cal_done && !cal_fail && ready, $sformatf("calibration restarted and done after %0d cycles", count));
+      read_table(8, 1'b0, entry);
+      check(entry[15] && entry[12:8] == 5'd14, $sformatf("N = 8 nearer band 14 (entry %h)", entry));
+      read_table(11, 1'b0, entry);
+      check(entry[15] && entry[12:8] == 5'd7 || entry[15] && entry[12:8] == 5'd8,
+            $sformatf("N = 11 nearer band 7 or 8 (entry %h)", entry));
+      ok = 1'b0;
+      for (cycle = 0; cycle < 600; cycle = cycle + 1) begin
+        @(negedge ref_clk);
+        if (dut.count_busy) ok = 1'b1;
+      end
+      check(ok, "the frequency check runs after the restart");
+      ring_plant = 1'b0;
+    end
 
     // band 0 runs 7% below 800 MHz, so N = 16 has no band and calibration fails
     begin_case("calibration_unreachable");
@@ -1017,6 +1120,43 @@ module logic_units_tb;
     fb_stopped = 1'b0;
     ring_plant = 1'b0;
     power_law = 1'b0;
+
+    // fb stalls with the gate open, so the count's drain times out; fb resumes inside the next
+    // count, which must read that count alone
+    begin_case("stale_fb_count");
+    calibrate_tracking(0.82, 1'b0);
+    check(ready && locked, "locked at N = 16");
+    count = 0;
+    while (!(locked && dut.counter.gate) && count < 2000) begin
+      @(negedge ref_clk);
+      count = count + 1;
+    end
+    cycles(100);
+    fb_stopped = 1'b1;
+    count = 0;
+    while (!dut.count_done && count < 400) begin
+      @(negedge ref_clk);
+      count = count + 1;
+    end
+    check(dut.count_done && dut.count == 10'd0, $sformatf("the stalled count reads 0 (%0d)", dut.count));
+    count = 0;
+    while (!dut.count_busy && count < 2000) begin
+      @(negedge ref_clk);
+      count = count + 1;
+    end
+    check(dut.count_busy, "a new count starts");
+    cycles(20);
+    fb_stopped = 1'b0;
+    count = 0;
+    while (!dut.count_done && count < 400) begin
+      @(negedge ref_clk);
+      count = count + 1;
+    end
+    resume = dut.count;
+    $display("stale_fb_count = %0d", resume);
+    check(dut.count_done && resume >= 254 && resume <= 258,
+          $sformatf("the count after fb resumes reads its own gate, 256 within 2 (%0d)", resume));
+    ring_plant = 1'b0;
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
