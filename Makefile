@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SEED ?= 1
 
-.PHONY: setup tables layout loop loop-full loop-behavioural model logic ring ring-curves pump jitter offset relock-steps modes flow typical-params crossings bench test signoff clean
+.PHONY: setup tables layout loop loop-full loop-behavioural model logic ring ring-curves pump jitter jitter-check offset relock-steps modes flow typical-params crossings bench test signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -51,6 +51,12 @@ ring-curves: layout
 # pump spur bench at one corner
 pump: layout
 	$(PYTHON) -m brefab.pump_bench --corner $(CORNER) --extracted
+
+# the free-running extracted ring at 800 MHz with seeded noise currents of its largest sources, its accumulated
+# jitter against the jitter estimate's formula for the same currents, recorded under runs/jitter-crosscheck
+jitter-check:
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m brefab.jitter_check --corner tt --extracted \
+	  --out build/jitter-check/tt --record runs/jitter-crosscheck
 
 # detector offset of one mismatch sample at tt: make offset SEED=7 (signoff draws samples 1 to 30)
 offset:

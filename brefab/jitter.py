@@ -58,6 +58,7 @@ LABELS = {
     "detector": "divider, pfd, samplers (budget)",
     "reference": "reference and refbuf",
 }
+FREE_RUNNING = {"ring_devices": "ring_free", "ring_sources": "ring_sources_free"}
 # the ring's supply-borne sources are those that reach it through its starving current I_ring
 SUPPLY_BORNE = ("ring_sources",)
 PUMP_DEVICES = ("xcp.", "xcp_on.", "xlpf.", "xbias.xrvt.", "xbias.xrvb.")
@@ -498,7 +499,8 @@ class Ring:
 
 @dataclasses.dataclass
 class Estimate:
-    """Figures, notes and the output phase noise (single-sided S_phi at offsets) of each source group."""
+    """Figures, notes and the output phase noise (single-sided S_phi at offsets) of each source group, with the
+    free-running noise of the accumulating groups (FREE_RUNNING)."""
 
     figures: dict
     notes: list
@@ -689,6 +691,7 @@ def combine(params, trim, ring, notes):
         "pump_trim": trim,
     }
     spectra["ring_free"] = ring.free_running
+    spectra["ring_sources_free"] = groups["ring_sources"]
     return Estimate(figures, notes, OFFSETS, spectra, output)
 
 

@@ -13,6 +13,9 @@ HOLD_SEEDS = range(1, 21)
 HOLD_CYCLES = 10000
 DIVIDE = jitter.DIVIDE
 TRIM_SOURCE = "the RTL's gain trim table, read out of reset under cocotb"
+# codes between the sequencer's hop thresholds, where hold can land
+HOLD_CODES = range(16, 240)
+MARGIN_SIGMA = 5
 
 
 # scripts run in the simulator
@@ -52,13 +55,41 @@ def hold_noise(jitter_figures):
     return noise
 
 
-def hold_cases(params, noise):
-    """Hold from the exact lock code at N = 16, one case a seed, with the given jitter of each source."""
+def hold_shapes(estimate, fref):
+    """Stage shares of each accumulating source from its estimate's free-running spectrum, kept where the source
+    takes its budget."""
+    return {source: model.noise_shape(estimate.offsets, estimate.spectra[jitter.FREE_RUNNING[source]], fref)
+            for source in model.ACCUMULATING}
+
+
+def hold_cases(params, noise, shapes, trim):
+    """Hold from the exact lock code at N = 16, one case a seed, with the given jitter of each source, the
+    accumulating ones with their shapes, set through the loop at the gain trim."""
     held, band, code = model.locked_parameters(params.with_window(), DIVIDE, fraction=0.5)
     held = held.to_dict()
+    loop = {**noise, "shapes": {source: list(shares) for source, shares in shapes.items()}, "noise_trim": trim}
     return [({"name": f"hold_seed_{seed}", "script": "brefab.jitter_bench:hold_run", "params": held,
-              "loop": {"seed": seed, **noise}, "args": {"band": band, "code": code + 0.5}}, 10500)
+              "loop": {"seed": seed, **loop}, "args": {"band": band, "code": code + 0.5}}, 10500)
             for seed in HOLD_SEEDS]
+
+
+def hold_margin(params, trims, sigma):
+    """(figures, note): the window samplers' tau_w,min, less the phase that one DAC LSB holds at the largest LSB
+    where hold can land and the window skew, in sigma of the jitter in hold (s rms) at N = 16."""
+    band = model.choose_band(params, DIVIDE)
+    lsbs = {code: params.lsb(band, code) for code in HOLD_CODES}
+    code = max(lsbs, key=lsbs.get)
+    loop = model.linear_loop(params, DIVIDE, trims, "hold")
+    residual = lsbs[code] / (params.fref * loop.gain)
+    skew = abs(params.tau_late_s - params.tau_early_s)
+    margin = model.TAU_W_MIN - residual - skew
+    note = (f"hold margin: tau_w,min {model.TAU_W_MIN * 1e12:.1f} ps (the hold cases' windows) less "
+            f"{residual * 1e12:.1f} ps that one LSB holds ({100 * lsbs[code]:.4f}% at code {code} of band {band}, "
+            f"the largest from code {HOLD_CODES.start} to {HOLD_CODES.stop - 1}, at Icp R k_p {loop.gain:.3f}) "
+            f"and {skew * 1e12:.1f} ps of window skew (tau_early {params.tau_early_s * 1e12:.1f}, tau_late "
+            f"{params.tau_late_s * 1e12:.1f} ps) leaves {margin * 1e12:.1f} ps, {margin / sigma:.2f} sigma of the "
+            f"{sigma * 1e12:.1f} ps estimate in hold; at least {MARGIN_SIGMA} sigma is asked")
+    return {"hold_margin_ps": margin * 1e12, "hold_margin_sigma": margin / sigma}, note
 
 
 def hold_figures(outcomes, notes):
@@ -101,7 +132,10 @@ def run(ctx, sources=None):
     figures = estimate.figures
     notes = estimate.notes
     noise = hold_noise(figures)
-    outcomes = model_bench.simulate(params.to_dict(), hold_cases(params, noise), ctx.folder / "hold", sources)
+    shapes = hold_shapes(estimate, params.fref)
+    trim = figures["pump_trim"]
+    outcomes = model_bench.simulate(params.to_dict(), hold_cases(params, noise, shapes, trim), ctx.folder / "hold",
+                                    sources)
     part("hold")
     failures = []
     try:
@@ -110,6 +144,16 @@ def run(ctx, sources=None):
         failures.append(str(error))
     notes.append("hold injects " + ", ".join(f"{source} {value * 1e12:.1f} ps" for source, value in noise.items())
                  + ", the larger of the estimate and the budget of each source")
+    errors = {source: model.shape_error(shapes[source], estimate.offsets,
+                                        estimate.spectra[jitter.FREE_RUNNING[source]], params.fref)
+              for source in model.ACCUMULATING}
+    notes.append(f"{' and '.join(model.ACCUMULATING)} accumulate as frequency noise with the spectra of their "
+                 f"estimates, {len(model.NOISE_CORNERS)} autoregressive stages within "
+                 f"{' and '.join(f'{error:.2f}' for error in errors.values())} dB, set through the loop at pump trim "
+                 f"{trim}; the others are white phase at the detector")
+    margin, note = hold_margin(params, trims, figures["jitter_hold_ps"] * 1e-12)
+    figures.update(margin)
+    notes.append(note)
     figures.update(spent)
     return estimate, notes, failures
 

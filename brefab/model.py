@@ -7,7 +7,7 @@ import math
 import numbers
 
 import numpy as np
-from scipy import interpolate, optimize
+from scipy import interpolate, optimize, signal
 
 from brefab import measure
 
@@ -34,6 +34,12 @@ BUDGET = {
     "reference": 1.5e-12,
 }
 ACCUMULATING = ("ring_devices", "ring_sources")
+
+# accumulating noise: frequency noise as first-order autoregressive stages, three a decade from 1 kHz to
+# 25 MHz, and one white
+NOISE_CORNERS = (*np.geomspace(1e3, 25e6, 14).tolist(), math.inf)
+NOISE_FIT_DB = 1.0
+NOISE_BLOCK = 4096
 
 
 # parameters
@@ -305,18 +311,138 @@ class Cycle:
     peak_frequency_hz: float
 
 
-def ring_walk(params, rms, trim=NOMINAL_TRIM):
-    """Step a cycle (s rms) of a random walk of the ring's phase that leaves rms of jitter.
+def stage_spectra(fref, frequency):
+    """One-sided spectra (1/Hz) of unit-variance stages sampled at fref, one row a stage of NOISE_CORNERS."""
+    decay = np.exp(-2 * np.pi * np.array(NOISE_CORNERS) / fref)[:, None]
+    angle = 2 * np.pi * np.asarray(frequency, dtype=float) / fref
+    return 2 / fref * (1 - decay ** 2) / (1 - 2 * decay * np.cos(angle) + decay ** 2)
 
-    The jitter is taken over the jitter band at 800 MHz in hold, through the
-    linear loop's error transfer.
+
+def _frequency_noise(frequency, phase_psd, fref):
+    """(grid, f^2 S_phi) from the lowest corner to half of fref, the frequency noise of a free-running S_phi in
+    shape only; below the lowest offset given, the slope of S_phi's first decade goes on."""
+    frequency = np.asarray(frequency, dtype=float)
+    phase_psd = np.asarray(phase_psd, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != phase_psd.shape or frequency.size < 2:
+        raise ValueError(f"spectrum of shapes {frequency.shape} and {phase_psd.shape}")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(phase_psd))):
+        raise ValueError("spectrum holds nan or inf")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0) or np.any(phase_psd <= 0):
+        raise ValueError("spectrum is not positive on rising frequencies")
+    top = 0.5 * fref
+    if frequency[-1] < top * (1 - 1e-3):
+        raise ValueError(f"spectrum ends at {frequency[-1]:g} Hz, below {top:g} Hz")
+    grid = np.geomspace(NOISE_CORNERS[0], top, 301)
+    logs = np.log(frequency)
+    phase = np.log(phase_psd)
+    decade = frequency <= 10 * frequency[0]
+    slope = np.polyfit(logs[decade], phase[decade], 1)[0] if np.count_nonzero(decade) > 1 else \
+        (phase[1] - phase[0]) / (logs[1] - logs[0])
+    phase = np.where(grid < frequency[0], phase[0] + slope * (np.log(grid) - logs[0]),
+                     np.interp(np.log(grid), logs, phase))
+    return grid, grid ** 2 * np.exp(phase)
+
+
+def shape_error(shares, frequency, phase_psd, fref):
+    """Largest difference (dB) between the stages' summed spectrum, at its best level, and the frequency noise
+    of S_phi."""
+    grid, target = _frequency_noise(frequency, phase_psd, fref)
+    ratio = 10 * np.log10(np.asarray(shares, dtype=float) @ stage_spectra(fref, grid) / target)
+    return float(np.max(ratio) - np.min(ratio)) / 2
+
+
+def noise_shape(frequency, phase_psd, fref):
+    """Variance shares of the stages whose sum follows the frequency noise of a free-running S_phi within
+    NOISE_FIT_DB.
+
+    The sum is the ring's phase step a cycle, T times the cycle's frequency noise, so the phase at the reference
+    edges follows S_phi as the samples of a continuous phase do, aliases included: within 0.6 dB up to a fifth
+    of fref.
+    """
+    grid, target = _frequency_noise(frequency, phase_psd, fref)
+    # least squares relative to the target, so that every decade weighs alike
+    stages = stage_spectra(fref, grid)
+    weights, _ = optimize.nnls((stages / target).T, np.ones(grid.size))
+    shares = tuple((weights / np.sum(weights)).tolist())
+    error = shape_error(shares, frequency, phase_psd, fref)
+    if not error <= NOISE_FIT_DB:
+        raise ValueError(f"the stages miss the spectrum by {error:.2f} dB")
+    return shares
+
+
+@functools.lru_cache
+def flicker_shape(fref):
+    """Variance shares of flicker frequency noise, S_phi falling as 1/f^3."""
+    frequency = np.geomspace(NOISE_CORNERS[0], 0.5 * fref, 101)
+    return noise_shape(frequency, frequency ** -3.0, fref)
+
+
+def _shape(value, name):
+    shares = _numbers(value, f"shape of {name}", len(NOISE_CORNERS), low=0.0)
+    if sum(shares) <= 0:
+        raise ValueError(f"shape of {name} is all zero")
+    return np.array(shares) / sum(shares)
+
+
+def ring_stages(params, sources, shapes, trim=NOMINAL_TRIM):
+    """Variance (s^2) of each stage's phase steps a cycle, so that each accumulating source of sources leaves
+    its jitter (s rms) with its shape.
+
+    The jitter is taken over the jitter band at 800 MHz in hold, through the linear loop's error transfer;
+    the ring's phase is the sum of the steps.
     """
     loop = linear_loop(params, 16, trim, "hold")
     frequency = np.geomspace(*JITTER_BAND, 4001)
-    period = 1 / params.fref
-    walk = period / (2 * np.sin(np.pi * frequency * period) ** 2)
-    shape = walk * np.abs(loop.error(frequency)) ** 2
-    return rms / math.sqrt(np.trapezoid(shape, frequency))
+    phase = stage_spectra(params.fref, frequency) / (2 * np.sin(np.pi * frequency / params.fref)) ** 2
+    shaped = np.trapezoid(phase * np.abs(loop.error(frequency)) ** 2, frequency)
+    variances = np.zeros(len(NOISE_CORNERS))
+    for name, rms in sources.items():
+        shares = _shape(shapes[name], name)
+        variances += rms ** 2 * shares / (shares @ shaped)
+    return variances
+
+
+class FrequencyNoise:
+    """Steps (s) of the ring's phase, one a reference cycle: the sum of the stages, each stationary from the
+    first cycle. The normals are drawn a block at a time, so a seed is one sequence however it is read."""
+
+    def __init__(self, variances, fref, random):
+        variances = np.asarray(variances, dtype=float)
+        self.decay = np.exp(-2 * np.pi * np.array(NOISE_CORNERS) / fref)
+        self.drive = np.sqrt(variances * (1 - self.decay ** 2))
+        self.random = random
+        self.state = np.sqrt(variances) * random.standard_normal(self.decay.size)
+        self.values = []
+        self.taken = 0
+
+    def _blocks(self, count):
+        if not count:
+            return np.zeros(0)
+        drive = np.hstack([self.random.standard_normal((self.decay.size, NOISE_BLOCK)) for _ in range(count)])
+        total = np.zeros(drive.shape[1])
+        for stage, decay in enumerate(self.decay):
+            # y[n] = decay y[n - 1] + drive[n]
+            values, _ = signal.lfilter([self.drive[stage]], [1.0, -decay], drive[stage],
+                                       zi=[decay * self.state[stage]])
+            self.state[stage] = values[-1]
+            total += values
+        return total
+
+    def take(self, count):
+        """The next count steps as an array."""
+        left = self.values[self.taken:]
+        needed = max(count - len(left), 0)
+        values = np.concatenate((left, self._blocks(-(-needed // NOISE_BLOCK))))
+        self.values = values[count:].tolist()
+        self.taken = 0
+        return values[:count]
+
+    def next(self):
+        if self.taken == len(self.values):
+            self.values = self._blocks(1).tolist()
+            self.taken = 0
+        self.taken += 1
+        return self.values[self.taken - 1]
 
 
 def _choice(value, name, allowed):
@@ -332,7 +458,10 @@ class Loop:
     as its offset from vref.
     """
 
-    def __init__(self, params, seed=1, noise=True, **budget_overrides):
+    def __init__(self, params, seed=1, noise=True, shapes=None, noise_trim=NOMINAL_TRIM, **budget_overrides):
+        """Each source's jitter is its budget unless overridden (s rms). The accumulating sources take their
+        shape (variance shares of NOISE_CORNERS) from shapes, and flicker where none is given; their jitter is
+        set through the linear loop at noise_trim."""
         if not isinstance(params, Parameters):
             raise TypeError("Loop needs Parameters")
         unknown = sorted(set(budget_overrides) - set(BUDGET))
@@ -341,6 +470,10 @@ class Loop:
         self.budget = dict(BUDGET)
         for name, value in budget_overrides.items():
             self.budget[name] = _number(value, name, 0.0)
+        shapes = dict(shapes or {})
+        unknown = sorted(set(shapes) - set(ACCUMULATING))
+        if unknown:
+            raise ValueError(f"shapes of {unknown}, only {list(ACCUMULATING)} accumulate")
 
         self.params = params
         self.period = 1 / params.fref
@@ -348,11 +481,18 @@ class Loop:
         self.kp = [params.kp(band) for band in range(BANDS)]
         self.table = params.table
 
-        ring = math.hypot(*(self.budget[name] for name in ACCUMULATING))
+        # without an estimate, flicker frequency noise: it leads the estimates of the ring's sources, and it
+        # wanders more at low offsets than a walk of the same rms
+        shapes = {name: shapes[name] if name in shapes else flicker_shape(params.fref) for name in ACCUMULATING}
+        accumulating = {name: self.budget[name] for name in ACCUMULATING}
         white = math.hypot(*(value for name, value in self.budget.items() if name not in ACCUMULATING))
-        self.walk_s = ring_walk(params, ring) if noise and ring > 0 else 0.0
+        white_seed, ring_seed = np.random.SeedSequence(seed).spawn(2)
+        self.frequency_noise = None
+        if noise and any(accumulating.values()):
+            self.frequency_noise = FrequencyNoise(ring_stages(params, accumulating, shapes, noise_trim),
+                                                  params.fref, np.random.default_rng(ring_seed))
         self.white_s = white if noise else 0.0
-        self.random = np.random.default_rng(seed)
+        self.random = np.random.default_rng(white_seed)
         self.normals = []
         self.drawn = 0
 
@@ -409,8 +549,8 @@ class Loop:
         if reload:
             self.pending = []
             self.remaining = 1.0
-        if self.walk_s:
-            jump = self.walk_s * rate * (1 + kp * self.offset) * self._gaussian()
+        if self.frequency_noise is not None:
+            jump = self.frequency_noise.next() * rate * (1 + kp * self.offset)
             self.remaining = max(self.remaining - jump, 0.0)
         if cp_en:
             self.offset = min(max(self.offset, low), high)

@@ -782,6 +782,26 @@ so often that no seed of 20 reached hold from its preset within 4,000 cycles (ru
 hold-estimate.txt), where the budget's 4 ps had given no code change in 10,000 cycles. The hold row stays unmet
 until the flicker of the ring's current sources is mended.
 
+Hold injected flicker as a random walk
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hold cases injected the ring's accumulating sources as a random walk of its phase, white frequency noise
+scaled to the estimate's rms through the linear loop at the nominal pump trim 8. The estimate of the ring's
+current sources is mostly flicker frequency noise (72% of its power at tt, the rest white), which for the same
+rms wanders more at low offsets, and the cases run at the trim the logic chooses (10 at tt), so the walk left
+69 to 70 ps in band where the estimate was 75.4 ps. Each accumulating source is now frequency noise with its
+estimate's spectrum: 14 seeded first-order autoregressive stages, three a decade from 1 kHz to 25 MHz, and one
+white stage, whose variances follow f²·S_phi of the free-running estimate (within 0.05 dB for the ring's
+devices and 0.58 dB for its sources at tt) and are scaled through the linear loop at the chosen trim, so the
+edge model leaves 74.8 ps in band. A source that takes its budget keeps its estimate's shape; the model and
+logic benches, which have no estimate, inject flicker. With the ring's sources at 17.3 ps, 18 of 20 seeds had
+held without a code change under the walk and 3 do now, with up to 75 changes in 10,000 cycles against 17; at
+25 ps none holds cleanly (197 changes against 63). At the estimate's 75 ps, 8 seeds now enter hold and leave it
+within 90 cycles (up to 745 changes), where none entered before. The model bench's relock and ramp figures moved
+with the new sequences and every row they met stays met (run noise-injection). The jitter bench also prints the
+hold window's margin: τw,min of 60 ps less the 32.6 ps that one LSB holds at the largest LSB where hold can land
+(code 16) and 0.5 ps of window skew leaves 26.9 ps at tt, 0.36σ of the estimate against the 5σ asked.
+
 Ring gain read low from short current steps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -268,7 +268,10 @@ def test_control_current_noise_becomes_frequency_noise():
     assert np.allclose(groups["ring_sources"], expected + 3e12 ** 2 * 1e-60 / jitter.OFFSETS ** 2, rtol=1e-6)
     assert np.allclose(groups["pump"], 4 * expected, rtol=1e-6)
     assert sorted(devices) == ["xidac.xmfloor.msky130_fd_pr__nfet_01v8", "xring.xmndiode.msky130_fd_pr__nfet_01v8"]
-    figures = jitter.combine(jitter._parameters(TYPICAL), 8, ring, []).figures
+    result = jitter.combine(jitter._parameters(TYPICAL), 8, ring, [])
+    assert np.array_equal(result.spectra[jitter.FREE_RUNNING["ring_sources"]], groups["ring_sources"])
+    assert np.array_equal(result.spectra[jitter.FREE_RUNNING["ring_devices"]], ring.free_running)
+    figures = result.figures
     assert figures["ring_supply_jitter_share_pct"] > 5
     assert figures["jitter_ring_sources_idac_ps"] == pytest.approx(figures["jitter_ring_sources_ps"], rel=1e-6)
 

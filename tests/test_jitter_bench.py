@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from brefab import bench, harness, jitter, jitter_bench, logic_loop, model, pump_bench
@@ -18,11 +20,51 @@ def test_hold_noise_takes_the_larger_of_estimate_and_budget():
     assert noise["ring_devices"] == model.BUDGET["ring_devices"]
     assert noise["reference"] == model.BUDGET["reference"]
 
-    cases = jitter_bench.hold_cases(model.Parameters.from_dict(logic_loop.typical()), noise)
+    shapes = {source: model.flicker_shape(50e6) for source in model.ACCUMULATING}
+    cases = jitter_bench.hold_cases(model.Parameters.from_dict(logic_loop.typical()), noise, shapes, 10)
     assert len(cases) == len(jitter_bench.HOLD_SEEDS)
     assert all(case["loop"]["ring_sources"] == pytest.approx(75e-12) for case, _ in cases)
     assert {case["loop"]["seed"] for case, _ in cases} == set(jitter_bench.HOLD_SEEDS)
     assert all(case["script"] == "brefab.jitter_bench:hold_run" for case, _ in cases)
+    assert all(case["loop"]["noise_trim"] == 10 for case, _ in cases)
+    assert cases[0][0]["loop"]["shapes"] == {source: list(shares) for source, shares in shapes.items()}
+    # every case's loop is what the harness's reset hands the model
+    model.Loop(model.Parameters.from_dict(cases[0][0]["params"]), **json.loads(json.dumps(cases[0][0]["loop"])))
+
+
+def test_hold_shapes_follow_the_free_running_spectra():
+    offsets = jitter.OFFSETS
+    flicker = 1e-2 / offsets ** 3
+    white = 1e-8 / offsets ** 2
+    estimate = jitter.Estimate({}, [], offsets, {"ring_free": white, "ring_sources_free": flicker + white}, 800e6)
+    shapes = jitter_bench.hold_shapes(estimate, 50e6)
+    assert shapes["ring_devices"][-1] == pytest.approx(1.0)
+    assert model.shape_error(shapes["ring_sources"], offsets, flicker + white, 50e6) < 0.2
+    # a source scaled to its budget keeps its shape
+    louder = jitter.Estimate({}, [], offsets, {"ring_free": 9 * white, "ring_sources_free": flicker + white}, 800e6)
+    assert jitter_bench.hold_shapes(louder, 50e6)["ring_devices"] == pytest.approx(shapes["ring_devices"])
+
+
+def test_hold_margin_takes_the_residual_at_the_largest_lsb_and_the_skew():
+    values = {**logic_loop.typical(), "tau_early_s": 64e-12, "tau_late_s": 72e-12}
+    params = model.Parameters.from_dict(values)
+    band = model.choose_band(params, 16)
+    figures, note = jitter_bench.hold_margin(params, 8, 10e-12)
+    largest = max(params.lsb(band, code) for code in jitter_bench.HOLD_CODES)
+    assert largest > params.lsb(band, model.lock_code(params, band, 16))
+    residual = largest / (50e6 * params.icp(8) * params.r_ohm * params.kp(band))
+    assert figures["hold_margin_ps"] == pytest.approx(1e12 * (model.TAU_W_MIN - residual - 8e-12), rel=1e-9)
+    assert figures["hold_margin_sigma"] == pytest.approx(figures["hold_margin_ps"] / 10, rel=1e-9)
+    assert "8.0 ps of window skew" in note and "at least 5 sigma" in note
+
+
+def test_one_lsb_holds_its_residual_in_the_edge_model():
+    params = model.Parameters.from_dict(logic_loop.typical())
+    locked, band, code = model.locked_parameters(params, 16, fraction=1.0)
+    loop = model.Loop(locked, noise=False)
+    errors = [loop.step(band, code, 8, 16, True, False).phase_error_s for _ in range(400)]
+    gain = model.linear_loop(locked, 16, 8, "hold").gain
+    assert abs(errors[-1]) == pytest.approx(locked.lsb(band, code + 0.5) / (locked.fref * gain), rel=0.02)
 
 
 @pytest.mark.parametrize("garbled", [None, float("nan")])

@@ -3,6 +3,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy import signal
 
 from brefab import model
 from brefab.model import Loop, Parameters
@@ -404,11 +405,88 @@ def test_worse_margin_in_either_order():
 
 # noise
 
-def test_ring_noise_matches_its_budget():
+def band_jitter(errors, fref):
+    """Rms (s) of a phase error sequence from 10 kHz to 25 MHz, from its Welch periodogram."""
+    frequency, density = signal.welch(errors, fs=fref, nperseg=2 ** 14)
+    inside = (frequency >= model.JITTER_BAND[0]) & (frequency <= model.JITTER_BAND[1])
+    return math.sqrt(np.trapezoid(density[inside], frequency[inside]))
+
+
+@pytest.mark.parametrize("shape", ["flicker", "white"])
+def test_ring_noise_leaves_its_jitter_through_the_loop(shape):
     params, band, code = model.locked_parameters(typical(), 16)
-    loop = Loop(params, seed=5, ring_sources=0.0, pump=0.0, detector=0.0, reference=0.0)
-    errors = np.array([cycle.phase_error_s for cycle in run(loop, band, code, 10000)])
-    assert errors.std() == pytest.approx(5e-12, rel=0.1)
+    shapes = {} if shape == "flicker" else {"ring_devices": [0.0] * (len(model.NOISE_CORNERS) - 1) + [1.0]}
+    loop = Loop(params, seed=5, shapes=shapes, ring_sources=0.0, pump=0.0, detector=0.0, reference=0.0)
+    errors = np.array([cycle.phase_error_s for cycle in run(loop, band, code, 2 ** 16)])
+    assert band_jitter(errors, params.fref) == pytest.approx(5e-12, rel=0.05)
+
+
+# flicker frequency noise turning white at 300 kHz, at a known level
+CORNER = 300e3
+LEVEL = 1e-14
+
+
+def frequency_noise(frequency, corner=CORNER, level=LEVEL):
+    """One-sided S_y (1/Hz)."""
+    return level * (corner / frequency + 1)
+
+
+def test_injected_frequency_noise_follows_its_target():
+    params = typical()
+    period = 1 / params.fref
+    frequency = np.geomspace(1e3, params.fref / 2, 2001)
+    shape = model.noise_shape(frequency, frequency_noise(frequency) / frequency ** 2, params.fref)
+    assert model.shape_error(shape, frequency, frequency_noise(frequency) / frequency ** 2, params.fref) < 0.2
+
+    # the jitter this noise leaves through the loop, each cycle's phase step T times its frequency noise
+    band = np.geomspace(*model.JITTER_BAND, 4001)
+    loop = model.linear_loop(params, 16, 8, "hold")
+    phase = period ** 2 * frequency_noise(band) / (2 * np.sin(np.pi * band * period)) ** 2
+    rms = math.sqrt(np.trapezoid(phase * np.abs(loop.error(band)) ** 2, band))
+    variances = model.ring_stages(params, {"ring_sources": rms}, {"ring_sources": shape})
+
+    steps = model.FrequencyNoise(variances, params.fref, np.random.default_rng(11)).take(2 ** 21)
+    found, density = signal.welch(steps, fs=params.fref, nperseg=2 ** 14)
+
+    def misses(**target):
+        """dB from the target at 10 kHz to 10 MHz, averaged over 20% around each point."""
+        values = []
+        for point in np.geomspace(10e3, 10e6, 13):
+            near = (found > point / 1.1) & (found < point * 1.1)
+            values.append(10 * np.log10(np.mean(density[near]) / np.mean(period ** 2 * frequency_noise(
+                found[near], **target))))
+        return np.abs(values)
+
+    assert np.max(misses()) < 1.0
+    # tight enough for a wrong corner or a level 3 dB out
+    assert np.max(misses(corner=1e6)) > 3.0
+    assert np.max(misses(corner=100e3)) > 2.0
+    assert np.min(misses(level=2 * LEVEL)) > 2.0
+
+
+def test_stages_follow_flicker_and_refuse_what_they_cannot_follow():
+    frequency = np.geomspace(10e3, 25e6, 1201)
+    flicker = model.flicker_shape(50e6)
+    assert len(flicker) == len(model.NOISE_CORNERS)
+    assert sum(flicker) == pytest.approx(1.0)
+    assert model.shape_error(flicker, frequency, frequency ** -3.0, 50e6) < model.NOISE_FIT_DB
+    # a sum of first-order stages falls no faster than 1/f^2 in frequency noise
+    with pytest.raises(ValueError, match="miss"):
+        model.noise_shape(frequency, frequency ** -3.0 / (1 + (frequency / 2e6) ** 4), 50e6)
+    with pytest.raises(ValueError, match="positive"):
+        model.noise_shape(frequency, np.zeros(frequency.size), 50e6)
+    with pytest.raises(ValueError, match="ends"):
+        model.noise_shape(frequency[:600], frequency[:600] ** -3.0, 50e6)
+
+
+def test_frequency_noise_is_one_sequence_however_it_is_read():
+    variances = np.array(model.flicker_shape(50e6)) * 1e-24
+    whole = model.FrequencyNoise(variances, 50e6, np.random.default_rng(3)).take(10000)
+    noise = model.FrequencyNoise(variances, 50e6, np.random.default_rng(3))
+    pieces = [noise.next() for _ in range(5000)] + list(noise.take(3000)) + [noise.next() for _ in range(2000)]
+    assert np.array_equal(whole, pieces)
+    louder = model.FrequencyNoise(4 * variances, 50e6, np.random.default_rng(3)).take(10000)
+    assert np.allclose(louder, 2 * whole, rtol=1e-12, atol=0)
 
 
 def test_noise_is_seeded():
@@ -421,7 +499,11 @@ def test_noise_is_seeded():
     assert max(abs(cycle.phase_error_s) for cycle in run(quiet, band, code, 50)) < 1e-18
 
 
-@pytest.mark.parametrize("overrides", [{"ring": 1e-12}, {"pump": -1e-12}, {"detector": "2p"}])
+@pytest.mark.parametrize("overrides", [{"ring": 1e-12}, {"pump": -1e-12}, {"detector": "2p"},
+                                       {"shapes": {"pump": [1.0] * len(model.NOISE_CORNERS)}},
+                                       {"shapes": {"ring_sources": [1.0]}},
+                                       {"shapes": {"ring_sources": [-1.0] + [1.0] * (len(model.NOISE_CORNERS) - 1)}},
+                                       {"shapes": {"ring_sources": [0.0] * len(model.NOISE_CORNERS)}}])
 def test_bad_budget_overrides_fail(overrides):
     with pytest.raises(ValueError):
         Loop(typical(), **overrides)
