@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SEED ?= 1
 
-.PHONY: setup tables layout loop loop-full loop-behavioural model logic ring ring-curves pump jitter jitter-check offset relock-steps modes flow typical-params crossings bench test signoff clean
+.PHONY: setup tables layout loop loop-full loop-behavioural model logic ring ring-curves pump jitter jitter-check supply-step offset relock-steps modes flow typical-params crossings bench test signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -57,6 +57,10 @@ pump: layout
 jitter-check:
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m brefab.jitter_check --corner tt --extracted \
 	  --out build/jitter-check/tt --record runs/jitter-crosscheck
+
+# the ring's df/f per volt while vdd steps by 50 mV and ramps by 90 mV over 10 us, recorded under runs/supply-step
+supply-step: layout
+	$(PYTHON) -m brefab.supply_step --corner $(CORNER) --extracted --ramps
 
 # detector offset of one mismatch sample at tt: make offset SEED=7 (signoff draws samples 1 to 30)
 offset:

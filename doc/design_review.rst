@@ -297,12 +297,16 @@ ring configuration), and the jitter rows moved to a bench of their own.
        up the estimate.
      - high
      - Each source injected with its estimate's spectrum.
-     - Not built yet (pending, hold_code_stable).
+     - The model injects each accumulating source as fifteen autoregressive stages of frequency noise fitted
+       to its estimate within 1 dB (tests/test_model.py checks the injected spectrum within 1 dB from 10 kHz
+       to 10 MHz; run ``noise-injection``). With it, no seed holds without code changes (pending,
+       hold_code_stable).
    * - 28
      - The hold margin follows the budget's jitter, not the estimate's.
      - medium
      - τw,min less the residual and the skew at least 5σ of the estimated hold jitter at each corner.
-     - Not built yet (pending, hold_code_stable).
+     - The jitter bench prints hold_margin_sigma with what entered it: 0.36, 0.56 and 0.20σ at tt, slow and
+       fast (run ``noise-injection``, three-corners.txt); not met (pending, hold_margin).
    * - 29
      - The jitter estimate's own command line used the nominal trim 8, the model bench the band's trim from
        the RTL: 81.15 against 75.3 ps for the same cells.
@@ -404,7 +408,7 @@ ring configuration), and the jitter rows moved to a bench of their own.
      - A 4σ hold margin trips under flicker in 2.5 to 18% of seeds.
      - high
      - Margin at least 5σ of the estimate after the residual at the largest LSB where hold can land.
-     - Not built yet (pending, hold_code_stable).
+     - hold_margin_sigma as for finding 28; not met (pending, hold_margin).
    * - 46
      - A wider bank alone can't cover both crossings: band 31 runs 2.21 times faster at ff_hot than at
        ss_cold.
