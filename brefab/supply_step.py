@@ -15,7 +15,9 @@ BEFORE = (20e-9, 40e-9)
 # windows after the step: the bias's first response, its settling, and the level it keeps
 STEP_WINDOWS = ((5e-9, 25e-9), (25e-9, 45e-9), (45e-9, 150e-9))
 RAMP_V = 0.09
-RAMP_AT = 100e-9
+# at ff and -40 C a ramp starting on 100 ns stopped there with a time step too small at the ring's enable;
+# the start is kept off the step grid
+RAMP_AT = 100.37e-9
 RAMP_TIME = 10e-6
 RAMP_WINDOW = 250e-9
 CODE = 128

@@ -39,6 +39,7 @@ the date. Failed runs are kept beside the ones that passed.
 | logic-repairs | four repairs of the logic (a DIVN write lost in relock, a calibration restart during band search, a combinational loop through hold and the band hop, a stale fb count), each case failing before and passing after; the logic bench at each stage, yosys cell counts, and the model bench at tt, slow and fast against CI (model-benches.txt) |
 | noise-injection | the model's accumulating noise injected as autoregressive frequency noise with the spectrum of its estimate, and the hold margin: the jitter and model benches before and after at tt (slow and fast for the model), the spectrum test's figures, the hold cases at 17.3 and 25 ps; three-corners.txt, both benches at tt, slow and fast with the logic repairs, against CI |
 | jitter-crosscheck | `make jitter-check`: the free-running extracted ring at 800 MHz with seeded noise currents standing for each group's .noise, its accumulated jitter over 1,200 cycles against the estimate's prediction for the same sources |
+| bias-design7 | a fifth attempt at the ring's current sources, not adopted: design 5 of noise-attempt4 with everything past the hold at four times the current and the DAC's LSB line out of weak inversion (design.diff); the jitter estimate 13.7, 9.6 and 17.8 ps at tt, slow and fast, the ring, model and pump benches at three corners against CI, the start-up and bias wait |
 | rtl-behaviour | which change to rtl/ moved the settling runs: the integrator's code sequences of e27b323, cfc4ca4, 7380650 and today on the same decisions, the code pins at time 0 under d_cosim, and the settling run's logic logs at fast |
 | ci-2026-12-22b | the same for commit f18c051 (a shared sampler-window function, no figure changed): every bench's figures, the planted faults, the verdicts and schedule.txt |
 | ci-2026-12-22 | every bench's figures at every corner, the planted faults and the verdicts of one run of .ci/run on a clean clone of commit 00ad1b4, with its wall time; schedule.txt, when each bench run started and ended |
