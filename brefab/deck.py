@@ -10,7 +10,6 @@ import os
 import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 from brefab.corners import CORNERS, STDCELLS, header
@@ -45,23 +44,6 @@ def run_ngspice(deck, folder, timeout=None):
     log = proc.stdout + proc.stderr
     (Path(folder) / (Path(deck).stem + ".log")).write_text(log)
     return proc.returncode, log
-
-
-def run_ngspice_timed(deck, folder):
-    """run_ngspice that also returns the CPU seconds of this ngspice process alone, which stay
-    right when other simulations run beside it in threads of the same bench."""
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with tempfile.TemporaryFile() as errors:
-        proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
-                                stderr=errors, env=env)
-        output = proc.stdout.read()
-        proc.stdout.close()
-        _, status, usage = os.wait4(proc.pid, 0)
-        proc.returncode = os.waitstatus_to_exitcode(status)
-        errors.seek(0)
-        log = (output + errors.read()).decode(errors="replace")
-    (Path(folder) / (Path(deck).stem + ".log")).write_text(log)
-    return proc.returncode, log, usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):

@@ -1,8 +1,8 @@
 """Closed loop at N = 16 with the logic in d_cosim, whole on transistors or in the two-run form."""
 
-import concurrent.futures
 import json
 import re
+import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -49,9 +49,11 @@ def spice(ctx, name, text):
     """Write and run one deck in the run folder; its log must show no error. The CPU time of the
     run is kept in ctx.cpu under its name."""
     (ctx.folder / f"{name}.sp").write_text(text)
-    code, log, cpu = deck.run_ngspice_timed(f"{name}.sp", ctx.folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    code, log = deck.run_ngspice(f"{name}.sp", ctx.folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if hasattr(ctx, "cpu"):
-        ctx.cpu[name] = cpu
+        ctx.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     fatal = [line for line in log.splitlines()
              if re.search(r"(?i)\b(fatal|aborted|singular matrix|timestep too small)\b", line)]
     if code != 0 or fatal:
@@ -466,23 +468,20 @@ def model_parameters(ctx):
     return model.Parameters.from_dict({key: values[key] for key in params.KEYS}), None
 
 
-def step_blocks(folder):
-    """The pump, filter, reset pulse and divider delay, and the samplers' windows and offset, from
-    their block benches in folder; none of them needs the ring."""
-    from brefab import params
-    return params.pump(folder), params.samplers(folder)
-
-
-def step_parameters(ctx, ring, pump, samplers):
+def step_parameters(ctx, ring):
     """Parameters of the loop model for its step response in hold in the tuned band: the ring's
-    curve and gain from the tuning runs, and pump and samplers as step_blocks gives them.
+    curve and gain from the tuning runs, the pump, filter, reset pulse, divider delay and samplers
+    from their block benches at this corner.
 
     Band search in the model must keep the tuned band, the only one the step response runs in, so
     the other bands carry the tuned band's curve MODEL_BAND_STEP apart. The step response runs at
     the corner's vdd, where the supply gain does not enter.
     """
-    # params imports this module, so it is loaded here
-    from brefab import params
+    # bench and params import this module, so they are loaded here
+    from brefab import bench, params
+    folder = bench.subfolder(ctx, "params")
+    pump = params.pump(folder)
+    samplers = params.samplers(folder)
     row = tuning.band_row(ring, params.RING_CODES)
     table = [[value * (1 + MODEL_BAND_STEP) ** (ring.band - band) for value in row] for band in range(model.BANDS)]
     values = {
@@ -559,34 +558,18 @@ def model_agreement(ctx, settled, parameters):
 
 def run(ctx):
     """The specification's two-run form: the settling run on the behavioural oscillator and
-    divider, and ten reference cycles of the transistor pll started in lock.
-
-    Runs that do not need each other's results run side by side, one thread each: the block
-    benches of the model's step response beside the band search and tuning, and the transistor
-    run beside the settling run. Each run's CPU time is its own process's."""
+    divider, and ten reference cycles of the transistor pll started in lock."""
     target = FREF * DIVIDE
 
-    # bench and params import this module, so they are loaded here
+    # the band nearest the target at code 128, as band search keeps it
     from brefab import bench, params
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        blocks = pool.submit(step_blocks, bench.subfolder(ctx, "params"))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    column, band = tuning.band_column(bench.subfolder(ctx, "bands"), target)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    search_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
-        # the band nearest the target at code 128, as band search keeps it
-        column, band = tuning.band_column(bench.subfolder(ctx, "bands"), target)
-        ring = tuning.tune_ring(ctx, target, lambda name, text: spice(ctx, name, text), ctx.vdd, band)
-        behaviour = fit_behaviour(ctx, ring, target)
-        # the transistor run takes the drawn ring's parallel copies of a transistor as one instance
-        transistor_run = pool.submit(run_transistors, params.lean(ctx), ring)
-
-        parameters = step_parameters(ctx, ring, *blocks.result())
-        (ctx.folder / "model_parameters.json").write_text(json.dumps(parameters.to_dict(), indent=1) + "\n")
-        settled = run_settling(ctx, ring, behaviour)
-        transistor = transistor_run.result()
-
-    def cpu(*prefixes):
-        return sum(value for name, value in ctx.cpu.items() if name.startswith(prefixes))
-
-    search_cpu = cpu("bands/")
+    ring = tuning.tune_ring(ctx, target, lambda name, text: spice(ctx, name, text), ctx.vdd, band)
+    behaviour = fit_behaviour(ctx, ring, target)
     figures = {
         "tuning.band_searched": band,
         **{f"tuning.band{index}_mhz": column[index] * 1e-6 for index in sorted(column) if abs(index - band) <= 1},
@@ -597,12 +580,22 @@ def run(ctx):
         "tuning.first_fb_ns": (ring.first_fb_cycles / target + ring.divider_delay) * 1e9,
         "tuning.line_delay_ps": behaviour.line_delay * 1e12,
         "tuning.band_search_cpu_s": search_cpu,
-        "tuning.cpu_s": search_cpu + cpu("tune", "model_delay"),
+        "tuning.cpu_s": search_cpu + sum(value for name, value in ctx.cpu.items()
+                                         if name.startswith(("tune", "model_delay"))),
     }
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    parameters = step_parameters(ctx, ring)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (ctx.folder / "model_parameters.json").write_text(json.dumps(parameters.to_dict(), indent=1) + "\n")
     for name, value in parameter_figures(parameters, ring.band).items():
         figures[f"model_parameters.{name}"] = value
-    figures["model_parameters.cpu_s"] = cpu("params/")
+    figures["model_parameters.cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+    settled = run_settling(ctx, ring, behaviour)
     figures.update({f"settling.{name}": value for name, value in settled.items()})
+    # the transistor run takes the drawn ring's parallel copies of a transistor as one instance
+    transistor = run_transistors(params.lean(ctx), ring)
     figures.update({f"transistor.{name}": value for name, value in transistor.items()})
 
     notes = ["locked is 1 only when the settling run and the transistor run both pass",

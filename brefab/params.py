@@ -5,14 +5,11 @@ measure(ctx) returns them as a dict in SI units. Every call simulates again.
 """
 
 import argparse
-import concurrent.futures
 import copy
 import json
 import math
-import os
 import re
 import resource
-import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -38,8 +35,6 @@ PROBE_STEPS = 10
 DONE = "params_done"
 # bands beyond those nearest the outer ratios whose whole curves a partial table keeps
 BAND_MARGIN = 3
-# CI runs the three corners of a bench side by side on 8 cores; three keep the blocks off the ring's path
-DECKS_AT_ONCE = 3
 
 KIT_DEVICE = re.compile(r"^sky130_fd_pr__([np]fet|cap_mim)", re.I)
 FET_MODEL = re.compile(r"^sky130_fd_pr__[np]fet", re.I)
@@ -327,21 +322,10 @@ def merged(text):
 
 
 def lean(ctx):
-    """ctx with its netlist's parallel device copies merged, written into ctx's folder.
-
-    The file is replaced whole, never rewritten in place: a deck running beside may be reading it.
-    """
+    """ctx with its netlist's parallel device copies merged, written into ctx's folder."""
     child = copy.copy(ctx)
     child.netlist = Path(ctx.folder) / "cells_merged.spice"
-    text = merged(Path(ctx.netlist).read_text())
-    handle, partial = tempfile.mkstemp(prefix="cells_merged.", suffix=".part", dir=ctx.folder)
-    try:
-        with os.fdopen(handle, "w") as file:
-            file.write(text)
-        os.replace(partial, child.netlist)
-    except BaseException:
-        Path(partial).unlink(missing_ok=True)
-        raise
+    child.netlist.write_text(merged(Path(ctx.netlist).read_text()))
     return child
 
 
@@ -388,11 +372,8 @@ def tmax_for(frequency):
 
 
 def run(ctx, name, text):
-    """Run one deck in ctx's folder; its CPU time is kept in ctx.cpu under folder/name."""
     (ctx.folder / f"{name}.sp").write_text(text)
-    code, log, cpu = deck.run_ngspice_timed(f"{name}.sp", ctx.folder)
-    if hasattr(ctx, "cpu"):
-        ctx.cpu[f"{Path(ctx.folder).name}/{name}"] = cpu
+    code, log = deck.run_ngspice(f"{name}.sp", ctx.folder)
     return check_log(name, code, log)
 
 
@@ -540,35 +521,19 @@ def tune_bands(ctx, guess, divides, margin=BAND_MARGIN):
 
     Each group runs the segments it has in tune, stopping after its last band that is needed.
     """
-    column = tune_column(ctx, guess)
-    return tuning_table(column, tune_ends(ctx, guess, column, divides, margin))
-
-
-def tune_column(ctx, guess):
-    """{(band, 128): Hz} of every band, from one deck of tune's sweeps at code 128."""
     groups = [list(range(first, first + GROUP)) for first in range(0, BANDS, GROUP)]
-    return sweep(ctx, guess, [(128, bands) for bands in groups], "ring_tuning_c128",
-                 "ring tuning, every band at code 128")
-
-
-def tune_ends(ctx, guess, column, divides, margin=BAND_MARGIN):
-    """{(band, code): Hz} at codes 0 and 255 in the bands of curve_bands and those before them in their groups,
-    from one deck; column is tune_column's."""
-    groups = [list(range(first, first + GROUP)) for first in range(0, BANDS, GROUP)]
+    column = sweep(ctx, guess, [(128, bands) for bands in groups], "ring_tuning_c128",
+                   "ring tuning, every band at code 128")
     whole = curve_bands([column[(band, 128)] for band in range(BANDS)], divides, margin)
     plan = []
     for code in (0, 255):
         for bands in groups:
             if bands[0] <= whole[-1] and bands[-1] >= whole[0]:
                 plan.append((code, [band for band in bands if band <= whole[-1]]))
-    return sweep(ctx, guess, plan, "ring_tuning_ends",
+    ends = sweep(ctx, guess, plan, "ring_tuning_ends",
                  f"ring tuning, bands {plan[0][1][0]} to {whole[-1]} at codes 0 and 255")
-
-
-def tuning_table(*found):
-    """ring_hz[band][code index] from {(band, code): Hz} dicts, None where none has the entry."""
-    entries = {key: value for part in found for key, value in part.items()}
-    return [[entries.get((band, code)) for code in RING_CODES] for band in range(BANDS)]
+    found = {**column, **ends}
+    return [[found.get((band, code)) for code in RING_CODES] for band in range(BANDS)]
 
 
 def nearest_band(table, target):
@@ -710,11 +675,6 @@ def timing_deck(ctx):
 def pump(ctx):
     run(ctx, "pump", pump_deck(ctx))
     run(ctx, "timing", timing_deck(ctx))
-    return pump_figures(ctx)
-
-
-def pump_figures(ctx):
-    """Pump currents, filter, reset pulse and divider delay from the raw files of the pump and timing decks."""
     half = ctx.vdd / 2
     try:
         sweep = raw.read_last(ctx.folder / "pump_dc.raw")
@@ -862,74 +822,19 @@ KEYS = ["corner", "vdd", "fref", "vref", "ring_codes", "ring_hz", "kp_bands", "k
         "t_div_s"]
 
 
-def side_by_side(steps, workers=DECKS_AT_ONCE):
-    """{name: result} of steps, {name: (function, names of the steps it needs)}, each run in a thread of its
-    own once those have ended, with their results as its arguments; at most workers at once, and of the
-    steps ready to start the first listed first.
-
-    A step that raises stops any further step from starting; once the running ones have ended, the first
-    failure raises.
-    """
-    unknown = {need for _, needs in steps.values() for need in needs} - steps.keys()
-    if unknown:
-        raise ValueError(f"steps need {', '.join(sorted(unknown))}, which are not given")
-    results, running, waiting, order = {}, {}, dict(steps), list(steps)
-    failure = None
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        while True:
-            # a step starts only when a thread is free for it, so that the first listed go first
-            for name, (function, needs) in list(waiting.items()):
-                if failure is not None or len(running) == workers:
-                    break
-                if all(need in results for need in needs):
-                    del waiting[name]
-                    running[pool.submit(function, *(results[need] for need in needs))] = name
-            if not running:
-                break
-            done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
-            for future in sorted(done, key=lambda future: order.index(running[future])):
-                name = running.pop(future)
-                try:
-                    results[name] = future.result()
-                except Exception as error:
-                    failure = failure or error
-    if failure is not None:
-        raise failure
-    if waiting:
-        raise ValueError(f"steps {', '.join(sorted(waiting))} need each other")
-    return results
-
-
 def measure(ctx, divides=None, margin=BAND_MARGIN):
     """Model parameters at ctx's corner, SI units; report_ keys are for printing only.
 
     With divides, ring_hz holds code 128 in every band and the whole curve only in the bands of curve_bands
     (and those before them in their sweep groups), None elsewhere; the DAC's report_ keys then cover those bands.
-    The decks run in a params folder inside ctx's, emptied first so that no earlier output is read. Decks that
-    need no result of another run side by side (side_by_side), each in its own files.
+    The decks run in a params folder inside ctx's, emptied first so that no earlier output is read.
     """
     ctx = bench.subfolder(ctx, "params")
-    if divides is None:
-        ring = {"table": (lambda guess: tune(ctx, guess), ("guess",)),
-                "gains": (lambda table: gains(ctx, table), ("table",))}
-    else:
-        # gains reads code 128 alone, so it runs beside the ends of the curves
-        ring = {"column": (lambda guess: tune_column(ctx, guess), ("guess",)),
-                "table": (lambda guess, column: tuning_table(column, tune_ends(ctx, guess, column, divides, margin)),
-                          ("guess", "column")),
-                "gains": (lambda column: gains(ctx, tuning_table(column)), ("column",))}
-    found = side_by_side({
-        "guess": (lambda: RingGuess(estimate_ring(ctx)), ()),
-        **ring,
-        # samplers, pump, filter and timing need no ring result
-        "samplers": (lambda: samplers(ctx), ()),
-        "pump": (lambda: run(ctx, "pump", pump_deck(ctx)), ()),
-        "timing": (lambda: run(ctx, "timing", timing_deck(ctx)), ()),
-    })
-    table = found["table"]
-    kp_bands, kp, supply, fast_band = found["gains"]
-    pump_values = pump_figures(ctx)
-    sampler_figures = found["samplers"]
+    guess = RingGuess(estimate_ring(ctx))
+    table = tune(ctx, guess) if divides is None else tune_bands(ctx, guess, divides, margin)
+    kp_bands, kp, supply, fast_band = gains(ctx, table)
+    pump_figures = pump(ctx)
+    sampler_figures = samplers(ctx)
 
     spans = {}
     for band in range(BANDS):
@@ -938,11 +843,11 @@ def measure(ctx, divides=None, margin=BAND_MARGIN):
             spans[band] = (high - low) / middle
     worst = max(spans, key=lambda band: spans[band])
     result = {
-        "corner": ctx.corner, "vdd": ctx.vdd, "fref": FREF, "vref": pump_values["vref"],
+        "corner": ctx.corner, "vdd": ctx.vdd, "fref": FREF, "vref": pump_figures["vref"],
         "ring_codes": list(RING_CODES), "ring_hz": table, "kp_bands": kp_bands, "kp_per_v": kp,
-        "supply_per_v": supply, "icp_up_a": pump_values["icp_up_a"], "icp_dn_a": pump_values["icp_dn_a"],
-        "t_reset_s": pump_values["t_reset_s"], "r_ohm": pump_values["r_ohm"], "c2_f": pump_values["c2_f"],
-        **sampler_figures, "t_div_s": pump_values["t_div_s"],
+        "supply_per_v": supply, "icp_up_a": pump_figures["icp_up_a"], "icp_dn_a": pump_figures["icp_dn_a"],
+        "t_reset_s": pump_figures["t_reset_s"], "r_ohm": pump_figures["r_ohm"], "c2_f": pump_figures["c2_f"],
+        **sampler_figures, "t_div_s": pump_figures["t_div_s"],
         "report_dac_lsb_pct": 100 * spans[worst] / 255, "report_dac_lsb_band": worst,
         "report_dac_span_min_pct": 100 * min(spans.values()), "report_dac_span_max_pct": 100 * max(spans.values()),
         "report_supply_band": fast_band,

@@ -1,6 +1,5 @@
 """Free-running ring frequency inside the pll, with the pump off and vp at vref."""
 
-import concurrent.futures
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -142,11 +141,9 @@ def tuning_pll(pll_text, cells_text):
     return settling.metered_ring(ring) + top.text("pll_tuning")
 
 
-def ring_deck(includes, top_text, settings, vdd, stop_ns=STOP_NS, reload=True, raw_names=None):
+def ring_deck(includes, top_text, settings, vdd, stop_ns=STOP_NS, reload=True):
     """Tuning runs of the reduced pll, one transient a (band, code, vp offset), each written to
-    tune_INDEX.raw or to its name in raw_names; the models load once and later settings are
-    reached by alter."""
-    raw_names = raw_names or [f"tune_{index}.raw" for index in range(len(settings))]
+    tune_INDEX.raw; the models load once and later settings are reached by alter."""
     band, code, offset = settings[0]
     levels = base_levels(band, code)
     del levels["reload"]
@@ -180,7 +177,7 @@ def ring_deck(includes, top_text, settings, vdd, stop_ns=STOP_NS, reload=True, r
         lines += [
             f"alter @v.xpll.vvp[dc] = {offset}",
             f"tran 2p {stop_ns}n 0 20p",
-            f"write {raw_names[index]} v(xpll.osc) v(xpll.fb) v(reload) {' '.join(METERS)}",
+            f"write tune_{index}.raw v(xpll.osc) v(xpll.fb) v(reload) {' '.join(METERS)}",
             "destroy all",
         ]
     lines += ["rusage", ".endc", ".end", ""]
@@ -276,14 +273,9 @@ def tune_ring(ctx, target, run_spice, vdd, band=None):
         band = min((abs(frequency(candidate) - target), candidate) for candidate in (low, high))[1]
 
     def settled(name, settings):
-        # one deck a setting, side by side: a deck with one setting runs as the first of a deck
-        # with several would, without the alters
-        def one(index):
-            deck = f"{name}_{index}"
-            run_spice(deck, ring_deck(includes, top, [settings[index]], vdd, raw_names=[f"{deck}.raw"]))
-            return read_ring_run(ctx.folder / f"{deck}.raw", *settings[index], vdd)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(settings)) as pool:
-            return list(pool.map(one, range(len(settings))))
+        run_spice(name, ring_deck(includes, top, settings, vdd))
+        return [read_ring_run(ctx.folder / f"tune_{index}.raw", *setting, vdd)
+                for index, setting in enumerate(settings)]
 
     bracket = settled("tune_codes", [(band, 96, 0.0), (band, 160, 0.0)])
     slope = (bracket[1].frequency - bracket[0].frequency) / 64

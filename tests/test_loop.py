@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 
 import numpy as np
@@ -463,10 +462,12 @@ def step_ring(band=4):
     return tuned(STANDARD, band=band, fit=((-1e3 * scale, scale, 0.0), 1.0))
 
 
-def test_step_parameters_keep_the_tuned_band_and_its_gain(tmp_path):
-    from brefab import model
+def test_step_parameters_keep_the_tuned_band_and_its_gain(monkeypatch, tmp_path):
+    from brefab import model, params
+    monkeypatch.setattr(params, "pump", lambda ctx: dict(PUMP))
+    monkeypatch.setattr(params, "samplers", lambda ctx: dict(SAMPLERS))
     for band in (0, 4, 31):
-        parameters = loop.step_parameters(Context(tmp_path), step_ring(band), dict(PUMP), dict(SAMPLERS))
+        parameters = loop.step_parameters(Context(tmp_path), step_ring(band))
         assert model.choose_band(parameters, 16) == band
         assert parameters.kp(band) == pytest.approx(0.3, rel=1e-9)
         assert model.lock_code(parameters, band, 16) == pytest.approx(150, abs=1.5)
@@ -476,21 +477,15 @@ def test_step_parameters_keep_the_tuned_band_and_its_gain(tmp_path):
         assert figures["t_reset_ps"] == pytest.approx(150.0)
 
 
-def test_step_parameters_fail_on_a_garbled_pump(tmp_path):
-    with pytest.raises(SimulationFailed):
-        loop.step_parameters(Context(tmp_path), step_ring(), {**PUMP, "icp_up_a": PUMP["icp_up_a"][:15]},
-                             dict(SAMPLERS))
-    with pytest.raises(SimulationFailed):
-        loop.step_parameters(Context(tmp_path), step_ring(), {**PUMP, "r_ohm": float("nan")}, dict(SAMPLERS))
-
-
-def test_step_blocks_take_the_pump_and_samplers_from_their_benches(monkeypatch, tmp_path):
+def test_step_parameters_fail_on_a_garbled_pump(monkeypatch, tmp_path):
     from brefab import params
-    monkeypatch.setattr(params, "pump", lambda ctx: {**PUMP, "folder": ctx})
-    monkeypatch.setattr(params, "samplers", lambda ctx: {**SAMPLERS, "folder": ctx})
-    pump, samplers = loop.step_blocks(tmp_path)
-    assert pump["folder"] == samplers["folder"] == tmp_path
-    assert pump["r_ohm"] == PUMP["r_ohm"] and samplers["offset_s"] == SAMPLERS["offset_s"]
+    monkeypatch.setattr(params, "pump", lambda ctx: {**PUMP, "icp_up_a": PUMP["icp_up_a"][:15]})
+    monkeypatch.setattr(params, "samplers", lambda ctx: dict(SAMPLERS))
+    with pytest.raises(SimulationFailed):
+        loop.step_parameters(Context(tmp_path), step_ring())
+    monkeypatch.setattr(params, "pump", lambda ctx: {**PUMP, "r_ohm": float("nan")})
+    with pytest.raises(SimulationFailed):
+        loop.step_parameters(Context(tmp_path), step_ring())
 
 
 # band search at code 128
@@ -589,22 +584,3 @@ def test_band_column_without_ring_edges_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(params, "ring_edges", missing)
     with pytest.raises(params.MissingFigure):
         tuning.band_column(context, 800e6)
-
-
-# each ngspice run's own CPU time
-
-def test_timed_run_gives_its_own_log_and_cpu(tmp_path):
-    from brefab import deck
-    (tmp_path / "divider.sp").write_text("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n")
-    code, log, cpu = deck.run_ngspice_timed("divider.sp", tmp_path)
-    assert code == 0
-    assert re.search(r"v\(b\)\s*=\s*7\.5", log)
-    assert (tmp_path / "divider.log").read_text() == log
-    assert 0 <= cpu < 30
-
-
-def test_timed_run_reports_a_failed_deck(tmp_path):
-    from brefab import deck
-    (tmp_path / "broken.sp").write_text("broken\nv1 a 0 1\nr1 a b 1k\n.control\ntran 1n 10n\nquit 3\n.endc\n.end\n")
-    code, log, _ = deck.run_ngspice_timed("broken.sp", tmp_path)
-    assert code != 0
