@@ -239,7 +239,7 @@ document. A calibration failure (cal_fail in STATUS) leaves the pump, the output
 Results by corner
 -----------------
 
-Every figure comes from CI's run of signoff/brefab.toml on a clean clone (run ci-2026-12-22): extracted (the
+Every figure comes from CI's run of signoff/brefab.toml on a clean clone (run ci-2026-12-22d): extracted (the
 ring from its layout, the other blocks schematic), settling and transistor runs of the two-run loop, and the
 model with its parameters measured at the corner and the logic's RTL under cocotb, the detector's offset bench
 over 30 mismatch samples, and the logic routed by the stock OpenROAD flow.
@@ -259,121 +259,133 @@ over 30 mismatch samples, and the logic routed by the stock OpenROAD flow.
      - yes, lock at cycle 176
      - yes, lock at cycle 73
      - yes
-     - settling and transistor runs, ci-2026-12-22
+     - settling and transistor runs, ci-2026-12-22d
    * - Static phase error in tracking
      - −15.5 ps
      - −10.6 ps
      - −11.4 ps
      - ±60 ps
-     - settling run, ci-2026-12-22
+     - settling run, ci-2026-12-22d
    * - Detector offset, 3σ of 30 mismatch samples
      - −9.5 to 12.1 ps
-     - 
-     - 
+     -
+     -
      - ±60 ps at tt
-     - schematic, ci-2026-12-22
+     - schematic, ci-2026-12-22d
    * - Model against transistors after a 100 ps step
      - 5.2%
      - 7.1%
      - 6.3%
      - 20%
-     - model and settling run, ci-2026-12-22
+     - model and settling run, ci-2026-12-22d
    * - Power at 800 MHz with the 1 pF spine (of which outbuf)
      - 6.35 (3.57) mW
      - 5.70 (3.26) mW
      - 7.07 (3.90) mW
      - 14 mW at tt
-     - transistor run, ci-2026-12-22
+     - transistor run, ci-2026-12-22d
    * - Ring band 31 / band 0 at code 128
      - 295 / 948 MHz
      - 231 / 836 MHz
      - 374 / 1068 MHz
      - ≤ 400 / ≥ 800 MHz
-     - extracted, ci-2026-12-22
+     - extracted, ci-2026-12-22d
    * - Least band overlap, largest band step
      - 43.9%, 6.8%
      - 20.9%, 7.6%
      - 59.0%, 6.3%
      - ≥ 10%; step 7.7% (budget)
-     - extracted, ci-2026-12-22
+     - extracted, ci-2026-12-22d
    * - Bandwidth at N = 8 / 16
      - 3.30 / 3.35 MHz
      - 3.35 / 3.18 MHz
      - 3.24 / 3.24 MHz
      - 3 to 5 MHz
-     - model, ci-2026-12-22
+     - model, ci-2026-12-22d
    * - Phase margin at N = 8 / 16
      - 71.2 / 71.8°
      - 69.6 / 71.1°
      - 72.2 / 72.5°
      - at least 55°
-     - model, ci-2026-12-22
+     - model, ci-2026-12-22d
    * - Relock 400 to 800 MHz / 800 to 400 MHz
-     - 1.54 / 1.52 µs
-     - 5.68 / 5.30 µs
-     - 1.56 / 1.60 µs
+     - 1.60 / 2.34 µs
+     - 5.04 / 5.32 µs
+     - 3.08 / 3.42 µs
      - 20 µs
-     - model, ci-2026-12-22
+     - model, ci-2026-12-22d
    * - Relock peak above the higher frequency
-     - 5.6%
+     - 5.5%
      - 19.5%
      - 6.5%
      - 2%
-     - model, ci-2026-12-22
+     - model, ci-2026-12-22d
    * - Code changes in 10,000 cycles of hold with the estimated jitter, worst of 20 seeds
-     - no seed reached hold
-     - 637 (7 seeds never held)
-     - no seed reached hold
+     - 745 (12 seeds never held)
+     - 1313
+     - 110 (19 seeds never held)
      - 0
-     - model (jitter bench), ci-2026-12-22
+     - model (jitter bench), ci-2026-12-22d
+   * - Hold window margin in σ of the hold jitter (an estimate)
+     - 0.36
+     - 0.56
+     - 0.20
+     - 5σ (budget)
+     - model (jitter bench), ci-2026-12-22d
    * - 90 mV ramp: re-engaged, largest phase error
-     - yes, 103 ps
-     - lost lock, 1906 ps
      - yes, 97 ps
+     - lost lock, 1931 ps
+     - yes, 88 ps
      - yes, 150 ps
-     - model, ci-2026-12-22
+     - model, ci-2026-12-22d
    * - Jitter in hold / tracking, 10 kHz to 25 MHz (an estimate)
      - 75.3 / 64.5 ps
      - 56.6 / 49.8 ps
      - 97.8 / 81.6 ps
      - 12 ps in hold at tt
-     - model (jitter bench), ci-2026-12-22
+     - model (jitter bench), ci-2026-12-22d
    * - Reference spur in hold / tracking
      - −43.3 / −56.1 dBc
      - −45.7 / −57.5 dBc
      - −41.2 / −53.6 dBc
      - −32 dBc
-     - pump, detector and filter on transistors, ci-2026-12-22
+     - pump, detector and filter on transistors, ci-2026-12-22d
    * - Ring df/f per volt of vdd at 800 MHz
      - 0.17 /V
      - 0.43 /V
      - −0.14 /V
      - 0.3 /V (budget)
-     - extracted, ci-2026-12-22
+     - extracted, ci-2026-12-22d
+   * - Ring df/f per volt in the 25 ns after a 50 mV step down; over a 90 mV ramp down in 10 µs, the free ring's drift included
+     - 0.37; 0.27 /V
+     - 0.57; 0.54 /V
+     - 0.10 /V; not run
+     - 0.3 /V (budget)
+     - extracted, supply-step
    * - DAC LSB at 800 MHz; Icp·R·k_p
      - 0.045%, 0.292
      - 0.033%, 0.259
      - 0.055%, 0.305
      - 0.075% (budget)
-     - model, ci-2026-12-22
+     - model, ci-2026-12-22d
    * - Logic bench around the model: cases, failures
      - 17, 0
-     - 
-     - 
+     -
+     -
      - 8 cases, 0
-     - model and RTL, ci-2026-12-22
+     - model and RTL, ci-2026-12-22d
    * - Routed logic: worst setup / hold slack over ss and ff with a 5% derate, route violations
-     - +1.20 / +0.072 ns, 0
-     - 
-     - 
+     - +0.57 / +0.069 ns, 0
+     -
+     -
      - ≥ 0, 0
-     - stock OpenROAD flow, ci-2026-12-22
+     - stock OpenROAD flow, ci-2026-12-22d
    * - Analog top and logic at tt (logic by default activity)
-     - 14.4 mW
-     - 
-     - 
+     - 14.7 mW
+     -
+     -
      - 14 mW
-     - transistor run and flow, ci-2026-12-22
+     - transistor run and flow, ci-2026-12-22d
 
 At slow the extracted ring moves 0.43 /V with the supply and the DAC spans 8.3% of f, so the 90 mV ramps that
 take the code toward an end of its range lose lock there; relocks at slow move to a band that calibration did
@@ -528,8 +540,8 @@ takes most of the settling run's CPU time (design notes, Gear ladder cycling at 
 The logic's own power is not in these figures; the flow gives it (Power by block).
 
 Routed by the stock OpenROAD flow on sky130hd (flow/config.mk, ref_clk at 20 ns and fb_clk at 5 ns), the
-logic has 6,727 cells on 66,152 µm² and no route violation, and its worst slack with the 5% derate is +1.20 ns
-for setup and +0.071 ns for hold over ss_100C_1v60 and ff_n40C_1v95 (run ``flow``).
+logic has 6,905 cells on 66,271 µm² and no route violation, and its worst slack with the 5% derate is +0.57 ns
+for setup and +0.069 ns for hold over ss_100C_1v60 and ff_n40C_1v95 (run ``ci-2026-12-22d``).
 
 Drawn ring
 ----------

@@ -1037,6 +1037,20 @@ operating point of their own from a fixed start (pending, gain_run_order). With 
 merged, CI read 0.220 /V at N = 16 as standalone runs do (run ci-2026-12-22), which shows the reading moving
 with the deck's numerics rather than settling the order dependence.
 
+Tuning decks split one setting a deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To cut the loop bench's wall time, its tuning decks ran one setting a deck, side by side, where one deck had
+run each group's settings in turn by alter. At tt the results were equal to the float and the settling deck
+identical, but under CI at slow the fitted curve of the behavioural oscillator moved by 5e-4 in its constant
+term, and the settling run locked at cycle 400 where it had locked at 176, and had not held by its 9 µs cap
+(run ci-2026-12-22c). A setting reached by alter starts its operating point from the previous run's
+solution, as the gain runs do (Gain runs depend on the run before them), so the split decks found another
+state of the same circuit at slow; and the settling run's hold turns on a few picoseconds of its first
+decisions (Held code one LSB apart between settling runs). The threads also slowed the benches beside them
+under CI's load more than they gained. The decks run one after another again, as before (runs loop-cpu3,
+model-cpu3).
+
 Open misses
 -----------
 

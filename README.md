@@ -31,36 +31,41 @@ are listed with their reasons in `signoff/pending`.
 
 | Figure | tt | slow | fast | Limit | Source, runs |
 | --- | --- | --- | --- | --- | --- |
-| Loop locks, holds and takes a 100 ps step (two-run form) | yes, lock at cycle 147 | yes, lock at cycle 176 | yes, lock at cycle 73 | yes | settling and transistor runs, ci-2026-12-22 |
-| Static phase error in tracking | −15.5 ps | −10.6 ps | −11.4 ps | ±60 ps | settling run, ci-2026-12-22 |
-| Detector offset, 3σ of 30 mismatch samples | −9.5 to 12.1 ps | | | ±60 ps at tt | schematic, ci-2026-12-22 |
-| Model against transistors after a 100 ps step | 5.2% | 7.1% | 6.3% | 20% | model and settling run, ci-2026-12-22 |
-| Power at 800 MHz with the 1 pF spine (of which outbuf) | 6.35 (3.57) mW | 5.70 (3.26) mW | 7.07 (3.90) mW | 14 mW at tt | transistor run, ci-2026-12-22 |
-| Ring band 31 / band 0 at code 128 | 295 / 948 MHz | 231 / 836 MHz | 374 / 1068 MHz | ≤ 400 / ≥ 800 MHz | extracted, ci-2026-12-22 |
-| Least band overlap, largest band step | 43.9%, 6.8% | 20.9%, 7.6% | 59.0%, 6.3% | ≥ 10%; step 7.7% (budget) | extracted, ci-2026-12-22 |
-| Bandwidth at N = 8 / 16 | 3.30 / 3.35 MHz | 3.35 / 3.18 MHz | 3.24 / 3.24 MHz | 3 to 5 MHz | model, ci-2026-12-22 |
-| Phase margin at N = 8 / 16 | 71.2 / 71.8° | 69.6 / 71.1° | 72.2 / 72.5° | at least 55° | model, ci-2026-12-22 |
-| Relock 400 to 800 MHz / 800 to 400 MHz | 1.54 / 1.52 µs | 5.68 / 5.30 µs | 1.56 / 1.60 µs | 20 µs | model, ci-2026-12-22 |
-| Relock peak above the higher frequency | 5.6% | 19.5% | 6.5% | 2% | model, ci-2026-12-22 |
-| Code changes in 10,000 cycles of hold with the estimated jitter, worst of 20 seeds | no seed reached hold | 637 (7 seeds never held) | no seed reached hold | 0 | model (jitter bench), ci-2026-12-22 |
-| 90 mV ramp: re-engaged, largest phase error | yes, 103 ps | lost lock, 1906 ps | yes, 97 ps | yes, 150 ps | model, ci-2026-12-22 |
-| Jitter in hold / tracking, 10 kHz to 25 MHz (an estimate) | 75.3 / 64.5 ps | 56.6 / 49.8 ps | 97.8 / 81.6 ps | 12 ps in hold at tt | model (jitter bench), ci-2026-12-22 |
-| Reference spur in hold / tracking | −43.3 / −56.1 dBc | −45.7 / −57.5 dBc | −41.2 / −53.6 dBc | −32 dBc | pump, detector and filter on transistors, ci-2026-12-22 |
-| Ring df/f per volt of vdd at 800 MHz | 0.17 /V | 0.43 /V | −0.14 /V | 0.3 /V (budget) | extracted, ci-2026-12-22 |
-| DAC LSB at 800 MHz; Icp·R·k_p | 0.045%, 0.292 | 0.033%, 0.259 | 0.055%, 0.305 | 0.075% (budget) | model, ci-2026-12-22 |
-| Logic bench around the model: cases, failures | 17, 0 | | | 8 cases, 0 | model and RTL, ci-2026-12-22 |
-| Routed logic: worst setup / hold slack over ss and ff with a 5% derate, route violations | +1.20 / +0.072 ns, 0 | | | ≥ 0, 0 | stock OpenROAD flow, ci-2026-12-22 |
-| Analog top and logic at tt (logic by default activity) | 14.4 mW | | | 14 mW | transistor run and flow, ci-2026-12-22 |
+| Loop locks, holds and takes a 100 ps step (two-run form) | yes, lock at cycle 147 | yes, lock at cycle 176 | yes, lock at cycle 73 | yes | settling and transistor runs, ci-2026-12-22d |
+| Static phase error in tracking | −15.5 ps | −10.6 ps | −11.4 ps | ±60 ps | settling run, ci-2026-12-22d |
+| Detector offset, 3σ of 30 mismatch samples | −9.5 to 12.1 ps |  |  | ±60 ps at tt | schematic, ci-2026-12-22d |
+| Model against transistors after a 100 ps step | 5.2% | 7.1% | 6.3% | 20% | model and settling run, ci-2026-12-22d |
+| Power at 800 MHz with the 1 pF spine (of which outbuf) | 6.35 (3.57) mW | 5.70 (3.26) mW | 7.07 (3.90) mW | 14 mW at tt | transistor run, ci-2026-12-22d |
+| Ring band 31 / band 0 at code 128 | 295 / 948 MHz | 231 / 836 MHz | 374 / 1068 MHz | ≤ 400 / ≥ 800 MHz | extracted, ci-2026-12-22d |
+| Least band overlap, largest band step | 43.9%, 6.8% | 20.9%, 7.6% | 59.0%, 6.3% | ≥ 10%; step 7.7% (budget) | extracted, ci-2026-12-22d |
+| Bandwidth at N = 8 / 16 | 3.30 / 3.35 MHz | 3.35 / 3.18 MHz | 3.24 / 3.24 MHz | 3 to 5 MHz | model, ci-2026-12-22d |
+| Phase margin at N = 8 / 16 | 71.2 / 71.8° | 69.6 / 71.1° | 72.2 / 72.5° | at least 55° | model, ci-2026-12-22d |
+| Relock 400 to 800 MHz / 800 to 400 MHz | 1.60 / 2.34 µs | 5.04 / 5.32 µs | 3.08 / 3.42 µs | 20 µs | model, ci-2026-12-22d |
+| Relock peak above the higher frequency | 5.5% | 19.5% | 6.5% | 2% | model, ci-2026-12-22d |
+| Code changes in 10,000 cycles of hold with the estimated jitter, worst of 20 seeds | 745 (12 seeds never held) | 1313 | 110 (19 seeds never held) | 0 | model (jitter bench), ci-2026-12-22d |
+| Hold window margin in σ of the hold jitter (an estimate) | 0.36 | 0.56 | 0.20 | 5σ (budget) | model (jitter bench), ci-2026-12-22d |
+| 90 mV ramp: re-engaged, largest phase error | yes, 97 ps | lost lock, 1931 ps | yes, 88 ps | yes, 150 ps | model, ci-2026-12-22d |
+| Jitter in hold / tracking, 10 kHz to 25 MHz (an estimate) | 75.3 / 64.5 ps | 56.6 / 49.8 ps | 97.8 / 81.6 ps | 12 ps in hold at tt | model (jitter bench), ci-2026-12-22d |
+| Reference spur in hold / tracking | −43.3 / −56.1 dBc | −45.7 / −57.5 dBc | −41.2 / −53.6 dBc | −32 dBc | pump, detector and filter on transistors, ci-2026-12-22d |
+| Ring df/f per volt of vdd at 800 MHz | 0.17 /V | 0.43 /V | −0.14 /V | 0.3 /V (budget) | extracted, ci-2026-12-22d |
+| Ring df/f per volt in the 25 ns after a 50 mV step down; over a 90 mV ramp down in 10 µs, the free ring's drift included | 0.37; 0.27 /V | 0.57; 0.54 /V | 0.10 /V; not run | 0.3 /V (budget) | extracted, supply-step |
+| DAC LSB at 800 MHz; Icp·R·k_p | 0.045%, 0.292 | 0.033%, 0.259 | 0.055%, 0.305 | 0.075% (budget) | model, ci-2026-12-22d |
+| Logic bench around the model: cases, failures | 17, 0 |  |  | 8 cases, 0 | model and RTL, ci-2026-12-22d |
+| Routed logic: worst setup / hold slack over ss and ff with a 5% derate, route violations | +0.57 / +0.069 ns, 0 |  |  | ≥ 0, 0 | stock OpenROAD flow, ci-2026-12-22d |
+| Analog top and logic at tt (logic by default activity) | 14.7 mW |  |  | 14 mW | transistor run and flow, ci-2026-12-22d |
 
 The ring configuration also judges the extracted ring alone at the two crossings where it is slowest and
 fastest: band 31 / band 0 at code 128 are 199 / 732 MHz at ss, −40 °C and 1.71 V, and 439 / 1187 MHz at ff,
-125 °C and 1.71 V, so neither crossing covers 400 to 800 MHz yet (run ci-2026-12-22).
+125 °C and 1.71 V, so neither crossing covers 400 to 800 MHz yet (run ci-2026-12-22d).
 
 The whole transistor loop in one run (`make loop-full`) is recorded in runs/loop-full-tt, loop-full-slow and
 loop-full-fast. The jitter is an estimate: impulse sensitivity and .noise of each source through the model's
 loop, with the ring's current sources far over their budget (design notes, Jitter estimate). The model's hold
-cases inject that estimate, and with it the loop does not reach hold at tt and fast. A fourth attempt at the
-bias reached 17.3 ps in a copy of the design and is recorded in runs/noise-attempt4.
+cases inject that estimate with its spectrum (autoregressive frequency noise), and with it the loop rarely
+reaches hold and changes its code when it does. A fifth attempt at the bias and the DAC reached 13.7 ps at tt in
+a copy of the design, the ring's control mirror then giving 11.5 ps of it, and is recorded in runs/bias-design7,
+not adopted yet. `make jitter-check` sets the estimate against a transient of the extracted ring with seeded
+noise currents: 1.035 times the prediction over 100 cycles (run jitter-crosscheck).
 
 The ring and its band bank are the one drawn block (layout/ring.py, signed off on DRC, LVS and a C-only
 extraction by signoff/ring.toml); every bench of signoff/brefab.toml simulates its extraction.
@@ -95,7 +100,7 @@ make test
 loop in one run (one to two CPU hours). `make layout` draws the ring into build/gds and extracts it,
 `make ring CORNER=...` runs the ring bench on the extracted ring at a corner or crossing, `make ring-curves`
 records it at the three corners and draws the tuning curves, `make pump CORNER=...` runs the spur bench and
-`make jitter CORNER=...` the jitter bench (the estimate with the gain trim the logic chooses, then the model's hold cases injecting it) with its phase-noise plot, `make offset SEED=N` the detector's offset bench on one mismatch sample, `make relock-steps` the relock time between every pair of N at tt, `make modes` the tables of tracking against hold, and `make flow` the logic through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc). `make model` and `make logic` run the model bench and the
+`make jitter CORNER=...` the jitter bench (the estimate with the gain trim the logic chooses, then the model's hold cases injecting it) with its phase-noise plot, `make jitter-check` the estimate's cross-check on the free-running extracted ring with seeded noise currents, `make supply-step CORNER=...` the ring's df/f per volt after 50 mV steps and over 90 mV ramps in 10 µs, `make offset SEED=N` the detector's offset bench on one mismatch sample, `make relock-steps` the relock time between every pair of N at tt, `make modes` the tables of tracking against hold, and `make flow` the logic through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc). `make model` and `make logic` run the model bench and the
 logic bench alone, `make bench DECK=benches/cp.sp CORNER=slow` one block bench, `make crossings` every block bench at the
 crossings of the corners, and `make typical-params` writes the typical parameters of the logic bench
 (tests/cases/typical_params.json) from the parameter benches at tt on the extracted ring. `make loop-behavioural` closes the whole
@@ -110,24 +115,25 @@ signoff/brefab.toml` judges every row of the specification at every corner; its 
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list. `signoff run signoff/ring.toml` signs off the drawn ring on DRC, LVS and extraction.
 CI (`.ci/run`) installs the Python packages, runs the tests, draws the ring, then runs signoff on each
-configuration in signoff/, and prints its wall time. CI on a clean clone of commit 00ad1b4 (run
-ci-2026-12-22) passed 578 tests, ended SIGNOFF OPEN for signoff/brefab.toml with its three planted faults
+configuration in signoff/, and prints its wall time. CI on a clean clone of commit b71231a (run
+ci-2026-12-22d) passed its tests, ended SIGNOFF OPEN for signoff/brefab.toml with its three planted faults
 caught and SIGNOFF OPEN for signoff/ring.toml (the range rows at the two crossings) with its layout fault caught,
-and took 3038 s on 8 cores with nothing else running, over the 30 minutes aimed at: the loop benches ran from
-213 s to 2572 s of the 2573 s that signoff's spec checks took (runs/ci-2026-12-22/schedule.txt), and the planted
-faults took 389 s more. CI on a clean clone of f18c051, which changed no figure, took 2715 s with the same figures
-(run ci-2026-12-22b). CPU seconds of each bench in run ci-2026-12-22, per corner (tt, slow, fast) against its budget:
+and took 3233 s on 8 cores with nothing else running, over the 30 minutes aimed at: the loop benches ran from
+198 s to 2619 s of the 2638 s that signoff's spec checks took (runs/ci-2026-12-22d/schedule.txt), and the
+planted faults took 477 s more. A run with the loop and parameter benches' decks side by side was slower and
+failed at slow (run ci-2026-12-22c, runs loop-cpu3 and model-cpu3). CPU seconds of each bench in run
+ci-2026-12-22d, per corner (tt, slow, fast) against its budget:
 
 | Bench | CPU seconds a corner | Budget |
 | --- | --- | --- |
-| loop | 2336, 2297, 2002 (of them the settling run 1591, 1559, 1060) | 600 |
-| model | 221, 256, 384 (of them the parameter benches 206, 229, 366) | 360 |
-| jitter | 424, 357, 404 (parameter benches 193, 160, 226; estimate 197, 138, 148; hold cases 31, 56, 25) | 480 |
-| ring | 212, 161, 211 | 300 |
-| pump | 165, 178, 193 | 180 |
-| offset | 836 over its 30 samples, 42 at most a sample | 600 over 30 |
-| flow | 2191 on 4 threads, 786 s of wall time, once, beside the rest | what the stock flow takes |
-| logic | 49, once | |
+| loop | 2389, 2368, 1973 (of them the settling run 1587, 1578, 1083) | 600 |
+| model | 276, 231, 337 (of them the parameter benches 256, 210, 313) | 360 |
+| jitter | 373, 393, 406 (parameter benches 163, 165, 197) | 480 |
+| ring | 189, 126, 227 | 300 |
+| pump | 165, 172, 201 | 180 |
+| offset | about 900 over its 30 samples | 600 over 30 |
+| flow | 2204 on 4 threads, once, beside the rest | what the stock flow takes |
+| logic | 55, once | |
 
 The benches that are over their budgets are listed in signoff/pending (bench_cpu).
 

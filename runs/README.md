@@ -34,13 +34,16 @@ the date. Failed runs are kept beside the ones that passed.
 | pump-cpu2 | the spur bench after its decks ran in one ngspice session per circuit, the sampler search halving in step and the cases' 1 ns step cap: figures and ngspice's counts before and after at tt, fast and slow; studies.txt with the cycles before the FFT window, the step cap and the attempts not kept |
 | flow-cpu2 | the flow bench before and after its CPU cut (detailed router on global routing's access points, antenna repair from flow/antenna.tcl, no metrics, IR drop or GDS merge, jemalloc and passive OpenMP waits): figures, CPU by step, the 4-thread run and the attempts not kept |
 | lean-cpu2 | the model, jitter and spur benches at tt before and after the parameter decks took the extracted ring with every parallel device merged (merge_mirrored): figures, CPU and time points by deck, and the model's cases on parameters moved within their resolution |
-| loop-cpu3 | the loop bench with its independent runs side by side (tuning decks one setting a deck, the step response's block benches beside the tuning, the transistor run beside the settling run): the tuning of HEAD and the working tree equal to the float with the settling deck identical, the whole bench at tt equal to CI's on every figure, and the step settings of the settling deck tried and not kept (step limit, a pace node, chgtol, xtrtol, sharper count ramps) |
-| model-cpu3 | the model and jitter benches' parameter decks run side by side (params.side_by_side, three threads): the deck plan, wall and CPU before and after at tt and fast and the jitter bench at tt, every figure the same to the last digit and every raw file the same byte for byte |
+| loop-cpu3 | the loop bench with its independent runs side by side, not kept after CI (tuning decks one setting a deck, the step response's block benches beside the tuning, the transistor run beside the settling run): the tuning of HEAD and the working tree equal to the float with the settling deck identical, the whole bench at tt equal to CI's on every figure, and the step settings of the settling deck tried and not kept (step limit, a pace node, chgtol, xtrtol, sharper count ramps) |
+| model-cpu3 | the model and jitter benches' parameter decks run side by side (params.side_by_side, three threads), not kept after CI: the deck plan, wall and CPU before and after at tt and fast and the jitter bench at tt, every figure the same to the last digit and every raw file the same byte for byte |
 | logic-repairs | four repairs of the logic (a DIVN write lost in relock, a calibration restart during band search, a combinational loop through hold and the band hop, a stale fb count), each case failing before and passing after; the logic bench at each stage, yosys cell counts, and the model bench at tt, slow and fast against CI (model-benches.txt) |
 | noise-injection | the model's accumulating noise injected as autoregressive frequency noise with the spectrum of its estimate, and the hold margin: the jitter and model benches before and after at tt (slow and fast for the model), the spectrum test's figures, the hold cases at 17.3 and 25 ps; three-corners.txt, both benches at tt, slow and fast with the logic repairs, against CI |
 | jitter-crosscheck | `make jitter-check`: the free-running extracted ring at 800 MHz with seeded noise currents standing for each group's .noise, its accumulated jitter over 1,200 cycles against the estimate's prediction for the same sources |
 | bias-design7 | a fifth attempt at the ring's current sources, not adopted: design 5 of noise-attempt4 with everything past the hold at four times the current and the DAC's LSB line out of weak inversion (design.diff); the jitter estimate 13.7, 9.6 and 17.8 ps at tt, slow and fast, the ring, model and pump benches at three corners against CI, the start-up and bias wait |
+| supply-step | `make supply-step`: the ring's df/f per volt after 50 mV steps and over 90 mV ramps in 10 us at tt and slow (steps alone at fast), with the free ring's drift that the two ramps' difference shows |
 | rtl-behaviour | which change to rtl/ moved the settling runs: the integrator's code sequences of e27b323, cfc4ca4, 7380650 and today on the same decisions, the code pins at time 0 under d_cosim, and the settling run's logic logs at fast |
+| ci-2026-12-22d | CI on a clean clone of commit b71231a (logic repairs, spectrum-shaped noise, decks one after another): every bench's figures at every corner, the planted faults, the verdicts, its wall time and schedule.txt |
+| ci-2026-12-22c | CI on a clean clone of commit 29252ff, which failed: the loop and parameter benches' decks side by side, with the settling run at slow not holding by its cap; every bench's figures, the verdicts and schedule.txt |
 | ci-2026-12-22b | the same for commit f18c051 (a shared sampler-window function, no figure changed): every bench's figures, the planted faults, the verdicts and schedule.txt |
 | ci-2026-12-22 | every bench's figures at every corner, the planted faults and the verdicts of one run of .ci/run on a clean clone of commit 00ad1b4, with its wall time; schedule.txt, when each bench run started and ended |
 | ci-2026-12-21d | every bench's figures at every corner, the planted faults and the verdicts of one run of .ci/run on a clean clone of commit a485b12, with its wall time; gain-deck-hsa.txt, the model bench's gain deck from that run rerun alone, without KLU and under ngbehavior=hsa; schedule.txt, when each bench run started and ended |
