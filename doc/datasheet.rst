@@ -391,8 +391,7 @@ At slow the extracted ring moves 0.43 /V with the supply and the DAC spans 8.3% 
 take the code toward an end of its range lose lock there; relocks at slow move to a band that calibration did
 not lock when the supply has moved the ring past both locked bands (design notes, Relock at slow with the
 extracted ring). The jitter is an estimate, far over its limit from the flicker of the devices that set the
-ring's current (design notes, Jitter estimate), and with it injected the model's hold cases do not reach hold
-at tt and fast (design notes, Hold with the estimated jitter).
+ring's current (design notes, Jitter estimate), and with it injected, with its spectrum, the model's hold cases rarely reach hold and change their code when they do (745, 1313 and 110 changes at tt, slow and fast, run ci-2026-12-22d; design notes, Hold with the estimated jitter).
 
 Power by block
 --------------
