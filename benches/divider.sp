@@ -31,6 +31,10 @@ xl3 fb 0 0 vdd vdd fbq sky130_fd_sc_hd__inv_2
 xl4 fb 0 0 vdd vdd fbq sky130_fd_sc_hd__inv_2
 cw_fb fb 0 10f
 
+* the pll's buffer toward its fb pin, with the pin's rated load
+xfb_tap fb 0 0 vdd vdd fb_pin sky130_fd_sc_hd__clkbuf_4
+cfb_pin fb_pin 0 100f
+
 .control
 set num_threads=1
 save v(vdd) v(fb) v(reload) v(osc) i(vdiv)

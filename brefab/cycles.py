@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from brefab import measure, netlist, raw
-from brefab.pins import CONTROL_PINS, PLL_PORTS, bits
+from brefab.pins import CONTROL_PINS, PLL_PORTS, bits, fb_pin_load
 
 # intended fb minus ref at the pfd inputs (ps), both signs, two sizes
 OFFSETS_PS = (150, -150, 80, -80, 150, -150, 80, -80, 150, -150)
@@ -16,7 +16,7 @@ CLEANUP_NS = 5
 ENABLE_NS = 8
 EDGE_NS = 0.1
 TMAX_PS = 25
-PROBES = ("fb", "osc", "up", "dn")
+PROBES = ("fb_loop", "osc", "up", "dn")
 SUPPLIES = ("vdd", "vdd_clk")
 BLOCK_SUPPLY = re.compile(r"i\(v\.xpll\.v(vdd|vdd_clk)_x(\w+)\)")
 
@@ -83,7 +83,7 @@ def capture(name, node, armed_by, vdd):
 
 
 def probed_pll(pll_text):
-    """The pll unchanged, with its internal nets fb, osc, up and dn brought out as ports, and a
+    """The pll unchanged, with its internal nets fb_loop, osc, up and dn brought out as ports, and a
     zero-volt ammeter in each block's supply."""
     top = netlist.subcircuit(pll_text, "pll")
     top.ports = [*top.ports, *PROBES]
@@ -129,7 +129,7 @@ def deck(includes, pll_text, band, code, vdd, offsets_ps=OFFSETS_PS):
         pulses.append(f"({smooth_step(f'{now} - ({rise})')} - {smooth_step(f'{now} - ({rise}) - v(period)/2')})")
     captures = []
     for before, edge in zip(edges[:-1], edges[1:]):
-        captures += capture(edge, "fb", f"end_{before}", vdd)
+        captures += capture(edge, "fb_loop", f"end_{before}", vdd)
     last = f"v(t_{edges[-1]}) + 1.75*v(period)"
     lines = [
         "brefab transistor loop started in lock",
@@ -141,14 +141,15 @@ def deck(includes, pll_text, band, code, vdd, offsets_ps=OFFSETS_PS):
         "ven en 0 {vdd}",
         f"xpll {ports} pll_probed",
         "cspine clk_out 0 1p",
+        fb_pin_load(),
         "",
         "* controls through kit inverters",
         *sources,
         "",
         "* fb period and phase, and the delay from the reference source to ref",
         f"barmed armed 0 v = {smooth_step(f'time*1e9 - {ARM_NS}')}",
-        *capture("a", "fb", "armed", vdd),
-        *capture("b", "fb", "end_a", vdd),
+        *capture("a", "fb_loop", "armed", vdd),
+        *capture("b", "fb_loop", "end_a", vdd),
         *capture("d", "ref", "end_b", vdd),
         *captures,
         "bu u 0 v = v(end_b) * (time*1e9 - v(t_b))",
@@ -158,7 +159,7 @@ def deck(includes, pll_text, band, code, vdd, offsets_ps=OFFSETS_PS):
         "rsource ref_src ref_in 50",
         f"bdone done 0 v = v(end_b) * ({now} > {last})",
         "",
-        ".save v(ref) v(fb) v(osc) v(up) v(dn) v(xpll.vp) v(bb_late) v(win_early) "
+        ".save v(ref) v(fb_loop) v(osc) v(up) v(dn) v(xpll.vp) v(bb_late) v(win_early) "
         "v(win_late) v(cp_en) v(end_b) v(t_a) v(t_b) v(period) v(lag) v(done) i(vdd) i(vclk)",
         ".save " + " ".join(vector for vectors in block_supplies(pll_text).values() for vector in vectors),
         ".control",
@@ -230,7 +231,7 @@ def check(path, vdd, divide=16, offsets_ps=OFFSETS_PS):
     ref = ref[ref > start]
     if ref.size != len(offsets_ps) + 1:
         raise CycleCheckError(f"{ref.size} reference edges after fb was timed, {len(offsets_ps) + 1} expected")
-    fb = measure.edges(t, plot["v(fb)"], level)
+    fb = measure.edges(t, plot["v(fb_loop)"], level)
     osc = measure.edges(t, plot["v(osc)"], level)
     period = float(np.median(np.diff(ref[1:])))
 
@@ -246,7 +247,7 @@ def check(path, vdd, divide=16, offsets_ps=OFFSETS_PS):
 
     counted = fb[(fb > ARM_NS * 1e-9) & (fb < ref[-1] + period / 2)]
     counts = period_counts(counted, osc)
-    falls = measure.edges(t, plot["v(fb)"], level, rising=False)
+    falls = measure.edges(t, plot["v(fb_loop)"], level, rising=False)
     highs = [falls[falls > rise][0] - rise for rise in counted if np.any(falls > rise)]
     window = (ref[1] - period / 2, ref[-1] + period / 4)
     core = measure.supply_power(t, plot["i(vdd)"], vdd, *window)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from brefab import cycles, deck, measure, model, raw, settling, tuning
-from brefab.pins import CONTROL_PINS, PLL_PORTS
+from brefab.pins import CONTROL_PINS, LOGIC_INPUTS, PLL_PORTS, fb_pin_load
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 50e6
@@ -118,12 +118,8 @@ def compile_logic(ctx, preset):
 
 
 def logic_inputs():
-    """Analog nodes bridged into the bench logic, in its port order; fb_clk follows win_late once
-    the bench logic has it."""
-    nodes = ["ref", "bb_late", "win_early", "win_late"]
-    if re.search(r"input\s+logic\s+fb_clk\b", (ROOT / "benches" / "loop_top.sv").read_text()):
-        nodes.append("xpll.fb")
-    return nodes
+    """pll pins bridged into the bench logic, in its port order."""
+    return [LOGIC_INPUTS[name] for name in ("ref_clk", "bb_late", "win_early", "win_late", "fb_clk")]
 
 
 def loop_deck(ctx, top="pll", models="", tmax_ps=TMAX_PS, saves=(), trtol_seven=True, stop_ns=TSTOP_NS):
@@ -134,7 +130,7 @@ def loop_deck(ctx, top="pll", models="", tmax_ps=TMAX_PS, saves=(), trtol_seven=
     inverters = "\n".join(
         f"xdrive_{pin} {pin}_a 0 0 vdd_logic vdd_logic {pin} sky130_fd_sc_hd__inv_1" for pin in CONTROL_PINS)
     sensed = logic_inputs()
-    digital = " ".join(f"{node.split('.')[-1]}_d" for node in sensed)
+    digital = " ".join(f"{node}_d" for node in sensed)
     lines = [
         "brefab closed loop at n = 16",
         *[f".include {path}" for path in ctx.includes()],
@@ -145,6 +141,7 @@ def loop_deck(ctx, top="pll", models="", tmax_ps=TMAX_PS, saves=(), trtol_seven=
         "ven en 0 {vdd}",
         f"xpll {ports} {top}",
         "cspine clk_out 0 1p",
+        fb_pin_load(),
         "",
         "* logic and reference",
         f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)",
@@ -157,7 +154,7 @@ def loop_deck(ctx, top="pll", models="", tmax_ps=TMAX_PS, saves=(), trtol_seven=
         "rsource ref_src ref_in 50",
         inverters,
         "",
-        f".save v(ref) v(xpll.fb) v(xpll.vp) v(xpll.osc) v(clk_out) v(done) i(vdd) i(vclk) {' '.join(saves)}",
+        f".save v(ref) v(xpll.fb_loop) v(xpll.vp) v(xpll.osc) v(clk_out) v(done) i(vdd) i(vclk) {' '.join(saves)}",
         ".control",
         "set num_threads=1",
         # the bridges and d_cosim would cut trtol to 1 for the whole circuit; tmax sets the step here
@@ -319,8 +316,8 @@ def measure_loop(ctx, log, transistors=True):
     plot = raw.read_last(ctx.folder / "loop.raw")
     t = plot["time"]
     ref = measure.edges(t, plot["v(ref)"], vdd / 2)
-    fb = measure.edges(t, plot["v(xpll.fb)"], vdd / 2)
-    falls = measure.edges(t, plot["v(xpll.fb)"], vdd / 2, rising=False)
+    fb = measure.edges(t, plot["v(xpll.fb_loop)"], vdd / 2)
+    falls = measure.edges(t, plot["v(xpll.fb_loop)"], vdd / 2, rising=False)
 
     figures = lock_figures(cycles, events, t[-1])
     start = events["start_step"]
@@ -418,7 +415,7 @@ def run_settling(ctx, ring, behaviour):
     hold = next((entry["time"] for entry in entries if entry["mode"] == 2), None)
     held = t > (hold if hold is not None else t[-1])
     if hold is not None:
-        fb = measure.edges(t, plot["v(xpll.fb)"], ctx.vdd / 2)
+        fb = measure.edges(t, plot["v(xpll.fb_loop)"], ctx.vdd / 2)
         figures["fb_timing_spread_ps"] = 1e12 * settling.fb_timing_spread(
             t[held], plot["v(xpll.xdivider.line_b)"][held], fb[fb > hold])
 

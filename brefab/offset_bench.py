@@ -9,6 +9,7 @@ import threading
 from brefab import bench, corners, measure as waves, raw
 from brefab.loop import SimulationFailed
 from brefab.params import FATAL, PROBE, SAMPLERS
+from brefab.pins import fb_tap
 
 SPAN = 256e-12
 STEP = 0.5e-12
@@ -205,7 +206,7 @@ xbbpd ref fb wtrim0 wtrim1 bb_late win_early win_late nflat pflat vdd 0 bbpd
 xbb_late_load bb_late 0 0 vdd vdd bb_late_load sky130_fd_sc_hd__inv_1
 xwin_early_load win_early 0 0 vdd vdd win_early_load sky130_fd_sc_hd__inv_1
 xwin_late_load win_late 0 0 vdd vdd win_late_load sky130_fd_sc_hd__inv_1
-"""
+""" + fb_tap("fb")
 
 
 CONTROL = """\

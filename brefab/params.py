@@ -16,6 +16,7 @@ import numpy as np
 
 from brefab import bench, deck, measure as waves, raw
 from brefab.loop import SimulationFailed
+from brefab.pins import fb_tap
 
 FREF = 50e6
 BANDS = 32
@@ -638,7 +639,7 @@ xdivider osc 0 0 0 0 0 reload fb_div vdd 0 divider
 xfb_pfd fb_div 0 0 vdd vdd fb_pfd sky130_fd_sc_hd__inv_1
 xfb_bbpd fb_div 0 0 vdd vdd fb_bbpd sky130_fd_sc_hd__inv_2
 cw_fb fb_div 0 10f
-"""
+""" + fb_tap("fb_div") + fb_tap("fb")
 
 DIVIDER_NODES = ["osc", "xdivider.ck", "xdivider.o0", "xdivider.o1", "xdivider.o2", "xdivider.o3", "fb_div"]
 DIVIDER_PERIOD = 1.25e-9
@@ -740,7 +741,7 @@ xbbpd ref fb wtrim0 wtrim1 bb_late win_early win_late nflat pflat vdd 0 bbpd
 xbb_load bb_late 0 0 vdd vdd bb_late_load sky130_fd_sc_hd__inv_1
 xearly_load win_early 0 0 vdd vdd win_early_load sky130_fd_sc_hd__inv_1
 xlate_load win_late 0 0 vdd vdd win_late_load sky130_fd_sc_hd__inv_1
-"""
+""" + fb_tap("fb")
 SAMPLER_EDGE = 0.3e-9
 SAMPLER_STOP = 1.35e-9
 SAMPLER_TMAX = 4e-12

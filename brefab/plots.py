@@ -20,7 +20,7 @@ def lock_transient(folder, output, label):
     t = plot["time"]
     vdd = float(np.max(plot["v(ref)"]))
     ref = measure.edges(t, plot["v(ref)"], vdd / 2)
-    fb = measure.edges(t, plot["v(xpll.fb)"], vdd / 2)
+    fb = measure.edges(t, plot["v(xpll.fb_loop)"], vdd / 2)
     start = events["start_step"][1]
     ref = ref[ref > start]
     error = measure.phase_error(ref, fb)

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from brefab import bench, measure as waves, params, raw
+from brefab.pins import fb_tap
 from brefab.loop import SimulationFailed
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -376,7 +377,7 @@ xvtoi vp vref ictl ngm vdd 0 vtoi
 xidac code0 code1 code2 code3 code4 code5 code6 code7 ictl nflat vdd 0 idac
 {band}
 xring ictl band0 band1 band2 band3 band4 0 osc vdd 0 ring
-"""
+""" + fb_tap("fb")
 
 SAVED = ("vp", "vref", "ref", "fb")
 

@@ -6,6 +6,7 @@ import numpy as np
 
 from brefab import bench, corners, measure as waves, params, raw
 from brefab.loop import SimulationFailed
+from brefab.pins import fb_tap
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "ring.gds"
@@ -420,7 +421,7 @@ xdivider osc p0 p1 p2 p3 ext reload fb vdd 0 divider
 xfb_pfd fb 0 0 vdd vdd fb_pfd sky130_fd_sc_hd__inv_1
 xfb_bbpd fb 0 0 vdd vdd fb_bbpd sky130_fd_sc_hd__inv_2
 cw_fb fb 0 10f
-"""
+""" + fb_tap("fb")
 
 
 def divider_deck(ctx, frequency):

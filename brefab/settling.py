@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from brefab import measure, netlist, raw
+from brefab.pins import fb_tap
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -180,6 +181,7 @@ def model_delay_deck(includes, models_text, behaviour, vdd, frequency):
         "xdivider osc 0 0 0 0 0 0 fb vdd 0 frequency divider_behavioural",
         "xpfd 0 fb up upb dn dnb vdd 0 pfd",
         "xbbpd 0 fb vdd 0 bb_late win_early win_late nflat pflat vdd 0 bbpd",
+        fb_tap("fb"),
         ".control",
         "set num_threads=1",
         "tran 5p 45n 0 50p",

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from brefab import measure, netlist, raw, settling
-from brefab.pins import PLL_PORTS, bits
+from brefab.pins import PLL_PORTS, bits, fb_pin_load
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -53,6 +53,7 @@ def deck(includes, settings, vdd, tstop_ns=26, settle_ns=0, count=8, tmax_ps=20)
         pin_sources(levels),
         f"xpll {ports.replace('vss', '0')} pll",
         "cspine clk_out 0 1p",
+        fb_pin_load(),
         ".control",
         "set num_threads=1",
     ]
@@ -166,6 +167,7 @@ def ring_deck(includes, top_text, settings, vdd, stop_ns=STOP_NS, reload=True):
         "xdrive_reload reload_a 0 0 vdd_logic vdd_logic reload sky130_fd_sc_hd__inv_1",
         f"xpll {ports} pll_tuning",
         "cspine clk_out 0 1p",
+        fb_pin_load(),
         ".control",
         "set num_threads=1",
     ]
@@ -177,7 +179,7 @@ def ring_deck(includes, top_text, settings, vdd, stop_ns=STOP_NS, reload=True):
         lines += [
             f"alter @v.xpll.vvp[dc] = {offset}",
             f"tran 2p {stop_ns}n 0 20p",
-            f"write tune_{index}.raw v(xpll.osc) v(xpll.fb) v(reload) {' '.join(METERS)}",
+            f"write tune_{index}.raw v(xpll.osc) v(xpll.fb_loop) v(reload) {' '.join(METERS)}",
             "destroy all",
         ]
     lines += ["rusage", ".endc", ".end", ""]
@@ -201,7 +203,7 @@ def read_ring_run(path, band, code, offset, vdd, settle_ns=SETTLE_NS, reload=Tru
     first_fb = float("nan")
     if reload:
         falls = measure.edges(t, plot["v(reload)"], vdd / 2, rising=False)
-        fb = measure.edges(t, plot["v(xpll.fb)"], vdd / 2)
+        fb = measure.edges(t, plot["v(xpll.fb_loop)"], vdd / 2)
         released = fb[fb > falls[-1]] if falls.size else fb[:0]
         if released.size == 0:
             raise measure.MeasureError(f"{path}: no fb edge after reload")

@@ -2,7 +2,7 @@
 * it never enters analog/ or a signoff bench
 .subckt pll ref_in clk_out en oe cp_en reload ext p0 p1 p2 p3 band0 band1 band2 band3 band4
 + code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3 wtrim0 wtrim1
-+ ref bb_late win_early win_late vdd vdd_clk vss
++ ref bb_late win_early win_late fb vdd vdd_clk vss
 .param half=0.9 gain=30
 
 * reference buffer
@@ -26,15 +26,16 @@ sreset phase vss reload vss swreset
 * divider: fb rises every n cycles, high for 30% of them
 bnum nv vss v = (v(ext) > {half} ? 8 : 16) + (v(p0)>{half}) + 2*(v(p1)>{half}) + 4*(v(p2)>{half}) + 8*(v(p3)>{half})
 bfb fba vss v = (v(phase) >= 0.999*v(nv)) && (v(phase)/v(nv) - floor(v(phase)/v(nv)) < 0.3) ? v(vdd) : 0
-rfb fba fb 100
-cfb fb vss 0.5f
+rfb fba fb_loop 100
+cfb fb_loop vss 0.5f
+rfb_pin fb_loop fb 100
 bosc osca vss v = (v(phase) - floor(v(phase)) < 0.5) ? v(vdd) : 0
 rosc osca osc 100
 cosc osc vss 0.2f
 bclk clk_out vss v = 0
 
 * pfd and pump
-aref2d [ref fb] [refd fbd] toDig
+aref2d [ref fb_loop] [refd fbd] toDig
 .model toDig adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
 aup one refd NULL rst upd nupd flop
 adn one fbd NULL rst dnd ndnd flop

@@ -37,6 +37,10 @@ Pins of the analog top (pll)
    * - bb_late, win_early, win_late
      - out
      - sampler decisions, valid from about 0.4 ns after the rising edge of ref until the next one
+   * - fb
+     - out
+     - the divider's output through a clock buffer (kit clkbuf_4), the clock of the logic's frequency
+       counter; rated for up to 100 fF of route and input load, which does not reach the pfd or samplers
    * - en
      - in
      - enables the bias and the ring
@@ -70,8 +74,9 @@ Pins of the analog top (pll)
      - core supply, output buffer supply, ground
 
 The logic, brefab_ctrl, drives every control pin through a kit inverter and reads the three sampler
-outputs at the next rising edge of ref. The divider's fb also clocks the logic's frequency counter
-(input fb_clk), which band search and the frequency check use.
+outputs at the next rising edge of ref. Its inputs come from pins of the same names, except ref_clk, which
+is taken from ref, and fb_clk, which is taken from fb and clocks the frequency counter that band search and
+the frequency check use. rst_n and the register port (addr, wdata, we) come from the chip.
 
 Operating modes
 ---------------

@@ -293,6 +293,23 @@ sequence, the presets, the reference stimulus and the measurements. The transist
 all at once rather than one at a time, because each transistor loop run costs close to an hour of CPU. Each
 block had first passed its own bench at tt.
 
+Frequency counter clock had no pin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic's frequency counter, which band search, calibration and the frequency check read, runs on fb_clk,
+but the divider's fb stayed inside the pll, and no pin of the analog top carried it. On a chip every count
+would read 0, band search would run to band 0 and calibration would end in cal_fail with the pump, oe and
+ready off. No bench showed it, because the loop bench bridged the internal node into fb_clk and the cocotb
+harness drives fb_clk from the model. fb is now a pin, driven from the divider's output through a kit clock
+buffer (clkbuf_4) rated for 100 fF of route and input load, so the pin's load stays off the pfd and samplers.
+The loop bench takes fb_clk from the pin with that load on it, and every bench that loads the fb net carries
+the buffer. A unit test checks that each input of brefab_ctrl that the analog top drives has a pin of pll,
+and it failed before the change (run fb-pin).
+
+The buffer's 2.1 fF input slows the divider's output by 7.5 ps at tt (856 against 849 ps), moves the center
+sampler's offset from −1.9 to +2.0 ps and the static phase error from −15.5 to −17.4 ps, and draws 0.02 mW
+(runs fb-pin and ci-2026-12-22d).
+
 
 Bias
 ----

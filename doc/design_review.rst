@@ -415,3 +415,19 @@ ring configuration), and the jitter rows moved to a bench of their own.
      - medium
      - The ring current follows the ring's speed, bringing that ratio to about 1.7.
      - Not built yet (pending, ring_fmax and ring_fmin).
+
+Faults found after the reviews
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The analog top had no fb pin, so the frequency counter had no clock on a chip.
+     - high
+     - fb brought out through a kit clock buffer, rated for 100 fF.
+     - tests/test_pins.py; the loop bench's fb_clk comes from the pin.

@@ -279,5 +279,6 @@ codes that calibration locked in the present and the new band. The division is t
 pair that brackets the target at code 128. Tracking then restarts in the 1/4 gear.
 
 Every input (``bb_late``, ``win_early``, ``win_late``) is sampled on the reference rising edge, and
-the decision made at one edge acts on the code at the next. ``fb_clk`` clocks only the frequency
-counter, whose count reaches the reference domain through a two-flop synchronised handshake.
+the decision made at one edge acts on the code at the next. ``fb_clk``, from the pll's ``fb`` pin,
+clocks only the frequency counter, whose count reaches the reference domain through a two-flop
+synchronised handshake.

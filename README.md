@@ -14,8 +14,10 @@ by the reference.
                         │            ▲                       └─► vtoi ──┐ ictl
                         ├─► bbpd ◄── fb                                 ├─► ring ─ osc ─┬─► outbuf ─► clk_out (1 pF)
                         │    │ bb_late, win_early, win_late    idac ────┘  band[4:0]   │
-                        │    ▼                                  ▲ code[7:0]            └─► divider ─► fb
-                        └─► brefab_ctrl (logic at 50 MHz) ──────┴─ band, trim, p, ext, reload, cp_en, wtrim, oe
+                        │    ▼                                  ▲ code[7:0]            └─► divider ─► fb ─► fbbuf ┐
+                        └─► brefab_ctrl (logic at 50 MHz) ──────┴─ band, trim, p, ext, reload, cp_en, wtrim, oe   │
+                             ▲ fb_clk                                                                             │
+                             └─────────────────────────────────────── fb pin ◄────────────────────────────────────┘
  bias: i_gm to vtoi; i_flat to ring floor, idac, cp and bbpd; vref to lpf and vtoi
 ```
 
