@@ -159,7 +159,7 @@ def deck(includes, pll_text, band, code, vdd, offsets_ps=OFFSETS_PS):
         "rsource ref_src ref_in 50",
         f"bdone done 0 v = v(end_b) * ({now} > {last})",
         "",
-        ".save v(ref) v(fb_loop) v(osc) v(up) v(dn) v(xpll.vp) v(bb_late) v(win_early) "
+        ".save v(ref) v(fb_loop) v(fb) v(osc) v(up) v(dn) v(xpll.vp) v(bb_late) v(win_early) "
         "v(win_late) v(cp_en) v(end_b) v(t_a) v(t_b) v(period) v(lag) v(done) i(vdd) i(vclk)",
         ".save " + " ".join(vector for vectors in block_supplies(pll_text).values() for vector in vectors),
         ".control",
@@ -249,6 +249,7 @@ def check(path, vdd, divide=16, offsets_ps=OFFSETS_PS):
     counts = period_counts(counted, osc)
     falls = measure.edges(t, plot["v(fb_loop)"], level, rising=False)
     highs = [falls[falls > rise][0] - rise for rise in counted if np.any(falls > rise)]
+    pin_delay, pin_rise = measure.buffer_timing(t, plot["v(fb_loop)"], plot["v(fb)"], vdd)
     window = (ref[1] - period / 2, ref[-1] + period / 4)
     core = measure.supply_power(t, plot["i(vdd)"], vdd, *window)
     spine = measure.supply_power(t, plot["i(vclk)"], vdd, *window)
@@ -265,6 +266,8 @@ def check(path, vdd, divide=16, offsets_ps=OFFSETS_PS):
         "outbuf_power_mw": spine,
         **{f"power_{block}_mw": value for block, value in sorted(blocks.items())},
         "fb_high_ns": float(min(highs)) * 1e9 if highs else float("nan"),
+        "fb_pin_delay_ps": pin_delay * 1e12,
+        "fb_pin_rise_ps": pin_rise * 1e12,
         "timed_period_ns": float(plot["v(period)"][-1]),
     }
 

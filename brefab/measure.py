@@ -140,6 +140,29 @@ def _edge_array(values, name):
     return values
 
 
+def buffer_timing(t, source, output, vdd):
+    """Mean delay (s) from each rising edge of source to the next rising edge of output, both at half
+    vdd, and the output's mean 10 to 90% rise time (s)."""
+    ins = crossings(t, source, vdd / 2)
+    outs = crossings(t, output, vdd / 2)
+    lows = crossings(t, output, 0.1 * vdd)
+    highs = crossings(t, output, 0.9 * vdd)
+    delays, rises = [], []
+    for edge in ins:
+        later = outs[outs > edge]
+        if later.size == 0:
+            continue
+        middle = later[0]
+        low, high = lows[lows <= middle], highs[highs >= middle]
+        if low.size == 0 or high.size == 0:
+            continue
+        delays.append(middle - edge)
+        rises.append(high[0] - low[-1])
+    if not delays:
+        raise MeasureError("no rising edge of the output follows one of the source")
+    return float(np.mean(delays)), float(np.mean(rises))
+
+
 def window(t, v, start=None, stop=None):
     """The waveform between start and stop, with end points interpolated onto the bounds."""
     t, v = waveform(t, v)

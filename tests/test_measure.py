@@ -234,3 +234,35 @@ def test_worst_figures_across_corners():
 def test_worst_of_bad_input_fails(values, key):
     with pytest.raises(MeasureError):
         measure.worst(values, key)
+
+
+def ramp_train(t, starts, width, vdd=1.8):
+    """0 to vdd in width from each start, back to 0 half a period later."""
+    v = np.zeros_like(t)
+    for start in starts:
+        v += vdd * np.clip((t - start) / width, 0, 1) - vdd * np.clip((t - start - 10e-9) / width, 0, 1)
+    return v
+
+
+def test_buffer_timing_known_delay_and_rise():
+    t = np.linspace(0, 40e-9, 400001)
+    source = ramp_train(t, [1e-9, 21e-9], 20e-12)
+    output = ramp_train(t, [1.05e-9, 21.05e-9], 200e-12)
+    delay, rise = measure.buffer_timing(t, source, output, 1.8)
+    assert delay == pytest.approx(140e-12, abs=0.2e-12)
+    assert rise == pytest.approx(160e-12, abs=0.2e-12)
+
+
+def test_buffer_timing_with_its_inputs_swapped_reads_a_period_late():
+    t = np.linspace(0, 40e-9, 400001)
+    source = ramp_train(t, [1e-9, 21e-9], 20e-12)
+    output = ramp_train(t, [1.05e-9, 21.05e-9], 200e-12)
+    delay, rise = measure.buffer_timing(t, output, source, 1.8)
+    assert delay == pytest.approx(20e-9 - 140e-12, abs=0.2e-12)
+    assert rise == pytest.approx(16e-12, abs=0.2e-12)
+
+
+def test_buffer_timing_without_output_edges_fails():
+    t = np.linspace(0, 40e-9, 4001)
+    with pytest.raises(measure.MeasureError):
+        measure.buffer_timing(t, ramp_train(t, [1e-9], 20e-12), np.zeros_like(t), 1.8)
