@@ -13,7 +13,7 @@ XMPRI ref_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XMNRI ref_n ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPFA fb_a fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.17 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNFA fb_a fb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPFB fb_b fb_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.17 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ width trims the center offset
+XMPFB fb_b fb_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.17 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ width trims the center offset
 XMNFB fb_b fb_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPFI fb_n fb_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNFI fb_n fb_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58

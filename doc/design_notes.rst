@@ -306,9 +306,15 @@ The loop bench takes fb_clk from the pin with that load on it, and every bench t
 the buffer. A unit test checks that each input of brefab_ctrl that the analog top drives has a pin of pll,
 and it failed before the change (run fb-pin).
 
-The buffer's 2.1 fF input slows the divider's output by 7.5 ps at tt (856 against 849 ps), moves the center
-sampler's offset from −1.9 to +2.0 ps and the static phase error from −15.5 to −17.4 ps, and draws 0.02 mW
-(runs fb-pin and ci-2026-12-22d).
+The buffer's 2.1 fF input slows the divider's output by 7.5 ps at tt (856 against 849 ps) and draws 0.02 mW.
+The slower fb edge also moved the center sampler's offset, referred to the edges at the detector's pins, by
++2.7 to +4.4 ps over the corners (to +2.0, +5.9 and +6.5 ps at tt, slow and fast). With the offset at +5.9 ps,
+the phase that code 208 held in the settling run at slow sat on the center sampler's threshold, the decisions
+in the finest gear came in runs of 63 to 99 late and 12 to 14 early, no 32-cycle lock window was balanced, and
+the run did not lock by its 9 µs cap, so CI failed (run ci-2026-12-23). The fb inverter's pmos (XMPFB), which
+trims the center offset, is now w=2.7 in place of 2.2, which brings the offset back to −2.0, +1.3 and +3.0 ps
+against −1.9, +1.5 and +3.8 ps before the pin, with the windows within 0.5 ps (runs fb-pin, center-trim.txt,
+and ci-2026-12-22d).
 
 
 Bias
