@@ -20,12 +20,14 @@ xrefa ref_drive 0 0 vstim vstim ref_mid sky130_fd_sc_hd__inv_2
 xrefb ref_mid 0 0 vstim vstim ref sky130_fd_sc_hd__inv_4
 xrefl ref vstim vstim 0 0 vstim vstim ref_flop sky130_fd_sc_hd__dfrtp_1
 
-* feedback, pfd flip-flop load
+* feedback, pfd flip-flop load and the pll's buffer toward its fb pin with the pin's rated load
 vfs fb_source 0 pwl(0 0 0.3n 0 0.38n {vdd} 4.3n {vdd} 4.38n 0)
 rfs fb_source fb_drive 50
 xfba fb_drive 0 0 vstim vstim fb_mid sky130_fd_sc_hd__inv_2
 xfbb fb_mid 0 0 vstim vstim fb sky130_fd_sc_hd__inv_2
 xfbl fb vstim vstim 0 0 vstim vstim fb_flop sky130_fd_sc_hd__dfrtp_1
+xfb_tap fb 0 0 vstim vstim fb_pin sky130_fd_sc_hd__clkbuf_4
+cfb_pin fb_pin 0 100f
 
 * window trim from kit inverters
 vw0 trim0_source 0 0

@@ -27,7 +27,8 @@ xfbbuf fb_in fb vdd 0 refbuf
 cbbpd_ref ref 0 30f
 cbbpd_fb fb 0 30f
 xlogic_ref ref 0 0 vdd vdd logic_ref sky130_fd_sc_hd__inv_1
-xlogic_fb fb 0 0 vdd vdd logic_fb sky130_fd_sc_hd__inv_1
+xfb_tap fb 0 0 vdd vdd fb_pin sky130_fd_sc_hd__clkbuf_4
+cfb_pin fb_pin 0 100f
 
 xpfd ref fb up upb dn dnb vdd 0 pfd
 
