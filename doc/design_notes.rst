@@ -312,9 +312,9 @@ The slower fb edge also moved the center sampler's offset, referred to the edges
 the phase that code 208 held in the settling run at slow sat on the center sampler's threshold, the decisions
 in the finest gear came in runs of 63 to 99 late and 12 to 14 early, no 32-cycle lock window was balanced, and
 the run did not lock by its 9 µs cap, so CI failed (run ci-2026-12-23). The fb inverter's pmos (XMPFB), which
-trims the center offset, is now w=2.7 in place of 2.2, which brings the offset back to −2.0, +1.3 and +3.0 ps
-against −1.9, +1.5 and +3.8 ps before the pin, with the windows within 0.5 ps (runs fb-pin, center-trim.txt,
-and ci-2026-12-22d).
+trims the center offset, is now w=2.7 in place of 2.2, which brings the offset to −1.5, +2.3 and +3.5 ps
+against −1.9, +1.5 and +3.8 ps before the pin, with the windows within 0.5 ps, and the settling runs lock at
+cycles 83, 113 and 76 (runs fb-pin, corners.txt and center-trim.txt, ci-2026-12-23b).
 
 
 Bias
