@@ -64,4 +64,4 @@ the date. Failed runs are kept beside the ones that passed.
 | idac-tt, idac-slow, idac-fast | DAC bench: code-step kick, settling and the ring's phase kick (schematic) |
 | crossings | `make crossings`: every block bench at ss and −40 °C, ff and 125 °C at 1.71 V, ss with low R and C, and ff with high R and C (schematic) |
 | fb-pin | fb brought out of the pll through a kit clock buffer: tests/test_pins.py failing on the pll without the pin (check-before.txt), then the loop and spur benches at tt with the pin (loop-tt.txt, pump-tt.txt; ring extracted, other blocks schematic), the detector's center trim (center-trim.txt), the loop bench at slow after it (loop-slow.txt), the bbpd block bench at tt (bbpd-tt.txt), and every corner's figures before and after (corners.txt, from ci-2026-12-22d and ci-2026-12-23b) |
-| ci-2026-12-23, ci-2026-12-23b | CI on clean clones of 9863452 (failed: the settling run at slow did not lock once the fb pin's buffer had moved the center offset) and of 2a53555 (passed, 1338 s): figures.txt and schedule.txt as for the earlier CI runs |
+| ci-2026-12-23, ci-2026-12-23b, ci-2026-12-23c | CI on clean clones of 9863452 (failed: the settling run at slow did not lock once the fb pin's buffer had moved the center offset), of 2a53555 (passed, 1338 s) and of 6f9f2f7 (passed, 1058 s, every figure as in ci-2026-12-23b): figures.txt and schedule.txt as for the earlier CI runs |
