@@ -16,6 +16,11 @@ CORNERS = {
     "ff_hot": dict(process="ff", vdd=1.71, temp=125, res="low", cap="low"),
     "ss_low_rc": dict(process="ss", vdd=1.71, temp=125, res="low", cap="low"),
     "ff_high_rc": dict(process="ff", vdd=1.89, temp=-40, res="high", cap="high"),
+    # the other end of the temperature range from each signoff corner's (ss_cold is slow's), for the ring's
+    # drift after calibration, run outside CI
+    "tt_cold": dict(process="tt", vdd=1.8, temp=-40, res="typical", cap="typical"),
+    "tt_hot": dict(process="tt", vdd=1.8, temp=125, res="typical", cap="typical"),
+    "fast_hot": dict(process="ff", vdd=1.89, temp=125, res="low", cap="low"),
 }
 
 CROSSINGS = ["ss_cold", "ff_hot", "ss_low_rc", "ff_high_rc"]

@@ -22,6 +22,14 @@ RELOCK_LIMIT = 20e-6
 # the specification's limit on phase error in a supply ramp, which the hop is part of
 HOP_PHASE = 150e-12
 
+# the extracted ring's frequency at -40 and 125 C over that at 27 C, tt and 1.8 V, the mean at code 128
+# of bands 1 to 23 (run temperature-ring; the bands and codes spread by +-0.5%)
+RING_FACTORS = {-40: 0.9142, 27: 1.0, 125: 1.0659}
+HEATING_CYCLES = 25000
+STATIC_PHASE = 60e-12
+STATIC_CYCLES = 500
+AFTER_HEATING = 4000
+
 
 def search_errors(params, divide):
     """Each band's frequency error at code 128, as a share of N times the reference."""
@@ -379,6 +387,126 @@ async def no_search(bench, first=16, limit=3000):
         if misses:
             break
     return {"misses": misses}
+
+
+# temperature after calibration
+
+def ring_factor(celsius):
+    """The ring's frequency factor at a die temperature, linear between the measured ones."""
+    points = sorted(RING_FACTORS.items())
+    for (low, low_factor), (high, high_factor) in zip(points, points[1:]):
+        if celsius <= high:
+            share = (celsius - low) / (high - low)
+            return low_factor + share * (high_factor - low_factor)
+    return points[-1][1]
+
+
+async def move_temperature(bench, start, end, cycles=HEATING_CYCLES):
+    """The die moved linearly from start to end (C) over cycles: the largest phase error (ps), the cycles
+    with a window flag and the longest run of them while locked, the bands the loop ran in, and whether
+    loss of lock or a drop of locked came."""
+    worst = 0.0
+    flagged = 0
+    flag_run = 0
+    longest = 0
+    bands = []
+    lost = False
+    dropped = 0
+    for count in range(cycles):
+        bench.loop.set_ring_factor(ring_factor(start + (end - start) * (count + 1) / cycles))
+        await bench.step()
+        error = bench.cycle.phase_error_s
+        worst = max(worst, abs(error) if math.isfinite(error) else math.inf)
+        flag = bool(bench.cycle.win_early or bench.cycle.win_late)
+        flagged += flag
+        flag_run = flag_run + 1 if flag and bench.out["locked"] and bench.out["mode"] == TRACK else 0
+        longest = max(longest, flag_run)
+        if not bands or bands[-1] != bench.out["band"]:
+            bands.append(bench.out["band"])
+        lost = lost or bool(bench.out["loss_of_lock"])
+        dropped += not bench.out["locked"]
+    return {"worst_phase_ps": worst * 1e12, "flagged_cycles": flagged, "longest_flag_run": longest,
+            "bands": bands, "loss_of_lock": lost, "unlocked_cycles": dropped}
+
+
+async def static_phase(bench, settle=AFTER_HEATING, cycles=STATIC_CYCLES):
+    """After settle cycles, the mean phase error (ps) over cycles, and the cycles of them not locked."""
+    await bench.cycles(settle)
+    total = 0.0
+    unlocked = 0
+    for _ in range(cycles):
+        await bench.step()
+        error = bench.cycle.phase_error_s
+        total += error if math.isfinite(error) else math.inf
+        unlocked += not bench.out["locked"]
+    return total / cycles * 1e12, unlocked
+
+
+def judge_static(misses, label, phase_ps, unlocked, bench):
+    if not abs(phase_ps) <= STATIC_PHASE * 1e12:
+        misses.append(f"{label}: static phase error {phase_ps:.0f} ps (band {bench.out['band']} code "
+                      f"{bench.out['code']})")
+    if unlocked:
+        misses.append(f"{label}: locked low on {unlocked} of the last {STATIC_CYCLES} cycles")
+    if bench.out["loss_of_lock"]:
+        misses.append(f"{label}: loss of lock")
+
+
+async def calibrated_at(bench, divide, celsius):
+    """TABLE made with the die at celsius and N, then hold, with loss of lock cleared; None, or what failed."""
+    bench.loop.set_ring_factor(ring_factor(celsius))
+    if await calibrate(bench, divide) is None or not bench.out["ready"]:
+        return "calibration did not reach ready"
+    if await bench.until(lambda b: b.out["mode"] == HOLD, 4000) is None:
+        return "no hold after calibration"
+    await clear_loss(bench)
+    return None
+
+
+async def temperature_hold(bench, divide=8, start=-40, end=125):
+    """TABLE made at start (C), then the die moved to end at N with hold enabled: the loop must follow,
+    staying locked, and end within the static phase error's limit."""
+    missed = await calibrated_at(bench, divide, start)
+    if missed:
+        return {"misses": [missed]}
+    start_band = bench.out["band"]
+    moved = await move_temperature(bench, start, end)
+    phase, unlocked = await static_phase(bench)
+    misses = []
+    if moved["loss_of_lock"]:
+        misses.append(f"loss of lock while the die moved from {start} to {end} C")
+    judge_static(misses, f"at {end} C", phase, unlocked, bench)
+    return {"misses": misses, "start_band": start_band, "end_band": bench.out["band"],
+            "end_code": bench.out["code"], "static_phase_ps": phase, **moved}
+
+
+async def temperature_relock(bench, divide=16, other=8, start=-40, end=125):
+    """TABLE made at start (C), the die moved to end at N = divide, then relocks to other and back: each
+    relock within the specification's time, and the static phase error within its limit after each."""
+    missed = await calibrated_at(bench, divide, start)
+    if missed:
+        return {"misses": [missed]}
+    moved = await move_temperature(bench, start, end)
+    misses = []
+    if moved["loss_of_lock"]:
+        misses.append(f"loss of lock while the die moved from {start} to {end} C at N = {divide}")
+    phase, unlocked = await static_phase(bench)
+    judge_static(misses, f"at {end} C and N = {divide}", phase, unlocked, bench)
+    runs = []
+    for target in (other, divide):
+        run = await relock(bench, target)
+        runs.append(run)
+        if run["time_s"] is None:
+            misses.append(f"no relock to N = {target} within {RELOCK_WINDOW} cycles (band {bench.out['band']} "
+                          f"code {bench.out['code']})")
+        elif run["time_s"] > RELOCK_LIMIT:
+            misses.append(f"relock to N = {target} took {run['time_s'] * 1e6:.2f} us")
+        if run["loss_of_lock"]:
+            misses.append(f"loss of lock in the relock to N = {target}")
+        phase, unlocked = await static_phase(bench, settle=0)
+        judge_static(misses, f"after the relock to N = {target}", phase, unlocked, bench)
+        run["static_phase_ps"] = phase
+    return {"misses": misses, "runs": runs, "static_phase_ps": phase, **moved}
 
 
 # preset cases

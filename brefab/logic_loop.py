@@ -74,6 +74,11 @@ def cases(values):
         case("reengage", "reengage", 3000),
         case("slow_strand", "strand", 400, strand_params(values)),
         case("loss_of_lock", "lose_lock", 1000),
+        # TABLE made at one end of the temperature range, the die then moved to the other
+        case("heated_hold_n8", "temperature_hold", 47000, divide=8, start=-40, end=125),
+        case("cooled_hold_n8", "temperature_hold", 47000, divide=8, start=125, end=-40),
+        case("heated_relock_n16", "temperature_relock", 52000, divide=16, other=8, start=-40, end=125),
+        case("cooled_relock_n16", "temperature_relock", 52000, divide=16, other=8, start=125, end=-40),
     ]
 
 

@@ -498,6 +498,7 @@ class Loop:
 
         self.shift = 0.0
         self.supply = 0.0
+        self.ring_factor = 1.0
         self.offset = 0.0
         self.remaining = None
         self.pending = []
@@ -517,6 +518,11 @@ class Loop:
         """Supply offset (V) from the corner's vdd."""
         self.supply = _number(volts, "supply offset")
 
+    def set_ring_factor(self, factor):
+        """The ring's frequency at every band and code times factor, as a change of the die's temperature
+        since the table was measured moves it."""
+        self.ring_factor = _number(factor, "ring factor", 0.0, above=True)
+
     def _gaussian(self):
         if self.drawn == len(self.normals):
             self.normals = self.random.standard_normal(4096).tolist()
@@ -532,7 +538,7 @@ class Loop:
         divide = _choice(divide, "divide", DIVIDES)
         params = self.params
         kp = self.kp[band]
-        rate = self.table[band][code] * (1 + params.supply_per_v * self.supply)
+        rate = self.table[band][code] * (1 + params.supply_per_v * self.supply) * self.ring_factor
         up = params.icp_up_a[trim] if cp_en else 0.0
         down = params.icp_dn_a[trim] if cp_en else 0.0
         low = HEADROOM_V - params.vref

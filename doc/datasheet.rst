@@ -88,14 +88,63 @@ through a gear ladder of 1, 1/4, 1/16, 1/64 and 1/256 LSB a decision. Lock is de
 no window flag and a balanced count of late decisions, and 32 cycles later in the finest gear the code
 freezes (hold). In hold only the proportional path acts, so the bang-bang limit cycle is gone, and a phase
 beyond the window of ±τw on six consecutive cycles re-engages tracking. A write of N relocks from the
-calibration table, with a divider reload on the reference edge that applies the new ratio. When drift
-takes the code below 16 or above 239 in tracking, the loop moves to the other band that calibration locked
-at the present N.
+calibration table, with a divider reload on the reference edge that applies the new ratio, carrying the
+drift seen at the present N. When drift takes the code below 16 or above 239 in tracking, the loop moves to
+the next slower or faster band, in any band but the last, at the code of the same frequency by the current
+ratio of the nearest pair of bands that calibration locked (registers, Relock and band hop).
+
+Temperature after calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The calibration table is made once, at enable, and the loop follows the die's temperature from there with
+its band walk, with no new calibration. At tt the ring at a fixed band and code runs at 0.914 of its 27 °C
+frequency at −40 °C and 1.066 at 125 °C (16.6% over the range, extracted ring, run temperature-ring),
+against one DAC span of 11 to 14%. In the logic bench at tt (typical parameters with the ring scaled by
+those ratios, the die moved over the whole range in 25,000 reference cycles, run temperature-follow), with
+the table made at −40 °C and at 125 °C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Bands walked
+     - Static phase error after
+     - Largest phase error at a hop
+     - Relock to 8 and back to 16
+   * - N = 8 in hold, heated
+     - 16 to 20
+     - −31 ps
+     - 163 ps
+     -
+   * - N = 8 in hold, cooled
+     - 21 to 17
+     - +20 ps
+     - 298 ps
+     -
+   * - N = 16, heated, then relocks
+     - 1 to 4
+     - −2 ps
+     - 88 ps
+     - 3.30 and 2.82 µs
+   * - N = 16, cooled, then relocks
+     - 4 to 2
+     - +3 ps
+     - 463 ps
+     - 2.48 and 2.58 µs
+
+The loop stays locked throughout, with no loss of lock. A hop between the two bands of a table entry keeps
+the frequency to within 0.25 code; a hop into other bands takes the ratio of a pair up to a few bands away
+and lands up to about 7 codes off, a phase error of a few hundred ps with the window flagged for at most 33
+cycles.
+At slow and fast the ring's range bounds the temperature that the loop can follow: at ss and 1.71 V the ring
+makes 800 MHz only down to −10 °C (band 0 at code 255 runs at 771.5 MHz at −40 °C), and at ff and 1.89 V it
+makes 400 MHz only up to 64 °C (band 31 at code 0 runs at 416.5 MHz at 125 °C), whatever the table holds
+(extracted ring, runs temperature-ring and temperature-reach).
 
 Relock against step size
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-A relock to any N takes 1.3 to 6.0 µs at tt, against the 20 µs limit, and no relock lost lock (model
+A relock to any N takes 1.4 to 5.3 µs at tt, against the 20 µs limit, and no relock lost lock (model
 with the RTL, parameters measured on the extracted ring, run ``relock-steps-tt``). The time does not grow
 with the step: after the write the phase settles within about 25 cycles, and lock is then declared once the
 bang-bang decisions balance inside a 32-cycle lock window, which the random jitter of the model delays by
@@ -118,93 +167,93 @@ overshoot by 5.5 to 7.6% of the new frequency while vp rises, down steps not at 
      - 16
    * - 8
      -
-     - 1.64
-     - 1.46
-     - 1.66
-     - 2.82
-     - 1.66
-     - 1.42
-     - 1.58
-     - 1.42
-   * - 9
-     - 1.52
-     -
-     - 1.46
-     - 1.72
-     - 1.74
-     - 3.48
-     - 1.50
      - 1.54
-     - 1.40
-   * - 10
-     - 2.26
-     - 3.96
-     -
-     - 1.38
-     - 1.68
-     - 2.16
-     - 1.38
-     - 1.44
-     - 1.58
-   * - 11
-     - 1.72
-     - 2.16
-     - 1.46
-     -
-     - 1.74
-     - 1.66
+     - 1.54
      - 1.56
-     - 1.44
+     - 1.62
      - 1.54
-   * - 12
-     - 1.38
-     - 1.68
-     - 1.70
-     - 1.48
-     -
-     - 1.58
-     - 1.48
-     - 1.50
-     - 2.24
-   * - 13
-     - 1.42
-     - 1.74
-     - 1.56
-     - 2.18
-     - 1.74
-     -
-     - 1.54
-     - 1.68
-     - 4.54
-   * - 14
-     - 1.48
-     - 1.50
-     - 1.50
-     - 1.28
-     - 1.40
-     - 1.50
-     -
-     - 1.54
-     - 1.72
-   * - 15
-     - 1.58
-     - 2.34
-     - 1.66
-     - 1.38
-     - 6.02
-     - 2.68
-     - 1.64
-     -
-     - 1.72
-   * - 16
-     - 1.54
-     - 1.48
      - 1.60
+     - 1.60
+     - 2.28
+   * - 9
+     - 2.12
+     -
+     - 5.32
      - 1.66
+     - 2.32
+     - 2.92
+     - 2.16
+     - 3.24
+     - 1.50
+   * - 10
+     - 1.64
+     - 1.38
+     -
      - 1.42
-     - 2.90
+     - 4.14
+     - 1.72
+     - 1.42
+     - 1.54
      - 1.68
-     - 3.58
+   * - 11
+     - 1.52
+     - 1.62
+     - 1.44
+     -
+     - 2.30
+     - 1.60
+     - 1.56
+     - 2.06
+     - 1.62
+   * - 12
+     - 2.80
+     - 1.70
+     - 1.56
+     - 1.54
+     -
+     - 1.48
+     - 1.64
+     - 1.58
+     - 1.60
+   * - 13
+     - 1.60
+     - 2.14
+     - 2.00
+     - 1.58
+     - 1.68
+     -
+     - 1.60
+     - 1.46
+     - 1.48
+   * - 14
+     - 1.42
+     - 1.64
+     - 2.08
+     - 1.74
+     - 1.68
+     - 1.60
+     -
+     - 1.38
+     - 1.68
+   * - 15
+     - 1.46
+     - 3.38
+     - 1.52
+     - 1.54
+     - 3.46
+     - 1.74
+     - 3.30
+     -
+     - 2.08
+   * - 16
+     - 1.62
+     - 1.58
+     - 2.38
+     - 1.72
+     - 1.56
+     - 1.46
+     - 2.02
+     - 1.44
      -
 
 .. image:: plots/relock_steps.png

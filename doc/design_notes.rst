@@ -316,6 +316,41 @@ trims the center offset, is now w=2.7 in place of 2.2, which brings the offset t
 against −1.9, +1.5 and +3.8 ps before the pin, with the windows within 0.5 ps, and the settling runs lock at
 cycles 83, 113 and 76 (runs fb-pin, corners.txt and center-trim.txt, ci-2026-12-23b).
 
+Calibrated cold, the loop lost 400 MHz once hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+TABLE is made once, and the loop then runs while the die warms or cools. From −40 to 125 °C the extracted ring
+at a fixed band and code moves by 16.6% at tt (0.914 and 1.066 of its 27 °C frequency, run temperature-ring),
+while one DAC spans 11 to 14% and the band hop reached only the entry's other band and one neighbour past it.
+Calibrated at −40 °C and heated at N = 8, the loop in the logic bench went from band 16 to 18, ran the code to
+0 there, and the proportional path alone held the average frequency with fb 1.65 ns early; locked stayed 1
+because window flags counted toward loss only after the code had reversed since its last load, and a code
+that runs from a load straight into an end never reverses. Relocks after heating at N = 16 did not settle in
+2,500 cycles, since the drift was carried only from the entry's two bands (runs temperature-follow,
+before.txt). Every bench had calibrated and run at one temperature.
+
+The band hop is now a walk: a code below 16 or above 239 moves the loop one band in any band but the last, at
+the code of the same frequency by the current ratio of the nearest pair that calibration locked. The
+sequencer keeps the code steps of the hops since the last load from TABLE, and a relock carries them with the
+drift to the new N; where the shifted code lies past an end of the DAC, the loop walks band by band with
+``reload`` held and the pump off before it acquires. The lock detector now counts flags at once while the
+code sits at an end with the flags pointing past it, and ends any run of 160 flags. Its reversal rule misread
+the hops at first: right after a hop the phase starts near zero, the first decisions fell either side, and
+the catch-up from a landing 7 codes off (the band steps differ from the pair's by up to 12%) then counted as
+a loss, in both directions of the walk. A reversal now counts only after a flag since the last load.
+Routed, the first walk missed the slow corner's setup by 8.9 ns: the nearest-pair search over nine entries ran
+in series with the sums of the hop's operands, and the drift and relock sums with the clamp fed the
+integrator's load in one cycle. The pair search is now a tree over pairs registered from TABLE, the hop takes
+six cycles with one sum in each (the pair, its codes, the differences, the product, the sum, the load), the
+excess and the shift are whole codes, and the drift is registered from the present code, with a relock waiting
+two cycles after a hop for it. The slack is then +0.67 ns, with 9,824 cells against 6,905 before the walk and
+10.8 mW against 8.4 mW by the flow's default activity (run flow). The four temperature cases of the logic bench,
+which failed before, pass: static phase error −31 and +20 ps after the walks at N = 8, relocks of 2.5 to 3.3 µs
+after the walks at N = 16, no loss of lock, and at most 463 ps of phase error at a hop (runs temperature-follow,
+after.txt). The model bench's relocks at slow also improved, from 5.06 and 5.30 to 3.00 and 4.32 µs with a peak
+of 4.9% in place of 19.5%, and the ramp to guard code 33 there no longer loses lock (standalone model bench runs
+on the commit before CI).
+
 
 Bias
 ----
@@ -713,7 +748,8 @@ with the end code its lock attempt ran into, and the logic bench checks that end
 loop moves to that neighbour at code 128 in the 1 LSB gear, where the proportional path holds the frequency
 while the code walks (unit case neighbour_hop). Both relocks at slow then settle in 5.2 and 5.5 µs, with a
 peak 19.6% above the higher frequency from the move (run model-extracted-slow). The 90 mV ramps at slow
-still lose lock for the same narrow DAC span.
+still lose lock for the same narrow DAC span. The band walk of the note Calibrated cold, the loop lost 400 MHz once hot has since
+replaced the move at code 128.
 
 Stage nodes left floating in the settling run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

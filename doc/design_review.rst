@@ -431,3 +431,7 @@ Faults found after the reviews
      - high
      - fb brought out through a kit clock buffer, rated for 100 fF.
      - tests/test_pins.py; the loop bench's fb_clk comes from the pin.
+   * - Calibrated cold, then heated: code 0 two bands on, fb 1.65 ns early, still locked.
+     - high
+     - Band walk from any band; relocks carry its steps; flags at a DAC end lose lock.
+     - Logic bench temperature cases; unit cases dac_end_*.

@@ -253,30 +253,70 @@ In hold, window flags on ``debounce`` consecutive cycles re-engage tracking. The
 the window jump toward the flag (up for ``win_late``, down for ``win_early``), and the 1/4 gear then
 ladders down to a new hold. In tracking with lock, three consecutive window flags move the code
 by the window jump toward the flag, as a hold trip does, and return the integrator to the 1/4
-gear. Eight consecutive window flags clear locked and set loss_of_lock, but flags count toward
-this only once the decisions have reversed since the last load. After
-calibration, fb is also counted over 256 reference cycles in tracking and hold, and a count more
-than 2 away from 256 clears locked and sets loss_of_lock. After a loss of lock the loop keeps
-tracking from the 1/4 gear, and lock is detected again in the same way.
+gear. Eight consecutive window flags clear locked and set loss_of_lock. Flags count toward this
+once the decisions have reversed after a flag since the last load, so that the catch-up after a
+load, a hold trip or a band hop is not taken for a loss, and at once while CODE is at 0 with
+``win_early`` or at 255 with ``win_late`` and no band hop is under way, where no catch-up can come.
+160 consecutive window flags in tracking lose lock whatever the decisions did (the longest run after
+a band hop in the logic bench's temperature cases is 33). After calibration, fb is also counted
+over 256 reference cycles in tracking and hold, and a count more than 2 away from 256 clears locked
+and sets loss_of_lock. After a loss of lock the loop keeps tracking from the 1/4 gear, and lock is
+detected again in the same way.
 
 Relock and band hop
 -------------------
 
 Tracking and hold start a relock on the edge after DIVN comes to differ from the applied N, so a
-write made during a relock, or on the edge after enable, is taken once tracking starts. After
+write made during a relock, or on the edge after enable, is taken once tracking starts, and one made
+during a band hop is taken two edges after the hop is applied. After
 calibration the TABLE entry of the new N gives the band and the code. The code is shifted by the
-drift seen at the present N (the present code less its TABLE code, when locked), and the new p and
-ext, the band and the code are applied on the edge at which ``reload`` rises. The pump is off for two edges, and the loop then
-acquires from the start gear. ready stays set through a relock.
+drift seen at the present N, when locked: the present code, plus the code steps of the band hops
+since the last load from TABLE, less the TABLE code of the band loaded then (after a BAND or CODE
+write, the present code less the TABLE code of its band, when that is one of the entry's two). The
+new p and ext, the band and the code are applied on the edge at which ``reload`` rises. Where the
+shifted code lies beyond 0 or 255, ``reload`` stays high while the loop hops band by band toward it,
+six edges a hop, with the pump off, until the code is within 16 to 239 or no band is left. The pump
+is then off for two edges, and the loop acquires from the start gear. ready stays set through a
+relock.
 
-In tracking after calibration, a code below 16 or above 239 moves the loop to the other band of
-the present N's entry, when that band lies in the direction the code left (a faster band for a
-code above 239, a slower one for a code below 16). The ring current is I_lsb (1416 + code), and the
-ring frequency is the same power of it in both bands, so the new code is the one that keeps the
-frequency: c_b + (c - c_a)(1416 + c_b)/(1416 + c_a), with c the present code (8.8) and c_a, c_b the
-codes that calibration locked in the present and the new band. The division is taken at
-1416 + 128 and the last term takes the whole code, which leaves under 0.25 code of error for a
-pair that brackets the target at code 128. Tracking then restarts in the 1/4 gear.
+In tracking after calibration, a code below 16 moves the loop to the next slower band and a code
+above 239 to the next faster one, in any band but the last, so that it follows the ring as far as
+temperature and supply take it. The ring current is I_lsb (1416 + code), and the ring frequency is
+the same power of it in two neighbouring bands, so the new code is the one that keeps the
+frequency: c_b + (c - c_a)(1416 + c_b)/(1416 + c_a), with c the present code (8.8) and c_a, c_b
+the codes that calibration locked for one frequency in the two bands of a TABLE entry. The entry
+is the one whose two bands lie nearest the hop, the present N's on a tie, so a hop between the two
+bands of the present entry keeps the frequency to within 0.25 code. Other hops take the ratio of a
+pair up to a few bands away, and land a few LSB off where the band steps differ (up to 7 codes in
+the logic bench's temperature cases). An entry whose other band's lock ran into an end of the DAC
+gives no ratio, and with no usable entry the loop moves to code 128 in the 1 LSB gear. The
+division is taken at 1416 + 128 and the last term takes the whole code. The hop is applied on the
+fifth edge after the one it is seen on, with the integrator taking no decision in between, and
+tracking then restarts in the 1/4 gear.
+
+Temperature after calibration
+-----------------------------
+
+TABLE is made once, at enable or on a write of calibrate, and the loop then follows the die's
+temperature with the band hops above; it needs no new calibration. From -40 to 125 °C the ring at
+a fixed band and code moves by 16.6% at tt (0.914 at -40 °C and 1.066 at 125 °C of its frequency at
+27 °C, extracted ring, run temperature-ring), against the DAC's span of 11 to 14%, so the loop hops
+four or five bands over the range. In the logic bench at tt (typical parameters, the ring scaled
+by those ratios, the die moved over the whole range in 25,000 reference cycles, run
+temperature-follow), with TABLE made at
+-40 °C and at 125 °C:
+
+- held at N = 8 with hold enabled, the loop stays locked through four hops (bands 16 to 20, and
+  21 to 17) and ends with a static phase error of -31 and +20 ps; the largest phase error at a hop
+  is 163 and 298 ps;
+- moved at N = 16 (bands 1 to 4, and 4 to 2), it relocks to N = 8 and back in 2.5 to 3.3 µs, with
+  a static phase error within 16 ps after each relock.
+
+At slow and fast the ring's range bounds this: at ss and 1.71 V band 0 at code 255 reaches 800 MHz
+only down to -10 °C (771.5 MHz at -40 °C), and at ff and 1.89 V band 31 at code 0 comes down to
+400 MHz only up to 64 °C (416.5 MHz at 125 °C; runs temperature-ring and temperature-reach). Beyond
+those temperatures no band makes 800 or 400 MHz there, wherever TABLE was made (the ring's crossing
+rows, open in signoff/pending).
 
 Every input (``bb_late``, ``win_early``, ``win_late``) is sampled on the reference rising edge, and
 the decision made at one edge acts on the code at the next. ``fb_clk``, from the pll's ``fb`` pin,

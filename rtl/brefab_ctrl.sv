@@ -54,7 +54,7 @@ module brefab_ctrl (
   logic [15:0] accumulator;
   logic [2:0]  gear;
   logic [7:0]  frozen_code;
-  logic        reversed;
+  logic        reversing;
   logic        run;
   logic        hold;
   logic        calibrating;
@@ -70,6 +70,7 @@ module brefab_ctrl (
   logic        lock_regear;
   logic        hold_request;
   logic        count_error;
+  logic        at_end;
   logic [4:0]  band_next;
 
   logic        search_start;
@@ -98,6 +99,9 @@ module brefab_ctrl (
   assign reset_n = reset_sync[1];
 
   assign flag = win_early | win_late;
+
+  // the code at an end of the DAC with the window pointing past it, no band walk under way
+  assign at_end = !hop_pending && ((code == 8'hff && win_late) || (code == 8'h00 && win_early));
   assign oe = ready;
 
   // a preset write of CODE acts in any mode but calibration
@@ -152,6 +156,7 @@ module brefab_ctrl (
     .band_write       (band_write),
     .band_value       (wdata[4:0]),
     .start_gear       (start_gear),
+    .code_write       (code_write),
     .window_jump      (window_jump),
     .locked           (locked),
     .hold_request     (hold_request),
@@ -256,7 +261,8 @@ module brefab_ctrl (
     .code         (code),
     .gear         (gear),
     .frozen_code  (frozen_code),
-    .reversed     (reversed)
+    .reversed     (),
+    .reversing    (reversing)
   );
 
   lock_detect lock (
@@ -269,7 +275,9 @@ module brefab_ctrl (
     .gear         (gear),
     .late         (bb_late),
     .flag         (flag),
-    .reversed     (reversed),
+    .load         (load),
+    .reversing    (reversing),
+    .at_end       (at_end),
     .count_error  (count_error),
     .clear_loss   (clear_loss),
     .locked       (locked),

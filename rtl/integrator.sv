@@ -16,7 +16,8 @@ module integrator (
   output logic [7:0]  code,
   output logic [2:0]  gear,
   output logic [7:0]  frozen_code,
-  output logic        reversed
+  output logic        reversed,
+  output logic        reversing
 );
 
   localparam logic [2:0] GEAR_COARSE = 3'd0;
@@ -82,6 +83,7 @@ module integrator (
   // gear changes
   assign reversal = have_previous && (late != previous_late);
   assign reversed = reversed_seen || (run && reversal);
+  assign reversing = run && reversal;
   // one-sided decisions are counted from the first code change of the present run: a fine gear
   // needs up to 8, 32 or 128 decisions to reach the next code threshold, and a noiseless loop
   // decides one way all that time, so only decisions past a threshold show that the lock code

@@ -11,6 +11,7 @@ module sequencer (
   input  logic        band_write,
   input  logic [4:0]  band_value,
   input  logic [2:0]  start_gear,
+  input  logic        code_write,
   input  logic [3:0]  window_jump,
   input  logic        locked,
   input  logic        hold_request,
@@ -115,27 +116,51 @@ module sequencer (
   logic        on_near_band;
   logic        on_other_band;
   logic [7:0]  present_code;
-  logic [7:0]  hop_locked;
-  logic signed [17:0] hop_offset;
-  logic signed [9:0]  hop_codes;
-  logic signed [9:0]  hop_spread;
-  logic signed [26:0] hop_product;
-  logic signed [17:0] hop_stretch;
-  logic signed [19:0] hop_sum;
+  logic        walk_down;
+  logic        walk_up;
+  logic        walk;
+  logic        walk_busy;
+  logic        walk_up_held;
+  logic [4:0]  walk_band;
+  logic [4:0]  walk_pair;
+  logic [4:0]  entry_pair [0:8];
+  logic        entry_usable [0:8];
+  logic [9:0]  pair_key;
+  logic [3:0]  pair_index_held;
+  logic [7:0]  pair_fast_code;
+  logic [7:0]  pair_slow_code;
+  logic signed [29:0] hop_product;
   logic [15:0] hop_value;
-  logic [4:0]  hop_band;
-  logic        hop;
-  logic [1:0]  hop_stage;
-  logic [1:0]  hop_stage_next;
+  logic signed [15:0] hop_excess;
+  logic [2:0]  hop_gear;
+  logic [2:0]  hop_stage;
+  logic [2:0]  hop_stage_next;
+  logic [1:0]  hop_settle;
   logic [4:0]  hop_band_held;
-  logic signed [19:0] hop_base_held;
-  logic signed [9:0]  hop_codes_held;
+  logic        hop_found_held;
+  logic [7:0]  hop_from_held;
+  logic [7:0]  hop_to_held;
+  logic signed [12:0] hop_codes_held;
   logic signed [9:0]  hop_spread_held;
-  logic signed [17:0] hop_stretch_held;
-  logic [4:0]  neighbour_band;
-  logic        neighbour_hop;
-  logic signed [9:0] drift;
-  logic [7:0]  relock_code;
+  logic signed [15:0] hop_jump_held;
+  logic signed [23:0] hop_base_held;
+  logic signed [23:0] hop_stretch_held;
+  logic signed [23:0] hop_sum_held;
+  logic signed [15:0] hop_step_held;
+  logic        hop_apply;
+  logic        hop_load;
+  logic        table_relock;
+  logic signed [15:0] excess;
+  logic signed [15:0] excess_next;
+  logic signed [15:0] shift;
+  logic signed [15:0] shift_next;
+  logic        shift_valid;
+  logic        shift_valid_next;
+  logic signed [15:0] offset_held;
+  logic signed [15:0] drift_held;
+  logic signed [15:0] relock_target;
+  logic [15:0] relock_value;
+  logic signed [15:0] relock_excess;
   logic [16:0] jump_up;
   logic [16:0] jump_down;
   logic [15:0] jumped_value;
@@ -146,15 +171,9 @@ module sequencer (
   logic        relock;
   logic        from_table;
 
-  function automatic logic [7:0] shifted(input logic [7:0] base, input logic signed [9:0] offset);
-    logic signed [10:0] value;
-    value = $signed({3'd0, base}) + offset;
-    if (value < 0)
-      shifted = 8'd0;
-    else if (value > 255)
-      shifted = 8'd255;
-    else
-      shifted = value[7:0];
+  // an excess is kept within 1023 codes, four times the DAC's range, which bounds the hop's product
+  function automatic logic signed [15:0] limited(input logic signed [15:0] value);
+    limited = value > 16'sd1023 ? 16'sd1023 : (value < -16'sd1023 ? -16'sd1023 : value);
   endfunction
 
   // table lookups at the present and the requested ratio
@@ -166,38 +185,78 @@ module sequencer (
                          && band == other_bands[present_index];
   assign present_code = on_other_band ? other_codes[present_index] : near_codes[present_index];
 
-  // drift since calibration at the present ratio carries over to the new one
-  assign drift = (locked && (on_near_band || on_other_band))
-                 ? $signed({2'd0, code}) - $signed({2'd0, present_code}) : 10'sd0;
-  assign relock_code = shifted(near_codes[requested_index], drift);
+  // band walk: when the code leaves 16 to 239, the loop moves one band the way the code left, band 0
+  // being the fastest, into any band, so that it follows the ring wherever temperature and supply
+  // take it. the ring frequency is the same power of its current in two neighbouring bands, so the
+  // code of the same frequency in the next band is c_b + (c - c_a)(RING_OFFSET + c_b)/(RING_OFFSET + c_a),
+  // c_a and c_b the codes of one frequency in the two bands of a pair that calibration locked. the
+  // pair is the one nearest the step taken, the present entry's on a tie, so that a hop between the
+  // two bands of an entry lands on their own locked codes; the bands of the pair that calibration
+  // locked at the other N stand in for the others, whose ratio differs by a few LSB.
+  // excess is the part of a loaded code beyond the DAC's ends, in whole codes, that a relock or a hop
+  // leaves for the hops that follow; the code then sits at that end
+  assign walk_down = (excess < 0 || (excess == 16'sd0 && code < CODE_LOW)) && band != 5'd31;
+  assign walk_up = (excess > 0 || (excess == 16'sd0 && code > CODE_HIGH)) && band != 5'd0;
+  assign walk = cal_done && !skip_calibration && entry_valid[present_index] && (walk_down || walk_up);
+  assign walk_band = walk_up_held ? band - 5'd1 : band + 5'd1;
+  assign walk_pair = walk_up_held ? band - 5'd1 : band;
 
-  // band hop to the other locked band when it lies the way the code left; band 0 is the fastest.
-  // the ring frequency is the same power of its current in both bands, so the code of the same
-  // frequency there is c_b + (c - c_a)(RING_OFFSET + c_b)/(RING_OFFSET + c_a), c_a and c_b the
-  // locked codes, taken in 1/256 LSB as c_b + d + d (c_b - c_a)/(RING_OFFSET + c_a), with the
-  // whole code in the last term. the sum does not fit one reference period at the slow corner, so
-  // it takes three cycles after the one the hop is seen in: the operands are held in the first, the
-  // product is taken in the second, and the hop is applied in the third, with the integrator held
-  // meanwhile
-  assign hop_band = on_near_band ? other_bands[present_index] : near_bands[present_index];
-  assign hop_locked = on_near_band ? other_codes[present_index] : near_codes[present_index];
-  assign hop_offset = $signed({2'd0, accumulator}) - $signed({2'd0, present_code, 8'd0});
-  assign hop_codes = $signed({2'd0, code}) - $signed({2'd0, present_code});
-  assign hop_spread = $signed({2'd0, hop_locked}) - $signed({2'd0, present_code});
-  assign hop_product = hop_codes_held * hop_spread_held * $signed(27'(RECIPROCAL));
-  assign hop_stretch = 18'((hop_product + (27'sd1 <<< 8)) >>> 9);
-  assign hop_sum = hop_base_held + hop_stretch_held;
-  assign hop_value = hop_sum < 0 ? 16'h0000 : (hop_sum > 20'sh0ffff ? 16'hffff : hop_sum[15:0]);
-  assign hop = cal_done && !skip_calibration && other_valids[present_index]
-               && (on_near_band || on_other_band)
-               && ((code < CODE_LOW && hop_band > band) || (code > CODE_HIGH && hop_band < band));
+  // the entry whose two locked bands lie nearest the step, the present entry's on a tie: the least of
+  // a key made of the distance, the tie's preference and the entry, in a tree. an other band whose lock
+  // ran into an end of the DAC gives no ratio. each entry's pair is registered from TABLE, which only
+  // calibration writes
+  always_comb begin
+    logic [9:0] keys [0:8];
+    logic [9:0] first [0:4];
+    logic [9:0] second [0:2];
+    logic [9:0] third [0:1];
+    logic [4:0] distance;
+    for (int entry = 0; entry < 9; entry++) begin
+      distance = entry_pair[entry] > walk_pair ? entry_pair[entry] - walk_pair : walk_pair - entry_pair[entry];
+      keys[entry] = entry_usable[entry] ? {distance, 4'(entry) != present_index, 4'(entry)} : 10'h3ff;
+    end
+    for (int pair = 0; pair < 4; pair++)
+      first[pair] = keys[2 * pair] < keys[2 * pair + 1] ? keys[2 * pair] : keys[2 * pair + 1];
+    first[4] = keys[8];
+    second[0] = first[0] < first[1] ? first[0] : first[1];
+    second[1] = first[2] < first[3] ? first[2] : first[3];
+    second[2] = first[4];
+    third[0] = second[0] < second[1] ? second[0] : second[1];
+    third[1] = second[2];
+    pair_key = third[0] < third[1] ? third[0] : third[1];
+  end
 
-  // when the supply has moved the ring past both locked bands, the code leaves its range toward a band
-  // that calibration did not lock: the loop moves there at code 128 and the 1 LSB gear, which the
-  // proportional path holds within its range while the code walks
-  assign neighbour_band = code > CODE_HIGH ? band - 5'd1 : band + 5'd1;
-  assign neighbour_hop = cal_done && !skip_calibration && !hop && (on_near_band || on_other_band)
-                         && ((code < CODE_LOW && band != 5'd31) || (code > CODE_HIGH && band != 5'd0));
+  assign pair_fast_code = near_bands[pair_index_held] < other_bands[pair_index_held]
+                          ? near_codes[pair_index_held] : other_codes[pair_index_held];
+  assign pair_slow_code = near_bands[pair_index_held] < other_bands[pair_index_held]
+                          ? other_codes[pair_index_held] : near_codes[pair_index_held];
+
+  // the hop takes six cycles after the one it is seen in, with the integrator held, so that no
+  // cycle holds more than one sum at the slow corner: the pair in the first, its codes in the second,
+  // the differences in the third, the product and the base in the fourth, the sum in the fifth, and
+  // the load in the sixth.
+  // in 1/256 LSB the new value is a + 256 (c_b - c_a + e) + (c + e - c_a)(c_b - c_a) 256/(RING_OFFSET + 128),
+  // a the accumulator, c its code and e the excess; the hop moves the frequency's code in the
+  // loaded band by none of this, so the shift since the load takes c_b - c_a and the stretch
+  assign hop_product = hop_codes_held * hop_spread_held * $signed(30'(RECIPROCAL));
+  assign hop_value = hop_sum_held < 0 ? 16'h0000 : (hop_sum_held > 24'sh00ffff ? 16'hffff : hop_sum_held[15:0]);
+  assign hop_excess = limited(hop_sum_held < 0 ? 16'(hop_sum_held >>> 8)
+                            : (hop_sum_held > 24'sh00ffff ? 16'((hop_sum_held >>> 8) - 24'sd255) : 16'sd0));
+  assign hop_gear = hop_found_held ? GEAR_QUARTER : GEAR_COARSE;
+  assign hop_apply = hop_stage == 3'd6;
+
+  // a relock waits for a hop under way and for the drift to take the hop's shift, two cycles later
+  assign walk_busy = hop_stage != 3'd0 || hop_settle != 2'd0 || excess != 16'sd0;
+
+  // drift since the last load from TABLE, which the walk's hops keep as the code the loaded band would
+  // need, carries over to the new ratio as the same shift of code from its entry; after a band or code
+  // written by firmware only the locked codes of the present entry tell the drift. it is registered
+  // from the present code and the shift, so a relock takes it from the cycle before
+  assign relock_target = $signed({8'd0, near_codes[requested_index]}) + drift_held;
+  assign relock_value = relock_target < 0 ? 16'h0000
+                      : (relock_target > 16'sd255 ? 16'hff00 : {relock_target[7:0], 8'h00});
+  assign relock_excess = limited(relock_target < 0 ? relock_target
+                                 : (relock_target > 16'sd255 ? relock_target - 16'sd255 : 16'sd0));
 
   // a hold trip moves the code by the window's worth toward the flag, in half LSB
   assign jump_up = {1'b0, code, 8'h00} + {6'd0, window_jump, 7'd0};
@@ -233,7 +292,12 @@ module sequencer (
     load_gear = start_gear;
     band_next = band;
     ratio_next = ratio;
-    hop_stage_next = 2'd0;
+    hop_stage_next = 3'd0;
+    excess_next = excess;
+    shift_next = shift;
+    shift_valid_next = shift_valid;
+    table_relock = 1'b0;
+    hop_load = 1'b0;
 
     case (state)
       BIAS:
@@ -251,6 +315,9 @@ module sequencer (
             load_value = {near_codes[requested_index], 8'h00};
             band_next = near_bands[requested_index];
             ratio_next = divide;
+            excess_next = 16'sd0;
+            shift_next = 16'sd0;
+            shift_valid_next = 1'b1;
           end else begin
             next_state = CAL_START;
           end
@@ -289,45 +356,44 @@ module sequencer (
           band_next = other_band;
         end
 
-      RELOAD: next_state = SETTLE;
+      // a relock whose drift carries the code past an end of the DAC walks on to its band here, with
+      // the pump off
+      RELOAD:
+        if (hop_apply) begin
+          hop_load = 1'b1;
+          load_gear = start_gear;
+        end else if (hop_stage != 3'd0) begin
+          hop_stage_next = hop_stage + 3'd1;
+        end else if (excess != 16'sd0 && walk) begin
+          hop_stage_next = 3'd1;
+        end else begin
+          // past the last band the code stays at the DAC's end
+          next_state = SETTLE;
+          excess_next = 16'sd0;
+        end
       SETTLE: next_state = TRACK;
 
       TRACK:
-        if (relock) begin
+        if (relock && !walk_busy) begin
           next_state = RELOAD;
-          load = 1'b1;
-          if (from_table) begin
-            load_value = {relock_code, 8'h00};
-            band_next = near_bands[requested_index];
-          end
-          ratio_next = divide;
+          table_relock = 1'b1;
         end else if (freeze) begin
           next_state = HOLD;
-        end else if (hop_stage == 2'd3) begin
-          load = 1'b1;
-          load_value = hop_value;
-          load_gear = GEAR_QUARTER;
-          band_next = hop_band_held;
-        end else if (hop_stage != 2'd0) begin
-          hop_stage_next = hop_stage + 2'd1;
-        end else if (hop) begin
-          hop_stage_next = 2'd1;
-        end else if (neighbour_hop) begin
-          load = 1'b1;
-          load_value = 16'h8000;
-          load_gear = GEAR_COARSE;
-          band_next = neighbour_band;
+        end else if (hop_apply) begin
+          hop_load = 1'b1;
+          load_gear = hop_gear;
+        end else if (hop_stage != 3'd0) begin
+          hop_stage_next = hop_stage + 3'd1;
+        end else if (walk) begin
+          hop_stage_next = 3'd1;
+        end else if (excess != 16'sd0) begin
+          excess_next = 16'sd0;
         end
 
       HOLD:
         if (relock) begin
           next_state = RELOAD;
-          load = 1'b1;
-          if (from_table) begin
-            load_value = {relock_code, 8'h00};
-            band_next = near_bands[requested_index];
-          end
-          ratio_next = divide;
+          table_relock = 1'b1;
         end else if (reengage || !hold_enable || !locked) begin
           next_state = TRACK;
           load = 1'b1;
@@ -338,16 +404,38 @@ module sequencer (
       default: next_state = FAIL;
     endcase
 
+    // a relock from tracking or hold, and a hop's load in reload or tracking
+    if (table_relock) begin
+      load = 1'b1;
+      ratio_next = divide;
+      if (from_table) begin
+        load_value = relock_value;
+        band_next = near_bands[requested_index];
+        excess_next = relock_excess;
+        shift_next = 16'sd0;
+        shift_valid_next = 1'b1;
+      end
+    end
+    if (hop_load) begin
+      load = 1'b1;
+      load_value = hop_value;
+      band_next = hop_band_held;
+      excess_next = hop_excess;
+      shift_next = shift - hop_step_held;
+      shift_valid_next = shift_valid && hop_found_held;
+    end
+
     if (state != BIAS && !enable) begin
       next_state = OFF;
       load = 1'b0;
       band_next = band;
-      hop_stage_next = 2'd0;
+      hop_stage_next = 3'd0;
+      excess_next = 16'sd0;
     end
     if (calibrate && state != BIAS) begin
       next_state = CAL_START;
       band_next = band;
-      hop_stage_next = 2'd0;
+      hop_stage_next = 3'd0;
     end
     cal_entry = next_state == CAL_START && (state != CAL_START || calibrate);
     search_clear = cal_entry;
@@ -361,39 +449,110 @@ module sequencer (
       load = 1'b1;
       load_value = 16'h8000;
       load_gear = start_gear;
+      excess_next = 16'sd0;
+      shift_valid_next = 1'b0;
     end
     if (state == CAL_SEARCH && !search_done)
       band_next = search_band;
     if (band_write && (state == BIAS || state == OFF || state == FAIL || state == TRACK || state == HOLD)) begin
       band_next = band_value;
-      hop_stage_next = 2'd0;
+      hop_stage_next = 3'd0;
+      excess_next = 16'sd0;
+      shift_valid_next = 1'b0;
+    end
+    // a code written by firmware leaves the drift to the present entry's locked codes
+    if (code_write && !calibrating) begin
+      excess_next = 16'sd0;
+      shift_valid_next = 1'b0;
     end
   end
 
   // the integrator takes no decision from the cycle after a hop is seen to the one it is applied
   // in. a stall taken from the hop itself would close a combinational loop through freeze, the
   // integrator's reversal and the lock detector's hold request
-  assign hop_pending = hop_stage != 2'd0;
+  assign hop_pending = hop_stage != 3'd0 || excess != 16'sd0;
 
-  // band hop operands and product
+  // each entry's pair of neighbouring bands, for the band walk
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      hop_stage <= 2'd0;
+      for (int entry = 0; entry < 9; entry++) begin
+        entry_pair[entry] <= 5'd0;
+        entry_usable[entry] <= 1'b0;
+      end
+    end else begin
+      for (int entry = 0; entry < 9; entry++) begin
+        entry_pair[entry] <= near_bands[entry] < other_bands[entry] ? near_bands[entry] : other_bands[entry];
+        entry_usable[entry] <= entry_valid[entry] && other_valids[entry] && other_codes[entry] != 8'd0
+                               && other_codes[entry] != 8'd255
+                               && (near_bands[entry] + 5'd1 == other_bands[entry]
+                                   || other_bands[entry] + 5'd1 == near_bands[entry]);
+      end
+    end
+  end
+
+  // band hop stages, and the drift a relock carries
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      hop_stage <= 3'd0;
+      hop_settle <= 2'd0;
       hop_band_held <= 5'd0;
-      hop_base_held <= 20'sd0;
-      hop_codes_held <= 10'sd0;
+      hop_found_held <= 1'b0;
+      hop_from_held <= 8'd0;
+      hop_to_held <= 8'd0;
+      walk_up_held <= 1'b0;
+      hop_codes_held <= 13'sd0;
+      pair_index_held <= 4'd0;
       hop_spread_held <= 10'sd0;
-      hop_stretch_held <= 18'sd0;
+      hop_jump_held <= 16'sd0;
+      hop_base_held <= 24'sd0;
+      hop_stretch_held <= 24'sd0;
+      hop_sum_held <= 24'sd0;
+      hop_step_held <= 16'sd0;
+      excess <= 16'sd0;
+      shift <= 16'sd0;
+      shift_valid <= 1'b0;
+      offset_held <= 16'sd0;
+      drift_held <= 16'sd0;
     end else begin
       hop_stage <= hop_stage_next;
-      if (hop_stage == 2'd1) begin
-        hop_band_held <= hop_band;
-        hop_base_held <= $signed({4'd0, hop_locked, 8'd0}) + hop_offset;
-        hop_codes_held <= hop_codes;
-        hop_spread_held <= hop_spread;
+      hop_settle <= hop_apply ? 2'd2 : (hop_settle != 2'd0 ? hop_settle - 2'd1 : 2'd0);
+      excess <= excess_next;
+      shift <= shift_next;
+      shift_valid <= shift_valid_next;
+      if (hop_stage == 3'd0)
+        walk_up_held <= walk_up;
+      if (hop_stage == 3'd1) begin
+        hop_band_held <= walk_band;
+        hop_found_held <= pair_key != 10'h3ff;
+        pair_index_held <= pair_key[3:0];
       end
-      if (hop_stage == 2'd2)
-        hop_stretch_held <= hop_stretch;
+      if (hop_stage == 3'd2) begin
+        hop_from_held <= walk_up_held ? pair_slow_code : pair_fast_code;
+        hop_to_held <= walk_up_held ? pair_fast_code : pair_slow_code;
+      end
+      if (hop_stage == 3'd3) begin
+        hop_codes_held <= 13'($signed({8'd0, code}) + excess - $signed({8'd0, hop_from_held}));
+        hop_spread_held <= $signed({2'd0, hop_to_held}) - $signed({2'd0, hop_from_held});
+        hop_jump_held <= $signed({8'd0, hop_to_held}) - $signed({8'd0, hop_from_held}) + excess;
+      end
+      if (hop_stage == 3'd4) begin
+        hop_stretch_held <= 24'((hop_product + (30'sd1 <<< 8)) >>> 9);
+        hop_base_held <= $signed({8'd0, accumulator}) + $signed({hop_jump_held, 8'd0});
+      end
+      if (hop_stage == 3'd5) begin
+        hop_sum_held <= hop_found_held ? hop_base_held + hop_stretch_held : 24'sh008000;
+        hop_step_held <= 16'(hop_spread_held) + 16'((hop_stretch_held + 24'sd128) >>> 8);
+      end
+
+      offset_held <= shift + excess - $signed({8'd0, near_codes[present_index]});
+      if (!locked)
+        drift_held <= 16'sd0;
+      else if (shift_valid)
+        drift_held <= $signed({8'd0, code}) + offset_held;
+      else if (on_near_band || on_other_band)
+        drift_held <= $signed({8'd0, code}) - $signed({8'd0, present_code});
+      else
+        drift_held <= 16'sd0;
     end
   end
 

@@ -177,21 +177,22 @@ def test_integrator_sequences_equal_before(sequences, revision, section):
 
 
 @pytest.mark.parametrize("revision", BEFORE)
-def test_band_hop_departs_by_a_decision_and_two_held_cycles(sequences, revision):
+def test_band_hop_departs_by_a_decision_and_five_held_cycles(sequences, revision):
     # the older logic applies the hop on the cycle after it is seen. The present logic stalls the
     # integrator only from the registered hop stage, so it takes that cycle's decision, holds the
-    # accumulator for two cycles, and applies the hop at the third with the same band and gear and
-    # the value that keeps the frequency of the stepped code
+    # accumulator for five cycles while the pair, its codes, the differences, the product and the sum
+    # are registered, and applies the hop at the sixth with the same band and gear and the value that
+    # keeps the frequency of the stepped code
     before, after = sequences[revision]["hop"], sequences["present"]["hop"]
     index = first_difference(before, after)
     assert index is not None and index > 0
     band, code, gear, accumulator = 1, 2, 3, 4
     assert before[index][band] != before[index - 1][band]
-    assert after[index][band] == after[index + 2][band] == after[index - 1][band]
+    assert after[index][band] == after[index + 5][band] == after[index - 1][band]
     step = after[index][accumulator] - after[index - 1][accumulator]
     assert abs(step) == 256 >> 2 * after[index - 1][gear]
-    assert after[index][accumulator] == after[index + 1][accumulator] == after[index + 2][accumulator]
-    hopped = after[index + 3]
+    assert len({after[index + held][accumulator] for held in range(6)}) == 1
+    hopped = after[index + 6]
     assert hopped[band] == before[index][band] and hopped[gear] == before[index][gear] == 1
     assert abs(hopped[accumulator] - before[index][accumulator] - step) <= 0.2 * abs(step) + 1
 

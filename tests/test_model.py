@@ -175,6 +175,24 @@ def test_ring_at_constant_current_gives_n_periods(supply):
     assert np.allclose(np.diff(edges), 13 / frequency, rtol=1e-9, atol=0)
 
 
+@pytest.mark.parametrize("factor", [0.9142, 1.0659])
+def test_ring_factor_scales_every_band(factor):
+    params = typical()
+    loop = Loop(params, noise=False)
+    loop.set_supply(-0.09)
+    loop.set_ring_factor(factor)
+    frequency = params.table[12][200] * (1 + 0.3 * -0.09) * factor
+    for _ in range(5):
+        step = loop.step(12, 200, 8, 13, False, False)
+    assert step.frequency_hz == pytest.approx(frequency, rel=1e-12)
+
+
+@pytest.mark.parametrize("factor", [0.0, -1.0, float("nan")])
+def test_ring_factor_must_be_positive(factor):
+    with pytest.raises(ValueError):
+        Loop(typical(), noise=False).set_ring_factor(factor)
+
+
 def test_reload_restarts_the_count():
     params = typical()
     loop = Loop(params, noise=False)

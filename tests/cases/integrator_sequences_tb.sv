@@ -359,8 +359,10 @@ module integrator_sequences_tb;
       @(negedge ref_clk);
       count = count + 1;
     end
-    band_top = 0.82 * 1.085;
-    for (count = 0; count < 300; count = count + 1) begin
+    // the ring speeds up by 8.5% over 400 cycles, slowly enough that the window never flags for long
+    // and no logic declares loss of lock before the hop
+    for (count = 0; count < 700; count = count + 1) begin
+      band_top = 0.82 * (1.0 + 0.085 * (count < 400 ? count / 400.0 : 1.0));
       @(negedge ref_clk);
       $display("hop %0d %0d %0d %0d %0d %0d %0d %b %b", count, band, code, hop_dut.gear,
                hop_dut.accumulator, mode, locked, hop_late, cp_en);

@@ -1078,7 +1078,8 @@ module logic_units_tb;
           $sformatf("the hop keeps the frequency (%0.3f%% step)", 100.0 * (hop_after / hop_before - 1.0)));
 
     // locked in band 1 with band 2 as the other band; a slower ring takes the code past 239, and the
-    // loop moves to band 0, which calibration did not lock
+    // loop walks on to band 0, which calibration did not lock, at the code of the same frequency by the
+    // ratio of the locked pair (the plant's bands are 5% apart everywhere, so the pair's ratio holds)
     begin_case("neighbour_hop");
     calibrate_tracking(0.86, 1'b0);
     read_table(16, 1'b1, entry);
@@ -1087,12 +1088,16 @@ module logic_units_tb;
     band_top = 0.86 * 0.85;
     count = 0;
     while (band == 5'd1 && count < 600) begin
+      hop_before = ring_ghz();
       @(negedge ref_clk);
       count = count + 1;
     end
-    check(band == 5'd0 && code >= 8'd127 && code <= 8'd129 && dut.gear == 3'd0,
-          $sformatf("a fall of 15%% moves to band 0 at code 128 in the 1 LSB gear (band %0d code %0d gear %0d)",
-                    band, code, dut.gear));
+    hop_after = ring_ghz();
+    $display("neighbour_hop_step_pct = %0.3f", 100.0 * (hop_after / hop_before - 1.0));
+    check(band == 5'd0 && dut.gear == 3'd1 && hop_after / hop_before - 1.0 < 0.003
+          && hop_before / hop_after - 1.0 < 0.003,
+          $sformatf("a fall of 15%% walks to band 0 in the 1/4 gear within 0.3%% of the frequency (band %0d code %0d gear %0d, %0.3f%% step)",
+                    band, code, dut.gear, 100.0 * (hop_after / hop_before - 1.0)));
     count = 0;
     while (!(locked && code > 8'd240) && count < 1500) begin
       @(negedge ref_clk);
@@ -1157,6 +1162,53 @@ module logic_units_tb;
     check(dut.count_done && resume >= 254 && resume <= 258,
           $sformatf("the count after fb resumes reads its own gate, 256 within 2 (%0d)", resume));
     ring_plant = 1'b0;
+
+    // the ring drifts to within 6 codes of what the last band reaches at an end of the DAC and holds
+    // there; it then steps 0.3% past the end, so that the hold trip loads the code, which runs into
+    // the end with no reversal. with no band left to walk to, the window flags at the end lose lock at
+    // once, long before a run of flags would, and within the frequency check's 2 counts in 256
+    for (variant = 0; variant < 2; variant = variant + 1) begin
+      begin_case(variant == 0 ? "dac_end_top_band_0" : "dac_end_bottom_band_31");
+      restart();
+      power_law = variant == 0;
+      band_top = variant == 0 ? 0.82 : 2.01;
+      ring_plant = 1'b1;
+      write(4'h1, variant == 0 ? 16'd16 : 16'd8);
+      write(4'h0, 16'h0003);
+      calibrate_until(30000);
+      check(ready && locked && band == (variant == 0 ? 5'd0 : 5'd31),
+            $sformatf("locked in band %0d after calibration", band));
+      // band 0 runs at top ((1416 + c)/1544)^1.16 at N = 16, band 31 at top 0.95^31 (1 + 0.00075 (c - 128))
+      count = 0;
+      while (count < 4000) begin
+        if (variant == 0)
+          band_top = 0.82 + (0.8 / 1.0914 - 0.82) * count / 4000.0;
+        else
+          band_top = 2.01 + (0.4 / (0.95 ** 31) / 0.9085 - 2.01) * count / 4000.0;
+        @(negedge ref_clk);
+        count = count + 1;
+      end
+      count = 0;
+      while (mode != 2'd2 && count < 2000) begin
+        @(negedge ref_clk);
+        count = count + 1;
+      end
+      check(mode == 2'd2 && locked && !loss_of_lock, $sformatf("holds at code %0d near the end", code));
+      band_top = variant == 0 ? 0.8 / 1.096 / 1.003 : 1.003 * 0.4 / (0.95 ** 31) / 0.904;
+      count = 0;
+      lost = 1'b0;
+      while (!loss_of_lock && count < 2000) begin
+        @(negedge ref_clk);
+        lost = lost || dut.count_error;
+        count = count + 1;
+      end
+      $display("dac_end_loss_cycle_%0d = %0d", variant, count);
+      check(loss_of_lock && !locked && code == (variant == 0 ? 8'd255 : 8'd0) && !lost,
+            $sformatf("the code at the DAC's end with flags past it loses lock (cycle %0d, band %0d code %0d, count error %0d)",
+                      count, band, code, lost));
+      ring_plant = 1'b0;
+      power_law = 1'b0;
+    end
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

@@ -65,3 +65,6 @@ the date. Failed runs are kept beside the ones that passed.
 | crossings | `make crossings`: every block bench at ss and −40 °C, ff and 125 °C at 1.71 V, ss with low R and C, and ff with high R and C (schematic) |
 | fb-pin | fb brought out of the pll through a kit clock buffer: tests/test_pins.py failing on the pll without the pin (check-before.txt), then the loop and spur benches at tt with the pin (loop-tt.txt, pump-tt.txt; ring extracted, other blocks schematic), the detector's center trim (center-trim.txt), the loop bench at slow after it (loop-slow.txt), the bbpd block bench at tt (bbpd-tt.txt), and every corner's figures before and after (corners.txt, from ci-2026-12-22d and ci-2026-12-23b) |
 | ci-2026-12-23, ci-2026-12-23b, ci-2026-12-23c | CI on clean clones of 9863452 (failed: the settling run at slow did not lock once the fb pin's buffer had moved the center offset), of 2a53555 (passed, 1338 s) and of 6f9f2f7 (passed, 1058 s, every figure as in ci-2026-12-23b): figures.txt and schedule.txt as for the earlier CI runs |
+| temperature-ring | the extracted ring's tuning curves (every band at codes 0, 128 and 255) at tt, tt_cold, tt_hot, slow, ss_cold, fast and fast_hot (brefab/corners.py), from `python3 -m brefab.ring_bench ring --corner C --extracted --curves`, and their ratios between temperatures (ratios.txt, written by summarise.py; the stderr of each run was empty and is not kept) |
+| temperature-reach | the temperature at which band 0 at code 255 comes down to 800 MHz at ss and 1.71 V, and band 31 at code 0 comes up to 400 MHz at ff and 1.89 V, on the ring bench's deck (reach.txt, written by reach.py; the raw points in points.json, and a check at twice the time steps in steps100.json) |
+| temperature-follow | TABLE made at −40 or 125 °C, then the die moved to the other end: the logic bench's four temperature cases and the unit bench's DAC-end and neighbour-hop lines on the RTL before the band walk (before.txt, commit 78af9ee) and with it (after.txt), written by cases.py |
