@@ -42,7 +42,7 @@ Pins of the analog top (pll)
      - the divider's output through a clock buffer (kit clkbuf_4), the clock of the logic's frequency
        counter; rated for up to 100 fF of route and input load, which does not reach the pfd or samplers.
        At 100 fF it rises 0.28, 0.35 and 0.24 ns after the divider's output, in 0.40, 0.47 and 0.36 ns
-       from 10 to 90% (tt, slow, fast; transistor run, ci-2026-12-23b)
+       from 10 to 90% (tt, slow, fast; transistor run, ci-2026-12-23d)
    * - en
      - in
      - enables the bias and the ring
@@ -295,7 +295,7 @@ document. A calibration failure (cal_fail in STATUS) leaves the pump, the output
 Results by corner
 -----------------
 
-Every figure comes from CI's run of signoff/brefab.toml on a clean clone (run ci-2026-12-23b): extracted (the
+Every figure comes from CI's run of signoff/brefab.toml on a clean clone (run ci-2026-12-23d): extracted (the
 ring from its layout, the other blocks schematic), settling and transistor runs of the two-run loop, and the
 model with its parameters measured at the corner and the logic's RTL under cocotb, the detector's offset bench
 over 30 mismatch samples, and the logic routed by the stock OpenROAD flow.
@@ -315,103 +315,103 @@ over 30 mismatch samples, and the logic routed by the stock OpenROAD flow.
      - yes, lock at cycle 113
      - yes, lock at cycle 76
      - yes
-     - settling and transistor runs, ci-2026-12-23b
+     - settling and transistor runs, ci-2026-12-23d
    * - Static phase error in tracking
      - −12.4 ps
      - −15.4 ps
      - −14.1 ps
      - ±60 ps
-     - settling run, ci-2026-12-23b
+     - settling run, ci-2026-12-23d
    * - Detector offset, 3σ of 30 mismatch samples
      - −9.5 to 11.6 ps
      -
      -
      - ±60 ps at tt
-     - schematic, ci-2026-12-23b
+     - schematic, ci-2026-12-23d
    * - Model against transistors after a 100 ps step
      - 7.3%
      - 6.1%
      - 9.5%
      - 20%
-     - model and settling run, ci-2026-12-23b
+     - model and settling run, ci-2026-12-23d
    * - Power at 800 MHz with the 1 pF spine (of which outbuf)
      - 6.37 (3.57) mW
      - 5.71 (3.26) mW
      - 7.09 (3.90) mW
      - 14 mW at tt
-     - transistor run, ci-2026-12-23b
+     - transistor run, ci-2026-12-23d
    * - Ring band 31 / band 0 at code 128
      - 295 / 948 MHz
      - 231 / 836 MHz
      - 374 / 1068 MHz
      - ≤ 400 / ≥ 800 MHz
-     - extracted, ci-2026-12-23b
+     - extracted, ci-2026-12-23d
    * - Least band overlap, largest band step
      - 43.9%, 6.8%
      - 20.9%, 7.6%
      - 59.0%, 6.3%
      - ≥ 10%; step 7.7% (budget)
-     - extracted, ci-2026-12-23b
+     - extracted, ci-2026-12-23d
    * - Bandwidth at N = 8 / 16
      - 3.30 / 3.35 MHz
      - 3.35 / 3.18 MHz
      - 3.24 / 3.24 MHz
      - 3 to 5 MHz
-     - model, ci-2026-12-23b
+     - model, ci-2026-12-23d
    * - Phase margin at N = 8 / 16
      - 71.2 / 71.8°
      - 69.6 / 71.1°
      - 72.2 / 72.5°
      - at least 55°
-     - model, ci-2026-12-23b
+     - model, ci-2026-12-23d
    * - Relock 400 to 800 MHz / 800 to 400 MHz
      - 1.64 / 4.00 µs
-     - 5.06 / 5.30 µs
+     - 5.54 / 1.74 µs
      - 2.28 / 5.34 µs
      - 20 µs
-     - model, ci-2026-12-23b
+     - model, ci-2026-12-23d
    * - Relock peak above the higher frequency
      - 5.5%
-     - 19.5%
+     - 4.9%
      - 6.5%
      - 2%
-     - model, ci-2026-12-23b
+     - model, ci-2026-12-23d
    * - Code changes in 10,000 cycles of hold with the estimated jitter, worst of 20 seeds
      - 565 (13 seeds never held)
      - 1455
      - 92 (19 seeds never held)
      - 0
-     - model (jitter bench), ci-2026-12-23b
+     - model (jitter bench), ci-2026-12-23d
    * - Hold window margin in σ of the hold jitter (an estimate)
      - 0.36
      - 0.56
      - 0.19
      - 5σ (budget)
-     - model (jitter bench), ci-2026-12-23b
+     - model (jitter bench), ci-2026-12-23d
    * - 90 mV ramp: re-engaged, largest phase error
      - yes, 95 ps
-     - lost lock, 1953 ps
+     - lost lock, 1400 ps
      - yes, 93 ps
      - yes, 150 ps
-     - model, ci-2026-12-23b
+     - model, ci-2026-12-23d
    * - Jitter in hold / tracking, 10 kHz to 25 MHz (an estimate)
      - 75.3 / 64.5 ps
      - 56.6 / 49.8 ps
      - 97.8 / 81.6 ps
      - 12 ps in hold at tt
-     - model (jitter bench), ci-2026-12-23b
+     - model (jitter bench), ci-2026-12-23d
    * - Reference spur in hold / tracking
      - −43.4 / −56.6 dBc
      - −45.8 / −57.9 dBc
      - −41.3 / −54.0 dBc
      - −32 dBc
-     - pump, detector and filter on transistors, ci-2026-12-23b
+     - pump, detector and filter on transistors, ci-2026-12-23d
    * - Ring df/f per volt of vdd at 800 MHz
      - 0.17 /V
      - 0.43 /V
      - −0.14 /V
      - 0.3 /V (budget)
-     - extracted, ci-2026-12-23b
+     - extracted, ci-2026-12-23d
    * - Ring df/f per volt in the 25 ns after a 50 mV step down; over a 90 mV ramp down in 10 µs, the free ring's drift included
      - 0.37; 0.27 /V
      - 0.57; 0.54 /V
@@ -423,40 +423,39 @@ over 30 mismatch samples, and the logic routed by the stock OpenROAD flow.
      - 0.033%, 0.259
      - 0.055%, 0.305
      - 0.075% (budget)
-     - model, ci-2026-12-23b
+     - model, ci-2026-12-23d
    * - Logic bench around the model: cases, failures
-     - 17, 0
+     - 21, 0
      -
      -
      - 8 cases, 0
-     - model and RTL, ci-2026-12-23b
+     - model and RTL, ci-2026-12-23d
    * - Routed logic: worst setup / hold slack over ss and ff with a 5% derate, route violations
-     - +0.57 / +0.069 ns, 0
+     - +0.92 / +0.091 ns, 0
      -
      -
      - ≥ 0, 0
-     - stock OpenROAD flow, ci-2026-12-23b
+     - stock OpenROAD flow, ci-2026-12-23d
    * - Analog top and logic at tt (logic by default activity)
-     - 14.8 mW
+     - 17.2 mW
      -
      -
      - 14 mW
-     - transistor run and flow, ci-2026-12-23b
+     - transistor run and flow, ci-2026-12-23d
 
-At slow the extracted ring moves 0.43 /V with the supply and the DAC spans 8.3% of f, so the 90 mV ramps that
-take the code toward an end of its range lose lock there; relocks at slow move to a band that calibration did
-not lock when the supply has moved the ring past both locked bands (design notes, Relock at slow with the
+At slow the extracted ring moves 0.43 /V with the supply and the DAC spans 8.3% of f, so the 90 mV ramp that
+takes the code down toward an end of its range loses lock there (design notes, Relock at slow with the
 extracted ring). The jitter is an estimate, far over its limit from the flicker of the devices that set the
-ring's current (design notes, Jitter estimate), and with it injected, with its spectrum, the model's hold cases rarely reach hold and change their code when they do (565, 1455 and 92 changes at tt, slow and fast, run ci-2026-12-23b; design notes, Hold with the estimated jitter).
+ring's current (design notes, Jitter estimate), and with it injected, with its spectrum, the model's hold cases rarely reach hold and change their code when they do (565, 1455 and 92 changes at tt, slow and fast, run ci-2026-12-23d; design notes, Hold with the estimated jitter).
 
 Power by block
 --------------
 
 Power at tt and 800 MHz (N = 16) with the 1 pF spine, over the ten cycles from lock of the loop bench's
-transistor run with an ammeter in each block's supply (extracted ring, run ci-2026-12-23b). The output buffer
+transistor run with an ammeter in each block's supply (extracted ring, run ci-2026-12-23d). The output buffer
 runs from vdd_clk, every other block from vdd, the fb pin's buffer (fbbuf) among them with the pin's rated 100
 fF. The lpf draws nothing from the supply. The logic's figure comes from the stock OpenROAD flow's power
-report at tt with OpenSTA's default activity (run ``flow``), an upper estimate far over the 0.6 mW budget.
+report at tt with OpenSTA's default activity (run ci-2026-12-23d), an upper estimate far over the 0.6 mW budget.
 
 .. list-table::
    :header-rows: 1
@@ -489,7 +488,7 @@ report at tt with OpenSTA's default activity (run ``flow``), an upper estimate f
    * - analog total
      - 6.37
    * - logic (brefab_ctrl) at 50 MHz, routed
-     - 8.0
+     - 10.8
 
 Block figures
 -------------
@@ -552,13 +551,13 @@ oscillator, ring and model benches and from 10 µA bench sources in the pump and
      - 0.63 ns
      - 0.33 ns (ff, high R and C)
    * - bbpd
-     - center offset, early and late window, mean ± 3σ of 30 mismatch samples at wtrim 1 (ci-2026-12-23b)
+     - center offset, early and late window, mean ± 3σ of 30 mismatch samples at wtrim 1 (ci-2026-12-23d)
      - 1.1 ± 10.5, −68.4 ± 9.4, 70.3 ± 14.7 ps
      -
      -
    * - bbpd
      - τw early / late at wtrim 1, center flip (fb less ref at the detector's pins), with the pfd's and
-       the fb pin buffer's loads (spur bench, ci-2026-12-23b)
+       the fb pin buffer's loads (spur bench, ci-2026-12-23d)
      - 70.0 / 69.5 ps, 1.5 ps
      - 78.5 / 77.5 ps, −2.3 ps
      - 68.0 / 65.5 ps, −3.5 ps
@@ -598,8 +597,8 @@ takes most of the settling run's CPU time (design notes, Gear ladder cycling at 
 The logic's own power is not in these figures; the flow gives it (Power by block).
 
 Routed by the stock OpenROAD flow on sky130hd (flow/config.mk, ref_clk at 20 ns and fb_clk at 5 ns), the
-logic has 6,905 cells on 66,271 µm² and no route violation, and its worst slack with the 5% derate is +0.57 ns
-for setup and +0.069 ns for hold over ss_100C_1v60 and ff_n40C_1v95 (run ``ci-2026-12-23b``).
+logic has 9,858 cells on 91,265 µm² and no route violation, and its worst slack with the 5% derate is +0.92 ns
+for setup and +0.091 ns for hold over ss_100C_1v60 and ff_n40C_1v95 (run ``ci-2026-12-23d``).
 
 Drawn ring
 ----------

@@ -343,13 +343,13 @@ in series with the sums of the hop's operands, and the drift and relock sums wit
 integrator's load in one cycle. The pair search is now a tree over pairs registered from TABLE, the hop takes
 six cycles with one sum in each (the pair, its codes, the differences, the product, the sum, the load), the
 excess and the shift are whole codes, and the drift is registered from the present code, with a relock waiting
-two cycles after a hop for it. The slack is then +0.67 ns, with 9,824 cells against 6,905 before the walk and
-10.8 mW against 8.4 mW by the flow's default activity (run flow). The four temperature cases of the logic bench,
+two cycles after a hop for it. The slack is then +0.92 ns (run ci-2026-12-23d). The four temperature cases of the logic bench,
 which failed before, pass: static phase error −31 and +20 ps after the walks at N = 8, relocks of 2.5 to 3.3 µs
 after the walks at N = 16, no loss of lock, and at most 463 ps of phase error at a hop (runs temperature-follow,
-after.txt). The model bench's relocks at slow also improved, from 5.06 and 5.30 to 3.00 and 4.32 µs with a peak
-of 4.9% in place of 19.5%, and the ramp to guard code 33 there no longer loses lock (standalone model bench runs
-on the commit before CI).
+after.txt). At slow the model bench's relocks now take 5.54 and 1.74 µs
+against 5.06 and 5.30 µs, with a peak of 4.9% in place of 19.5%, and the ramp to guard code 33 there no longer
+loses lock (run ci-2026-12-23d; 3.00 and 4.32 µs in a standalone run of the same commit). The band walk added
+2,953 cells to the routed logic and 2.4 mW by the flow's default activity.
 
 
 Bias

@@ -33,32 +33,32 @@ are listed with their reasons in `signoff/pending`.
 
 | Figure | tt | slow | fast | Limit | Source, runs |
 | --- | --- | --- | --- | --- | --- |
-| Loop locks, holds and takes a 100 ps step (two-run form) | yes, lock at cycle 83 | yes, lock at cycle 113 | yes, lock at cycle 76 | yes | settling and transistor runs, ci-2026-12-23b |
-| Static phase error in tracking | −12.4 ps | −15.4 ps | −14.1 ps | ±60 ps | settling run, ci-2026-12-23b |
-| Detector offset, 3σ of 30 mismatch samples | −9.5 to 11.6 ps |  |  | ±60 ps at tt | schematic, ci-2026-12-23b |
-| Model against transistors after a 100 ps step | 7.3% | 6.1% | 9.5% | 20% | model and settling run, ci-2026-12-23b |
-| Power at 800 MHz with the 1 pF spine (of which outbuf) | 6.37 (3.57) mW | 5.71 (3.26) mW | 7.09 (3.90) mW | 14 mW at tt | transistor run, ci-2026-12-23b |
-| Ring band 31 / band 0 at code 128 | 295 / 948 MHz | 231 / 836 MHz | 374 / 1068 MHz | ≤ 400 / ≥ 800 MHz | extracted, ci-2026-12-23b |
-| Least band overlap, largest band step | 43.9%, 6.8% | 20.9%, 7.6% | 59.0%, 6.3% | ≥ 10%; step 7.7% (budget) | extracted, ci-2026-12-23b |
-| Bandwidth at N = 8 / 16 | 3.30 / 3.35 MHz | 3.35 / 3.18 MHz | 3.24 / 3.24 MHz | 3 to 5 MHz | model, ci-2026-12-23b |
-| Phase margin at N = 8 / 16 | 71.2 / 71.8° | 69.6 / 71.1° | 72.2 / 72.5° | at least 55° | model, ci-2026-12-23b |
-| Relock 400 to 800 MHz / 800 to 400 MHz | 1.64 / 4.00 µs | 5.06 / 5.30 µs | 2.28 / 5.34 µs | 20 µs | model, ci-2026-12-23b |
-| Relock peak above the higher frequency | 5.5% | 19.5% | 6.5% | 2% | model, ci-2026-12-23b |
-| Code changes in 10,000 cycles of hold with the estimated jitter, worst of 20 seeds | 565 (13 seeds never held) | 1455 | 92 (19 seeds never held) | 0 | model (jitter bench), ci-2026-12-23b |
-| Hold window margin in σ of the hold jitter (an estimate) | 0.36 | 0.56 | 0.19 | 5σ (budget) | model (jitter bench), ci-2026-12-23b |
-| 90 mV ramp: re-engaged, largest phase error | yes, 95 ps | lost lock, 1953 ps | yes, 93 ps | yes, 150 ps | model, ci-2026-12-23b |
-| Jitter in hold / tracking, 10 kHz to 25 MHz (an estimate) | 75.3 / 64.5 ps | 56.6 / 49.8 ps | 97.8 / 81.6 ps | 12 ps in hold at tt | model (jitter bench), ci-2026-12-23b |
-| Reference spur in hold / tracking | −43.4 / −56.6 dBc | −45.8 / −57.9 dBc | −41.3 / −54.0 dBc | −32 dBc | pump, detector and filter on transistors, ci-2026-12-23b |
-| Ring df/f per volt of vdd at 800 MHz | 0.17 /V | 0.43 /V | −0.14 /V | 0.3 /V (budget) | extracted, ci-2026-12-23b |
+| Loop locks, holds and takes a 100 ps step (two-run form) | yes, lock at cycle 83 | yes, lock at cycle 113 | yes, lock at cycle 76 | yes | settling and transistor runs, ci-2026-12-23d |
+| Static phase error in tracking | −12.4 ps | −15.4 ps | −14.1 ps | ±60 ps | settling run, ci-2026-12-23d |
+| Detector offset, 3σ of 30 mismatch samples | −9.5 to 11.6 ps |  |  | ±60 ps at tt | schematic, ci-2026-12-23d |
+| Model against transistors after a 100 ps step | 7.3% | 6.1% | 9.5% | 20% | model and settling run, ci-2026-12-23d |
+| Power at 800 MHz with the 1 pF spine (of which outbuf) | 6.37 (3.57) mW | 5.71 (3.26) mW | 7.09 (3.90) mW | 14 mW at tt | transistor run, ci-2026-12-23d |
+| Ring band 31 / band 0 at code 128 | 295 / 948 MHz | 231 / 836 MHz | 374 / 1068 MHz | ≤ 400 / ≥ 800 MHz | extracted, ci-2026-12-23d |
+| Least band overlap, largest band step | 43.9%, 6.8% | 20.9%, 7.6% | 59.0%, 6.3% | ≥ 10%; step 7.7% (budget) | extracted, ci-2026-12-23d |
+| Bandwidth at N = 8 / 16 | 3.30 / 3.35 MHz | 3.35 / 3.18 MHz | 3.24 / 3.24 MHz | 3 to 5 MHz | model, ci-2026-12-23d |
+| Phase margin at N = 8 / 16 | 71.2 / 71.8° | 69.6 / 71.1° | 72.2 / 72.5° | at least 55° | model, ci-2026-12-23d |
+| Relock 400 to 800 MHz / 800 to 400 MHz | 1.64 / 4.00 µs | 5.54 / 1.74 µs | 2.28 / 5.34 µs | 20 µs | model, ci-2026-12-23d |
+| Relock peak above the higher frequency | 5.5% | 4.9% | 6.5% | 2% | model, ci-2026-12-23d |
+| Code changes in 10,000 cycles of hold with the estimated jitter, worst of 20 seeds | 565 (13 seeds never held) | 1455 | 92 (19 seeds never held) | 0 | model (jitter bench), ci-2026-12-23d |
+| Hold window margin in σ of the hold jitter (an estimate) | 0.36 | 0.56 | 0.19 | 5σ (budget) | model (jitter bench), ci-2026-12-23d |
+| 90 mV ramp: re-engaged, largest phase error | yes, 95 ps | lost lock, 1400 ps | yes, 93 ps | yes, 150 ps | model, ci-2026-12-23d |
+| Jitter in hold / tracking, 10 kHz to 25 MHz (an estimate) | 75.3 / 64.5 ps | 56.6 / 49.8 ps | 97.8 / 81.6 ps | 12 ps in hold at tt | model (jitter bench), ci-2026-12-23d |
+| Reference spur in hold / tracking | −43.4 / −56.6 dBc | −45.8 / −57.9 dBc | −41.3 / −54.0 dBc | −32 dBc | pump, detector and filter on transistors, ci-2026-12-23d |
+| Ring df/f per volt of vdd at 800 MHz | 0.17 /V | 0.43 /V | −0.14 /V | 0.3 /V (budget) | extracted, ci-2026-12-23d |
 | Ring df/f per volt in the 25 ns after a 50 mV step down; over a 90 mV ramp down in 10 µs, the free ring's drift included | 0.37; 0.27 /V | 0.57; 0.54 /V | 0.10 /V; not run | 0.3 /V (budget) | extracted, supply-step |
-| DAC LSB at 800 MHz; Icp·R·k_p | 0.045%, 0.292 | 0.033%, 0.259 | 0.055%, 0.305 | 0.075% (budget) | model, ci-2026-12-23b |
-| Logic bench around the model: cases, failures | 17, 0 |  |  | 8 cases, 0 | model and RTL, ci-2026-12-23b |
-| Routed logic: worst setup / hold slack over ss and ff with a 5% derate, route violations | +0.57 / +0.069 ns, 0 |  |  | ≥ 0, 0 | stock OpenROAD flow, ci-2026-12-23b |
-| Analog top and logic at tt (logic by default activity) | 14.8 mW |  |  | 14 mW | transistor run and flow, ci-2026-12-23b |
+| DAC LSB at 800 MHz; Icp·R·k_p | 0.045%, 0.292 | 0.033%, 0.259 | 0.055%, 0.305 | 0.075% (budget) | model, ci-2026-12-23d |
+| Logic bench around the model: cases, failures | 21, 0 |  |  | 8 cases, 0 | model and RTL, ci-2026-12-23d |
+| Routed logic: worst setup / hold slack over ss and ff with a 5% derate, route violations | +0.92 / +0.091 ns, 0 |  |  | ≥ 0, 0 | stock OpenROAD flow, ci-2026-12-23d |
+| Analog top and logic at tt (logic by default activity) | 17.2 mW |  |  | 14 mW | transistor run and flow, ci-2026-12-23d |
 
 The ring configuration also judges the extracted ring alone at the two crossings where it is slowest and
 fastest: band 31 / band 0 at code 128 are 199 / 732 MHz at ss, −40 °C and 1.71 V, and 439 / 1187 MHz at ff,
-125 °C and 1.71 V, so neither crossing covers 400 to 800 MHz yet (run ci-2026-12-23b).
+125 °C and 1.71 V, so neither crossing covers 400 to 800 MHz yet (run ci-2026-12-23d).
 
 The whole transistor loop in one run (`make loop-full`) is recorded in runs/loop-full-tt, loop-full-slow and
 loop-full-fast. The jitter is an estimate: impulse sensitivity and .noise of each source through the model's
@@ -117,27 +117,28 @@ signoff/brefab.toml` judges every row of the specification at every corner; its 
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list. `signoff run signoff/ring.toml` signs off the drawn ring on DRC, LVS and extraction.
 CI (`.ci/run`) installs the Python packages, runs the tests, draws the ring, then runs signoff on each
-configuration in signoff/, and prints its wall time. CI on a clean clone of commit 2a53555 (run
-ci-2026-12-23b) passed its tests, ended SIGNOFF OPEN for signoff/brefab.toml with its three planted faults
+configuration in signoff/, and prints its wall time. CI on a clean clone of commit 92bb5f0 (run
+ci-2026-12-23d) passed its tests, ended SIGNOFF OPEN for signoff/brefab.toml with its three planted faults
 caught and SIGNOFF OPEN for signoff/ring.toml (the range rows at the two crossings) with its layout fault caught,
-and took 1338 s on 8 cores with nothing else running: the flow and the three loop benches started first, the loop
-benches ended at 1002 to 1048 s of the 1048 s that signoff's spec checks took (runs/ci-2026-12-23b/schedule.txt),
-and the planted faults took 227 s more. That machine is about 2.6 times faster per CPU second than the one of
-run ci-2026-12-22d (the loop bench at tt took 903 CPU s against 2389 there), where the same work took 3233 s, over
-the 30 minutes aimed at. A run with the loop and parameter benches' decks side by side was slower and failed at
-slow (run ci-2026-12-22c, runs loop-cpu3 and model-cpu3). CPU seconds of each bench in run ci-2026-12-23b, per
-corner (tt, slow, fast), against its budget, which is set for the slower machine:
+and took 1757 s on 8 cores with nothing else running: the flow and the three loop benches started first, the loop
+benches ended at 1327 to 1371 s of the 1371 s that signoff's spec checks took (runs/ci-2026-12-23d/schedule.txt),
+and the planted faults took 262 s more. Every bench ran about 1.3 times the CPU seconds of the same circuits in run
+ci-2026-12-23b (1338 s), on the same machine under a different load, and the machine of run ci-2026-12-22d was
+about 2 times slower again (the loop bench at tt took 1206 CPU s here against 2389 there), where the work took
+3233 s, over the 30 minutes aimed at. A run with the loop and parameter benches' decks side by side was slower
+and failed at slow (run ci-2026-12-22c, runs loop-cpu3 and model-cpu3). CPU seconds of each bench in run
+ci-2026-12-23d, per corner (tt, slow, fast), against its budget, which is set for the slower machine:
 
 | Bench | CPU seconds a corner | Budget |
 | --- | --- | --- |
-| loop | 903, 898, 942 (of them the settling run 523, 565, 543) | 600 |
-| model | 118, 102, 138 (of them the parameter benches 108, 91, 128) | 360 |
-| jitter | 160, 164, 168 (parameter benches 77, 73, 91) | 480 |
-| ring | 75, 64, 84 | 300 |
-| pump | 61, 55, 67 | 180 |
-| offset | 321 over its 30 samples | 600 over 30 |
-| flow | 1009 on 4 threads, once, beside the rest | what the stock flow takes |
-| logic | 23, once | |
+| loop | 1206, 1203, 1246 (of them the settling run 736, 752, 727) | 600 |
+| model | 146, 145, 194 (of them the parameter benches 130, 127, 177) | 360 |
+| jitter | 207, 212, 212 (parameter benches 94, 87, 108) | 480 |
+| ring | 109, 89, 117 | 300 |
+| pump | 82, 80, 106 | 180 |
+| offset | 483 over its 30 samples | 600 over 30 |
+| flow | 1978 on 4 threads, once, beside the rest (9,858 cells against 6,905 before the band walk) | what the stock flow takes |
+| logic | 75, once (21 cases) | |
 
 The benches that are over their budgets are listed in signoff/pending (bench_cpu).
 

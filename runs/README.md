@@ -68,3 +68,4 @@ the date. Failed runs are kept beside the ones that passed.
 | temperature-ring | the extracted ring's tuning curves (every band at codes 0, 128 and 255) at tt, tt_cold, tt_hot, slow, ss_cold, fast and fast_hot (brefab/corners.py), from `python3 -m brefab.ring_bench ring --corner C --extracted --curves`, and their ratios between temperatures (ratios.txt, written by summarise.py; the stderr of each run was empty and is not kept) |
 | temperature-reach | the temperature at which band 0 at code 255 comes down to 800 MHz at ss and 1.71 V, and band 31 at code 0 comes up to 400 MHz at ff and 1.89 V, on the ring bench's deck (reach.txt, written by reach.py; the raw points in points.json, and a check at twice the time steps in steps100.json) |
 | temperature-follow | TABLE made at −40 or 125 °C, then the die moved to the other end: the logic bench's four temperature cases and the unit bench's DAC-end and neighbour-hop lines on the RTL before the band walk (before.txt, commit 78af9ee) and with it (after.txt), written by cases.py |
+| ci-2026-12-23d | CI on a clean clone of 92bb5f0, the band walk (passed, 1757 s; every bench at about 1.3 times the CPU seconds of ci-2026-12-23b on the same machine under another load): figures.txt and schedule.txt as for the earlier CI runs |
