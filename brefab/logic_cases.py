@@ -273,6 +273,16 @@ async def unreachable(bench, divide=16, limit=CALIBRATION_CYCLES, after=2000):
     return {"misses": misses, "failed": failed, "ready_cycles": rose}
 
 
+def judge_relock(misses, run, divide, where=""):
+    """Misses of one relock to N = divide: not settled in the window, over the limit, or loss of lock."""
+    if run["time_s"] is None:
+        misses.append(f"no relock to N = {divide} within {RELOCK_WINDOW} cycles{where}")
+    elif run["time_s"] > RELOCK_LIMIT:
+        misses.append(f"relock to N = {divide} took {run['time_s'] * 1e6:.2f} us")
+    if run["loss_of_lock"]:
+        misses.append(f"loss of lock in the relock to N = {divide}")
+
+
 async def relocks(bench, start=8, target=16):
     """Relock between the ends of the range and back, with TABLE from calibration."""
     if await calibrate(bench, start) is None or not bench.out["ready"]:
@@ -284,12 +294,7 @@ async def relocks(bench, start=8, target=16):
     for divide in (target, start):
         run = await relock(bench, divide)
         runs.append(run)
-        if run["time_s"] is None:
-            misses.append(f"no relock to N = {divide} within {RELOCK_WINDOW} cycles")
-        elif run["time_s"] > RELOCK_LIMIT:
-            misses.append(f"relock to N = {divide} took {run['time_s'] * 1e6:.2f} us")
-        if run["loss_of_lock"]:
-            misses.append(f"loss of lock in the relock to N = {divide}")
+        judge_relock(misses, run, divide)
     return {"misses": misses, "runs": runs}
 
 
@@ -496,13 +501,7 @@ async def temperature_relock(bench, divide=16, other=8, start=-40, end=125):
     for target in (other, divide):
         run = await relock(bench, target)
         runs.append(run)
-        if run["time_s"] is None:
-            misses.append(f"no relock to N = {target} within {RELOCK_WINDOW} cycles (band {bench.out['band']} "
-                          f"code {bench.out['code']})")
-        elif run["time_s"] > RELOCK_LIMIT:
-            misses.append(f"relock to N = {target} took {run['time_s'] * 1e6:.2f} us")
-        if run["loss_of_lock"]:
-            misses.append(f"loss of lock in the relock to N = {target}")
+        judge_relock(misses, run, target, f" (band {bench.out['band']} code {bench.out['code']})")
         phase, unlocked = await static_phase(bench, settle=0)
         judge_static(misses, f"after the relock to N = {target}", phase, unlocked, bench)
         run["static_phase_ps"] = phase

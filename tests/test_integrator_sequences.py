@@ -6,11 +6,11 @@ import pytest
 
 from brefab import logic_bench
 from brefab.logic_bench import BenchError
+from tests.rtl_copy import rtl_at
 
 ROOT = logic_bench.ROOT
 BENCH = ROOT / "tests" / "cases" / "integrator_sequences_tb.sv"
 DECISIONS = ROOT / "tests" / "cases" / "settling_fast_decisions.txt"
-COPIES = ROOT / "build" / "rtl"
 TOP = "integrator_sequences_tb"
 PINS = ROOT / "tests" / "cases" / "integrator_pins.sv"
 VDD = 1.8
@@ -19,24 +19,6 @@ VDD = 1.8
 BEFORE = ("e27b323", "cfc4ca4")
 SECTIONS = ("unit", "replay", "hop")
 RECORDED = ("mode", "locked", "loss", "gear", "code", "accumulator", "cp_en")
-
-
-def rtl_at(revision):
-    """rtl/ of a git revision written into build/rtl/REVISION; its sources."""
-    listed = subprocess.run(["git", "-C", str(ROOT), "ls-tree", "--name-only", revision, "rtl/"],
-                            capture_output=True, text=True)
-    names = [name for name in listed.stdout.split() if name.endswith(".sv")]
-    if listed.returncode != 0 or not names:
-        raise BenchError(f"no rtl/ at {revision}: {listed.stderr.strip()}")
-    folder = COPIES / revision
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    for name in names:
-        shown = subprocess.run(["git", "-C", str(ROOT), "show", f"{revision}:{name}"],
-                               capture_output=True, text=True, check=True)
-        (folder / name.split("/")[-1]).write_text(shown.stdout)
-    return sorted(folder.glob("*.sv"))
 
 
 def parse_sequences(log):

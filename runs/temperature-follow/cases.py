@@ -10,7 +10,6 @@ under cocotb around the loop model with the typical parameters (tests/cases/typi
 
 import datetime
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from brefab import harness, logic_bench, logic_loop  # noqa: E402
+from tests.rtl_copy import rtl_at  # noqa: E402
 
 CASES = ("heated_hold_n8", "cooled_hold_n8", "heated_relock_n16", "cooled_relock_n16")
 UNIT_LINES = ("case dac_end", "dac_end_loss", "case neighbour_hop", "neighbour_hop_step", "FAIL", "failures =")
@@ -25,16 +25,7 @@ UNIT_LINES = ("case dac_end", "dac_end_loss", "case neighbour_hop", "neighbour_h
 
 def sources(revision, folder):
     """rtl/*.sv of revision written into folder, or rtl/ itself for 'tree'."""
-    if revision == "tree":
-        return logic_bench.rtl_sources()
-    folder.mkdir(parents=True, exist_ok=True)
-    names = subprocess.run(["git", "-C", str(ROOT), "ls-tree", "--name-only", revision, "rtl/"],
-                           capture_output=True, text=True, check=True).stdout.split()
-    for name in names:
-        text = subprocess.run(["git", "-C", str(ROOT), "show", f"{revision}:{name}"],
-                              capture_output=True, text=True, check=True).stdout
-        (folder / Path(name).name).write_text(text)
-    return sorted(folder.glob("*.sv"))
+    return logic_bench.rtl_sources() if revision == "tree" else rtl_at(revision, folder)
 
 
 def main():
