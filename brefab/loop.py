@@ -467,8 +467,8 @@ def model_parameters(ctx):
 
 def step_parameters(ctx, ring):
     """Parameters of the loop model for its step response in hold in the tuned band: the ring's
-    curve and gain from the tuning runs, the pump, filter, reset pulse, divider delay and samplers
-    from their block benches at this corner.
+    curve from the tuning runs, k_p from a run at the tuned code with vp stepped about vref, the pump,
+    filter, reset pulse, divider delay and samplers from their block benches at this corner.
 
     Band search in the model must keep the tuned band, the only one the step response runs in, so
     the other bands carry the tuned band's curve MODEL_BAND_STEP apart. The step response runs at
@@ -480,11 +480,13 @@ def step_parameters(ctx, ring):
     pump = params.pump(folder)
     samplers = params.samplers(folder)
     row = tuning.band_row(ring, params.RING_CODES)
+    # k_p at the operating point: the slope at vp = vref at the tuned code, on the drawn ring
+    kp = params.operating_kp(folder, ring.band, int(round(ring.code)), DIVIDE * FREF)
     table = [[value * (1 + MODEL_BAND_STEP) ** (ring.band - band) for value in row] for band in range(model.BANDS)]
     values = {
         "corner": ctx.corner, "vdd": ctx.vdd, "fref": FREF, "vref": pump["vref"],
         "ring_codes": list(params.RING_CODES), "ring_hz": table, "kp_bands": [ring.band],
-        "kp_per_v": [tuning.ring_gain(ring.runs)], "supply_per_v": 0.0,
+        "kp_per_v": [kp], "supply_per_v": 0.0,
         "icp_up_a": pump["icp_up_a"], "icp_dn_a": pump["icp_dn_a"], "t_reset_s": pump["t_reset_s"],
         "r_ohm": pump["r_ohm"], "c2_f": pump["c2_f"], **samplers, "t_div_s": pump["t_div_s"],
     }
@@ -498,12 +500,21 @@ def step_parameters(ctx, ring):
     return parameters
 
 
+def table_trim(band):
+    """The pump trim that the logic applies in band: its entry in the RTL's gain trim table out of reset."""
+    # pump_bench imports this module, so it is loaded here
+    from brefab.pump_bench import typical_trims
+    return typical_trims()[band]
+
+
 def parameter_figures(parameters, band):
-    """The parameters the step response takes, as printed figures."""
+    """The parameters the step response takes, as printed figures, the pump at the trim the logic applies."""
     code = model.lock_code(parameters, band, DIVIDE)
-    trim = model.NOMINAL_TRIM
+    trim = table_trim(band)
     return {
         "kp_per_v": parameters.kp(band),
+        "trim": trim,
+        "icp_r_kp": parameters.icp(trim) * parameters.r_ohm * parameters.kp(band),
         "lsb_pct": 100 * parameters.lsb(band, code),
         "lock_code": code,
         "icp_up_ua": parameters.icp_up_a[trim] * 1e6,
@@ -530,8 +541,11 @@ def model_agreement(ctx, settled, parameters):
     simulated = np.loadtxt(path, delimiter=",", ndmin=2)[:, 1]
     step = STEP_PS * 1e-12
 
+    # the settling run's logic applies the gain trim table's entry for the band
+    trim = table_trim(model.choose_band(parameters, DIVIDE))
+
     def response(fraction):
-        return model.step_response(parameters, DIVIDE, step=step, duration=simulated.size / FREF,
+        return model.step_response(parameters, DIVIDE, trim=trim, step=step, duration=simulated.size / FREF,
                                    fraction=fraction)
 
     def level(errors):

@@ -241,7 +241,7 @@ class Parameters:
         return [band for band, row in enumerate(self.ring_hz) if None not in row]
 
     def kp(self, band):
-        """k_p (1/V) of the nearest band in which it was measured."""
+        """k_p (1/V) of the nearest band in which it was measured, the slope at vp = vref at its operating point."""
         nearest = min(range(len(self.kp_bands)), key=lambda index: (abs(self.kp_bands[index] - band),
                                                                   self.kp_bands[index]))
         return self.kp_per_v[nearest]
@@ -791,7 +791,8 @@ def _bandwidth(magnitude, fref):
                            xtol=1e-3, rtol=1e-12)
 
 
-def _trim_of(trim, band):
+def trim_of(trim, band):
+    """The pump trim at band: trim itself, or band's entry where trim is a table of one a band."""
     if isinstance(trim, (list, tuple)):
         if len(trim) != BANDS:
             raise ValueError(f"trim table of {len(trim)} entries, {BANDS} expected")
@@ -807,7 +808,7 @@ def linear_loop(params, divide, trim=NOMINAL_TRIM, mode="hold", sigma=DETECTOR_S
     """
     divide = _choice(divide, "divide", DIVIDES)
     band = choose_band(params, divide)
-    trim = _trim_of(trim, band)
+    trim = trim_of(trim, band)
     if params.t_div_s >= 1 / params.fref:
         raise ValueError(f"divider delay {params.t_div_s:g} s is not under a reference period")
     gain = params.icp(trim) * params.r_ohm * params.kp(band)

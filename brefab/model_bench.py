@@ -203,17 +203,22 @@ def loop_figures(params, trims):
     return figures
 
 
-def parameter_figures(params):
-    """The measured parameters that the loop figures hang on, at N = 16 in the band band search keeps."""
+def parameter_figures(params, trims):
+    """The measured parameters that the loop figures hang on: the DAC step at N = 16 and, at N = 8 and 16 in the
+    band that band search keeps, k_p at the operating point and Icp R k_p at the trim that the logic applies."""
     band = model.choose_band(params, DIVIDE_HIGH)
     code = model.lock_code(params, band, DIVIDE_HIGH)
-    return {
+    figures = {
         "dac_lsb_n16_pct": 100 * params.lsb(band, code),
-        "kp_n16_per_v": params.kp(band),
         "supply_per_v": params.supply_per_v,
         "tau_w_ps": 1e12 * min(params.tau_early_s, params.tau_late_s),
-        "icp_r_kp_n16": params.icp(8) * params.r_ohm * params.kp(band),
     }
+    for divide in (DIVIDE_LOW, DIVIDE_HIGH):
+        band = model.choose_band(params, divide)
+        trim = model.trim_of(trims, band)
+        figures[f"kp_n{divide}_per_v"] = params.kp(band)
+        figures[f"icp_r_kp_n{divide}"] = params.icp(trim) * params.r_ohm * params.kp(band)
+    return figures
 
 
 def relock_figures(params, outcomes, notes):
@@ -277,15 +282,22 @@ def figures_from(params, outcomes):
     notes = []
     failures = []
     try:
-        figures.update(parameter_figures(params))
-    except ValueError as error:
-        notes.append(f"parameter figures at N = {DIVIDE_HIGH}: {error}")
-    try:
-        figures.update(loop_figures(params, result_of(outcomes, "trim_table")["trims"]))
+        trims = result_of(outcomes, "trim_table")["trims"]
     except BenchFailed as error:
         failures.append(str(error))
-    except (Missed, ValueError) as error:
+        trims = None
+    except Missed as error:
         notes.append(f"loop figures: {error}")
+        trims = None
+    if trims is not None:
+        try:
+            figures.update(parameter_figures(params, trims))
+        except ValueError as error:
+            notes.append(f"parameter figures: {error}")
+        try:
+            figures.update(loop_figures(params, trims))
+        except ValueError as error:
+            notes.append(f"loop figures: {error}")
     for group in (relock_figures, ramp_figures):
         try:
             figures.update(group(params, outcomes, notes))
@@ -315,9 +327,44 @@ def run(ctx, sources=None):
     values, listed = cases(params, ctx.vdd)
     outcomes = simulate(values, listed, ctx.folder / "model", sources)
     figures, notes, failures = figures_from(params, outcomes)
+    cases_at = cpu_seconds()
+    try:
+        trims = result_of(outcomes, "trim_table")["trims"]
+    except (BenchFailed, Missed):
+        trims = None  # figures_from has given the reason, as a failure or a note
+    if trims is not None:
+        try:
+            found, missed = proportional_figures(ctx, params, trims, figures)
+            figures.update(found)
+            notes.extend(missed)
+        except blocks.SimulationFailed as error:
+            failures.append(f"proportional correction: {error}")
     figures["params_cpu_s"] = measured_at - start
-    figures["cases_cpu_s"] = cpu_seconds() - measured_at
+    figures["cases_cpu_s"] = cases_at - measured_at
+    figures["proportional_cpu_s"] = cpu_seconds() - cases_at
     return figures, notes, failures
+
+
+def proportional_figures(ctx, params, trims, figures):
+    """The loop gain measured on the pll's own blocks at N = 8 and 16 (params.proportional), at the band and
+    lock code that the model takes and the trim that the logic applies, and the model's Icp R k_p against it:
+    (figures, notes for an N whose band can't reach N fref)."""
+    points, missed = [], []
+    for divide in (DIVIDE_LOW, DIVIDE_HIGH):
+        band = model.choose_band(params, divide)
+        try:
+            code = int(round(model.lock_code(params, band, divide)))
+        except ValueError as error:
+            missed.append(f"proportional correction at N = {divide} not measured: {error}")
+            continue
+        points.append((f"n{divide}", band, code, model.trim_of(trims, band), divide * params.fref))
+    gains = blocks.proportional(bench.subfolder(ctx, "proportional"), points) if points else []
+    found = {}
+    for (name, _, _, _, _), gain in zip(points, gains):
+        found[f"proportional_gain_{name}"] = gain
+        if f"icp_r_kp_{name}" in figures:
+            found[f"gain_agreement_{name}_pct"] = 100 * (figures[f"icp_r_kp_{name}"] / gain - 1)
+    return found, missed
 
 
 def cpu_seconds():

@@ -1,7 +1,8 @@
 """Parameters of the loop model, measured at one corner by lean transistor decks.
 
 python3 -m brefab.params --corner CORNER [--json FILE] prints every figure as "name = value";
-measure(ctx) returns them as a dict in SI units. Every call simulates again.
+measure(ctx) returns them as a dict in SI units. Every call simulates again. With --divide-gains it prints
+only k_p and Icp R k_p at the operating point of every N from 8 to 16, which the gain trim table is set from.
 """
 
 import argparse
@@ -27,8 +28,18 @@ SETTLE_PERIODS = 2
 COUNT_PERIODS = 4
 SEGMENT_PERIODS = 7.5
 START_NS = 12.0
-KP_SWING = 0.3
+# k_p is the slope at vp = vref, where lock holds vp: one transient steps vp to vref + KP_STEP, vref - KP_STEP
+# and back, KP_SEGMENT each; the ring's control settles 20 to 25 ns after a step, so each segment counts its
+# last KP_COUNT; the first segment is KP_START long, past the fastest drift of the floating band plates
+KP_STEP = 0.05
+KP_START = 100e-9
+KP_SEGMENT = 50e-9
+KP_COUNT = 25e-9
+KP_LEVELS = (0.0, KP_STEP, -KP_STEP, 0.0)
 SUPPLY_SWING = 0.05
+# the N whose operating points the model's k_p comes from, the lowest and highest, where the whole band table
+# is measured
+GAIN_DIVIDES = (8, 16)
 TRIMS = 16
 WTRIM = 1
 PROBE_RANGE = 256e-12
@@ -330,13 +341,8 @@ def lean(ctx):
     return child
 
 
-OSCILLATOR = """\
-vdd vdd 0 {{vdd}}
-xbias vdd ngm nflat pflat ncas pcas vref vdd 0 bias
-
-* vp follows vref, offset by vdvp
-evp vp_follow 0 vref 0 1
-vdvp vp vp_follow 0
+# vtoi and idac into the ring, which starts when its enable rises, with its loads
+RUNNING_RING = """\
 xvtoi vp vref ictl ngm vdd 0 vtoi
 {digital}
 xidac code0 code1 code2 code3 code4 code5 code6 code7 ictl nflat vdd 0 idac
@@ -351,6 +357,22 @@ xoutbuf_in osc 0 0 vdd vdd osc_outbuf sky130_fd_sc_hd__inv_1
 xdivider_in osc 0 0 vdd vdd osc_divider sky130_fd_sc_hd__inv_1
 cdivider_in osc_divider 0 4f
 """
+
+OSCILLATOR = """\
+vdd vdd 0 {{vdd}}
+xbias vdd ngm nflat pflat ncas pcas vref vdd 0 bias
+
+* vp follows vref, offset by vdvp
+evp vp_follow 0 vref 0 1
+vdvp vp vp_follow pwl(0 0 1 0)
+""" + RUNNING_RING
+
+
+def driver(net, source):
+    """net driven from a source through 50 ohm and two kit inverters, as a clock pin is."""
+    return "\n".join([f"v{net}_src {net}_src 0 {source}", f"r{net}_src {net}_src {net}_drive 50",
+                      f"x{net}_mid {net}_drive 0 0 vdd vdd {net}_mid sky130_fd_sc_hd__inv_2",
+                      f"x{net}_out {net}_mid 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_2"])
 
 
 def oscillator_deck(ctx, title, runs, options=()):
@@ -387,13 +409,15 @@ def ring_edges(ctx, name):
 
 
 def band_run(name, band, code, tstop, tmax, vdvp=0.0, vdd=None, bands=None):
-    """Control lines of one transient at a code; bands is a pwl per band bit, else band holds."""
+    """Control lines of one transient at a code; bands is a pwl per band bit, else band holds; vdvp is
+    vp - vref, a level or a pwl of (time, volts)."""
     lines = [f"alter vcode{index}_level dc = {(code >> index) & 1}" for index in range(8)]
     for index in range(5):
         level = (band >> index) & 1
         points = bands[index] if bands else [(0.0, level), (1.0, level)]
         lines.append(f"alter @vband{index}_level[pwl] = [ {_pwl(points)} ]")
-    lines.append(f"alter vdvp dc = {vdvp}")
+    steps = vdvp if isinstance(vdvp, (list, tuple)) else [(0.0, vdvp), (1.0, vdvp)]
+    lines.append(f"alter @vdvp[pwl] = [ {_pwl(steps)} ]")
     if vdd is not None:
         lines.append(f"alter vdd dc = {vdd}")
     lines += [f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}", f"write {name}.raw v(osc)", "destroy all"]
@@ -542,45 +566,205 @@ def nearest_band(table, target):
     return min(range(BANDS), key=lambda band: (abs(table[band][column] - target), band))
 
 
-def gains(ctx, table):
-    """k_p in the bands nearest 400 and 800 MHz at code 128, and the supply gain at the 800 MHz band.
+def vp_steps(levels=KP_LEVELS, start=KP_START, segment=KP_SEGMENT, edge=0.5e-9):
+    """(pwl of vp - vref, the counting window of each level): levels after a first segment of start."""
+    points, windows, time = [(0.0, levels[0])], [], 0.0
+    for index, level in enumerate(levels):
+        if index:
+            points += [(time, points[-1][1]), (time + edge, level)]
+        time += start if index == 0 else segment
+        windows.append((time - KP_COUNT, time))
+    points.append((time + 1e-9, levels[-1]))
+    return points, windows
 
-    Each run starts from its own operating point: vp at vref +- KP_SWING, then vdd +- SUPPLY_SWING with the
-    bias block, vref and vp following the supply. The frequency with vp at vref, which only scales both
-    gains, is the table's at code 128.
+
+def window_frequency(edges, start, stop):
+    """Mean frequency of the ring edges between start and stop."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise MissingFigure(f"{inside.size} ring edges between {start:g} and {stop:g} s, 3 needed")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
+def slope_at_vref(before, up, down, after, step=KP_STEP):
+    """k_p (1/V) at vp = vref from the levels 0, +step, -step, 0 in equal segments; the ring's slow drift
+    (about 0.1% over the run, from its floating band plates) is taken as linear over the four and removed."""
+    if not min(before, up, down, after) > 0:
+        raise MissingFigure(f"ring frequencies {before:g}, {up:g}, {down:g}, {after:g} Hz")
+    drift = (after - before) / 3
+    gain = (up - down + drift) / (2 * step * before)
+    if not gain > 0:
+        raise MissingFigure(f"the ring's frequency does not rise with vp: k_p {gain:g} /V")
+    return float(gain)
+
+
+def kp_run(name, band, code, frequency):
+    """Control lines of the k_p run of band at code, frequency its guess at vp = vref."""
+    points, windows = vp_steps()
+    fastest = frequency * (1 + 0.4 * KP_STEP)
+    return band_run(name, band, code, windows[-1][1] + 1e-9, tmax_for(fastest), points), windows
+
+
+def kp_from_edges(edges, windows):
+    return slope_at_vref(*(window_frequency(edges, *window) for window in windows))
+
+
+def lock_code(row, target):
+    """Code (0 to 255) where the ring runs at target with vp at vref, between the table's measured codes
+    taken linearly; row is one band's entries at RING_CODES."""
+    points = [(code, frequency) for code, frequency in zip(RING_CODES, row) if frequency is not None]
+    if len(points) < 2:
+        raise MissingFigure(f"{len(points)} measured codes, 2 needed for a lock code")
+    codes, frequencies = zip(*points)
+    return int(round(float(np.clip(np.interp(target, frequencies, codes), 0, 255))))
+
+
+def operating_kp(ctx, band, code, frequency):
+    """k_p (1/V) of band at code from one kp_run on the oscillator deck; frequency guesses the ring's."""
+    ctx = lean(ctx)
+    lines, windows = kp_run("kp_tuned", band, code, frequency)
+    run(ctx, "ring_kp", oscillator_deck(ctx, f"ring k_p at vp = vref, band {band} code {code}", [lines], SOLVER))
+    return kp_from_edges(ring_edges(ctx, "kp_tuned"), windows)
+
+
+def operating_points(table, divides):
+    """(divide, band, code) of each N: the band nearest N fref at code 128, as band search keeps it, and the
+    code where that band runs at N fref with vp at vref."""
+    points = []
+    for divide in divides:
+        band = nearest_band(table, divide * FREF)
+        points.append((divide, band, lock_code(table[band], divide * FREF)))
+    return points
+
+
+def gains(ctx, table, divides=(8, 16)):
+    """k_p at the operating point of each N in divides, one run each (kp_run), and the supply gain in the
+    highest N's band: ([(divide, band, code)], [k_p], supply gain, that band).
+
+    The supply runs start from their own operating points, vdd +- SUPPLY_SWING with the bias block, vref and
+    vp following the supply. The frequency with vp at vref, which only scales the supply gain, is the table's
+    at code 128.
     """
     ctx = lean(ctx)
-    kp_bands = sorted({nearest_band(table, 400e6), nearest_band(table, 800e6)})
-    fast_band = nearest_band(table, 800e6)
-    cases = []
-    for band in kp_bands:
-        for vdvp in (-KP_SWING, KP_SWING):
-            cases.append((f"kp_b{band}_{'m' if vdvp < 0 else 'p'}{abs(vdvp) * 1000:.0f}", band, vdvp, ctx.vdd))
-    for vdd in (ctx.vdd - SUPPLY_SWING, ctx.vdd + SUPPLY_SWING):
-        cases.append((f"supply_b{fast_band}_{vdd * 1000:.0f}mv", fast_band, 0.0, vdd))
-
+    points = operating_points(table, divides)
+    fast_band = nearest_band(table, max(divides) * FREF)
     column = RING_CODES.index(128)
     runs, plans = [], []
-    for name, band, vdvp, vdd in cases:
-        # k_p stays under 0.4 /V, which bounds the frequency for the run's length and step
-        guess = table[band][column] * (1 - 0.4 * KP_SWING) if vdvp < 0 else table[band][column]
-        fastest = table[band][column] * (1 + 0.4 * KP_SWING)
+    for divide, band, code in points:
+        name = f"kp_n{divide}_b{band}"
+        lines, windows = kp_run(name, band, code, divide * FREF)
+        runs.append(lines)
+        plans.append((name, windows))
+    supply = []
+    for vdd in (ctx.vdd - SUPPLY_SWING, ctx.vdd + SUPPLY_SWING):
+        name = f"supply_b{fast_band}_{vdd * 1000:.0f}mv"
+        guess = table[fast_band][column]
         tstop = START_NS * 1e-9 + (SEGMENT_PERIODS + 4) / guess
-        runs.append(band_run(name, band, 128, tstop, tmax_for(fastest), vdvp, vdd))
-        plans.append((name, tstop))
-    run(ctx, "ring_gains", oscillator_deck(ctx, "ring gains against vp and vdd", runs, SOLVER))
+        # a step for a ring up to 12% faster than the table's
+        runs.append(band_run(name, fast_band, 128, tstop, tmax_for(1.12 * guess), 0.0, vdd))
+        supply.append((name, tstop))
+    run(ctx, "ring_gains", oscillator_deck(ctx, "ring gains against vp at the operating points and vdd", runs,
+                                           SOLVER))
 
-    measured = {}
-    for name, tstop in plans:
-        measured[name] = segment_frequencies([(START_NS * 1e-9, tstop)], ring_edges(ctx, name))[0]
-    kp = []
-    for band in kp_bands:
-        low, high = (measured[f"kp_b{band}_{tag}"] for tag in ("m300", "p300"))
-        kp.append((high - low) / (2 * KP_SWING * table[band][column]))
+    kp = [kp_from_edges(ring_edges(ctx, name), windows) for name, windows in plans]
+    low, high = (segment_frequencies([(START_NS * 1e-9, tstop)], ring_edges(ctx, name))[0]
+                 for name, tstop in supply)
     base = table[fast_band][column]
-    low = measured[f"supply_b{fast_band}_{(ctx.vdd - SUPPLY_SWING) * 1000:.0f}mv"]
-    high = measured[f"supply_b{fast_band}_{(ctx.vdd + SUPPLY_SWING) * 1000:.0f}mv"]
-    return kp_bands, kp, (high - low) / (2 * SUPPLY_SWING * base), fast_band
+    return points, kp, (high - low) / (2 * SUPPLY_SWING * base), fast_band
+
+
+# the proportional correction on the pll's own blocks: a kick of fb in one reference cycle, late in one run and
+# early in the other; the ring's edges from KICK_FROM to KICK_TO after it differ by the loop gain times twice
+# the kick. Kicks under 100 ps drown in the two runs' own phase difference, which their different time steps
+# leave over 100 ns (run proportional-kick); 200 ps moves vp by about 25 mV, within k_p's linear range
+KICK = 200e-12
+KICK_CYCLE = 3
+KICK_FROM = 60e-9
+KICK_TO = 110e-9
+KICK_START = 2e-9
+KICK_EDGE = 50e-12
+
+PROPORTIONAL = """\
+vdd vdd 0 {{vdd}}
+xbias vdd ngm nflat pflat ncas pcas vref vdd 0 bias
+
+* ref and fb from sources with real edges, each through the same two kit inverters, so that the pfd sees
+* them together but in the kicked cycle; the samplers' pins load both
+""" + driver("ref", "pwl(0 0 1 0)") + "\n" + driver("fb", "pwl(0 0 1 0)") + """
+cbbpd_ref ref 0 30f
+cbbpd_fb fb 0 30f
+
+* detector, pump at the band's trim, filter to vref, vtoi and idac into the running ring
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb trim0 trim1 trim2 trim3 vdd vp nflat pflat vdd 0 cp
+xlpf vp vref vdd 0 lpf
+""" + RUNNING_RING
+
+
+def clock_points(vdd, cycles, shift=0.0, kicked=None, start=KICK_START, edge=KICK_EDGE):
+    """pwl points of a clock at FREF, half high, from start; the rising edge of cycle kicked moves by shift."""
+    period = 1 / FREF
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        rise = start + cycle * period + (shift if cycle == kicked else 0.0)
+        fall = start + cycle * period + period / 2
+        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+    return points
+
+
+def kick_run(name, band, code, trim, frequency, vdd, shift):
+    """Control lines of one run with fb's edge in cycle KICK_CYCLE moved by shift."""
+    kicked = KICK_START + KICK_CYCLE / FREF
+    stop = kicked + KICK_TO + 1e-9
+    cycles = int(stop * FREF) + 2
+    lines = [f"alter vcode{index}_level dc = {(code >> index) & 1}" for index in range(8)]
+    lines += [f"alter vtrim{index}_level dc = {(trim >> index) & 1}" for index in range(4)]
+    lines += [f"alter @vband{index}_level[pwl] = [ 0 {(band >> index) & 1} 1 {(band >> index) & 1} ]"
+              for index in range(5)]
+    lines += [f"alter @vref_src[pwl] = [ {_pwl(clock_points(vdd, cycles))} ]",
+              f"alter @vfb_src[pwl] = [ {_pwl(clock_points(vdd, cycles, shift, KICK_CYCLE))} ]",
+              f"tran {tmax_for(1.05 * frequency):.4g} {stop:.6g} 0 {tmax_for(1.05 * frequency):.4g}",
+              f"write {name}.raw v(osc)", "destroy all"]
+    return lines, kicked
+
+
+def kick_gain(late, early, kicked, shift=KICK):
+    """Loop gain from the ring edges of the late and the early run: fb late raises vp, so the late run's
+    edges come earlier, by the gain times the kick, and the early run's later by as much."""
+    late, early = np.asarray(late, dtype=float), np.asarray(early, dtype=float)
+    counted = early[(early >= kicked + KICK_FROM) & (early <= kicked + KICK_TO)]
+    if counted.size < 10 or late.size == 0:
+        raise MissingFigure(f"{counted.size} ring edges {KICK_FROM * 1e9:.0f} to {KICK_TO * 1e9:.0f} ns after "
+                            "the kick, 10 needed")
+    paired = late[np.abs(late[:, None] - counted[None, :]).argmin(axis=0)]
+    gain = float(np.mean(counted - paired) / (2 * shift))
+    if not gain > 0:
+        raise MissingFigure(f"the kick moves the ring the wrong way: gain {gain:g}")
+    return gain
+
+
+def proportional(ctx, points):
+    """The loop gain a = Icp R k_p measured on the pll's own bias, pfd, pump, filter, vtoi, idac and ring, at each
+    of points (name, band, code, trim, the ring's frequency): one run with fb KICK late in one cycle, one with it
+    KICK early."""
+    ctx = lean(ctx)
+    pins = [f"code{index}" for index in range(8)] + [f"trim{index}" for index in range(4)]
+    digital = _digital(pins + [f"band{index}" for index in range(5)])
+    runs, plans = [], []
+    for name, band, code, trim, frequency in points:
+        late, kicked = kick_run(f"{name}_late", band, code, trim, frequency, ctx.vdd, KICK)
+        early, _ = kick_run(f"{name}_early", band, code, trim, frequency, ctx.vdd, -KICK)
+        runs += [late, early]
+        plans.append((name, kicked))
+    lines = ["proportional correction after a kick of fb", _includes(ctx), PROPORTIONAL.format(digital=digital),
+             ".control", "set num_threads=1", *SOLVER, "save v(osc)"]
+    for lines_of_run in runs:
+        lines += lines_of_run
+    lines += [f"echo {DONE}", ".endc", ".end", ""]
+    run(ctx, "proportional", "\n".join(lines))
+    return [kick_gain(ring_edges(ctx, f"{name}_late"), ring_edges(ctx, f"{name}_early"), kicked)
+            for name, kicked in plans]
 
 
 PUMP = """\
@@ -827,13 +1011,17 @@ def measure(ctx, divides=None, margin=BAND_MARGIN):
     """Model parameters at ctx's corner, SI units; report_ keys are for printing only.
 
     With divides, ring_hz holds code 128 in every band and the whole curve only in the bands of curve_bands
-    (and those before them in their sweep groups), None elsewhere; the DAC's report_ keys then cover those bands.
-    The decks run in a params folder inside ctx's, emptied first so that no earlier output is read.
+    (and those before them in their sweep groups), None elsewhere; the DAC's report_ keys then cover those bands,
+    and k_p comes from the operating points of the lowest and highest of them. The decks run in a params folder
+    inside ctx's, emptied first so that no earlier output is read.
     """
     ctx = bench.subfolder(ctx, "params")
     guess = RingGuess(estimate_ring(ctx))
     table = tune(ctx, guess) if divides is None else tune_bands(ctx, guess, divides, margin)
-    kp_bands, kp, supply, fast_band = gains(ctx, table)
+    # k_p at the operating points of the lowest and highest N that the table was measured for
+    ends = GAIN_DIVIDES if divides is None else tuple(sorted({min(divides), max(divides)}))
+    points, kp, supply, fast_band = gains(ctx, table, ends)
+    kp_bands = [band for _, band, _ in points]
     pump_figures = pump(ctx)
     sampler_figures = samplers(ctx)
 
@@ -901,11 +1089,44 @@ def lines(result):
     return out
 
 
+# the loop gain that the trim table aims at: the sampled loop gives about 3.7 MHz in hold and 4.0 in tracking
+GAIN_AIM = 0.345
+
+
+def divide_gains(ctx, trims, divides=range(8, 17)):
+    """Lines of k_p at each N's operating point, and Icp R k_p there at the trim of trims (band 0 first) and at
+    the trim nearest GAIN_AIM; the band table is measured only where these N can lock."""
+    ctx = bench.subfolder(ctx, "params")
+    guess = RingGuess(estimate_ring(ctx))
+    table = tune_bands(ctx, guess, tuple(divides))
+    points, kp, _, _ = gains(ctx, table, tuple(divides))
+    pump_figures = pump(ctx)
+    icp = [0.5 * (up + down) for up, down in zip(pump_figures["icp_up_a"], pump_figures["icp_dn_a"])]
+    out = [f"r_ohm = {pump_figures['r_ohm']:.6g}"]
+    for (divide, band, code), gain in zip(points, kp):
+        loop = [current * pump_figures["r_ohm"] * gain for current in icp]
+        aimed = min(range(TRIMS), key=lambda trim: (abs(loop[trim] - GAIN_AIM), trim))
+        out += [f"n{divide}_band = {band}", f"n{divide}_code = {code}", f"n{divide}_kp_per_v = {gain:.6g}",
+                f"n{divide}_trim = {trims[band]}", f"n{divide}_icp_r_kp = {loop[trims[band]]:.6g}",
+                f"n{divide}_aimed_trim = {aimed}", f"n{divide}_aimed_icp_r_kp = {loop[aimed]:.6g}"]
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--json", help="also write the figures to this file")
+    parser.add_argument("--divide-gains", action="store_true",
+                        help="only k_p and Icp R k_p at the operating point of every N, with the RTL's trims")
     args = bench.add_run_options(parser).parse_args(argv)
     ctx = bench.context("params", args.corner, False, args.out, args.extracted)
+    if args.divide_gains:
+        # pump_bench imports this module
+        from brefab.pump_bench import typical_trims
+        for line in divide_gains(ctx, typical_trims()):
+            print(line)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"params_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+        return 0
     result = measure(ctx)
     for line in lines(result):
         print(line)

@@ -292,39 +292,21 @@ def search_bands(session, bands):
 
 
 def gain_runs(session, band, guess):
-    """k_p of band at code 128 from runs at vp = vref and vref +- KP_SWING, each from its own operating point.
-
-    Each run lasts START_NS, then SEGMENT_PERIODS and 4 periods more, of which the last 4 are counted.
-    """
-    swing = params.KP_SWING
-    runs, windows = {}, {}
-    for vdvp in (-swing, 0.0, swing):
-        name = f"kp_b{band}_{'m' if vdvp < 0 else 'p'}{abs(vdvp) * 1000:.0f}"
-        slowest = guess * (1 - 0.4 * swing) if vdvp < 0 else guess
-        stop = params.START_NS * 1e-9 + (params.SEGMENT_PERIODS + 4) / slowest
-        runs[name] = params.band_run(name, band, CODE, stop, params.tmax_for(guess * (1 + 0.4 * swing)), vdvp)
-        windows[name] = (params.START_NS * 1e-9, stop, params.COUNT_PERIODS, params.SETTLE_PERIODS)
-    found = ring_frequencies(session, runs, windows)
-    low, middle, high = (found[f"kp_b{band}_{tag}"] for tag in ("m300", "p0", "p300"))
-    return dict(band=band, band_hz=middle, kp_per_v=kp(low, middle, high))
-
-
-def kp(low, middle, high, swing=None):
-    """df/f per volt of vp from the frequencies at vref - swing, vref and vref + swing."""
-    swing = params.KP_SWING if swing is None else swing
-    if not (low > 0 and middle > 0 and high > 0):
-        raise BenchError(f"ring frequencies {low:g}, {middle:g}, {high:g} Hz")
-    gain = (high - low) / (2 * swing * middle)
-    if not gain > 0:
-        raise BenchError(f"k_p is {gain:g} /V")
-    return gain
+    """k_p of band at code 128, the slope at vp = vref from one run that steps vp about vref (params.kp_run),
+    and the band's frequency at vp = vref in that run."""
+    name = f"kp_b{band}"
+    lines, windows = params.kp_run(name, band, CODE, guess)
+    session.send(lines)
+    edges = params.ring_edges(session.ctx, name)
+    frequencies = [params.window_frequency(edges, *window) for window in windows]
+    return dict(band=band, band_hz=frequencies[0], kp_per_v=params.slope_at_vref(*frequencies))
 
 
 def oscillator_gain(ctx):
     """The band nearest N fref at code 128, its frequency, k_p (1/V) and k_p N fref (Hz/V).
 
-    Short runs find the band; its k_p runs give the settled frequency, which rescales the short runs' ranking
-    once, and the neighbour's k_p runs follow if that moves the nearest band.
+    Short runs find the band; its k_p run gives the settled frequency, which rescales the short runs' ranking
+    once, and the neighbour's k_p run follows if that moves the nearest band.
     """
     ctx = bench.subfolder(ctx, "ring")
     target = DIVIDE * FREF
@@ -357,10 +339,7 @@ xbias vdd ngm nflat pflat ncas pcas vref vdd 0 bias
 vref_src ref_src 0 pulse(0 {vdd} {start:.6g} {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})
 rref_src ref_src ref_in 50
 xrefbuf ref_in ref vdd 0 refbuf
-vfb_src fb_src 0 pulse(0 {vdd} {fb_start:.6g} {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})
-rfb_src fb_src fb_drive 50
-xfb_mid fb_drive 0 0 vdd vdd fb_mid sky130_fd_sc_hd__inv_2
-xfb_out fb_mid 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
+{fb_driver}
 * bbpd samplers and route
 cbbpd_ref ref 0 30f
 cbbpd_fb fb 0 30f
@@ -388,8 +367,9 @@ def _levels(name, value, width, vdd):
 
 def pump_deck(ctx, title, trim, band):
     """The detector, pump and filter with the band's trim and the ring's load; runs come as pump_run lines."""
+    fb_source = f"pulse(0 {ctx.vdd} {START:.6g} {EDGE:.4g} {EDGE:.4g} {WIDTH:.6g} {1 / FREF:.6g})"
     text = PUMP.format(
-        vdd=ctx.vdd, start=START, fb_start=START, edge=EDGE, width=WIDTH, period=1 / FREF,
+        vdd=ctx.vdd, start=START, fb_driver=params.driver("fb", fb_source), edge=EDGE, width=WIDTH, period=1 / FREF,
         trim=_levels("trim", trim, 4, ctx.vdd), code=_levels("code", CODE, 8, ctx.vdd),
         band=_levels("band", band, 5, ctx.vdd))
     vectors = " ".join(f"v({node})" for node in SAVED)

@@ -393,7 +393,8 @@ def supply_per_volt(low, base, high, swing=SUPPLY_SWING):
 
 
 def kp_per_volt(low, middle, high, swing=VP_SWING):
-    """k_p of each band from its frequencies at vp = vref - swing, vref and vref + swing."""
+    """k_p of each band from its frequencies at vp = vref - swing, vref and vref + swing: the secant over the
+    proportional path's pull-in range, not the slope at vref that the loop's gain takes (params.kp_run)."""
     if not len(low) == len(middle) == len(high) or not len(middle):
         raise RingFigureMissing("the vp sweeps and the table differ in length")
     if min(middle) <= 0:

@@ -326,23 +326,6 @@ def band_row(tuning, codes):
     return row
 
 
-def ring_gain(runs):
-    """k_p (1/V): the frequency's change with vp as a share of it, from the runs at one code with vp
-    at vref and at vref +- the same offset."""
-    swung = [run for run in runs if run.offset != 0.0]
-    if not swung:
-        raise measure.MeasureError("no run with vp away from vref")
-    at_code = {run.offset: run for run in runs if run.code == swung[0].code}
-    swing = max(at_code)
-    if swing <= 0 or -swing not in at_code or 0.0 not in at_code:
-        raise measure.MeasureError(f"runs at offsets {sorted(at_code)} give no pair about vref at one code")
-    high, middle, low = at_code[swing], at_code[0.0], at_code[-swing]
-    gain = (high.frequency - low.frequency) / (2 * swing * middle.frequency)
-    if not np.isfinite(gain) or gain <= 0:
-        raise measure.MeasureError(f"the ring's frequency does not rise with vp: k_p {gain:g} /V")
-    return float(gain)
-
-
 def nearest_band(column, target):
     """Band search at one code: the last band at or above target (band 0 if none), then the
     nearer of it and the band after it; column maps band to frequency, bands from 0 on."""

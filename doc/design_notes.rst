@@ -188,6 +188,46 @@ within the cycle, which the continuous form misses. The loop is now analysed sam
 with the R and C2 response of each cycle split over the ring's windows, and agrees with the step response
 within 0.1%.
 
+Loop gain taken from the secant of the tuning curve
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The parameter benches took k_p as the secant between vp = vref − 0.3 V and vref + 0.3 V at code 128. The
+ring's frequency against vp is convex (the vtoi's vp side loses current faster below vref, and the ring's own
+gain falls with current), and in lock vp stays within millivolts of vref, where the slope at the lock code is
+10 to 20% below the secant: 0.195 against 0.220 /V at tt in the 800 MHz band, 0.131 against 0.171 /V at slow.
+With the slope, Icp·R·k_p at the logic's trims was 0.283 at tt and 0.228 at slow at N = 16, and the model's
+bandwidth 2.87 and 2.27 MHz against 3 MHz, where the secant had given 3.35 and 3.18 MHz (runs gain-divides,
+before/, and ci-2026-12-23d). The 20% limit of the model's agreement with the transistors let a gain error of
+this size through.
+
+k_p is now the slope at vref: one run at the lock code of the band that band search keeps steps vp to
+vref + 50 mV, vref − 50 mV and back, 50 ns a level, counts the last 25 ns of each, and removes the ring's slow
+drift as a straight line (params.kp_run). The model bench takes it at N = 8 and 16, the loop bench at the tuned
+code and the spur bench in its band. The vtoi's degeneration went from 34 to 21 kΩ, which raises k_p 1.4 times
+and leaves the ring's frequency at vref as it was, since the resistor carries no current at balance. The trim
+table was then set band by band from k_p at every N from 8 to 16 at tt, slow, fast and the crossings
+(runs/gain-divides/table.py). Icp·R·k_p is 0.348 and 0.347 at tt, 0.340 and 0.328 at slow, 0.355 and 0.355 at
+fast at N = 8 and 16, within 0.275 to 0.445 at every N at those corners and at ss, −40 °C, 1.71 V and ff,
+125 °C, 1.71 V (run gain-divides, check/), and the model's bandwidth is 3.62 to 3.82 MHz at the three corners.
+
+The model bench now also measures the proportional correction on the pll's own bias, pfd, pump, filter, vtoi,
+idac and ring: fb is kicked late in one run and early in another for one reference cycle, and the ring's edges
+60 to 110 ns later differ by the loop gain times twice the kick (params.proportional). With kicks of 25 and
+50 ps the reading at tt ran from 0.11 to 0.44 where the model gave 0.35, which is not explained: the two
+runs' edges already differ by about 1 ps before the kick, from their different time steps, but at N = 8 the
+integral of vp − vref after a 50 ps kick also came 16% above Icp·R times the kick. At 100 and 200 ps the
+readings agree with each other and with the model within 6% (run proportional-kick). The kick is 200 ps, which moves vp by
+about 25 mV. The reading still rises between 40 and 100 ns after the kick: in the kick runs at tt vp − vref
+decays over about 20 ns against R·C2 of 11 ns, while vref, which takes part of the charge, comes back over
+about 30 ns (run proportional-kick).
+
+A table by band cannot hold the gain over temperature. At a given band the gain per pump unit falls about 30%
+from −40 to 125 °C, and about 20% from 1.89 to 1.71 V, while the window from 3 to 5 MHz spans a gain ratio of
+1.42; bands 0 to 2 serve both slow at 125 °C and tt at −40 °C, so at tt and −40 °C the gain at N = 16 is 0.50
+(about 6.3 MHz in the model), and entries alternate where the fast corner and ff at 125 °C lock in
+neighbouring bands. With the passives against the transistors the bias's i_flat is 73% high or 44% low, and
+the gain runs 0.20 to 0.54 (pending, gain_temperature and crossing_bias_passives).
+
 Relock overshoot
 ~~~~~~~~~~~~~~~~
 

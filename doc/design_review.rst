@@ -435,3 +435,7 @@ Faults found after the reviews
      - high
      - Band walk from any band; relocks carry its steps; flags at a DAC end lose lock.
      - Logic bench temperature cases; unit cases dac_end_*.
+   * - k_p taken as the ±0.3 V secant; at the lock point the loop sat at 2.3 MHz at slow.
+     - high
+     - k_p the slope at vref; vtoi gain 1.4 times; trim table from every N.
+     - loop_gain and gain_agreement rows; run gain-divides.

@@ -425,22 +425,6 @@ def test_band_row_fails_where_the_fit_falls():
         tuning.band_row(tuned(STANDARD, fit=((-2e16, 1e13, 0.0), -1.0)), (0, 128, 255))
 
 
-def test_ring_gain_recovers_kp_in_either_order():
-    assert tuning.ring_gain(tuned(STANDARD, gain=0.25).runs) == pytest.approx(0.25, rel=1e-9)
-    assert tuning.ring_gain(tuned(STANDARD[::-1], gain=0.5).runs) == pytest.approx(0.5, rel=1e-9)
-
-
-def test_ring_gain_catches_a_swapped_offset_or_a_missing_run():
-    runs = tuned(STANDARD).runs
-    runs[3].offset, runs[4].offset = 0.3, -0.3
-    with pytest.raises(Exception):
-        tuning.ring_gain(runs)
-    with pytest.raises(Exception):
-        tuning.ring_gain(tuned(STANDARD[:4]).runs)
-    with pytest.raises(Exception):
-        tuning.ring_gain(tuned(STANDARD[:3]).runs)
-
-
 PUMP = {"vref": 0.9, "icp_up_a": [20e-6 + 2e-6 * trim for trim in range(16)],
         "icp_dn_a": [21e-6 + 2e-6 * trim for trim in range(16)], "t_reset_s": 150e-12, "r_ohm": 17e3,
         "c2_f": 0.65e-12, "t_div_s": 850e-12}
@@ -466,6 +450,7 @@ def test_step_parameters_keep_the_tuned_band_and_its_gain(monkeypatch, tmp_path)
     from brefab import model, params
     monkeypatch.setattr(params, "pump", lambda ctx: dict(PUMP))
     monkeypatch.setattr(params, "samplers", lambda ctx: dict(SAMPLERS))
+    monkeypatch.setattr(params, "operating_kp", lambda ctx, band, code, frequency: 0.3)
     for band in (0, 4, 31):
         parameters = loop.step_parameters(Context(tmp_path), step_ring(band))
         assert model.choose_band(parameters, 16) == band
@@ -481,6 +466,7 @@ def test_step_parameters_fail_on_a_garbled_pump(monkeypatch, tmp_path):
     from brefab import params
     monkeypatch.setattr(params, "pump", lambda ctx: {**PUMP, "icp_up_a": PUMP["icp_up_a"][:15]})
     monkeypatch.setattr(params, "samplers", lambda ctx: dict(SAMPLERS))
+    monkeypatch.setattr(params, "operating_kp", lambda ctx, band, code, frequency: 0.3)
     with pytest.raises(SimulationFailed):
         loop.step_parameters(Context(tmp_path), step_ring())
     monkeypatch.setattr(params, "pump", lambda ctx: {**PUMP, "r_ohm": float("nan")})

@@ -62,3 +62,32 @@ def test_cases_run_on_the_bands_they_need_and_fail_on_others(tmp_path, build_fol
 
 async def settles(bench):
     return {"held": await logic_cases.settle(bench, 16)}
+
+
+def test_proportional_figures_at_the_models_operating_points(monkeypatch, tmp_path):
+    params = model.Parameters.from_dict(logic_loop.typical())
+    trims = pump_bench.typical_trims()
+    asked = []
+
+    def proportional(ctx, points):
+        asked.extend(points)
+        return [0.30, 0.36]
+
+    monkeypatch.setattr(model_bench.blocks, "proportional", proportional)
+    ctx = bench.Context(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.8)
+    figures = {"icp_r_kp_n8": 0.33, "icp_r_kp_n16": 0.36}
+    found, notes = model_bench.proportional_figures(ctx, params, trims, figures)
+    band = model.choose_band(params, 16)
+    assert asked[1] == ("n16", band, round(model.lock_code(params, band, 16)), trims[band], 800e6)
+    assert found["proportional_gain_n8"] == 0.30 and found["gain_agreement_n8_pct"] == pytest.approx(10.0)
+    assert found["gain_agreement_n16_pct"] == pytest.approx(0.0) and notes == []
+
+
+def test_proportional_figures_note_an_unreachable_divide(monkeypatch, tmp_path):
+    # every band 40% slow: no band reaches 800 MHz, so N = 16 is noted and only N = 8 is measured
+    params = model.Parameters.from_dict(harness.scaled(logic_loop.typical(), 0.6))
+    monkeypatch.setattr(model_bench.blocks, "proportional", lambda ctx, points: [0.3] * len(points))
+    ctx = bench.Context(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.8)
+    found, notes = model_bench.proportional_figures(ctx, params, pump_bench.typical_trims(), {})
+    assert "proportional_gain_n16" not in found and "gain_agreement_n8_pct" not in found
+    assert len(notes) == 1 and "N = 16" in notes[0]

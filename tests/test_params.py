@@ -6,6 +6,7 @@ import pytest
 from brefab import params
 from brefab.loop import SimulationFailed
 from brefab.params import MissingFigure
+from tests.ring_edges import pwl_points, stepped_edges
 
 LOG = """\
 Circuit: bbpd sampler flips at the default window trim
@@ -310,47 +311,104 @@ def test_lean_writes_the_checked_merge(tmp_path):
     assert params.lean(ctx).netlist.read_text() == params.merge_mirrored(MIRRORED)
 
 
-def fake_gains(monkeypatch, tmp_path, table, kp, supply, missing=None):
-    """gains with each run's ring edges made at the frequency the given k_p and supply gain set."""
+def fake_gains(monkeypatch, tmp_path, table, kp, supply, missing=None, drift=0.0, divides=(8, 16)):
+    """gains with each run's ring edges made at the frequency that the given k_p, supply gain and the run's
+    steps of vp set; kp_n runs drift by drift a second."""
     (tmp_path / "cells.spice").write_text(NETLIST)
     ctx = params.bench.Context(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.8)
-    monkeypatch.setattr(params, "run", lambda ctx, name, text: params.DONE)
+    plans = {}
+
+    def run(ctx, name, text):
+        steps, stop = None, None
+        for line in text.splitlines():
+            if line.startswith("alter @vdvp[pwl]"):
+                steps = pwl_points(line)
+            elif line.startswith("tran"):
+                stop = float(line.split()[2])
+            elif line.startswith("write"):
+                plans[line.split()[1][:-4]] = (steps, stop)
+        return params.DONE
+
+    monkeypatch.setattr(params, "run", run)
 
     def edges(ctx, name):
         if name == missing:
             raise MissingFigure(f"{name}: no such raw file")
         band = int(name.split("_b")[1].split("_")[0])
-        base = table[band][1]
+        steps, stop = plans[name]
         if name.startswith("kp"):
-            frequency = base * (1 + (-1 if "_m" in name else 1) * params.KP_SWING * kp[band])
-        else:
-            frequency = base * (1 + (-1 if name.endswith("1750mv") else 1) * params.SUPPLY_SWING * supply)
+            divide = int(name.split("_n")[1].split("_")[0])
+            return stepped_edges(divide * params.FREF, kp[band], steps, stop, drift)
+        base = table[band][1]
+        frequency = base * (1 + (-1 if name.endswith("1750mv") else 1) * params.SUPPLY_SWING * supply)
         return np.arange(1, 200) / frequency
 
     monkeypatch.setattr(params, "ring_edges", edges)
-    return params.gains(ctx, table)
+    return params.gains(ctx, table, divides)
 
 
 def gains_table():
     return [[f * 0.8, f, f * 1.2] for f in 1.2e9 / (1 + 0.1 * np.arange(32))]
 
 
-def test_gains_from_the_swung_runs_and_the_table(monkeypatch, tmp_path):
+def test_gains_at_the_operating_points_and_the_table(monkeypatch, tmp_path):
     table = gains_table()
     kp = {band: 0.2 + 0.002 * band for band in range(32)}
-    bands, found, supply, fast = fake_gains(monkeypatch, tmp_path, table, kp, 0.18)
-    # 800 MHz is nearest band 5 (800 MHz) and 400 MHz band 20 (400 MHz)
-    assert bands == [5, 20] and fast == 5
-    assert found == pytest.approx([kp[5], kp[20]], rel=1e-6)
+    points, found, supply, fast = fake_gains(monkeypatch, tmp_path, table, kp, 0.18)
+    # 400 MHz is nearest band 20 (400 MHz) and 800 MHz band 5 (800 MHz), both at code 128
+    assert points == [(8, 20, 128), (16, 5, 128)] and fast == 5
+    assert found == pytest.approx([kp[20], kp[5]], rel=2e-3)
     assert supply == pytest.approx(0.18, rel=1e-6)
     _, _, falling, _ = fake_gains(monkeypatch, tmp_path, table, kp, -0.14)
     assert falling == pytest.approx(-0.14, rel=1e-6)
 
 
+def test_gains_take_out_the_ring_drift(monkeypatch, tmp_path):
+    kp = {band: 0.2 for band in range(32)}
+    # 0.1% over the 250 ns run, as the floating band plates give; without the correction k_p reads 1% off
+    _, found, _, _ = fake_gains(monkeypatch, tmp_path, gains_table(), kp, 0.18, drift=4e3)
+    assert found == pytest.approx([0.2, 0.2], rel=2e-3)
+
+
+def test_gains_of_every_divide(monkeypatch, tmp_path):
+    kp = {band: 0.2 + 0.002 * band for band in range(32)}
+    points, found, _, fast = fake_gains(monkeypatch, tmp_path, gains_table(), kp, 0.18, divides=range(8, 17))
+    assert [divide for divide, _, _ in points] == list(range(8, 17)) and fast == 5
+    assert found == pytest.approx([kp[band] for _, band, _ in points], rel=2e-3)
+
+
 def test_gains_without_a_run_raise(monkeypatch, tmp_path):
-    with pytest.raises(MissingFigure, match="kp_b20_p300"):
+    with pytest.raises(MissingFigure, match="kp_n8_b20"):
         fake_gains(monkeypatch, tmp_path, gains_table(), {band: 0.2 for band in range(32)}, 0.18,
-                   missing="kp_b20_p300")
+                   missing="kp_n8_b20")
+
+
+def test_slope_at_vref_of_known_frequencies():
+    # 800 MHz, +-1% at +-0.05 V: 0.2 /V; a linear drift of 0.3 MHz a segment comes out
+    assert params.slope_at_vref(800e6, 808e6, 792e6, 800e6) == pytest.approx(0.2, rel=1e-9)
+    assert params.slope_at_vref(800e6, 808.3e6, 792.6e6, 800.9e6) == pytest.approx(0.2, rel=1e-9)
+    with pytest.raises(MissingFigure):
+        params.slope_at_vref(800e6, 792e6, 808e6, 800e6)
+    with pytest.raises(MissingFigure):
+        params.slope_at_vref(800e6, 808e6, float("nan"), 800e6)
+
+
+def test_lock_code_between_the_measured_codes():
+    row = [700e6, 800e6, 900e6]
+    assert params.lock_code(row, 800e6) == 128
+    assert params.lock_code(row, 850e6) == 192
+    assert params.lock_code(row, 950e6) == 255
+    assert params.lock_code([None, 800e6, 900e6], 750e6) == 128
+    with pytest.raises(MissingFigure):
+        params.lock_code([None, 800e6, None], 800e6)
+
+
+def test_vp_steps_count_the_end_of_each_level():
+    points, windows = params.vp_steps()
+    assert [level for _, level in points[::2]] == [0.0, params.KP_STEP, -params.KP_STEP, 0.0]
+    assert windows[0] == pytest.approx((params.KP_START - params.KP_COUNT, params.KP_START))
+    assert all(later[1] - earlier[1] == pytest.approx(params.KP_SEGMENT)
+               for earlier, later in zip(windows, windows[1:]))
 
 
 def test_check_accepts_entries_missing_away_from_code_128():
@@ -474,3 +532,24 @@ def test_tune_bands_writes_the_sweeps_of_tune(monkeypatch, tmp_path):
                 assert whole[key][index].startswith(lines[index].rsplit(" ", 3)[0] + " ")
         else:
             assert lines == whole[key]
+
+
+def test_clock_points_move_one_edge():
+    plain = params.clock_points(1.8, 4)
+    kicked = params.clock_points(1.8, 4, 200e-12, 2)
+    assert len(plain) == len(kicked) == 1 + 4 * 4
+    moved = [(a, b) for a, b in zip(plain, kicked) if a != b]
+    assert moved == [(plain[9], kicked[9]), (plain[10], kicked[10])]
+    assert kicked[9][0] - plain[9][0] == pytest.approx(200e-12)
+
+
+def test_kick_gain_of_known_edges():
+    kicked = 62e-9
+    early = np.arange(1e-9, 200e-9, 1.25e-9)
+    # the late run's edges 0.35 x 400 ps earlier from the kick on
+    late = early - np.where(early > kicked, 0.35 * 2 * params.KICK, 0.0)
+    assert params.kick_gain(late, early, kicked) == pytest.approx(0.35, rel=1e-9)
+    with pytest.raises(MissingFigure, match="wrong way"):
+        params.kick_gain(early, late, kicked)
+    with pytest.raises(MissingFigure, match="ring edges"):
+        params.kick_gain(late, early[:20], kicked)

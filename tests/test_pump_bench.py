@@ -5,6 +5,7 @@ import pytest
 
 from brefab import bench, pump_bench
 from brefab.pump_bench import BenchError
+from tests.ring_edges import pwl_points, stepped_edges
 
 FREF = 50e6
 KVCO = 200e6
@@ -97,7 +98,7 @@ def test_no_ripple_or_no_gain_raises():
 def test_trim_table_of_the_logic():
     trims = pump_bench.typical_trims()
     assert len(trims) == 32
-    assert trims[0] == 11 and trims[6] == 9 and trims[31] == 8
+    assert trims[0] == 7 and trims[6] == 5 and trims[31] == 5
 
 
 TABLE = "localparam logic [127:0] TYPICAL = {\n  " + ", ".join(["4'd9"] * 32) + "\n};\n"
@@ -206,7 +207,7 @@ def test_figures_take_the_worse_hold_side_and_the_wider_window(tmp_path, fakes):
     figures, notes = pump_bench.measure(ctx, fakes)
     assert figures["spur_hold_dbc"] == -40.0
     assert figures["spur_tracking_dbc"] == -55.0
-    assert figures["trim"] == 9
+    assert figures["trim"] == 5
     assert figures["hold_window_ps"] == pytest.approx(90)
     assert figures["hold_early_phase_ps"] == pytest.approx(4 - 90)
     assert figures["hold_late_phase_ps"] == pytest.approx(4 + 100)
@@ -333,16 +334,6 @@ def test_search_of_a_ring_whose_frequency_rises_with_band_raises():
         pump_bench.search_next({4: 900e6}, 800e6)
 
 
-def test_kp_of_known_frequencies():
-    # 700 and 860 MHz at vref -+ 0.3 V around 800 MHz: 160/800/0.6 = 0.3333 /V
-    assert pump_bench.kp(700e6, 800e6, 860e6) == pytest.approx(1 / 3, rel=1e-9)
-    assert pump_bench.kp(700e6, 800e6, 860e6, swing=0.15) == pytest.approx(2 / 3, rel=1e-9)
-    with pytest.raises(BenchError):
-        pump_bench.kp(860e6, 800e6, 700e6)
-    with pytest.raises(BenchError):
-        pump_bench.kp(700e6, float("nan"), 860e6)
-
-
 class FakeRing(QuietSession):
     """Oscillator session stand-in: each run's edges at the frequency of tables["ring"](band), k_p 0.25 /V,
     runs shorter than 11 ns off by tables["settle"]."""
@@ -360,8 +351,8 @@ class FakeRing(QuietSession):
             words = line.split()
             if line.startswith("alter @vband"):
                 current[int(words[1][6])] = int(float(words[-2]))
-            if line.startswith("alter vdvp"):
-                current["vdvp"] = float(words[-1])
+            if line.startswith("alter @vdvp[pwl]"):
+                current["vdvp"] = pwl_points(line)
             if line.startswith("tran"):
                 current["stop"] = float(words[2])
             if line.startswith("write"):
@@ -377,8 +368,7 @@ def fake_ring(monkeypatch, tables):
 
     def edges(ctx, name):
         band, vdvp, stop = tables["plans"][name]
-        frequency = tables["ring"](band) * (1 + 0.25 * vdvp) * (tables["settle"] if stop < 11e-9 else 1.0)
-        return np.arange(0.3e-9, stop, 1 / frequency)
+        return stepped_edges(tables["ring"](band) * (tables["settle"] if stop < 11e-9 else 1.0), 0.25, vdvp, stop)
 
     monkeypatch.setattr(pump_bench.params, "ring_edges", edges)
     return FakeRing.made
@@ -390,7 +380,7 @@ def test_oscillator_gain_runs_the_search_then_k_p_in_one_band(tmp_path, monkeypa
     made = fake_ring(monkeypatch, {"plans": {}, "ring": ring, "settle": settle})
     gain = pump_bench.oscillator_gain(ctx)
     # one session; short runs 3% fast put band 3 above 800 MHz and bracket it with band 4
-    assert made == ["ring", "search_b0", "search_b8", *second, "kp_b3_m300", "kp_b3_p0", "kp_b3_p300"]
+    assert made == ["ring", "search_b0", "search_b8", *second, "kp_b3"]
     assert gain["band"] == 3
     assert gain["band_hz"] == pytest.approx(ring(3), rel=1e-3)
     assert gain["kp_per_v"] == pytest.approx(0.25, rel=1e-3)
@@ -403,7 +393,7 @@ def test_a_settled_frequency_across_the_midpoint_runs_the_neighbour(tmp_path, mo
     made = fake_ring(monkeypatch, {"plans": {}, "ring": lambda band: 0.95 * ring(band, 1045.2e6, 0.1077),
                                    "settle": 1 / 0.95})
     gain = pump_bench.oscillator_gain(ctx)
-    assert made[-6:] == ["kp_b3_m300", "kp_b3_p0", "kp_b3_p300", "kp_b2_m300", "kp_b2_p0", "kp_b2_p300"]
+    assert made[-2:] == ["kp_b3", "kp_b2"]
     assert made.count("ring") == 1
     assert gain["band"] == 2
     assert gain["band_hz"] == pytest.approx(817e6, rel=1e-3)

@@ -1,0 +1,20 @@
+# gain-divides
+
+k_p at the operating point (the slope at vp = vref, at the lock code of the band that band search keeps) and
+Icp·R·k_p at the trim of the RTL's table, for every N from 8 to 16, from
+`python3 -m brefab.params --corner CORNER --extracted --divide-gains` (extracted ring, other blocks on the
+schematic, standalone header). Each file's first line names what it ran on.
+
+- before/: tt, slow and fast with the vtoi's degeneration at 34 kΩ and the trim table of bd4150c. Icp·R·k_p at
+  N = 8 and 16 is 0.288 and 0.283 at tt, 0.271 and 0.228 at slow, 0.306 and 0.305 at fast; the sampled loop
+  (LinearLoop, in hold) gives 2.92 and 2.86, 2.82 and 2.27, 3.05 and 3.04 MHz.
+- CORNER.txt: the first pass with the vtoi at 21 kΩ, at tt, slow, fast, the four crossings (ss_cold, ff_hot,
+  ss_low_rc, ff_high_rc) and tt_cold, tt_hot, fast_hot, with the table (band 0 first)
+  13, 13, 13, 8, 8, 7, 5, 6, 6, 5, 6, 5, 5, 6, 5, 5, 5, 5, 5, 5, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4.
+  The gain per pump unit (Icp·R·k_p over 12 + trim) at each point is the input of table.py.
+- table.py: the trim table from those points (its docstring gives the rule); `python3 runs/gain-divides/table.py`
+  prints each band's points at the chosen trim and the table that rtl/gain_trim.sv holds.
+- check/: every corner again on the committed vtoi and table. At tt, slow and fast Icp·R·k_p is 0.348 and
+  0.347, 0.340 and 0.328, 0.355 and 0.355 at N = 8 and 16; at every N at those corners and at ss_cold and ff_hot
+  (where the ring reaches N fref) it lies within 0.275 to 0.445. At the passive crossings and at tt_cold, tt_hot
+  and fast_hot it does not hold (signoff/pending, gain_temperature and crossing_bias_passives).
