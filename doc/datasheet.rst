@@ -42,7 +42,7 @@ Pins of the analog top (pll)
      - the divider's output through a clock buffer (kit clkbuf_4), the clock of the logic's frequency
        counter; rated for up to 100 fF of route and input load, which does not reach the pfd or samplers.
        At 100 fF it rises 0.28, 0.35 and 0.24 ns after the divider's output, in 0.40, 0.47 and 0.36 ns
-       from 10 to 90% (tt, slow, fast; transistor run, ci-2026-12-23d)
+       from 10 to 90% (tt, slow, fast; transistor run, ci-2026-12-23e)
    * - en
      - in
      - enables the bias and the ring
@@ -100,7 +100,8 @@ The calibration table is made once, at enable, and the loop follows the die's te
 its band walk, with no new calibration. At tt the ring at a fixed band and code runs at 0.914 of its 27 °C
 frequency at −40 °C and 1.066 at 125 °C (16.6% over the range, extracted ring, run temperature-ring),
 against one DAC span of 11 to 14%. In the logic bench at tt (typical parameters with the ring scaled by
-those ratios, the die moved over the whole range in 25,000 reference cycles, run temperature-follow), with
+those ratios, the die moved over the whole range in 25,000 reference cycles, run temperature-follow,
+gain-table.txt), with
 the table made at −40 °C and at 125 °C:
 
 .. list-table::
@@ -113,28 +114,28 @@ the table made at −40 °C and at 125 °C:
      - Relock to 8 and back to 16
    * - N = 8 in hold, heated
      - 16 to 20
-     - −31 ps
-     - 163 ps
+     - +9 ps
+     - 170 ps
      -
    * - N = 8 in hold, cooled
      - 21 to 17
-     - +20 ps
-     - 298 ps
+     - −6 ps
+     - 253 ps
      -
    * - N = 16, heated, then relocks
      - 1 to 4
-     - −2 ps
-     - 88 ps
-     - 3.30 and 2.82 µs
+     - +4 ps
+     - 92 ps
+     - 3.28 and 2.16 µs
    * - N = 16, cooled, then relocks
      - 4 to 2
-     - +3 ps
-     - 463 ps
-     - 2.48 and 2.58 µs
+     - +4 ps
+     - 422 ps
+     - 2.28 and 2.42 µs
 
 The loop stays locked throughout, with no loss of lock. A hop between the two bands of a table entry keeps
 the frequency to within 0.25 code; a hop into other bands takes the ratio of a pair up to a few bands away
-and lands up to about 7 codes off, a phase error of a few hundred ps with the window flagged for at most 33
+and lands up to about 7 codes off, a phase error of a few hundred ps with the window flagged for at most 31
 cycles.
 At slow and fast the ring's range bounds the temperature that the loop can follow: at ss and 1.71 V the ring
 makes 800 MHz only down to −10 °C (band 0 at code 255 runs at 771.5 MHz at −40 °C), and at ff and 1.89 V it
@@ -144,12 +145,12 @@ makes 400 MHz only up to 64 °C (band 31 at code 0 runs at 416.5 MHz at 125 °C)
 Relock against step size
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-A relock to any N takes 1.4 to 5.3 µs at tt, against the 20 µs limit, and no relock lost lock (model
+A relock to any N takes 1.3 to 5.3 µs at tt, against the 20 µs limit, and no relock lost lock (model
 with the RTL, parameters measured on the extracted ring, run ``relock-steps-tt``). The time does not grow
 with the step: after the write the phase settles within about 25 cycles, and lock is then declared once the
 bang-bang decisions balance inside a 32-cycle lock window, which the random jitter of the model delays by
-up to 4 µs. Without random jitter every relock to one N takes the same time, 1.5 to 2.3 µs. Up steps
-overshoot by 5.5 to 7.6% of the new frequency while vp rises, down steps not at all.
+up to 4 µs. Without random jitter every relock to one N takes the same time, 1.5 to 1.7 µs. Up steps
+overshoot by 6.0 to 8.7% of the new frequency while vp rises, down steps by at most 0.1%.
 
 .. list-table:: Relock time (µs) at tt, from the N of the row to the N of the column
    :header-rows: 1
@@ -167,93 +168,93 @@ overshoot by 5.5 to 7.6% of the new frequency while vp rises, down steps not at 
      - 16
    * - 8
      -
-     - 1.54
-     - 1.54
-     - 1.56
-     - 1.62
-     - 1.54
-     - 1.60
-     - 1.60
-     - 2.28
-   * - 9
-     - 2.12
-     -
-     - 5.32
-     - 1.66
-     - 2.32
-     - 2.92
-     - 2.16
-     - 3.24
      - 1.50
-   * - 10
-     - 1.64
-     - 1.38
-     -
-     - 1.42
-     - 4.14
-     - 1.72
-     - 1.42
-     - 1.54
-     - 1.68
-   * - 11
+     - 1.46
+     - 1.56
+     - 5.30
+     - 2.36
      - 1.52
-     - 1.62
+     - 2.04
      - 1.44
+   * - 9
+     - 2.76
      -
-     - 2.30
-     - 1.60
-     - 1.56
-     - 2.06
-     - 1.62
-   * - 12
-     - 2.80
-     - 1.70
-     - 1.56
+     - 1.50
+     - 1.46
      - 1.54
-     -
-     - 1.48
-     - 1.64
-     - 1.58
-     - 1.60
-   * - 13
-     - 1.60
      - 2.14
-     - 2.00
-     - 1.58
-     - 1.68
-     -
-     - 1.60
-     - 1.46
-     - 1.48
-   * - 14
-     - 1.42
-     - 1.64
-     - 2.08
-     - 1.74
-     - 1.68
-     - 1.60
-     -
-     - 1.38
-     - 1.68
-   * - 15
-     - 1.46
-     - 3.38
-     - 1.52
-     - 1.54
-     - 3.46
-     - 1.74
-     - 3.30
-     -
-     - 2.08
-   * - 16
      - 1.62
+     - 3.48
+     - 1.52
+   * - 10
+     - 1.50
+     - 1.68
+     -
+     - 2.08
+     - 1.54
+     - 1.70
+     - 1.54
+     - 1.48
+     - 1.54
+   * - 11
+     - 2.72
+     - 1.68
+     - 2.10
+     -
+     - 1.70
+     - 2.18
+     - 2.06
+     - 2.22
+     - 1.60
+   * - 12
+     - 1.52
+     - 2.32
+     - 1.42
+     - 1.76
+     -
      - 1.58
-     - 2.38
-     - 1.72
-     - 1.56
+     - 1.62
+     - 1.50
+     - 1.32
+   * - 13
+     - 1.42
+     - 2.16
      - 1.46
+     - 1.74
+     - 1.60
+     -
+     - 2.16
+     - 1.54
+     - 1.46
+   * - 14
+     - 2.34
+     - 1.52
+     - 1.48
+     - 2.14
      - 2.02
-     - 1.44
+     - 4.08
+     -
+     - 1.50
+     - 3.32
+   * - 15
+     - 1.58
+     - 1.60
+     - 1.50
+     - 2.98
+     - 1.62
+     - 1.48
+     - 1.56
+     -
+     - 2.16
+   * - 16
+     - 1.58
+     - 1.58
+     - 2.16
+     - 1.62
+     - 1.56
+     - 1.54
+     - 1.46
+     - 1.50
      -
 
 .. image:: plots/relock_steps.png
@@ -295,7 +296,7 @@ document. A calibration failure (cal_fail in STATUS) leaves the pump, the output
 Results by corner
 -----------------
 
-Every figure comes from CI's run of signoff/brefab.toml on a clean clone (run ci-2026-12-23d): extracted (the
+Every figure comes from CI's run of signoff/brefab.toml on a clean clone (run ci-2026-12-23e): extracted (the
 ring from its layout, the other blocks schematic), settling and transistor runs of the two-run loop, and the
 model with its parameters measured at the corner and the logic's RTL under cocotb, the detector's offset bench
 over 30 mismatch samples, and the logic routed by the stock OpenROAD flow.
@@ -311,151 +312,157 @@ over 30 mismatch samples, and the logic routed by the stock OpenROAD flow.
      - Limit
      - Source, runs
    * - Loop locks, holds and takes a 100 ps step (two-run form)
-     - yes, lock at cycle 83
-     - yes, lock at cycle 113
-     - yes, lock at cycle 76
+     - yes, lock at cycle 75
+     - yes, lock at cycle 82
+     - yes, lock at cycle 171
      - yes
-     - settling and transistor runs, ci-2026-12-23d
+     - settling and transistor runs, ci-2026-12-23e
    * - Static phase error in tracking
-     - −12.4 ps
-     - −15.4 ps
-     - −14.1 ps
+     - −13.7 ps
+     - −12.7 ps
+     - −13.9 ps
      - ±60 ps
-     - settling run, ci-2026-12-23d
+     - settling run, ci-2026-12-23e
    * - Detector offset, 3σ of 30 mismatch samples
      - −9.5 to 11.6 ps
      -
      -
      - ±60 ps at tt
-     - schematic, ci-2026-12-23d
+     - schematic, ci-2026-12-23e
    * - Model against transistors after a 100 ps step
-     - 7.3%
-     - 6.1%
-     - 9.5%
+     - 13.1%
+     - 6.3%
+     - 8.1%
      - 20%
-     - model and settling run, ci-2026-12-23d
+     - model and settling run, ci-2026-12-23e
    * - Power at 800 MHz with the 1 pF spine (of which outbuf)
      - 6.37 (3.57) mW
      - 5.71 (3.26) mW
      - 7.09 (3.90) mW
      - 14 mW at tt
-     - transistor run, ci-2026-12-23d
+     - transistor run, ci-2026-12-23e
    * - Ring band 31 / band 0 at code 128
-     - 295 / 948 MHz
+     - 294 / 947 MHz
      - 231 / 836 MHz
      - 374 / 1068 MHz
      - ≤ 400 / ≥ 800 MHz
-     - extracted, ci-2026-12-23d
+     - extracted, ci-2026-12-23e
    * - Least band overlap, largest band step
      - 43.9%, 6.8%
-     - 20.9%, 7.6%
-     - 59.0%, 6.3%
+     - 21.0%, 7.6%
+     - 59.2%, 6.3%
      - ≥ 10%; step 7.7% (budget)
-     - extracted, ci-2026-12-23d
+     - extracted, ci-2026-12-23e
    * - Bandwidth at N = 8 / 16
-     - 3.30 / 3.35 MHz
-     - 3.35 / 3.18 MHz
-     - 3.24 / 3.24 MHz
+     - 3.72 / 3.73 MHz
+     - 3.82 / 3.62 MHz
+     - 3.68 / 3.67 MHz
      - 3 to 5 MHz
-     - model, ci-2026-12-23d
+     - model, ci-2026-12-23e
    * - Phase margin at N = 8 / 16
-     - 71.2 / 71.8°
-     - 69.6 / 71.1°
-     - 72.2 / 72.5°
+     - 71.0 / 71.5°
+     - 69.1 / 70.5°
+     - 72.3 / 72.5°
      - at least 55°
-     - model, ci-2026-12-23d
+     - model, ci-2026-12-23e
    * - Relock 400 to 800 MHz / 800 to 400 MHz
-     - 1.64 / 4.00 µs
-     - 5.54 / 1.74 µs
-     - 2.28 / 5.34 µs
+     - 3.10 / 4.00 µs
+     - 2.20 / 3.04 µs
+     - 3.38 / 1.66 µs
      - 20 µs
-     - model, ci-2026-12-23d
+     - model, ci-2026-12-23e
    * - Relock peak above the higher frequency
-     - 5.5%
-     - 4.9%
-     - 6.5%
+     - 6.0%
+     - 5.3%
+     - 8.0%
      - 2%
-     - model, ci-2026-12-23d
+     - model, ci-2026-12-23e
    * - Code changes in 10,000 cycles of hold with the estimated jitter, worst of 20 seeds
-     - 565 (13 seeds never held)
-     - 1455
-     - 92 (19 seeds never held)
+     - 701 (5 seeds never held)
+     - 1352
+     - no seed reached hold
      - 0
-     - model (jitter bench), ci-2026-12-23d
+     - model (jitter bench), ci-2026-12-23e
    * - Hold window margin in σ of the hold jitter (an estimate)
-     - 0.36
-     - 0.56
-     - 0.19
+     - 0.41
+     - 0.65
+     - 0.25
      - 5σ (budget)
-     - model (jitter bench), ci-2026-12-23d
+     - model (jitter bench), ci-2026-12-23e
    * - 90 mV ramp: re-engaged, largest phase error
-     - yes, 95 ps
-     - lost lock, 1400 ps
-     - yes, 93 ps
+     - yes, 92 ps
+     - lost lock, 1309 ps
+     - yes, 91 ps
      - yes, 150 ps
-     - model, ci-2026-12-23d
+     - model, ci-2026-12-23e
    * - Jitter in hold / tracking, 10 kHz to 25 MHz (an estimate)
-     - 75.3 / 64.5 ps
-     - 56.6 / 49.8 ps
-     - 97.8 / 81.6 ps
+     - 70.7 / 61.1 ps
+     - 52.4 / 46.6 ps
+     - 89.2 / 75.3 ps
      - 12 ps in hold at tt
-     - model (jitter bench), ci-2026-12-23d
+     - model (jitter bench), ci-2026-12-23e
    * - Reference spur in hold / tracking
-     - −43.4 / −56.6 dBc
-     - −45.8 / −57.9 dBc
-     - −41.3 / −54.0 dBc
+     - −42.5 / −55.5 dBc
+     - −44.2 / −56.4 dBc
+     - −40.3 / −53.1 dBc
      - −32 dBc
-     - pump, detector and filter on transistors, ci-2026-12-23d
+     - pump, detector and filter on transistors, ci-2026-12-23e
    * - Ring df/f per volt of vdd at 800 MHz
      - 0.17 /V
      - 0.43 /V
      - −0.14 /V
      - 0.3 /V (budget)
-     - extracted, ci-2026-12-23d
+     - extracted, ci-2026-12-23e
    * - Ring df/f per volt in the 25 ns after a 50 mV step down; over a 90 mV ramp down in 10 µs, the free ring's drift included
      - 0.37; 0.27 /V
      - 0.57; 0.54 /V
      - 0.10 /V; not run
      - 0.3 /V (budget)
      - extracted, supply-step
-   * - DAC LSB at 800 MHz; Icp·R·k_p
-     - 0.045%, 0.292
-     - 0.033%, 0.259
-     - 0.055%, 0.305
-     - 0.075% (budget)
-     - model, ci-2026-12-23d
+   * - DAC LSB at 800 MHz; Icp·R·k_p at N = 8 / 16, k_p at the lock point, the logic's trim
+     - 0.045%, 0.346 / 0.348
+     - 0.033%, 0.341 / 0.328
+     - 0.055%, 0.353 / 0.353
+     - 0.075% (budget); 0.295 to 0.42
+     - model, ci-2026-12-23e
+   * - Loop gain on the transistors after a 200 ps kick of fb, N = 8 / 16; the model's against it
+     - 0.341 / 0.336; +1.6 / +3.4%
+     - 0.322 / 0.317; +6.0 / +3.4%
+     - 0.373 / 0.336; −5.3 / +5.0%
+     - within 10%
+     - pfd, pump, filter, vtoi, idac and extracted ring, ci-2026-12-23e
    * - Logic bench around the model: cases, failures
      - 21, 0
      -
      -
      - 8 cases, 0
-     - model and RTL, ci-2026-12-23d
+     - model and RTL, ci-2026-12-23e
    * - Routed logic: worst setup / hold slack over ss and ff with a 5% derate, route violations
-     - +0.92 / +0.091 ns, 0
+     - +1.25 / +0.067 ns, 0
      -
      -
      - ≥ 0, 0
-     - stock OpenROAD flow, ci-2026-12-23d
+     - stock OpenROAD flow, ci-2026-12-23e
    * - Analog top and logic at tt (logic by default activity)
-     - 17.2 mW
+     - 17.1 mW
      -
      -
      - 14 mW
-     - transistor run and flow, ci-2026-12-23d
+     - transistor run and flow, ci-2026-12-23e
 
 At slow the extracted ring moves 0.43 /V with the supply and the DAC spans 8.3% of f, so the 90 mV ramp that
 takes the code down toward an end of its range loses lock there (design notes, Relock at slow with the
 extracted ring). The jitter is an estimate, far over its limit from the flicker of the devices that set the
-ring's current (design notes, Jitter estimate), and with it injected, with its spectrum, the model's hold cases rarely reach hold and change their code when they do (565, 1455 and 92 changes at tt, slow and fast, run ci-2026-12-23d; design notes, Hold with the estimated jitter).
+ring's current (design notes, Jitter estimate), and with it injected, with its spectrum, the model's hold cases rarely reach hold and change their code when they do (701 and 1352 changes at tt and slow; at fast no seed reached hold; run ci-2026-12-23e; design notes, Hold with the estimated jitter).
 
 Power by block
 --------------
 
 Power at tt and 800 MHz (N = 16) with the 1 pF spine, over the ten cycles from lock of the loop bench's
-transistor run with an ammeter in each block's supply (extracted ring, run ci-2026-12-23d). The output buffer
+transistor run with an ammeter in each block's supply (extracted ring, run ci-2026-12-23e). The output buffer
 runs from vdd_clk, every other block from vdd, the fb pin's buffer (fbbuf) among them with the pin's rated 100
 fF. The lpf draws nothing from the supply. The logic's figure comes from the stock OpenROAD flow's power
-report at tt with OpenSTA's default activity (run ci-2026-12-23d), an upper estimate far over the 0.6 mW budget.
+report at tt with OpenSTA's default activity (run ci-2026-12-23e), an upper estimate far over the 0.6 mW budget.
 
 .. list-table::
    :header-rows: 1
@@ -488,7 +495,7 @@ report at tt with OpenSTA's default activity (run ci-2026-12-23d), an upper esti
    * - analog total
      - 6.37
    * - logic (brefab_ctrl) at 50 MHz, routed
-     - 10.8
+     - 10.7
 
 Block figures
 -------------
@@ -536,10 +543,11 @@ oscillator, ring and model benches and from 10 µA bench sources in the pump and
      - 0.033%
      - 0.055%
    * - vtoi
-     - k_p at 800 MHz, Icp·R·k_p at the band's trim, extracted ring (``model-extracted-*``)
-     - 0.220 /V, 0.292
-     - 0.172 /V, 0.259
-     - 0.277 /V, 0.305
+     - k_p at 800 MHz, the slope at vref at the lock code; Icp·R·k_p at the logic's trim; extracted ring (model
+       bench, ci-2026-12-23e)
+     - 0.276 /V, 0.348
+     - 0.182 /V, 0.328
+     - 0.376 /V, 0.353
    * - cp
      - Icp at trim 8, worst mismatch over vp 0.6 to 1.2 V (``cp-*``)
      - 79.5 µA, 1.92%
@@ -551,13 +559,13 @@ oscillator, ring and model benches and from 10 µA bench sources in the pump and
      - 0.63 ns
      - 0.33 ns (ff, high R and C)
    * - bbpd
-     - center offset, early and late window, mean ± 3σ of 30 mismatch samples at wtrim 1 (ci-2026-12-23d)
+     - center offset, early and late window, mean ± 3σ of 30 mismatch samples at wtrim 1 (ci-2026-12-23e)
      - 1.1 ± 10.5, −68.4 ± 9.4, 70.3 ± 14.7 ps
      -
      -
    * - bbpd
      - τw early / late at wtrim 1, center flip (fb less ref at the detector's pins), with the pfd's and
-       the fb pin buffer's loads (spur bench, ci-2026-12-23d)
+       the fb pin buffer's loads (spur bench, ci-2026-12-23e)
      - 70.0 / 69.5 ps, 1.5 ps
      - 78.5 / 77.5 ps, −2.3 ps
      - 68.0 / 65.5 ps, −3.5 ps
@@ -597,8 +605,8 @@ takes most of the settling run's CPU time (design notes, Gear ladder cycling at 
 The logic's own power is not in these figures; the flow gives it (Power by block).
 
 Routed by the stock OpenROAD flow on sky130hd (flow/config.mk, ref_clk at 20 ns and fb_clk at 5 ns), the
-logic has 9,858 cells on 91,265 µm² and no route violation, and its worst slack with the 5% derate is +0.92 ns
-for setup and +0.091 ns for hold over ss_100C_1v60 and ff_n40C_1v95 (run ``ci-2026-12-23d``).
+logic has 9,804 cells on 90,750 µm² and no route violation, and its worst slack with the 5% derate is +1.25 ns
+for setup and +0.067 ns for hold over ss_100C_1v60 and ff_n40C_1v95 (run ``ci-2026-12-23e``).
 
 Drawn ring
 ----------

@@ -200,23 +200,27 @@ bandwidth 2.87 and 2.27 MHz against 3 MHz, where the secant had given 3.35 and 3
 before/, and ci-2026-12-23d). The 20% limit of the model's agreement with the transistors let a gain error of
 this size through.
 
-k_p is now the slope at vref: one run at the lock code of the band that band search keeps steps vp to
-vref + 50 mV, vref − 50 mV and back, 50 ns a level, counts the last 25 ns of each, and removes the ring's slow
-drift as a straight line (params.kp_run). The model bench takes it at N = 8 and 16, the loop bench at the tuned
-code and the spur bench in its band. The vtoi's degeneration went from 34 to 21 kΩ, which raises k_p 1.4 times
-and leaves the ring's frequency at vref as it was, since the resistor carries no current at balance. The trim
+k_p is now the slope at vref: one run at the lock code of the band that band search keeps steps vp to vref +
+50 mV, vref − 50 mV and back, 50 ns a level, counts the last 25 ns of each, and removes the ring's slow drift
+as a straight line (params.kp_run). The model bench takes it at N = 8 and 16, the loop bench at the tuned code
+and the spur bench in its band. The vtoi's degeneration went from 34 to 21 kΩ, which raises k_p 1.4 times and
+leaves the ring's frequency at vref as it was, since the resistor carries no current at balance. The trim
 table was then set band by band from k_p at every N from 8 to 16 at tt, slow, fast and the crossings
 (runs/gain-divides/table.py). Icp·R·k_p is 0.348 and 0.347 at tt, 0.340 and 0.328 at slow, 0.355 and 0.355 at
-fast at N = 8 and 16, within 0.275 to 0.445 at every N at those corners and at ss, −40 °C, 1.71 V and ff,
-125 °C, 1.71 V (run gain-divides, check/), and the model's bandwidth is 3.62 to 3.82 MHz at the three corners.
+fast at N = 8 and 16, within 0.275 to 0.445 at every N at those corners and at ss, −40 °C, 1.71 V and ff, 125
+°C, 1.71 V (run gain-divides, check/), and the model's bandwidth is 3.62 to 3.82 MHz at the three corners.
+With the higher gain the relock peak rose to 5.3 to 8.0% (from 4.9 to 6.5%), the hold spur to −42.5 dBc at tt
+and −40.3 dBc at fast (from −43.4 and −41.3), the settling run at fast locked at cycle 171 against 76, and the
+model's agreement with the settling run at tt is 13.1% against 7.3% (run ci-2026-12-23e against
+ci-2026-12-23d).
 
 The model bench now also measures the proportional correction on the pll's own bias, pfd, pump, filter, vtoi,
 idac and ring: fb is kicked late in one run and early in another for one reference cycle, and the ring's edges
-60 to 110 ns later differ by the loop gain times twice the kick (params.proportional). With kicks of 25 and
-50 ps the reading at tt ran from 0.11 to 0.44 where the model gave 0.35, which is not explained: the two
-runs' edges already differ by about 1 ps before the kick, from their different time steps, but at N = 8 the
-integral of vp − vref after a 50 ps kick also came 16% above Icp·R times the kick. At 100 and 200 ps the
-readings agree with each other and with the model within 6% (run proportional-kick). The kick is 200 ps, which moves vp by
+60 to 110 ns later differ by the loop gain times twice the kick (params.proportional). With kicks of 25 and 50
+ps the reading at tt ran from 0.11 to 0.44 where the model gave 0.35, which is not explained: the two runs'
+edges already differ by about 1 ps before the kick, from their different time steps, but at N = 8 the integral
+of vp − vref after a 50 ps kick also came 16% above Icp·R times the kick. At 100 and 200 ps the readings agree
+with each other and with the model within 6% (run proportional-kick). The kick is 200 ps, which moves vp by
 about 25 mV. The reading still rises between 40 and 100 ns after the kick: in the kick runs at tt vp − vref
 decays over about 20 ns against R·C2 of 11 ns, while vref, which takes part of the charge, comes back over
 about 30 ns (run proportional-kick).
@@ -1159,7 +1163,8 @@ These budgets of the blocks are missed on their own benches and are not fixed ye
 - idac: the span is 9 to 15% of f against 17 to 19%, with the LSB limit kept (DAC span and LSB cannot both
   hold). Settling to 1% of an LSB takes 4 to 15 ns.
 - ring: df/f per volt of vdd is 0.38 /V at slow and 0.54 /V at ss and −40 °C against 0.3 /V.
-- vtoi: k_p below vref is 1.38 times k_p above it at tt (0.272 and 0.196 /V at 800 MHz).
+- vtoi: k_p below vref is 1.38 times k_p above it at tt (0.272 and 0.196 /V at 800 MHz), measured with the
+  degeneration at 34 kΩ and not measured since it is 21 kΩ.
 - bias: i_flat is 18.6% high at ff, 125 °C and 1.71 V, and 73% high and 44% low with the passives against the
   transistors (ss with low R and C, ff with high R and C), against ±15%.
 - bbpd: the random offset of the center and late samplers is 10.8 and 14.4 ps (3σ, thirty samples) against

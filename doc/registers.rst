@@ -190,13 +190,13 @@ Register map
      - RO
      - valid: the word has been filled (the other band is valid only when it brackets the target)
 
-The gain table has one 4-bit pump trim for each of the 32 bands. The trim applied (``trim``) is the entry
-of the band applied on the same edge. The reset values put Icp·R·k_p, with k_p the slope at vp = vref at the
-lock code, within 0.295 to 0.42 (the model's 3 to 5 MHz) at N = 8 and 16 and within 0.27 to 0.45 at the other N
-at tt, slow and fast and at ss, −40 °C, 1.71 V and ff, 125 °C, 1.71 V where the ring reaches N fref (run
-gain-divides). The band an N locks in follows the ring's speed, which the table uses, but at one band the gain
-per pump unit still falls about 30% from −40 to 125 °C: between those corners the gain can leave that range,
-up to 0.50 at N = 16 at tt and −40 °C (about 6.3 MHz, model). Firmware that knows the die's temperature may rewrite
+The gain table has one 4-bit pump trim for each of the 32 bands. The trim applied (``trim``) is the entry of
+the band applied on the same edge. The reset values put Icp·R·k_p, with k_p the slope at vp = vref at the lock
+code, within 0.295 to 0.42 (the model's 3 to 5 MHz) at N = 8 and 16 and within 0.27 to 0.45 at the other N at
+tt, slow and fast and at ss, −40 °C, 1.71 V and ff, 125 °C, 1.71 V where the ring reaches N fref (run gain-
+divides). The band an N locks in follows the ring's speed, which the table uses, but at one band the gain per
+pump unit still falls about 30% from −40 to 125 °C: between those corners the gain can leave that range, up to
+0.50 at N = 16 at tt and −40 °C (about 6.3 MHz, model). Firmware that knows the die's temperature may rewrite
 entries through TRIM.
 
 Start-up

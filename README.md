@@ -33,32 +33,33 @@ are listed with their reasons in `signoff/pending`.
 
 | Figure | tt | slow | fast | Limit | Source, runs |
 | --- | --- | --- | --- | --- | --- |
-| Loop locks, holds and takes a 100 ps step (two-run form) | yes, lock at cycle 83 | yes, lock at cycle 113 | yes, lock at cycle 76 | yes | settling and transistor runs, ci-2026-12-23d |
-| Static phase error in tracking | −12.4 ps | −15.4 ps | −14.1 ps | ±60 ps | settling run, ci-2026-12-23d |
+| Loop locks, holds and takes a 100 ps step (two-run form) | yes, lock at cycle 75 | yes, lock at cycle 82 | yes, lock at cycle 171 | yes | settling and transistor runs, ci-2026-12-23e |
+| Static phase error in tracking | −13.7 ps | −12.7 ps | −13.9 ps | ±60 ps | settling run, ci-2026-12-23e |
 | Detector offset, 3σ of 30 mismatch samples | −9.5 to 11.6 ps |  |  | ±60 ps at tt | schematic, ci-2026-12-23d |
-| Model against transistors after a 100 ps step | 7.3% | 6.1% | 9.5% | 20% | model and settling run, ci-2026-12-23d |
-| Power at 800 MHz with the 1 pF spine (of which outbuf) | 6.37 (3.57) mW | 5.71 (3.26) mW | 7.09 (3.90) mW | 14 mW at tt | transistor run, ci-2026-12-23d |
-| Ring band 31 / band 0 at code 128 | 295 / 948 MHz | 231 / 836 MHz | 374 / 1068 MHz | ≤ 400 / ≥ 800 MHz | extracted, ci-2026-12-23d |
-| Least band overlap, largest band step | 43.9%, 6.8% | 20.9%, 7.6% | 59.0%, 6.3% | ≥ 10%; step 7.7% (budget) | extracted, ci-2026-12-23d |
-| Bandwidth at N = 8 / 16 | 3.30 / 3.35 MHz | 3.35 / 3.18 MHz | 3.24 / 3.24 MHz | 3 to 5 MHz | model, ci-2026-12-23d |
-| Phase margin at N = 8 / 16 | 71.2 / 71.8° | 69.6 / 71.1° | 72.2 / 72.5° | at least 55° | model, ci-2026-12-23d |
-| Relock 400 to 800 MHz / 800 to 400 MHz | 1.64 / 4.00 µs | 5.54 / 1.74 µs | 2.28 / 5.34 µs | 20 µs | model, ci-2026-12-23d |
-| Relock peak above the higher frequency | 5.5% | 4.9% | 6.5% | 2% | model, ci-2026-12-23d |
-| Code changes in 10,000 cycles of hold with the estimated jitter, worst of 20 seeds | 565 (13 seeds never held) | 1455 | 92 (19 seeds never held) | 0 | model (jitter bench), ci-2026-12-23d |
-| Hold window margin in σ of the hold jitter (an estimate) | 0.36 | 0.56 | 0.19 | 5σ (budget) | model (jitter bench), ci-2026-12-23d |
-| 90 mV ramp: re-engaged, largest phase error | yes, 95 ps | lost lock, 1400 ps | yes, 93 ps | yes, 150 ps | model, ci-2026-12-23d |
-| Jitter in hold / tracking, 10 kHz to 25 MHz (an estimate) | 75.3 / 64.5 ps | 56.6 / 49.8 ps | 97.8 / 81.6 ps | 12 ps in hold at tt | model (jitter bench), ci-2026-12-23d |
-| Reference spur in hold / tracking | −43.4 / −56.6 dBc | −45.8 / −57.9 dBc | −41.3 / −54.0 dBc | −32 dBc | pump, detector and filter on transistors, ci-2026-12-23d |
-| Ring df/f per volt of vdd at 800 MHz | 0.17 /V | 0.43 /V | −0.14 /V | 0.3 /V (budget) | extracted, ci-2026-12-23d |
+| Model against transistors after a 100 ps step | 13.1% | 6.3% | 8.1% | 20% | model and settling run, ci-2026-12-23e |
+| Power at 800 MHz with the 1 pF spine (of which outbuf) | 6.37 (3.57) mW | 5.71 (3.26) mW | 7.09 (3.90) mW | 14 mW at tt | transistor run, ci-2026-12-23e |
+| Ring band 31 / band 0 at code 128 | 294 / 947 MHz | 231 / 836 MHz | 374 / 1068 MHz | ≤ 400 / ≥ 800 MHz | extracted, ci-2026-12-23e |
+| Least band overlap, largest band step | 43.9%, 6.8% | 21.0%, 7.6% | 59.2%, 6.3% | ≥ 10%; step 7.7% (budget) | extracted, ci-2026-12-23e |
+| Bandwidth at N = 8 / 16 | 3.72 / 3.73 MHz | 3.82 / 3.62 MHz | 3.68 / 3.67 MHz | 3 to 5 MHz | model, ci-2026-12-23e |
+| Phase margin at N = 8 / 16 | 71.0 / 71.5° | 69.1 / 70.5° | 72.3 / 72.5° | at least 55° | model, ci-2026-12-23e |
+| Relock 400 to 800 MHz / 800 to 400 MHz | 3.10 / 4.00 µs | 2.20 / 3.04 µs | 3.38 / 1.66 µs | 20 µs | model, ci-2026-12-23e |
+| Relock peak above the higher frequency | 6.0% | 5.3% | 8.0% | 2% | model, ci-2026-12-23e |
+| Code changes in 10,000 cycles of hold with the estimated jitter, worst of 20 seeds | 701 (5 seeds never held) | 1352 | no seed reached hold | 0 | model (jitter bench), ci-2026-12-23e |
+| Hold window margin in σ of the hold jitter (an estimate) | 0.41 | 0.65 | 0.25 | 5σ (budget) | model (jitter bench), ci-2026-12-23e |
+| 90 mV ramp: re-engaged, largest phase error | yes, 92 ps | lost lock, 1309 ps | yes, 91 ps | yes, 150 ps | model, ci-2026-12-23e |
+| Jitter in hold / tracking, 10 kHz to 25 MHz (an estimate) | 70.7 / 61.1 ps | 52.4 / 46.6 ps | 89.2 / 75.3 ps | 12 ps in hold at tt | model (jitter bench), ci-2026-12-23e |
+| Reference spur in hold / tracking | −42.5 / −55.5 dBc | −44.2 / −56.4 dBc | −40.3 / −53.1 dBc | −32 dBc | pump, detector and filter on transistors, ci-2026-12-23e |
+| Ring df/f per volt of vdd at 800 MHz | 0.17 /V | 0.43 /V | −0.14 /V | 0.3 /V (budget) | extracted, ci-2026-12-23e |
 | Ring df/f per volt in the 25 ns after a 50 mV step down; over a 90 mV ramp down in 10 µs, the free ring's drift included | 0.37; 0.27 /V | 0.57; 0.54 /V | 0.10 /V; not run | 0.3 /V (budget) | extracted, supply-step |
-| DAC LSB at 800 MHz; Icp·R·k_p | 0.045%, 0.292 | 0.033%, 0.259 | 0.055%, 0.305 | 0.075% (budget) | model, ci-2026-12-23d |
-| Logic bench around the model: cases, failures | 21, 0 |  |  | 8 cases, 0 | model and RTL, ci-2026-12-23d |
-| Routed logic: worst setup / hold slack over ss and ff with a 5% derate, route violations | +0.92 / +0.091 ns, 0 |  |  | ≥ 0, 0 | stock OpenROAD flow, ci-2026-12-23d |
-| Analog top and logic at tt (logic by default activity) | 17.2 mW |  |  | 14 mW | transistor run and flow, ci-2026-12-23d |
+| DAC LSB at 800 MHz; Icp·R·k_p at N = 8 / 16, k_p at the lock point, the logic's trim | 0.045%, 0.346 / 0.348 | 0.033%, 0.341 / 0.328 | 0.055%, 0.353 / 0.353 | 0.075% (budget); 0.295 to 0.42 | model, ci-2026-12-23e |
+| Loop gain on the transistors after a 200 ps kick of fb, N = 8 / 16; the model's against it | 0.341 / 0.336; +1.6 / +3.4% | 0.322 / 0.317; +6.0 / +3.4% | 0.373 / 0.336; −5.3 / +5.0% | within 10% | pfd, pump, filter, vtoi, idac and extracted ring, ci-2026-12-23e |
+| Logic bench around the model: cases, failures | 21, 0 |  |  | 8 cases, 0 | model and RTL, ci-2026-12-23e |
+| Routed logic: worst setup / hold slack over ss and ff with a 5% derate, route violations | +1.25 / +0.067 ns, 0 |  |  | ≥ 0, 0 | stock OpenROAD flow, ci-2026-12-23e |
+| Analog top and logic at tt (logic by default activity) | 17.1 mW |  |  | 14 mW | transistor run and flow, ci-2026-12-23e |
 
 The ring configuration also judges the extracted ring alone at the two crossings where it is slowest and
-fastest: band 31 / band 0 at code 128 are 199 / 732 MHz at ss, −40 °C and 1.71 V, and 439 / 1187 MHz at ff,
-125 °C and 1.71 V, so neither crossing covers 400 to 800 MHz yet (run ci-2026-12-23d).
+fastest: band 31 / band 0 at code 128 are 199 / 731 MHz at ss, −40 °C and 1.71 V, and 438 / 1186 MHz at ff,
+125 °C and 1.71 V, so neither crossing covers 400 to 800 MHz yet (run ci-2026-12-23e).
 
 The whole transistor loop in one run (`make loop-full`) is recorded in runs/loop-full-tt, loop-full-slow and
 loop-full-fast. The jitter is an estimate: impulse sensitivity and .noise of each source through the model's
@@ -117,28 +118,28 @@ signoff/brefab.toml` judges every row of the specification at every corner; its 
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list. `signoff run signoff/ring.toml` signs off the drawn ring on DRC, LVS and extraction.
 CI (`.ci/run`) installs the Python packages, runs the tests, draws the ring, then runs signoff on each
-configuration in signoff/, and prints its wall time. CI on a clean clone of commit 92bb5f0 (run
-ci-2026-12-23d) passed its tests, ended SIGNOFF OPEN for signoff/brefab.toml with its three planted faults
-caught and SIGNOFF OPEN for signoff/ring.toml (the range rows at the two crossings) with its layout fault caught,
-and took 1757 s on 8 cores with nothing else running: the flow and the three loop benches started first, the loop
-benches ended at 1327 to 1371 s of the 1371 s that signoff's spec checks took (runs/ci-2026-12-23d/schedule.txt),
-and the planted faults took 262 s more. Every bench ran about 1.3 times the CPU seconds of the same circuits in run
-ci-2026-12-23b (1338 s), on the same machine under a different load, and the machine of run ci-2026-12-22d was
-about 2 times slower again (the loop bench at tt took 1206 CPU s here against 2389 there), where the work took
-3233 s, over the 30 minutes aimed at. A run with the loop and parameter benches' decks side by side was slower
-and failed at slow (run ci-2026-12-22c, runs loop-cpu3 and model-cpu3). CPU seconds of each bench in run
-ci-2026-12-23d, per corner (tt, slow, fast), against its budget, which is set for the slower machine:
+configuration in signoff/, and prints its wall time. CI on a clean clone of commit 539db25 (run
+ci-2026-12-23e) passed its 634 tests, ended SIGNOFF OPEN for signoff/brefab.toml (27 of 32 rows met) with its
+three planted faults caught and SIGNOFF OPEN for signoff/ring.toml (the range rows at the two crossings) with its
+layout fault caught, and took 1656 s on 8 cores with nothing else running: the flow and the three loop benches
+started first, the loop benches ended at 936 to 1172 s of the 1173 s that signoff's spec checks took
+(runs/ci-2026-12-23e/schedule.txt), and the planted faults took 390 s more. The machine of run ci-2026-12-22d was
+about 2 times slower per CPU second (the loop bench at tt took 1206 CPU s in ci-2026-12-23d against 2389 there),
+where the work took 3233 s, over the 30 minutes aimed at. A run with the loop and parameter benches' decks side
+by side was slower and failed at slow (run ci-2026-12-22c, runs loop-cpu3 and model-cpu3). CPU seconds of each
+bench in run ci-2026-12-23e, per corner (tt, slow, fast), against its budget, which is set for the slower
+machine:
 
 | Bench | CPU seconds a corner | Budget |
 | --- | --- | --- |
-| loop | 1206, 1203, 1246 (of them the settling run 736, 752, 727) | 600 |
-| model | 146, 145, 194 (of them the parameter benches 130, 127, 177) | 360 |
-| jitter | 207, 212, 212 (parameter benches 94, 87, 108) | 480 |
-| ring | 109, 89, 117 | 300 |
-| pump | 82, 80, 106 | 180 |
-| offset | 483 over its 30 samples | 600 over 30 |
-| flow | 1978 on 4 threads, once, beside the rest (9,858 cells against 6,905 before the band walk) | what the stock flow takes |
-| logic | 75, once (21 cases) | |
+| loop | 821, 850, 1051 (of them the settling run 450, 507, 675) | 600 |
+| model | 211, 205, 238 (of them the parameter benches 127, 118, 153 and the kick runs 71, 71, 72) | 360 |
+| jitter | 186, 186, 193 (parameter benches 84, 87, 109) | 480 |
+| ring | 83, 71, 91 | 300 |
+| pump | 75, 67, 72 | 180 |
+| offset | 306 over its 30 samples | 600 over 30 |
+| flow | 1385 on 4 threads, once, beside the rest (9,804 cells) | what the stock flow takes |
+| logic | 47, once (21 cases) | |
 
 The benches that are over their budgets are listed in signoff/pending (bench_cpu).
 
