@@ -208,11 +208,12 @@ leaves the ring's frequency at vref as it was, since the resistor carries no cur
 table was then set band by band from k_p at every N from 8 to 16 at tt, slow, fast and the crossings
 (runs/gain-divides/table.py). Icp·R·k_p is 0.348 and 0.347 at tt, 0.340 and 0.328 at slow, 0.355 and 0.355 at
 fast at N = 8 and 16, within 0.275 to 0.445 at every N at those corners and at ss, −40 °C, 1.71 V and ff, 125
-°C, 1.71 V (run gain-divides, check/), and the model's bandwidth is 3.62 to 3.82 MHz at the three corners.
-With the higher gain the relock peak rose to 5.3 to 8.0% (from 4.9 to 6.5%), the hold spur to −42.5 dBc at tt
-and −40.3 dBc at fast (from −43.4 and −41.3), the settling run at fast locked at cycle 171 against 76, and the
-model's agreement with the settling run at tt is 13.1% against 7.3% (run ci-2026-12-23e against
-ci-2026-12-23d).
+°C, 1.71 V (run gain-divides, check/), and the model's bandwidth is 3.62 to 3.82 MHz at the three corners,
+3.91 and 4.14 MHz in hold and tracking at N = 8 at ss, −40 °C, 1.71 V, and 3.14 and 3.33 MHz at N = 16 at ff,
+125 °C, 1.71 V, where the other N is out of the ring's reach (run gain-divides, crossings/). With the higher
+gain the relock peak rose to 5.3 to 8.0% (from 4.9 to 6.5%), the hold spur to −42.5 dBc at tt and −40.3 dBc at
+fast (from −43.4 and −41.3), the settling run at fast locked at cycle 171 against 76, and the model's
+agreement with the settling run at tt is 13.1% against 7.3% (run ci-2026-12-23e against ci-2026-12-23d).
 
 The model bench now also measures the proportional correction on the pll's own bias, pfd, pump, filter, vtoi,
 idac and ring: fb is kicked late in one run and early in another for one reference cycle, and the ring's edges
@@ -223,7 +224,8 @@ of vp − vref after a 50 ps kick also came 16% above Icp·R times the kick. At 
 with each other and with the model within 6% (run proportional-kick). The kick is 200 ps, which moves vp by
 about 25 mV. The reading still rises between 40 and 100 ns after the kick: in the kick runs at tt vp − vref
 decays over about 20 ns against R·C2 of 11 ns, while vref, which takes part of the charge, comes back over
-about 30 ns (run proportional-kick).
+about 30 ns (run proportional-kick). At ss, −40 °C, 1.71 V the model's gain at N = 8 is 12% below the kick's
+reading (pending, gain_agreement_crossing).
 
 A table by band cannot hold the gain over temperature. At a given band the gain per pump unit falls about 30%
 from −40 to 125 °C, and about 20% from 1.89 to 1.71 V, while the window from 3 to 5 MHz spans a gain ratio of

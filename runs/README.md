@@ -69,5 +69,5 @@ the date. Failed runs are kept beside the ones that passed.
 | temperature-reach | the temperature at which band 0 at code 255 comes down to 800 MHz at ss and 1.71 V, and band 31 at code 0 comes up to 400 MHz at ff and 1.89 V, on the ring bench's deck (reach.txt, written by reach.py; the raw points in points.json, and a check at twice the time steps in steps100.json) |
 | temperature-follow | TABLE made at −40 or 125 °C, then the die moved to the other end: the logic bench's four temperature cases and the unit bench's DAC-end and neighbour-hop lines on the RTL before the band walk (before.txt, commit 78af9ee), with it (after.txt) and with the loop gain's trim table and typical parameters of 539db25 (gain-table.txt), written by cases.py |
 | ci-2026-12-23d | CI on a clean clone of 92bb5f0, the band walk (passed, 1757 s; every bench at about 1.3 times the CPU seconds of ci-2026-12-23b on the same machine under another load): figures.txt and schedule.txt as for the earlier CI runs |
-| gain-divides | k_p at the operating point and Icp·R·k_p at every N from 8 to 16 (`python3 -m brefab.params --corner C --extracted --divide-gains`): before/ on the vtoi and trim table of bd4150c at tt, slow and fast, with the model bench at tt and slow on them (model-tt.txt, model-slow.txt: the bandwidth rows fail); the first pass on the new vtoi at ten corners; table.py, which sets the trim table from it; check/ on the committed table (README.md) |
+| gain-divides | k_p at the operating point and Icp·R·k_p at every N from 8 to 16 (`python3 -m brefab.params --corner C --extracted --divide-gains`): before/ on the vtoi and trim table of bd4150c at tt, slow and fast, with the model bench at tt and slow on them (model-tt.txt, model-slow.txt: the bandwidth rows fail); the first pass on the new vtoi at ten corners; table.py, which sets the trim table from it; check/ on the committed table; crossings/, the model's loop at the four crossings (crossing_loops.py) and the model bench at ss_cold and ff_hot (README.md) |
 | proportional-kick | the loop gain from params.proportional at kicks of 25 to 200 ps at tt, slow and fast against the model's Icp·R·k_p, and the vp and vref waveforms of one kick (README.md; the exploration scripts were not kept) |

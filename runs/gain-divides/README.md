@@ -18,3 +18,10 @@ schematic, standalone header). Each file's first line names what it ran on.
   0.347, 0.340 and 0.328, 0.355 and 0.355 at N = 8 and 16; at every N at those corners and at ss_cold and ff_hot
   (where the ring reaches N fref) it lies within 0.275 to 0.445. At the passive crossings and at tt_cold, tt_hot
   and fast_hot it does not hold (signoff/pending, gain_temperature and crossing_bias_passives).
+- crossings/: at the four crossings, `python3 runs/gain-divides/crossing_loops.py CORNER OUT` (the model's linear
+  loop at N = 8 and 16, each on its own, with the RTL's table) and at ss_cold and ff_hot the model bench itself
+  (model-CORNER.txt). At ss, −40 °C, 1.71 V, N = 8 has 3.91 / 4.14 MHz and 74 / 69° in hold / tracking, and at
+  ff, 125 °C, 1.71 V, N = 16 has 3.14 / 3.33 MHz and 79 / 74°; the other N is out of the ring's reach there
+  (ring_fmax, ring_fmin). The model bench at ss_cold stops with exit 1 (pending, model_bench_unreachable). The
+  passive crossings miss: 2.0 to 2.5 MHz at ss with low R and C, 5.28 / 5.49 MHz at N = 8 at ff with high R
+  and C.
