@@ -408,14 +408,20 @@ def ring_edges(ctx, name):
         raise MissingFigure(f"{name}: {error}") from error
 
 
-def band_run(name, band, code, tstop, tmax, vdvp=0.0, vdd=None, bands=None):
-    """Control lines of one transient at a code; bands is a pwl per band bit, else band holds; vdvp is
-    vp - vref, a level or a pwl of (time, volts)."""
+def pin_lines(code, band, bands=None):
+    """Control lines that set the code and the band pins; bands is a pwl per band bit, else band holds."""
     lines = [f"alter vcode{index}_level dc = {(code >> index) & 1}" for index in range(8)]
     for index in range(5):
         level = (band >> index) & 1
         points = bands[index] if bands else [(0.0, level), (1.0, level)]
         lines.append(f"alter @vband{index}_level[pwl] = [ {_pwl(points)} ]")
+    return lines
+
+
+def band_run(name, band, code, tstop, tmax, vdvp=0.0, vdd=None, bands=None):
+    """Control lines of one transient at a code; bands is a pwl per band bit, else band holds; vdvp is
+    vp - vref, a level or a pwl of (time, volts)."""
+    lines = pin_lines(code, band, bands)
     steps = vdvp if isinstance(vdvp, (list, tuple)) else [(0.0, vdvp), (1.0, vdvp)]
     lines.append(f"alter @vdvp[pwl] = [ {_pwl(steps)} ]")
     if vdd is not None:
@@ -718,10 +724,7 @@ def kick_run(name, band, code, trim, frequency, vdd, shift):
     kicked = KICK_START + KICK_CYCLE / FREF
     stop = kicked + KICK_TO + 1e-9
     cycles = int(stop * FREF) + 2
-    lines = [f"alter vcode{index}_level dc = {(code >> index) & 1}" for index in range(8)]
-    lines += [f"alter vtrim{index}_level dc = {(trim >> index) & 1}" for index in range(4)]
-    lines += [f"alter @vband{index}_level[pwl] = [ 0 {(band >> index) & 1} 1 {(band >> index) & 1} ]"
-              for index in range(5)]
+    lines = pin_lines(code, band) + [f"alter vtrim{index}_level dc = {(trim >> index) & 1}" for index in range(4)]
     lines += [f"alter @vref_src[pwl] = [ {_pwl(clock_points(vdd, cycles))} ]",
               f"alter @vfb_src[pwl] = [ {_pwl(clock_points(vdd, cycles, shift, KICK_CYCLE))} ]",
               f"tran {tmax_for(1.05 * frequency):.4g} {stop:.6g} 0 {tmax_for(1.05 * frequency):.4g}",
