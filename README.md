@@ -123,7 +123,8 @@ ci-2026-12-23e) passed its 634 tests, ended SIGNOFF OPEN for signoff/brefab.toml
 three planted faults caught and SIGNOFF OPEN for signoff/ring.toml (the range rows at the two crossings) with its
 layout fault caught, and took 1656 s on 8 cores with nothing else running: the flow and the three loop benches
 started first, the loop benches ended at 936 to 1172 s of the 1173 s that signoff's spec checks took
-(runs/ci-2026-12-23e/schedule.txt), and the planted faults took 390 s more. The machine of run ci-2026-12-22d was
+(runs/ci-2026-12-23e/schedule.txt), and the planted faults took 390 s more. CI on commit 880ce8a, which changes only how two decks write their control
+lines, gave every bench figure and verdict of ci-2026-12-23e in 1957 s (run ci-2026-12-23f). The machine of run ci-2026-12-22d was
 about 2 times slower per CPU second (the loop bench at tt took 1206 CPU s in ci-2026-12-23d against 2389 there),
 where the work took 3233 s, over the 30 minutes aimed at. A run with the loop and parameter benches' decks side
 by side was slower and failed at slow (run ci-2026-12-22c, runs loop-cpu3 and model-cpu3). CPU seconds of each

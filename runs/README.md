@@ -71,3 +71,4 @@ the date. Failed runs are kept beside the ones that passed.
 | ci-2026-12-23d | CI on a clean clone of 92bb5f0, the band walk (passed, 1757 s; every bench at about 1.3 times the CPU seconds of ci-2026-12-23b on the same machine under another load): figures.txt and schedule.txt as for the earlier CI runs |
 | gain-divides | k_p at the operating point and Icp·R·k_p at every N from 8 to 16 (`python3 -m brefab.params --corner C --extracted --divide-gains`): before/ on the vtoi and trim table of bd4150c at tt, slow and fast, with the model bench at tt and slow on them (model-tt.txt, model-slow.txt: the bandwidth rows fail); the first pass on the new vtoi at ten corners; table.py, which sets the trim table from it; check/ on the committed table; crossings/, the model's loop at the four crossings (crossing_loops.py) and the model bench at ss_cold and ff_hot (README.md) |
 | proportional-kick | the loop gain from params.proportional at kicks of 25 to 200 ps at tt, slow and fast against the model's Icp·R·k_p, and the vp and vref waveforms of one kick (README.md; the exploration scripts were not kept) |
+| ci-2026-12-23e, ci-2026-12-23f | CI on clean clones of 539db25, the loop gain at the operating point (passed, 1656 s), and of 880ce8a, one helper for the decks' pin lines (passed, 1957 s, every bench figure as in ci-2026-12-23e): figures.txt and schedule.txt as for the earlier CI runs |
