@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SEED ?= 1
 
-.PHONY: setup tables layout loop loop-full loop-behavioural model logic ring ring-curves pump jitter jitter-check supply-step offset relock-steps modes flow typical-params crossings bench test signoff clean
+.PHONY: setup tables layout loop loop-full loop-behavioural model logic ring ring-curves pump jitter jitter-check supply-step offset relock-steps modes flow typical-params crossings gain-table gain-loops bench test signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -92,6 +92,16 @@ typical-params: layout
 # each block's shortest bench at the crossings, recorded under runs/crossings
 crossings:
 	$(PYTHON) -m brefab.crossings
+
+# k_p at every N and the pump's currents at the corners and every crossing of supply and temperature, recorded
+# under runs/gain-crossings/gains, then the trim table that rtl/gain_trim.sv holds
+gain-table: layout
+	$(PYTHON) -m brefab.gain_sweep gains --jobs 8
+	$(PYTHON) runs/gain-crossings/table.py
+
+# the model's loop at N = 8 and 16 with the RTL's trims at the same corners, recorded under runs/gain-crossings/loops
+gain-loops: layout
+	$(PYTHON) -m brefab.gain_sweep loops --jobs 8
 
 # one block bench: make bench DECK=benches/ring.sp CORNER=slow
 bench:

@@ -1,4 +1,4 @@
-.subckt cp up upb dn dnb trim0 trim1 trim2 trim3 en vp nflat pflat vdd vss
+.subckt cp up upb dn dnb trim0 trim1 trim2 trim3 en vp ngm nflat pflat vdd vss
 
 * trim and enable polarity
 xinv0 trim0 vss vss vdd vdd trim0_b sky130_fd_sc_hd__inv_1
@@ -7,14 +7,23 @@ xinv2 trim2 vss vss vdd vdd trim2_b sky130_fd_sc_hd__inv_1
 xinv3 trim3 vss vss vdd vdd trim3_b sky130_fd_sc_hd__inv_1
 xinven en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1
 
-* 4 ua sink unit from two pflat units
-* the units run at 0.4 of the line's current density to save headroom
+* unit line: two pflat units and 3/4 of a beta unit, less a supply share, about 17 ua at tt
+* the ring's gain to its current falls as its inverters slow (hot, low supply), so the unit rises there
+* the units run at a third of the bias line's current density to save headroom
 xmp_line nunit pflat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* every n cascode carries 10 ua a device (the outputs at trim 8), so the unit drains match and the steering node stays light
+xmn_beta pbeta ngm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_beta pbeta pbeta vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_beta_line nunit pbeta vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=3 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* (vdd - vgs)/r, about 0.45 of the bias's supply share
+xmp_supply_on supply_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr_supply supply_top supply_diode vss sky130_fd_pr__res_high_po_0p69 l=209
+xmn_supply_diode supply_diode supply_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_supply_line nunit supply_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* every n cascode carries about 8.5 ua a device at tt (the outputs at trim 8), so the unit drains match and the steering node stays light
 xmn_ref_cas nunit ncas nunit_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_ref nunit_s nunit vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* 4 ua source unit copied from the sink unit
+* source unit copied from the sink unit
 xmn_copy punit_d nunit vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_copy_cas punit ncas punit_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_ref_cas punit pcas punit_s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -66,7 +75,7 @@ xmn_dn_on vp dn dn_steer vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 xmn_dn_idle idle dnb dn_steer vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * idle follower, n pair for the top of the vp range
-* 16 ua tails for a faster recovery of idle after a phase error
+* four-unit tails for a faster recovery of idle after a phase error
 xmn_tail ntail nunit vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_in nload vp ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_fb idle idle ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -80,12 +89,14 @@ xmp_fb idle idle ptail ptail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.
 xmn_load pload pload vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_mirror idle pload vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* idle takes one side's full current during a phase error; at 2.9 pf it moves under 40 mv in 1 ns at 108 ua,
+* idle takes one side's full current during a phase error; at 2.9 pf it moves under 50 mv in 1 ns at 133 ua (trim 15 at ff, 125 c, 1.71 v),
 * and the steering node that follows it shares that swing into vp when its side switches on
 xc_idle idle vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * unit gate lines run past 27 branches, vp runs to lpf and vtoi
 cw_nunit nunit vss 5f
+cw_pbeta pbeta vss 2f
+cw_supply_diode supply_diode vss 2f
 cw_punit punit vss 5f
 cw_vp vp vss 10f
 cw_idle idle vss 2f

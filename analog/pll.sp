@@ -8,7 +8,7 @@ xrefbuf ref_in ref vdd vss refbuf
 
 * proportional path
 xpfd ref fb_loop up upb dn dnb vdd vss pfd
-xcp up upb dn dnb trim0 trim1 trim2 trim3 cp_en vp nflat pflat vdd vss cp
+xcp up upb dn dnb trim0 trim1 trim2 trim3 cp_en vp ngm nflat pflat vdd vss cp
 xlpf vp vref vdd vss lpf
 xvtoi vp vref ictl ngm vdd vss vtoi
 

@@ -37,13 +37,15 @@ inflat 0 nflat 10u
 ipflat pflat 0 10u
 xnflat nflat nflat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpflat pflat pflat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ingm 0 ngm 10u
+xngm ngm ngm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 {vdd}
 ven en 0 {vdd}
 vvp vp 0 0.9
-xcp up upb dn dnb trim0 trim1 trim2 trim3 en vp nflat pflat vdd 0 cp
+xcp up upb dn dnb trim0 trim1 trim2 trim3 en vp ngm nflat pflat vdd 0 cp
 
 .control
 set num_threads=1

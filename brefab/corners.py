@@ -21,6 +21,14 @@ CORNERS = {
     "tt_cold": dict(process="tt", vdd=1.8, temp=-40, res="typical", cap="typical"),
     "tt_hot": dict(process="tt", vdd=1.8, temp=125, res="typical", cap="typical"),
     "fast_hot": dict(process="ff", vdd=1.89, temp=125, res="low", cap="low"),
+    # the other crossings of supply and temperature, for the loop gain, run outside CI
+    "tt_cold_low": dict(process="tt", vdd=1.71, temp=-40, res="typical", cap="typical"),
+    "tt_cold_high": dict(process="tt", vdd=1.89, temp=-40, res="typical", cap="typical"),
+    "tt_hot_low": dict(process="tt", vdd=1.71, temp=125, res="typical", cap="typical"),
+    "tt_hot_high": dict(process="tt", vdd=1.89, temp=125, res="typical", cap="typical"),
+    "ss_cold_high": dict(process="ss", vdd=1.89, temp=-40, res="high", cap="high"),
+    "ss_hot_high": dict(process="ss", vdd=1.89, temp=125, res="high", cap="high"),
+    "ff_cold_low": dict(process="ff", vdd=1.71, temp=-40, res="low", cap="low"),
 }
 
 CROSSINGS = ["ss_cold", "ff_hot", "ss_low_rc", "ff_high_rc"]

@@ -419,7 +419,7 @@ def source_deck(ctx, band, code, trim, vdd, vref):
              ".options sparse",
              f"vdd vdd 0 {vdd}", "xbias vdd ngm nflat pflat ncas pcas vref vdd 0 bias",
              *_levels(bits, bits.get, vdd),
-             "xcp up upb dn dnb trim0 trim1 trim2 trim3 vdd vp nflat pflat vdd 0 cp",
+             "xcp up upb dn dnb trim0 trim1 trim2 trim3 vdd vp ngm nflat pflat vdd 0 cp",
              "xlpf vp vref vdd 0 lpf",
              "xvtoi vp vref ictl ngm vdd 0 vtoi",
              "xidac code0 code1 code2 code3 code4 code5 code6 code7 ictl nflat vdd 0 idac",
@@ -427,7 +427,7 @@ def source_deck(ctx, band, code, trim, vdd, vref):
              "xring ictl band0 band1 band2 band3 band4 ring_en osc vdd 0 ring",
              "xoutbuf_in osc 0 0 vdd vdd osc_outbuf sky130_fd_sc_hd__inv_1",
              "xdivider_in osc 0 0 vdd vdd osc_divider sky130_fd_sc_hd__inv_1",
-             "xcp_on up_on upb_on dn_on dnb_on trim0 trim1 trim2 trim3 vdd vp_on nflat pflat vdd 0 cp",
+             "xcp_on up_on upb_on dn_on dnb_on trim0 trim1 trim2 trim3 vdd vp_on ngm nflat pflat vdd 0 cp",
              f"vhold_vp_on vp_on 0 {vref:.6f}",
              # a 1 F capacitor shorts a node above 1 kHz and leaves its operating point alone
              "vsense_ictl ictl ictl_short 0", "cshort_ictl ictl_short 0 1",

@@ -703,7 +703,7 @@ cbbpd_fb fb 0 30f
 
 * detector, pump at the band's trim, filter to vref, vtoi and idac into the running ring
 xpfd ref fb up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb trim0 trim1 trim2 trim3 vdd vp nflat pflat vdd 0 cp
+xcp up upb dn dnb trim0 trim1 trim2 trim3 vdd vp ngm nflat pflat vdd 0 cp
 xlpf vp vref vdd 0 lpf
 """ + RUNNING_RING
 
@@ -789,7 +789,7 @@ btrim0 trim0 0 v = {vdd}*(floor(v(trim_value) + 1e-3) - 2*floor(v(trim_value)/2 
 btrim1 trim1 0 v = {vdd}*(floor(v(trim_value)/2 + 1e-3) - 2*floor(v(trim_value)/4 + 1e-3))
 btrim2 trim2 0 v = {vdd}*(floor(v(trim_value)/4 + 1e-3) - 2*floor(v(trim_value)/8 + 1e-3))
 btrim3 trim3 0 v = {vdd}*(floor(v(trim_value)/8 + 1e-3) - 2*floor(v(trim_value)/16 + 1e-3))
-xcp up upb dn dnb trim0 trim1 trim2 trim3 vdd vp nflat pflat vdd 0 cp
+xcp up upb dn dnb trim0 trim1 trim2 trim3 vdd vp ngm nflat pflat vdd 0 cp
 
 * lpf alone, its vref side an ac ground at the bias's vref
 elpf_ref lpf_ref 0 vref 0 1
@@ -811,7 +811,7 @@ xfbbuf fb_in fb vdd 0 refbuf
 cbbpd_ref ref 0 30f
 cbbpd_fb fb 0 30f
 xpfd ref fb pfd_up pfd_upb pfd_dn pfd_dnb vdd 0 pfd
-xcp_load pfd_up pfd_upb pfd_dn pfd_dnb 0 0 0 vdd vdd load_vp nflat pflat vdd 0 cp
+xcp_load pfd_up pfd_upb pfd_dn pfd_dnb 0 0 0 vdd vdd load_vp ngm nflat pflat vdd 0 cp
 evp_load load_vp 0 vref 0 1
 
 * divider at n = 16 from an 800 mhz osc through two kit inverters as from the ring, reloaded at 2 ns
@@ -1097,15 +1097,16 @@ GAIN_AIM = 0.345
 
 
 def divide_gains(ctx, trims, divides=range(8, 17)):
-    """Lines of k_p at each N's operating point, and Icp R k_p there at the trim of trims (band 0 first) and at
-    the trim nearest GAIN_AIM; the band table is measured only where these N can lock."""
+    """Lines of the pump's current at each trim, k_p at each N's operating point, and Icp R k_p there at the trim
+    of trims (band 0 first) and at the trim nearest GAIN_AIM; the band table is measured only where these N can
+    lock."""
     ctx = bench.subfolder(ctx, "params")
     guess = RingGuess(estimate_ring(ctx))
     table = tune_bands(ctx, guess, tuple(divides))
     points, kp, _, _ = gains(ctx, table, tuple(divides))
     pump_figures = pump(ctx)
     icp = [0.5 * (up + down) for up, down in zip(pump_figures["icp_up_a"], pump_figures["icp_dn_a"])]
-    out = [f"r_ohm = {pump_figures['r_ohm']:.6g}"]
+    out = [f"r_ohm = {pump_figures['r_ohm']:.6g}"] + [f"icp_a_t{trim} = {current:.6g}" for trim, current in enumerate(icp)]
     for (divide, band, code), gain in zip(points, kp):
         loop = [current * pump_figures["r_ohm"] * gain for current in icp]
         aimed = min(range(TRIMS), key=lambda trim: (abs(loop[trim] - GAIN_AIM), trim))

@@ -347,7 +347,7 @@ cbbpd_fb fb 0 30f
 * detector, pump at the band's trim, filter to vref
 xpfd ref fb up upb dn dnb vdd 0 pfd
 {trim}
-xcp up upb dn dnb trim0 trim1 trim2 trim3 vdd vp nflat pflat vdd 0 cp
+xcp up upb dn dnb trim0 trim1 trim2 trim3 vdd vp ngm nflat pflat vdd 0 cp
 xlpf vp vref vdd 0 lpf
 
 * vtoi loads vp; idac at code 128 and the held ring load ictl as in the pll

@@ -67,7 +67,8 @@ Pins of the analog top (pll)
      - integral DAC code
    * - trim0 to trim3
      - in
-     - pump current, 48 + 4 × trim µA
+     - pump current, 12 + trim units of about 3.4 µA at tt; the unit rises with temperature and falls with
+       the supply
    * - wtrim0, wtrim1
      - in
      - phase window trim, about 14 ps a step, code 1 for 70 ps
@@ -549,10 +550,10 @@ oscillator, ring and model benches and from 10 µA bench sources in the pump and
      - 0.182 /V, 0.328
      - 0.376 /V, 0.353
    * - cp
-     - Icp at trim 8, worst mismatch over vp 0.6 to 1.2 V (``cp-*``)
-     - 79.5 µA, 1.92%
-     - 79.5 µA, 2.15%
-     - 79.5 µA, 2.68%
+     - Icp at trim 8, worst mismatch over vp 0.6 to 1.2 V, bias lines from 10 µA sources (``cp-*``)
+     - 69.3 µA, 1.88%
+     - 77.6 µA, 2.15%
+     - 58.8 µA, 3.74%
    * - pfd
      - reset pulse (params-tt, params-slow, crossings)
      - 0.46 ns

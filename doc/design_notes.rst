@@ -227,12 +227,30 @@ decays over about 20 ns against R·C2 of 11 ns, while vref, which takes part of 
 about 30 ns (run proportional-kick). At ss, −40 °C, 1.71 V the model's gain at N = 8 is 12% below the kick's
 reading (pending, gain_agreement_crossing).
 
-A table by band cannot hold the gain over temperature. At a given band the gain per pump unit falls about 30%
-from −40 to 125 °C, and about 20% from 1.89 to 1.71 V, while the window from 3 to 5 MHz spans a gain ratio of
-1.42; bands 0 to 2 serve both slow at 125 °C and tt at −40 °C, so at tt and −40 °C the gain at N = 16 is 0.50
-(about 6.3 MHz in the model), and entries alternate where the fast corner and ff at 125 °C lock in
-neighbouring bands. With the passives against the transistors the bias's i_flat is 73% high or 44% low, and
-the gain runs 0.20 to 0.54 (pending, gain_temperature and crossing_bias_passives).
+Pump unit flat while the ring's gain moved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the vtoi's gain raised, typical transistors at −40 °C gave Icp·R·k_p of 0.459 at N = 16 at 1.71 V and
+0.429 at 1.89 V, and the model's bandwidth 5.61 and 5.13 MHz against 5 MHz (run gain-crossings, before/). The
+trim table had been set from tt, slow, fast, ss at −40 °C and ff at 125 °C, and no row held typical transistors
+at −40 °C. Band 1, which N = 16 locks in there, also serves the slow corner at 125 °C, whose entry had to bring
+the gain up.
+
+The pump's unit came from the flat bias line, while the ring's gain to its current at the operating point,
+g = d ln f / d ln I, moves with the speed of its inverters: 0.74 at N = 8 at tt, −40 °C, 1.89 V and 0.46 at
+N = 15 and 16 at slow, while the ring's control current stays within 73 to 99 µA (run gain-crossings,
+shares/). A slower inverter takes a larger part of each stage's delay that the starved current does not set.
+Since k_p = g·Gm/I_ring and Gm·R is held by the two res_high_po resistors, the gain at one band followed g. Over
+tt, slow, fast and the twelve crossings of supply and temperature with typical, slow and fast transistors, the
+pump current that gives one gain spread by up to 1.63 times within a band, where 3 to 5 MHz allows 1.42.
+
+The unit line of the pump now adds one beta-multiplier unit, which rises about 50% from −40 to 125 °C, and
+takes off a supply share, (vdd − vgs)/R from a resistor of its own, so the unit rises as the inverters slow.
+The mix was chosen from the bias's measured shares at those fifteen conditions (fit_mix.py), and the spread
+within a band falls to 1.27. The trim table is now set from all fifteen (runs/gain-crossings/table.py), and
+every N that can lock there has Icp·R·k_p within 0.308 to 0.394. At tt, −40 °C the gain at N = 8 and 16 is
+0.369 and 0.362 at 1.71 V and 0.358 and 0.326 at 1.89 V, and the bandwidth 3.42 to 4.25 MHz (model on the
+extracted ring, run gain-crossings).
 
 Relock overshoot
 ~~~~~~~~~~~~~~~~

@@ -212,7 +212,8 @@ Review of the first closed loop
      - Pump mismatch 4.1% at tt, 4.3% at slow and 5.9% at fast against 3%.
      - medium
      - Idle follower and cascodes mended.
-     - cp bench: 1.92, 2.15 and 2.68% (runs ``cp-*``), 0.8 to 2.6% at the crossings.
+     - cp bench: 1.88, 2.15 and 3.74% (runs ``cp-*``); fast misses since the pump's unit line takes off a
+       supply share (pending, cp_mismatch_fast).
    * - 19
      - The ring's range has no margin for extraction, and band 31 at code 128 is above 400 MHz at fast.
      - high
@@ -439,3 +440,7 @@ Faults found after the reviews
      - high
      - k_p the slope at vref; vtoi gain 1.4 times; trim table from every N.
      - loop_gain and gain_agreement rows; run gain-divides.
+   * - tt at −40 °C: N = 16 at 5.6 MHz, its band's trim set for slow at 125 °C.
+     - high
+     - Pump unit adds a beta share, takes off a supply share; table from fifteen conditions.
+     - loop_gain_cold, bandwidth_cold rows; run gain-crossings.

@@ -105,7 +105,7 @@ Register map
    * -
      -
      - 11:8
-     - 8
+     - 10
      - RO
      - pump trim applied in the present band
    * - 0x4
@@ -118,9 +118,10 @@ Register map
    * - 0x5
      - TRIM
      - 3:0
-     - 8
+     - 11
      - RW
-     - pump current of the gain table entry selected by bits 12:8, 48 uA + 4 uA x TRIM
+     - pump trim of the gain table entry selected by bits 12:8: 12 + TRIM pump units, about 3.4 µA
+       each at tt
    * -
      -
      - 12:8
@@ -192,12 +193,13 @@ Register map
 
 The gain table has one 4-bit pump trim for each of the 32 bands. The trim applied (``trim``) is the entry of
 the band applied on the same edge. The reset values put Icp·R·k_p, with k_p the slope at vp = vref at the lock
-code, within 0.295 to 0.42 (the model's 3 to 5 MHz) at N = 8 and 16 and within 0.27 to 0.45 at the other N at
-tt, slow and fast and at ss, −40 °C, 1.71 V and ff, 125 °C, 1.71 V where the ring reaches N fref (run gain-
-divides). The band an N locks in follows the ring's speed, which the table uses, but at one band the gain per
-pump unit still falls about 30% from −40 to 125 °C: between those corners the gain can leave that range, up to
-0.50 at N = 16 at tt and −40 °C (about 6.3 MHz, model). Firmware that knows the die's temperature may rewrite
-entries through TRIM.
+code, within 0.308 to 0.394 at every N from 8 to 16 that the ring reaches, at tt, slow and fast and at each
+crossing of 1.71 and 1.89 V with −40 and 125 °C for typical, slow and fast transistors (run gain-crossings).
+There the model's bandwidth at N = 8 and 16 is 3.27 to 4.78 MHz, in hold and tracking. The pump's unit rises
+with temperature and falls with the supply as the ring's gain to its current falls and rises, so one entry a
+band serves every temperature. With the passives at the other end of their range from the transistors, the
+gain at N = 16 at ss with low R and C is 0.293, and the bandwidth 2.90 MHz in hold against 3 MHz (pending,
+crossing_bias_passives).
 
 Start-up
 --------

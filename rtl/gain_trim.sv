@@ -12,18 +12,17 @@ module gain_trim (
   output logic [3:0] trim
 );
 
-  // pump trim by band, band 0 first, 4 bits a band, from runs/gain-divides/table.py: Icp*R*k_p, with k_p the
+  // pump trim by band, band 0 first, 4 bits a band, from runs/gain-crossings/table.py: Icp*R*k_p, with k_p the
   // slope at vp = vref at the lock code of each N from 8 to 16, within 0.295 to 0.42 (the model's 3 to 5 MHz)
-  // and nearest 0.345 at N = 8 and 16, and within 0.27 to 0.45 at the other N, at tt, slow, fast and the two
-  // crossings of supply and temperature (run gain-divides). The band an N locks in follows the ring's speed,
-  // so bands 0 to 2 serve slow rings near the top of their range and the highest bands fast ones; where a
-  // cold and a hot corner lock in neighbouring bands the entries alternate, since the gain per pump unit
-  // falls by about 30% from -40 to 125 C
+  // at tt, slow, fast and every crossing of supply and temperature with typical, slow and fast transistors
+  // (run gain-crossings). The pump's unit rises with temperature and falls with the supply, as the ring's gain to
+  // its current falls and rises, so one entry a band serves every temperature. The entries fall toward the
+  // higher bands, where the ring runs slower and its gain to its current is higher
   localparam logic [127:0] TYPICAL = {
-    4'd7, 4'd12, 4'd10, 4'd7, 4'd8, 4'd7, 4'd5, 4'd6,
-    4'd7, 4'd9, 4'd5, 4'd8, 4'd8, 4'd7, 4'd8, 4'd9,
-    4'd5, 4'd6, 4'd11, 4'd5, 4'd8, 4'd10, 4'd7, 4'd4,
-    4'd7, 4'd10, 4'd8, 4'd6, 4'd4, 4'd7, 4'd10, 4'd5
+    4'd11, 4'd11, 4'd11, 4'd10, 4'd10, 4'd10, 4'd10, 4'd9,
+    4'd10, 4'd9, 4'd9, 4'd9, 4'd9, 4'd9, 4'd8, 4'd9,
+    4'd10, 4'd8, 4'd9, 4'd9, 4'd8, 4'd8, 4'd9, 4'd10,
+    4'd9, 4'd8, 4'd8, 4'd9, 4'd9, 4'd8, 4'd8, 4'd8
   };
 
   logic [3:0] entries [0:31];

@@ -98,7 +98,7 @@ def test_no_ripple_or_no_gain_raises():
 def test_trim_table_of_the_logic():
     trims = pump_bench.typical_trims()
     assert len(trims) == 32
-    assert trims[0] == 7 and trims[6] == 5 and trims[31] == 5
+    assert trims[0] == 11 and trims[6] == 10 and trims[31] == 8
 
 
 TABLE = "localparam logic [127:0] TYPICAL = {\n  " + ", ".join(["4'd9"] * 32) + "\n};\n"
@@ -207,7 +207,7 @@ def test_figures_take_the_worse_hold_side_and_the_wider_window(tmp_path, fakes):
     figures, notes = pump_bench.measure(ctx, fakes)
     assert figures["spur_hold_dbc"] == -40.0
     assert figures["spur_tracking_dbc"] == -55.0
-    assert figures["trim"] == 5
+    assert figures["trim"] == 10
     assert figures["hold_window_ps"] == pytest.approx(90)
     assert figures["hold_early_phase_ps"] == pytest.approx(4 - 90)
     assert figures["hold_late_phase_ps"] == pytest.approx(4 + 100)

@@ -511,14 +511,14 @@ module logic_units_tb;
     read(4'h0, value); check(value == 16'h0000, "CTRL reset");
     read(4'h1, value); check(value == 16'd16, "DIVN reset 16");
     read(4'h2, value); check(value == 16'h0000, "STATUS reset");
-    read(4'h3, value); check(value == 16'h0510, "BAND reset 16 with trim 5");
+    read(4'h3, value); check(value == 16'h0a10, "BAND reset 16 with trim 10");
     read(4'h4, value); check(value == 16'h8000, "CODE reset 128.0");
-    read(4'h5, value); check(value == 16'd7, "TRIM reset shows the entry of band 0");
+    read(4'h5, value); check(value == 16'd11, "TRIM reset shows the entry of band 0");
     read(4'h6, value); check(value == 16'h0816, "LOOP reset debounce 6, wtrim 1, gear 0, jump 2 LSB");
     read(4'h7, value); check(value == 16'h0008, "TABLE index reset N = 8");
     read(4'h8, value); check(value == 16'h0000, "TABLE empty after reset");
     read(4'h9, value); check(value == 16'h0000, "unused address reads 0");
-    check(band == 5'd16 && trim == 4'd5 && p == 4'd0 && ext == 1'b0 && wtrim == 2'd1, "outputs follow reset values");
+    check(band == 5'd16 && trim == 4'd10 && p == 4'd0 && ext == 1'b0 && wtrim == 2'd1, "outputs follow reset values");
     check(!cal_done && !cal_fail && mode == 2'd0, "no calibration after reset");
 
     begin_case("trim_table");

@@ -105,7 +105,7 @@ loop in one run (one to two CPU hours). `make layout` draws the ring into build/
 records it at the three corners and draws the tuning curves, `make pump CORNER=...` runs the spur bench and
 `make jitter CORNER=...` the jitter bench (the estimate with the gain trim the logic chooses, then the model's hold cases injecting it) with its phase-noise plot, `make jitter-check` the estimate's cross-check on the free-running extracted ring with seeded noise currents, `make supply-step CORNER=...` the ring's df/f per volt after 50 mV steps and over 90 mV ramps in 10 µs, `make offset SEED=N` the detector's offset bench on one mismatch sample, `make relock-steps` the relock time between every pair of N at tt, `make modes` the tables of tracking against hold, and `make flow` the logic through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc). `make model` and `make logic` run the model bench and the
 logic bench alone, `make bench DECK=benches/cp.sp CORNER=slow` one block bench, `make crossings` every block bench at the
-crossings of the corners, and `make typical-params` writes the typical parameters of the logic bench
+crossings of the corners, `make gain-table` the pump currents and k_p at every N at the corners and every crossing of supply and temperature with the trim table set from them, `make gain-loops` the model's loop at N = 8 and 16 at the same conditions, and `make typical-params` writes the typical parameters of the logic bench
 (tests/cases/typical_params.json) from the parameter benches at tt on the extracted ring. `make loop-behavioural` closes the whole
 loop around the behavioural stand-in in dev/, a development aid that is never part of a sign-off run.
 

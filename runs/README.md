@@ -53,7 +53,7 @@ the date. Failed runs are kept beside the ones that passed.
 | model-tt, model-slow, model-fast | the model bench: parameters from schematic benches at the corner, then the model with the logic under cocotb |
 | logic | the logic bench around the model with typical parameters: figures.txt on parameters from the schematic ring, extracted-params.txt on those measured on the extracted ring at tt, with and without the first gear rule planted |
 | params-tt, params-slow | the model's parameter benches alone, while the bias, pump and DAC were still changing (each file names the cells it ran on) |
-| cp-tt, cp-slow, cp-fast | charge pump bench after the mismatch repair (schematic) |
+| cp-tt, cp-slow, cp-fast | charge pump bench with the pump's beta and supply shares, bias lines from 10 µA sources (schematic) |
 | osc-tt, osc-slow, osc-fast, osc-ss_cold, osc-ff_hot | oscillator bench from the real bias: DAC LSB and span, supply sensitivity, k_p and Icp·R·k_p (schematic) |
 | osc-bands-tt | k_p in every fourth band at tt, the source of the typical gain trim table |
 | osc-table-tt | the ring's frequency against code in one band (schematic) |
@@ -70,5 +70,6 @@ the date. Failed runs are kept beside the ones that passed.
 | temperature-follow | TABLE made at −40 or 125 °C, then the die moved to the other end: the logic bench's four temperature cases and the unit bench's DAC-end and neighbour-hop lines on the RTL before the band walk (before.txt, commit 78af9ee), with it (after.txt) and with the loop gain's trim table and typical parameters of 539db25 (gain-table.txt), written by cases.py |
 | ci-2026-12-23d | CI on a clean clone of 92bb5f0, the band walk (passed, 1757 s; every bench at about 1.3 times the CPU seconds of ci-2026-12-23b on the same machine under another load): figures.txt and schedule.txt as for the earlier CI runs |
 | gain-divides | k_p at the operating point and Icp·R·k_p at every N from 8 to 16 (`python3 -m brefab.params --corner C --extracted --divide-gains`): before/ on the vtoi and trim table of bd4150c at tt, slow and fast, with the model bench at tt and slow on them (model-tt.txt, model-slow.txt: the bandwidth rows fail); the first pass on the new vtoi at ten corners; table.py, which sets the trim table from it; check/ on the committed table; crossings/, the model's loop at the four crossings (crossing_loops.py) and the model bench at ss_cold and ff_hot (README.md) |
+| gain-crossings | the loop gain at tt, slow, fast and every crossing of supply and temperature with typical, slow and fast transistors: before/, the model bench at tt, −40 °C, 1.71 and 1.89 V on the earlier pump (bandwidth at N = 16 5.61 and 5.13 MHz); shares/, the ring's gain to its current and the bias's shares at fifteen conditions, and the fit of the pump's unit line; gains/ (`make gain-table`) and table.py, which sets the trim table; loops/ (`make gain-loops`), the model's loop at N = 8 and 16 with it; after/, the model, pump and jitter benches under `signoff sim` after the change (README.md) |
 | proportional-kick | the loop gain from params.proportional at kicks of 25 to 200 ps at tt, slow and fast against the model's Icp·R·k_p, and the vp and vref waveforms of one kick (README.md; the exploration scripts were not kept) |
 | ci-2026-12-23e, ci-2026-12-23f | CI on clean clones of 539db25, the loop gain at the operating point (passed, 1656 s), and of 880ce8a, one helper for the decks' pin lines (passed, 1957 s, every bench figure as in ci-2026-12-23e): figures.txt and schedule.txt as for the earlier CI runs |
