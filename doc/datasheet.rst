@@ -297,7 +297,7 @@ document. A calibration failure (cal_fail in STATUS) leaves the pump, the output
 Results by corner
 -----------------
 
-Every figure comes from CI's run of signoff/brefab.toml on a clean clone (run ci-2026-12-23e): extracted (the
+Every figure comes from CI's run of signoff/brefab.toml on a clean clone (run ci-2026-12-24): extracted (the
 ring from its layout, the other blocks schematic), settling and transistor runs of the two-run loop, and the
 model with its parameters measured at the corner and the logic's RTL under cocotb, the detector's offset bench
 over 30 mismatch samples, and the logic routed by the stock OpenROAD flow.
@@ -313,17 +313,17 @@ over 30 mismatch samples, and the logic routed by the stock OpenROAD flow.
      - Limit
      - Source, runs
    * - Loop locks, holds and takes a 100 ps step (two-run form)
-     - yes, lock at cycle 75
+     - yes, lock at cycle 77
      - yes, lock at cycle 82
-     - yes, lock at cycle 171
+     - yes, lock at cycle 106
      - yes
-     - settling and transistor runs, ci-2026-12-23e
+     - settling and transistor runs, ci-2026-12-24
    * - Static phase error in tracking
-     - −13.7 ps
-     - −12.7 ps
-     - −13.9 ps
+     - −15.5 ps
+     - −11.0 ps
+     - −13.0 ps
      - ±60 ps
-     - settling run, ci-2026-12-23e
+     - settling run, ci-2026-12-24
    * - Detector offset, 3σ of 30 mismatch samples
      - −9.5 to 11.6 ps
      -
@@ -331,89 +331,95 @@ over 30 mismatch samples, and the logic routed by the stock OpenROAD flow.
      - ±60 ps at tt
      - schematic, ci-2026-12-23e
    * - Model against transistors after a 100 ps step
-     - 13.1%
-     - 6.3%
-     - 8.1%
+     - 4.3%
+     - 4.3%
+     - 9.7%
      - 20%
-     - model and settling run, ci-2026-12-23e
+     - model and settling run, ci-2026-12-24
    * - Power at 800 MHz with the 1 pF spine (of which outbuf)
-     - 6.37 (3.57) mW
-     - 5.71 (3.26) mW
-     - 7.09 (3.90) mW
+     - 6.39 (3.57) mW
+     - 5.76 (3.26) mW
+     - 7.08 (3.90) mW
      - 14 mW at tt
-     - transistor run, ci-2026-12-23e
+     - transistor run, ci-2026-12-24
    * - Ring band 31 / band 0 at code 128
      - 294 / 947 MHz
-     - 231 / 836 MHz
-     - 374 / 1068 MHz
+     - 231 / 835 MHz
+     - 373 / 1067 MHz
      - ≤ 400 / ≥ 800 MHz
-     - extracted, ci-2026-12-23e
+     - extracted, ci-2026-12-24
    * - Least band overlap, largest band step
      - 43.9%, 6.8%
      - 21.0%, 7.6%
      - 59.2%, 6.3%
      - ≥ 10%; step 7.7% (budget)
-     - extracted, ci-2026-12-23e
+     - extracted, ci-2026-12-24
    * - Bandwidth at N = 8 / 16
-     - 3.72 / 3.73 MHz
-     - 3.82 / 3.62 MHz
-     - 3.68 / 3.67 MHz
+     - 4.28 / 3.74 MHz
+     - 4.44 / 3.35 MHz
+     - 3.40 / 3.33 MHz
      - 3 to 5 MHz
-     - model, ci-2026-12-23e
+     - model, ci-2026-12-24
    * - Phase margin at N = 8 / 16
-     - 71.0 / 71.5°
-     - 69.1 / 70.5°
+     - 70.8 / 71.5°
+     - 68.5 / 70.9°
      - 72.3 / 72.5°
      - at least 55°
-     - model, ci-2026-12-23e
+     - model, ci-2026-12-24
+   * - Bandwidth and phase margin at N = 8 / 16, tt at −40 °C with 1.71 V; with 1.89 V
+     - 4.25 / 4.14 MHz, 71.0 / 71.4°; 4.13 / 3.42 MHz, 70.4 / 71.4°
+     -
+     -
+     - 3 to 5 MHz, at least 55°
+     - model, ci-2026-12-24
    * - Relock 400 to 800 MHz / 800 to 400 MHz
-     - 3.10 / 4.00 µs
-     - 2.20 / 3.04 µs
-     - 3.38 / 1.66 µs
+     - 1.52 / 4.12 µs
+     - 1.84 / 2.70 µs
+     - 2.30 / 1.54 µs
      - 20 µs
-     - model, ci-2026-12-23e
+     - model, ci-2026-12-24
    * - Relock peak above the higher frequency
      - 6.0%
-     - 5.3%
-     - 8.0%
+     - 5.1%
+     - 6.6%
      - 2%
-     - model, ci-2026-12-23e
+     - model, ci-2026-12-24
    * - Code changes in 10,000 cycles of hold with the estimated jitter, worst of 20 seeds
-     - 701 (5 seeds never held)
-     - 1352
-     - no seed reached hold
+     - 651 (9 seeds never held)
+     - 1336
+     - 221 (19 seeds never held)
      - 0
-     - model (jitter bench), ci-2026-12-23e
+     - model (jitter bench), ci-2026-12-24
    * - Hold window margin in σ of the hold jitter (an estimate)
-     - 0.41
-     - 0.65
-     - 0.25
+     - 0.42
+     - 0.59
+     - 0.20
      - 5σ (budget)
-     - model (jitter bench), ci-2026-12-23e
+     - model (jitter bench), ci-2026-12-24
    * - 90 mV ramp: re-engaged, largest phase error
-     - yes, 92 ps
-     - lost lock, 1309 ps
-     - yes, 91 ps
+     - yes, 95 ps
+     - lost lock, 1389 ps
+     - yes, 89 ps
      - yes, 150 ps
-     - model, ci-2026-12-23e
+     - model, ci-2026-12-24
    * - Jitter in hold / tracking, 10 kHz to 25 MHz (an estimate)
-     - 70.7 / 61.1 ps
-     - 52.4 / 46.6 ps
-     - 89.2 / 75.3 ps
+     - 70.6 / 61.0 ps
+     - 54.8 / 48.4 ps
+     - 94.8 / 79.2 ps
      - 12 ps in hold at tt
-     - model (jitter bench), ci-2026-12-23e
+     - model (jitter bench), ci-2026-12-24
    * - Reference spur in hold / tracking
-     - −42.5 / −55.5 dBc
-     - −44.2 / −56.4 dBc
-     - −40.3 / −53.1 dBc
+     - −42.6 / −55.9 dBc
+     - −44.7 / −56.8 dBc
+     - −41.2 / −54.6 dBc
      - −32 dBc
-     - pump, detector and filter on transistors, ci-2026-12-23e
+     - pump, detector and filter on transistors, ci-2026-12-24
    * - Ring df/f per volt of vdd at 800 MHz
      - 0.17 /V
      - 0.43 /V
      - −0.14 /V
      - 0.3 /V (budget)
-     - extracted, ci-2026-12-23e
+     - extracted, ci-2026-12-24
    * - Ring df/f per volt in the 25 ns after a 50 mV step down; over a 90 mV ramp down in 10 µs, the free ring's drift included
      - 0.37; 0.27 /V
      - 0.57; 0.54 /V
@@ -421,49 +427,49 @@ over 30 mismatch samples, and the logic routed by the stock OpenROAD flow.
      - 0.3 /V (budget)
      - extracted, supply-step
    * - DAC LSB at 800 MHz; Icp·R·k_p at N = 8 / 16, k_p at the lock point, the logic's trim
-     - 0.045%, 0.346 / 0.348
-     - 0.033%, 0.341 / 0.328
-     - 0.055%, 0.353 / 0.353
+     - 0.045%, 0.370 / 0.348
+     - 0.033%, 0.370 / 0.309
+     - 0.055%, 0.332 / 0.327
      - 0.075% (budget); 0.295 to 0.42
-     - model, ci-2026-12-23e
+     - model, ci-2026-12-24
    * - Loop gain on the transistors after a 200 ps kick of fb, N = 8 / 16; the model's against it
-     - 0.341 / 0.336; +1.6 / +3.4%
-     - 0.322 / 0.317; +6.0 / +3.4%
-     - 0.373 / 0.336; −5.3 / +5.0%
+     - 0.362 / 0.337; +2.0 / +3.2%
+     - 0.352 / 0.300; +5.3 / +3.0%
+     - 0.350 / 0.312; −5.1 / +4.9%
      - within 10%
-     - pfd, pump, filter, vtoi, idac and extracted ring, ci-2026-12-23e
+     - pfd, pump, filter, vtoi, idac and extracted ring, ci-2026-12-24
    * - Logic bench around the model: cases, failures
      - 21, 0
      -
      -
      - 8 cases, 0
-     - model and RTL, ci-2026-12-23e
+     - model and RTL, ci-2026-12-24
    * - Routed logic: worst setup / hold slack over ss and ff with a 5% derate, route violations
-     - +1.25 / +0.067 ns, 0
+     - +1.19 / +0.093 ns, 0
      -
      -
      - ≥ 0, 0
-     - stock OpenROAD flow, ci-2026-12-23e
+     - stock OpenROAD flow, ci-2026-12-24
    * - Analog top and logic at tt (logic by default activity)
-     - 17.1 mW
+     - 17.2 mW
      -
      -
      - 14 mW
-     - transistor run and flow, ci-2026-12-23e
+     - transistor run and flow, ci-2026-12-24
 
 At slow the extracted ring moves 0.43 /V with the supply and the DAC spans 8.3% of f, so the 90 mV ramp that
 takes the code down toward an end of its range loses lock there (design notes, Relock at slow with the
 extracted ring). The jitter is an estimate, far over its limit from the flicker of the devices that set the
-ring's current (design notes, Jitter estimate), and with it injected, with its spectrum, the model's hold cases rarely reach hold and change their code when they do (701 and 1352 changes at tt and slow; at fast no seed reached hold; run ci-2026-12-23e; design notes, Hold with the estimated jitter).
+ring's current (design notes, Jitter estimate), and with it injected, with its spectrum, the model's hold cases rarely reach hold and change their code when they do (651, 1336 and 221 changes at tt, slow and fast, where 9 and 19 of 20 seeds never held at tt and fast; run ci-2026-12-24; design notes, Hold with the estimated jitter).
 
 Power by block
 --------------
 
 Power at tt and 800 MHz (N = 16) with the 1 pF spine, over the ten cycles from lock of the loop bench's
-transistor run with an ammeter in each block's supply (extracted ring, run ci-2026-12-23e). The output buffer
+transistor run with an ammeter in each block's supply (extracted ring, run ci-2026-12-24). The output buffer
 runs from vdd_clk, every other block from vdd, the fb pin's buffer (fbbuf) among them with the pin's rated 100
 fF. The lpf draws nothing from the supply. The logic's figure comes from the stock OpenROAD flow's power
-report at tt with OpenSTA's default activity (run ci-2026-12-23e), an upper estimate far over the 0.6 mW budget.
+report at tt with OpenSTA's default activity (run ci-2026-12-24), an upper estimate far over the 0.6 mW budget.
 
 .. list-table::
    :header-rows: 1
@@ -478,7 +484,7 @@ report at tt with OpenSTA's default activity (run ci-2026-12-23e), an upper esti
    * - bias
      - 0.43
    * - cp
-     - 0.31
+     - 0.33
    * - idac
      - 0.17
    * - divider
@@ -494,9 +500,9 @@ report at tt with OpenSTA's default activity (run ci-2026-12-23e), an upper esti
    * - refbuf
      - 0.01
    * - analog total
-     - 6.37
+     - 6.39
    * - logic (brefab_ctrl) at 50 MHz, routed
-     - 10.7
+     - 10.8
 
 Block figures
 -------------
@@ -545,12 +551,12 @@ oscillator, ring and model benches and from 10 µA bench sources in the pump and
      - 0.055%
    * - vtoi
      - k_p at 800 MHz, the slope at vref at the lock code; Icp·R·k_p at the logic's trim; extracted ring (model
-       bench, ci-2026-12-23e)
+       bench, ci-2026-12-24)
      - 0.276 /V, 0.348
-     - 0.182 /V, 0.328
-     - 0.376 /V, 0.353
+     - 0.182 /V, 0.309
+     - 0.376 /V, 0.327
    * - cp
-     - Icp at trim 8, worst mismatch over vp 0.6 to 1.2 V, bias lines from 10 µA sources (``cp-*``)
+     - Icp at trim 8, worst mismatch over vp 0.6 to 1.2 V (``cp-*``)
      - 69.3 µA, 1.88%
      - 77.6 µA, 2.15%
      - 58.8 µA, 3.74%
@@ -606,8 +612,8 @@ takes most of the settling run's CPU time (design notes, Gear ladder cycling at 
 The logic's own power is not in these figures; the flow gives it (Power by block).
 
 Routed by the stock OpenROAD flow on sky130hd (flow/config.mk, ref_clk at 20 ns and fb_clk at 5 ns), the
-logic has 9,804 cells on 90,750 µm² and no route violation, and its worst slack with the 5% derate is +1.25 ns
-for setup and +0.067 ns for hold over ss_100C_1v60 and ff_n40C_1v95 (run ``ci-2026-12-23e``).
+logic has 9,867 cells on 91,266 µm² and no route violation, and its worst slack with the 5% derate is +1.19 ns
+for setup and +0.093 ns for hold over ss_100C_1v60 and ff_n40C_1v95 (run ``ci-2026-12-24``).
 
 Drawn ring
 ----------

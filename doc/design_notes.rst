@@ -250,7 +250,10 @@ The mix was chosen from the bias's measured shares at those fifteen conditions (
 within a band falls to 1.27. The trim table is now set from all fifteen (runs/gain-crossings/table.py), and
 every N that can lock there has Icp·R·k_p within 0.308 to 0.394. At tt, −40 °C the gain at N = 8 and 16 is
 0.369 and 0.362 at 1.71 V and 0.358 and 0.326 at 1.89 V, and the bandwidth 3.42 to 4.25 MHz (model on the
-extracted ring, run gain-crossings).
+extracted ring, run gain-crossings). In CI the bandwidth at the three corners is 3.33 to 4.44 MHz, the relock
+peak fell to 5.1 to 6.6% (from 5.3 to 8.0%), the hold spur at fast is −41.2 dBc (from −40.3), and the
+settling run at fast locks at cycle 106 against 171 (run ci-2026-12-24 against ci-2026-12-23e). The pump's
+block bench at fast now misses its 3% mismatch budget at trim 0 (Open misses).
 
 Relock overshoot
 ~~~~~~~~~~~~~~~~
@@ -1191,4 +1194,6 @@ These budgets of the blocks are missed on their own benches and are not fixed ye
   10 ps, one sample's late window is 59.5 ps, and the center and late samplers do not regenerate near their
   flips at ss, −40 °C and 1.71 V.
 - relock: the frequency peaks 5 to 7% above the higher frequency against the 2% budget.
+- cp: the up/down mismatch at fast is 3.74% at trim 0 against 3%, since the supply share of the unit line
+  lowers the unit there (the reset table uses trims 8 to 11 at fast, 2.55% at most).
 - divider: 213 devices against the 150 planned, which lengthens the whole transistor loop.

@@ -7,8 +7,9 @@ loop gain, so each band's trim is chosen from the points that lock in it, at eve
   is made as large as it can be;
 - a point whose lock code is at an end of the DAC (0 or 255) is left out, since the ring can't reach N fref there;
 - on a tie the lower trim is taken.
-A band that no point locks in takes its pump current by straight line between the nearest bands on either side
-that have points (the current at trim 8 of tt), then the trim whose current is nearest.
+A band that no point locks in takes its pump current by straight line between those of the nearest bands on
+either side that have points, at their trims and with the pump's currents at tt, then the trim whose current is
+nearest.
 """
 
 import collections

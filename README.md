@@ -18,7 +18,7 @@ by the reference.
                         └─► brefab_ctrl (logic at 50 MHz) ──────┴─ band, trim, p, ext, reload, cp_en, wtrim, oe   │
                              ▲ fb_clk                                                                             │
                              └─────────────────────────────────────── fb pin ◄────────────────────────────────────┘
- bias: i_gm to vtoi; i_flat to ring floor, idac, cp and bbpd; vref to lpf and vtoi
+ bias: i_gm to vtoi and cp; i_flat to ring floor, idac, cp and bbpd; vref to lpf and vtoi
 ```
 
 ## Results
@@ -33,29 +33,30 @@ are listed with their reasons in `signoff/pending`.
 
 | Figure | tt | slow | fast | Limit | Source, runs |
 | --- | --- | --- | --- | --- | --- |
-| Loop locks, holds and takes a 100 ps step (two-run form) | yes, lock at cycle 75 | yes, lock at cycle 82 | yes, lock at cycle 171 | yes | settling and transistor runs, ci-2026-12-23e |
-| Static phase error in tracking | −13.7 ps | −12.7 ps | −13.9 ps | ±60 ps | settling run, ci-2026-12-23e |
+| Loop locks, holds and takes a 100 ps step (two-run form) | yes, lock at cycle 77 | yes, lock at cycle 82 | yes, lock at cycle 106 | yes | settling and transistor runs, ci-2026-12-24 |
+| Static phase error in tracking | −15.5 ps | −11.0 ps | −13.0 ps | ±60 ps | settling run, ci-2026-12-24 |
 | Detector offset, 3σ of 30 mismatch samples | −9.5 to 11.6 ps |  |  | ±60 ps at tt | schematic, ci-2026-12-23d |
-| Model against transistors after a 100 ps step | 13.1% | 6.3% | 8.1% | 20% | model and settling run, ci-2026-12-23e |
-| Power at 800 MHz with the 1 pF spine (of which outbuf) | 6.37 (3.57) mW | 5.71 (3.26) mW | 7.09 (3.90) mW | 14 mW at tt | transistor run, ci-2026-12-23e |
-| Ring band 31 / band 0 at code 128 | 294 / 947 MHz | 231 / 836 MHz | 374 / 1068 MHz | ≤ 400 / ≥ 800 MHz | extracted, ci-2026-12-23e |
-| Least band overlap, largest band step | 43.9%, 6.8% | 21.0%, 7.6% | 59.2%, 6.3% | ≥ 10%; step 7.7% (budget) | extracted, ci-2026-12-23e |
-| Bandwidth at N = 8 / 16 | 3.72 / 3.73 MHz | 3.82 / 3.62 MHz | 3.68 / 3.67 MHz | 3 to 5 MHz | model, ci-2026-12-23e |
-| Phase margin at N = 8 / 16 | 71.0 / 71.5° | 69.1 / 70.5° | 72.3 / 72.5° | at least 55° | model, ci-2026-12-23e |
-| Relock 400 to 800 MHz / 800 to 400 MHz | 3.10 / 4.00 µs | 2.20 / 3.04 µs | 3.38 / 1.66 µs | 20 µs | model, ci-2026-12-23e |
-| Relock peak above the higher frequency | 6.0% | 5.3% | 8.0% | 2% | model, ci-2026-12-23e |
-| Code changes in 10,000 cycles of hold with the estimated jitter, worst of 20 seeds | 701 (5 seeds never held) | 1352 | no seed reached hold | 0 | model (jitter bench), ci-2026-12-23e |
-| Hold window margin in σ of the hold jitter (an estimate) | 0.41 | 0.65 | 0.25 | 5σ (budget) | model (jitter bench), ci-2026-12-23e |
-| 90 mV ramp: re-engaged, largest phase error | yes, 92 ps | lost lock, 1309 ps | yes, 91 ps | yes, 150 ps | model, ci-2026-12-23e |
-| Jitter in hold / tracking, 10 kHz to 25 MHz (an estimate) | 70.7 / 61.1 ps | 52.4 / 46.6 ps | 89.2 / 75.3 ps | 12 ps in hold at tt | model (jitter bench), ci-2026-12-23e |
-| Reference spur in hold / tracking | −42.5 / −55.5 dBc | −44.2 / −56.4 dBc | −40.3 / −53.1 dBc | −32 dBc | pump, detector and filter on transistors, ci-2026-12-23e |
-| Ring df/f per volt of vdd at 800 MHz | 0.17 /V | 0.43 /V | −0.14 /V | 0.3 /V (budget) | extracted, ci-2026-12-23e |
+| Model against transistors after a 100 ps step | 4.3% | 4.3% | 9.7% | 20% | model and settling run, ci-2026-12-24 |
+| Power at 800 MHz with the 1 pF spine (of which outbuf) | 6.39 (3.57) mW | 5.76 (3.26) mW | 7.08 (3.90) mW | 14 mW at tt | transistor run, ci-2026-12-24 |
+| Ring band 31 / band 0 at code 128 | 294 / 947 MHz | 231 / 835 MHz | 373 / 1067 MHz | ≤ 400 / ≥ 800 MHz | extracted, ci-2026-12-24 |
+| Least band overlap, largest band step | 43.9%, 6.8% | 21.0%, 7.6% | 59.2%, 6.3% | ≥ 10%; step 7.7% (budget) | extracted, ci-2026-12-24 |
+| Bandwidth at N = 8 / 16 | 4.28 / 3.74 MHz | 4.44 / 3.35 MHz | 3.40 / 3.33 MHz | 3 to 5 MHz | model, ci-2026-12-24 |
+| Phase margin at N = 8 / 16 | 70.8 / 71.5° | 68.5 / 70.9° | 72.3 / 72.5° | at least 55° | model, ci-2026-12-24 |
+| Bandwidth and phase margin at N = 8 / 16, tt at −40 °C with 1.71 V; with 1.89 V | 4.25 / 4.14 MHz, 71.0 / 71.4°; 4.13 / 3.42 MHz, 70.4 / 71.4° |  |  | 3 to 5 MHz, at least 55° | model, ci-2026-12-24 |
+| Relock 400 to 800 MHz / 800 to 400 MHz | 1.52 / 4.12 µs | 1.84 / 2.70 µs | 2.30 / 1.54 µs | 20 µs | model, ci-2026-12-24 |
+| Relock peak above the higher frequency | 6.0% | 5.1% | 6.6% | 2% | model, ci-2026-12-24 |
+| Code changes in 10,000 cycles of hold with the estimated jitter, worst of 20 seeds | 651 (9 seeds never held) | 1336 | 221 (19 seeds never held) | 0 | model (jitter bench), ci-2026-12-24 |
+| Hold window margin in σ of the hold jitter (an estimate) | 0.42 | 0.59 | 0.20 | 5σ (budget) | model (jitter bench), ci-2026-12-24 |
+| 90 mV ramp: re-engaged, largest phase error | yes, 95 ps | lost lock, 1389 ps | yes, 89 ps | yes, 150 ps | model, ci-2026-12-24 |
+| Jitter in hold / tracking, 10 kHz to 25 MHz (an estimate) | 70.6 / 61.0 ps | 54.8 / 48.4 ps | 94.8 / 79.2 ps | 12 ps in hold at tt | model (jitter bench), ci-2026-12-24 |
+| Reference spur in hold / tracking | −42.6 / −55.9 dBc | −44.7 / −56.8 dBc | −41.2 / −54.6 dBc | −32 dBc | pump, detector and filter on transistors, ci-2026-12-24 |
+| Ring df/f per volt of vdd at 800 MHz | 0.17 /V | 0.43 /V | −0.14 /V | 0.3 /V (budget) | extracted, ci-2026-12-24 |
 | Ring df/f per volt in the 25 ns after a 50 mV step down; over a 90 mV ramp down in 10 µs, the free ring's drift included | 0.37; 0.27 /V | 0.57; 0.54 /V | 0.10 /V; not run | 0.3 /V (budget) | extracted, supply-step |
-| DAC LSB at 800 MHz; Icp·R·k_p at N = 8 / 16, k_p at the lock point, the logic's trim | 0.045%, 0.346 / 0.348 | 0.033%, 0.341 / 0.328 | 0.055%, 0.353 / 0.353 | 0.075% (budget); 0.295 to 0.42 | model, ci-2026-12-23e |
-| Loop gain on the transistors after a 200 ps kick of fb, N = 8 / 16; the model's against it | 0.341 / 0.336; +1.6 / +3.4% | 0.322 / 0.317; +6.0 / +3.4% | 0.373 / 0.336; −5.3 / +5.0% | within 10% | pfd, pump, filter, vtoi, idac and extracted ring, ci-2026-12-23e |
-| Logic bench around the model: cases, failures | 21, 0 |  |  | 8 cases, 0 | model and RTL, ci-2026-12-23e |
-| Routed logic: worst setup / hold slack over ss and ff with a 5% derate, route violations | +1.25 / +0.067 ns, 0 |  |  | ≥ 0, 0 | stock OpenROAD flow, ci-2026-12-23e |
-| Analog top and logic at tt (logic by default activity) | 17.1 mW |  |  | 14 mW | transistor run and flow, ci-2026-12-23e |
+| DAC LSB at 800 MHz; Icp·R·k_p at N = 8 / 16, k_p at the lock point, the logic's trim | 0.045%, 0.370 / 0.348 | 0.033%, 0.370 / 0.309 | 0.055%, 0.332 / 0.327 | 0.075% (budget); 0.295 to 0.42 | model, ci-2026-12-24 |
+| Loop gain on the transistors after a 200 ps kick of fb, N = 8 / 16; the model's against it | 0.362 / 0.337; +2.0 / +3.2% | 0.352 / 0.300; +5.3 / +3.0% | 0.350 / 0.312; −5.1 / +4.9% | within 10% | pfd, pump, filter, vtoi, idac and extracted ring, ci-2026-12-24 |
+| Logic bench around the model: cases, failures | 21, 0 |  |  | 8 cases, 0 | model and RTL, ci-2026-12-24 |
+| Routed logic: worst setup / hold slack over ss and ff with a 5% derate, route violations | +1.19 / +0.093 ns, 0 |  |  | ≥ 0, 0 | stock OpenROAD flow, ci-2026-12-24 |
+| Analog top and logic at tt (logic by default activity) | 17.2 mW |  |  | 14 mW | transistor run and flow, ci-2026-12-24 |
 
 The ring configuration also judges the extracted ring alone at the two crossings where it is slowest and
 fastest: band 31 / band 0 at code 128 are 199 / 731 MHz at ss, −40 °C and 1.71 V, and 438 / 1186 MHz at ff,
@@ -118,29 +119,27 @@ signoff/brefab.toml` judges every row of the specification at every corner; its 
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list. `signoff run signoff/ring.toml` signs off the drawn ring on DRC, LVS and extraction.
 CI (`.ci/run`) installs the Python packages, runs the tests, draws the ring, then runs signoff on each
-configuration in signoff/, and prints its wall time. CI on a clean clone of commit 539db25 (run
-ci-2026-12-23e) passed its 634 tests, ended SIGNOFF OPEN for signoff/brefab.toml (27 of 32 rows met) with its
-three planted faults caught and SIGNOFF OPEN for signoff/ring.toml (the range rows at the two crossings) with its
-layout fault caught, and took 1656 s on 8 cores with nothing else running: the flow and the three loop benches
-started first, the loop benches ended at 936 to 1172 s of the 1173 s that signoff's spec checks took
-(runs/ci-2026-12-23e/schedule.txt), and the planted faults took 390 s more. CI on commit 880ce8a, which changes only how two decks write their control
-lines, gave every bench figure and verdict of ci-2026-12-23e in 1957 s (run ci-2026-12-23f). The machine of run ci-2026-12-22d was
-about 2 times slower per CPU second (the loop bench at tt took 1206 CPU s in ci-2026-12-23d against 2389 there),
-where the work took 3233 s, over the 30 minutes aimed at. A run with the loop and parameter benches' decks side
-by side was slower and failed at slow (run ci-2026-12-22c, runs loop-cpu3 and model-cpu3). CPU seconds of each
-bench in run ci-2026-12-23e, per corner (tt, slow, fast), against its budget, which is set for the slower
-machine:
+configuration in signoff/, and prints its wall time. CI on a clean clone of commit b02b524 (run ci-2026-12-24)
+passed its 637 tests, ended SIGNOFF OPEN for signoff/brefab.toml (33 of 38 rows met) with its three planted
+faults caught and SIGNOFF OPEN for signoff/ring.toml (the range rows at the two crossings) with its layout
+fault caught, and took 3524 s on 8 cores with nothing else running. That machine ran every bench 2 to 2.5
+times slower per CPU second than the one of runs ci-2026-12-23e and -f, where the commit before took 1656 and
+1957 s. The flow and the three loop benches started first, the loop benches ended at 2134 to 2439 s of the
+2440 s that signoff's spec checks took (runs/ci-2026-12-24/schedule.txt), and the planted faults took 934 s
+more. A run with the loop and parameter benches' decks side by side was slower and failed at slow (run
+ci-2026-12-22c, runs loop-cpu3 and model-cpu3). CPU seconds of each bench in run ci-2026-12-24, per corner
+(tt, slow, fast), against its budget:
 
 | Bench | CPU seconds a corner | Budget |
 | --- | --- | --- |
-| loop | 821, 850, 1051 (of them the settling run 450, 507, 675) | 600 |
-| model | 211, 205, 238 (of them the parameter benches 127, 118, 153 and the kick runs 71, 71, 72) | 360 |
-| jitter | 186, 186, 193 (parameter benches 84, 87, 109) | 480 |
-| ring | 83, 71, 91 | 300 |
-| pump | 75, 67, 72 | 180 |
-| offset | 306 over its 30 samples | 600 over 30 |
-| flow | 1385 on 4 threads, once, beside the rest (9,804 cells) | what the stock flow takes |
-| logic | 47, once (21 cases) | |
+| loop | 1941, 1890, 2209 (of them the settling run 1123, 1093, 1331) | 600 |
+| model | 486, 498, 609 (of them the parameter benches 249, 262, 349 and the kick runs 211, 210, 235); 425 and 439 at tt, −40 °C, 1.71 and 1.89 V | 360 |
+| jitter | 379, 376, 365 (parameter benches 180, 170, 190) | 480 |
+| ring | 170, 150, 195 | 300 |
+| pump | 184, 179, 231 | 180 |
+| offset | 862 over its 30 samples | 600 over 30 |
+| flow | 2850 on 4 threads, once, beside the rest (9,867 cells) | what the stock flow takes |
+| logic | 106, once (21 cases) | |
 
 The benches that are over their budgets are listed in signoff/pending (bench_cpu).
 

@@ -73,3 +73,4 @@ the date. Failed runs are kept beside the ones that passed.
 | gain-crossings | the loop gain at tt, slow, fast and every crossing of supply and temperature with typical, slow and fast transistors: before/, the model bench at tt, −40 °C, 1.71 and 1.89 V on the earlier pump (bandwidth at N = 16 5.61 and 5.13 MHz); shares/, the ring's gain to its current and the bias's shares at fifteen conditions, and the fit of the pump's unit line; gains/ (`make gain-table`) and table.py, which sets the trim table; loops/ (`make gain-loops`), the model's loop at N = 8 and 16 with it; after/, the model, pump and jitter benches under `signoff sim` after the change (README.md) |
 | proportional-kick | the loop gain from params.proportional at kicks of 25 to 200 ps at tt, slow and fast against the model's Icp·R·k_p, and the vp and vref waveforms of one kick (README.md; the exploration scripts were not kept) |
 | ci-2026-12-23e, ci-2026-12-23f | CI on clean clones of 539db25, the loop gain at the operating point (passed, 1656 s), and of 880ce8a, one helper for the decks' pin lines (passed, 1957 s, every bench figure as in ci-2026-12-23e): figures.txt and schedule.txt as for the earlier CI runs |
+| ci-2026-12-24 | CI on a clean clone of b02b524, the pump's unit with its beta and supply shares and the trim table from fifteen conditions (passed, 3524 s on a machine 2 to 2.5 times slower per CPU second than that of ci-2026-12-23e): figures.txt, every bench's figures at every corner and at the rows' points at tt, −40 °C, 1.71 and 1.89 V, then the verdicts; schedule.txt, each bench run's start and end |
