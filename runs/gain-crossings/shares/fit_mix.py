@@ -9,6 +9,7 @@ trim is the one with the widest least margin over its points. Points that can't 
 
 import collections
 import glob
+import json
 import math
 import sys
 from pathlib import Path
@@ -24,9 +25,9 @@ shares = {}
 for line in (HERE / "bias_shares.txt").read_text().splitlines():
     words = line.split()
     shares[words[0]] = {key: float(value) for key, value in (word.split("=") for word in words[1:])}
-import json  # noqa: E402
-results = {json.loads(Path(path).read_text())["name"]: json.loads(Path(path).read_text())
-           for path in sorted(glob.glob(str(ROOT / "build" / "ring-gain" / sys.argv[1] / "*.json")))}
+loaded = [json.loads(Path(path).read_text())
+          for path in sorted(glob.glob(str(ROOT / "build" / "ring-gain" / sys.argv[1] / "*.json")))]
+results = {result["name"]: result for result in loaded}
 names = sorted(results)
 basis = np.array([[shares[name]["flat"], shares[name]["beta"], -shares[name]["sup"]] for name in names])
 line = np.array([results[name]["icp"][0] * 1e6 / 12 * 5 for name in names])
@@ -36,20 +37,25 @@ print("the pump's line is %.2f flat + %.2f beta - %.2f sup" % tuple(fitted))
 
 def margin(beta, supply):
     def mix(name, weights):
-        return weights[0] * shares[name]["flat"] + weights[1] * shares[name]["beta"] - weights[2] * shares[name]["sup"]
+        share = shares[name]
+        return weights[0] * share["flat"] + weights[1] * share["beta"] - weights[2] * share["sup"]
     trial = (fitted[0], beta * fitted[0], supply * fitted[0])
     bands = collections.defaultdict(list)
     for name, result in results.items():
         scale = mix(name, trial) / mix(name, fitted)
         for point in result["points"]:
             if (name, point["n"]) not in UNREACHED:
-                bands[point["band"]].append([result["r_ohm"] * point["kp"] * current * scale for current in result["icp"]])
-    return math.exp(min(max(min(min(math.log(gains[trim] / LOW), math.log(HIGH / gains[trim])) for gains in points)
-                            for trim in range(16)) for points in bands.values()))
+                gain = result["r_ohm"] * point["kp"] * scale
+                bands[point["band"]].append([gain * current for current in result["icp"]])
+    def least(points, trim):
+        return min(min(math.log(gains[trim] / LOW), math.log(HIGH / gains[trim])) for gains in points)
+
+    return math.exp(min(max(least(points, trim) for trim in range(16)) for points in bands.values()))
 
 
 found = sorted(((margin(beta, supply), beta, supply) for beta in np.arange(0.3, 1.01, 0.05)
                 for supply in np.arange(0.15, 0.46, 0.025)), reverse=True)
 for least, beta, supply in found[:5]:
     print(f"b {beta:.2f} c {supply:.3f}: least margin {least:.4f}")
-print(f"as built (b {fitted[1] / fitted[0]:.2f}, c {fitted[2] / fitted[0]:.3f}): {margin(fitted[1] / fitted[0], fitted[2] / fitted[0]):.4f}")
+beta, supply = fitted[1] / fitted[0], fitted[2] / fitted[0]
+print(f"as built (b {beta:.2f}, c {supply:.3f}): {margin(beta, supply):.4f}")
